@@ -1,0 +1,114 @@
+"""Deck set-up and ngspice runs for the project's benches."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+# ngspice reports most deck faults on stdout and still exits 0
+FATAL = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular matrix|timestep too small"
+                   r"|no such vector|simulation\(s\) aborted|unknown parameter", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS") if not environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ["SIGNOFF_PROCESS"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED") or ""
+        self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def preamble(self, title, top=True):
+        """Title, corner header, the bench's cells (with their kit cells) and, with top, the loop's wiring."""
+        lines = [title,
+                 f".include {self.header}",
+                 f".include {self.netlist}"]
+        if top:
+            lines.append(f".include {ROOT / 'spice' / 'pll.spice'}")
+        return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name, minutes=30):
+    """Write deck as folder/name.sp, run ngspice on one thread, and return its log.
+
+    Raises SimulationError when ngspice fails, times out or reports an error in the log.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent), "OMP_NUM_THREADS": "1"}
+    log = folder / f"{name}.log"
+    start = time.process_time()
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} min") from None
+    text = log.read_text(errors="replace")
+    fault = FATAL.search(text)
+    if done.returncode != 0 or fault:
+        reason = fault.group(0) if fault else f"exit {done.returncode}"
+        raise SimulationError(f"{name}: {reason}; see {log}")
+    return text
+
+
+def children_cpu_seconds():
+    """CPU time of every finished child process, ngspice runs included."""
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into an array of shape (points, 1 + columns).
+
+    wrdata writes a time column before every vector; the repeats are checked and dropped.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if table.shape[1] != 2 * columns or table.shape[0] < 2:
+        raise SimulationError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * columns} columns")
+    if not numpy.all(numpy.isfinite(table)):
+        raise SimulationError(f"{path}: a value is not finite")
+    time_columns = table[:, 0::2]
+    if numpy.any(time_columns != time_columns[:, :1]):
+        raise SimulationError(f"{path}: the vectors have different time bases")
+    return numpy.column_stack([table[:, 0], table[:, 1::2]])
+
+
+def figure(name, value, digits=6):
+    """Print one figure in the form signoff reads."""
+    if value is None or not numpy.isfinite(value):
+        raise SimulationError(f"{name} has no finite value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
