@@ -1,0 +1,119 @@
+import pathlib
+import sys
+
+# started from the project root without it on the module path
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+import numpy  # noqa: E402
+
+from tick import pump, spice  # noqa: E402
+
+STEP = 0.005
+HOLD_TIME = 1e-6
+WINDOW_BOTTOM = 0.35
+WINDOW_HEADROOM = 0.30
+
+
+def levels():
+    """Logic levels for static pins, each from a kit inverter."""
+    return """vlow_in low_in 0 0
+vhigh_in high_in 0 {vdd}
+xhigh high low_in vdd 0 sg13g2_inv_1
+xlow low high_in vdd 0 sg13g2_inv_1
+"""
+
+
+def bias():
+    return """xbias vdd 0 low nring ncp pcp vmid bias
+cncp ncp 0 22f  $ estimated wire load, 200 um from the bias to the pump and two via stacks
+cpcp pcp 0 22f  $ estimated wire load, as ncp
+cvmid vmid 0 22f  $ estimated wire load, as ncp
+"""
+
+
+def sweep_deck(corner):
+    """Three pumps on one bias: idle, up held on, down held on, with vctrl swept as a dc point."""
+    stop = corner.vdd - 0.05
+    return corner.preamble("charge_pump dc sweep", top=False) + levels().format(vdd=corner.vdd) + bias() + f"""
+vdd vdd 0 {corner.vdd}
+vsupply vdd vdd_idle 0
+vsweep sweep 0 0.6
+vidle sweep vctrl_idle 0
+vup sweep vctrl_up 0
+vdown sweep vctrl_down 0
+xidle vdd_idle 0 low high low high ncp pcp vmid low vctrl_idle charge_pump
+xup vdd 0 high low low high ncp pcp vmid low vctrl_up charge_pump
+xdown vdd 0 low high high low ncp pcp vmid low vctrl_down charge_pump
+
+.control
+set num_threads=1
+dc vsweep 0.15 {stop:.3f} {STEP}
+wrdata sweep.txt i(vup) i(vdown) v(xidle.dump) v(vmid) i(vsupply)
+.endc
+.end
+"""
+
+
+def hold_deck(corner, start):
+    """The pump in hold on the loop filter, from vctrl = start, for HOLD_TIME."""
+    return corner.preamble("charge_pump hold", top=False) + levels().format(vdd=corner.vdd) + bias() + f"""
+vdd vdd 0 {corner.vdd}
+xpump vdd 0 low high low high ncp pcp vmid high vctrl charge_pump
+xfilter vctrl 0 loop_filter
+cvctrl vctrl 0 22f  $ estimated wire load, 200 um joining pump, filter and ring
+.ic v(vctrl)={start:.3f} v(xfilter.vc1)={start:.3f}
+
+.control
+set num_threads=1
+option method=trap
+option reltol=1e-4
+tran 2n {HOLD_TIME * 1e9:.0f}n 0 5n
+wrdata hold.txt v(vctrl) v(vmid)
+.endc
+.end
+"""
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+    top = corner.vdd - WINDOW_HEADROOM
+
+    # currents and tracking against vctrl
+    spice.run(sweep_deck(corner), folder, "sweep")
+    table = spice.wrdata(folder / "sweep.txt", 5)
+    vctrl = table[:, 0]
+    up = -table[:, 1]
+    down = table[:, 2]
+    tracking = table[:, 3] - vctrl
+    vmid = float(numpy.median(table[:, 4]))
+    numpy.savetxt(folder / "currents.txt", numpy.column_stack([vctrl, up, down, tracking]),
+                  header="vctrl_v up_a down_a tracking_v", fmt="%.6g")
+
+    low, high = pump.window(vctrl, up, down, tracking, vmid)
+    mismatch = pump.mismatch_pct(up, down)
+    spice.figure("vmid_v", vmid)
+    spice.figure("icp_up_ua", pump.at(vctrl, up, vmid) * 1e6)
+    spice.figure("icp_down_ua", pump.at(vctrl, down, vmid) * 1e6)
+    spice.figure("window_low_v", low)
+    spice.figure("window_high_v", high)
+    spice.figure("current_mismatch_pct", abs(pump.worst_over(vctrl, mismatch, WINDOW_BOTTOM, top)))
+    spice.figure("tracking_mv", abs(pump.worst_over(vctrl, tracking, WINDOW_BOTTOM, top)) * 1e3)
+    spice.figure("pump_ua", pump.at(vctrl, table[:, 5], vmid) * 1e6)
+
+    # hold from both ends of the window
+    errors = []
+    for name, start in (("hold_low", WINDOW_BOTTOM), ("hold_high", top)):
+        spice.run(hold_deck(corner, start), folder / name, "hold")
+        run = spice.wrdata(folder / name / "hold.txt", 2)
+        errors.append(abs(run[-1, 1] - run[-1, 2]))
+    spice.figure("hold_error_mv", max(errors) * 1e3)
+    spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"charge_pump: {error}", file=sys.stderr)
+        sys.exit(1)

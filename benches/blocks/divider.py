@@ -1,0 +1,101 @@
+import math
+import pathlib
+import sys
+
+# started from the project root without it on the module path
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from tick import measure, pump, spice  # noqa: E402
+
+FREQUENCIES_MHZ = (200, 400, 700, 1400, 2800)
+REQUIRED_MHZ = (200, 400, 700)
+EDGE = 50e-12
+RELEASE = 3e-9
+CYCLES = 56
+
+
+def deck(corner, mhz):
+    period = 1e-6 / mhz
+    high = period / 2 - EDGE
+    release = (math.ceil(RELEASE / period) + 0.1) * period
+    stop = release + CYCLES * period
+    return corner.preamble(f"divider block bench at {mhz} MHz", top=False) + f"""vdd vdd 0 {corner.vdd}
+vsupply vdd vdd_divider 0
+
+* ph0 with real edges, released from reset early in a high half
+vclock_src clock_src 0 pulse(0 {corner.vdd} 0 {EDGE:.3e} {EDGE:.3e} {high:.4e} {period:.4e})
+xclock_inv clock_mid clock_src vdd 0 sg13g2_inv_1
+xclock_drive clock_pin clock_mid vdd 0 sg13g2_inv_4
+vclock_meter clock_pin ph0 0
+vreset_src reset_src 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} {release + EDGE:.4e} 0)
+xreset rst_b reset_src vdd 0 sg13g2_inv_1
+
+xdivider vdd_divider 0 ph0 rst_b div2 fb divider
+
+* next stages: the pfd on fb and the frequency counter's first flop on div2
+vlow_in low_in 0 {corner.vdd}
+xlow low low_in vdd 0 sg13g2_inv_1
+xpfd vdd 0 low fb up up_b dn dn_b pfd
+xcounter count count_b div2 count_b vdd vdd 0 sg13g2_dfrbp_1
+cfb fb 0 12f  $ estimated wire load, 100 um from the divider to the pfd and two via stacks
+cdiv2 div2 0 12f  $ estimated wire load, 100 um from the divider to the counter and two via stacks
+
+.control
+set num_threads=1
+option method=trap
+option reltol=1e-4
+tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}
+wrdata divider.txt v(ph0) v(div2) v(fb) v(rst_b) i(vsupply) i(vclock_meter)
+.endc
+.end
+"""
+
+
+def check(corner, mhz):
+    """Division by 2 and 16 after reset, falling clk edges from release to the first fb edge, supply current, clk charge."""
+    folder = corner.folder / f"f{mhz}"
+    spice.run(deck(corner, mhz), folder, "divider")
+    table = spice.wrdata(folder / "divider.txt", 6)
+    time, clock, div2, div16, reset_b, supply, meter = table.T
+    half = corner.vdd / 2
+    release = measure.crossings(time, reset_b, half, "rise")[0]
+    clock_edges = measure.crossings(time, clock, half, "rise")
+    div2_edges = measure.crossings(time, div2, half, "rise")
+    div16_edges = measure.crossings(time, div16, half, "rise")
+    div2_edges = div2_edges[div2_edges > release]
+    div16_edges = div16_edges[div16_edges > release]
+    clock_after = clock_edges[clock_edges > release]
+    falling = measure.crossings(time, clock, half, "fall")
+    if div16_edges.size < 3 or div2_edges.size < 3:
+        return {"ok": False}
+    ok = pump.divides(clock_after, div2_edges, 2) and pump.divides(clock_after, div16_edges, 16)
+    first = int(((falling > release) & (falling < div16_edges[0])).sum())
+    current = pump.mean_between(time, supply, div16_edges[0], div16_edges[-1])
+    rise = clock_edges[clock_edges > time[0] + 1e-9][0]
+    capacitance = pump.charge_capacitance(time, meter, corner.vdd, rise - 0.15e-9, rise + 0.35e-9)
+    return {"ok": ok, "first": first, "current": current, "capacitance": capacitance}
+
+
+def main():
+    corner = spice.Corner()
+    results = {mhz: check(corner, mhz) for mhz in FREQUENCIES_MHZ}
+    for mhz in REQUIRED_MHZ:
+        if not results[mhz]["ok"]:
+            raise ValueError(f"the divider fails at {mhz} MHz")
+    working = [mhz for mhz in FREQUENCIES_MHZ if all(results[f]["ok"] for f in FREQUENCIES_MHZ if f <= mhz)]
+    firsts = {results[mhz]["first"] for mhz in REQUIRED_MHZ}
+    if len(firsts) != 1:
+        raise ValueError(f"fb starts after {sorted(firsts)} falling clk edges depending on frequency")
+    spice.figure("f_max_tested_mhz", max(working))
+    spice.figure("reset_first_edge_cycles", firsts.pop())
+    spice.figure("current_400_ua", results[400]["current"] * 1e6)
+    spice.figure("clk_cap_ff", results[400]["capacitance"] * 1e15)
+    spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

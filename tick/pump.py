@@ -1,0 +1,139 @@
+"""Measurements of the pfd, charge-pump and divider block benches."""
+
+import numpy
+
+from tick import measure
+
+
+def _table(name, values, size=None, minimum=2):
+    """Return values as a finite one-dimensional array, of `size` entries when given."""
+    array = measure._vector(name, values, minimum)
+    if size is not None and array.size != size:
+        raise ValueError(f"{name} has {array.size} values, {size} expected")
+    return array
+
+
+def mismatch_pct(up, down):
+    """100 (up - down) / mean of the two, point by point."""
+    up = _table("up", up, minimum=1)
+    down = _table("down", down, up.size, minimum=1)
+    if numpy.any(up <= 0) or numpy.any(down <= 0):
+        raise ValueError("a pump current is zero or flows the wrong way")
+    return 100 * (up - down) / (0.5 * (up + down))
+
+
+def window(vctrl, up, down, tracking, centre, mismatch_limit_pct=10.0, tracking_limit=0.010):
+    """Lowest and highest vctrl of the unbroken range around centre where the currents match and the dump tracks.
+
+    up and down are the pump's output currents, tracking the dump node minus vctrl, all sampled at vctrl.
+    Raises when centre itself fails or the range runs into either end of the sweep.
+    """
+    vctrl = _table("vctrl", vctrl)
+    if numpy.any(numpy.diff(vctrl) <= 0):
+        raise ValueError("vctrl is not strictly increasing")
+    tracking = _table("tracking", tracking, vctrl.size)
+    mismatch = mismatch_pct(up, down)
+    if mismatch.size != vctrl.size:
+        raise ValueError(f"vctrl has {vctrl.size} points and the currents {mismatch.size}")
+    centre = measure._scalar("centre", centre)
+    if not vctrl[0] < centre < vctrl[-1]:
+        raise ValueError(f"centre {centre:g} V lies outside the sweep")
+
+    good = (numpy.abs(mismatch) <= mismatch_limit_pct) & (numpy.abs(tracking) <= tracking_limit)
+    middle = int(numpy.argmin(numpy.abs(vctrl - centre)))
+    if not good[middle]:
+        raise ValueError(f"the pump fails at the centre ({mismatch[middle]:+.1f}% mismatch, "
+                         f"{tracking[middle] * 1e3:+.1f} mV tracking)")
+    low = middle
+    while low > 0 and good[low - 1]:
+        low -= 1
+    high = middle
+    while high < vctrl.size - 1 and good[high + 1]:
+        high += 1
+    if low == 0 or high == vctrl.size - 1:
+        raise ValueError("the window runs into the end of the sweep, so the sweep must be widened")
+    return float(vctrl[low]), float(vctrl[high])
+
+
+def worst_over(vctrl, values, low, high):
+    """The value of largest magnitude, sign kept, among the points with low <= vctrl <= high."""
+    vctrl = _table("vctrl", vctrl)
+    values = _table("values", values, vctrl.size)
+    low = measure._scalar("low", low)
+    high = measure._scalar("high", high)
+    inside = (vctrl >= low) & (vctrl <= high)
+    if not numpy.any(inside):
+        raise ValueError(f"no point lies between {low:g} and {high:g} V")
+    picked = values[inside]
+    return float(picked[numpy.argmax(numpy.abs(picked))])
+
+
+def at(vctrl, values, point):
+    """values linearly interpolated at vctrl = point, which must lie inside the sweep."""
+    vctrl = _table("vctrl", vctrl)
+    values = _table("values", values, vctrl.size)
+    point = measure._scalar("point", point)
+    if numpy.any(numpy.diff(vctrl) <= 0):
+        raise ValueError("vctrl is not strictly increasing")
+    if not vctrl[0] <= point <= vctrl[-1]:
+        raise ValueError(f"{point:g} V lies outside the sweep")
+    return float(numpy.interp(point, vctrl, values))
+
+
+def pulse_widths(time, signal, level):
+    """Width of every complete high pulse, from a rising crossing of level to the next falling one."""
+    rises = measure.crossings(time, signal, level, "rise")
+    falls = measure.crossings(time, signal, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no complete pulse crosses the level")
+    return numpy.array(widths)
+
+
+def delays(start_edges, end_edges, limit):
+    """For each start edge, the time to the first end edge after it, which must come within limit."""
+    start_edges = measure._edges("start_edges", start_edges)
+    end_edges = measure._edges("end_edges", end_edges)
+    limit = measure._positive("limit", limit)
+    result = []
+    for start in start_edges:
+        later = end_edges[end_edges > start]
+        if later.size == 0 or later[0] - start > limit:
+            raise ValueError(f"the edge at {start:.6g} s has no answer within {limit:g} s")
+        result.append(later[0] - start)
+    return numpy.array(result)
+
+
+def divides(clock_edges, divided_edges, ratio, tolerance=0.02):
+    """True when every period of the divided edges is ratio clock periods within the relative tolerance."""
+    clock = measure.periods(clock_edges)
+    divided = measure.periods(divided_edges)
+    ratio = measure._count("ratio", ratio, 2)
+    tolerance = measure._positive("tolerance", tolerance)
+    expected = ratio * numpy.median(clock)
+    return bool(numpy.all(numpy.abs(divided / expected - 1) <= tolerance))
+
+
+def mean_between(time, values, start, stop):
+    """Time average of values from start to stop."""
+    time = _table("time", time)
+    values = _table("values", values, time.size)
+    start = measure._scalar("start", start)
+    stop = measure._scalar("stop", stop)
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time is not sorted")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"{start:g} to {stop:g} s is not inside the run")
+    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    sampled = numpy.interp(grid, time, values)
+    return float(numpy.sum(0.5 * (sampled[1:] + sampled[:-1]) * numpy.diff(grid)) / (stop - start))
+
+
+def charge_capacitance(time, current, swing, start, stop):
+    """Capacitance that takes the charge of current from start to stop over a voltage swing."""
+    swing = measure._positive("swing", swing)
+    return mean_between(time, current, start, stop) * (stop - start) / swing
