@@ -1,0 +1,233 @@
+import pathlib
+
+import numpy
+import pytest
+
+from tick import loop
+
+CASES = pathlib.Path(__file__).parent / "cases"
+T_REF = 40e-9
+PLAN = dict(pump_current=30e-6, resistance=10.8e3, c1=59e-12, kvco=310e6)
+
+
+def integrator_crossover(pump_current, resistance, c1, kvco, divide=16):
+    """Exact crossover and margin of the loop with no c2 and no sampling lag."""
+    a = pump_current * kvco / (divide * c1)
+    tau = resistance * c1
+    omega = numpy.sqrt((a**2 * tau**2 + numpy.sqrt(a**4 * tau**4 + 4 * a**2)) / 2)
+    return omega / (2 * numpy.pi), numpy.degrees(numpy.arctan(omega * tau))
+
+
+# crossover and phase margin
+
+def test_crossover_matches_closed_form():
+    fc, margin = loop.crossover(c2=0, reference=1e30, **PLAN)
+    expected_fc, expected_margin = integrator_crossover(**PLAN)
+    assert fc == pytest.approx(expected_fc, rel=1e-6)
+    assert margin == pytest.approx(expected_margin, abs=1e-4)
+    assert 0.9e6 < fc < 1.1e6
+
+
+def test_crossover_scales_with_pump_current():
+    low, _ = loop.crossover(c2=0, reference=1e30, **(PLAN | {"pump_current": 15e-6}))
+    high, _ = loop.crossover(c2=0, reference=1e30, **PLAN)
+    assert 1.8 < high / low < 2
+
+
+def test_sampling_lag_takes_its_share_of_margin():
+    fc, lagged = loop.crossover(c2=0, reference=25e6, **PLAN)
+    _, free = loop.crossover(c2=0, reference=1e30, **PLAN)
+    assert lagged == pytest.approx(free - 180 * fc / 25e6, abs=1e-4)
+
+
+def test_second_capacitor_costs_margin():
+    _, bare = loop.crossover(c2=0, **PLAN)
+    _, filtered = loop.crossover(c2=3.7e-12, **PLAN)
+    assert 10 < bare - filtered < 16
+
+
+def test_crossover_rejects_bad_values():
+    with pytest.raises(ValueError):
+        loop.crossover(**(PLAN | {"resistance": -1}), c2=3.7e-12)
+    with pytest.raises(ValueError):
+        loop.crossover(c2=-1e-12, **PLAN)
+    with pytest.raises(ValueError):
+        loop.crossover(c2=None, **PLAN)
+    with pytest.raises(ValueError):
+        loop.loop_gain([], c2=0, **PLAN)
+
+
+# first edge
+
+def pulse():
+    time = numpy.array([0, 1e-9, 1.1e-9, 2e-9, 2.05e-9, 5e-9])
+    return time, numpy.array([0, 0, 1.2, 1.2, 0, 0])
+
+
+def test_first_edge_after_rise_and_fall():
+    time, signal = pulse()
+    assert loop.first_edge_after(time, signal, 0.6, 0) == pytest.approx(1.05e-9)
+    assert loop.first_edge_after(time, signal, 0.6, 0, "fall") == pytest.approx(2.025e-9)
+
+
+def test_first_edge_after_none_left():
+    time, signal = pulse()
+    with pytest.raises(ValueError):
+        loop.first_edge_after(time, signal, 0.6, 1.5e-9)
+    with pytest.raises(ValueError):
+        loop.first_edge_after(time, signal, 0.6, 0, "up")
+
+
+# settling time
+
+def test_settling_time_from_last_excursion():
+    reference = numpy.arange(6) * T_REF + 5e-9
+    errors = numpy.array([-3e-9, 1e-9, 0.2e-9, 40e-12, -30e-12, 20e-12])
+    assert loop.settling_time(reference, errors, 50e-12) == pytest.approx(3 * T_REF)
+    errors = numpy.array([3e-9, 10e-12, 0.2e-9, -10e-12, 10e-12, 10e-12])
+    assert loop.settling_time(reference, errors, 50e-12) == pytest.approx(3 * T_REF)
+
+
+def test_settling_time_already_settled():
+    reference = numpy.arange(4) * T_REF
+    assert loop.settling_time(reference, numpy.full(4, 10e-12), 50e-12) == 0
+
+
+def test_settling_time_not_settled_or_garbled():
+    reference = numpy.arange(4) * T_REF
+    with pytest.raises(ValueError):
+        loop.settling_time(reference, numpy.array([1e-9, 0, 0, 60e-12]), 50e-12)
+    with pytest.raises(ValueError):
+        loop.settling_time(reference, numpy.zeros(3), 50e-12)
+    with pytest.raises(ValueError):
+        loop.settling_time(reference[::-1], numpy.zeros(4), 50e-12)
+    with pytest.raises(ValueError):
+        loop.settling_time(reference, [0, 0, numpy.nan, 0], 50e-12)
+
+
+# cycle means
+
+def test_cycle_means_of_a_ramp():
+    time = numpy.sort(numpy.random.default_rng(3).uniform(0, 100e-9, 400))
+    time[0], time[-1] = 0, 100e-9
+    edges = numpy.array([10e-9, 50e-9, 90e-9])
+    means = loop.cycle_means(time, 2 * time / 1e-9, edges)
+    assert means == pytest.approx([60, 140], rel=1e-3)
+
+
+def test_cycle_means_edges_outside_or_mismatched():
+    time = numpy.linspace(0, 100e-9, 11)
+    with pytest.raises(ValueError):
+        loop.cycle_means(time, time, [50e-9, 120e-9])
+    with pytest.raises(ValueError):
+        loop.cycle_means(time, time[:-1], [10e-9, 50e-9])
+
+
+# points per cycle
+
+def test_points_per_cycle():
+    assert loop.points_per_cycle(1001, 100e-9, 400e6) == pytest.approx(25)
+
+
+def test_points_per_cycle_garbled():
+    for points, duration, frequency in ((1, 100e-9, 400e6), (True, 100e-9, 400e6), (1001.0, 100e-9, 400e6),
+                                        (1001, 0, 400e6), (1001, 1e-9, 400e6), (1001, 100e-9, numpy.nan)):
+        with pytest.raises(ValueError):
+            loop.points_per_cycle(points, duration, frequency)
+
+
+# trace file
+
+def test_trace_round_trip(tmp_path):
+    reference = numpy.arange(5) * T_REF + 1e-9
+    errors = numpy.array([-3e-9, 1e-9, -0.2e-9, 10e-12, 5e-12])
+    vctrl = numpy.array([0.62, 0.6, 0.61, 0.605, 0.605])
+    loop.write_trace(tmp_path / "trace.txt", reference, errors, vctrl)
+    read = loop.read_trace(tmp_path / "trace.txt")
+    for got, expected in zip(read, (reference, errors, vctrl)):
+        assert got == pytest.approx(expected, rel=1e-8)
+
+
+def test_trace_write_mismatched(tmp_path):
+    with pytest.raises(ValueError):
+        loop.write_trace(tmp_path / "trace.txt", [0, 1e-9], [0], [0.6, 0.6])
+
+
+def test_trace_read_missing_and_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        loop.read_trace(tmp_path / "absent.txt")
+    with pytest.raises(ValueError):
+        loop.read_trace(CASES / "loop_trace_garbled.txt")
+    with pytest.raises(ValueError):
+        loop.read_trace(CASES / "loop_trace_no_header.txt")
+
+
+# fitted oscillator
+
+def test_fit_tuning_recovers_a_quadratic():
+    vctrl = numpy.linspace(0.5, 0.7, 5)
+    frequency = 400e6 + 310e6 * (vctrl - 0.6) - 200e6 * (vctrl - 0.6) ** 2
+    coefficients = loop.fit_tuning(vctrl, frequency)
+    assert numpy.polynomial.polynomial.polyval(0.6, coefficients) == pytest.approx(400e6, rel=1e-9)
+    slope = numpy.polynomial.polynomial.polyval(0.6, numpy.polynomial.polynomial.polyder(coefficients))
+    assert slope == pytest.approx(310e6, rel=1e-6)
+
+
+def test_fit_tuning_rejects_bad_tables():
+    vctrl = numpy.linspace(0.5, 0.7, 5)
+    with pytest.raises(ValueError):
+        loop.fit_tuning(vctrl, 400e6 - 310e6 * (vctrl - 0.6))
+    with pytest.raises(ValueError):
+        loop.fit_tuning(vctrl[::-1], 400e6 + 310e6 * (vctrl - 0.6))
+    with pytest.raises(ValueError):
+        loop.fit_tuning(vctrl[:3], [390e6, 400e6, 410e6])
+    with pytest.raises(ValueError):
+        loop.fit_tuning(vctrl, [380e6, 390e6, 400e6, 440e6, 441e6])
+
+
+# count and correction
+
+def test_counts_between():
+    fast = numpy.arange(0, 100) * 2.5e-9 + 0.3e-9
+    slow = numpy.array([1e-9, 41e-9, 81e-9, 101e-9, 201e-9])
+    assert list(loop.counts_between(fast, slow)) == [16, 16, 8, 40]
+
+
+def test_counts_between_short_train():
+    with pytest.raises(ValueError):
+        loop.counts_between(numpy.arange(10) * 2.5e-9 + 1e-9, [0, 40e-9])
+    with pytest.raises(ValueError):
+        loop.counts_between([], [0, 40e-9])
+
+
+def test_corrects_either_sign():
+    early = numpy.array([-539, -660, -726, -764, -765]) * 1e-12
+    falling = [0.5938, 0.5917, 0.5903, 0.5894, 0.5889]
+    assert loop.corrects(early, falling)
+    assert loop.corrects(-early, falling[::-1])
+    assert not loop.corrects(early, falling[::-1])
+    assert not loop.corrects(-early, falling)
+
+
+def test_corrects_error_shrinking_while_period_settles():
+    early = numpy.array([-1039, -921, -759, -596, -440]) * 1e-12
+    assert loop.corrects(early, [0.6249, 0.6213, 0.6201, 0.6199, 0.6203])
+
+
+def test_corrects_period_must_turn():
+    steady = [0.59, 0.589, 0.588, 0.587, 0.586]
+    assert not loop.corrects(numpy.array([-500, -600, -700, -800, -900]) * 1e-12, steady)
+    assert not loop.corrects(numpy.array([-500, -450, -450, -500, -600]) * 1e-12, steady)
+    early = numpy.array([-539, -660, -726, -764, -765]) * 1e-12
+    assert not loop.corrects(early, [0.5938, 0.5917, 0.5950, 0.5894, 0.5889])
+
+
+def test_corrects_garbled():
+    with pytest.raises(ValueError):
+        loop.corrects([0.5e-9, 0.3e-9, 0.2e-9], [0.6, 0.61, 0.62], cycles=3)
+    with pytest.raises(ValueError):
+        loop.corrects([0, 0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9], [0.6] * 5)
+    with pytest.raises(ValueError):
+        loop.corrects([0.5e-9, numpy.nan, 0.1e-9, 0.1e-9, 0], [0.6] * 5)
+    with pytest.raises(ValueError):
+        loop.corrects([0.5e-9, 0.4e-9, 0.3e-9, 0.2e-9, 0.1e-9], [0.6] * 4)
