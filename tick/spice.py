@@ -12,6 +12,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # ngspice reports most deck faults on stdout and still exits 0
 FATAL = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular matrix|timestep too small"
@@ -44,10 +45,12 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
     def preamble(self, title, top=True):
-        """Title, corner header, the bench's cells (with their kit cells) and, with top, the loop's wiring."""
+        """Title, corner header, the bench's cells, kit cells for the fixture and, with top, the loop's wiring."""
+        # the kit library comes after the netlist because ngspice keeps a subcircuit's first definition
         lines = [title,
                  f".include {self.header}",
-                 f".include {self.netlist}"]
+                 f".include {self.netlist}",
+                 f".include {STDCELLS}"]
         if top:
             lines.append(f".include {ROOT / 'spice' / 'pll.spice'}")
         return "\n".join(lines) + "\n"

@@ -1,0 +1,168 @@
+import pathlib
+
+import numpy
+import pytest
+
+from tick import ring, spice
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+class Corner:
+    name = "tt_1v20_25c"
+    vdd = VDD
+
+
+def square(frequency, start, stop, step=5e-12, duty=0.5, rise=40e-12):
+    """A trapezoid clock that is low until start, then runs at frequency."""
+    time = numpy.arange(0, stop, step)
+    phase = numpy.where(time >= start, ((time - start) * frequency) % 1, 0.0)
+    high = (phase >= 1 - duty).astype(float)
+    kernel = numpy.ones(max(1, int(rise / step))) / max(1, int(rise / step))
+    return time, VDD * numpy.convolve(high, kernel, mode="same")
+
+
+def write_wrdata(path, time, columns):
+    rows = numpy.column_stack([numpy.column_stack([time, column]) for column in columns])
+    numpy.savetxt(path, rows)
+    return path
+
+
+def test_window_follows_the_supply():
+    assert ring.window(Corner()) == pytest.approx((0.35, 0.90))
+
+
+def test_band_levels_bit_order():
+    assert ring.band_levels(Corner(), 5) == [VDD, 0.0, VDD, 0.0]
+    assert ring.band_levels(Corner(), 8) == [0.0, 0.0, 0.0, VDD]
+
+
+@pytest.mark.parametrize("band", [-1, 16, 2.5])
+def test_band_levels_out_of_range(band):
+    with pytest.raises(ValueError):
+        ring.band_levels(Corner(), band)
+
+
+def test_nearest_band_both_orders():
+    assert ring.nearest_band({6: 380.0, 7: 405.0}, 400) == 7
+    assert ring.nearest_band({6: 396.0, 7: 425.0}, 400) == 6
+
+
+def test_nearest_band_empty():
+    with pytest.raises(ValueError):
+        ring.nearest_band({}, 400)
+
+
+def test_measure_known_frequency_and_currents(tmp_path):
+    time, ph0 = square(400e6, 1e-9, 40e-9)
+    ring_current = numpy.full_like(time, -2e-3)
+    bias_current = numpy.full_like(time, -0.25e-3)
+    load_current = numpy.full_like(time, -0.5e-3)
+    path = write_wrdata(tmp_path / "point.txt", time, [ph0, ring_current, bias_current, load_current])
+    result, estimate = ring._measure(Corner(), path)
+    assert result["hz"] == pytest.approx(400e6, rel=1e-3)
+    assert estimate == pytest.approx(400e6, rel=1e-3)
+    assert result["ring_a"] == pytest.approx(2e-3)
+    assert result["bias_a"] == pytest.approx(0.25e-3)
+    assert result["load_a"] == pytest.approx(0.5e-3)
+
+
+def test_measure_too_few_cycles_gives_an_estimate_only(tmp_path):
+    time, ph0 = square(200e6, 1e-9, 30e-9)
+    zero = numpy.zeros_like(time)
+    result, estimate = ring._measure(Corner(), write_wrdata(tmp_path / "point.txt", time, [ph0, zero, zero, zero]))
+    assert result is None
+    assert estimate == pytest.approx(200e6, rel=1e-2)
+
+
+def test_measure_dead_ring_gives_nothing(tmp_path):
+    time = numpy.arange(0, 20e-9, 10e-12)
+    flat = numpy.zeros_like(time)
+    assert ring._measure(Corner(), write_wrdata(tmp_path / "point.txt", time, [flat] * 4)) == (None, None)
+
+
+@pytest.mark.parametrize("name", ["ring_wrdata_garbled.txt", "ring_wrdata_three_vectors.txt", "ring_missing.txt"])
+def test_measure_bad_file(name):
+    with pytest.raises(spice.SimulationError):
+        ring._measure(Corner(), CASES / name)
+
+
+def test_started_clean_start():
+    time, ph0 = square(400e6, 2.5e-9, 45e-9)
+    assert ring.started(time, ph0, VDD, 2e-9, 400e6) == 1
+
+
+def test_started_judges_the_settled_cycles():
+    time, settled = square(400e6, 2.5e-9, 45e-9)
+    _, early = square(300e6, 2.5e-9, 45e-9)
+    signal = numpy.where(time < 15e-9, early, settled)
+    assert ring.started(time, signal, VDD, 2e-9, 400e6) == 1
+    assert ring.started(time, signal, VDD, 2e-9, 300e6) == 0
+
+
+def test_started_wrong_frequency():
+    time, ph0 = square(400e6, 2.5e-9, 80e-9)
+    assert ring.started(time, ph0, VDD, 2e-9, 200e6) == 0
+    assert ring.started(time, ph0, VDD, 2e-9, 800e6) == 0
+
+
+def test_started_edges_before_enable():
+    time, ph0 = square(400e6, 0.5e-9, 45e-9)
+    assert ring.started(time, ph0, VDD, 2e-9, 400e6) == 0
+
+
+def test_started_late():
+    time, ph0 = square(400e6, 6e-9, 50e-9)
+    assert ring.started(time, ph0, VDD, 2e-9, 400e6) == 0
+
+
+def test_started_never():
+    time = numpy.arange(0, 50e-9, 10e-12)
+    assert ring.started(time, numpy.zeros_like(time), VDD, 2e-9, 400e6) == 0
+
+
+def test_started_run_too_short():
+    time, ph0 = square(400e6, 2.5e-9, 20e-9)
+    with pytest.raises(ValueError):
+        ring.started(time, ph0, VDD, 2e-9, 400e6)
+
+
+def test_started_garbled_signal():
+    time, ph0 = square(400e6, 2.5e-9, 45e-9)
+    ph0[100] = numpy.nan
+    with pytest.raises(ValueError):
+        ring.started(time, ph0, VDD, 2e-9, 400e6)
+
+
+def test_table_round_trip(tmp_path):
+    table = numpy.array([[125.0, 214.0, 297.0], [150.5, 240.25, 320.0]])
+    ring.write_table(tmp_path / "tuning.txt", Corner(), [0.35, 0.628, 0.9], table)
+    name, vctrls, read = ring.read_table(tmp_path / "tuning.txt")
+    assert name == "tt_1v20_25c"
+    assert vctrls == pytest.approx([0.35, 0.628, 0.9])
+    assert read == pytest.approx(table)
+
+
+@pytest.mark.parametrize("name", ["ring_table_ragged.txt", "ring_table_no_header.txt", "ring_table_bands_skip.txt"])
+def test_table_garbled(name):
+    with pytest.raises(ValueError):
+        ring.read_table(CASES / name)
+
+
+def test_table_missing():
+    with pytest.raises(FileNotFoundError):
+        ring.read_table(CASES / "ring_missing.txt")
+
+
+def test_guesses_from_rows_below():
+    assert ring._guesses(numpy.zeros((0, 3)), 3) == [ring.FIRST_GUESS_HZ] * 3
+    assert ring._guesses(numpy.array([[100e6, 200e6]]), 2) == pytest.approx([110e6, 220e6])
+    rows = numpy.array([[100e6, 200e6], [120e6, 220e6]])
+    assert ring._guesses(rows, 2) == pytest.approx([144e6, 242e6])
+
+
+def test_temperatures_from_log():
+    log = "Circuit: * x\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+    assert ring._temperatures(log) == [-40.0, 125.0]
+    assert ring._temperatures("no analysis here") == []

@@ -1,0 +1,375 @@
+"""Open-loop runs of the ring: the vco and bias with four lanes' input buffers on every tap."""
+
+import pathlib
+
+import numpy
+
+from tick import measure, spice
+
+TAPS = 16
+LANES = 4
+MUX_LOAD = 15e-15
+WINDOW_BOTTOM = 0.35
+WINDOW_HEADROOM = 0.30
+EDGE = 80e-12
+ENABLE_AT = 0.3e-9
+SKIP_EDGES = 2
+CYCLES = 5
+STEPS_PER_CYCLE = 50
+FIRST_GUESS_HZ = 135e6
+VCTRL_SHARE = 0.75
+BAND_STEP = 1.1
+GUESS_TOLERANCE = 0.15
+RETRIES = 3
+
+# the step is held by maxstep, so a looser truncation test only drops edge points (0.02% in frequency)
+OPTIONS = ".options method=trap trtol=20"
+
+
+def window(corner):
+    """Ends of the control window at the corner's supply, in volts."""
+    return WINDOW_BOTTOM, corner.vdd - WINDOW_HEADROOM
+
+
+def fixture(corner, enable_at=None):
+    """Supplies, bias, vco, tap loads and the control sources; band and vctrl are set by alter.
+
+    en is held high, or rises at enable_at when given.
+    """
+    vdd = corner.vdd
+    taps = " ".join(f"ph{k}" for k in range(TAPS))
+    lines = [f"vring vdd_ring 0 {vdd:.4g}",
+             f"vbias vdd_bias 0 {vdd:.4g}",
+             f"vload vdd_load 0 {vdd:.4g}",
+             "vpd pd_source 0 0",
+             "rpd pd_source pd 5k",
+             "xbias vdd_bias 0 pd nring ncp pcp vmid bias",
+             "xncp vdd_bias ncp 0 0 sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ pump mirror input",
+             "xpcp 0 pcp vdd_bias vdd_bias sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ pump mirror input",
+             "vvctrl vctrl_source 0 0.6",
+             "rvctrl vctrl_source vctrl 10k"]
+    for bit in range(4):
+        lines += [f"vb{bit} b{bit}_source 0 0", f"rb{bit} b{bit}_source b{bit} 5k"]
+    if enable_at is None:
+        lines.append(f"ven en_source 0 {vdd:.4g}")
+    else:
+        lines.append(f"ven en_source 0 pulse(0 {vdd:.4g} {enable_at:.4g} {EDGE:.4g} {EDGE:.4g} 1 2)")
+    lines += ["ren en_source en 5k",
+              f"xvco vdd_ring 0 vctrl b0 b1 b2 b3 nring en {taps} vco"]
+    for k in range(TAPS):
+        lines.append(f"xlanes{k} vdd_load 0 ph{k} ph{k}_lanes lane_input m={LANES}")
+        lines.append(f"cmux{k} ph{k}_lanes 0 {LANES * MUX_LOAD:.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def _forced(corner, card):
+    """The state that en low forces (every q low, every qb high) as a .nodeset or .ic card."""
+    nodes = " ".join(f"v(xvco.q{k})=0 v(xvco.qb{k})={corner.vdd:.4g}" for k in range(8))
+    return f"{card} {nodes}"
+
+
+def band_levels(corner, band):
+    """Source levels of b0 to b3 for a band number."""
+    if not 0 <= band < 16 or int(band) != band:
+        raise ValueError(f"band {band!r} is not 0 to 15")
+    return [corner.vdd if int(band) >> bit & 1 else 0.0 for bit in range(4)]
+
+
+def _transient(guess_hz):
+    """Time step and stop time for a point whose frequency is about guess_hz."""
+    period = 1 / guess_hz
+    step = period / STEPS_PER_CYCLE
+    stop = ENABLE_AT + (SKIP_EDGES + CYCLES + 2) * period
+    return step, stop
+
+
+def _deck(corner, points, temp, tag):
+    """One deck that runs every (band, vctrl, guess) point in turn and writes ph0 and supply currents."""
+    lines = [corner.preamble(f"* ring open loop, {corner.name}", top=False), fixture(corner, ENABLE_AT),
+             _forced(corner, ".nodeset"), OPTIONS, ".control", "set num_threads=1"]
+    if temp is not None:
+        lines.append(f"option temp={temp:g}")
+    for index, (band, vctrl, guess) in enumerate(points):
+        step, stop = _transient(guess)
+        for bit, level in enumerate(band_levels(corner, band)):
+            lines.append(f"alter vb{bit} dc={level:.4g}")
+        lines.append(f"alter vvctrl dc={vctrl:.5g}")
+        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        lines.append(f"wrdata {tag}_{index}.txt v(ph0) i(vring) i(vbias) i(vload)")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _temperatures(log):
+    """Analysis temperatures that ngspice reports in its log."""
+    found = []
+    for line in log.splitlines():
+        if "Doing analysis at TEMP" in line:
+            found.append(float(line.split("=")[1].split()[0]))
+    return found
+
+
+def _measure(corner, path):
+    """Frequency in Hz and mean ring, bias and load supply currents in A over the measured cycles."""
+    table = spice.wrdata(path, 4)
+    time, ph0 = table[:, 0], table[:, 1]
+    edges = measure.crossings(time, ph0, corner.vdd / 2, "rise", hysteresis=0.1 * corner.vdd)
+    used = edges[edges > ENABLE_AT][SKIP_EDGES:]
+    if used.size < CYCLES + 1:
+        estimate = (used.size - 1) / (used[-1] - used[0]) if used.size >= 2 else None
+        return None, estimate
+    used = used[:CYCLES + 1]
+    hz = CYCLES / (used[-1] - used[0])
+    window_mask = (time >= used[0]) & (time <= used[-1])
+    span = time[window_mask]
+    currents = [-numpy.trapezoid(table[window_mask, column], span) / (span[-1] - span[0]) for column in (2, 3, 4)]
+    return {"hz": hz, "ring_a": currents[0], "bias_a": currents[1], "load_a": currents[2]}, hz
+
+
+def run_points(corner, folder, points, temp=None, tag="ring"):
+    """Measure each (band, vctrl) point and return one dict per point.
+
+    Each point starts from the state that en low forces, with en raised at ENABLE_AT as the sequencer
+    does. A point whose frequency is far from its guess, or that gives too few cycles, is run again with
+    the measured estimate, at most RETRIES times, so every figure comes from about STEPS_PER_CYCLE steps
+    a cycle.
+    """
+    pending = [(band, vctrl, guess) for band, vctrl, guess in points]
+    results = [None] * len(pending)
+    order = list(range(len(pending)))
+    for attempt in range(RETRIES + 1):
+        if not order:
+            break
+        name = f"{tag}_{attempt}"
+        log = spice.run(_deck(corner, [pending[i] for i in order], temp, name), folder, name)
+        if temp is not None:
+            seen = _temperatures(log)
+            if not seen or any(abs(value - temp) > 1e-6 for value in seen):
+                raise spice.SimulationError(f"{name}: ngspice did not report running at {temp:g} C")
+        again = []
+        for slot, index in enumerate(order):
+            band, vctrl, guess = pending[index]
+            try:
+                result, estimate = _measure(corner, folder / f"{name}_{slot}.txt")
+            except ValueError as error:
+                raise spice.SimulationError(f"{name}, band {band}, vctrl {vctrl:g} V: {error}") from None
+            close = estimate is not None and abs(estimate / guess - 1) <= GUESS_TOLERANCE
+            if result is not None and close:
+                results[index] = dict(result, band=band, vctrl=vctrl)
+                continue
+
+            # a low guess gives a longer run with a finer step
+            if estimate is None:
+                estimate = guess / 3
+            elif result is None:
+                estimate *= 1 - GUESS_TOLERANCE
+            pending[index] = (band, vctrl, estimate)
+            again.append(index)
+        order = again
+    if order:
+        band, vctrl, _ = pending[order[0]]
+        raise spice.SimulationError(f"band {band} at vctrl {vctrl:g} V gave no steady frequency after {RETRIES} reruns")
+    return results
+
+
+def _guesses(lower, count):
+    """Frequency guesses for the next band from the rows already measured below it, in Hz.
+
+    Two rows give the ratio between bands, one row a step of BAND_STEP and none FIRST_GUESS_HZ.
+    """
+    if len(lower) == 0:
+        return [FIRST_GUESS_HZ] * count
+    if len(lower) == 1:
+        return list(lower[-1] * BAND_STEP)
+    return list(lower[-1] * lower[-1] / lower[-2])
+
+
+def _first_row(corner, folder, band, vctrls, temp):
+    """Points of the first band one run at a time, each guessed from the one before, with VCTRL_SHARE
+    of the frequency taken as proportional to vctrl."""
+    results = []
+    guess = FIRST_GUESS_HZ
+    for index, vctrl in enumerate(vctrls):
+        if results:
+            guess = results[-1]["hz"] * (1 + VCTRL_SHARE * (vctrl / vctrls[index - 1] - 1))
+        results += run_points(corner, folder, [(band, vctrl, guess)], temp, tag=f"band{band}_point{index}")
+    return results
+
+
+def tuning(corner, folder, bands, vctrls, temp=None):
+    """Table of frequencies in MHz, one row a band and one column a vctrl value.
+
+    temp (in C) overrides the corner's temperature.
+    """
+    return tuning_records(corner, folder, bands, vctrls, temp)[0]
+
+
+def tuning_records(corner, folder, bands, vctrls, temp=None):
+    """tuning() with the run_points() record of every point, as (table, records by band and vctrl).
+
+    Bands are run from the lowest up, and each guess is the band below at the same vctrl, so most
+    points need a single run.
+    """
+    bands = [int(band) for band in bands]
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not bands or not vctrls:
+        raise ValueError("tuning needs at least one band and one vctrl value")
+    table = numpy.zeros((len(bands), len(vctrls)))
+    records = {}
+    for row, band in enumerate(bands):
+        if row == 0:
+            results = _first_row(corner, folder, band, vctrls, temp)
+        else:
+            points = [(band, vctrl, guess) for vctrl, guess in zip(vctrls, _guesses(table[:row] * 1e6, len(vctrls)))]
+            results = run_points(corner, folder, points, temp, tag=f"band{band}")
+        table[row] = [result["hz"] / 1e6 for result in results]
+        records.update({(band, vctrl): result for vctrl, result in zip(vctrls, results)})
+    return table, records
+
+
+def vmid(corner, folder):
+    """The bias block's vmid at the corner, from an operating point."""
+    deck = "\n".join([corner.preamble(f"* bias operating point, {corner.name}", top=False), fixture(corner), _forced(corner, ".nodeset"),
+                      ".control", "set num_threads=1", "op", "print v(vmid)", "quit", ".endc", ".end"]) + "\n"
+    log = spice.run(deck, folder, "vmid")
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "v(vmid)" and words[1] == "=":
+            value = float(words[2])
+            if 0 < value < corner.vdd:
+                return value
+            raise spice.SimulationError(f"vmid reads {value:g} V, outside the supply")
+    raise spice.SimulationError("the operating point printed no vmid")
+
+
+def nearest_band(frequencies, target):
+    """Band whose frequency is nearest the target, from a mapping of band to frequency."""
+    if not frequencies:
+        raise ValueError("no band frequencies given")
+    return min(sorted(frequencies), key=lambda band: (abs(frequencies[band] - target), band))
+
+
+def preset(corner, folder, target_mhz=400):
+    """Band nearest target_mhz at vmid, and the vctrl that gives target_mhz in that band, as (band, vctrl).
+
+    The band comes from a binary search like the sequencer's, with the neighbour above also measured;
+    vctrl comes from at most four secant steps, and may lie outside the window when the ring cannot
+    reach the target there.
+    """
+    centre = vmid(corner, folder)
+    measured = {}
+    runs = []
+
+    def at(band, vctrl):
+        guess = runs[-1] if runs else FIRST_GUESS_HZ
+        result = run_points(corner, folder, [(band, vctrl, guess)], tag=f"preset{len(runs)}")[0]
+        runs.append(result["hz"])
+        return result["hz"] / 1e6
+
+    # binary search at vmid
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | 1 << bit
+        measured[trial] = at(trial, centre)
+        if measured[trial] <= target_mhz:
+            band = trial
+    for neighbour in (band, band + 1):
+        if neighbour <= 15 and neighbour not in measured:
+            measured[neighbour] = at(neighbour, centre)
+    band = nearest_band({b: measured[b] for b in (band, band + 1) if b in measured}, target_mhz)
+
+    # secant on vctrl
+    v0, f0 = centre, measured[band]
+    v1 = centre + (0.1 if f0 < target_mhz else -0.1)
+    f1 = at(band, v1)
+    for _ in range(4):
+        if f1 == f0:
+            raise spice.SimulationError(f"band {band} does not tune between {v0:g} and {v1:g} V")
+        v2 = v1 + (target_mhz - f1) * (v1 - v0) / (f1 - f0)
+        v0, f0 = v1, f1
+        v1, f1 = v2, at(band, v2)
+        if abs(f1 / target_mhz - 1) < 1e-3:
+            return band, float(v1)
+    raise spice.SimulationError(f"band {band} did not reach {target_mhz} MHz within four secant steps")
+
+
+LATCHED = {f"q{k}": k % 2 == 0 for k in range(8)} | {f"qb{k}": k % 2 == 0 for k in range(8)}
+
+# en must stay low until the override has flushed all eight stages, 0.6 ns a stage in band 0 at ss
+START_WAIT = 10e-9
+START_LIMIT = 3e-9
+START_SETTLE = 5e-9
+START_TOLERANCE = 0.02
+
+
+def started(time, ph0, vdd, enable_at, expected_hz, start_limit=START_LIMIT, settle=START_SETTLE,
+            tolerance=START_TOLERANCE, cycles=CYCLES):
+    """1 when ph0 is quiet before enable_at, rises within start_limit after it, and runs at expected_hz
+    within tolerance over `cycles` periods once `settle` has passed; else 0."""
+    time = numpy.asarray(time, dtype=float)
+    enable_at = float(enable_at)
+    expected_hz = float(expected_hz)
+    if not expected_hz > 0 or not start_limit > 0 or not settle >= start_limit:
+        raise ValueError("expected_hz and start_limit must be above zero and settle at least start_limit")
+    edges = measure.crossings(time, ph0, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    if time[-1] < enable_at + settle + (cycles + 1) / expected_hz:
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, too early to judge the start")
+    if numpy.any(edges < enable_at):
+        return 0
+    if edges.size == 0 or edges[0] > enable_at + start_limit:
+        return 0
+    used = edges[edges > enable_at + settle]
+    if used.size < cycles + 1:
+        return 0
+    used = used[-(cycles + 1):]
+    hz = cycles / (used[-1] - used[0])
+    return int(abs(hz / expected_hz - 1) <= tolerance)
+
+
+def startup(corner, folder, band, vctrl, expected_hz):
+    """Start from the latched state with equal outputs in every stage, hold en low for START_WAIT,
+    raise it, and return started() of ph0 against expected_hz."""
+    period = 1 / expected_hz
+    step = period / STEPS_PER_CYCLE
+    stop = START_WAIT + START_SETTLE + (CYCLES + 2) * period
+    initial = " ".join(f"v(xvco.{node})={corner.vdd if high else 0:.4g}" for node, high in LATCHED.items())
+    lines = [corner.preamble(f"* ring start from the latched state, {corner.name}", top=False),
+             fixture(corner, START_WAIT),
+             f".ic {initial}", OPTIONS, ".control", "set num_threads=1"]
+    for bit, level in enumerate(band_levels(corner, band)):
+        lines.append(f"alter vb{bit} dc={level:.4g}")
+    lines += [f"alter vvctrl dc={vctrl:.5g}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              "wrdata startup.txt v(ph0) v(xvco.q0) v(xvco.qb0)", "quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "startup")
+    table = spice.wrdata(folder / "startup.txt", 3)
+    return started(table[:, 0], table[:, 1], corner.vdd, START_WAIT, expected_hz)
+
+
+def write_table(path, corner, vctrls, table):
+    """Write a tuning table as text: a comment line, the vctrl values, then one row a band."""
+    table = numpy.asarray(table, dtype=float)
+    lines = [f"# {corner.name} vdd={corner.vdd:g} MHz, one row a band",
+             "band " + " ".join(f"{vctrl:.4f}" for vctrl in vctrls)]
+    lines += [f"{band} " + " ".join(f"{value:.3f}" for value in row) for band, row in enumerate(table)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Read a tuning table written by write_table as (corner name, vctrl values, table in MHz)."""
+    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or lines[0][0] != "#" or lines[1][0] != "band":
+        raise ValueError(f"{path}: not a tuning table")
+    try:
+        vctrls = numpy.array([float(word) for word in lines[1][1:]])
+        rows = [[float(word) for word in line] for line in lines[2:]]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if any(len(row) != vctrls.size + 1 for row in rows):
+        raise ValueError(f"{path}: a row does not have {vctrls.size} frequencies")
+    bands = [row[0] for row in rows]
+    if bands != list(range(len(rows))):
+        raise ValueError(f"{path}: bands are not numbered 0 up")
+    table = numpy.array([row[1:] for row in rows])
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(table <= 0):
+        raise ValueError(f"{path}: a frequency is not finite and positive")
+    return lines[0][1], vctrls, table
