@@ -43,17 +43,28 @@ xvsw vsw pd_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u 
 cvmid vmid vss 10f  $ estimated wire load, 80 um
 
 * pump current, icp = vmid / rcp
-xca ca xcp cs cs sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ own well, so it works at vdd - vmid
-xcb cg vmid cs cs sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xct cs gp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2  $ twice the constant-gm current for the amplifier tail
-xcl ca ca vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror load, long for a low offset
-xcm cg ca vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ same as xcl
-xcpass xcp cg vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ same as the pcp diode
-xccap vdd cg vdd vdd sg13_lv_pmos w=10u l=10u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ compensation, dominant pole of the icp loop
-xrcp xcp vss vss rppd w=2u l=180u  $ 20.8 kohm at the loop filter's 2 um width, icp = 30 uA at typical
-xccopy ncp cg vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ copy of xcpass
+* the amplifier's pmos load runs near the current density of xcpass, so its diode sits where cg must and the systematic offset cancels
+xca ca xcp cs vss sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ small, its gate on xcp sets the second pole of the icp loop
+xcb cg vmid cs vss sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ same as xca
+xct cs gn vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=2  $ twice the constant-gm current for the amplifier tail
+xcl ca ca vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ a third of xcpass at about a third of its current
+xcm cg ca vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ same as xcl
+xcpass pass_drain cg vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ same as the pcp diode
+xcpass_cascode xcp ncp pass_drain pass_drain sg13_lv_pmos w=36u l=0.5u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u  $ gate on ncp, own well and wide, so xcpass keeps 0.3 V of drain room at ss
+xccap vdd cg vdd vdd sg13_lv_pmos w=20u l=20u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ compensation, dominant pole of the icp loop, under 10% undershoot at every corner
+xrcp xcp vss vss rppd w=2u l=160u  $ 20.8 kohm at the loop filter's 2 um width, icp = 30 uA at typical
+
+* ncp and pcp copies
+* every copy runs at its reference's drain voltage, because the lambda of these lv devices would otherwise set the ratio
+xccopy copy_drain cg vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ copy of xcpass
+xccopy_cascode ncp ncp copy_drain copy_drain sg13_lv_pmos w=36u l=0.5u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u  $ same as xcpass_cascode, so both drains sit together
 xncp ncp ncp vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ size fixed by the pump mirrors
-xpcopy pcp ncp vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ copy of xncp
+xstack_source stack_top cg vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ copy of xcpass
+xstack_cascode stack_top stack_top stack_middle vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ replica of xpcopy_cascode
+xstack_diode stack_middle stack_middle vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ replica of xncp, so pcp_foot settles at ncp
+cstack stack_top vss 3f  $ estimated wire load, 20 um and one via stack
+xpcopy pcp_foot ncp vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ copy of xncp
+xpcopy_cascode pcp stack_top pcp_foot vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ wide, so it stays saturated with 0.2 V across it at ss
 xpcp pcp pcp vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ size fixed by the pump mirrors
 
 * held off in power-down
