@@ -234,8 +234,8 @@ def check(corner, band, vctrl):
     spice.figure("check_initial_phase_error_ns", errors[0] * 1e9)
     spice.figure("check_final_phase_error_ns", errors[-1] * 1e9)
     spice.figure("check_ring_mhz", ring_frequency / 1e6)
-    spice.figure("check_points_per_cycle", loop.points_per_cycle(int(running.sum()), time[-1] - enable_at,
-                                                                  ring_frequency))
+    spice.figure("points_per_cycle", loop.points_per_cycle(int(running.sum()), time[-1] - enable_at,
+                                                            ring_frequency))
     spice.figure("check_cpu_minutes", cpu / 60)
     return count_right and correction_right
 
@@ -244,9 +244,7 @@ def main():
     corner = spice.Corner()
     cpu_before = spice.children_cpu_seconds()
 
-    band, vctrl = ring.preset(corner, corner.folder / "preset", TARGET_MHZ)
-    spice.figure("preset_band", band)
-    spice.figure("preset_vctrl", vctrl)
+    band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
 
     settled, final_vctrl = settling(corner, band, vctrl)
     checked = check(corner, band, final_vctrl)
@@ -256,8 +254,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("loop", main)

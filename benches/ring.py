@@ -53,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"ring: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("ring", main)

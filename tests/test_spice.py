@@ -84,3 +84,25 @@ def test_run_reads_a_divider(tmp_path):
     spice.run(deck, tmp_path, "divider", minutes=1)
     table = numpy.loadtxt(tmp_path / "out.txt", ndmin=2)
     assert table[0, 1] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_fill_replaces_every_placeholder():
+    text = spice.fill("tests/cases/fill_template.sp", vdd="1.2", load="2k")
+    assert "vsupply vdd 0 1.2\n" in text
+    assert "rload vdd out 2k\n" in text
+    assert "{{" not in text
+
+
+def test_fill_missing_value_raises():
+    with pytest.raises(spice.SimulationError, match="no value for \\['load'\\]"):
+        spice.fill("tests/cases/fill_template.sp", vdd="1.2")
+
+
+def test_fill_misspelt_value_raises():
+    with pytest.raises(spice.SimulationError, match="no placeholder for \\['lod'\\]"):
+        spice.fill("tests/cases/fill_template.sp", vdd="1.2", load="2k", lod="1k")
+
+
+def test_fill_missing_template_raises():
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.fill("tests/cases/no_such_template.sp")

@@ -293,6 +293,14 @@ def preset(corner, folder, target_mhz=400):
     raise spice.SimulationError(f"band {band} did not reach {target_mhz} MHz within four secant steps")
 
 
+def printed_preset(corner, target_mhz=400):
+    """preset() in the corner's own folder, with the band and vctrl printed as the bench's figures."""
+    band, vctrl = preset(corner, corner.folder / "preset", target_mhz)
+    spice.figure("preset_band", band)
+    spice.figure("preset_vctrl", vctrl)
+    return band, vctrl
+
+
 LATCHED = {f"q{k}": k % 2 == 0 for k in range(8)} | {f"qb{k}": k % 2 == 0 for k in range(8)}
 
 # en must stay low until the override has flushed all eight stages, 0.6 ns a stage in band 0 at ss

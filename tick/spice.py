@@ -5,6 +5,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 import time
 
 import numpy
@@ -54,6 +55,25 @@ class Corner:
         if top:
             lines.append(f".include {ROOT / 'spice' / 'pll.spice'}")
         return "\n".join(lines) + "\n"
+
+
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+
+
+def fill(path, **values):
+    """Text of the deck template at path (relative to the project root) with each {{name}} replaced by its value.
+
+    Raises when a placeholder has no value or a value has no placeholder, so a misspelt name can't pass.
+    """
+    path = ROOT / path
+    if not path.is_file():
+        raise SimulationError(f"deck template {path} is missing")
+    text = path.read_text()
+    names = set(PLACEHOLDER.findall(text))
+    missing, unused = names - values.keys(), values.keys() - names
+    if missing or unused:
+        raise SimulationError(f"{path.name}: no value for {sorted(missing)}, no placeholder for {sorted(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
 
 
 def run(deck, folder, name, minutes=30):
@@ -115,3 +135,13 @@ def figure(name, value, digits=6):
     if value is None or not numpy.isfinite(value):
         raise SimulationError(f"{name} has no finite value")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def bench(name, body):
+    """Run a bench's main function and exit with its code, or with 1 and a message when a run or a
+    measurement fails."""
+    try:
+        sys.exit(body())
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,4 @@
+* fill test deck
+vsupply vdd 0 {{vdd}}
+rload vdd out {{load}}
+.end
