@@ -45,6 +45,12 @@ class Corner:
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
 
+    def includes(self):
+        """Paths that a deck template includes: the corner header, the bench's cells, the kit's standard cells
+        and the loop's wiring, as placeholders for fill()."""
+        return {"header": self.header, "netlist": self.netlist, "stdcells": STDCELLS,
+                "wiring": ROOT / "spice" / "pll.spice"}
+
     def preamble(self, title, top=True):
         """Title, corner header, the bench's cells, kit cells for the fixture and, with top, the loop's wiring."""
         # the kit library comes after the netlist because ngspice keeps a subcircuit's first definition
