@@ -14,64 +14,20 @@ WINDOW_BOTTOM = 0.35
 WINDOW_HEADROOM = 0.30
 
 
-def levels():
-    """Logic levels for static pins, each from a kit inverter."""
-    return """vlow_in low_in 0 0
-vhigh_in high_in 0 {vdd}
-xhigh high low_in vdd 0 sg13g2_inv_1
-xlow low high_in vdd 0 sg13g2_inv_1
-"""
-
-
-def bias():
-    return """xbias vdd 0 low nring ncp pcp vmid bias
-cncp ncp 0 22f  $ estimated wire load, 200 um from the bias to the pump and two via stacks
-cpcp pcp 0 22f  $ estimated wire load, as ncp
-cvmid vmid 0 22f  $ estimated wire load, as ncp
-"""
+def fill(template, corner, **values):
+    includes = corner.includes()
+    del includes["wiring"]
+    return spice.fill(template, corner=corner.name, **includes, vdd=corner.vdd, **values)
 
 
 def sweep_deck(corner):
     """Three pumps on one bias: idle, up held on, down held on, with vctrl swept as a dc point."""
-    stop = corner.vdd - 0.05
-    return corner.preamble("charge_pump dc sweep", top=False) + levels().format(vdd=corner.vdd) + bias() + f"""
-vdd vdd 0 {corner.vdd}
-vsupply vdd vdd_idle 0
-vsweep sweep 0 0.6
-vidle sweep vctrl_idle 0
-vup sweep vctrl_up 0
-vdown sweep vctrl_down 0
-xidle vdd_idle 0 low high low high ncp pcp vmid low vctrl_idle charge_pump
-xup vdd 0 high low low high ncp pcp vmid low vctrl_up charge_pump
-xdown vdd 0 low high high low ncp pcp vmid low vctrl_down charge_pump
-
-.control
-set num_threads=1
-dc vsweep 0.15 {stop:.3f} {STEP}
-wrdata sweep.txt i(vup) i(vdown) v(xidle.dump) v(vmid) i(vsupply)
-.endc
-.end
-"""
+    return fill("benches/blocks/charge_pump_sweep.sp", corner, stop=f"{corner.vdd - 0.05:.3f}", step=STEP)
 
 
 def hold_deck(corner, start):
     """The pump in hold on the loop filter, from vctrl = start, for HOLD_TIME."""
-    return corner.preamble("charge_pump hold", top=False) + levels().format(vdd=corner.vdd) + bias() + f"""
-vdd vdd 0 {corner.vdd}
-xpump vdd 0 low high low high ncp pcp vmid high vctrl charge_pump
-xfilter vctrl 0 loop_filter
-cvctrl vctrl 0 22f  $ estimated wire load, 200 um joining pump, filter and ring
-.ic v(vctrl)={start:.3f} v(xfilter.vc1)={start:.3f}
-
-.control
-set num_threads=1
-option method=trap
-option reltol=1e-4
-tran 2n {HOLD_TIME * 1e9:.0f}n 0 5n
-wrdata hold.txt v(vctrl) v(vmid)
-.endc
-.end
-"""
+    return fill("benches/blocks/charge_pump_hold.sp", corner, start=f"{start:.3f}", stop=f"{HOLD_TIME * 1e9:.0f}n")
 
 
 def main():

@@ -16,39 +16,14 @@ CYCLES = 56
 
 def deck(corner, mhz):
     period = 1e-6 / mhz
-    high = period / 2 - EDGE
     release = (math.ceil(RELEASE / period) + 0.1) * period
     stop = release + CYCLES * period
-    return corner.preamble(f"divider block bench at {mhz} MHz", top=False) + f"""vdd vdd 0 {corner.vdd}
-vsupply vdd vdd_divider 0
-
-* ph0 with real edges, released from reset early in a high half
-vclock_src clock_src 0 pulse(0 {corner.vdd} 0 {EDGE:.3e} {EDGE:.3e} {high:.4e} {period:.4e})
-xclock_inv clock_mid clock_src vdd 0 sg13g2_inv_1
-xclock_drive clock_pin clock_mid vdd 0 sg13g2_inv_4
-vclock_meter clock_pin ph0 0
-vreset_src reset_src 0 pwl(0 {corner.vdd} {release:.4e} {corner.vdd} {release + EDGE:.4e} 0)
-xreset rst_b reset_src vdd 0 sg13g2_inv_1
-
-xdivider vdd_divider 0 ph0 rst_b div2 fb divider
-
-* next stages: the pfd on fb and the frequency counter's first flop on div2
-vlow_in low_in 0 {corner.vdd}
-xlow low low_in vdd 0 sg13g2_inv_1
-xpfd vdd 0 low fb up up_b dn dn_b pfd
-xcounter count count_b div2 count_b vdd vdd 0 sg13g2_dfrbp_1
-cfb fb 0 12f  $ estimated wire load, 100 um from the divider to the pfd and two via stacks
-cdiv2 div2 0 12f  $ estimated wire load, 100 um from the divider to the counter and two via stacks
-
-.control
-set num_threads=1
-option method=trap
-option reltol=1e-4
-tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}
-wrdata divider.txt v(ph0) v(div2) v(fb) v(rst_b) i(vsupply) i(vclock_meter)
-.endc
-.end
-"""
+    reset = f"0 {corner.vdd} {release:.4e} {corner.vdd} {release + EDGE:.4e} 0"
+    includes = corner.includes()
+    del includes["wiring"]
+    return spice.fill("benches/blocks/divider.sp", mhz=mhz, corner=corner.name, **includes, vdd=corner.vdd,
+                      edge=f"{EDGE:.3e}", high=f"{period / 2 - EDGE:.4e}", period=f"{period:.4e}", reset=reset,
+                      step=f"{period / 200:.4e}", stop=f"{stop:.4e}", max_step=f"{period / 50:.4e}")
 
 
 def check(corner, mhz):

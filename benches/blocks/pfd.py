@@ -17,65 +17,20 @@ OFFSETS_PS = (-30, 0, 30)
 PULSE_LIMIT = 5e-9
 
 
-def pulse(name, delay, vdd):
-    high = PERIOD / 2 - EDGE
-    return f"v{name} {name} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {PERIOD:.4e})\n"
-
-
-def driver(name, source):
-    """A clock pin driven through two kit inverters and an ammeter."""
-    return f"""x{name}_inv {name}_mid {source} vdd 0 sg13g2_inv_1
-x{name}_drive {name}_pin {name}_mid vdd 0 sg13g2_inv_1
-v{name}_meter {name}_pin {name} 0
-"""
-
-
-def branch(index, offset_ps, vdd):
-    """One pfd loaded by a pump on the loop filter, its fb edge offset_ps after ref."""
-    k = index
-    if offset_ps:
-        lines = pulse(f"fb{k}_src", START + offset_ps * 1e-12, vdd) + driver(f"fb{k}", f"fb{k}_src")
-    else:
-        lines = driver(f"fb{k}", "ref_src")
-    lines += driver(f"ref{k}", "ref_src")
-    lines += f"""xpfd{k} vdd 0 ref{k} fb{k} up{k} up_b{k} dn{k} dn_b{k} pfd
-xpump{k} vdd 0 up{k} up_b{k} dn{k} dn_b{k} ncp pcp vmid low vctrl{k} charge_pump
-xfilter{k} vctrl{k} 0 loop_filter
-cup{k} up{k} 0 7f  $ estimated wire load, 50 um from the pfd to the pump and two via stacks
-cup_b{k} up_b{k} 0 7f  $ estimated wire load, as up
-cdn{k} dn{k} 0 7f  $ estimated wire load, as up
-cdn_b{k} dn_b{k} 0 7f  $ estimated wire load, as up
-cvctrl{k} vctrl{k} 0 22f  $ estimated wire load, 200 um joining pump, filter and ring
-.ic v(vctrl{k})={vdd / 2:.3f} v(xfilter{k}.vc1)={vdd / 2:.3f}
-"""
-    return lines
-
-
 def deck(corner):
     vectors = []
     for k in range(len(OFFSETS_PS)):
         vectors += [f"v(up{k})", f"v(dn{k})", f"v(up_b{k})", f"v(dn_b{k})"]
     vectors += ["v(xpfd1.both_b)", "v(xpfd1.reset_b)", "i(vref1_meter)", "i(vfb1_meter)", "v(ref1)", "v(fb1)"]
-    body = "".join(branch(k, offset, corner.vdd) for k, offset in enumerate(OFFSETS_PS))
-    stop = START + CYCLES * PERIOD
-    text = corner.preamble("pfd block bench", top=False) + f"""vdd vdd 0 {corner.vdd}
-vlow_in low_in 0 {corner.vdd}
-xlow low low_in vdd 0 sg13g2_inv_1
-xbias vdd 0 low nring ncp pcp vmid bias
-cncp ncp 0 22f  $ estimated wire load, 200 um from the bias to the pump and two via stacks
-cpcp pcp 0 22f  $ estimated wire load, as ncp
-cvmid vmid 0 22f  $ estimated wire load, as ncp
-{pulse("ref_src", START, corner.vdd)}{body}
-.control
-set num_threads=1
-option method=trap
-* with the default reltol, one run of a pfd and pump deck stopped at a reference edge on timestep too small
-option reltol=1e-4
-tran 2p {stop:.4e} 0 10p
-wrdata pfd.txt {' '.join(vectors)}
-.endc
-.end
-"""
+
+    # a branch with no offset takes fb from the ref source, so it has no delay of its own
+    delays = {f"fb{k}_delay": f"{START + offset * 1e-12:.4e}" for k, offset in enumerate(OFFSETS_PS) if offset}
+    includes = corner.includes()
+    del includes["wiring"]
+    text = spice.fill("benches/blocks/pfd.sp", corner=corner.name, **includes, **delays, vdd=corner.vdd,
+                      ref_delay=f"{START:.4e}", edge=f"{EDGE:.3e}", high=f"{PERIOD / 2 - EDGE:.4e}",
+                      period=f"{PERIOD:.4e}", vctrl_start=f"{corner.vdd / 2:.3f}",
+                      stop=f"{START + CYCLES * PERIOD:.4e}", vectors=" ".join(vectors))
     return text, len(vectors)
 
 
