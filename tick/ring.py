@@ -6,9 +6,10 @@ import numpy
 
 from tick import measure, spice
 
-TAPS = 16
-LANES = 4
-MUX_LOAD = 15e-15
+OPEN_LOOP = "benches/ring/open_loop.sp"
+BIAS_POINT = "benches/ring/bias_point.sp"
+STARTUP = "benches/ring/startup.sp"
+TAP_LOADS = spice.ROOT / "benches" / "ring" / "tap_loads.sp"
 WINDOW_BOTTOM = 0.35
 WINDOW_HEADROOM = 0.30
 EDGE = 80e-12
@@ -21,9 +22,7 @@ VCTRL_SHARE = 0.75
 BAND_STEP = 1.1
 GUESS_TOLERANCE = 0.15
 RETRIES = 3
-
-# the step is held by maxstep, so a looser truncation test only drops edge points (0.02% in frequency)
-OPTIONS = ".options method=trap trtol=20"
+SAVED = "v(ph0) i(vring) i(vbias) i(vload)"
 
 
 def window(corner):
@@ -31,41 +30,17 @@ def window(corner):
     return WINDOW_BOTTOM, corner.vdd - WINDOW_HEADROOM
 
 
-def fixture(corner, enable_at=None):
-    """Supplies, bias, vco, tap loads and the control sources; band and vctrl are set by alter.
-
-    en is held high, or rises at enable_at when given.
-    """
-    vdd = corner.vdd
-    taps = " ".join(f"ph{k}" for k in range(TAPS))
-    lines = [f"vring vdd_ring 0 {vdd:.4g}",
-             f"vbias vdd_bias 0 {vdd:.4g}",
-             f"vload vdd_load 0 {vdd:.4g}",
-             "vpd pd_source 0 0",
-             "rpd pd_source pd 5k",
-             "xbias vdd_bias 0 pd nring ncp pcp vmid bias",
-             "xncp vdd_bias ncp 0 0 sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ pump mirror input",
-             "xpcp 0 pcp vdd_bias vdd_bias sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ pump mirror input",
-             "vvctrl vctrl_source 0 0.6",
-             "rvctrl vctrl_source vctrl 10k"]
-    for bit in range(4):
-        lines += [f"vb{bit} b{bit}_source 0 0", f"rb{bit} b{bit}_source b{bit} 5k"]
-    if enable_at is None:
-        lines.append(f"ven en_source 0 {vdd:.4g}")
-    else:
-        lines.append(f"ven en_source 0 pulse(0 {vdd:.4g} {enable_at:.4g} {EDGE:.4g} {EDGE:.4g} 1 2)")
-    lines += ["ren en_source en 5k",
-              f"xvco vdd_ring 0 vctrl b0 b1 b2 b3 nring en {taps} vco"]
-    for k in range(TAPS):
-        lines.append(f"xlanes{k} vdd_load 0 ph{k} ph{k}_lanes lane_input m={LANES}")
-        lines.append(f"cmux{k} ph{k}_lanes 0 {LANES * MUX_LOAD:.4g}")
-    return "\n".join(lines) + "\n"
+def _fill(template, corner, **values):
+    """A ring deck from its template, with the corner's includes and supply and the given values."""
+    includes = corner.includes()
+    return spice.fill(template, corner=corner.name, header=includes["header"], netlist=includes["netlist"],
+                      stdcells=includes["stdcells"], tap_loads=TAP_LOADS, vdd=f"{corner.vdd:.4g}", **values)
 
 
-def _forced(corner, card):
-    """The state that en low forces (every q low, every qb high) as a .nodeset or .ic card."""
-    nodes = " ".join(f"v(xvco.q{k})=0 v(xvco.qb{k})={corner.vdd:.4g}" for k in range(8))
-    return f"{card} {nodes}"
+def _settings(corner, band, vctrl):
+    """alter commands that set the band bits and vctrl."""
+    lines = [f"alter vb{bit} dc={level:.4g}" for bit, level in enumerate(band_levels(corner, band))]
+    return lines + [f"alter vvctrl dc={vctrl:.5g}"]
 
 
 def band_levels(corner, band):
@@ -85,19 +60,13 @@ def _transient(guess_hz):
 
 def _deck(corner, points, temp, tag):
     """One deck that runs every (band, vctrl, guess) point in turn and writes ph0 and supply currents."""
-    lines = [corner.preamble(f"* ring open loop, {corner.name}", top=False), fixture(corner, ENABLE_AT),
-             _forced(corner, ".nodeset"), OPTIONS, ".control", "set num_threads=1"]
-    if temp is not None:
-        lines.append(f"option temp={temp:g}")
+    lines = [] if temp is None else [f"option temp={temp:g}"]
     for index, (band, vctrl, guess) in enumerate(points):
         step, stop = _transient(guess)
-        for bit, level in enumerate(band_levels(corner, band)):
-            lines.append(f"alter vb{bit} dc={level:.4g}")
-        lines.append(f"alter vvctrl dc={vctrl:.5g}")
+        lines += _settings(corner, band, vctrl)
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata {tag}_{index}.txt v(ph0) i(vring) i(vbias) i(vload)")
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        lines.append(f"wrdata {tag}_{index}.txt {SAVED}")
+    return _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))
 
 
 def _temperatures(log):
@@ -229,9 +198,7 @@ def tuning_records(corner, folder, bands, vctrls, temp=None):
 
 def vmid(corner, folder):
     """The bias block's vmid at the corner, from an operating point."""
-    deck = "\n".join([corner.preamble(f"* bias operating point, {corner.name}", top=False), fixture(corner), _forced(corner, ".nodeset"),
-                      ".control", "set num_threads=1", "op", "print v(vmid)", "quit", ".endc", ".end"]) + "\n"
-    log = spice.run(deck, folder, "vmid")
+    log = spice.run(_fill(BIAS_POINT, corner), folder, "vmid")
     for line in log.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "v(vmid)" and words[1] == "=":
@@ -301,8 +268,6 @@ def printed_preset(corner, target_mhz=400):
     return band, vctrl
 
 
-LATCHED = {f"q{k}": k % 2 == 0 for k in range(8)} | {f"qb{k}": k % 2 == 0 for k in range(8)}
-
 # en must stay low until the override has flushed all eight stages, 0.6 ns a stage in band 0 at ss
 START_WAIT = 10e-9
 START_LIMIT = 3e-9
@@ -340,15 +305,10 @@ def startup(corner, folder, band, vctrl, expected_hz):
     period = 1 / expected_hz
     step = period / STEPS_PER_CYCLE
     stop = START_WAIT + START_SETTLE + (CYCLES + 2) * period
-    initial = " ".join(f"v(xvco.{node})={corner.vdd if high else 0:.4g}" for node, high in LATCHED.items())
-    lines = [corner.preamble(f"* ring start from the latched state, {corner.name}", top=False),
-             fixture(corner, START_WAIT),
-             f".ic {initial}", OPTIONS, ".control", "set num_threads=1"]
-    for bit, level in enumerate(band_levels(corner, band)):
-        lines.append(f"alter vb{bit} dc={level:.4g}")
-    lines += [f"alter vvctrl dc={vctrl:.5g}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              "wrdata startup.txt v(ph0) v(xvco.q0) v(xvco.qb0)", "quit", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "startup")
+    lines = _settings(corner, band, vctrl) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                                              "wrdata startup.txt v(ph0) v(xvco.q0) v(xvco.qb0)"]
+    deck = _fill(STARTUP, corner, enable_at=f"{START_WAIT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))
+    spice.run(deck, folder, "startup")
     table = spice.wrdata(folder / "startup.txt", 3)
     return started(table[:, 0], table[:, 1], corner.vdd, START_WAIT, expected_hz)
 
