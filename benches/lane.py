@@ -12,10 +12,7 @@ TARGET_MHZ = 400
 RING_TOLERANCE = 2e-3
 TAPS = 16
 DELTA = 1e-6 / TARGET_MHZ / TAPS
-OTHER_LANES = 3
-MUX_LOAD = 5e-15
 EDGE = 80e-12
-SOURCE = "2k"
 CLEAR_UNTIL = 1e-9
 ENABLE_AT = 0.5e-9
 RELEASE_REQUEST = 12e-9
@@ -68,37 +65,41 @@ def words():
     return [(lane.freq_code(RESET_WORD[0]), RESET_WORD[1])] + [(lane.freq_code(f), p) for f, p, _ in SCHEDULE]
 
 
+def pwl(points):
+    """A PWL point list from (time, level) pairs."""
+    return " ".join(f"{moment:.6g} {level:.4g}" for moment, level in points)
+
+
+def step_points(vdd, at):
+    """A rise from 0 to vdd that starts at `at`."""
+    return pwl([(0.0, 0.0), (at, 0.0), (at + EDGE, vdd)])
+
+
+def includes(corner):
+    paths = corner.includes()
+    return {name: paths[name] for name in ("header", "netlist", "stdcells")}
+
+
 def ring_fixture(corner, band, vctrl):
-    """Bias and vco at the preset band and vctrl, vctrl held from a source through a resistor."""
+    """Template values of the bias and vco at the preset band and vctrl."""
     vdd = corner.vdd
-    taps = " ".join(f"ph{k}" for k in range(TAPS))
-    lines = ["vpd pd_source 0 0",
-             "rpd pd_source pd 5k",
-             "xbias vdd 0 pd nring ncp pcp vmid bias",
-             "xncp vdd ncp 0 0 sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ pump mirror input",
-             "xpcp 0 pcp vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ pump mirror input",
-             f"vvctrl vctrl_source 0 {vctrl:.6g}",
-             "rvctrl vctrl_source vctrl 10k"]
+    values = {"vdd": f"{vdd:.4g}", "vctrl": f"{vctrl:.6g}", "enable": step_points(vdd, ENABLE_AT)}
     for bit, level in enumerate(ring.band_levels(corner, band)):
-        lines += [f"vb{bit} b{bit}_source 0 {level:.4g}", f"rb{bit} b{bit}_source b{bit} 5k"]
-    lines += [f"ven en_source 0 pwl(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + EDGE:.4g} {vdd:.4g})",
-              "ren en_source en 5k",
-              f"xvco vdd 0 vctrl b0 b1 b2 b3 nring en {taps} vco"]
-    return lines
+        values[f"b{bit}"] = f"{level:.4g}"
+    return values
 
 
-def bit_sources(name, changes, vdd, width):
-    """A PWL source and series resistor for each bit of a word that follows (time, value) changes."""
-    lines = []
+def bit_points(name, changes, vdd, width):
+    """A PWL point list for each bit of a word that follows (time, value) changes, by bit name."""
+    lists = {}
     for bit in range(width):
         levels = [(moment, vdd if value >> bit & 1 else 0.0) for moment, value in changes]
         points = [(0.0, levels[0][1])]
         for (_, before), (moment, after) in zip(levels[:-1], levels[1:]):
             if after != before:
                 points += [(moment, before), (moment + EDGE, after)]
-        text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
-        lines += [f"v{name}{bit} {name}{bit}_source 0 pwl({text})", f"r{name}{bit} {name}{bit}_source {name}{bit} {SOURCE}"]
-    return lines
+        lists[f"{name}{bit}"] = pwl(points)
+    return lists
 
 
 def saved_vectors():
@@ -109,20 +110,10 @@ def saved_vectors():
     return names
 
 
-def tap_loads():
-    """The other three lanes on every tap."""
-    lines = []
-    for k in range(TAPS):
-        lines.append(f"xothers{k} vdd 0 ph{k} ph{k}_others lane_input m={OTHER_LANES}")
-        lines.append(f"cothers{k} ph{k}_others 0 {OTHER_LANES * MUX_LOAD:.4g}  $ the tap inverter and its wiring a lane")
-    return lines
-
-
-def ring_state(corner, ring_lines, folder):
+def ring_state(corner, fixture, folder):
     """Node voltages of the ring, bias and tap loads at their operating point, with en low."""
-    lines = [corner.preamble(f"* ring operating point, {corner.name}", top=False), f"vsupply vdd 0 {corner.vdd:.4g}"]
-    lines += ring_lines + tap_loads() + [".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, "ring_state", 10)
+    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **includes(corner), **fixture)
+    log = spice.run(text, folder, "ring_state", 10)
     state = {}
     for line in log.splitlines():
         words = line.split()
@@ -156,25 +147,18 @@ def lane_state(corner, state, folder):
     The result gives the bench deck its initial conditions.
     """
     vdd = corner.vdd
-    taps = " ".join(f"ph{k}" for k in range(TAPS))
-    freq = " ".join(f"f{k}" for k in range(16))
     code, phase = words()[0]
-    lines = [corner.preamble(f"* lane reset state, {corner.name}", top=False), f"vsupply vdd 0 {vdd:.4g}"]
-    levels = [(f"ph{k}", state[f"ph{k}"]) for k in range(TAPS)]
-    levels += [(f"f{bit}", vdd if code >> bit & 1 else 0) for bit in range(16)]
-    levels += [(f"p{bit}", vdd if phase >> bit & 1 else 0) for bit in range(4)] + [("load0", 0), ("rst_b", 0)]
-    for pin, level in levels:
-        lines += [f"v{pin} {pin}_source 0 {level:.6g}", f"r{pin} {pin}_source {pin} {SOURCE}"]
-    lines += [
-              f"xlane vdd 0 {taps} {freq} p0 p1 p2 p3 load0 rst_b clk lane",
-              ".options method=trap klu", ".control", "set num_threads=1", "set filetype=ascii",
-              "tran 10p 3n 0 50p uic", "write lane_state.raw", "quit", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "lane_state", 10)
+    levels = {f"ph{k}": state[f"ph{k}"] for k in range(TAPS)}
+    levels |= {f"f{bit}": vdd if code >> bit & 1 else 0 for bit in range(16)}
+    levels |= {f"p{bit}": vdd if phase >> bit & 1 else 0 for bit in range(4)}
+    text = spice.fill("benches/lane/lane_reset.sp", corner=corner.name, **includes(corner), vdd=f"{vdd:.4g}",
+                      **{pin: f"{level:.6g}" for pin, level in levels.items()})
+    spice.run(text, folder, "lane_state", 10)
     raw = read_last_point(folder / "lane_state.raw")
     return {name[2:-1]: value for name, value in raw.items() if name.startswith("v(xlane.") and "#" not in name}
 
 
-def deck(corner, ring_lines, stop, state):
+def deck(corner, fixture, stop, state):
     """The lane on the ring with the other lanes' tap buffers, its word, load and reset sources, one transient.
 
     The ring's operating point and the lane's reset state are given as initial conditions, which hold every
@@ -182,52 +166,29 @@ def deck(corner, ring_lines, stop, state):
     operating point from converging.
     """
     vdd = corner.vdd
-    taps = " ".join(f"ph{k}" for k in range(TAPS))
-    freq = " ".join(f"f{k}" for k in range(16))
     toggles, _ = timeline()
-    lines = [corner.preamble(f"* lane on the ring, {corner.name}", top=False), f"vsupply vdd 0 {vdd:.4g}"]
-    lines += ring_lines + tap_loads()
-    lines += [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())]
+    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
 
     # words, set half a nanosecond before their load toggles as the register block does
     changes = [0.0] + [moment - 0.5e-9 for moment in toggles]
     codes = [(moment, code) for moment, (code, _) in zip(changes, words())]
     phases = [(moment, phase) for moment, (_, phase) in zip(changes, words())]
     loads = [(0.0, 0)] + [(moment, (k + 1) % 2) for k, moment in enumerate(toggles)]
-    lines += bit_sources("f", codes, vdd, 16)
-    lines += bit_sources("p", phases, vdd, 4)
-    lines += bit_sources("load", loads, vdd, 1)
+    sources = bit_points("f", codes, vdd, 16) | bit_points("p", phases, vdd, 4) | bit_points("load", loads, vdd, 1)
 
-    # reset leaves through a kit flop clocked as tap 8 rises, eight taps before tap 0 rises
-    lines += [f"vrequest request_source 0 pwl(0 0 {RELEASE_REQUEST:.4g} 0 {RELEASE_REQUEST + EDGE:.4g} {vdd:.4g})",
-              f"rrequest request_source request {SOURCE}",
-              f"vpower power_source 0 pwl(0 0 {CLEAR_UNTIL:.4g} 0 {CLEAR_UNTIL + EDGE:.4g} {vdd:.4g})",
-              f"rpower power_source power_good {SOURCE}",
-              "xrelease rst_b ph0_others request power_good vdd 0 sg13g2_dfrbpq_1"]
-
-    lines.append(f"xlane vdd 0 {taps} {freq} p0 p1 p2 p3 load0 rst_b clk lane")
-    lines.append("xnext clk_next clk vdd 0 sg13g2_buf_4")
-    lines.append("cnext clk_next 0 5f  $ estimated wire load of the lane clock's next stage")
-
-    saved = [f"v({name})" for name in saved_vectors()]
-    lines += [".options method=trap klu",
-              ".control",
-              "set num_threads=1",
-              "save " + " ".join(saved),
-              f"tran 5p {stop:.6g} 0 {MAXSTEP:.4g}",
-              "wrdata lane.txt " + " ".join(saved),
-              "quit",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    vectors = " ".join(f"v({name})" for name in saved_vectors())
+    return spice.fill("benches/lane/lane_on_ring.sp", corner=corner.name, **includes(corner), **fixture,
+                      initial=initial, **sources, request=step_points(vdd, RELEASE_REQUEST),
+                      power=step_points(vdd, CLEAR_UNTIL), vectors=vectors, stop=f"{stop:.6g}",
+                      maxstep=f"{MAXSTEP:.4g}")
 
 
-def run(corner, ring_lines, folder, minutes=70):
+def run(corner, fixture, folder, minutes=70):
     """Run the lane deck and return its waveforms by name."""
     _, stop = timeline()
-    state = ring_state(corner, ring_lines, folder)
+    state = ring_state(corner, fixture, folder)
     state |= lane_state(corner, state, folder)
-    spice.run(deck(corner, ring_lines, stop, state), folder, "lane", minutes)
+    spice.run(deck(corner, fixture, stop, state), folder, "lane", minutes)
     names = saved_vectors()
     table = spice.wrdata(folder / "lane.txt", len(names))
     return dict(time=table[:, 0], **{name: table[:, k + 1] for k, name in enumerate(names)})
