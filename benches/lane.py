@@ -22,6 +22,12 @@ RUNT_LOW, RUNT_HIGH = 0.2, 0.8
 RUNT_WIDTH = 3 * DELTA
 SETTLE_BAND = 0.1
 INTERLOCK_WINDOW = 7 * DELTA
+TRIM_STOP = 30e-9
+TRIM_SETTLE = 5e-9
+TRIM_CYCLES = 8
+TRIM_TOLERANCE = 5e-4
+TRIM_KVCO = 300e6
+TRIM_STEPS = 4
 
 # the word at reset, then each load as (FREQ, PHASE, lane periods it should run); PHASE moves up only
 # where FREQ allows a 15 step, so not at 15.999
@@ -102,6 +108,40 @@ def bit_points(name, changes, vdd, width):
     return lists
 
 
+def ring_hz(corner, fixture, folder, name):
+    """Frequency of the ring alone at the fixture's vctrl, under the lane run's own step control."""
+    analysis = f"tran 5p {TRIM_STOP:.4g} 0 {MAXSTEP:.4g}\nwrdata {name}.txt v(ph0)"
+    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **includes(corner), **fixture,
+                      analysis=analysis)
+    spice.run(text, folder, name, 10)
+    time, ph0 = spice.wrdata(folder / f"{name}.txt", 1).T
+    ready = time > ENABLE_AT + TRIM_SETTLE
+    return measure.frequency(time[ready], ph0[ready], corner.vdd / 2, 1, TRIM_CYCLES, 0.1 * corner.vdd)
+
+
+def trim(corner, fixture, folder):
+    """The fixture with vctrl moved until the ring runs at TARGET_MHZ within TRIM_TOLERANCE.
+
+    The preset comes from the ring bench's coarser step control, which leaves this run's ring up to 1% fast,
+    and the lane period is judged against the nominal 2·FREQ·Δ.
+    """
+    target = TARGET_MHZ * 1e6
+    vctrl = float(fixture["vctrl"])
+    points = [(vctrl, ring_hz(corner, fixture, folder, "trim0"))]
+    slope = TRIM_KVCO
+    for attempt in range(1, TRIM_STEPS + 1):
+        vctrl, hz = points[-1]
+        if abs(hz / target - 1) < TRIM_TOLERANCE:
+            spice.figure("trimmed_vctrl", vctrl)
+            return fixture | {"vctrl": f"{vctrl:.6g}"}
+        if len(points) > 1 and points[-1][0] != points[-2][0]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        vctrl += (target - hz) / slope
+        points.append((vctrl, ring_hz(corner, fixture | {"vctrl": f"{vctrl:.6g}"}, folder, f"trim{attempt}")))
+    raise spice.SimulationError(f"the ring did not reach {TARGET_MHZ} MHz within {TRIM_STEPS} trim steps: "
+                                + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in points))
+
+
 def saved_vectors():
     names = ["clk", "rst_b"] + [f"ph{k}" for k in range(TAPS)]
     names += ["xlane.clock_a", "xlane.clock_b", "xlane.copy", "xlane.enable_a", "xlane.enable_b"]
@@ -112,7 +152,8 @@ def saved_vectors():
 
 def ring_state(corner, fixture, folder):
     """Node voltages of the ring, bias and tap loads at their operating point, with en low."""
-    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **includes(corner), **fixture)
+    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **includes(corner), **fixture,
+                      analysis="op\nprint all")
     log = spice.run(text, folder, "ring_state", 10)
     state = {}
     for line in log.splitlines():
@@ -353,7 +394,8 @@ def main():
 
     band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
 
-    wave = run(corner, ring_fixture(corner, band, vctrl), corner.folder / "lane")
+    folder = corner.folder / "lane"
+    wave = run(corner, trim(corner, ring_fixture(corner, band, vctrl), folder), folder)
     figures = evaluate(wave, corner.vdd, log=lambda text: print(text, file=sys.stderr))
     if abs(figures["ring_mhz"] / TARGET_MHZ - 1) > RING_TOLERANCE:
         raise spice.SimulationError(f"the ring ran at {figures['ring_mhz']:.3f} MHz, not {TARGET_MHZ} MHz within 0.2%")

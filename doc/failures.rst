@@ -98,3 +98,6 @@ Lane
 
 Lane bench operating point
    The lane bench seeded its operating point with .nodeset lines from the ring's operating point and a 3 ns reset transient of the lane alone. At tt_1v20_25c dynamic gmin stepping failed and true gmin stepping was still running after 7 minutes, because the lane's latches, keepers and flops have several stable states. Skipping the operating point with uic was no cure: the bias and vctrl started from zero, and over the first 20 ns the ring ran near 960 MHz. The same voltages are now given as .ic without uic, which holds every node during the operating point, and dynamic gmin stepping converges.
+
+Ring fast in the lane bench
+   The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.

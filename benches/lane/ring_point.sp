@@ -1,4 +1,4 @@
-* ring operating point, {{corner}}
+* ring with the other lanes' tap buffers, {{corner}}
 .include {{header}}
 .include {{netlist}}
 .include {{stdcells}}
@@ -65,8 +65,7 @@ cothers15 ph15_others 0 15f  $ the tap inverter and its wiring, 5 fF a lane
 
 .control
 set num_threads=1
-op
-print all
+{{analysis}}
 quit
 .endc
 .end
