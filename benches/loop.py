@@ -11,9 +11,6 @@ from tick import loop, measure, ring, spice  # noqa: E402
 TARGET_MHZ = 400
 REFERENCE_PERIOD = 40e-9
 DIVIDE = 16
-TAPS = 16
-LANES = 4
-MUX_LOAD = 15e-15
 
 START_ERROR = -3e-9
 START_ERROR_MIN = 2e-9
@@ -33,90 +30,42 @@ RELEASE_AT = 1e-9
 ENABLE_AT = 4e-9
 CLEAR_AFTER = 0.3e-9
 EDGE = 100e-12
-FEEDBACK_EDGE_GAIN = 100
 START_VCTRL_TOLERANCE = 2e-3
 
 
-def supply(corner, reference_at):
-    """Supply, static controls through resistance and the reference through a source resistance."""
-    vdd = corner.vdd
-    delay = reference_at - EDGE / 2
-    return [f"vsupply vdd 0 {vdd:.4g}",
-            f"vhigh high 0 {vdd:.4g}",
-            "vlow low 0 0",
-            "rpd pd low 10k",
-            "rhold hold low 10k",
-            f"vreference reference_source 0 pulse(0 {vdd:.4g} {delay:.6g} {EDGE:.4g} {EDGE:.4g} "
-            f"{REFERENCE_PERIOD / 2 - EDGE:.6g} {REFERENCE_PERIOD:.6g})",
-            "rreference reference_source ref 2k",
-            "cref ref 0 20f  $ estimated wire load, about 180 um from the pad side and two via stacks"]
+def reference(corner, reference_at):
+    """Supply level and reference pulse timing, for the placeholders that both decks share."""
+    return {"vdd": f"{corner.vdd:.4g}",
+            "reference_delay": f"{reference_at - EDGE / 2:.6g}",
+            "edge": f"{EDGE:.4g}",
+            "reference_width": f"{REFERENCE_PERIOD / 2 - EDGE:.6g}",
+            "reference_period": f"{REFERENCE_PERIOD:.6g}"}
 
 
-def ring_controls(corner, band, enable_at):
-    """Divider reset, ring enable and band bits, each from a rail-level source through resistance."""
-    vdd = corner.vdd
-    lines = [f"vreset reset_source 0 pwl(0 0 {RELEASE_AT:.4g} 0 {RELEASE_AT + EDGE:.4g} {vdd:.4g})",
-             "rreset reset_source rst_b 2k",
-             f"venable enable_source 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + EDGE:.6g} {vdd:.4g})",
-             "renable enable_source en 2k"]
-    return lines + [f"rband{i} {'high' if band >> i & 1 else 'low'} b{i} 10k" for i in range(4)]
-
-
-def transient(vctrl, plate, stop, maxstep, saved):
-    # A 10 Gohm shunt on every node gives the operating point a path at its floating nodes. Without it
-    # ngspice falls back to a transient op at some corners and loses the initial vctrl.
-    return [f".ic v(vctrl)={vctrl:.6g} v({plate})={vctrl:.6g}",
-            ".options method=trap rshunt=1e10",
-            ".control",
-            "set num_threads=1",
-            "save " + " ".join(saved),
-            f"tran 10p {stop:.6g} 0 {maxstep:.4g}",
-            "wrdata trace.txt " + " ".join(saved),
-            ".endc",
-            ".end"]
+def transient(vctrl, stop, maxstep, saved):
+    """Initial vctrl, stop time, step cap and saved vectors."""
+    return {"vctrl": f"{vctrl:.6g}", "stop": f"{stop:.6g}", "maxstep": f"{maxstep:.4g}", "saved": " ".join(saved)}
 
 
 def transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved):
     """The whole loop on transistors, every tap loaded by four lanes' input buffers."""
-    bits = " ".join(f"b{i}" for i in range(4))
-    taps = " ".join(f"ph{k}" for k in range(TAPS))
-    lines = [corner.preamble("* closed loop on transistors")]
-    lines += supply(corner, reference_at) + ring_controls(corner, band, enable_at)
-    lines.append(f"xpll vdd 0 ref pd hold en rst_b {bits} {taps} div2 fb vctrl vmid up dn pll")
-
-    # four lanes on every tap
-    for k in range(TAPS):
-        lines.append(f"xlanes{k} vdd 0 ph{k} ph{k}_lanes lane_input m={LANES}")
-        lines.append(f"cmux{k} ph{k}_lanes 0 {LANES * MUX_LOAD:.4g}  $ two mux inputs and their wiring a lane")
-
-    # the logic's counter and lock detector
-    lines += ["ccounter div2 0 8f  $ a flop clock pin and about 50 um of wire",
-              "cdetector fb 0 8f  $ a flop clock pin and about 50 um of wire"]
-    lines += transient(vctrl, "xpll.xfilter.vc1", stop, MAXSTEP, saved)
-    return "\n".join(lines) + "\n"
+    bits = {f"bit{i}": band >> i & 1 for i in range(4)}
+    return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(), **reference(corner, reference_at),
+                      release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
+                      enable_start=f"{enable_at:.6g}", enable_end=f"{enable_at + EDGE:.6g}",
+                      **bits, **transient(vctrl, stop, MAXSTEP, saved))
 
 
 def fitted_deck(corner, vctrl, coefficients, reference_at, stop, saved):
     """Bias, pfd, pump and filter on transistors around an oscillator and divider fitted at this corner."""
-    vdd = corner.vdd
-    frequency = " + ".join(f"{c:.9g}*pow(v(vctrl),{k})" for k, c in enumerate(coefficients))
-    lines = [corner.preamble("* settling run, fitted oscillator and divider", top=False)]
-    lines += supply(corner, reference_at)
-    lines += ["xbias vdd 0 pd nring ncp pcp vmid bias",
-              "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
-              "xpump vdd 0 up up_b dn dn_b ncp pcp vmid hold vctrl charge_pump",
-              "xfilter vctrl 0 loop_filter",
-              "cvctrl vctrl 0 22f  $ estimated wire load, as in the loop's wiring",
-              "cfb fb 0 20f  $ estimated wire load and the logic's flop, as in the loop"]
+    includes = corner.includes()
+    del includes["wiring"]
 
-    # the oscillator's phase in ring cycles, and a divider edge every sixteenth cycle
-    lines += [f"bring 0 cycles i=({frequency})*1e-12",
-              "cring cycles 0 1p",
-              f"bdivider divider_out 0 v={vdd:.4g}*(0.5+0.5*tanh({FEEDBACK_EDGE_GAIN}*sin(2*pi*v(cycles)/{DIVIDE})))",
-              "rdivider divider_out fb 2k",
-              f".ic v(cycles)={FIT_START_CYCLES}"]
-    lines += transient(vctrl, "xfilter.vc1", stop, FITTED_MAXSTEP, saved)
-    return "\n".join(lines) + "\n"
+    # the template takes exactly three coefficients, so fill refuses a fit of another degree
+    fit = {f"fit{k}": f"{c:.9g}" for k, c in enumerate(coefficients)}
+    return spice.fill("benches/loop/settling.sp", **includes, **reference(corner, reference_at), **fit,
+                      divide=DIVIDE, start_cycles=FIT_START_CYCLES,
+                      **transient(vctrl, stop, FITTED_MAXSTEP, saved))
 
 
 def simulate(corner, name, text, columns, minutes):
