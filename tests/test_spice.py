@@ -59,9 +59,9 @@ def test_corner_reads_environment(tmp_path):
                            "SIGNOFF_PROCESS": "ss"})
     assert corner.vdd == pytest.approx(1.14)
     assert corner.temp == pytest.approx(125)
-    deck = corner.preamble("* title", top=False)
-    assert deck.index(str(header)) < deck.index(str(netlist))
-    assert "pll.spice" not in deck
+    paths = corner.includes()
+    assert paths["header"] == header and paths["netlist"] == netlist
+    assert paths["wiring"].name == "pll.spice" and paths["stdcells"].is_file()
 
 
 def test_figure_refuses_nan(capsys):

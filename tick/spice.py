@@ -51,17 +51,6 @@ class Corner:
         return {"header": self.header, "netlist": self.netlist, "stdcells": STDCELLS,
                 "wiring": ROOT / "spice" / "pll.spice"}
 
-    def preamble(self, title, top=True):
-        """Title, corner header, the bench's cells, kit cells for the fixture and, with top, the loop's wiring."""
-        # the kit library comes after the netlist because ngspice keeps a subcircuit's first definition
-        lines = [title,
-                 f".include {self.header}",
-                 f".include {self.netlist}",
-                 f".include {STDCELLS}"]
-        if top:
-            lines.append(f".include {ROOT / 'spice' / 'pll.spice'}")
-        return "\n".join(lines) + "\n"
-
 
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 
