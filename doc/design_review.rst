@@ -61,7 +61,7 @@ The architecture was read against the specification before design work began, by
      - Lowering PHASE with delays only moves the lane 15 steps the long way round, so PHASE 1 → 0 at FREQ = 12 leaves the lane 16Δ off while every edge still lands on a selected tap.
      - high
      - The lane applies the signed difference of the PHASE words, one Δ per edge, advancing only on intervals of at least 8Δ and delaying only on intervals of at most 15Δ.
-     - lane bench, PHASE steps up and down with the net shift checked by misplaced_edges.
+     - lane bench at every corner, PHASE steps 0 → 1 → 0 → 3 → 1 → 6 with the net shift of each checked (the project's row lane_phase_shift) and every edge held to the model by misplaced_edges. The tests of the lane model take PHASE 1 → 0 at FREQ = 12 and a forward step at FREQ = 15.999.
    * - S2
      - An edge that arrives one ring cycle late still lands on its selected tap, so misplaced_edges and lane_period can pass while the top lane rate fails.
      - high

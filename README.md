@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; the ring is not drawn yet). Each was made by the bench named, through `signoff sim signoff/saunter_tick.toml BENCH --corner CORNER`, in the runs of 2026-12-20 that the last `signoff run` repeats. The corners are tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), because the ring is not drawn yet. Each was printed by the bench named in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-20 in a fresh clone of commit 1d70715, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run ended SIGNOFF OPEN: its spec check passed 12 of 27 items, and everything that failed stands in `signoff/pending`. The two plots at the end come from the same run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -27,10 +27,12 @@ Every figure below comes from the schematic (transistors with junction areas and
 | band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 118.4 | 92.6 | 143.1 | ring |
 | ring_startup (own row), start from the latched state | 1 | 1 | 1 | 1 | ring |
 | lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 1 | loop |
-| select_margin at FREQ = 7.5 | ≥ 20 % | not run yet | not run yet | not run yet | lane |
-| misplaced_edges across FREQ and PHASE changes | 0 | not run yet | not run yet | not run yet | lane |
-| runt_pulses | 0 | not run yet | not run yet | not run yet | lane |
-| lane_period at FREQ = 8 and 12 | ≤ 2 % | not run yet | not run yet | not run yet | lane |
+| select_margin at FREQ = 7.5 | ≥ 20 % | 47.9 | 30.6 | 61.7 | lane |
+| misplaced_edges across FREQ and PHASE changes | 0 | 0 | 0 | 0 | lane |
+| runt_pulses | 0 | 0 | 0 | 0 | lane |
+| lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.24 | 0.41 | 0.21 | lane |
+| lane_ticks (own row), taps 0, 12, 8, 4, 1, 13 after reset at FREQ = 12.25 | 1 | 1 | 1 | 1 | lane |
+| lane_phase_shift (own row), PHASE changes off their net shift | 0 | 0 | 0 | 0 | lane |
 
 The project's own figures, printed beside the rows:
 
@@ -42,9 +44,9 @@ The project's own figures, printed beside the rows:
 | Ring and bias power at the preset band (mW) | 1.78, 0.52 | 1.55, 0.43 | 2.09, 0.63 | ring |
 | Settling time after a 3 ns phase error, settling run (µs) | 1.04 | 1.56 | 1.08 | loop |
 | Points per ring cycle, ten-cycle transistor run | 64.4 | 51.2 | 80.9 | loop |
-| CPU minutes of the loop bench | 14.5 | 10.4 | 17.1 | loop |
-| Interlock margin at FREQ = 7.5 (%) | not run yet | not run yet | not run yet | lane |
-| CPU minutes of the lane bench | not run yet | not run yet | not run yet | lane |
+| CPU minutes of the loop bench | 14.3 | 10.9 | 15.6 | loop |
+| Interlock margin at FREQ = 7.5 (%) | 53.2 | 34.3 | 66.0 | lane |
+| CPU minutes of the lane bench | 44.4 | 32.2 | 49.1 | lane |
 
 Kvco falls to 219 MHz/V in the high bands at ss, under the plan's 240 MHz/V. The rows that are not met yet, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -59,7 +61,7 @@ The loop filter was sized from the ring's measured gain. Its values are R = 10.8
 
 The loop bench uses the specification's two-run split at every corner. A whole-loop transient on transistors of 3 µs took 43 CPU minutes at tt, 25 at ss and about 54 at ff, against the 30 minutes a corner that the specification allows. The settling run keeps the bias, pfd, pump and filter on transistors around an oscillator and divider fitted to the ring bench's tuning at that corner, and starts with a 3 ns phase error. The second run is ten reference cycles of the whole loop on transistors, every tap loaded by four lanes' input buffers, started near lock with a 1 ns phase error. It must show 16 ring edges between feedback edges and a correction of the right sign. locked is 1 only when both runs pass.
 
-The lane bench runs the ring and one lane on transistors, the other three lanes' input buffers on every tap, and every input driven through a real source impedance. It goes through FREQ 12.25 at reset, then 8 → 12 → 8 → 15.999 → 7.5 → 9.25 → 10.5 → 13.75 with PHASE steps up and down. An edge counts as misplaced unless it lies within Δ/2 of the time that the accumulator model's unwrapped sum of FREQ and PHASE steps gives, ring cycles included. The bench also logs the first six taps after reset at FREQ = 12.25, which must be 0, 12, 8, 4, 1, 13.
+The lane bench runs the ring and one lane on transistors, the other three lanes' input buffers on every tap, and every input driven through a real source impedance. The ring runs open loop at the preset band, with vctrl trimmed first by short runs of the ring alone so that it runs at 400 MHz within 0.05% under the lane run's own step control. It goes through FREQ 12.25 at reset, then 8 → 12 → 8 → 15.999 → 7.5 → 9.25 → 10.5 → 13.75 with PHASE steps up and down. An edge counts as misplaced unless it lies within Δ/2 of the time that the accumulator model's unwrapped sum of FREQ and PHASE steps gives, ring cycles included. The first six edges after reset at FREQ = 12.25 must fire on taps 0, 12, 8, 4, 1, 13, and the net shift after each PHASE change must equal the change of the word. Both are the project's own rows (lane_ticks, lane_phase_shift).
 
 Running it
 ----------
@@ -77,7 +79,7 @@ Two commands do all the set-up and the work:
 | `make loop` | runs the loop bench at tt_1v20_25c and writes the lock transient to `doc/plots/lock.png` |
 | `make test` | runs the unit tests and `signoff run signoff/saunter_tick.toml`, whole |
 
-`make ring` and `make lane` run those benches at tt_1v20_25c; `CORNER=ss_1v14_125c make lane` picks another corner. A whole `signoff run` takes about 200 CPU minutes, most of it in the lane bench.
+`make ring` and `make lane` run those benches at tt_1v20_25c, and `CORNER=ss_1v14_125c make lane` picks another corner. The whole `.ci/run` took 196 CPU minutes and 50 minutes on 8 cores, most of it in the lane bench (32 to 49 CPU minutes a corner, over the 30 minutes that the plan gives one bench).
 
 Layout
 ------
