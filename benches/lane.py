@@ -81,11 +81,6 @@ def step_points(vdd, at):
     return pwl([(0.0, 0.0), (at, 0.0), (at + EDGE, vdd)])
 
 
-def includes(corner):
-    paths = corner.includes()
-    return {name: paths[name] for name in ("header", "netlist", "stdcells")}
-
-
 def ring_fixture(corner, band, vctrl):
     """Template values of the bias and vco at the preset band and vctrl."""
     vdd = corner.vdd
@@ -111,7 +106,7 @@ def bit_points(name, changes, vdd, width):
 def ring_hz(corner, fixture, folder, name):
     """Frequency of the ring alone at the fixture's vctrl, under the lane run's own step control."""
     analysis = f"tran 5p {TRIM_STOP:.4g} 0 {MAXSTEP:.4g}\nwrdata {name}.txt v(ph0)"
-    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **includes(corner), **fixture,
+    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **corner.includes(), **fixture,
                       analysis=analysis)
     spice.run(text, folder, name, 10)
     time, ph0 = spice.wrdata(folder / f"{name}.txt", 1).T
@@ -152,7 +147,7 @@ def saved_vectors():
 
 def ring_state(corner, fixture, folder):
     """Node voltages of the ring, bias and tap loads at their operating point, with en low."""
-    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **includes(corner), **fixture,
+    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **corner.includes(), **fixture,
                       analysis="op\nprint all")
     log = spice.run(text, folder, "ring_state", 10)
     state = {}
@@ -192,7 +187,7 @@ def lane_state(corner, state, folder):
     levels = {f"ph{k}": state[f"ph{k}"] for k in range(TAPS)}
     levels |= {f"f{bit}": vdd if code >> bit & 1 else 0 for bit in range(16)}
     levels |= {f"p{bit}": vdd if phase >> bit & 1 else 0 for bit in range(4)}
-    text = spice.fill("benches/lane/lane_reset.sp", corner=corner.name, **includes(corner), vdd=f"{vdd:.4g}",
+    text = spice.fill("benches/lane/lane_reset.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
                       **{pin: f"{level:.6g}" for pin, level in levels.items()})
     spice.run(text, folder, "lane_state", 10)
     raw = read_last_point(folder / "lane_state.raw")
@@ -218,7 +213,7 @@ def deck(corner, fixture, stop, state):
     sources = bit_points("f", codes, vdd, 16) | bit_points("p", phases, vdd, 4) | bit_points("load", loads, vdd, 1)
 
     vectors = " ".join(f"v({name})" for name in saved_vectors())
-    return spice.fill("benches/lane/lane_on_ring.sp", corner=corner.name, **includes(corner), **fixture,
+    return spice.fill("benches/lane/lane_on_ring.sp", corner=corner.name, **corner.includes(), **fixture,
                       initial=initial, **sources, request=step_points(vdd, RELEASE_REQUEST),
                       power=step_points(vdd, CLEAR_UNTIL), vectors=vectors, stop=f"{stop:.6g}",
                       maxstep=f"{MAXSTEP:.4g}")

@@ -50,7 +50,7 @@ def transient(vctrl, stop, maxstep, saved):
 def transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved):
     """The whole loop on transistors, every tap loaded by four lanes' input buffers."""
     bits = {f"bit{i}": band >> i & 1 for i in range(4)}
-    return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(), **reference(corner, reference_at),
+    return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(wiring=True), **reference(corner, reference_at),
                       release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
                       enable_start=f"{enable_at:.6g}", enable_end=f"{enable_at + EDGE:.6g}",
                       **bits, **transient(vctrl, stop, MAXSTEP, saved))
@@ -58,12 +58,10 @@ def transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved):
 
 def fitted_deck(corner, vctrl, coefficients, reference_at, stop, saved):
     """Bias, pfd, pump and filter on transistors around an oscillator and divider fitted at this corner."""
-    includes = corner.includes()
-    del includes["wiring"]
 
     # the template takes exactly three coefficients, so fill refuses a fit of another degree
     fit = {f"fit{k}": f"{c:.9g}" for k, c in enumerate(coefficients)}
-    return spice.fill("benches/loop/settling.sp", **includes, **reference(corner, reference_at), **fit,
+    return spice.fill("benches/loop/settling.sp", **corner.includes(), **reference(corner, reference_at), **fit,
                       divide=DIVIDE, start_cycles=FIT_START_CYCLES,
                       **transient(vctrl, stop, FITTED_MAXSTEP, saved))
 

@@ -61,7 +61,8 @@ def test_corner_reads_environment(tmp_path):
     assert corner.temp == pytest.approx(125)
     paths = corner.includes()
     assert paths["header"] == header and paths["netlist"] == netlist
-    assert paths["wiring"].name == "pll.spice" and paths["stdcells"].is_file()
+    assert paths["stdcells"].is_file() and "wiring" not in paths
+    assert corner.includes(wiring=True)["wiring"].name == "pll.spice"
 
 
 def test_figure_refuses_nan(capsys):

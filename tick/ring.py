@@ -32,9 +32,8 @@ def window(corner):
 
 def _fill(template, corner, **values):
     """A ring deck from its template, with the corner's includes and supply and the given values."""
-    includes = corner.includes()
-    return spice.fill(template, corner=corner.name, header=includes["header"], netlist=includes["netlist"],
-                      stdcells=includes["stdcells"], tap_loads=TAP_LOADS, vdd=f"{corner.vdd:.4g}", **values)
+    return spice.fill(template, corner=corner.name, **corner.includes(), tap_loads=TAP_LOADS,
+                      vdd=f"{corner.vdd:.4g}", **values)
 
 
 def _settings(corner, band, vctrl):

@@ -45,11 +45,13 @@ class Corner:
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
 
-    def includes(self):
-        """Paths that a deck template includes: the corner header, the bench's cells, the kit's standard cells
-        and the loop's wiring, as placeholders for fill()."""
-        return {"header": self.header, "netlist": self.netlist, "stdcells": STDCELLS,
-                "wiring": ROOT / "spice" / "pll.spice"}
+    def includes(self, wiring=False):
+        """Paths that a deck template includes, as placeholders for fill(): the corner header, the bench's cells,
+        the kit's standard cells and, with wiring, the loop's top level."""
+        paths = {"header": self.header, "netlist": self.netlist, "stdcells": STDCELLS}
+        if wiring:
+            paths["wiring"] = ROOT / "spice" / "pll.spice"
+        return paths
 
 
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")

@@ -15,9 +15,7 @@ WINDOW_HEADROOM = 0.30
 
 
 def fill(template, corner, **values):
-    includes = corner.includes()
-    del includes["wiring"]
-    return spice.fill(template, corner=corner.name, **includes, vdd=corner.vdd, **values)
+    return spice.fill(template, corner=corner.name, **corner.includes(), vdd=corner.vdd, **values)
 
 
 def sweep_deck(corner):

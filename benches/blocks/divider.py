@@ -19,9 +19,7 @@ def deck(corner, mhz):
     release = (math.ceil(RELEASE / period) + 0.1) * period
     stop = release + CYCLES * period
     reset = f"0 {corner.vdd} {release:.4e} {corner.vdd} {release + EDGE:.4e} 0"
-    includes = corner.includes()
-    del includes["wiring"]
-    return spice.fill("benches/blocks/divider.sp", mhz=mhz, corner=corner.name, **includes, vdd=corner.vdd,
+    return spice.fill("benches/blocks/divider.sp", mhz=mhz, corner=corner.name, **corner.includes(), vdd=corner.vdd,
                       edge=f"{EDGE:.3e}", high=f"{period / 2 - EDGE:.4e}", period=f"{period:.4e}", reset=reset,
                       step=f"{period / 200:.4e}", stop=f"{stop:.4e}", max_step=f"{period / 50:.4e}")
 

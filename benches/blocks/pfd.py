@@ -25,9 +25,7 @@ def deck(corner):
 
     # a branch with no offset takes fb from the ref source, so it has no delay of its own
     delays = {f"fb{k}_delay": f"{START + offset * 1e-12:.4e}" for k, offset in enumerate(OFFSETS_PS) if offset}
-    includes = corner.includes()
-    del includes["wiring"]
-    text = spice.fill("benches/blocks/pfd.sp", corner=corner.name, **includes, **delays, vdd=corner.vdd,
+    text = spice.fill("benches/blocks/pfd.sp", corner=corner.name, **corner.includes(), **delays, vdd=corner.vdd,
                       ref_delay=f"{START:.4e}", edge=f"{EDGE:.3e}", high=f"{PERIOD / 2 - EDGE:.4e}",
                       period=f"{PERIOD:.4e}", vctrl_start=f"{corner.vdd / 2:.3f}",
                       stop=f"{START + CYCLES * PERIOD:.4e}", vectors=" ".join(vectors))
