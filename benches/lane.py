@@ -124,15 +124,19 @@ def trim(corner, fixture, folder):
     vctrl = float(fixture["vctrl"])
     points = [(vctrl, ring_hz(corner, fixture, folder, "trim0"))]
     slope = TRIM_KVCO
-    for attempt in range(1, TRIM_STEPS + 1):
+    while True:
         vctrl, hz = points[-1]
         if abs(hz / target - 1) < TRIM_TOLERANCE:
             spice.figure("trimmed_vctrl", vctrl)
             return fixture | {"vctrl": f"{vctrl:.6g}"}
+        if len(points) > TRIM_STEPS:
+            break
         if len(points) > 1 and points[-1][0] != points[-2][0]:
             slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if not slope > 0:
+            break
         vctrl += (target - hz) / slope
-        points.append((vctrl, ring_hz(corner, fixture | {"vctrl": f"{vctrl:.6g}"}, folder, f"trim{attempt}")))
+        points.append((vctrl, ring_hz(corner, fixture | {"vctrl": f"{vctrl:.6g}"}, folder, f"trim{len(points)}")))
     raise spice.SimulationError(f"the ring did not reach {TARGET_MHZ} MHz within {TRIM_STEPS} trim steps: "
                                 + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in points))
 
