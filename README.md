@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), because the ring is not drawn yet. Each was printed by the bench named in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-20 in a fresh clone of commit 02b5bcc, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run ended SIGNOFF OPEN: its spec check passed 12 of 27 items, and everything that failed stands in `signoff/pending`. The two plots at the end come from the same run.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), because the ring is not drawn yet. Each was printed by the bench named in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-20 in a fresh clone of commit 6ed5a08, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run ended SIGNOFF OPEN: its spec check passed 12 of 27 items, and everything that failed stands in `signoff/pending`. The two plots at the end come from the same run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -44,9 +44,9 @@ The project's own figures, printed beside the rows:
 | Ring and bias power at the preset band (mW) | 1.78, 0.52 | 1.55, 0.43 | 2.09, 0.63 | ring |
 | Settling time after a 3 ns phase error, settling run (µs) | 1.04 | 1.56 | 1.08 | loop |
 | Points per ring cycle, ten-cycle transistor run | 64.4 | 51.2 | 80.9 | loop |
-| CPU minutes of the loop bench | 12.0 | 9.6 | 14.8 | loop |
+| CPU minutes of the loop bench | 14.1 | 10.0 | 16.5 | loop |
 | Interlock margin at FREQ = 7.5 (%) | 53.2 | 34.3 | 66.0 | lane |
-| CPU minutes of the lane bench | 43.0 | 28.7 | 47.3 | lane |
+| CPU minutes of the lane bench | 45.3 | 31.1 | 50.2 | lane |
 
 Kvco falls to 219 MHz/V in the high bands at ss, under the plan's 240 MHz/V. The rows that are not met yet, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -79,7 +79,7 @@ Two commands do all the set-up and the work:
 | `make loop` | runs the loop bench at tt_1v20_25c and writes the lock transient to `doc/plots/lock.png` |
 | `make test` | runs the unit tests and `signoff run signoff/saunter_tick.toml`, whole |
 
-`make ring` and `make lane` run those benches at tt_1v20_25c, and `CORNER=ss_1v14_125c make lane` picks another corner. The whole `.ci/run` took 180 CPU minutes and 48 minutes on 8 cores, most of it in the lane bench (29 to 47 CPU minutes a corner, over the 30 minutes that the plan gives one bench).
+`make ring` and `make lane` run those benches at tt_1v20_25c, and `CORNER=ss_1v14_125c make lane` picks another corner. The whole `.ci/run` took 192 CPU minutes and 51 minutes on 8 cores, most of it in the lane bench (31 to 50 CPU minutes a corner, over the 30 minutes that the plan gives one bench).
 
 Layout
 ------
