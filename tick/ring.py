@@ -1,6 +1,7 @@
 """Open-loop runs of the ring: the vco and bias with four lanes' input buffers on every tap."""
 
 import pathlib
+import tomllib
 
 import numpy
 
@@ -10,8 +11,7 @@ OPEN_LOOP = "benches/ring/open_loop.sp"
 BIAS_POINT = "benches/ring/bias_point.sp"
 STARTUP = "benches/ring/startup.sp"
 TAP_LOADS = spice.ROOT / "benches" / "ring" / "tap_loads.sp"
-WINDOW_BOTTOM = 0.35
-WINDOW_HEADROOM = 0.30
+WINDOW = spice.ROOT / "benches" / "window.toml"
 EDGE = 80e-12
 ENABLE_AT = 0.3e-9
 SKIP_EDGES = 2
@@ -26,8 +26,10 @@ SAVED = "v(ph0) i(vring) i(vbias) i(vload)"
 
 
 def window(corner):
-    """Ends of the control window at the corner's supply, in volts."""
-    return WINDOW_BOTTOM, corner.vdd - WINDOW_HEADROOM
+    """Ends of the control window at the corner's supply, in volts, from the shared window file."""
+    with open(WINDOW, "rb") as file:
+        window_file = tomllib.load(file)
+    return window_file["bottom_v"], corner.vdd - window_file["headroom_v"]
 
 
 def _fill(template, corner, **values):

@@ -6,12 +6,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 import numpy  # noqa: E402
 
-from tick import pump, spice  # noqa: E402
+from tick import pump, ring, spice  # noqa: E402
 
 STEP = 0.005
 HOLD_TIME = 1e-6
-WINDOW_BOTTOM = 0.35
-WINDOW_HEADROOM = 0.30
 
 
 def fill(template, corner, **values):
@@ -31,7 +29,7 @@ def hold_deck(corner, start):
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    top = corner.vdd - WINDOW_HEADROOM
+    bottom, top = ring.window(corner)
 
     # currents and tracking against vctrl
     spice.run(sweep_deck(corner), folder, "sweep")
@@ -51,13 +49,13 @@ def main():
     spice.figure("icp_down_ua", pump.at(vctrl, down, vmid) * 1e6)
     spice.figure("window_low_v", low)
     spice.figure("window_high_v", high)
-    spice.figure("current_mismatch_pct", abs(pump.worst_over(vctrl, mismatch, WINDOW_BOTTOM, top)))
-    spice.figure("tracking_mv", abs(pump.worst_over(vctrl, tracking, WINDOW_BOTTOM, top)) * 1e3)
+    spice.figure("current_mismatch_pct", abs(pump.worst_over(vctrl, mismatch, bottom, top)))
+    spice.figure("tracking_mv", abs(pump.worst_over(vctrl, tracking, bottom, top)) * 1e3)
     spice.figure("pump_ua", pump.at(vctrl, table[:, 5], vmid) * 1e6)
 
     # hold from both ends of the window
     errors = []
-    for name, start in (("hold_low", WINDOW_BOTTOM), ("hold_high", top)):
+    for name, start in (("hold_low", bottom), ("hold_high", top)):
         spice.run(hold_deck(corner, start), folder / name, "hold")
         run = spice.wrdata(folder / name / "hold.txt", 2)
         errors.append(abs(run[-1, 1] - run[-1, 2]))
