@@ -137,8 +137,13 @@ def figure(name, value, digits=6):
 def bench(name, body):
     """Run a bench's main function and exit with its code, or with 1 and a message when a run or a
     measurement fails."""
+    wall = time.perf_counter()
     try:
-        sys.exit(body())
+        code = body()
     except (SimulationError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    usage = os.times()
+    figure("bench_wall_minutes", (time.perf_counter() - wall) / 60)
+    figure("bench_cpu_minutes", (usage.user + usage.system + usage.children_user + usage.children_system) / 60)
+    sys.exit(code)
