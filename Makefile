@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean
+.PHONY: all test unit signoff loop ring lane clean lint synth reset-test
 
 all: test
 
@@ -25,6 +25,18 @@ loop: $(PACKAGES)
 
 ring lane: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+
+lint: synth
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
+
+synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl; tee -o build/logic/synth_stat.txt stat"
+
+reset-test:
+	rtl/reset_test.sh build/logic/reset
 
 clean:
 	rm -rf build
