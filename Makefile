@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean lint synth reset-test
+.PHONY: all test unit signoff loop ring lane clean lint synth logic-unit reset-test
 
 all: test
 
@@ -34,6 +34,9 @@ lint: synth
 synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl; tee -o build/logic/synth_stat.txt stat"
+
+logic-unit:
+	rtl/tests/run.sh build/logic/unit
 
 reset-test:
 	rtl/reset_test.sh build/logic/reset
