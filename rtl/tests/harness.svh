@@ -22,6 +22,12 @@ ring_source ring (.band(band), .hold(hold), .pd(pd), .en(en), .div2(div2), .fb(f
 
 always #20 clk_ref = ~clk_ref;
 
+// a test that hangs fails
+initial begin
+    #5ms;
+    $fatal(1, "timed out at %0d ns", $time);
+end
+
 task automatic check(input bit condition, input string what);
     checks++;
     if (!condition) begin

@@ -67,6 +67,16 @@ module lock_test;
         wait (windows == 20);
         check(locked && !lol, "lock lost on windows two counts off");
 
+        // windows reading 130 and 131 lose it on the first 131
+        ring.target = 130.6 * HZ_PER_COUNT;
+        windows = 0;
+        wait (!locked || windows == 30);
+        check(!locked, "lock kept on windows reading 131");
+        ring.target = 400.0e6;
+        cycles_until_locked(1'b1, 400, cycles);
+        check(cycles > 0, "no relock after windows reading 131");
+        write(4'h0, 16'h0002);
+
         // three counts off loses it in one window
         ring.target = 131.5 * HZ_PER_COUNT;
         windows = 0;

@@ -71,7 +71,8 @@ module search_test;
         return ring.band_frequency[b] * scale / HZ_PER_COUNT;
     endfunction
 
-    // expected result from the ring's own table, counts within one of a tie accept either band
+    // expected result from the ring's own table; each count reads within one of its real value,
+    // so a band up to two counts further than the nearest is accepted
     task automatic run_case(input string name, input real scale, input int expect_fail);
         int   best;
         real  best_distance, distance;
@@ -105,7 +106,7 @@ module search_test;
         distance = count_of(band, scale) - 128.0;
         if (distance < 0.0)
             distance = -distance;
-        band_ok = distance <= best_distance + 1.0;
+        band_ok = distance <= best_distance + 2.0;
         check(band_ok, $sformatf("%s: band %0d kept, nearest is %0d", name, band, best));
         check(window_starts == 5, $sformatf("%s: %0d counts in the search, 5 due", name, window_starts));
         check(bad_windows == 0, $sformatf("%s: %0d windows not 16 cycles long", name, bad_windows));
