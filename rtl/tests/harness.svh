@@ -1,4 +1,4 @@
-// shared by the unit testbenches: pll_ctrl on the behavioural ring, a register port and checks
+// pll_ctrl on the behavioural ring, with register access and checks
 
 logic             clk_ref = 1'b0;
 logic             rst_n = 1'b1;

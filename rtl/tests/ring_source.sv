@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// behavioural ring for the unit testbenches: frequency set by band at vmid while hold is
-// high, pulled to the target by an ideal loop within its fine range once hold is low
 module ring_source (
     input  logic [3:0] band,
     input  logic       hold,
@@ -25,6 +23,7 @@ module ring_source (
         fb = 1'b0;
     end
 
+    // ideal loop once hold is low, limited to the fine range around the band
     function automatic real frequency();
         real free_running, low, high;
         if (pd || !en || dead)
