@@ -39,11 +39,28 @@ module lock_test;
         real         lock_time;
         time         release_time, hold_low_time;
 
-        // lock from reset release
+        // lock from reset release: pd, then en after the bias, then hold after the search
         ring.scale = 1.03;
         restart();
         release_time = $time;
-        wait (!hold);
+        fork
+            begin
+                time pd_low, en_high, search_end;
+                int  edges_before_en;
+                wait (!pd);
+                pd_low = $time;
+                edges_before_en = ring.edges;
+                wait (en);
+                en_high = $time;
+                check(en_high - pd_low == 25 * 40, $sformatf("en rose %0d ns after pd fell", en_high - pd_low));
+                check(ring.edges == edges_before_en, "ring ran before en");
+                check(hold, "hold low during the bias");
+                wait (dut.search_done);
+                search_end = $time;
+                wait (!hold);
+                check($time - search_end >= 100 * 40, $sformatf("hold fell %0d ns after the search", $time - search_end));
+            end
+        join
         hold_low_time = $time;
         windows = 0;
         wait (locked);
