@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean
+.PHONY: all test unit signoff loop ring lane model clean
 
 all: test
 
@@ -25,6 +25,9 @@ loop: $(PACKAGES)
 
 ring lane: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+model:
+	model/build.sh build/model
 
 clean:
 	rm -rf build

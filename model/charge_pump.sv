@@ -26,19 +26,23 @@ module charge_pump (
     return (up ? up_current : 0.0) - (dn ? down_current : 0.0);
   endfunction
 
+  int unsigned ticks;
+
+  // while current flows, a tick every UPDATE
+  initial begin
+    ticks = 0;
+    forever begin
+      wait (current != 0.0);
+      #(UPDATE);
+      ticks = ticks + 1;
+    end
+  end
+
   initial begin
     current = 0.0;
     forever begin
       current = output_current();
-      if (current == 0.0) begin
-        @(up, dn, hold, bias_on);
-      end else begin
-        fork
-          #(UPDATE);
-          @(up, dn, hold, bias_on);
-        join_any
-        disable fork;
-      end
+      @(up, dn, hold, bias_on, ticks);
     end
   end
 
