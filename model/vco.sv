@@ -31,7 +31,8 @@ module vco (
 
   // the next edge waits on one of a few timers: a timer already running that ends no later than the
   // edge is kept as an early wake-up, and only an edge earlier than every running timer takes a
-  // free one, so a stale timer is disarmed rather than cancelled
+  // free one, so a stale timer is disarmed rather than cancelled. An armed timer services the ring
+  // itself when it ends.
   localparam int TIMERS = 8;
 
   real         phase;          // cycles, at the anchor
@@ -48,20 +49,22 @@ module vco (
   logic        armed[TIMERS];
   logic        busy[TIMERS];
   int unsigned starts[TIMERS];
-  int unsigned alarms;         // counts timer wake-ups
+  logic        pending[TIMERS];  // started while its process was busy servicing
 
   for (genvar k = 0; k < TIMERS; k++) begin : timers
     initial begin
       busy[k] = 1'b0;
       armed[k] = 1'b0;
       starts[k] = 0;
+      pending[k] = 1'b0;
       forever begin
-        @(starts[k]);
+        if (!pending[k]) @(starts[k]);
+        pending[k] = 1'b0;
         #(alarm_time[k] - $realtime);
         busy[k] = 1'b0;
         if (armed[k]) begin
           armed[k] = 1'b0;
-          alarms = alarms + 1;
+          service();
         end
       end
     end
@@ -81,6 +84,7 @@ module vco (
       alarm_time[chosen] = at;
       armed[chosen] = 1'b1;
       busy[chosen] = 1'b1;
+      pending[chosen] = 1'b1;
       starts[chosen] = starts[chosen] + 1;
     end
   endtask
@@ -192,7 +196,6 @@ module vco (
 
   initial begin
     alignments = 0;
-    alarms = 0;
     cycles = 0;
     ph = levels(STOPPED_PHASE);
     tap_index = 0;
@@ -205,7 +208,7 @@ module vco (
     target = next_target();
     forever begin
       service();
-      @(alarms, segments, band, temperature, speed, en, bias_on, taps_on, alignments);
+      @(segments, band, temperature, speed, en, bias_on, taps_on, alignments);
     end
   end
 
