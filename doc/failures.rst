@@ -101,3 +101,15 @@ Lane bench operating point
 
 Ring fast in the lane bench
    The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.
+
+Model and logic bench
+---------------------
+
+Divider count off by one at start
+   The first model's divider counted a change of the ring's cycle count that it saw at time zero, so the first fb came after 15 ring cycles and the step case began 2.5 ns off the phase error it was given. The divider now counts only the cycles that have passed since its last update, and the step trace starts within 1 ps of the given error.
+
+Pump re-evaluation slowed a dead ring
+   The pump re-evaluated a long pulse every 1 ns by a forked wait that was then disabled. Verilator's disable of a fork costs more the more forks have run, so the ring_dead case, where up stays high once the loop closes, took 178 s for 60 µs. A separate process now ticks every 1 ns only while current flows, and the case takes 0.3 s. The ring's edges wait on a few reusable timers for the same reason, and a 10 ms ramp takes 23 s.
+
+Too-fast ring not too fast
+   The logic bench's first too-fast ring was the ff ring at twice its speed. Band 0 then runs at 305 MHz at the bottom of the window, so the loop can lock on it, and the planted end-band fault was caught only because pll_ctrl's own check at vmid had raised cal_fail. The set is now the ff ring at three times its speed, whose band 0 is at 457 MHz at the window bottom.

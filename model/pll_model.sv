@@ -373,6 +373,9 @@ module pll_model;
     @(posedge clk_ref);
     lanes_reset_n = 1'b1;
     wait (lane_edges[0] >= edges);
+
+    // the trace takes the last edge within the same time step, after the count has moved
+    wait_for(1e-12);
     lane_tracing = 1'b0;
     $fclose(trace);
     $display("lane_edges = %0d", lane_edges[0]);

@@ -182,3 +182,25 @@ def test_model_refuses_bad_parameters(model, tmp_path, edit):
 def test_model_refuses_unknown_case_and_missing_file(model, parameters, tmp_path):
     assert run_model(model, f"+params={parameters}", "+case=nocase").returncode != 0
     assert run_model(model, f"+params={tmp_path / 'none.params'}", "+case=lock").returncode != 0
+
+
+@pytest.mark.parametrize("key, value, misplaced", [
+    (None, None, False),
+    ("lane_interlock_delay", 1.3e-9, True),     # beyond the 7 delta interval at FREQ = 7.5
+    ("lane_select_delay", 2.45e-9, True),       # settles after the next tap of its path has risen
+])
+def test_late_lane_delays_misplace_edges(model, tmp_path, key, value, misplaced):
+    text = logic.parameter_text(logic.load_sets()["typical"])
+    if key:
+        text = "\n".join(f"{key} {value}" if line.startswith(key) else line for line in text.splitlines()) + "\n"
+    path = tmp_path / "lane.params"
+    path.write_text(text)
+    trace = tmp_path / "lane.txt"
+    done = run_model(model, f"+params={path}", "+case=lane", "+freq=7.5", "+phase=0", "+edges=200",
+                     f"+trace={trace}")
+    assert done.returncode == 0, done.stderr
+    figures = logic.parse_figures(done.stdout)
+    assert figures["lane_edges"] == 200
+    assert (figures["misplaced_edges"] > 0) == misplaced
+    kinds = [line.split()[1] for line in trace.read_text().splitlines()]
+    assert kinds.count("rise") == 100 and kinds.count("fall") == 100 and kinds.count("tap0") > 0
