@@ -112,4 +112,4 @@ Pump re-evaluation slowed a dead ring
    The pump re-evaluated a long pulse every 1 ns by a forked wait that was then disabled. Verilator's disable of a fork costs more the more forks have run, so the ring_dead case, where up stays high once the loop closes, took 178 s for 60 µs. A separate process now ticks every 1 ns only while current flows, and the case takes 0.3 s. The ring's edges wait on a few reusable timers for the same reason, and a 10 ms ramp takes 23 s.
 
 Too-fast ring not too fast
-   The logic bench's first too-fast ring was the ff ring at twice its speed. Band 0 then runs at 305 MHz at the bottom of the window, so the loop can lock on it, and the planted end-band fault was caught only because pll_ctrl's own check at vmid had raised cal_fail. The set is now the ff ring at three times its speed, whose band 0 is at 457 MHz at the window bottom.
+   The logic bench's first too-fast ring was the ff ring at twice its speed. Band 0 then runs at 305 MHz at the bottom of the window, so the loop could lock on it, and the case passed on pll_ctrl's end-band check at vmid without showing a ring that can't lock. The set is now the ff ring at three times its speed, whose band 0 is at 457 MHz at the window bottom.
