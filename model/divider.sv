@@ -12,6 +12,7 @@ module divider (
   logic [3:0]  count;
   logic [3:0]  next;
   int unsigned counted;     // ph0 rises already taken
+  logic        fb_next;     // fb before the divider's delay
 
   assign next = count + 4'd1;
 
@@ -22,12 +23,14 @@ module divider (
       count <= 4'd15;
       counted <= cycles;
       div2 <= 1'b0;
-      fb <= 1'b0;
+      fb_next <= 1'b0;
     end else if (cycles != counted) begin
       counted <= cycles;
       count <= next;
       div2 <= !div2;
-      if (next[3] == fb) fb <= #(divider_delay) !next[3];
+      fb_next <= !next[3];
     end
+
+  always @(fb_next) fb <= #(divider_delay) fb_next;
 
 endmodule

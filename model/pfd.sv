@@ -9,7 +9,8 @@ module pfd (
 );
   import model_params::*;
 
-  logic clear;
+  logic clear;        // the and of up and dn after the reset delay
+  logic cleared;      // clear as the flops' outputs answer it, after their reset-to-output time
 
   // clear rises a reset delay after up and dn are both high and the flops answer after their
   // reset-to-output time, so the later of the two pulses lasts pfd_pulse; an edge that arrives
@@ -18,16 +19,19 @@ module pfd (
     up = 1'b0;
     dn = 1'b0;
     clear = 1'b0;
+    cleared = 1'b0;
   end
 
-  always @(posedge reference or posedge clear)
-    if (clear) up <= #(pfd_pulse - pfd_reset_delay) 1'b0;
-    else up <= 1'b1;
-
-  always @(posedge feedback or posedge clear)
-    if (clear) dn <= #(pfd_pulse - pfd_reset_delay) 1'b0;
-    else dn <= 1'b1;
-
   always @(up, dn) clear <= #(pfd_reset_delay) up & dn;
+
+  always @(clear) cleared <= #(pfd_pulse - pfd_reset_delay) clear;
+
+  always @(posedge reference or posedge cleared)
+    if (cleared) up <= 1'b0;
+    else if (!clear) up <= 1'b1;
+
+  always @(posedge feedback or posedge cleared)
+    if (cleared) dn <= 1'b0;
+    else if (!clear) dn <= 1'b1;
 
 endmodule

@@ -27,6 +27,7 @@ module pll_model;
   logic             forced;
   logic [3:0]       forced_band;
   logic             forced_en;
+  logic             divider_run;
   logic [3:0]       band;
   logic             hold;
   logic             pd;
@@ -88,7 +89,7 @@ module pll_model;
       .cycles(ring_cycles)
   );
 
-  divider divide (.cycles(ring_cycles), .reset_n(rst_n || forced), .div2(div2), .fb(fb));
+  divider divide (.cycles(ring_cycles), .reset_n(forced ? divider_run : rst_n), .div2(div2), .fb(fb));
 
   pll_ctrl control (
       .clk_ref(clk_ref), .rst_n(rst_n), .div2(div2), .fb(fb),
@@ -325,8 +326,9 @@ module pll_model;
     real  start_plate = required_argument("plate");
     real  phase_error = required_argument("phase_error");
     int   cycles = int'(required_argument("cycles"));
-    real  start = 10e-9 + (phase_error > 0.0 ? phase_error : 0.0);
-    real  first_rise = start + 1e-9;
+    real  start = 10e-9;
+    real  first_reference = start + 2e-9 + (phase_error < 0.0 ? -phase_error : 0.0);
+    real  first_rise = first_reference + phase_error - model_params::divider_delay;
     if (step_band < 0 || step_band > 15) $fatal(1, "+band=%0d is not 0 to 15", step_band);
     if (phase_error <= -REFERENCE_PERIOD / 2.0 || phase_error >= REFERENCE_PERIOD / 2.0)
       $fatal(1, "+phase_error=%g s is not within half a reference period", phase_error);
@@ -335,14 +337,27 @@ module pll_model;
     forced = 1'b1;
     forced_band = 4'(step_band);
     rst_n = 1'b0;
+    divider_run = 1'b0;
+    reference_start = first_reference;
+    stepping = 1'b1;
+    step_lines = 0;
     wait_for(start);
     filter.preset(start_vctrl, start_plate);
     forced_en = 1'b1;
-    wait_for(1e-12);
+
+    // the ring is aligned on the trajectory that holds until its rise: before the first reference
+    // edge when that rise comes first, just after it (with up already on) when it comes later
+    if (first_rise <= first_reference) begin
+      wait_for(1e-12);
+    end else begin
+      wait_for(first_reference - $realtime);
+      wait_for(1e-15);
+    end
     ring.align(first_rise);
-    reference_start = first_rise + model_params::divider_delay - phase_error;
-    stepping = 1'b1;
-    step_lines = 0;
+
+    // the divider leaves reset between the ring's last rise before first_rise and first_rise itself
+    if (first_rise - 0.5 / ring.frequency > $realtime) wait_for(first_rise - $realtime - 0.5 / ring.frequency);
+    divider_run = 1'b1;
     wait (step_lines >= cycles);
     $fclose(trace);
     $display("cycles = %0d", step_lines);
@@ -510,6 +525,7 @@ module pll_model;
     forced = 1'b0;
     forced_band = 4'h0;
     forced_en = 1'b0;
+    divider_run = 1'b0;
     speed = 1.0;
     taps_on = 1'b0;
     lanes_reset_n = 1'b0;

@@ -154,14 +154,14 @@ module vco (
     return ((index + step - 1) / step) * step;
   endfunction
 
-  // move a running ring so that ph0 next rises at first_rise, less than a cycle from now
+  // move a running ring in its cycle so that ph0 rises at first_rise, on the trajectory that the
+  // filter follows now
   task automatic align(real first_rise);
     real advance;
     move_anchor();
     advance = phase_from(first_rise, filter_solution::area(filter, first_rise)) - phase;
-    assert (running && advance > 0.0 && advance < 1.0)
-      else $fatal(1, "can't align the ring to a rise %g s ahead", first_rise - $realtime);
-    phase = 1.0 - advance;
+    assert (running && advance > 0.0) else $fatal(1, "can't align a stopped ring");
+    phase = $ceil(advance) - advance;
     target = 64'sd16;
     alignments = alignments + 1;
   endtask

@@ -153,14 +153,14 @@ def test_model_locks(model, parameters):
 
 
 def test_step_starts_with_the_given_phase_error(model, parameters, tmp_path):
-    for error in (1e-9, -2e-9):
+    for error in (3e-9, 1e-10, -2e-9):
         trace = tmp_path / "step.txt"
         done = run_model(model, f"+params={parameters}", "+case=step", "+band=9", "+vctrl=0.6", "+plate=0.6",
                          f"+phase_error={error}", "+cycles=3", f"+trace={trace}")
         assert done.returncode == 0, done.stderr
         rows = [line.split() for line in trace.read_text().splitlines()]
         assert len(rows) == 3
-        assert float(rows[0][1]) == pytest.approx(error, abs=5e-12)
+        assert float(rows[0][1]) == pytest.approx(error, abs=1e-13)
 
 
 @pytest.mark.parametrize("edit", [
