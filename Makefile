@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model clean lint synth logic-unit reset-test
 
 all: test
 
@@ -40,6 +40,9 @@ logic-unit:
 
 reset-test:
 	rtl/reset_test.sh build/logic/reset
+
+model:
+	model/build.sh build/model
 
 clean:
 	rm -rf build
