@@ -1,0 +1,1 @@
+"""Noise budget of the loop: phase noise by source, loop shaping and rms jitter."""

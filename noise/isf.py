@@ -1,0 +1,77 @@
+import numpy
+
+from noise import checks
+
+
+def kick_shifts(edges, kicks, settle_cycles=1.5):
+    """Period, first edge and the delay of the later edges caused by each kick, from one run's rising edges.
+
+    The edges are fitted as e_n = t0 + n T + sum of d_k over the kicks before e_n, leaving out the edges
+    within settle_cycles after each kick, while the ring's amplitude recovers. Returns (T, t0, d) with d
+    in seconds, positive when the kick delays the ring.
+    """
+    edges = checks.grid("edges", edges, 4)
+    kicks = checks.grid("kick times", kicks, 1)
+    periods = numpy.diff(edges)
+    period = float(numpy.median(periods))
+    if numpy.any(numpy.abs(periods / period - 1) > 0.2):
+        raise ValueError("an edge is missing or doubled: a period differs from the median by over 20%")
+    if kicks[0] <= edges[0] or kicks[-1] >= edges[-1]:
+        raise ValueError("every kick must lie between the first and the last edge")
+
+    index = numpy.arange(edges.size)
+    after = edges[:, None] > kicks[None, :]
+    settling = (edges[:, None] > kicks[None, :]) & (edges[:, None] <= kicks[None, :] + settle_cycles * period)
+    used = ~numpy.any(settling, axis=1)
+    counts = numpy.sum(after[used], axis=0)
+    seen = counts - numpy.concatenate((counts[1:], [0]))
+    if numpy.any(seen < 1):
+        raise ValueError("a kick is followed by no settled edge before the next one")
+
+    # times from the first edge, in periods, keep the fit well conditioned
+    design = numpy.column_stack([numpy.ones(edges.size), index, after.astype(float)])[used]
+    solution, _, rank, _ = numpy.linalg.lstsq(design, (edges[used] - edges[0]) / period, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("the kicks can't be told apart: fewer settled edges than unknowns")
+    return float(solution[1] * period), float(edges[0] + solution[0] * period), solution[2:] * period
+
+
+def sensitivity(edges, kicks, charge, settle_cycles=1.5):
+    """Phase of each kick in the cycle (0 to 1 from a rising edge) and h = phase shift per charge (rad/C).
+
+    A kick that delays the edges by d retards the phase by 2 pi d / T, so h = -2 pi d / (T q).
+    """
+    charge = checks.positive("charge", charge)
+    period, start, delays = kick_shifts(edges, kicks, settle_cycles)
+    phase = numpy.mod((numpy.asarray(kicks, dtype=float) - start) / period, 1.0)
+    return phase, -2 * numpy.pi * delays / (period * charge), period
+
+
+def on_cycle(phase, values, points):
+    """Values known at scattered phases of a cycle, on `points` equally spaced phases, periodic linear."""
+    phase = numpy.asarray(phase, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if phase.shape != values.shape or phase.ndim != 1 or phase.size < 4:
+        raise ValueError("phase and values must be matching lists of at least 4 points")
+    if not numpy.all(numpy.isfinite(phase)) or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("phase and values must be finite")
+    if numpy.any((phase < 0) | (phase >= 1)):
+        raise ValueError("phase must lie in [0, 1)")
+    order = numpy.argsort(phase)
+    grid = numpy.arange(points) / points
+    return grid, numpy.interp(grid, phase[order], values[order], period=1.0)
+
+
+def waveform_on_cycle(time, values, start, period, points):
+    """One cycle of a sampled waveform, from start to start + period, on `points` equally spaced phases."""
+    time = numpy.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not numpy.all(numpy.isfinite(time)) or numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time must be a finite, sorted list of at least 2 points")
+    period = checks.positive("period", period)
+    values = numpy.asarray(values, dtype=float)
+    if values.shape != time.shape or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("values must be finite and match time")
+    if start < time[0] or start + period > time[-1]:
+        raise ValueError("the cycle lies outside the waveform")
+    grid = numpy.arange(points) / points
+    return numpy.interp(start + grid * period, time, values)

@@ -1,0 +1,125 @@
+import re
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+GROUPS = ("mirror chain", "band DAC", "V-to-I", "ring stages")
+
+
+class Subcircuit:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.instances = {}
+
+    def mos(self):
+        """Transistor instances as name: (drain, gate, source, bulk, model)."""
+        return {name: (*nodes[:4], model) for name, (nodes, model) in self.instances.items() if model in MOS}
+
+
+def parse(text):
+    """Subcircuits of a SPICE netlist with their x instances; continuation lines are joined."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    circuits, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
+            circuits[current.name] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise ValueError(f"instance line '{line}' names no subcircuit")
+            current.instances[words[0]] = (positional[:-1], positional[-1])
+    if not circuits:
+        raise ValueError("the netlist holds no subcircuit")
+    return circuits
+
+
+def device(path, model):
+    """ngspice's name of the transistor inside a kit device instance at a hierarchical path."""
+    return f"n.{path}.n{model}"
+
+
+def stage_node(vco, port="ph0", gates=("ps", "ns")):
+    """The ring node that drives a tap: followed back from the tap through single-input buffers until its
+    drivers draw their current through a device whose gate is a stage mirror gate."""
+    transistors = vco.mos()
+    starving = {drain for drain, gate, source, bulk, model in transistors.values() if gate in gates}
+    net = port
+    for _ in range(8):
+        drivers = [t for t in transistors.values() if net in (t[0], t[2])]
+        if not drivers:
+            raise ValueError(f"nothing drives {net} in {vco.name}")
+        others = {t[2] if t[0] == net else t[0] for t in drivers}
+        if others & starving:
+            return net
+        inputs = {t[1] for t in drivers}
+        if len(inputs) != 1:
+            raise ValueError(f"{net} in {vco.name} is driven from {sorted(inputs)}, not from one buffer input")
+        net = inputs.pop()
+    raise ValueError(f"no ring stage found behind {port} in {vco.name}")
+
+
+def stage_devices(vco, node, gates=("ps", "ns")):
+    """Transistors with a channel terminal on the stage node, and the starving devices that feed them,
+    as (switching devices, starving devices by their drain net)."""
+    transistors = vco.mos()
+    switching = {name: t for name, t in transistors.items() if node in (t[0], t[2])}
+    feeds = {t[2] if t[0] == node else t[0] for t in switching.values()}
+    starving = {name: t for name, t in transistors.items() if t[1] in gates and t[0] in feeds}
+    if not starving:
+        raise ValueError(f"no device with its gate on {gates} feeds {node}")
+    return switching, starving
+
+
+def groups(vco, gates=("ps", "ns"), control="vctrl", tap="ph0"):
+    """Group of each instance of the ring cell: V-to-I, mirror chain, ring stages or band DAC.
+
+    Nets are joined through every instance except at the supplies, the mirror gates, the band reference
+    and the band bits. Instances that touch the control input's cluster are the V-to-I, and those that
+    touch the taps' cluster are the ring stages; the mirror chain links the two mirror gates, and the
+    rest is the band DAC.
+    """
+    for port in (control, tap):
+        if port not in vco.ports:
+            raise ValueError(f"{vco.name} has no port {port}")
+    bits = [port for port in vco.ports if re.fullmatch(r"b\d+", port)]
+    reference = [port for port in vco.ports if port.startswith("n") and port not in gates]
+    fixed = set(vco.ports[:2]) | set(gates) | set(bits) | set(reference) | {"0"}
+
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for nodes, _ in vco.instances.values():
+        free = [net for net in nodes if net not in fixed]
+        for net in free[1:]:
+            parent[root(net)] = root(free[0])
+    tuning, stages = root(control), root(tap)
+    if tuning == stages:
+        raise ValueError(f"{control} and {tap} share one cluster in {vco.name}, so the V-to-I can't be told apart")
+
+    found = {}
+    for name, (nodes, model) in vco.instances.items():
+        clusters = {root(net) for net in nodes if net not in fixed}
+        if tuning in clusters:
+            found[name] = "V-to-I"
+        elif model in MOS and nodes[1] in gates and nodes[0] in gates:
+            found[name] = "mirror chain"
+        elif stages in clusters:
+            found[name] = "ring stages"
+        else:
+            found[name] = "band DAC"
+    return found

@@ -1,0 +1,25 @@
+* two-stage starved ring cell for the netlist tests
+.subckt ring vdd vss vctrl b0 nring en ph0
+xdiode ps ps vdd vdd sg13_lv_pmos w=4u l=0.5u
+xcopy ns ps vdd vdd sg13_lv_pmos w=4u l=0.5u
+xndiode ns ns vss vss sg13_lv_nmos w=2u l=0.5u
+xband ps nring vss vss sg13_lv_nmos w=2u l=2u
+xswitch ps b0 dac vss sg13_lv_nmos w=1u l=0.13u
+xbit dac nring vss vss sg13_lv_nmos w=2u l=2u
+xgain ps gv vss vss sg13_lv_nmos w=2u l=2u
+xinput gv vctrl vss vss sg13_lv_nmos w=2u l=1u
+xhead0 vp0 ps vdd vdd sg13_lv_pmos w=8u l=0.26u
+xfoot0 vn0 ns vss vss sg13_lv_nmos w=4u l=0.26u
+xp0 q0 q1 vp0 vdd sg13_lv_pmos w=2u l=0.13u
+xn0 q0 q1 vn0 vss sg13_lv_nmos w=1u l=0.13u
+xhead1 vp1 ps vdd vdd sg13_lv_pmos w=8u l=0.26u
+xfoot1 vn1 ns vss vss sg13_lv_nmos w=4u l=0.26u
+xp1 q1 q0 vp1 vdd sg13_lv_pmos w=2u l=0.13u
++ ad=0.1p
+xn1 q1 q0 vn1 vss sg13_lv_nmos w=1u l=0.13u
+xstop q0 en vss vss sg13_lv_nmos w=1u l=0.13u
+xtap t0 q0 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ tap buffer
+xtapn t0 q0 vss vss sg13_lv_nmos w=1u l=0.13u
+xout ph0 t0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xoutn ph0 t0 vss vss sg13_lv_nmos w=1u l=0.13u
+.ends

@@ -1,0 +1,247 @@
+import pathlib
+
+import numpy
+import pytest
+
+from noise import isf, jitter, netlist, raw, sources
+from noise.loop import Loop
+
+CASES = pathlib.Path(__file__).parent / "cases"
+BAND = (10e3, 12.5e6)
+CARRIER = 400e6
+PLAN = dict(pump_current=30e-6, resistance=10.8e3, c1=59e-12, kvco=310e6)
+
+
+# integration against closed forms
+
+def test_white_phase_noise_integrates_to_its_bandwidth():
+    frequency = numpy.logspace(3, 8, 11)
+    level = 1e-12
+    expected = numpy.sqrt(level * (BAND[1] - BAND[0])) / (2 * numpy.pi * CARRIER)
+    assert jitter.rms_jitter(frequency, numpy.full(11, level), CARRIER) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_phase_noise_integrates_to_a_logarithm():
+    frequency = numpy.logspace(3, 8, 6)
+    coefficient = 1e-6
+    expected = coefficient * numpy.log(BAND[1] / BAND[0])
+    assert jitter.integral(frequency, coefficient / frequency) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ring_noise_through_a_first_order_loop_matches_the_closed_form():
+    # S = K / f^2 through jf / (jf + fc) is K / (f^2 + fc^2), whose integral is K / fc (atan f2/fc - atan f1/fc)
+    frequency = numpy.logspace(3, 8, 2001)
+    coefficient, corner = 1e2, 1e6
+    transfer = 1j * frequency / (1j * frequency + corner)
+    density = sources.through(transfer, coefficient / frequency**2)
+    expected = coefficient / corner * (numpy.arctan(BAND[1] / corner) - numpy.arctan(BAND[0] / corner))
+    assert jitter.integral(frequency, density) == pytest.approx(expected, rel=1e-4)
+
+
+def test_dbc_is_half_the_phase_density():
+    assert jitter.from_dbc(-150) == pytest.approx(2e-15)
+    assert jitter.dbc(2e-15) == pytest.approx(-150)
+
+
+def test_resistor_noise_is_4ktr():
+    assert sources.resistor(10e3, 25) == pytest.approx(4 * 1.380649e-23 * 298.15 * 10e3)
+
+
+def test_frequency_noise_becomes_phase_noise_over_f_squared():
+    frequency = numpy.array([1e4, 1e6])
+    assert sources.from_frequency_noise(frequency, [100.0, 100.0]) == pytest.approx([1e-6, 1e-10])
+
+
+def test_gated_noise_scales_with_duty():
+    assert sources.gated(numpy.array([4.0]), 1e-9, 40e-9)[0] == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        sources.gated(numpy.array([4.0]), 50e-9, 40e-9)
+
+
+# impulse sensitivity
+
+def test_constant_sensitivity_passes_white_and_flicker():
+    frequency = numpy.array([1e5, 1e6])
+    h = numpy.full(8, 2e12)
+    white = sources.from_impulse_sensitivity(frequency, h, numpy.full(8, 1e-23), numpy.zeros(8))
+    flicker = sources.from_impulse_sensitivity(frequency, h, numpy.zeros(8), numpy.full(8, 1e-17))
+    omega = 2 * numpy.pi * frequency
+    assert white == pytest.approx(4e24 * 1e-23 / omega**2)
+    assert flicker == pytest.approx(4e24 * 1e-17 / frequency / omega**2)
+
+
+def test_sine_sensitivity_halves_white_and_drops_flicker():
+    frequency = numpy.array([1e6])
+    h = 2e12 * numpy.sin(2 * numpy.pi * numpy.arange(64) / 64)
+    white = sources.from_impulse_sensitivity(frequency, h, numpy.full(64, 1e-23), numpy.zeros(64))
+    flicker = sources.from_impulse_sensitivity(frequency, h, numpy.zeros(64), numpy.full(64, 1e-17))
+    assert white[0] == pytest.approx(0.5 * 4e24 * 1e-23 / (2 * numpy.pi * 1e6) ** 2)
+    assert flicker[0] == pytest.approx(0, abs=1e-30)
+
+
+def synthetic_edges(delays, period=2.5e-9, spacing=4, start=1e-9):
+    """Rising edges of a ring whose phase steps by each delay at the kicks, and the kick times."""
+    kicks = start + (numpy.arange(len(delays)) * spacing + 1.3 + 0.1 * numpy.arange(len(delays))) * period
+    edges = start + numpy.arange(spacing * len(delays) + 4) * period
+    for kick, delay in zip(kicks, delays):
+        edges[edges > kick] += delay
+    return edges, kicks
+
+
+def test_kick_delays_are_recovered_with_their_sign():
+    delays = numpy.array([2e-12, -1e-12, 0.5e-12, 0.0, -3e-12])
+    edges, kicks = synthetic_edges(delays)
+    period, start, found = isf.kick_shifts(edges, kicks, settle_cycles=0.5)
+    assert period == pytest.approx(2.5e-9, rel=1e-9)
+    assert found == pytest.approx(delays, abs=1e-18)
+
+
+def test_a_delaying_kick_has_negative_sensitivity():
+    delays = numpy.array([2e-12, -4e-12, 1e-12, 0.0])
+    edges, kicks = synthetic_edges(delays)
+    phase, h, _ = isf.sensitivity(edges, kicks, 1e-15, settle_cycles=0.5)
+    assert h == pytest.approx(-2 * numpy.pi * delays / (2.5e-9 * 1e-15), abs=1e3)
+    assert phase == pytest.approx(0.3 + 0.1 * numpy.arange(4))
+
+
+def test_a_missing_edge_fails():
+    edges, kicks = synthetic_edges(numpy.array([1e-12, 2e-12, 0.0, 0.0]))
+    with pytest.raises(ValueError):
+        isf.kick_shifts(numpy.delete(edges, 6), kicks)
+
+
+def test_kicks_too_close_for_a_settled_edge_fail():
+    edges, kicks = synthetic_edges(numpy.array([1e-12, 2e-12, 0.0, 0.0]), spacing=1)
+    with pytest.raises(ValueError):
+        isf.kick_shifts(edges, kicks, settle_cycles=1.5)
+
+
+def test_cycle_interpolation_wraps():
+    grid, values = isf.on_cycle([0.1, 0.3, 0.5, 0.9], [1.0, 3.0, 5.0, 9.0], 10)
+    assert values[0] == pytest.approx(5.0)
+    assert values[2] == pytest.approx(2.0)
+
+
+# loop
+
+def test_loop_crossover_matches_the_integrator_closed_form():
+    loop = Loop(c2=1e-30, reference=1e30, **PLAN)
+    a = PLAN["pump_current"] * PLAN["kvco"] / (16 * PLAN["c1"])
+    tau = PLAN["resistance"] * PLAN["c1"]
+    omega = numpy.sqrt((a**2 * tau**2 + numpy.sqrt(a**4 * tau**4 + 4 * a**2)) / 2)
+    fc, margin = loop.crossover()
+    assert fc == pytest.approx(omega / (2 * numpy.pi), rel=1e-6)
+    assert margin == pytest.approx(numpy.degrees(numpy.arctan(omega * tau)), abs=1e-4)
+
+
+def test_ring_and_reference_paths_add_to_one():
+    loop = Loop(c2=3.7e-12, **PLAN)
+    frequency = numpy.logspace(3, 8, 21)
+    assert loop.from_ring(frequency) + loop.from_reference(frequency) / 16 == pytest.approx(numpy.ones(21))
+
+
+def test_reference_is_multiplied_by_n_in_band_and_ring_passes_out_of_band():
+    loop = Loop(c2=3.7e-12, **PLAN)
+    assert abs(loop.from_reference([1e3])[0]) == pytest.approx(16, rel=1e-3)
+    assert abs(loop.from_ring([100e6])[0]) == pytest.approx(1, rel=2e-2)
+    assert abs(loop.from_ring([1e3])[0]) < 1e-3
+
+
+def test_resistor_path_follows_the_ring_gain_out_of_band():
+    # far above fc the resistor's voltage reaches vctrl through C1 / (C1 + C2 + sRC1C2), and the ring integrates it
+    loop = Loop(c2=3.7e-12, **PLAN)
+    frequency = numpy.array([50e6])
+    s = 2j * numpy.pi * frequency
+    divider = 59e-12 / (59e-12 + 3.7e-12 + s * 10.8e3 * 59e-12 * 3.7e-12)
+    open_path = divider * 2 * numpy.pi * 310e6 / s
+    assert abs(loop.from_resistor(frequency)[0]) == pytest.approx(abs(open_path[0]), rel=2e-2)
+
+
+def test_loop_refuses_a_missing_value():
+    with pytest.raises(ValueError):
+        Loop(pump_current=None, resistance=10.8e3, c1=59e-12, c2=3.7e-12, kvco=310e6)
+
+
+# budget bookkeeping
+
+def test_shares_add_in_power_to_the_total():
+    frequency = numpy.logspace(3, 8, 51)
+    budget = jitter.Budget(frequency, CARRIER)
+    budget.add("white", numpy.full(51, 1e-13))
+    budget.add("flicker", 1e-8 / frequency)
+    budget.add("ring", 1e2 / frequency**2)
+    shares = budget.shares()
+    assert numpy.sqrt(sum(value**2 for value in shares.values())) == pytest.approx(budget.jitter(), rel=1e-12)
+    assert shares["white"] == pytest.approx(jitter.rms_jitter(frequency, numpy.full(51, 1e-13), CARRIER))
+
+
+def test_a_source_is_added_once():
+    budget = jitter.Budget(numpy.logspace(3, 8, 11), CARRIER)
+    budget.add("pump", numpy.ones(11))
+    with pytest.raises(ValueError):
+        budget.add("pump", numpy.ones(11))
+
+
+def test_an_empty_budget_fails():
+    with pytest.raises(ValueError):
+        jitter.Budget(numpy.logspace(3, 8, 11), CARRIER).jitter()
+
+
+# garbled and missing inputs
+
+@pytest.mark.parametrize("values", [[1.0, -1.0, 1.0], [1.0, numpy.nan, 1.0], [1.0, 1.0]])
+def test_bad_density_fails(values):
+    with pytest.raises(ValueError):
+        jitter.integral([1e3, 1e5, 1e8], values)
+
+
+def test_grid_that_does_not_cover_the_band_fails():
+    with pytest.raises(ValueError):
+        jitter.integral([1e5, 1e6, 1e7], [1.0, 1.0, 1.0])
+
+
+def test_unsorted_grid_fails():
+    with pytest.raises(ValueError):
+        jitter.rms_jitter([1e3, 1e8, 1e5], [1.0, 1.0, 1.0], CARRIER)
+
+
+def test_raw_file_is_read():
+    vectors = raw.read(CASES / "noise_small.txt")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4, 1e5])
+    assert vectors["onoise_n.xvco.xpsdiode.nsg13_lv_pmos"] == pytest.approx([3.0, 1.0, 0.5])
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short.txt", "no_such_file.txt"])
+def test_garbled_or_missing_raw_file_fails(name):
+    with pytest.raises(ValueError):
+        raw.read(CASES / name)
+
+
+# netlist reading
+
+@pytest.fixture
+def cell():
+    return netlist.parse((CASES / "ring_cell.sp").read_text())["ring"]
+
+
+def test_stage_node_is_found_behind_the_tap(cell):
+    assert netlist.stage_node(cell, "ph0") == "q0"
+
+
+def test_stage_devices_and_their_starving_devices(cell):
+    switching, starving = netlist.stage_devices(cell, "q0")
+    assert sorted(switching) == ["xn0", "xp0", "xstop"]
+    assert sorted(starving) == ["xfoot0", "xhead0"]
+
+
+def test_groups(cell):
+    found = netlist.groups(cell, tap="ph0")
+    assert [name for name, group in found.items() if group == "mirror chain"] == ["xdiode", "xcopy", "xndiode"]
+    assert sorted(name for name, group in found.items() if group == "V-to-I") == ["xgain", "xinput"]
+    assert sorted(name for name, group in found.items() if group == "band DAC") == ["xband", "xbit", "xswitch"]
+    assert found["xhead1"] == found["xp1"] == found["xtap"] == "ring stages"
+
+
+def test_netlist_without_subcircuit_fails():
+    with pytest.raises(ValueError):
+        netlist.parse("r1 a b 1k\n")
