@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean
+.PHONY: all test unit signoff loop ring lane jitter clean
 
 all: test
 
@@ -22,6 +22,10 @@ signoff: $(PACKAGES)
 loop: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
+
+jitter: $(PACKAGES)
+	signoff sim $(SIGNOFF_CONFIG) jitter --corner $(CORNER)
+	$(PYTHON) doc/plots/phase_noise.py doc/plots/phase_noise.png build/signoff/saunter_tick.sim.jitter/spec/jitter/$(CORNER)
 
 ring lane: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)

@@ -1,0 +1,430 @@
+import pathlib
+import re
+import sys
+
+import numpy
+
+# signoff starts the bench from the project root without it on the module path
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from noise import isf, jitter, netlist, raw, sources  # noqa: E402
+from noise.loop import Loop  # noqa: E402
+from tick import measure, pump, ring, spice  # noqa: E402
+
+TARGET_MHZ = 400
+REFERENCE = 25e6
+DIVIDE = 16
+GATES = ("ps", "ns")
+
+# sensitivity runs
+EDGE = 80e-12
+ENABLE_AT = 0.3e-9
+SENSE_STEPS = 50
+SKIP_EDGES = 3
+SENSE_CYCLES = 6
+INJECTION_SHARE = 0.02
+VCTRL_STEP = 0.01
+
+# impulse sensitivity
+KICKS = 20
+KICK_SPACING = 4
+KICK_CHARGE = 1e-15
+KICK_HALF_WIDTH = 1 / 40
+KICK_STEPS = 200
+SETTLE_CYCLES = 1.5
+CYCLE_POINTS = 200
+OPERATING_POINT = ("sid", "sfl", "ids", "gm", "gmb", "gds")
+PHASE_LIMIT = 0.1
+
+# noise analyses, reference and pfd
+NOISE_SWEEP = "dec 10 1k 100meg"
+GRID = numpy.logspace(3, 8, 251)
+REFERENCE_FLOOR_DBC = -150
+PFD_FLOOR_DBC = -160
+PULSE_PERIOD = 10e-9
+PULSE_CYCLES = 3
+PULSE_START = 2e-9
+PULSE_EDGE = 70e-12
+FIT_BAND = (10e3, 50e6)
+
+SAVED_SENSE = "v(ph0) v(xvco.ps) v(xvco.ns)"
+VALUE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$", re.MULTILINE)
+
+
+def printed(log, names):
+    """Values that ngspice printed as `name = value`, for each of names."""
+    found = {match.group(1).lower(): match.group(2) for match in VALUE.finditer(log)}
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name.lower()])
+        except (KeyError, ValueError):
+            raise spice.SimulationError(f"ngspice printed no number for {name}") from None
+    return values
+
+
+def bits(corner, band):
+    return {f"b{bit}": f"{level:.4g}" for bit, level in enumerate(ring.band_levels(corner, band))}
+
+
+def held_deck(corner, band, vctrl, analyses, gain_ps=0.0, gain_ns=0.0):
+    return spice.fill("benches/jitter/held_ring.sp", corner=corner.name, **corner.includes(), vdd=f"{corner.vdd:.4g}",
+                      vctrl=f"{vctrl:.6g}", **bits(corner, band), gain_ps=f"{gain_ps:.6e}", gain_ns=f"{gain_ns:.6e}",
+                      analyses="\n".join(analyses))
+
+
+def ring_deck(corner, band, vctrl, node, kicks, analyses):
+    return spice.fill("benches/jitter/ring_run.sp", corner=corner.name, **corner.includes(), tap_loads=ring.TAP_LOADS,
+                      vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrl:.6g}", **bits(corner, band), enable_at=f"{ENABLE_AT:.4g}",
+                      edge=f"{EDGE:.4g}", stage_node=node, kicks=kicks, analyses="\n".join(analyses))
+
+
+def mirror_currents(corner, folder, vco, band, vctrl):
+    """Drain currents of the diodes on each stage mirror gate, in A, from the held ring's operating point."""
+    diodes = {gate: [name for name, (drain, g, source, bulk, model) in vco.mos().items() if drain == g == gate]
+              for gate in GATES}
+    if not all(diodes.values()):
+        raise spice.SimulationError(f"no diode on one of the mirror gates {GATES}")
+    names = {gate: [netlist.device(f"xvco.{name}", vco.mos()[name][4]) for name in found]
+             for gate, found in diodes.items()}
+    vectors = [f"@{name}[ids]" for found in names.values() for name in found]
+    log = spice.run(held_deck(corner, band, vctrl, ["op", "print " + " ".join(vectors)]), folder, "held_op")
+    values = printed(log, vectors)
+    return {gate: sum(abs(values[f"@{name}[ids]"]) for name in found) for gate, found in names.items()}
+
+
+def sensitivity_runs(corner, folder, band, vctrl, node, injection, period):
+    """Frequency and mean mirror gate voltages at the preset point, with extra current on each mirror gate
+    and with vctrl raised by VCTRL_STEP, as one dict per run."""
+    step = period / SENSE_STEPS
+    stop = ENABLE_AT + (SKIP_EDGES + SENSE_CYCLES + 2) * period
+    settings = [(0, 0, vctrl), (injection["ps"], 0, vctrl), (0, injection["ns"], vctrl), (0, 0, vctrl + VCTRL_STEP)]
+    lines = []
+    for index, (sink, source, control) in enumerate(settings):
+        lines += [f"alter ips dc={sink:.6e}", f"alter ins dc={source:.6e}", f"alter vvctrl dc={control:.6g}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata sense_{index}.txt {SAVED_SENSE}"]
+    spice.run(ring_deck(corner, band, vctrl, node, "0 0 1 0", lines), folder, "sense")
+
+    results = []
+    for index in range(len(settings)):
+        table = spice.wrdata(folder / f"sense_{index}.txt", 3)
+        time = table[:, 0]
+        edges = measure.crossings(time, table[:, 1], corner.vdd / 2, "rise", hysteresis=0.1 * corner.vdd)
+        used = edges[edges > ENABLE_AT][SKIP_EDGES:SKIP_EDGES + SENSE_CYCLES + 1]
+        if used.size < SENSE_CYCLES + 1:
+            raise spice.SimulationError(f"sensitivity run {index} gave {used.size} edges, {SENSE_CYCLES + 1} needed")
+        window = (time >= used[0]) & (time <= used[-1])
+        span = time[window][-1] - time[window][0]
+        means = [numpy.trapezoid(table[window, column], time[window]) / span for column in (2, 3)]
+        results.append({"hz": SENSE_CYCLES / (used[-1] - used[0]), "ps": means[0], "ns": means[1]})
+    return results
+
+
+def gate_gains(runs, injection):
+    """Ring frequency change per volt on each mirror gate, solved from the two injection runs against the base."""
+    base = runs[0]
+    voltages = numpy.array([[run["ps"] - base["ps"], run["ns"] - base["ns"]] for run in runs[1:3]])
+    shifts = numpy.array([run["hz"] - base["hz"] for run in runs[1:3]])
+    if abs(numpy.linalg.det(voltages)) < 1e-12 * numpy.max(numpy.abs(voltages)) ** 2:
+        raise spice.SimulationError("the injection runs moved the two mirror gates alike, so df/dv can't be split")
+    gain_ps, gain_ns = numpy.linalg.solve(voltages, shifts)
+    return gain_ps, gain_ns, shifts[0] / injection["ps"], shifts[1] / injection["ns"]
+
+
+def device_totals(vectors):
+    """Each device's own output noise vector, leaving out its parts (the names that extend another's)."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    totals = {}
+    for name in names:
+        stem = name
+        while "_" in stem[len("onoise_"):]:
+            stem = stem.rsplit("_", 1)[0]
+            if stem in known:
+                break
+        else:
+            totals[name[len("onoise_"):]] = vectors[name]
+    return totals
+
+
+def grouped(vectors, groups, labels):
+    """Output noise power by group, from the device vectors of a noise run, checked against the total."""
+    totals = device_totals(vectors)
+    spectrum = vectors["onoise_spectrum"] ** 2
+    summed = numpy.sum([value**2 for value in totals.values()], axis=0)
+    if numpy.any(numpy.abs(summed / spectrum - 1) > 0.02):
+        raise spice.SimulationError("the devices' noise does not add up to the total within 2%")
+    powers = {label: numpy.zeros_like(spectrum) for label in labels}
+    for name, value in totals.items():
+        path = name.split(".")[1:-1]
+        if len(path) == 2 and path[0] == "xvco":
+            label = groups[path[1]]
+        elif path[:1] == ["xbias"]:
+            label = "bias reference"
+        else:
+            label = "other"
+        powers[label] = powers[label] + value**2
+    return powers
+
+
+def current_noise(corner, folder, band, vctrl, gain_ps, gain_ns, groups):
+    """Ring frequency noise (Hz^2/Hz) of the held ring's bias network, by device group, on the noise run's grid."""
+    analyses = ["set filetype=ascii", f"noise v(frequency) vvctrl {NOISE_SWEEP} 1", "setplot noise1",
+                "write held_noise.raw"]
+    log = spice.run(held_deck(corner, band, vctrl, analyses, gain_ps, gain_ns), folder, "held_noise")
+    if "Using SPARSE" not in log:
+        raise spice.SimulationError("the noise run did not use the sparse solver, and KLU breaks .noise")
+    vectors = raw.read(folder / "held_noise.raw")
+    labels = ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages", "other")
+    return vectors["frequency"], grouped(vectors, groups, labels)
+
+
+def kick_list(first, period):
+    """Kick centres, KICK_SPACING cycles apart, stepping through the cycle in a scrambled order."""
+    order = (numpy.arange(KICKS) * 7) % KICKS
+    if numpy.unique(order).size != KICKS:
+        raise ValueError("the kick order repeats a phase")
+    return first + numpy.arange(KICKS) * KICK_SPACING * period + (order + 0.5) / KICKS * period
+
+
+def pwl(kicks, period):
+    """Triangular current pulses of KICK_CHARGE each, as PWL pairs."""
+    half = KICK_HALF_WIDTH * period
+    peak = KICK_CHARGE / half
+    pairs = [(0.0, 0.0)]
+    for centre in kicks:
+        pairs += [(centre - half, 0.0), (centre, peak), (centre + half, 0.0)]
+    return " ".join(f"{time:.6e} {value:.6e}" for time, value in pairs)
+
+
+def kick_run(corner, folder, vco, band, vctrl, node, period):
+    """One transient with KICKS charge kicks into the stage node, saving ph0 and the noise, as the operating
+    point gives it, of the stage's switching and starving devices. Returns (table, kick times, vector names)."""
+    switching, starving = netlist.stage_devices(vco, node, GATES)
+    devices = [netlist.device(f"xvco.{name}", t[4]) for name, t in {**switching, **starving}.items()]
+    vectors = [f"@{device}[{item}]" for device in devices for item in OPERATING_POINT]
+    first = ENABLE_AT + (SKIP_EDGES + 1) * period
+    kicks = kick_list(first, period)
+    stop = kicks[-1] + KICK_SPACING * period
+    step = period / KICK_STEPS
+    lines = ["save v(ph0) " + " ".join(vectors), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+             "wrdata kicks.txt v(ph0) " + " ".join(vectors)]
+    spice.run(ring_deck(corner, band, vctrl, node, pwl(kicks, period), lines), folder, "kicks")
+    return spice.wrdata(folder / "kicks.txt", 1 + len(vectors)), kicks, vectors
+
+
+def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
+    """Free-running phase noise of the switching and starving devices through the impulse sensitivity.
+
+    Returns (S_phi on frequency, rms h, mean h over rms h) for the whole ring.
+    """
+    switching, starving = netlist.stage_devices(vco, node, GATES)
+    time = table[:, 0]
+    period_guess = (kicks[1] - kicks[0]) / KICK_SPACING
+
+    # impulse sensitivity
+    edges = measure.crossings(time, table[:, 1], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    edges = edges[edges > kicks[0] - (SKIP_EDGES - 1) * period_guess]
+    phase, shift, period = isf.sensitivity(edges, kicks, KICK_CHARGE, SETTLE_CYCLES)
+    if numpy.max(numpy.abs(shift)) * KICK_CHARGE > PHASE_LIMIT:
+        raise spice.SimulationError(f"a kick moved the phase by over {PHASE_LIMIT} rad, too far for a linear reading")
+    _, h = isf.on_cycle(phase, shift, CYCLE_POINTS)
+    numpy.savetxt(folder / "isf.txt", numpy.column_stack([phase, shift]), header="phase h_rad_per_coulomb", fmt="%.6e")
+
+    # device noise over one cycle before the first kick, on the same phase grid
+    _, start, _ = isf.kick_shifts(edges, kicks, SETTLE_CYCLES)
+    cycles = numpy.floor((kicks[0] - KICK_HALF_WIDTH * period - start) / period) - 1
+    if cycles < 0:
+        raise spice.SimulationError("no whole cycle before the first kick")
+    column = {vector: 2 + k for k, vector in enumerate(vectors)}
+
+    def wave(name, item):
+        device = netlist.device(f"xvco.{name}", vco.mos()[name][4])
+        values = table[:, column[f"@{device}[{item}]"]]
+        return numpy.abs(isf.waveform_on_cycle(time, values, start + cycles * period, period, CYCLE_POINTS))
+
+    # every node of the ring is taken alike, two a stage
+    stages = sum(1 for t in vco.mos().values() if t[1] == GATES[0] and t[0] != t[1] and t[0] not in GATES)
+    total = numpy.zeros_like(frequency)
+
+    # a switching device in series with a starving one passes g_starving / (g_starving + g_switching) of its
+    # noise current, where g_switching = gm + gmb + gds is its conductance seen from its source
+    for name, (drain, _gate, source, *_rest) in switching.items():
+        inner = source if drain == node else drain
+        outer = sum(wave(other, "gds") for other, t in starving.items() if t[0] == inner)
+        if isinstance(outer, int):
+            passed = numpy.ones(CYCLE_POINTS)
+        else:
+            own = wave(name, "gm") + wave(name, "gmb") + wave(name, "gds")
+            passed = outer / (outer + own)
+        total += 2 * stages * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * passed**2,
+                                                               wave(name, "sfl") * passed**2)
+
+    # a starving device reaches the node with the share of its current that flows there, and feeds both
+    # outputs of its stage, so its slow noise adds coherently over the two
+    for name, (drain, *_rest) in starving.items():
+        own = wave(name, "ids")
+        passed = sum(wave(other, "ids") for other, t in switching.items() if drain in (t[0], t[2]))
+        share = numpy.clip(numpy.divide(passed, own, out=numpy.zeros_like(own), where=own > 1e-9), 0, 1)
+        silent = numpy.zeros_like(share)
+        total += 2 * stages * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * share**2, silent)
+        total += 4 * stages * sources.from_impulse_sensitivity(frequency, h, silent, wave(name, "sfl") * share**2)
+    rms = float(numpy.sqrt(numpy.mean(h**2)))
+    return total, rms, float(abs(numpy.mean(h)) / rms)
+
+
+def pump_deck(corner, vctrl, analyses):
+    return spice.fill("benches/jitter/pump.sp", corner=corner.name, **corner.includes(), vdd=f"{corner.vdd:.4g}",
+                      vctrl=f"{vctrl:.6g}", start=f"{PULSE_START:.4e}", edge=f"{PULSE_EDGE:.3e}",
+                      high=f"{PULSE_PERIOD / 2 - PULSE_EDGE:.4e}", period=f"{PULSE_PERIOD:.4e}",
+                      analyses="\n".join(analyses))
+
+
+def filter_values(frequency, real, imaginary):
+    """R, C1 and C2 from the filter's impedance Z = (1 + s R C1) / (s (C1 + C2) + s^2 R C1 C2).
+
+    With Y = 1 / Z, Y = s (C1 + C2) + s^2 R C1 C2 - s R C1 Y is linear in C1 + C2, R C1 C2 and R C1.
+    """
+    s = 2j * numpy.pi * frequency
+    admittance = 1 / (real + 1j * imaginary)
+    design = numpy.column_stack([s, s**2, -s * admittance])
+    stacked = numpy.vstack([design.real, design.imag])
+    target = numpy.concatenate([admittance.real, admittance.imag])
+    scale = numpy.linalg.norm(stacked, axis=0)
+    solution, *_ = numpy.linalg.lstsq(stacked / scale, target, rcond=None)
+    capacitance, product, time_constant = solution / scale
+    c2 = product / time_constant
+    c1 = capacitance - c2
+    resistance = time_constant / c1
+    fitted = (1 + s * resistance * c1) / (s * capacitance + s**2 * product)
+    if numpy.max(numpy.abs(fitted / (real + 1j * imaginary) - 1)) > 0.05:
+        raise spice.SimulationError("the filter's impedance departs from R, C1 and C2 by over 5%")
+    return float(resistance), float(c1), float(c2)
+
+
+def pump_runs(corner, folder, vctrl):
+    """Pump current at the locked vctrl, the lock pulse width, the pump's current noise while both currents
+    flow, and the filter's R, C1 and C2, from one deck."""
+    stop = PULSE_START + PULSE_CYCLES * PULSE_PERIOD
+    analyses = ["op", "print i(vup_meter) i(vdown_meter)",
+                f"noise v(pump_current) vlocked {NOISE_SWEEP} 1", "setplot noise1", "write pump_noise.raw",
+                "ac dec 20 1k 1g", "let zr = real(v(probe))", "let zi = imag(v(probe))", "wrdata filter.txt zr zi",
+                f"tran 2p {stop:.4e} 0 10p", "wrdata pulse.txt v(up) v(up_b) v(dn) v(dn_b)"]
+    log = spice.run(pump_deck(corner, vctrl, analyses), folder, "pump")
+    if "Using SPARSE" not in log:
+        raise spice.SimulationError("the pump's noise run did not use the sparse solver, and KLU breaks .noise")
+    currents = printed(log, ["i(vup_meter)", "i(vdown_meter)"])
+    up, down = -currents["i(vup_meter)"], currents["i(vdown_meter)"]
+    if up <= 0 or down <= 0:
+        raise spice.SimulationError(f"pump currents up {up:.3g} A and down {down:.3g} A are not both positive")
+
+    vectors = raw.read(folder / "pump_noise.raw")
+    pulse = spice.wrdata(folder / "pulse.txt", 4)
+    time = pulse[:, 0]
+    widths = []
+    for positive, negative in ((1, 2), (3, 4)):
+        found = pump.pulse_widths(time, pulse[:, positive] - pulse[:, negative], 0.0)
+        if found.size != PULSE_CYCLES:
+            raise spice.SimulationError(f"{found.size} lock pulses, {PULSE_CYCLES} expected")
+        widths.append(float(numpy.median(found)))
+
+    impedance = spice.wrdata(folder / "filter.txt", 2)
+    inside = (impedance[:, 0] >= FIT_BAND[0]) & (impedance[:, 0] <= FIT_BAND[1])
+    values = filter_values(*impedance[inside].T)
+    return (up + down) / 2, float(numpy.mean(widths)), vectors["frequency"], vectors["onoise_spectrum"] ** 2, values
+
+
+def flicker_corner(frequency, density):
+    """Corner of a density fitted as A + B / f (relative error weighting), B / A in Hz."""
+    design = numpy.column_stack([1 / density, 1 / (frequency * density)])
+    (white, flicker), *_ = numpy.linalg.lstsq(design, numpy.ones_like(density), rcond=None)
+    if white <= 0 or flicker <= 0:
+        raise spice.SimulationError("the ring's frequency noise does not fit white plus flicker")
+    return flicker / white
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+    cpu_before = spice.children_cpu_seconds()
+    circuits = netlist.parse(corner.netlist.read_text())
+    if "vco" not in circuits:
+        raise spice.SimulationError(f"{corner.netlist} has no vco")
+    vco = circuits["vco"]
+    node = netlist.stage_node(vco, "ph0", GATES)
+    groups = netlist.groups(vco, GATES)
+
+    # ring at 400 MHz
+    band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
+    period = 1 / (TARGET_MHZ * 1e6)
+
+    # ring frequency against the stage mirror gates and vctrl
+    diodes = mirror_currents(corner, folder / "held", vco, band, vctrl)
+    injection = {gate: INJECTION_SHARE * current for gate, current in diodes.items()}
+    runs = sensitivity_runs(corner, folder / "sense", band, vctrl, node, injection, period)
+    gain_ps, gain_ns, per_sink, per_source = gate_gains(runs, injection)
+    kvco = (runs[3]["hz"] - runs[0]["hz"]) / VCTRL_STEP
+    period = 1 / runs[0]["hz"]
+    spice.figure("ring_mhz", runs[0]["hz"] / 1e6)
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+    spice.figure("df_di_ps_mhz_per_ua", per_sink / 1e12)
+    spice.figure("df_di_ns_mhz_per_ua", per_source / 1e12)
+
+    # stage current noise of the held ring's bias network
+    noise_frequency, powers = current_noise(corner, folder / "held", band, vctrl, gain_ps, gain_ns, groups)
+    current = numpy.sum(list(powers.values()), axis=0)
+    free = {label: sources.from_frequency_noise(GRID, jitter.resample(noise_frequency, power, GRID))
+            for label, power in powers.items()}
+    ring_current = sources.from_frequency_noise(GRID, jitter.resample(noise_frequency, current, GRID))
+    at_1mhz = float(jitter.resample(noise_frequency, current, [1e6])[0])
+    spice.figure("current_frequency_noise_hz_1mhz", numpy.sqrt(at_1mhz))
+    spice.figure("current_noise_dbc_1mhz", float(jitter.dbc(at_1mhz / 1e12)))
+    band_mask = (noise_frequency >= jitter.BAND[0]) & (noise_frequency <= jitter.BAND[1])
+    spice.figure("flicker_corner_khz", flicker_corner(noise_frequency[band_mask], current[band_mask]) / 1e3)
+
+    # switching devices through the impulse sensitivity
+    table, kicks, vectors = kick_run(corner, folder / "kicks", vco, band, vctrl, node, period)
+    switching, isf_rms, isf_dc = switching_noise(corner.vdd, vco, node, table, kicks, vectors, GRID, folder / "kicks")
+    spice.figure("isf_rms_rad_per_fc", isf_rms * 1e-15)
+    spice.figure("isf_dc_ratio", isf_dc)
+    free_running = ring_current + switching
+    spice.figure("free_running_dbc_1mhz", float(jitter.dbc(numpy.interp(6.0, numpy.log10(GRID), free_running))))
+
+    # pump, pulse and filter
+    icp, pulse, pump_frequency, pump_power, (resistance, c1, c2) = pump_runs(corner, folder / "pump", vctrl)
+    loop = Loop(icp, resistance, c1, c2, kvco, DIVIDE, REFERENCE)
+    fc, margin = loop.crossover()
+    for name, value in (("icp_ua", icp * 1e6), ("lock_pulse_ps", pulse * 1e12), ("filter_r_kohm", resistance / 1e3),
+                        ("filter_c1_pf", c1 * 1e12), ("filter_c2_pf", c2 * 1e12), ("fc_mhz", fc / 1e6),
+                        ("phase_margin_deg", margin)):
+        spice.figure(name, value)
+
+    # output phase noise by source
+    budget = jitter.Budget(GRID, 1 / period)
+    to_ring = loop.from_ring(GRID)
+    budget.add("ring current", sources.through(to_ring, ring_current))
+    budget.add("ring switching", sources.through(to_ring, switching))
+    pump_noise = sources.gated(jitter.resample(pump_frequency, pump_power, GRID), pulse, 1 / REFERENCE)
+    budget.add("pump", sources.through(loop.from_pump(GRID), pump_noise))
+    budget.add("resistor", sources.through(loop.from_resistor(GRID), sources.resistor(resistance, corner.temp)))
+    budget.add("reference", sources.through(loop.from_reference(GRID), jitter.from_dbc(REFERENCE_FLOOR_DBC)))
+    budget.add("pfd", sources.through(loop.from_reference(GRID), jitter.from_dbc(PFD_FLOOR_DBC)))
+
+    spice.figure("rj_ps", budget.jitter() * 1e12)
+    for name, value in budget.shares().items():
+        spice.figure("rj_" + name.replace(" ", "_") + "_ps", value * 1e12)
+    for label in ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages", "other"):
+        share = jitter.rms_jitter(GRID, sources.through(to_ring, free[label]), 1 / period)
+        spice.figure("rj_current_" + label.lower().replace(" ", "_").replace("-", "_") + "_ps", share * 1e12)
+
+    columns = {"total": budget.total(), **budget.sources, "free-running ring": free_running}
+    numpy.savetxt(folder / "phase_noise.txt", numpy.column_stack([GRID] + [jitter.dbc(value) for value in columns.values()]),
+                  fmt="%.6e", header="frequency_hz " + " ".join(name.replace(" ", "_") for name in columns),
+                  comments=f"# {corner.name} dBc/Hz at the ring output, estimate from simulated sensitivities "
+                           "and device noise\n# ")
+    spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench("jitter", main)
