@@ -31,6 +31,7 @@ KICK_SPACING = 4
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1 / 40
 KICK_STEPS = 200
+LEAD_CYCLES = 3
 SETTLE_CYCLES = 1.5
 CYCLE_POINTS = 200
 OPERATING_POINT = ("sid", "sfl", "ids", "gm", "gmb", "gds")
@@ -203,7 +204,7 @@ def kick_run(corner, folder, vco, band, vctrl, node, period):
     switching, starving = netlist.stage_devices(vco, node, GATES)
     devices = [netlist.device(f"xvco.{name}", t[4]) for name, t in {**switching, **starving}.items()]
     vectors = [f"@{device}[{item}]" for device in devices for item in OPERATING_POINT]
-    first = ENABLE_AT + (SKIP_EDGES + 1) * period
+    first = ENABLE_AT + (SKIP_EDGES + LEAD_CYCLES) * period
     kicks = kick_list(first, period)
     stop = kicks[-1] + KICK_SPACING * period
     step = period / KICK_STEPS
@@ -224,7 +225,7 @@ def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
 
     # impulse sensitivity
     edges = measure.crossings(time, table[:, 1], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    edges = edges[edges > kicks[0] - (SKIP_EDGES - 1) * period_guess]
+    edges = edges[edges > kicks[0] - LEAD_CYCLES * period_guess]
     phase, shift, period = isf.sensitivity(edges, kicks, KICK_CHARGE, SETTLE_CYCLES)
     if numpy.max(numpy.abs(shift)) * KICK_CHARGE > PHASE_LIMIT:
         raise spice.SimulationError(f"a kick moved the phase by over {PHASE_LIMIT} rad, too far for a linear reading")
