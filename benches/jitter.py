@@ -7,7 +7,7 @@ import numpy
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from noise import isf, jitter, netlist, raw, sources  # noqa: E402
+from noise import fits, isf, jitter, netlist, raw, sources  # noqa: E402
 from noise.loop import Loop  # noqa: E402
 from tick import measure, pump, ring, spice  # noqa: E402
 
@@ -15,19 +15,22 @@ TARGET_MHZ = 400
 REFERENCE = 25e6
 DIVIDE = 16
 GATES = ("ps", "ns")
+LABELS = ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages", "other")
 
 # sensitivity runs
+# the injection and the vctrl step move the ring by 1 to 5%, far above the 0.1% that the step grid leaves on a
+# single edge at 50 steps a cycle
 EDGE = 80e-12
 ENABLE_AT = 0.3e-9
 SENSE_STEPS = 50
-SKIP_EDGES = 3
-SENSE_CYCLES = 6
-INJECTION_SHARE = 0.02
-VCTRL_STEP = 0.01
+SKIP_EDGES = 6
+SENSE_CYCLES = 10
+INJECTION_SHARE = 0.05
+VCTRL_STEP = 0.03
 
 # impulse sensitivity
-KICKS = 20
-KICK_SPACING = 4
+KICKS = 32
+KICK_SPACING = 3
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1 / 40
 KICK_STEPS = 200
@@ -38,6 +41,7 @@ OPERATING_POINT = ("sid", "sfl", "ids", "gm", "gmb", "gds")
 PHASE_LIMIT = 0.1
 
 # noise analyses, reference and pfd
+# the reference is taken at a stated floor, and the pfd's own noise is an assumed floor, not simulated
 NOISE_SWEEP = "dec 10 1k 100meg"
 GRID = numpy.logspace(3, 8, 251)
 REFERENCE_FLOOR_DBC = -150
@@ -96,12 +100,15 @@ def mirror_currents(corner, folder, vco, band, vctrl):
 
 def sensitivity_runs(corner, folder, band, vctrl, node, injection, period):
     """Frequency and mean mirror gate voltages at the preset point, with extra current on each mirror gate
-    and with vctrl raised by VCTRL_STEP, as one dict per run."""
-    step = period / SENSE_STEPS
+    and with vctrl raised by VCTRL_STEP, as one dict per run, and last the base point again at the kick
+    run's step, whose frequency places the kicks."""
+    settings = [(0, 0, vctrl, SENSE_STEPS), (injection["ps"], 0, vctrl, SENSE_STEPS),
+                (0, injection["ns"], vctrl, SENSE_STEPS), (0, 0, vctrl + VCTRL_STEP, SENSE_STEPS),
+                (0, 0, vctrl, KICK_STEPS)]
     stop = ENABLE_AT + (SKIP_EDGES + SENSE_CYCLES + 2) * period
-    settings = [(0, 0, vctrl), (injection["ps"], 0, vctrl), (0, injection["ns"], vctrl), (0, 0, vctrl + VCTRL_STEP)]
     lines = []
-    for index, (sink, source, control) in enumerate(settings):
+    for index, (sink, source, control, steps) in enumerate(settings):
+        step = period / steps
         lines += [f"alter ips dc={sink:.6e}", f"alter ins dc={source:.6e}", f"alter vvctrl dc={control:.6g}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata sense_{index}.txt {SAVED_SENSE}"]
     spice.run(ring_deck(corner, band, vctrl, node, "0 0 1 0", lines), folder, "sense")
@@ -121,51 +128,17 @@ def sensitivity_runs(corner, folder, band, vctrl, node, injection, period):
     return results
 
 
-def gate_gains(runs, injection):
-    """Ring frequency change per volt on each mirror gate, solved from the two injection runs against the base."""
-    base = runs[0]
-    voltages = numpy.array([[run["ps"] - base["ps"], run["ns"] - base["ns"]] for run in runs[1:3]])
-    shifts = numpy.array([run["hz"] - base["hz"] for run in runs[1:3]])
-    if abs(numpy.linalg.det(voltages)) < 1e-12 * numpy.max(numpy.abs(voltages)) ** 2:
-        raise spice.SimulationError("the injection runs moved the two mirror gates alike, so df/dv can't be split")
-    gain_ps, gain_ns = numpy.linalg.solve(voltages, shifts)
-    return gain_ps, gain_ns, shifts[0] / injection["ps"], shifts[1] / injection["ns"]
-
-
-def device_totals(vectors):
-    """Each device's own output noise vector, leaving out its parts (the names that extend another's)."""
-    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
-    known = set(names)
-    totals = {}
-    for name in names:
-        stem = name
-        while "_" in stem[len("onoise_"):]:
-            stem = stem.rsplit("_", 1)[0]
-            if stem in known:
-                break
-        else:
-            totals[name[len("onoise_"):]] = vectors[name]
-    return totals
-
-
-def grouped(vectors, groups, labels):
-    """Output noise power by group, from the device vectors of a noise run, checked against the total."""
-    totals = device_totals(vectors)
-    spectrum = vectors["onoise_spectrum"] ** 2
-    summed = numpy.sum([value**2 for value in totals.values()], axis=0)
-    if numpy.any(numpy.abs(summed / spectrum - 1) > 0.02):
-        raise spice.SimulationError("the devices' noise does not add up to the total within 2%")
-    powers = {label: numpy.zeros_like(spectrum) for label in labels}
-    for name, value in totals.items():
-        path = name.split(".")[1:-1]
+def group_of(groups):
+    """Group of a device in the noise run: its group in the ring cell, the bias reference for the bias
+    block, and other for the bench's own devices."""
+    def group(device):
+        path = device.split(".")[1:-1]
         if len(path) == 2 and path[0] == "xvco":
-            label = groups[path[1]]
-        elif path[:1] == ["xbias"]:
-            label = "bias reference"
-        else:
-            label = "other"
-        powers[label] = powers[label] + value**2
-    return powers
+            return groups[path[1]]
+        if path[:1] == ["xbias"]:
+            return "bias reference"
+        return "other"
+    return group
 
 
 def current_noise(corner, folder, band, vctrl, gain_ps, gain_ns, groups):
@@ -176,16 +149,15 @@ def current_noise(corner, folder, band, vctrl, gain_ps, gain_ns, groups):
     if "Using SPARSE" not in log:
         raise spice.SimulationError("the noise run did not use the sparse solver, and KLU breaks .noise")
     vectors = raw.read(folder / "held_noise.raw")
-    labels = ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages", "other")
-    return vectors["frequency"], grouped(vectors, groups, labels)
+    powers = fits.grouped(vectors, group_of(groups))
+    return vectors["frequency"], {label: powers.get(label, numpy.zeros_like(vectors["frequency"])) for label in LABELS}
 
 
 def kick_list(first, period):
-    """Kick centres, KICK_SPACING cycles apart, stepping through the cycle in a scrambled order."""
-    order = (numpy.arange(KICKS) * 7) % KICKS
-    if numpy.unique(order).size != KICKS:
-        raise ValueError("the kick order repeats a phase")
-    return first + numpy.arange(KICKS) * KICK_SPACING * period + (order + 0.5) / KICKS * period
+    """Kick centres KICK_SPACING cycles and 1 / KICKS of a cycle apart, so they step once through the cycle
+    and every kick is followed by a settled edge."""
+    count = numpy.arange(KICKS)
+    return first + count * KICK_SPACING * period + (count + 0.5) / KICKS * period
 
 
 def pwl(kicks, period):
@@ -204,7 +176,7 @@ def kick_run(corner, folder, vco, band, vctrl, node, period):
     switching, starving = netlist.stage_devices(vco, node, GATES)
     devices = [netlist.device(f"xvco.{name}", t[4]) for name, t in {**switching, **starving}.items()]
     vectors = [f"@{device}[{item}]" for device in devices for item in OPERATING_POINT]
-    first = ENABLE_AT + (SKIP_EDGES + LEAD_CYCLES) * period
+    first = ENABLE_AT + 2 * LEAD_CYCLES * period
     kicks = kick_list(first, period)
     stop = kicks[-1] + KICK_SPACING * period
     step = period / KICK_STEPS
@@ -281,28 +253,6 @@ def pump_deck(corner, vctrl, analyses):
                       analyses="\n".join(analyses))
 
 
-def filter_values(frequency, real, imaginary):
-    """R, C1 and C2 from the filter's impedance Z = (1 + s R C1) / (s (C1 + C2) + s^2 R C1 C2).
-
-    With Y = 1 / Z, Y = s (C1 + C2) + s^2 R C1 C2 - s R C1 Y is linear in C1 + C2, R C1 C2 and R C1.
-    """
-    s = 2j * numpy.pi * frequency
-    admittance = 1 / (real + 1j * imaginary)
-    design = numpy.column_stack([s, s**2, -s * admittance])
-    stacked = numpy.vstack([design.real, design.imag])
-    target = numpy.concatenate([admittance.real, admittance.imag])
-    scale = numpy.linalg.norm(stacked, axis=0)
-    solution, *_ = numpy.linalg.lstsq(stacked / scale, target, rcond=None)
-    capacitance, product, time_constant = solution / scale
-    c2 = product / time_constant
-    c1 = capacitance - c2
-    resistance = time_constant / c1
-    fitted = (1 + s * resistance * c1) / (s * capacitance + s**2 * product)
-    if numpy.max(numpy.abs(fitted / (real + 1j * imaginary) - 1)) > 0.05:
-        raise spice.SimulationError("the filter's impedance departs from R, C1 and C2 by over 5%")
-    return float(resistance), float(c1), float(c2)
-
-
 def pump_runs(corner, folder, vctrl):
     """Pump current at the locked vctrl, the lock pulse width, the pump's current noise while both currents
     flow, and the filter's R, C1 and C2, from one deck."""
@@ -331,17 +281,8 @@ def pump_runs(corner, folder, vctrl):
 
     impedance = spice.wrdata(folder / "filter.txt", 2)
     inside = (impedance[:, 0] >= FIT_BAND[0]) & (impedance[:, 0] <= FIT_BAND[1])
-    values = filter_values(*impedance[inside].T)
+    values = fits.filter_values(*impedance[inside].T)
     return (up + down) / 2, float(numpy.mean(widths)), vectors["frequency"], vectors["onoise_spectrum"] ** 2, values
-
-
-def flicker_corner(frequency, density):
-    """Corner of a density fitted as A + B / f (relative error weighting), B / A in Hz."""
-    design = numpy.column_stack([1 / density, 1 / (frequency * density)])
-    (white, flicker), *_ = numpy.linalg.lstsq(design, numpy.ones_like(density), rcond=None)
-    if white <= 0 or flicker <= 0:
-        raise spice.SimulationError("the ring's frequency noise does not fit white plus flicker")
-    return flicker / white
 
 
 def main():
@@ -363,10 +304,14 @@ def main():
     diodes = mirror_currents(corner, folder / "held", vco, band, vctrl)
     injection = {gate: INJECTION_SHARE * current for gate, current in diodes.items()}
     runs = sensitivity_runs(corner, folder / "sense", band, vctrl, node, injection, period)
-    gain_ps, gain_ns, per_sink, per_source = gate_gains(runs, injection)
-    kvco = (runs[3]["hz"] - runs[0]["hz"]) / VCTRL_STEP
-    period = 1 / runs[0]["hz"]
-    spice.figure("ring_mhz", runs[0]["hz"] / 1e6)
+    base, sink, source, tuned, fine = runs
+    gain_ps, gain_ns = fits.gate_gains(*[(run["hz"], run["ps"], run["ns"]) for run in (base, sink, source)])
+    per_sink = (sink["hz"] - base["hz"]) / injection["ps"]
+    per_source = (source["hz"] - base["hz"]) / injection["ns"]
+    kvco = (tuned["hz"] - base["hz"]) / VCTRL_STEP
+    period = 1 / fine["hz"]
+    spice.figure("ring_mhz", base["hz"] / 1e6)
+    spice.figure("ring_fine_step_mhz", fine["hz"] / 1e6)
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
     spice.figure("df_di_ps_mhz_per_ua", per_sink / 1e12)
     spice.figure("df_di_ns_mhz_per_ua", per_source / 1e12)
@@ -381,7 +326,7 @@ def main():
     spice.figure("current_frequency_noise_hz_1mhz", numpy.sqrt(at_1mhz))
     spice.figure("current_noise_dbc_1mhz", float(jitter.dbc(at_1mhz / 1e12)))
     band_mask = (noise_frequency >= jitter.BAND[0]) & (noise_frequency <= jitter.BAND[1])
-    spice.figure("flicker_corner_khz", flicker_corner(noise_frequency[band_mask], current[band_mask]) / 1e3)
+    spice.figure("flicker_corner_khz", fits.flicker_corner(noise_frequency[band_mask], current[band_mask]) / 1e3)
 
     # switching devices through the impulse sensitivity
     table, kicks, vectors = kick_run(corner, folder / "kicks", vco, band, vctrl, node, period)
@@ -400,7 +345,7 @@ def main():
                         ("phase_margin_deg", margin)):
         spice.figure(name, value)
 
-    # output phase noise by source
+    # output phase noise by source, an estimate from simulated sensitivities and device noise
     budget = jitter.Budget(GRID, 1 / period)
     to_ring = loop.from_ring(GRID)
     budget.add("ring current", sources.through(to_ring, ring_current))
@@ -414,7 +359,7 @@ def main():
     spice.figure("rj_ps", budget.jitter() * 1e12)
     for name, value in budget.shares().items():
         spice.figure("rj_" + name.replace(" ", "_") + "_ps", value * 1e12)
-    for label in ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages", "other"):
+    for label in LABELS:
         share = jitter.rms_jitter(GRID, sources.through(to_ring, free[label]), 1 / period)
         spice.figure("rj_current_" + label.lower().replace(" ", "_").replace("-", "_") + "_ps", share * 1e12)
 

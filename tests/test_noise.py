@@ -3,7 +3,7 @@ import pathlib
 import numpy
 import pytest
 
-from noise import isf, jitter, netlist, raw, sources
+from noise import fits, isf, jitter, netlist, raw, sources
 from noise.loop import Loop
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -245,3 +245,58 @@ def test_groups(cell):
 def test_netlist_without_subcircuit_fails():
     with pytest.raises(ValueError):
         netlist.parse("r1 a b 1k\n")
+
+
+# fits that the jitter bench makes
+
+def test_filter_values_are_recovered_from_the_impedance():
+    frequency = numpy.logspace(4, 7.7, 60)
+    s = 2j * numpy.pi * frequency
+    resistance, c1, c2 = 10.8e3, 59e-12, 3.7e-12
+    impedance = (1 + s * resistance * c1) / (s * (c1 + c2) + s**2 * resistance * c1 * c2)
+    found = fits.filter_values(frequency, impedance.real, impedance.imag)
+    assert found == pytest.approx((resistance, c1, c2), rel=1e-6)
+
+
+def test_an_impedance_of_another_shape_fails():
+    frequency = numpy.logspace(4, 7.7, 60)
+    impedance = 1e4 / (1 + 2j * numpy.pi * frequency * 1e-7)
+    with pytest.raises(ValueError):
+        fits.filter_values(frequency, impedance.real, impedance.imag)
+
+
+def test_gate_gains_are_split_between_the_gates():
+    # df = 2e9 dv1 - 5e8 dv2, with the first run moving both gates and the second only the second
+    base = (400e6, 0.6, 0.4)
+    first = (400e6 + 2e9 * -0.01 - 5e8 * 0.004, 0.59, 0.404)
+    second = (400e6 - 5e8 * 0.01, 0.6, 0.41)
+    assert fits.gate_gains(base, first, second) == pytest.approx((2e9, -5e8), rel=1e-6)
+
+
+def test_runs_that_move_the_gates_alike_fail():
+    with pytest.raises(ValueError):
+        fits.gate_gains((400e6, 0.6, 0.4), (401e6, 0.61, 0.41), (402e6, 0.62, 0.42))
+
+
+def test_flicker_corner_of_white_plus_flicker():
+    frequency = numpy.logspace(4, 7, 31)
+    assert fits.flicker_corner(frequency, 1e2 * (1 + 4e5 / frequency)) == pytest.approx(4e5, rel=1e-6)
+
+
+def test_noise_that_rises_with_frequency_has_no_corner():
+    with pytest.raises(ValueError):
+        fits.flicker_corner(numpy.logspace(4, 7, 31), numpy.full(31, 1e2) * (1 + 1e-3 * numpy.arange(31)))
+
+
+def test_device_powers_are_grouped_and_checked_against_the_total():
+    vectors = raw.read(CASES / "noise_small.txt")
+    vectors["onoise_n.xvco.xpsdiode.nsg13_lv_pmos_flicker"] = numpy.array([2.0, 0.5, 0.25])
+    vectors["onoise_n.xbias.xrv.nr1"] = numpy.sqrt(vectors["onoise_spectrum"] ** 2 - numpy.array([9.0, 1.0, 0.25]))
+    powers = fits.grouped(vectors, lambda name: name.split(".")[1])
+    assert powers["xvco"] == pytest.approx([9.0, 1.0, 0.25])
+    assert powers["xvco"] + powers["xbias"] == pytest.approx(vectors["onoise_spectrum"] ** 2)
+
+
+def test_a_device_left_out_of_the_total_fails():
+    with pytest.raises(ValueError):
+        fits.grouped(raw.read(CASES / "noise_small.txt"), lambda name: "all")
