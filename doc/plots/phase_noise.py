@@ -54,7 +54,8 @@ def main(output, folder):
         style = {"total": dict(color="black", linewidth=2), "free-running_ring": dict(color="grey", linestyle="--")}
         axis.semilogx(frequency, table[:, index], label=name.replace("_", " "), **style.get(name, dict(linewidth=1)))
     axis.axvspan(*BAND, color="grey", alpha=0.08, linewidth=0)
-    axis.set_ylim(max(-180, table[:, 1:].min() - 5), table[:, 1:].max() + 5)
+    # the free-running ring runs off the top at low offsets, so the scale follows the loop's output
+    axis.set_ylim(max(-180, table[:, 1:].min() - 5), table[:, names.index("total")].max() + 20)
     axis.set_xlabel("offset from 400 MHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_title(f"bench jitter, corner {corner.split('_')[0]}, schematic ring, estimate: "
@@ -62,7 +63,7 @@ def main(output, folder):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
