@@ -101,3 +101,9 @@ Lane bench operating point
 
 Ring fast in the lane bench
    The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.
+
+Jitter
+------
+
+Random jitter of the first ring
+   The jitter bench put the first ring (band 7, 400 MHz, schematic) at 48.1 ps rms from 10 kHz to 12.5 MHz at tt_1v20_25c, against 15 ps. Nearly all of it comes from the stage current, whose frequency noise is 77 Hz/√Hz at 1 MHz, so the free-running ring sits at −85.3 dBc/Hz there with a flicker corner near 520 kHz. The bias block's ring reference gives 37.0 ps, the stage mirror chain 24.0 ps, the V-to-I 17.0 ps and the band DAC 4.9 ps, because a reference of a few microamperes is scaled about a hundred times into the stages and carries its relative thermal and flicker noise into the frequency unchanged. The switching and starving devices give 6.6 ps, the filter resistor 2.3 ps, the pump 2.1 ps and the reference 0.4 ps. The fix is in the ring and its bias: the static band current is filtered far below the loop bandwidth, and the mirror chain and V-to-I are designed for low relative current noise. The row stays pending until that ring is in the tree.
