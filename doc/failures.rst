@@ -106,4 +106,4 @@ Jitter
 ------
 
 Random jitter of the first ring
-   The jitter bench put the first ring (band 7, 400 MHz, schematic) at 48.1 ps rms from 10 kHz to 12.5 MHz at tt_1v20_25c, against 15 ps. Nearly all of it comes from the stage current, whose frequency noise is 77 Hz/√Hz at 1 MHz, so the free-running ring sits at −85.3 dBc/Hz there with a flicker corner near 520 kHz. The bias block's ring reference gives 37.0 ps, the stage mirror chain 24.0 ps, the V-to-I 17.0 ps and the band DAC 4.9 ps, because a reference of a few microamperes is scaled about a hundred times into the stages and carries its relative thermal and flicker noise into the frequency unchanged. The switching and starving devices give 6.6 ps, the filter resistor 2.3 ps, the pump 2.1 ps and the reference 0.4 ps. The fix is in the ring and its bias: the static band current is filtered far below the loop bandwidth, and the mirror chain and V-to-I are designed for low relative current noise. The row stays pending until that ring is in the tree.
+   The jitter bench put the first ring (band 7, 400 MHz, schematic) at 48.1 ps rms from 10 kHz to 12.5 MHz at tt_1v20_25c, against 15 ps. Nearly all of it comes from the stage current, whose frequency noise is 77 Hz/√Hz at 1 MHz, so the free-running ring sits at −85.3 dBc/Hz there with a flicker corner near 520 kHz. The bias block's ring reference gives 37.0 ps, the stage mirror chain 24.0 ps, the V-to-I 17.0 ps and the band DAC 4.9 ps, because a reference of a few microamperes is scaled about a hundred times into the stages and carries its relative thermal and flicker noise into the frequency unchanged. The switching and starving devices give 6.6 ps, the filter resistor 2.3 ps, the pump 2.1 ps and the reference 0.4 ps. The same bench gives 56.2 ps at ss_1v14_125c, where the loop is slower (fc 0.73 MHz), and 40.2 ps at ff_1v26_m40c. The fix is in the ring and its bias: the static band current is filtered far below the loop bandwidth, and the mirror chain and V-to-I are designed for low relative current noise. The row stays pending until that ring is in the tree.
