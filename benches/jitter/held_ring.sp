@@ -23,7 +23,7 @@ ven en 0 0
 * ring, with the stage mirror gates read out
 xvco vdd_ring 0 vctrl b0 b1 b2 b3 nring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vco
 
-* ring frequency deviation in volts per hertz, from the gate voltages and the measured df/dv
+* ring frequency deviation as a voltage, 1 V a hertz, from the gate voltages and the measured df/dv
 eps frequency_ps 0 xvco.ps 0 {{gain_ps}}
 ens frequency frequency_ps xvco.ns 0 {{gain_ns}}
 
