@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -183,6 +184,7 @@ def run(command, folder, name):
 
 
 def main():
+    started = time.perf_counter()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sets = load_sets()
@@ -222,6 +224,9 @@ def main():
     unknowns = reset_unknowns(run([str(script), str(folder / "reset")], folder, "reset_test"))
     print(f"reset_x_outputs = {unknowns}")
     print(f"failures = {failures}", flush=True)
+    usage = os.times()
+    print(f"bench_wall_minutes = {(time.perf_counter() - started) / 60:.4g}")
+    print(f"bench_cpu_minutes = {(usage.user + usage.system + usage.children_user + usage.children_system) / 60:.4g}")
     return 0
 
 
