@@ -177,3 +177,216 @@ def test_charge_capacitance_known():
 def test_mean_between_outside_fails():
     with pytest.raises(ValueError):
         pump.mean_between([0, 1e-9], [0, 1], 0, 2e-9)
+
+
+# switch pulses
+
+def steering_pair(start, width, edge=40e-12, vdd=1.2):
+    """Gate signals of a pair that sends its current out for width, the complement crossing at mid-edge."""
+    time = numpy.array([0, start, start + edge, start + width, start + width + edge, start + width + 1e-9])
+    high = numpy.array([0, 0, vdd, vdd, 0, 0])
+    return time, high, vdd - high
+
+
+def test_switch_pulses_known_width():
+    time, high, low = steering_pair(1e-9, 450e-12)
+    assert pump.switch_pulses(time, high, low) == pytest.approx([450e-12], abs=1e-15)
+
+
+def test_switch_pulses_swapped_pair_is_not_the_pulse():
+    time, high, low = steering_pair(1e-9, 450e-12)
+    with pytest.raises(ValueError):
+        pump.switch_pulses(time, low, high)
+
+
+def test_switch_pulses_garbled_input_fails():
+    time, high, low = steering_pair(1e-9, 450e-12)
+    high = high.copy()
+    high[2] = numpy.nan
+    with pytest.raises(ValueError):
+        pump.switch_pulses(time, high, low)
+    with pytest.raises(ValueError):
+        pump.switch_pulses(time, high[:-1], low)
+
+
+# charge per cycle and the charge line
+
+def test_charge_per_cycle_known():
+    # 30 uA for 500 ps in each 40 ns cycle is 15 fC
+    period = 40e-9
+    time = numpy.arange(0, 4 * period, 10e-12)
+    current = numpy.where((time % period >= 4e-9) & (time % period < 4.5e-9), 30e-6, 0.0)
+    edges = 4e-9 + period * numpy.arange(4)
+    charge = pump.charge_per_cycle(time, current, edges, period, 2e-9)
+    assert charge == pytest.approx([15e-15] * 3, rel=0.03)
+
+
+def test_charge_per_cycle_needs_a_whole_cycle():
+    with pytest.raises(ValueError):
+        pump.charge_per_cycle([0, 10e-9], [0, 0], [4e-9], 40e-9, 2e-9)
+
+
+def test_zero_charge_offset_known():
+    # 30 uA gain, 0.3 fC offset: the net charge vanishes 10 ps early
+    offsets = numpy.array([-20, -10, -5, 0, 5, 10, 20]) * 1e-12
+    charges = 30e-6 * offsets + 0.3e-15
+    assert pump.zero_charge_offset(offsets, charges, 1e-9) == pytest.approx(-10e-12)
+    assert pump.zero_charge_offset(offsets, -(30e-6 * -offsets + 0.3e-15), 1e-9) == pytest.approx(10e-12)
+
+
+def test_zero_charge_offset_beyond_the_points():
+    # 2.7 fC at zero offset puts the zero 90 ps early, outside the points but on their line
+    offsets = numpy.array([-20, 0, 20]) * 1e-12
+    assert pump.zero_charge_offset(offsets, 30e-6 * offsets + 2.7e-15, 1e-9) == pytest.approx(-90e-12)
+
+
+def test_zero_charge_offset_wrong_sign_fails():
+    offsets = numpy.array([-10, 0, 10]) * 1e-12
+    with pytest.raises(ValueError, match="rise"):
+        pump.zero_charge_offset(offsets, -30e-6 * offsets, 1e-9)
+
+
+def test_zero_charge_offset_beyond_the_limit_fails():
+    offsets = numpy.array([-10, 0, 10]) * 1e-12
+    with pytest.raises(ValueError, match="beyond"):
+        pump.zero_charge_offset(offsets, 30e-6 * offsets + 1e-15, 20e-12)
+
+
+# dead zone
+
+def test_dead_zone_none_on_a_line():
+    offsets = numpy.array([-20, -10, -5, 0, 5, 10, 20]) * 1e-12
+    assert pump.dead_zone(offsets, 30e-6 * offsets - 0.2e-15, 30e-6) == 0
+
+
+def test_dead_zone_flat_middle():
+    # no charge moves between -5 and +5 ps
+    offsets = numpy.array([-20, -10, -5, 0, 5, 10, 20]) * 1e-12
+    charges = 30e-6 * numpy.sign(offsets) * numpy.maximum(numpy.abs(offsets) - 5e-12, 0)
+    assert pump.dead_zone(offsets, charges, 30e-6) == pytest.approx(10e-12)
+
+
+def test_dead_zone_half_gain_is_caught():
+    offsets = numpy.array([-10, 0, 10]) * 1e-12
+    assert pump.dead_zone(offsets, 14e-6 * offsets, 30e-6) == pytest.approx(20e-12)
+    assert pump.dead_zone(offsets, 16e-6 * offsets, 30e-6) == 0
+
+
+def test_dead_zone_unsorted_fails():
+    with pytest.raises(ValueError):
+        pump.dead_zone([10e-12, 0, -10e-12], [0, 0, 0], 30e-6)
+
+
+# ripple tone and spur
+
+def ripple_run(amplitude, drift=0.0, phase=0.3):
+    fref = 25e6
+    time = numpy.sort(numpy.concatenate([numpy.linspace(0, 4 / fref, 1601), [1.234e-8, 5.5e-8]]))
+    values = 0.6 + drift * time * fref + amplitude * numpy.sin(2 * numpy.pi * fref * time + phase)
+    return time, values, fref
+
+
+def test_tone_known_amplitude():
+    time, values, fref = ripple_run(1e-3)
+    assert pump.tone(time, values, fref, 1 / fref, 2) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_tone_either_sign():
+    time, values, fref = ripple_run(-1e-3)
+    assert pump.tone(time, values, fref, 1 / fref, 2) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_tone_ignores_a_drift():
+    # 2 mV a cycle of ramp under a 0.5 mV tone
+    time, values, fref = ripple_run(0.5e-3, drift=2e-3)
+    assert pump.tone(time, values, fref, 1 / fref, 2) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_tone_of_the_second_harmonic_is_not_taken():
+    fref = 25e6
+    time = numpy.linspace(0, 4 / fref, 4001)
+    values = 1e-3 * numpy.sin(4 * numpy.pi * fref * time)
+    assert pump.tone(time, values, fref, 0, 4) < 1e-6
+
+
+def test_tone_outside_the_run_fails():
+    time, values, fref = ripple_run(1e-3)
+    with pytest.raises(ValueError):
+        pump.tone(time, values, fref, 3 / fref, 2)
+
+
+def test_spur_known_values():
+    # 1 mV at 400 MHz/V and 25 MHz: 400 kHz peak deviation, 20 log10(0.008)
+    assert pump.spur_dbc(400e6, 1e-3, 25e6) == pytest.approx(-41.938, abs=1e-3)
+    assert pump.spur_dbc(400e6, -1e-3, 25e6) == pytest.approx(-41.938, abs=1e-3)
+    assert pump.spur_dbc(-400e6, 1e-3, 25e6) == pytest.approx(-41.938, abs=1e-3)
+
+
+def test_spur_factor_two_is_six_db():
+    assert pump.spur_dbc(400e6, 2e-3, 25e6) - pump.spur_dbc(400e6, 1e-3, 25e6) == pytest.approx(6.0206, abs=1e-4)
+    assert pump.spur_dbc(400e6, 1e-3, 12.5e6) - pump.spur_dbc(400e6, 1e-3, 25e6) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_spur_from_a_simulated_ripple():
+    time, values, fref = ripple_run(-0.8e-3, drift=1e-4)
+    ripple = pump.tone(time, values, fref, 1 / fref, 2)
+    assert pump.spur_dbc(300e6, ripple, fref) == pytest.approx(20 * numpy.log10(300e6 * 0.8e-3 / 50e6), abs=0.01)
+
+
+def test_spur_garbled_input_fails():
+    with pytest.raises(ValueError):
+        pump.spur_dbc(400e6, 0.0, 25e6)
+    with pytest.raises(ValueError):
+        pump.spur_dbc("fast", 1e-3, 25e6)
+    with pytest.raises(ValueError):
+        pump.spur_dbc(400e6, float("nan"), 25e6)
+    with pytest.raises(ValueError):
+        pump.spur_dbc(400e6, 1e-3, 0)
+
+
+# plate settling
+
+def plate(start, target=0.6, tau=0.7e-6, stop=8e-6):
+    time = numpy.linspace(0, stop, 8001)
+    return time, target + (start - target) * numpy.exp(-time / tau)
+
+
+def test_settling_time_of_an_exponential_from_either_side():
+    # 0.25 V off with 0.7 us: 0.7 ln(0.25 / 0.005) = 2.738 us; 0.3 V off gives 2.866 us
+    expected_low = 0.7e-6 * numpy.log(0.25 / 5e-3)
+    expected_high = 0.7e-6 * numpy.log(0.3 / 5e-3)
+    time, values = plate(0.35)
+    assert pump.settling_time(time, values, 0.6, 5e-3) == pytest.approx(expected_low, rel=1e-3)
+    time, values = plate(0.9)
+    assert pump.settling_time(time, values, 0.6, 5e-3) == pytest.approx(expected_high, rel=1e-3)
+
+
+def test_settling_time_worst_in_both_orders():
+    times = []
+    for start in (0.35, 0.9):
+        time, values = plate(start)
+        times.append(pump.settling_time(time, values, 0.6, 5e-3))
+    assert max(times) == max(times[::-1]) == pytest.approx(0.7e-6 * numpy.log(60), rel=1e-3)
+
+
+def test_settling_time_counts_a_late_excursion():
+    time, values = plate(0.35)
+    values = values.copy()
+    values[(time > 5e-6) & (time < 5.1e-6)] += 0.01
+    assert pump.settling_time(time, values, 0.6, 5e-3) > 5e-6
+
+
+def test_settling_time_unsettled_run_fails():
+    time, values = plate(0.35, stop=2e-6)
+    with pytest.raises(ValueError, match="end of the run"):
+        pump.settling_time(time, values, 0.6, 5e-3)
+
+
+def test_settling_time_garbled_input_fails():
+    time, values = plate(0.35)
+    with pytest.raises(ValueError):
+        pump.settling_time(time, values[:-1], 0.6, 5e-3)
+    values = values.copy()
+    values[10] = numpy.inf
+    with pytest.raises(ValueError):
+        pump.settling_time(time, values, 0.6, 5e-3)

@@ -137,3 +137,129 @@ def charge_capacitance(time, current, swing, start, stop):
     """Capacitance that takes the charge of current from start to stop over a voltage swing."""
     swing = measure._positive("swing", swing)
     return mean_between(time, current, start, stop) * (stop - start) / swing
+
+
+def switch_pulses(time, on, off):
+    """Widths of the pulses in which a steering pair sends its current to vctrl, taken where the
+    gate of the output switch (on) crosses the gate of the dump switch (off)."""
+    on = _table("on", on)
+    off = _table("off", off, on.size)
+    return pulse_widths(time, on - off, 0.0)
+
+
+def charge_per_cycle(time, current, edges, period, lead):
+    """Charge of current in each whole reference cycle, from lead before one edge to lead before the
+    next, for every edge that has a whole cycle after it inside the run."""
+    time = _table("time", time)
+    current = _table("current", current, time.size)
+    edges = measure._edges("edges", edges)
+    period = measure._positive("period", period)
+    lead = measure._positive("lead", lead)
+    charges = [mean_between(time, current, edge - lead, edge - lead + period) * period
+               for edge in edges if edge - lead >= time[0] and edge - lead + period <= time[-1]]
+    if not charges:
+        raise ValueError("no whole cycle lies inside the run")
+    return numpy.array(charges)
+
+
+def charge_line(offsets, charges):
+    """Slope (A) and intercept (C) of the straight line through charge against phase offset."""
+    offsets = _table("offsets", offsets)
+    charges = _table("charges", charges, offsets.size)
+    if numpy.any(numpy.diff(offsets) <= 0):
+        raise ValueError("offsets are not strictly increasing")
+    slope, intercept = numpy.polyfit(offsets, charges, 1)
+    return float(slope), float(intercept)
+
+
+def zero_charge_offset(offsets, charges, limit):
+    """Phase offset at which the pump moves no net charge in a cycle, from the straight line through the
+    points, which must rise with the offset and cross zero within limit of zero offset.
+
+    The line may be extended past the offsets measured, because a tristate PFD's charge stays linear in
+    the phase error for far longer than the pulses, so the run at the offset found must confirm it.
+    """
+    limit = measure._positive("limit", limit)
+    slope, intercept = charge_line(offsets, charges)
+    if slope <= 0:
+        raise ValueError(f"the charge does not rise with the phase offset (slope {slope:g} A)")
+    zero = -intercept / slope
+    if abs(zero) > limit:
+        raise ValueError(f"the charge crosses zero at {zero:g} s, beyond {limit:g} s")
+    return zero
+
+
+def dead_zone(offsets, charges, current, fraction=0.5):
+    """Total width of the offset intervals over which the charge rises by less than fraction of the pump
+    current times the interval, so 0 when every interval moves charge."""
+    offsets = _table("offsets", offsets)
+    charges = _table("charges", charges, offsets.size)
+    if numpy.any(numpy.diff(offsets) <= 0):
+        raise ValueError("offsets are not strictly increasing")
+    current = measure._positive("current", current)
+    fraction = measure._positive("fraction", fraction)
+    steps = numpy.diff(offsets)
+    gains = numpy.diff(charges) / steps / current
+    return float(numpy.sum(steps[gains < fraction]))
+
+
+def tone(time, values, frequency, start, cycles, harmonics=20, points_per_cycle=400):
+    """Peak amplitude of the component of values at frequency over `cycles` whole periods from start.
+
+    Offset, a straight-line drift and the harmonics up to `harmonics` are fitted together with the tone,
+    so neither a slow ramp of vctrl nor the pulse shape leaks into it.
+    """
+    time = _table("time", time)
+    values = _table("values", values, time.size)
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time is not sorted")
+    frequency = measure._positive("frequency", frequency)
+    start = measure._scalar("start", start)
+    cycles = measure._count("cycles", cycles, 1)
+    stop = start + cycles / frequency
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"{start:g} to {stop:g} s is not inside the run")
+    grid = numpy.linspace(start, stop, cycles * points_per_cycle, endpoint=False)
+    sampled = numpy.interp(grid, time, values)
+    harmonics = measure._count("harmonics", harmonics, 1)
+    phase = 2 * numpy.pi * frequency * (grid - start)
+    columns = [numpy.ones_like(grid), (grid - start) * frequency]
+    for order in range(1, harmonics + 1):
+        columns += [numpy.cos(order * phase), numpy.sin(order * phase)]
+    coefficients = numpy.linalg.lstsq(numpy.column_stack(columns), sampled, rcond=None)[0]
+    return float(numpy.hypot(coefficients[2], coefficients[3]))
+
+
+def spur_dbc(kvco, ripple, fref):
+    """Sideband of a sinusoidal FM of peak deviation kvco * ripple at fref, in dB below the carrier."""
+    kvco = measure._scalar("kvco", kvco)
+    ripple = measure._scalar("ripple", ripple)
+    fref = measure._positive("fref", fref)
+    deviation = abs(kvco * ripple)
+    if deviation == 0:
+        raise ValueError("kvco or the ripple is zero, so the spur has no level")
+    return float(20 * numpy.log10(deviation / (2 * fref)))
+
+
+def settling_time(time, values, target, tolerance):
+    """Time from the start of the run after which values stay within tolerance of target.
+
+    Raises when the run ends outside the tolerance, because the settling time is then unknown.
+    """
+    time = _table("time", time)
+    values = _table("values", values, time.size)
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time is not sorted")
+    target = measure._scalar("target", target)
+    tolerance = measure._positive("tolerance", tolerance)
+    outside = numpy.flatnonzero(numpy.abs(values - target) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ValueError(f"still {values[-1] - target:+.4g} off at the end of the run")
+
+    # where the error crosses the tolerance between the last point outside and the first inside
+    error = numpy.abs(values[last:last + 2] - target)
+    fraction = (error[0] - tolerance) / (error[0] - error[1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - time[0])
