@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean
+.PHONY: all test unit signoff loop ring lane pump clean
 
 all: test
 
@@ -25,6 +25,9 @@ loop: $(PACKAGES)
 
 ring lane: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+pump: $(PACKAGES)
+	signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -226,30 +226,42 @@ def test_charge_per_cycle_needs_a_whole_cycle():
         pump.charge_per_cycle([0, 10e-9], [0, 0], [4e-9], 40e-9, 2e-9)
 
 
-def test_zero_charge_offset_known():
-    # 30 uA gain, 0.3 fC offset: the net charge vanishes 10 ps early
-    offsets = numpy.array([-20, -10, -5, 0, 5, 10, 20]) * 1e-12
-    charges = 30e-6 * offsets + 0.3e-15
-    assert pump.zero_charge_offset(offsets, charges, 1e-9) == pytest.approx(-10e-12)
-    assert pump.zero_charge_offset(offsets, -(30e-6 * -offsets + 0.3e-15), 1e-9) == pytest.approx(10e-12)
+def test_charge_line_known():
+    offsets = numpy.array([-20, -5, 0, 5, 20]) * 1e-12
+    slope, intercept = pump.charge_line(offsets, 30e-6 * offsets + 2.7e-15)
+    assert slope == pytest.approx(30e-6)
+    assert intercept == pytest.approx(2.7e-15)
 
 
-def test_zero_charge_offset_beyond_the_points():
-    # 2.7 fC at zero offset puts the zero 90 ps early, outside the points but on their line
-    offsets = numpy.array([-20, 0, 20]) * 1e-12
-    assert pump.zero_charge_offset(offsets, 30e-6 * offsets + 2.7e-15, 1e-9) == pytest.approx(-90e-12)
+def test_charge_line_unsorted_fails():
+    with pytest.raises(ValueError):
+        pump.charge_line([5e-12, 0, -5e-12], [1e-16, 0, -1e-16])
 
 
-def test_zero_charge_offset_wrong_sign_fails():
-    offsets = numpy.array([-10, 0, 10]) * 1e-12
+def test_lock_offset_known_both_signs():
+    # 2.7 fC at zero offset on a 30 uA pump vanishes with fb 90 ps early, -2.7 fC with fb 90 ps late
+    assert pump.lock_offset(2.7e-15, 30e-6, 1e-9) == pytest.approx(-90e-12)
+    assert pump.lock_offset(-2.7e-15, 30e-6, 1e-9) == pytest.approx(90e-12)
+    assert pump.lock_offset(2.7e-15, 60e-6, 1e-9) == pytest.approx(-45e-12)
+
+
+def test_lock_offset_wrong_gain_fails():
     with pytest.raises(ValueError, match="rise"):
-        pump.zero_charge_offset(offsets, -30e-6 * offsets, 1e-9)
+        pump.lock_offset(2.7e-15, -30e-6, 1e-9)
+    with pytest.raises(ValueError, match="rise"):
+        pump.lock_offset(2.7e-15, 0.0, 1e-9)
 
 
-def test_zero_charge_offset_beyond_the_limit_fails():
-    offsets = numpy.array([-10, 0, 10]) * 1e-12
+def test_lock_offset_beyond_the_limit_fails():
     with pytest.raises(ValueError, match="beyond"):
-        pump.zero_charge_offset(offsets, 30e-6 * offsets + 1e-15, 20e-12)
+        pump.lock_offset(2.7e-15, 30e-6, 50e-12)
+
+
+def test_lock_offset_garbled_input_fails():
+    with pytest.raises(ValueError):
+        pump.lock_offset(None, 30e-6, 1e-9)
+    with pytest.raises(ValueError):
+        pump.lock_offset(float("nan"), 30e-6, 1e-9)
 
 
 # dead zone

@@ -172,21 +172,22 @@ def charge_line(offsets, charges):
     return float(slope), float(intercept)
 
 
-def zero_charge_offset(offsets, charges, limit):
-    """Phase offset at which the pump moves no net charge in a cycle, from the straight line through the
-    points, which must rise with the offset and cross zero within limit of zero offset.
+def lock_offset(net, gain, limit):
+    """Offset of fb after ref that cancels the net charge `net` that one cycle moves at zero offset,
+    for a pump whose charge rises by `gain` (A) per second of offset, within limit of zero.
 
-    The line may be extended past the offsets measured, because a tristate PFD's charge stays linear in
-    the phase error for far longer than the pulses, so the run at the offset found must confirm it.
+    A tristate PFD's charge stays linear in the phase error far beyond its pulses, so the run at the offset
+    found must confirm it.
     """
+    net = measure._scalar("net", net)
+    gain = measure._scalar("gain", gain)
     limit = measure._positive("limit", limit)
-    slope, intercept = charge_line(offsets, charges)
-    if slope <= 0:
-        raise ValueError(f"the charge does not rise with the phase offset (slope {slope:g} A)")
-    zero = -intercept / slope
-    if abs(zero) > limit:
-        raise ValueError(f"the charge crosses zero at {zero:g} s, beyond {limit:g} s")
-    return zero
+    if gain <= 0:
+        raise ValueError(f"the charge does not rise with the phase offset (gain {gain:g} A)")
+    offset = -net / gain
+    if abs(offset) > limit:
+        raise ValueError(f"the charge vanishes at {offset:g} s, beyond {limit:g} s")
+    return offset
 
 
 def dead_zone(offsets, charges, current, fraction=0.5):

@@ -14,15 +14,13 @@ cncp ncp 0 22f  $ estimated wire load, 200 um from the bias to the pump and two 
 cpcp pcp 0 22f  $ estimated wire load, as ncp
 cvmid vmid 0 22f  $ estimated wire load, as ncp
 
-* reference and seven feedback phases
+* reference and five feedback phases
 vref ref_source 0 pulse(0 {{vdd}} {{ref_delay}} {{edge}} {{edge}} {{high}} {{period}})
 vfb0 fb_source0 0 pulse(0 {{vdd}} {{fb0_delay}} {{edge}} {{edge}} {{high}} {{period}})
 vfb1 fb_source1 0 pulse(0 {{vdd}} {{fb1_delay}} {{edge}} {{edge}} {{high}} {{period}})
 vfb2 fb_source2 0 pulse(0 {{vdd}} {{fb2_delay}} {{edge}} {{edge}} {{high}} {{period}})
 vfb3 fb_source3 0 pulse(0 {{vdd}} {{fb3_delay}} {{edge}} {{edge}} {{high}} {{period}})
 vfb4 fb_source4 0 pulse(0 {{vdd}} {{fb4_delay}} {{edge}} {{edge}} {{high}} {{period}})
-vfb5 fb_source5 0 pulse(0 {{vdd}} {{fb5_delay}} {{edge}} {{edge}} {{high}} {{period}})
-vfb6 fb_source6 0 pulse(0 {{vdd}} {{fb6_delay}} {{edge}} {{edge}} {{high}} {{period}})
 
 * branches, each pump's output through a meter
 xbranch0 vdd ref_source fb_source0 ncp pcp vmid low out0 vctrl0 pump_branch
@@ -35,10 +33,6 @@ xbranch3 vdd ref_source fb_source3 ncp pcp vmid low out3 vctrl3 pump_branch
 vmeter3 out3 vctrl3 0
 xbranch4 vdd ref_source fb_source4 ncp pcp vmid low out4 vctrl4 pump_branch
 vmeter4 out4 vctrl4 0
-xbranch5 vdd ref_source fb_source5 ncp pcp vmid low out5 vctrl5 pump_branch
-vmeter5 out5 vctrl5 0
-xbranch6 vdd ref_source fb_source6 ncp pcp vmid low out6 vctrl6 pump_branch
-vmeter6 out6 vctrl6 0
 
 .ic {{initial}}
 
@@ -48,6 +42,6 @@ option method=trap
 * with the default reltol a pfd and pump deck can stop at a reference edge on timestep too small
 option reltol=1e-4
 tran {{step}} {{stop}} 0 {{max_step}}
-wrdata charge.txt i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4) i(vmeter5) i(vmeter6)
+wrdata charge.txt i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4)
 .endc
 .end
