@@ -6,7 +6,7 @@ xflop_dn q_dn q_dn_b fb vdd reset_b vdd vss sg13g2_dfrbp_1
 
 * reset delay
 * an rppd ramp into the gates of a ratioed inverter spreads far less over the corners than a chain of gates
-xboth both_b q_up q_dn vdd vss sg13g2_nand2_2  $ the _2 cell takes about 10 ps off the reset path
+xboth both_b q_up q_dn vdd vss sg13g2_nand2_1
 xramp vdd head vss rppd w=0.5u l=7u  $ about 4 kohm sets the ramp
 xcharge slow both_b head vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wide so rppd dominates the ramp
 xclear slow both_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fast release of reset

@@ -402,3 +402,23 @@ def test_settling_time_garbled_input_fails():
     values[10] = numpy.inf
     with pytest.raises(ValueError):
         pump.settling_time(time, values, 0.6, 5e-3)
+
+
+def test_tone_garbled_input_fails():
+    time, values, fref = ripple_run(1e-3)
+    values = values.copy()
+    values[100] = numpy.nan
+    with pytest.raises(ValueError):
+        pump.tone(time, values, fref, 1 / fref, 2)
+    with pytest.raises(ValueError):
+        pump.tone(time[::-1], values, fref, 1 / fref, 2)
+
+
+def test_dead_zone_garbled_input_fails():
+    offsets = numpy.array([-10, 0, 10]) * 1e-12
+    with pytest.raises(ValueError):
+        pump.dead_zone(offsets, [0.0, "x", 1e-16], 30e-6)
+    with pytest.raises(ValueError):
+        pump.dead_zone(offsets, [0.0, 1e-16], 30e-6)
+    with pytest.raises(ValueError):
+        pump.dead_zone(offsets, 30e-6 * offsets, 0.0)
