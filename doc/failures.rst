@@ -101,3 +101,12 @@ Lane bench operating point
 
 Ring fast in the lane bench
    The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.
+
+PFD pulses and pump bench
+-------------------------
+
+Faster release edges lengthened the pulse
+   The shortest up or dn pulse at the pump's switches was 524 ps at tt_1v20_25c. Raising the detector's slow driver pull-ups from 0.5 to 1.5 µm made it 536 ps in the pfd block bench, because the pulse is taken where the two gate signals of a pair cross, and that crossing follows the flip-flop outputs, which the larger driver gates slowed. A one-cycle run with the flop outputs saved split the pulse at tt into 87 ps from flop output to nand output, 192 ps of reset delay and 250 to 270 ps from reset to the flop outputs. The drivers are now 1.2 µm and less with a smaller skew, and a 3 µm reset pull-down gives both reset pins a sharp fall. The pfd block bench reads 390, 515 and 694 ps at ff, tt and ss (396, 524 and 710 ps before), with the reset delay at 155, 191 and 238 ps. A nand2_2 in the reset path took another 10 to 25 ps off but was left out, because it had stopped earlier runs on a time step too small.
+
+Pump charge at zero phase error
+   The first pump bench run at tt_1v20_25c stopped in its search for the lock phase. The pump moves 2.7 fC net in a cycle at zero phase error, about 90 ps of pump current, most of it as the output switches turn off, so in lock fb leads ref by 94 ps at tt, 144 ps at ss and 59 ps at ff, far outside the ±20 ps that the bench had searched. The charge stays linear in the phase error, so the bench now moves fb by the net charge over the pump's measured gain and confirms the phase with the lock run (0.12 to 0.20 fC left a cycle). The spur from that lock is −79 dBc or lower at every corner, so the pump was left as it is.

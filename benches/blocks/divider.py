@@ -7,8 +7,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from tick import measure, pump, spice  # noqa: E402
 
-FREQUENCIES_MHZ = (200, 400, 700, 1400, 2800)
-REQUIRED_MHZ = (200, 400, 700)
+# The divider must follow the highest frequency the ring can reach (top band, vctrl at vdd, ff) with 20%
+# to spare, so that an overshoot never drops edges. The ring is sized for at least 600 MHz at ss at the
+# top of the control window, which puts it at about 950 MHz at ff with vctrl at vdd; the first landed ring
+# reached 815 MHz at ff at the window top. 1000 MHz is taken as the ring's highest frequency.
+RING_HIGHEST_MHZ = 1000
+REQUIRED_MHZ = (200, 400, round(1.2 * RING_HIGHEST_MHZ))
+FREQUENCIES_MHZ = (200, 400, 700, 1200, 1400, 2800)
 EDGE = 50e-12
 RELEASE = 3e-9
 CYCLES = 56
@@ -59,6 +64,7 @@ def main():
     firsts = {results[mhz]["first"] for mhz in REQUIRED_MHZ}
     if len(firsts) != 1:
         raise ValueError(f"fb starts after {sorted(firsts)} falling clk edges depending on frequency")
+    spice.figure("f_required_mhz", max(REQUIRED_MHZ))
     spice.figure("f_max_tested_mhz", max(working))
     spice.figure("reset_first_edge_cycles", firsts.pop())
     spice.figure("current_400_ua", results[400]["current"] * 1e6)
