@@ -23,13 +23,13 @@ LOCK_CYCLES = 3
 TONE_CYCLES = 2
 TARGET_HZ = 400e6
 KVCO_STEP = 0.025
-
-# band frequency at vmid relative to band 8, from the first landing's tuning at tt, for first guesses only
-BAND_SHAPE = numpy.linspace(250, 610, 16) / numpy.linspace(250, 610, 16)[8]
 SWEEP_STEP = 0.005
 HOLD_STOP = 12e-6
 PLATE_TOLERANCE = 5e-3
 BRANCH = spice.ROOT / "benches" / "pump" / "branch.sp"
+
+# band frequency at vmid relative to band 8, from the first landing's tuning at tt, for first guesses only
+BAND_SHAPE = numpy.linspace(250, 610, 16) / numpy.linspace(250, 610, 16)[8]
 
 
 def clocks(corner, cycles):
@@ -171,7 +171,7 @@ def main():
     spice.figure("operating_vctrl_v", operating)
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
 
-    # lock: fb moved to where the pump's net charge in a cycle vanishes
+    # lock with fb from a source, moved to where the pump's net charge in a cycle vanishes
     search = lock(corner, band, operating, 0.0, SEARCH_CYCLES)
     edges = reference_edges(SEARCH_CYCLES)[1:]
     net = pump.charge_per_cycle(search[:, 0], search[:, 2], edges, PERIOD, LEAD)[0]
