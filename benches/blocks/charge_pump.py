@@ -53,13 +53,13 @@ def main():
     spice.figure("tracking_mv", abs(pump.worst_over(vctrl, tracking, bottom, top)) * 1e3)
     spice.figure("pump_ua", pump.at(vctrl, table[:, 5], vmid) * 1e6)
 
-    # hold from both ends of the window
+    # hold from both ends of the window, judged at the C1 plate because the amplifier forces vctrl itself
     errors = []
     for name, start in (("hold_low", bottom), ("hold_high", top)):
         spice.run(hold_deck(corner, start), folder / name, "hold")
         run = spice.wrdata(folder / name / "hold.txt", 2)
         errors.append(abs(run[-1, 1] - run[-1, 2]))
-    spice.figure("hold_error_mv", max(errors) * 1e3)
+    spice.figure("plate_error_mv", max(errors) * 1e3)
     spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
 
 

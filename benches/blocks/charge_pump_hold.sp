@@ -28,6 +28,6 @@ set num_threads=1
 option method=trap
 option reltol=1e-4
 tran 2n {{stop}} 0 5n
-wrdata hold.txt v(vctrl) v(vmid)
+wrdata hold.txt v(xfilter.vc1) v(vmid)
 .endc
 .end
