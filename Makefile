@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model jitter clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model jitter pump clean lint synth logic-unit reset-test
 
 all: test
 
@@ -47,6 +47,9 @@ reset-test:
 
 model:
 	model/build.sh build/model
+
+pump: $(PACKAGES)
+	signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER)
 
 clean:
 	rm -rf build

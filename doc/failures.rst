@@ -122,3 +122,12 @@ Jitter
 
 Random jitter of the first ring
    The jitter bench put the first ring (band 7, 400 MHz, schematic) at 48.1 ps rms from 10 kHz to 12.5 MHz at tt_1v20_25c, against 15 ps. Nearly all of it comes from the stage current, whose frequency noise is 77 Hz/√Hz at 1 MHz, so the free-running ring sits at −85.3 dBc/Hz there with a flicker corner near 520 kHz. The bias block's ring reference gives 37.0 ps, the stage mirror chain 24.0 ps, the V-to-I 17.0 ps and the band DAC 4.9 ps, because a reference of a few microamperes is scaled about a hundred times into the stages and carries its relative thermal and flicker noise into the frequency unchanged. The switching and starving devices give 6.6 ps, the filter resistor 2.3 ps, the pump 2.1 ps and the reference 0.4 ps. The same bench gives 56.2 ps at ss_1v14_125c, where the loop is slower (fc 0.73 MHz), and 40.2 ps at ff_1v26_m40c. The fix is in the ring and its bias: the static band current is filtered far below the loop bandwidth, and the mirror chain and V-to-I are designed for low relative current noise. The row stays pending until that ring is in the tree.
+
+PFD pulses and pump bench
+-------------------------
+
+Faster release edges lengthened the pulse
+   The shortest up or dn pulse at the pump's switches was 524 ps at tt_1v20_25c. Raising the detector's slow driver pull-ups from 0.5 to 1.5 µm made it 536 ps in the pfd block bench, because the pulse is taken where the two gate signals of a pair cross, and that crossing follows the flip-flop outputs, which the larger driver gates slowed. A one-cycle run with the flop outputs saved split the pulse at tt into 87 ps from flop output to nand output, 192 ps of reset delay and 250 to 270 ps from reset to the flop outputs. The drivers are now 1.2 µm and less with a smaller skew, and a 3 µm reset pull-down gives both reset pins a sharp fall. The pfd block bench reads 390, 515 and 694 ps at ff, tt and ss (396, 524 and 710 ps before), with the reset delay at 155, 191 and 238 ps. A nand2_2 in the reset path took another 10 to 25 ps off but was left out, because it had stopped earlier runs on a time step too small.
+
+Pump charge at zero phase error
+   The first pump bench run at tt_1v20_25c stopped in its search for the lock phase. The pump moves 2.7 fC net in a cycle at zero phase error, about 90 ps of pump current, most of it as the output switches turn off, so in lock fb leads ref by 94 ps at tt, 144 ps at ss and 59 ps at ff, far outside the ±20 ps that the bench had searched. The charge stays linear in the phase error, so the bench now moves fb by the net charge over the pump's measured gain and confirms the phase with the lock run (0.12 to 0.20 fC left a cycle). The spur from that lock is −79 dBc or lower at every corner, so the pump was left as it is.
