@@ -5,7 +5,7 @@ module pll_ctrl #(
     parameter int STEP_WAIT_CYCLES = 8,
     parameter int WINDOW_CYCLES = 16,
     parameter int TARGET_COUNT = 128,
-    parameter int HOLD_CYCLES = 100,
+    parameter int HOLD_CYCLES = 150,
     parameter int DEAD_CYCLES = 32,
     parameter int END_TOLERANCE = 5,
     parameter int LOCK_TOLERANCE = 1,

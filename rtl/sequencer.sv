@@ -2,7 +2,7 @@
 
 module sequencer #(
     parameter int BIAS_CYCLES = 25,
-    parameter int HOLD_CYCLES = 100
+    parameter int HOLD_CYCLES = 150
 ) (
     input  logic       clk_ref,
     input  logic       rst_ref_n,
@@ -80,7 +80,10 @@ module sequencer #(
                         state <= SEARCH;
                 end
 
+                // the plate settles from the moment hold rises, so the hold timer runs through the search
                 SEARCH: begin
+                    if (timer != TIMER_BITS'(HOLD_CYCLES - 1))
+                        timer <= timer + 1'b1;
                     if (search_done) begin
                         if (search_fail) begin
                             hold <= 1'b0;

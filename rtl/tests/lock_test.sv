@@ -58,7 +58,8 @@ module lock_test;
                 wait (dut.search_done);
                 search_end = $time;
                 wait (!hold);
-                check($time - search_end >= 100 * 40, $sformatf("hold fell %0d ns after the search", $time - search_end));
+                check($time - en_high >= 150 * 40, $sformatf("hold fell %0d ns after en rose", $time - en_high));
+                check($time > search_end, "hold fell before the search ended");
             end
         join
         hold_low_time = $time;
