@@ -1,0 +1,141 @@
+import numpy
+import pytest
+
+from tick import phase_steps
+
+DELTA = phase_steps.DELTA
+PERIOD = 16 * DELTA
+
+
+def ring_edges(steps, cycles=8, start=1e-9):
+    """Edge times of 16 phases whose adjacent steps repeat `steps` every cycle."""
+    steps = numpy.asarray(steps, dtype=float)
+    offsets = numpy.concatenate(([0.0], numpy.cumsum(steps[:-1])))
+    period = steps.sum()
+    return [start + offsets[k] + numpy.arange(cycles) * period for k in range(16)]
+
+
+def test_equal_steps():
+    measured, period = phase_steps.steps(ring_edges([DELTA] * 16), 6)
+    assert period == pytest.approx(PERIOD)
+    assert measured == pytest.approx(numpy.full(16, DELTA), abs=1e-16)
+
+
+def test_known_steps_and_the_wrap():
+    steps = numpy.full(16, DELTA)
+    steps[4] = 130e-12
+    steps[15] = 2 * PERIOD - steps[:15].sum() - PERIOD
+    measured, _ = phase_steps.steps(ring_edges(steps), 6)
+    assert measured[4] == pytest.approx(130e-12, abs=1e-16)
+    assert measured[15] == pytest.approx(steps[15], abs=1e-16)
+    assert measured.sum() == pytest.approx(PERIOD)
+
+
+def test_scaled_to_the_nominal_period():
+    # a ring 2% slow gives steps 2% long, which scale back to Δ
+    steps = numpy.full(16, 1.02 * DELTA)
+    steps[7] = 1.02 * 170e-12
+    steps[8] = 1.02 * (2 * DELTA - 170e-12)
+    measured, period = phase_steps.steps(ring_edges(steps), 5)
+    assert period == pytest.approx(1.02 * PERIOD)
+    assert measured[7] == pytest.approx(170e-12, abs=1e-16)
+    assert measured[0] == pytest.approx(DELTA, abs=1e-16)
+
+
+def test_a_late_ring_period_is_not_halved():
+    measured, period = phase_steps.steps(ring_edges([2 * DELTA] * 16), 4, delta=2 * DELTA)
+    assert period == pytest.approx(2 * PERIOD)
+    assert measured == pytest.approx(numpy.full(16, 2 * DELTA), abs=1e-16)
+
+
+def test_starts_at_the_first_phase_0_edge_after_the_settling_time():
+    edges = ring_edges([DELTA] * 16, cycles=10)
+    rows = phase_steps.cycles(edges, 3, after=edges[0][2] - 1e-12)
+    assert rows[0, 0] == pytest.approx(edges[0][2])
+    assert rows[0, -1] == pytest.approx(edges[0][3])
+
+
+def test_mean_over_cycles():
+    edges = ring_edges([DELTA] * 16, cycles=4)
+    edges[3] = edges[3] + numpy.array([4e-12, -4e-12, 4e-12, -4e-12])
+    measured, _ = phase_steps.steps(edges, 2)
+    assert measured[2] == pytest.approx(DELTA, abs=1e-16)
+    assert measured[3] == pytest.approx(DELTA, abs=1e-16)
+
+
+def test_swapped_edge_order_fails():
+    edges = ring_edges([DELTA] * 16)
+    edges[2], edges[3] = edges[3], edges[2]
+    with pytest.raises(ValueError, match="phase 3"):
+        phase_steps.steps(edges, 4)
+
+
+def test_a_missing_edge_fails():
+    edges = ring_edges([DELTA] * 16)
+    edges[9] = numpy.delete(edges[9], 1)
+    with pytest.raises(ValueError, match="phase"):
+        phase_steps.steps(edges, 4)
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_spread_picks_the_shortest_and_longest_in_either_order(short_first):
+    steps = numpy.full(16, DELTA)
+    short, long = (3, 11) if short_first else (11, 3)
+    steps[short] = 133.5e-12
+    steps[long] = 180.7e-12
+    steps[0] += PERIOD - steps.sum()
+    measured, _ = phase_steps.steps(ring_edges(steps), 4)
+    low, high = phase_steps.spread(measured)
+    assert low == pytest.approx(133.5e-12, abs=1e-16)
+    assert high == pytest.approx(180.7e-12, abs=1e-16)
+
+
+def test_rms_error_about_delta_and_about_other_steps():
+    steps = numpy.full(16, DELTA)
+    steps[0], steps[1] = DELTA + 8e-12, DELTA - 8e-12
+    assert phase_steps.rms_error(steps, DELTA) == pytest.approx(2e-12)
+    other = steps.copy()
+    other[5] += 4e-12
+    assert phase_steps.rms_error(other, steps) == pytest.approx(1e-12)
+    assert phase_steps.rms_error(steps, other) == pytest.approx(1e-12)
+
+
+def test_too_few_cycles_fails():
+    with pytest.raises(ValueError, match="needed"):
+        phase_steps.steps(ring_edges([DELTA] * 16, cycles=3), 4)
+
+
+@pytest.mark.parametrize("edges", [None, [], [numpy.arange(4) * PERIOD] * 15])
+def test_missing_phases_fail(edges):
+    with pytest.raises(ValueError, match="16 phases"):
+        phase_steps.cycles(edges, 2)
+
+
+def test_garbled_edges_fail():
+    edges = ring_edges([DELTA] * 16)
+    edges[5] = edges[5].copy()
+    edges[5][2] = numpy.nan
+    with pytest.raises(ValueError, match="not finite"):
+        phase_steps.steps(edges, 4)
+    edges = ring_edges([DELTA] * 16)
+    edges[6] = ["1e-9", "x"]
+    with pytest.raises(ValueError, match="numeric"):
+        phase_steps.steps(edges, 4)
+    edges = ring_edges([DELTA] * 16)
+    edges[7] = edges[7][::-1]
+    with pytest.raises(ValueError, match="increasing"):
+        phase_steps.steps(edges, 4)
+
+
+def test_phase_0_never_after_the_start_fails():
+    with pytest.raises(ValueError, match="no phase 0 edge"):
+        phase_steps.cycles(ring_edges([DELTA] * 16), 2, after=1.0)
+
+
+def test_bad_spread_and_rms_input_fails():
+    with pytest.raises(ValueError):
+        phase_steps.spread([150e-12])
+    with pytest.raises(ValueError):
+        phase_steps.spread(None)
+    with pytest.raises(ValueError, match="not finite"):
+        phase_steps.rms_error([DELTA] * 16, numpy.nan)

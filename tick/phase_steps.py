@@ -1,0 +1,74 @@
+"""Adjacent steps of the ring's 16 phases, from their edge times."""
+
+import numpy
+
+from tick import measure
+
+PHASES = 16
+DELTA = 2.5e-9 / PHASES
+
+
+def cycles(edges, count, after=0.0):
+    """Edge times as an array of shape (count, PHASES + 1): row n holds phase 0 to 15 of cycle n and
+    phase 0 of cycle n + 1, from the first phase 0 edge after `after`.
+
+    edges lists one array of edge times for each phase, in ring order. Every edge of the merged
+    sequence must follow the previous phase's, so a swapped or missing edge is an error.
+    """
+    if edges is None or len(edges) != PHASES:
+        raise ValueError(f"edges must list {PHASES} phases, got {None if edges is None else len(edges)}")
+    count = measure._count("count", count, 1)
+    after = measure._scalar("after", after)
+    arrays = [measure._edges(f"phase {k} edges", values) for k, values in enumerate(edges)]
+
+    # merged sequence from the first phase 0 edge after `after`
+    times = numpy.concatenate(arrays)
+    labels = numpy.concatenate([numpy.full(array.size, k) for k, array in enumerate(arrays)])
+    order = numpy.argsort(times, kind="stable")
+    times, labels = times[order], labels[order]
+    starts = numpy.flatnonzero((labels == 0) & (times > after))
+    if starts.size == 0:
+        raise ValueError(f"no phase 0 edge after {after:g} s")
+    times, labels = times[starts[0]:], labels[starts[0]:]
+
+    needed = count * PHASES + 1
+    if times.size < needed:
+        raise ValueError(f"{times.size} edges after the start, {needed} needed for {count} cycles")
+    times, labels = times[:needed], labels[:needed]
+    expected = numpy.arange(needed) % PHASES
+    wrong = numpy.flatnonzero(labels != expected)
+    if wrong.size:
+        first = wrong[0]
+        raise ValueError(f"edge {first} at {times[first]:.6g} s is phase {labels[first]}, phase {expected[first]} due")
+
+    rows = numpy.empty((count, PHASES + 1))
+    for n in range(count):
+        rows[n] = times[n * PHASES:(n + 1) * PHASES + 1]
+    return rows
+
+
+def steps(edges, count, after=0.0, delta=DELTA):
+    """Mean step from each phase to the next (phase 15 to phase 0 of the next cycle) over `count` cycles,
+    scaled to a ring period of PHASES·delta by the measured period, and that period, as (steps, period).
+    """
+    delta = measure._positive("delta", delta)
+    rows = cycles(edges, count, after)
+    period = (rows[-1, -1] - rows[0, 0]) / count
+    mean = numpy.diff(rows, axis=1).mean(axis=0)
+    return mean * (PHASES * delta / period), period
+
+
+def spread(values):
+    """Shortest and longest of a set of steps, as (min, max)."""
+    values = measure._vector("steps", values, 2)
+    return float(values.min()), float(values.max())
+
+
+def rms_error(values, reference):
+    """Root mean square of values less reference, element by element: the spread of a set of steps about
+    another set or about Δ."""
+    values = measure._vector("steps", values, 1)
+    reference = numpy.broadcast_to(numpy.asarray(reference, dtype=float), values.shape)
+    if not numpy.all(numpy.isfinite(reference)):
+        raise ValueError("the reference holds a value that is not finite")
+    return float(numpy.sqrt(numpy.mean((values - reference) ** 2)))
