@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean
+.PHONY: all test unit signoff loop ring lane phase_steps clean
 
 all: test
 
@@ -25,6 +25,10 @@ loop: $(PACKAGES)
 
 ring lane: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+# the rows hold at the slow corner only, over the row's mismatch samples; SAMPLES=0 gives the systematic steps
+phase_steps: $(PACKAGES)
+	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c $(if $(SAMPLES),--samples $(SAMPLES))
 
 clean:
 	rm -rf build

@@ -146,10 +146,13 @@ def main():
     half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     settled = ENABLE_AT + SETTLE_EDGES / TARGET_HZ
 
+    tap_edges = edges(time, wave, tap_nodes(), half, "rise", hysteresis)
+    mux_edges = edges(time, wave, lane_input_nodes(MEASURED_LANE), half, "fall", hysteresis)
     stage, period = phase_steps.steps(edges(time, wave, stage_nodes(), half, "rise", hysteresis), CYCLES, settled)
-    taps, tap_period = phase_steps.steps(edges(time, wave, tap_nodes(), half, "rise", hysteresis), CYCLES, settled)
-    mux, mux_period = phase_steps.steps(edges(time, wave, lane_input_nodes(MEASURED_LANE), half, "fall", hysteresis),
-                                        CYCLES, settled)
+    taps, tap_period = phase_steps.steps(tap_edges, CYCLES, settled)
+    mux, mux_period = phase_steps.steps(mux_edges, CYCLES, settled)
+    buffer_delay = phase_steps.delays(phase_steps.cycles(tap_edges, CYCLES, settled),
+                                      phase_steps.cycles(mux_edges, CYCLES, settled), tap_period)
     ring_hz = 1 / tap_period
     if abs(ring_hz / TARGET_HZ - 1) > RING_TOLERANCE:
         raise spice.SimulationError(f"the ring ran at {ring_hz / 1e6:.3f} MHz after the trim, not {TARGET_MHZ} MHz "
@@ -173,6 +176,7 @@ def main():
                "mux_step_rms_ps": phase_steps.rms_error(mux, delta) * 1e12,
                "tap_buffer_rms_ps": phase_steps.rms_error(taps, stage) * 1e12,
                "lane_input_rms_ps": phase_steps.rms_error(mux, taps) * 1e12,
+               "lane_input_delay_ps": buffer_delay.mean() * 1e12,
                "ring_mhz": ring_hz / 1e6,
                "stage_ring_mhz": 1 / period / 1e6,
                "mux_ring_mhz": 1 / mux_period / 1e6,

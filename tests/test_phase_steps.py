@@ -139,3 +139,21 @@ def test_bad_spread_and_rms_input_fails():
         phase_steps.spread(None)
     with pytest.raises(ValueError, match="not finite"):
         phase_steps.rms_error([DELTA] * 16, numpy.nan)
+
+
+def test_delays_wrap_into_one_period():
+    early = phase_steps.cycles(ring_edges([DELTA] * 16, cycles=6), 4)
+    shifted = [edges + 40e-12 for edges in ring_edges([DELTA] * 16, cycles=6)]
+    late = phase_steps.cycles(shifted, 4)
+    assert phase_steps.delays(early, late, PERIOD) == pytest.approx(numpy.full(16, 40e-12), abs=1e-16)
+    # the later node's first edge in the next cycle gives the same delay
+    late = phase_steps.cycles(shifted, 4, after=shifted[0][0] + 1e-12)
+    assert phase_steps.delays(early, late, PERIOD) == pytest.approx(numpy.full(16, 40e-12), abs=1e-16)
+
+
+def test_delays_refuse_mismatched_rows():
+    rows = phase_steps.cycles(ring_edges([DELTA] * 16), 4)
+    with pytest.raises(ValueError, match="expected"):
+        phase_steps.delays(rows, rows[:3], PERIOD)
+    with pytest.raises(ValueError, match="period"):
+        phase_steps.delays(rows, rows, 0)

@@ -72,3 +72,18 @@ def rms_error(values, reference):
     if not numpy.all(numpy.isfinite(reference)):
         raise ValueError("the reference holds a value that is not finite")
     return float(numpy.sqrt(numpy.mean((values - reference) ** 2)))
+
+
+def delays(early, late, period):
+    """Mean delay of each phase from one node's edges to a later node's, wrapped into one ring period.
+
+    early and late are rows from cycles(); the later node's rows may start one cycle off.
+    """
+    period = measure._positive("period", period)
+    early = numpy.asarray(early, dtype=float)
+    late = numpy.asarray(late, dtype=float)
+    if early.ndim != 2 or early.shape != late.shape or early.shape[1] != PHASES + 1:
+        raise ValueError(f"rows of shape {early.shape} and {late.shape}, (cycles, {PHASES + 1}) expected")
+    if not (numpy.all(numpy.isfinite(early)) and numpy.all(numpy.isfinite(late))):
+        raise ValueError("an edge time is not finite")
+    return numpy.mod(late - early, period)[:, :PHASES].mean(axis=0)
