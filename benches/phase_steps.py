@@ -1,8 +1,6 @@
 import pathlib
 import sys
 
-import numpy
-
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
@@ -12,7 +10,6 @@ TARGET_MHZ = 400
 TARGET_HZ = TARGET_MHZ * 1e6
 RING_TOLERANCE = 5e-3
 PHASES = phase_steps.PHASES
-LANES = 4
 MEASURED_LANE = 0
 EDGE = 80e-12
 ENABLE_AT = 0.5e-9

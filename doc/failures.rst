@@ -101,3 +101,9 @@ Lane bench operating point
 
 Ring fast in the lane bench
    The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.
+
+Phase steps
+-----------
+
+Lane input buffer mismatch
+   The first phase_steps run at ss_1v14_125c with the kit's mismatch models (sample 1) showed the lane's input buffer, 0.5/1 µm at 0.13 µm, adding 5.2 ps rms to the steps at its output, against the 1.5 ps that the matching budget gives it, with 82 ps from the tap. Its pull-down sets the firing edge, and at 0.065 µm² and minimum length both the threshold spread and the kit's 2 nm length spread act on it. Widening both devices three times at 0.13 µm gave 2.8 ps, because the length spread does not shrink with width. The buffer is now 3/2 µm at 0.26 µm: the larger nmos area and twice minimum length set the spread, and the weaker pmos lets the firing edge start early in the tap's rise. The same sample reads 1.50 ps and 45 ps from the tap. A 4/2 µm buffer at 0.35 µm read 1.30 ps but loaded the tap buffer enough to raise the step spread at the mux input, so it was not used.
