@@ -107,3 +107,6 @@ Phase steps
 
 Lane input buffer mismatch
    The first phase_steps run at ss_1v14_125c with the kit's mismatch models (sample 1) showed the lane's input buffer, 0.5/1 µm at 0.13 µm, adding 5.2 ps rms to the steps at its output, against the 1.5 ps that the matching budget gives it, with 82 ps from the tap. Its pull-down sets the firing edge, and at 0.065 µm² and minimum length both the threshold spread and the kit's 2 nm length spread act on it. Widening both devices three times at 0.13 µm gave 2.8 ps, because the length spread does not shrink with width. The buffer is now 3/2 µm at 0.26 µm: the larger nmos area and twice minimum length set the spread, and the weaker pmos lets the firing edge start early in the tap's rise. The same sample reads 1.50 ps and 45 ps from the tap. A 4/2 µm buffer at 0.35 µm read 1.30 ps but loaded the tap buffer enough to raise the step spread at the mux input, so it was not used.
+
+Phase steps out of range on the schematic ring
+   The phase_steps bench over its 20 samples at ss_1v14_125c read 120.6 to 186.2 ps at the taps, against 156 ± 20 ps, with one sample below 136 ps and five above 176 ps. Without mismatch the steps lie within 0.23 ps of each other. The stages give 4.9 ps rms a step, and 3.9 ps of it alternates in sign from step to step, which fits the rising edges of alternate stages running as two chains tied only by each stage's quarter-size cross-coupled pair. The tap buffers add 7.3 ps rms, and the lane input buffers 1.3 ps. The stages' coupling and the tap buffers are being sized for matching with the ring, so the rows stay pending.
