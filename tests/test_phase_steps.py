@@ -24,7 +24,7 @@ def test_equal_steps():
 def test_known_steps_and_the_wrap():
     steps = numpy.full(16, DELTA)
     steps[4] = 130e-12
-    steps[15] = 2 * PERIOD - steps[:15].sum() - PERIOD
+    steps[15] = PERIOD - steps[:15].sum()
     measured, _ = phase_steps.steps(ring_edges(steps), 6)
     assert measured[4] == pytest.approx(130e-12, abs=1e-16)
     assert measured[15] == pytest.approx(steps[15], abs=1e-16)
