@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model jitter pump clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model jitter pump phase_steps clean lint synth logic-unit reset-test
 
 all: test
 
@@ -50,6 +50,10 @@ model:
 
 pump: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER)
+
+# the rows hold at the slow corner only, over the row's mismatch samples; SAMPLES=0 gives the systematic steps
+phase_steps: $(PACKAGES)
+	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c $(if $(SAMPLES),--samples $(SAMPLES))
 
 clean:
 	rm -rf build
