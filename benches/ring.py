@@ -1,6 +1,8 @@
 import pathlib
 import sys
 
+import numpy
+
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
@@ -8,6 +10,7 @@ from tick import measure, ring, spice  # noqa: E402
 
 BANDS = range(16)
 TARGET_MHZ = 400
+LOCK_POINTS = 7
 COLD = -40
 HOT = 125
 
@@ -16,7 +19,7 @@ def main():
     corner = spice.Corner()
     folder = corner.folder
 
-    # tuning table over the window
+    # every band at the window ends and centre
     bottom, top = ring.window(corner)
     centre = ring.vmid(corner, folder)
     vctrls = [bottom, centre, top]
@@ -25,8 +28,23 @@ def main():
     spice.figure("f_low_mhz", measure.f_low(table))
     spice.figure("f_high_mhz", measure.f_high(table))
     spice.figure("overlap_min_mhz", measure.overlap_min(table))
-    spice.figure("kvco_min", measure.kvco_min(vctrls, table))
-    spice.figure("kvco_max", measure.kvco_max(vctrls, table))
+
+    # local slopes on the bands that can lock, over evenly spaced points
+    lock = ring.lock_bands(table, TARGET_MHZ)
+    dense = list(numpy.linspace(bottom, top, LOCK_POINTS))
+    inner = dense[1:-1]
+    points = [(band, vctrl, 1e6 * numpy.interp(vctrl, vctrls, table[band])) for band in lock for vctrl in inner]
+    results = ring.run_points(corner, folder / "lock", points, tag="lock")
+    slopes = numpy.zeros((len(lock), LOCK_POINTS))
+    for row, band in enumerate(lock):
+        middle = [result["hz"] / 1e6 for result in results[row * len(inner):(row + 1) * len(inner)]]
+        slopes[row] = [table[band, 0], *middle, table[band, -1]]
+        records.update({(band, result["vctrl"]): result for result in results[row * len(inner):(row + 1) * len(inner)]})
+    ring.write_table(folder / "lock_bands.txt", corner, dense, slopes)
+    spice.figure("lock_band_low", lock[0])
+    spice.figure("lock_band_high", lock[-1])
+    spice.figure("kvco_min_mhz_per_v", measure.kvco_min(dense, slopes))
+    spice.figure("kvco_max_mhz_per_v", measure.kvco_max(dense, slopes))
 
     # drift of the preset band at vmid
     band = ring.nearest_band(dict(zip(BANDS, table[:, 1])), TARGET_MHZ)
@@ -34,8 +52,11 @@ def main():
     cold = ring.run_points(corner, folder / "cold", point, temp=COLD)[0]["hz"]
     hot = ring.run_points(corner, folder / "hot", point, temp=HOT)[0]["hz"]
     spice.figure("drift_pct", measure.drift_pct(cold, hot))
-    spice.figure("kvco_preset_min", measure.kvco_min(vctrls, table[band:band + 1]))
-    spice.figure("kvco_preset_max", measure.kvco_max(vctrls, table[band:band + 1]))
+    spice.figure("preset_band", band)
+    spice.figure("vmid_v", centre)
+
+    # v-to-i tracking over the window
+    spice.figure("vtoi_tracking_mv", ring.tracking(corner, folder / "tracking", band, bottom, top))
 
     # start from the latched state at both ends of the range: the override is weakest at the highest
     # current and the flush through the stages slowest at the lowest
@@ -43,12 +64,12 @@ def main():
     slow = ring.startup(corner, folder / "startup_slow", BANDS[0], bottom, table[0, 0] * 1e6)
     spice.figure("startup_ok", fast * slow)
 
-    # power at the preset band
-    point = records[(band, centre)]
-    spice.figure("ring_mw", point["ring_a"] * corner.vdd * 1e3)
-    spice.figure("bias_mw", point["bias_a"] * corner.vdd * 1e3)
-    spice.figure("preset_band", band)
-    spice.figure("vmid_v", centre)
+    # supply power at 400 MHz in a lock band, the preset band when it is one
+    power_band = band if band in lock else lock[0]
+    measured = sorted((vctrl, result) for (row, vctrl), result in records.items() if row == power_band)
+    hz = [result["hz"] / 1e6 for _, result in measured]
+    spice.figure("ring_power_mw", ring.at_frequency(hz, [r["ring_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
+    spice.figure("bias_power_mw", ring.at_frequency(hz, [r["bias_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
     spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
 
 

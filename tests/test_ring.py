@@ -166,3 +166,54 @@ def test_temperatures_from_log():
     log = "Circuit: * x\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
     assert ring._temperatures(log) == [-40.0, 125.0]
     assert ring._temperatures("no analysis here") == []
+
+
+def test_lock_bands_contain_the_target():
+    table = [[120.0, 200.0, 280.0], [300.0, 380.0, 450.0], [390.0, 460.0, 520.0], [470.0, 540.0, 610.0]]
+    assert ring.lock_bands(table, 400) == [1, 2]
+    assert ring.lock_bands(table, 500) == [2, 3]
+
+
+def test_lock_bands_none():
+    with pytest.raises(ValueError):
+        ring.lock_bands([[100.0, 200.0], [210.0, 300.0]], 400)
+
+
+@pytest.mark.parametrize("table", [[[100.0, numpy.nan]], [100.0, 200.0], [[400.0]]])
+def test_lock_bands_garbled(table):
+    with pytest.raises(ValueError):
+        ring.lock_bands(table, 400)
+
+
+def test_tracking_known_offset():
+    vctrl = numpy.linspace(0.35, 0.9, 12)
+    assert ring.tracking_mv(vctrl, vctrl + 0.004) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_tracking_worst_at_either_end(end):
+    vctrl = numpy.linspace(0.35, 0.9, 12)
+    x = vctrl + 0.002
+    x[end] = vctrl[end] - 0.031
+    assert ring.tracking_mv(vctrl, x) == pytest.approx(31.0)
+
+
+@pytest.mark.parametrize("x", [None, [0.35, numpy.nan, 0.9], [0.35, 0.9]])
+def test_tracking_garbled(x):
+    with pytest.raises(ValueError):
+        ring.tracking_mv([0.35, 0.6, 0.9], x)
+
+
+def test_at_frequency_interpolates():
+    assert ring.at_frequency([380.0, 420.0], [9.0, 11.0], 400) == pytest.approx(10.0)
+    assert ring.at_frequency([420.0, 300.0, 380.0], [11.0, 6.0, 9.0], 400) == pytest.approx(10.0)
+
+
+def test_at_frequency_outside():
+    with pytest.raises(ValueError):
+        ring.at_frequency([300.0, 380.0], [6.0, 9.0], 400)
+
+
+def test_at_frequency_garbled():
+    with pytest.raises(ValueError):
+        ring.at_frequency([380.0, 420.0, 450.0], [9.0, 11.0], 400)

@@ -210,6 +210,55 @@ def vmid(corner, folder):
     raise spice.SimulationError("the operating point printed no vmid")
 
 
+def lock_bands(table, target):
+    """Bands whose range over the window, first to last column of a tuning table, contains target.
+
+    Raises ValueError when no band reaches it, because then no band can lock there.
+    """
+    array = numpy.asarray(table, dtype=float)
+    if array.ndim != 2 or array.shape[1] < 2 or not numpy.all(numpy.isfinite(array)):
+        raise ValueError("a tuning table of bands by at least two vctrl points is needed")
+    low, high = array.min(axis=1), array.max(axis=1)
+    bands = [int(band) for band in numpy.flatnonzero((low <= target) & (high >= target))]
+    if not bands:
+        raise ValueError(f"no band reaches {target:g} within the window")
+    return bands
+
+
+def tracking_mv(vctrl, x):
+    """Worst |x - vctrl| of the v-to-i over a sweep, in mV."""
+    vctrl = measure._vector("vctrl", vctrl, 2)
+    x = measure._vector("x", x, 2)
+    if vctrl.size != x.size:
+        raise ValueError(f"vctrl has {vctrl.size} points and x {x.size}")
+    return float(numpy.max(numpy.abs(x - vctrl)) * 1e3)
+
+
+def at_frequency(frequencies, values, target):
+    """A value interpolated linearly to the target frequency between the two points that bracket it."""
+    frequencies = measure._vector("frequencies", frequencies, 2)
+    values = measure._vector("values", values, 2)
+    if frequencies.size != values.size:
+        raise ValueError(f"{frequencies.size} frequencies and {values.size} values")
+    order = numpy.argsort(frequencies)
+    frequencies, values = frequencies[order], values[order]
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"{target:g} lies outside {frequencies[0]:g} to {frequencies[-1]:g}")
+    return float(numpy.interp(target, frequencies, values))
+
+
+def tracking(corner, folder, band, bottom, top, step=0.01):
+    """x against vctrl of the v-to-i over the window, from a dc sweep with the ring stopped (en low)."""
+    lines = _settings(corner, band, bottom) + [f"dc vvctrl {bottom:.5g} {top:.5g} {step:.4g}",
+                                               "wrdata tracking.txt v(vctrl) v(xvco.x)"]
+    deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))
+    spice.run(deck, folder, "tracking")
+    table = spice.wrdata(folder / "tracking.txt", 2)
+    if table.shape[0] < round((top - bottom) / step):
+        raise spice.SimulationError(f"the tracking sweep stopped after {table.shape[0]} points")
+    return tracking_mv(table[:, 1], table[:, 2])
+
+
 def nearest_band(frequencies, target):
     """Band whose frequency is nearest the target, from a mapping of band to frequency."""
     if not frequencies:
