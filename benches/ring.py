@@ -40,7 +40,7 @@ def main():
         middle = [result["hz"] / 1e6 for result in results[row * len(inner):(row + 1) * len(inner)]]
         slopes[row] = [table[band, 0], *middle, table[band, -1]]
         records.update({(band, result["vctrl"]): result for result in results[row * len(inner):(row + 1) * len(inner)]})
-    ring.write_table(folder / "lock_bands.txt", corner, dense, slopes)
+    ring.write_table(folder / "lock_bands.txt", corner, dense, slopes, lock)
     spice.figure("lock_band_low", lock[0])
     spice.figure("lock_band_high", lock[-1])
     spice.figure("kvco_min_mhz_per_v", measure.kvco_min(dense, slopes))

@@ -101,3 +101,21 @@ Lane bench operating point
 
 Ring fast in the lane bench
    The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.
+
+Ring redesign for noise, matching and speed
+-------------------------------------------
+
+Band units starved by their degeneration
+   The band units and the ring reference device were first given 9 kΩ of source degeneration, sized for a 22 µA reference. The reference ran at 41 µA, so 0.37 V dropped across each resistor and the units left saturation as ps fell, and the top band reached only 446 MHz at the window top at ss_1v14_125c. The resistors are now 5 kΩ (0.2 V at the reference current).
+
+Operating point lost with the larger stages
+   With the switching devices six times larger, the ring bench's operating point (en low, the latched state given by .nodeset) stopped converging at ss_1v14_125c in band 0 and band 10 at both window ends. Gmin and source stepping ended in NaN, with the same result with ideal resistors in place of the degeneration. A 1 µm override (and its 2 µm partner) holding stage 0 against six-times-larger devices was the cause. 2 µm still failed in band 0. At 4 µm every point of band 0, 5, 10 and 15 at both window ends converged at ss_1v14_125c and ff_1v26_m40c. Source resistors on the v-to-i's gain array also made the operating point marginal and were removed.
+
+V-to-I off at the window bottom
+   With the v-to-i current scaled up, x sat 45 mV (ss_1v14_125c) and 95 mV (ff_1v26_m40c) above vctrl at 0.35 V. The nmos pair is off there, and the pmos pair's source sat only one Vsg above vctrl, so gv could not rise far enough to shut the pass device. The pmos pair is now narrow and long (its source sits higher) and its nmos mirror load 4 µm long (less offset from unequal drain voltages). x then sits 6 to 11 mV above vctrl at ss_1v14_125c and 27 mV at ff_1v26_m40c in the `.noise` design runs, before the bench's own sweep.
+
+Long nmos-pair load at the window top
+   The nmos pair's pmos mirror load was also made 4 µm long. Its larger Vsg left the input device 20 mV of drain room at vctrl = 0.84 V at ss_1v14_125c, so x sat 86 mV above vctrl in band 0. The load is back at 1 µm.
+
+Stage-current noise above budget after the first resizing
+   The first resized ring gave −96.7 dBc/Hz at 1 MHz at tt_1v20_25c (band 7 at vmid), from `.noise` of the frozen current path with one header and one footer copy, weighted by a measured d(ln f)/d(ln I) of about 1. Counting one header's and one footer's own noise whole overstates it slightly. The v-to-i's pass device and mirror (thermal noise at a low overdrive) and its amplifier gave about half of it. The v-to-i current was doubled with half the gain-array ratio, and the amplifier's currents and widths doubled, which gave −98.5 dBc/Hz in band 4 at vmid (405 to 420 MHz) with the tuning path's −3 dB point at 43 MHz. The budget of −100 dBc/Hz is not met by this estimate.

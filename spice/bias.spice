@@ -31,7 +31,7 @@ xvs3 vkick pd vdd vdd sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.
 xvs4 vkick pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ no kick in power-down
 
 * ring reference current
-xsg nring gp vdd vdd sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ constant-gm share, rises with temperature
+xsg nring gp vdd vdd sg13_lv_pmos w=1.5u l=2u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ constant-gm share, rises with temperature; half its first weight, because the larger ring speeds up more with temperature at a given current
 xsv nring vc vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=36  $ vgs/r share, falls with temperature
 xnring nring nring nring_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ reference device of the band dac unit, about 40 uA
 xrnring nring_s vss vss rppd w=1u l=19u  $ 5 kohm, 0.2 V of degeneration copied under every band unit

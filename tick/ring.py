@@ -363,12 +363,13 @@ def startup(corner, folder, band, vctrl, expected_hz):
     return started(table[:, 0], table[:, 1], corner.vdd, START_WAIT, expected_hz)
 
 
-def write_table(path, corner, vctrls, table):
-    """Write a tuning table as text: a comment line, the vctrl values, then one row a band."""
+def write_table(path, corner, vctrls, table, bands=None):
+    """Write a tuning table as text: a comment line, the vctrl values, then one row a band (0 up unless given)."""
     table = numpy.asarray(table, dtype=float)
+    bands = range(len(table)) if bands is None else bands
     lines = [f"# {corner.name} vdd={corner.vdd:g} MHz, one row a band",
              "band " + " ".join(f"{vctrl:.4f}" for vctrl in vctrls)]
-    lines += [f"{band} " + " ".join(f"{value:.3f}" for value in row) for band, row in enumerate(table)]
+    lines += [f"{band} " + " ".join(f"{value:.3f}" for value in row) for band, row in zip(bands, table)]
     path.write_text("\n".join(lines) + "\n")
 
 
