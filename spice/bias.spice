@@ -31,10 +31,10 @@ xvs3 vkick pd vdd vdd sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.
 xvs4 vkick pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ no kick in power-down
 
 * ring reference current
-xsg nring gp vdd vdd sg13_lv_pmos w=1.5u l=2u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ constant-gm share, rises with temperature; half its first weight, because the larger ring speeds up more with temperature at a given current
+xsg nring gp vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ constant-gm share, rises with temperature; small, because the larger ring speeds up more with temperature at a given current
 xsv nring vc vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=36  $ vgs/r share, falls with temperature
-xnring nring nring nring_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ reference device of the band dac unit, about 40 uA
-xrnring nring_s vss vss rppd w=1u l=19u  $ 5 kohm, 0.2 V of degeneration copied under every band unit
+xnring nring nring nring_s vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u  $ reference device of the band dac unit, about 45 uA; wide and lightly degenerated so nring sits low and the copies keep their drain room at ss and -40 C
+xrnring nring_s vss vss rppd w=1u l=12.7u  $ 3.3 kohm, about 0.15 V of degeneration copied under every band unit
 cnring nring vss 5f  $ estimated wire load, 40 um
 
 * window centre

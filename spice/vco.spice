@@ -23,20 +23,20 @@ cps ps vss 5e-14  $ estimated wire load, 320 um along the eight stages and their
 cns ns vss 5e-14  $ same run as ps
 
 * band current
-* every unit copies the degenerated reference in the bias block, 0.2 V across its source resistor, so gate noise moves the current a quarter as much
-xbase ps nring_f base_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=4  $ keeps band 0 running at the window bottom
-xrbase base_s vss vss rppd w=4u l=19u
-xbit0 dac0 nring_f dac0_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=4  $ four units, each a copy of the reference device
-xrbit0 dac0_s vss vss rppd w=4u l=19u  $ 5 kohm a unit, as under the reference device
+* every unit copies the degenerated reference in the bias block, 0.15 V across its source resistor, so gate noise moves the current a third as much
+xbase ps nring_f base_s vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u m=4  $ keeps band 0 running at the window bottom
+xrbase base_s vss vss rppd w=4u l=12.7u
+xbit0 dac0 nring_f dac0_s vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u m=4  $ four units, each a copy of the reference device
+xrbit0 dac0_s vss vss rppd w=4u l=12.7u  $ 3.3 kohm a unit, as under the reference device
 xsw0 ps b0 dac0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ width follows the weight for equal drops
-xbit1 dac1 nring_f dac1_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=8
-xrbit1 dac1_s vss vss rppd w=8u l=19u
+xbit1 dac1 nring_f dac1_s vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u m=8
+xrbit1 dac1_s vss vss rppd w=8u l=12.7u
 xsw1 ps b1 dac1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-xbit2 dac2 nring_f dac2_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=16
-xrbit2 dac2_s vss vss rppd w=16u l=19u
+xbit2 dac2 nring_f dac2_s vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u m=16
+xrbit2 dac2_s vss vss rppd w=16u l=12.7u
 xsw2 ps b2 dac2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xbit3 dac3 nring_f dac3_s vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=32
-xrbit3 dac3_s vss vss rppd w=32u l=19u
+xbit3 dac3 nring_f dac3_s vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u m=32
+xrbit3 dac3_s vss vss rppd w=32u l=12.7u
 xsw3 ps b3 dac3 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * v-to-i
@@ -60,8 +60,8 @@ cnv nv vss 4e-15  $ estimated wire load, 30 um
 * v-to-i amplifier, nmos pair
 xna na x ns_tail vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ works from about 0.55 V up
 xnb gv vctrl ns_tail vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xntail ns_tail nring_f ntail_s vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ a third of a band unit, about 14 uA
-xrntail ntail_s vss vss rppd w=1u l=57u  $ three units' resistance at a third of the width
+xntail ns_tail nring_f ntail_s vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ a third of a band unit, about 14 uA
+xrntail ntail_s vss vss rppd w=1u l=38u  $ three units' resistance at a third of the width
 xnla na na vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ mirror load, long for a low offset
 xnlb gv na vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
@@ -70,8 +70,8 @@ xpa pa x ps_tail ps_tail sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.
 xpb gv vctrl ps_tail ps_tail sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xptail ps_tail pbias vdd vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ wide, keeps its drop small at the window top
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xpref pbias nring_f pref_s vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ same as xntail
-xrpref pref_s vss vss rppd w=1u l=57u
+xpref pbias nring_f pref_s vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same as xntail
+xrpref pref_s vss vss rppd w=1u l=38u
 xpla pa pa vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load, long for a low offset
 xplb gv pa vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cvctrl vctrl vss 3e-15  $ estimated wire load, 25 um
