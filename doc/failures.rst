@@ -121,4 +121,4 @@ Stage-current noise above budget after the first resizing
    The first resized ring gave −96.7 dBc/Hz at 1 MHz at tt_1v20_25c (band 7 at vmid), from `.noise` of the frozen current path with one header and one footer copy, weighted by a measured d(ln f)/d(ln I) of about 1. Counting one header's and one footer's own noise whole overstates it slightly. The v-to-i's pass device and mirror (thermal noise at a low overdrive) and its amplifier gave about half of it. The v-to-i current was doubled with half the gain-array ratio, and the amplifier's currents and widths doubled, which gave −98.5 dBc/Hz in band 4 at vmid (405 to 420 MHz) with the tuning path's −3 dB point at 43 MHz. The budget of −100 dBc/Hz is not met by this estimate.
 
 Fixed-code drift after the resizing
-   The resized ring ran 10.8% faster at 125 °C than at −40 °C at ss_1v14_125c and 5.1% at tt_1v20_25c (ring bench, preset band at vmid), against 6%. At a given stage current the larger ring runs about 16% faster hot than cold at both corners, and the ring current fell with temperature by only 6% (ss) and 14% (tt). The degenerated reference had lifted nring to 0.76 V at ss and −40 °C, which left the bias block's pmos copies 0.38 V of drain room against their diodes' 0.62 V, so the current stayed low when cold. Halving the constant-gm share gave 9.5% and 1.7% (design runs, band 5 and band 4 at vmid). Band units and their reference twice as wide with 3.3 kΩ of degeneration (nring lower) gave 6.9% and −2.1%. The constant-gm share is now a third of that, and the ring bench's figures at every corner are in the README.
+   The resized ring ran 10.8% faster at 125 °C than at −40 °C at ss_1v14_125c and 5.1% at tt_1v20_25c (ring bench, preset band at vmid), against 6%. At a given stage current the larger ring runs about 16% faster hot than cold at both corners, and the ring current fell with temperature by only 6% (ss) and 14% (tt). The degenerated reference had lifted nring to 0.76 V at ss and −40 °C, which left the bias block's pmos copies 0.38 V of drain room against their diodes' 0.62 V, so the current stayed low when cold. Halving the constant-gm share gave 9.5% and 1.7% (design runs, band 5 and band 4 at vmid). Band units and their reference twice as wide with 3.3 kΩ of degeneration (nring lower) gave 6.9% and −2.1%. The constant-gm share is now a third of that. The ring bench then read +5.4% at ss_1v14_125c (374.4 to 395.2 MHz), −5.0% at tt_1v20_25c (411.0 to 390.9 MHz) and −11.6% at ff_1v26_m40c (393.0 to 350.0 MHz). The drift now differs by corner by 17%, which no weighting of the two shares removes, so ff_1v26_m40c misses the 6% budget. The cause of the corner spread is not found yet. The first landing, with a 0.37 V reference node and a smaller ring, read 0.5 to 1.4% at every corner.
