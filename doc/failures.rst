@@ -140,3 +140,24 @@ Lane input buffer mismatch
 
 Phase steps out of range on the schematic ring
    The phase_steps bench over its 20 samples at ss_1v14_125c read 120.6 to 186.2 ps at the taps, against 156 ± 20 ps, with one sample below 136 ps and five above 176 ps. Without mismatch the steps lie within 0.23 ps of each other. The stages give 4.9 ps rms a step, and 3.9 ps of it alternates in sign from step to step, which fits the rising edges of alternate stages running as two chains tied only by each stage's quarter-size cross-coupled pair. The tap buffers add 7.3 ps rms, and the lane input buffers 1.3 ps. The stages' coupling and the tap buffers are being sized for matching with the ring, so the rows stay pending.
+
+Ring redesign for noise, matching and speed
+-------------------------------------------
+
+Band units starved by their degeneration
+   The band units and the ring reference device were first given 9 kΩ of source degeneration, sized for a 22 µA reference. The reference ran at 41 µA, so 0.37 V dropped across each resistor and the units left saturation as ps fell, and the top band reached only 446 MHz at the window top at ss_1v14_125c. The resistors are now 5 kΩ (0.2 V at the reference current).
+
+Operating point lost with the larger stages
+   With the switching devices six times larger, the ring bench's operating point (en low, the latched state given by .nodeset) stopped converging at ss_1v14_125c in band 0 and band 10 at both window ends. Gmin and source stepping ended in NaN, with the same result with ideal resistors in place of the degeneration. A 1 µm override (and its 2 µm partner) holding stage 0 against six-times-larger devices was the cause. 2 µm still failed in band 0. At 4 µm every point of band 0, 5, 10 and 15 at both window ends converged at ss_1v14_125c and ff_1v26_m40c. Source resistors on the v-to-i's gain array also made the operating point marginal and were removed.
+
+V-to-I off at the window bottom
+   With the v-to-i current scaled up, x sat 45 mV (ss_1v14_125c) and 95 mV (ff_1v26_m40c) above vctrl at 0.35 V. The nmos pair is off there, and the pmos pair's source sat only one Vsg above vctrl, so gv could not rise far enough to shut the pass device. The pmos pair is now narrow and long (its source sits higher) and its nmos mirror load 4 µm long (less offset from unequal drain voltages). x then sits 6 to 11 mV above vctrl at ss_1v14_125c and 27 mV at ff_1v26_m40c in the `.noise` design runs, before the bench's own sweep.
+
+Long nmos-pair load at the window top
+   The nmos pair's pmos mirror load was also made 4 µm long. Its larger Vsg left the input device 20 mV of drain room at vctrl = 0.84 V at ss_1v14_125c, so x sat 86 mV above vctrl in band 0. The load is back at 1 µm.
+
+Stage-current noise above budget after the first resizing
+   The first resized ring gave −96.7 dBc/Hz at 1 MHz at tt_1v20_25c (band 7 at vmid), from `.noise` of the frozen current path with one header and one footer copy, weighted by a measured d(ln f)/d(ln I) of about 1. Counting one header's and one footer's own noise whole overstates it slightly. The v-to-i's pass device and mirror (thermal noise at a low overdrive) and its amplifier gave about half of it. The v-to-i current was doubled with half the gain-array ratio, and the amplifier's currents and widths doubled, which gave −98.5 dBc/Hz in band 4 at vmid (405 to 420 MHz) with the tuning path's −3 dB point at 43 MHz. The budget of −100 dBc/Hz is not met by this estimate.
+
+Fixed-code drift after the resizing
+   The resized ring ran 10.8% faster at 125 °C than at −40 °C at ss_1v14_125c and 5.1% at tt_1v20_25c (ring bench, preset band at vmid), against 6%. At a given stage current the larger ring runs about 16% faster hot than cold at both corners, and the ring current fell with temperature by only 6% (ss) and 14% (tt). The degenerated reference had lifted nring to 0.76 V at ss and −40 °C, which left the bias block's pmos copies 0.38 V of drain room against their diodes' 0.62 V, so the current stayed low when cold. Halving the constant-gm share gave 9.5% and 1.7% (design runs, band 5 and band 4 at vmid). Band units and their reference twice as wide with 3.3 kΩ of degeneration (nring lower) gave 6.9% and −2.1%. The constant-gm share is now a third of that. The ring bench then read +5.4% at ss_1v14_125c (374.4 to 395.2 MHz), −5.0% at tt_1v20_25c (411.0 to 390.9 MHz) and −11.6% at ff_1v26_m40c (393.0 to 350.0 MHz). The drift now differs by corner by 17%, which no weighting of the two shares removes, so ff_1v26_m40c misses the 6% budget. The cause of the corner spread is not found yet. The first landing, with a 0.37 V reference node and a smaller ring, read 0.5 to 1.4% at every corner.
