@@ -77,3 +77,88 @@ The architecture was read against the specification before design work began, by
      - high
      - Every lane buffers each tap at its own input (lane_input) ahead of its muxes, so selection never loads the shared tap.
      - loop, ring and lane benches load every tap with four lane inputs. The phase_steps bench with all four lanes on one tap is pending with the drawn ring.
+
+Review of the first landing
+---------------------------
+
+The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on transistors with the ring and loop benches) was read as at a design review, and its ring and loop benches were run at the three corners. A noise estimate (N1) and a mismatch check (M1) of its ring followed, and a later reading of the plan gave five more faults (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop bench went straight to the two-run split without estimating the whole transistor run, though the whole run fits 30 CPU minutes at some corners.
+     - high
+     - The loop bench times a short transistor run, prints its estimate of the whole run (whole_run_estimate_minutes) and runs the whole loop on transistors where the estimate fits 30 minutes, the split only where it doesn't, and prints which (run_kind).
+     - loop bench, every corner
+   * - L2
+     - The ss top band reached only 520 MHz at the window top, so an extracted ring at 0.8 of the schematic's speed misses ring_high, and the wire loads were optimistic.
+     - high
+     - Wire loads from the interleaved floorplan (stage nodes 16 fF for 90 µm, taps 7 fF, ps and ns 50 fF), and the ring sized for at least 600 MHz at ss at the window top while band 0 stays under 360 MHz at ff.
+     - ring bench at every corner (f_high_mhz at ss); drawn_ring_high once the vco is drawn
+   * - L3
+     - Kvco fell to about 212 MHz/V at ss, the V-to-I's node sat 31 mV above vctrl at the window bottom, and three points a band hid both.
+     - medium
+     - Seven points across the window on the bands that can lock near 400 MHz, local slopes printed (kvco_min_mhz_per_v, kvco_max_mhz_per_v) with the V-to-I's tracking (vtoi_tracking_mv), and the V-to-I's input pair and load resized.
+     - ring bench at every corner. The tracking is mended. The Kvco spread of the redesigned ring is still too wide to hold fc within 0.7 to 1.3 MHz at every corner (doc/failures.rst).
+   * - L4
+     - The hold figure compared vctrl with vmid, which the amplifier forces, so it could not fail, while the C1 plate lags by R·C1.
+     - medium
+     - The pump bench measures the C1 plate from each window end (plate_settle_us), and the sequencer holds for HOLD_CYCLES = 150 reference cycles from hold's rise, 6 µs against the 5.07 µs that the plate needs at ss.
+     - pump bench at every corner; lock_test in make logic-unit; the logic bench's lock cases
+   * - L5
+     - The shortest up or dn pulse was 396 to 710 ps, about three times the plan, and the dead zone was checked at mid-supply only.
+     - medium
+     - The PFD's drivers were trimmed, which took 2 to 3% off the pulse: the kit flip-flop's reset-to-output sets the rest. The pump bench measures the pulse, the reset delay and the dead zone at both window ends in lock at every corner, and the jitter bench carries its own measured lock pulse into the pump noise. A faster hand-sized PFD is later work (P5).
+     - pump bench and jitter bench at every corner; pfd block bench
+   * - L6
+     - The divider bench required 700 MHz while the ring reaches 815 MHz at ff at the window top.
+     - low
+     - The required frequency follows the ring's highest reachable one with 20% to spare (1200 MHz).
+     - divider block bench at every corner
+   * - L7
+     - signoff/pending gave reasons that were no longer true.
+     - medium
+     - Every reason in signoff/pending was rewritten against the last whole sign-off run, with the best figure measured.
+     - the closing read of signoff/pending against the run
+   * - N1
+     - Random jitter about 49 ps against 15 ps, almost all from the stage-current path (the bias reference, the mirror diodes, the V-to-I and the band DAC), because a µA-level reference is scaled about 100 times into the stages.
+     - high
+     - The band current's reference is filtered by a triode pmos and a 6 pF MOS capacitor, the band units and their reference are degenerated, the mirror diode is a whole header, and the V-to-I runs at twice the current with larger devices. The jitter bench estimates the loop's random jitter from simulated sensitivities and device noise at every corner.
+     - jitter bench at every corner (rows random_jitter and random_jitter_stretch)
+   * - M1
+     - With the kit's mismatch models at ss the steps at the taps spanned 133.5 to 180.7 ps over eight samples, from the stages and the tap buffers.
+     - high
+     - Switching and cross-coupled devices at six times their area, the tap buffer's first inverter at sixteen times, and the lane input buffer at 3/2 µm and 0.26 µm, each sized by area for its share of a 3.5 ps budget at a lane's mux input.
+     - phase_steps bench, 20 samples at ss, at the taps and at one lane's mux inputs
+   * - P1
+     - Extraction scales Kvco with frequency, so a schematic sized to 240 MHz/V gives about 175 MHz/V on the drawn ring.
+     - high
+     - The ring is sized again from the measured extracted-to-schematic ratio once drawn, and fc, the margin and the ramp margin are held on the ring that CI simulates.
+     - later, with the drawn vco
+   * - P2
+     - Stages placed in order make the wrap about seven pitches long, so one step is 180 to 190 ps in every sample.
+     - high
+     - Interleaved placement with every link two pitches long, and a systematic budget of 8 ps.
+     - phase_steps without mismatch (--samples 0) prints the systematic spread, 0.23 ps on the schematic; the extracted ring comes with the drawn vco
+   * - P3
+     - model_error_pct could come from the split's behavioural settling run or from a short run started in lock.
+     - high
+     - model_error_pct always comes from an all-transistor run of at least 2·R·C1 after the step.
+     - loop bench, every corner
+   * - P4
+     - drawn_ring_high's top of the control window is set by the pump, which the drawn vco's configuration lacks, and a fixture current at its typical value overstates f_high by up to 10% at ss.
+     - medium
+     - The window lives in one parameter file (benches/window.toml) that the ring and pump benches read, and the pump bench checks it against the window it measures (own row pump_window). vco_alone's fixture, with the bias block's schematic, comes with the drawn vco.
+     - pump bench at every corner now; vco_alone later
+   * - P5
+     - The kit flip-flops keep the PFD's shortest pulse near 0.4 to 0.7 ns.
+     - medium
+     - The measured pulse is carried into the spur and noise figures. A faster hand-sized PFD is later work.
+     - pump bench and jitter bench
