@@ -79,6 +79,30 @@ def stage_devices(vco, node, gates=("ps", "ns")):
     return switching, starving
 
 
+def filtered_references(vco, reference, fixed):
+    """Nets that carry a filtered copy of a reference port: reached from it through a transistor's channel
+    and otherwise found only on gates or on capacitors to a supply, so they join no cluster (a bypass
+    switch's gate would otherwise join its control to the reference)."""
+    supplies = set(vco.ports[:2]) | {"0"}
+    found = set()
+    for drain, gate, source, bulk, model in vco.mos().values():
+        for near, far in ((drain, source), (source, drain)):
+            if near in reference and far not in fixed:
+                found.add(far)
+    for net in list(found):
+        for nodes, model in vco.instances.values():
+            if net not in nodes:
+                continue
+            if model in MOS:
+                drain, gate, source = nodes[:3]
+                channel = {drain, source}
+                if net in channel and not (channel - {net}) <= set(reference):
+                    found.discard(net)
+            elif not set(nodes) - {net} <= supplies | set(reference):
+                found.discard(net)
+    return found
+
+
 def groups(vco, gates=("ps", "ns"), control="vctrl", tap="ph0"):
     """Group of each instance of the ring cell: V-to-I, mirror chain, ring stages or band DAC.
 
@@ -93,6 +117,7 @@ def groups(vco, gates=("ps", "ns"), control="vctrl", tap="ph0"):
     bits = [port for port in vco.ports if re.fullmatch(r"b\d+", port)]
     reference = [port for port in vco.ports if port.startswith("n") and port not in gates]
     fixed = set(vco.ports[:2]) | set(gates) | set(bits) | set(reference) | {"0"}
+    fixed |= filtered_references(vco, reference, fixed)
 
     parent = {}
 

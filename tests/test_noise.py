@@ -300,3 +300,19 @@ def test_device_powers_are_grouped_and_checked_against_the_total():
 def test_a_device_left_out_of_the_total_fails():
     with pytest.raises(ValueError):
         fits.grouped(raw.read(CASES / "noise_small.txt"), lambda name: "all")
+
+
+def test_groups_with_a_filtered_band_reference():
+    filtered = netlist.parse((CASES / "ring_cell_filtered.sp").read_text())["ring"]
+    found = netlist.groups(filtered, tap="ph0")
+    assert sorted(name for name, group in found.items() if group == "V-to-I") == ["xgain", "xinput", "xtail"]
+    assert sorted(name for name, group in found.items() if group == "band DAC") == [
+        "xband", "xbit", "xfilter", "xfiltercap", "xswitch"]
+    assert found["xhead0"] == found["xbottom0"] == found["xbypass"] == "ring stages"
+
+
+def test_bypass_left_joined_without_the_filter_rule_would_merge_the_clusters():
+    filtered = netlist.parse((CASES / "ring_cell_filtered.sp").read_text())["ring"]
+    filtered.instances["xload"] = (["nring_f", "gv", "vss", "vss"], "sg13_lv_nmos")
+    with pytest.raises(ValueError):
+        netlist.groups(filtered, tap="ph0")
