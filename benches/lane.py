@@ -1,4 +1,6 @@
+import concurrent.futures
 import pathlib
+import re
 import sys
 
 import numpy
@@ -15,8 +17,11 @@ DELTA = 1e-6 / TARGET_MHZ / TAPS
 EDGE = 80e-12
 CLEAR_UNTIL = 1e-9
 ENABLE_AT = 0.5e-9
-RELEASE_REQUEST = 12e-9
-MAXSTEP = 50e-12
+RELEASE_REQUEST = 3e-9
+FIRST_TOGGLE = 5e-9
+# step caps just under each corner's error-limited step, which removes most rejected steps
+MAXSTEP = {"ss": 40e-12, "tt": 30e-12, "ff": 25e-12}
+FINEST_STEP = 25e-12
 TICKS = [0, 12, 8, 4, 1, 13]
 RUNT_LOW, RUNT_HIGH = 0.2, 0.8
 RUNT_WIDTH = 3 * DELTA
@@ -28,13 +33,15 @@ TRIM_CYCLES = 8
 TRIM_TOLERANCE = 5e-4
 TRIM_KVCO = 300e6
 TRIM_STEPS = 4
+PARALLEL_RUNS = 2
 
-# the word at reset, then each load as (FREQ, PHASE, lane periods it should run); PHASE moves up only
-# where FREQ allows a 15 step, so not at 15.999
-RESET_WORD = (12.25, 0)
-SCHEDULE = [(8, 0, 4), (12, 1, 4), (8, 0, 4), (15.999, 0, 3), (7.5, 3, 4), (9.25, 3, 4), (10.5, 1, 4), (13.75, 6, 5)]
+# each part starts from reset with its word, then loads (FREQ, PHASE, lane periods it should run); PHASE
+# moves up only where FREQ allows a 15 step, so not at 15.999
+PARTS = [((12.25, 0), [(8, 0, 3), (12, 1, 3), (8, 0, 3), (15.999, 0, 3), (7.5, 3, 4)]),
+         ((9.25, 3), [(10.5, 1, 3), (13.75, 6, 4)])]
 PERIOD_FREQS = (8, 12)
 SELECT_FREQ = 7.5
+TICKS_WORD = (12.25, 0)
 COPY_PERIODS = 2
 HOLD_PERIODS = 3
 
@@ -43,20 +50,22 @@ def period(freq):
     return 2 * freq * DELTA
 
 
-def timeline():
-    """Load toggle times and the stop time, from the lane's longest copy and apply delays at nominal periods.
+def timeline(part):
+    """Load toggle times and the stop time of a part, from the lane's longest copy and apply delays at nominal
+    periods.
 
     A word is held until the next toggle, at least three periods of the FREQ running when it was loaded,
     and each word runs about its own periods before the next one applies.
     """
-    applied = [(0.0, RESET_WORD[0])]
+    reset, schedule = part
+    applied = [(0.0, reset[0])]
 
     def running(moment):
         return max((start, freq) for start, freq in applied if start <= moment)[1]
 
     toggles = []
-    moment = RELEASE_REQUEST + 5e-9
-    for freq, _, own in SCHEDULE:
+    moment = RELEASE_REQUEST + FIRST_TOGGLE
+    for freq, _, own in schedule:
         toggles.append(moment)
         copy = moment + COPY_PERIODS * period(running(moment))
         start = copy + lane.APPLY_AFTER_COPY / 2 * period(running(copy))
@@ -66,9 +75,10 @@ def timeline():
     return toggles, start + own * period(freq)
 
 
-def words():
-    """(FREQ code, PHASE) at reset and for each load."""
-    return [(lane.freq_code(RESET_WORD[0]), RESET_WORD[1])] + [(lane.freq_code(f), p) for f, p, _ in SCHEDULE]
+def words(part):
+    """(FREQ code, PHASE) at reset and for each load of a part."""
+    reset, schedule = part
+    return [(lane.freq_code(reset[0]), reset[1])] + [(lane.freq_code(f), p) for f, p, _ in schedule]
 
 
 def pwl(points):
@@ -84,10 +94,17 @@ def step_points(vdd, at):
 def ring_fixture(corner, band, vctrl):
     """Template values of the bias and vco at the preset band and vctrl."""
     vdd = corner.vdd
-    values = {"vdd": f"{vdd:.4g}", "vctrl": f"{vctrl:.6g}", "enable": step_points(vdd, ENABLE_AT)}
+    values = {"vdd": f"{vdd:.4g}", "vctrl": f"{vctrl:.6g}", "enable_at": f"{ENABLE_AT:.4g}",
+              "fixture": spice.ROOT / "benches" / "lane" / "ring_fixture.sp"}
     for bit, level in enumerate(ring.band_levels(corner, band)):
         values[f"b{bit}"] = f"{level:.4g}"
     return values
+
+
+def step_cap(corner):
+    """The step cap that every trim and lane run at the corner shares, so the trimmed ring keeps its frequency in
+    the lane run."""
+    return f"{MAXSTEP.get(corner.name.split('_')[0], FINEST_STEP):.4g}"
 
 
 def bit_points(name, changes, vdd, width):
@@ -104,31 +121,41 @@ def bit_points(name, changes, vdd, width):
 
 
 def ring_hz(corner, fixture, folder, name):
-    """Frequency of the ring alone at the fixture's vctrl, under the lane run's own step control."""
-    analysis = f"tran 5p {TRIM_STOP:.4g} 0 {MAXSTEP:.4g}\nwrdata {name}.txt v(ph0)"
+    """Frequency of the ring alone at the fixture's vctrl, under the lane run's own step control, and the node
+    voltages at the run's end."""
+    analysis = (f"set filetype=ascii\ntran 5p {TRIM_STOP:.4g} 0 {step_cap(corner)}\nwrdata {name}.txt v(ph0)\n"
+                f"write {name}.raw")
     text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **corner.includes(), **fixture,
                       analysis=analysis)
     spice.run(text, folder, name, 10)
     time, ph0 = spice.wrdata(folder / f"{name}.txt", 1).T
     ready = time > ENABLE_AT + TRIM_SETTLE
-    return measure.frequency(time[ready], ph0[ready], corner.vdd / 2, 1, TRIM_CYCLES, 0.1 * corner.vdd)
+    hz = measure.frequency(time[ready], ph0[ready], corner.vdd / 2, 1, TRIM_CYCLES, 0.1 * corner.vdd)
+    last = read_last_point(folder / f"{name}.raw")
+    state = {node[2:-1]: value for node, value in last.items()
+             if node.startswith("v(") and "#" not in node and node != "v(vdd)" and not node.endswith("_source)")}
+    if not any(node.startswith("ph") for node in state):
+        raise spice.SimulationError(f"{name} wrote no tap voltage")
+    return hz, state
 
 
 def trim(corner, fixture, folder):
-    """The fixture with vctrl moved until the ring runs at TARGET_MHZ within TRIM_TOLERANCE.
+    """The fixture with vctrl moved until the ring runs at TARGET_MHZ within TRIM_TOLERANCE, and the running
+    ring's node voltages at the end of the last trim run.
 
     The preset comes from the ring bench's coarser step control, which leaves this run's ring up to 1% fast,
     and the lane period is judged against the nominal 2·FREQ·Δ.
     """
     target = TARGET_MHZ * 1e6
     vctrl = float(fixture["vctrl"])
-    points = [(vctrl, ring_hz(corner, fixture, folder, "trim0"))]
+    hz, state = ring_hz(corner, fixture, folder, "trim0")
+    points = [(vctrl, hz)]
     slope = TRIM_KVCO
     while True:
         vctrl, hz = points[-1]
         if abs(hz / target - 1) < TRIM_TOLERANCE:
             spice.figure("trimmed_vctrl", vctrl)
-            return fixture | {"vctrl": f"{vctrl:.6g}"}
+            return fixture | {"vctrl": f"{vctrl:.6g}"}, state
         if len(points) > TRIM_STEPS:
             break
         if len(points) > 1 and points[-1][0] != points[-2][0]:
@@ -136,7 +163,8 @@ def trim(corner, fixture, folder):
         if not slope > 0:
             break
         vctrl += (target - hz) / slope
-        points.append((vctrl, ring_hz(corner, fixture | {"vctrl": f"{vctrl:.6g}"}, folder, f"trim{len(points)}")))
+        hz, state = ring_hz(corner, fixture | {"vctrl": f"{vctrl:.6g}"}, folder, f"trim{len(points)}")
+        points.append((vctrl, hz))
     raise spice.SimulationError(f"the ring did not reach {TARGET_MHZ} MHz within {TRIM_STEPS} trim steps: "
                                 + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in points))
 
@@ -147,21 +175,6 @@ def saved_vectors():
     for path in "ab":
         names += [f"xlane.select_{path}{k}" for k in range(TAPS)] + [f"xlane.select_{path}{k}_b" for k in range(TAPS)]
     return names
-
-
-def ring_state(corner, fixture, folder):
-    """Node voltages of the ring, bias and tap loads at their operating point, with en low."""
-    text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **corner.includes(), **fixture,
-                      analysis="op\nprint all")
-    log = spice.run(text, folder, "ring_state", 10)
-    state = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and not words[0].startswith("n."):
-            state[words[0]] = float(words[2])
-    if not any(name.startswith("ph") for name in state):
-        raise spice.SimulationError("the ring's operating point printed no tap voltage")
-    return state
 
 
 def read_last_point(path):
@@ -181,13 +194,23 @@ def read_last_point(path):
     return {name: float(value) for name, value in zip(names, last)}
 
 
-def lane_state(corner, state, folder):
-    """Node voltages of the lane in reset, from a short zero start with its taps held at the ring's levels.
+def spice_cpu_minutes(log):
+    """CPU minutes of one ngspice analysis, from the statistics that its rusage command printed to the log."""
+    found = re.findall(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", log.read_text(errors="replace"),
+                       re.MULTILINE)
+    if not found:
+        raise spice.SimulationError(f"{log} holds no analysis time")
+    return float(found[-1]) / 60
 
-    The result gives the bench deck its initial conditions.
+
+def lane_state(corner, part, state, folder):
+    """Node voltages of the lane in reset at the part's reset word, from a short zero start with its taps held
+    at the running ring's levels.
+
+    The result gives the part's deck its nodeset.
     """
     vdd = corner.vdd
-    code, phase = words()[0]
+    code, phase = words(part)[0]
     levels = {f"ph{k}": state[f"ph{k}"] for k in range(TAPS)}
     levels |= {f"f{bit}": vdd if code >> bit & 1 else 0 for bit in range(16)}
     levels |= {f"p{bit}": vdd if phase >> bit & 1 else 0 for bit in range(4)}
@@ -195,40 +218,43 @@ def lane_state(corner, state, folder):
                       **{pin: f"{level:.6g}" for pin, level in levels.items()})
     spice.run(text, folder, "lane_state", 10)
     raw = read_last_point(folder / "lane_state.raw")
-    return {name[2:-1]: value for name, value in raw.items() if name.startswith("v(xlane.") and "#" not in name}
+    nodes = {name[2:-1]: value for name, value in raw.items() if name.startswith("v(") and "#" not in name}
+    return {name: value for name, value in nodes.items()
+            if name not in levels and name != "vdd" and not name.endswith("_source")}
 
 
-def deck(corner, fixture, stop, state):
-    """The lane on the ring with the other lanes' tap buffers, its word, load and reset sources, one transient.
+def deck(corner, fixture, part, ring_running, reset_state):
+    """The lane on the running ring with the other lanes' tap buffers, its words, load and reset sources, one
+    transient.
 
-    The ring's operating point and the lane's reset state are given as initial conditions, which hold every
-    node for the operating point. As a nodeset they were not enough: the lane's latches and flops kept the
-    operating point from converging.
+    The ring's running state from the last trim run is held as initial conditions through the operating point,
+    which saves its start-up. The lane's reset state is a nodeset: held as well, its thousands of nodes made each
+    iteration of the operating point cost seconds and the point took 7 minutes.
     """
     vdd = corner.vdd
-    toggles, _ = timeline()
-    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
+    toggles, stop = timeline(part)
+    initial = [f".ic v({name})={value:.6g}" for name, value in sorted(ring_running.items())]
+    initial += [f".nodeset v({name})={value:.6g}" for name, value in sorted(reset_state.items())
+                if name not in ring_running]
 
     # words, set half a nanosecond before their load toggles as the register block does
     changes = [0.0] + [moment - 0.5e-9 for moment in toggles]
-    codes = [(moment, code) for moment, (code, _) in zip(changes, words())]
-    phases = [(moment, phase) for moment, (_, phase) in zip(changes, words())]
+    codes = [(moment, code) for moment, (code, _) in zip(changes, words(part))]
+    phases = [(moment, phase) for moment, (_, phase) in zip(changes, words(part))]
     loads = [(0.0, 0)] + [(moment, (k + 1) % 2) for k, moment in enumerate(toggles)]
     sources = bit_points("f", codes, vdd, 16) | bit_points("p", phases, vdd, 4) | bit_points("load", loads, vdd, 1)
 
     vectors = " ".join(f"v({name})" for name in saved_vectors())
     return spice.fill("benches/lane/lane_on_ring.sp", corner=corner.name, **corner.includes(), **fixture,
-                      initial=initial, **sources, request=step_points(vdd, RELEASE_REQUEST),
+                      initial="\n".join(initial), **sources, request=step_points(vdd, RELEASE_REQUEST),
                       power=step_points(vdd, CLEAR_UNTIL), vectors=vectors, stop=f"{stop:.6g}",
-                      maxstep=f"{MAXSTEP:.4g}")
+                      maxstep=step_cap(corner))
 
 
-def run(corner, fixture, folder, minutes=70):
-    """Run the lane deck and return its waveforms by name."""
-    _, stop = timeline()
-    state = ring_state(corner, fixture, folder)
-    state |= lane_state(corner, state, folder)
-    spice.run(deck(corner, fixture, stop, state), folder, "lane", minutes)
+def run(corner, fixture, ring_running, part, folder, minutes=40):
+    """Run one part's lane deck and return its waveforms by name."""
+    reset_state = lane_state(corner, part, ring_running, folder)
+    spice.run(deck(corner, fixture, part, ring_running, reset_state), folder, "lane", minutes)
     names = saved_vectors()
     table = spice.wrdata(folder / "lane.txt", len(names))
     return dict(time=table[:, 0], **{name: table[:, k + 1] for k, name in enumerate(names)})
@@ -243,8 +269,9 @@ def last_before(times, moments):
     return times[index]
 
 
-def evaluate(wave, vdd, log=print):
-    """Every figure of the bench from its waveforms, as a dict; raises when one can't be measured."""
+def evaluate(wave, vdd, part, log=print):
+    """The measurements of one part from its waveforms, as a dict; raises when one can't be measured."""
+    reset = part[0]
     time = wave["time"]
     half = vdd / 2
     hysteresis = 0.1 * vdd
@@ -258,7 +285,7 @@ def evaluate(wave, vdd, log=print):
     ring_edges = tap_rises[0][tap_rises[0] > release]
     ring_mhz = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0]) / 1e6
     sequence_times, sequence_taps = lane.ring_sequence(tap_rises, release)
-    start = int(numpy.flatnonzero(sequence_taps == RESET_WORD[1])[0])
+    start = int(numpy.flatnonzero(sequence_taps == reset[1])[0])
 
     # lane edges and the gated clock of the path behind each
     rises = measure.crossings(time, wave["clk"], half, "rise", hysteresis)
@@ -283,12 +310,13 @@ def evaluate(wave, vdd, log=print):
     edges = numpy.sort(numpy.concatenate([rises, falls]))
     copies = measure.crossings(time, wave["xlane.copy"], half, "rise", hysteresis)
     copies = copies[copies > release]
-    toggles, _ = timeline()
+    toggles, _ = timeline(part)
     if copies.size != len(toggles):
         raise ValueError(f"{copies.size} copies for {len(toggles)} load toggles")
     copy_edges = [int(numpy.searchsorted(edges, moment)) - 1 for moment in copies]
     first_steps = lane.application_steps(copy_edges)
-    schedule = [(0,) + words()[0]] + [(step,) + word for step, word in zip(first_steps, words()[1:])]
+    table = words(part)
+    schedule = [(0,) + table[0]] + [(step,) + word for step, word in zip(first_steps, table[1:])]
 
     # model
     count = edges.size + 8
@@ -308,11 +336,10 @@ def evaluate(wave, vdd, log=print):
 
     # ticks after reset
     first = [taps_a[0], taps_b[0], taps_a[1], taps_b[1], taps_a[2], taps_b[2]]
-    log(f"first six taps after reset at FREQ {RESET_WORD[0]}: {first}")
+    log(f"first six taps after reset at FREQ {reset[0]} PHASE {reset[1]}: {first}")
 
     # net shift after each PHASE change
     shift_errors = 0
-    table = words()
     for k in range(1, len(schedule)):
         if table[k][1] == table[k - 1][1]:
             continue
@@ -331,16 +358,17 @@ def evaluate(wave, vdd, log=print):
 
     # periods at FREQ 8 and 12 where no PHASE move falls inside
     codes = numpy.array([table[k][0] for k in in_force])
-    worst_period = 0.0
+    periods = {}
     for freq in PERIOD_FREQS:
         code = lane.freq_code(freq)
+        if not numpy.any(codes == code):
+            continue
+        periods[freq] = 0.0
         for j in range(on_taps.size - 2):
             if codes[j] == code and codes[j + 1] == code and moves[j] == 0 and moves[j + 1] == 0:
                 if numpy.isfinite(measured[j]) and numpy.isfinite(measured[j + 2]):
                     error = lane.period_error_pct([measured[j], measured[j + 2]], period(freq))
-                    worst_period = max(worst_period, error)
-        if not numpy.any(codes == code):
-            raise ValueError(f"no step ran at FREQ {freq}")
+                    periods[freq] = max(periods[freq], error)
 
     # select and interlock at FREQ 7.5
     code = lane.freq_code(SELECT_FREQ)
@@ -365,26 +393,57 @@ def evaluate(wave, vdd, log=print):
         settle.append(delay)
         settle_tap.append(delay + clock - tap_edge)
         loop.append(enable[0] - tap_edge)
-    if not settle:
-        raise ValueError(f"no edge ran at FREQ {SELECT_FREQ}")
+    if numpy.any(codes == code) and not settle:
+        raise ValueError(f"no edge at FREQ {SELECT_FREQ} could be judged")
 
     log(f"copies at lane edges {copy_edges}; words apply from steps {first_steps}")
     log(f"latency {latency_rise * 1e12:.0f} ps rising, {latency_fall * 1e12:.0f} ps falling")
-    log(f"FREQ {SELECT_FREQ}: {len(settle)} edges, select settles {max(settle) * 1e12:.0f} ps after the path's clock "
-        f"({max(settle_tap) * 1e12:.0f} ps after its tap at the pin), interlock {max(loop) * 1e12:.0f} ps")
+    if settle:
+        log(f"FREQ {SELECT_FREQ}: {len(settle)} edges, select settles {max(settle) * 1e12:.0f} ps after the path's "
+            f"clock ({max(settle_tap) * 1e12:.0f} ps after its tap at the pin), interlock {max(loop) * 1e12:.0f} ps")
     return {"ring_mhz": ring_mhz,
-            "select_margin_pct": lane.margin_pct(settle, SELECT_FREQ * DELTA),
             "misplaced_edges": misplaced,
             "runt_pulses": lane.runt_pulses(time[time > release], wave["clk"][time > release],
                                             RUNT_LOW * vdd, RUNT_HIGH * vdd, RUNT_WIDTH),
-            "period_error_pct": worst_period,
-            "interlock_margin_pct": lane.margin_pct(loop, INTERLOCK_WINDOW),
-            "ticks_ok": int(first == TICKS),
+            "periods": periods,
+            "settle": settle,
+            "settle_tap": settle_tap,
+            "loop": loop,
+            "ticks": first if tuple(reset) == TICKS_WORD else None,
             "phase_shift_errors": shift_errors,
+            "edges_checked": int(numpy.count_nonzero(on_taps + min(latency_rise, latency_fall) < until))}
+
+
+def combine(results):
+    """The bench's figures from every part's measurements; raises when a case ran in no part."""
+    periods = {}
+    for result in results:
+        for freq, error in result["periods"].items():
+            periods[freq] = max(periods.get(freq, 0.0), error)
+    for freq in PERIOD_FREQS:
+        if freq not in periods:
+            raise ValueError(f"no step ran at FREQ {freq}")
+    settle = [delay for result in results for delay in result["settle"]]
+    settle_tap = [delay for result in results for delay in result["settle_tap"]]
+    loop = [delay for result in results for delay in result["loop"]]
+    if not settle:
+        raise ValueError(f"no edge ran at FREQ {SELECT_FREQ}")
+    ticks = [result["ticks"] for result in results if result["ticks"] is not None]
+    if len(ticks) != 1:
+        raise ValueError(f"{len(ticks)} parts start at FREQ {TICKS_WORD[0]} PHASE {TICKS_WORD[1]}, one expected")
+    ring_mhz = max((result["ring_mhz"] for result in results), key=lambda mhz: abs(mhz - TARGET_MHZ))
+    return {"ring_mhz": ring_mhz,
+            "select_margin_pct": lane.margin_pct(settle, SELECT_FREQ * DELTA),
+            "misplaced_edges": sum(result["misplaced_edges"] for result in results),
+            "runt_pulses": sum(result["runt_pulses"] for result in results),
+            "period_error_pct": max(periods.values()),
+            "interlock_margin_pct": lane.margin_pct(loop, INTERLOCK_WINDOW),
+            "ticks_ok": int(ticks[0] == TICKS),
+            "phase_shift_errors": sum(result["phase_shift_errors"] for result in results),
             "select_settle_ps": max(settle) * 1e12,
             "select_settle_after_tap_ps": max(settle_tap) * 1e12,
             "interlock_ps": max(loop) * 1e12,
-            "edges_checked": int(numpy.count_nonzero(on_taps + min(latency_rise, latency_fall) < until))}
+            "edges_checked": sum(result["edges_checked"] for result in results)}
 
 
 def main():
@@ -394,15 +453,32 @@ def main():
     band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
 
     folder = corner.folder / "lane"
-    wave = run(corner, trim(corner, ring_fixture(corner, band, vctrl), folder), folder)
-    figures = evaluate(wave, corner.vdd, log=lambda text: print(text, file=sys.stderr))
-    if abs(figures["ring_mhz"] / TARGET_MHZ - 1) > RING_TOLERANCE:
-        raise spice.SimulationError(f"the ring ran at {figures['ring_mhz']:.3f} MHz, not {TARGET_MHZ} MHz within 0.2%")
+    fixture, ring_running = trim(corner, ring_fixture(corner, band, vctrl), folder)
+
+    # parts are independent decks, so they run side by side, one ngspice thread each
+    folders = [folder / f"part{number}" for number in range(1, len(PARTS) + 1)]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        waves = list(pool.map(lambda part, where: run(corner, fixture, ring_running, part, where), PARTS, folders))
+
+    results = []
+    for number, (part, wave) in enumerate(zip(PARTS, waves), 1):
+        def log(text, number=number):
+            print(f"part {number}: {text}", file=sys.stderr)
+        results.append(evaluate(wave, corner.vdd, part, log=log))
+        stop = wave["time"][-1]
+        log(f"{stop * 1e9:.1f} ns, {(wave['time'].size - 1) / (stop * TARGET_MHZ * 1e6):.1f} points a ring cycle, "
+            f"{spice_cpu_minutes(folders[number - 1] / 'lane.log'):.2f} CPU minutes")
+    figures = combine(results)
+    for result in results:
+        if abs(result["ring_mhz"] / TARGET_MHZ - 1) > RING_TOLERANCE:
+            raise spice.SimulationError(f"the ring ran at {result['ring_mhz']:.3f} MHz, not {TARGET_MHZ} MHz within 0.2%")
     for name, value in figures.items():
         spice.figure(name, value)
 
-    points = wave["time"].size
-    spice.figure("points_per_cycle", (points - 1) / (wave["time"][-1] * TARGET_MHZ * 1e6))
+    points = sum(wave["time"].size - 1 for wave in waves)
+    simulated = sum(wave["time"][-1] for wave in waves)
+    spice.figure("points_per_cycle", points / (simulated * TARGET_MHZ * 1e6))
+    spice.figure("longest_run_cpu_minutes", max(spice_cpu_minutes(where / "lane.log") for where in folders))
     spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
     return 0
 

@@ -131,3 +131,12 @@ Faster release edges lengthened the pulse
 
 Pump charge at zero phase error
    The first pump bench run at tt_1v20_25c stopped in its search for the lock phase. The pump moves 2.7 fC net in a cycle at zero phase error, about 90 ps of pump current, most of it as the output switches turn off, so in lock fb leads ref by 94 ps at tt, 144 ps at ss and 59 ps at ff, far outside the ±20 ps that the bench had searched. The charge stays linear in the phase error, so the bench now moves fb by the net charge over the pump's measured gain and confirms the phase with the lock run (0.12 to 0.20 fC left a cycle). The spur from that lock is −79 dBc or lower at every corner, so the pump was left as it is.
+
+Lane bench run time
+-------------------
+
+Operating point held node by node
+   The lane run held about 2,450 nodes (the ring's operating point and the lane's reset state) with .ic through its operating point. Each iteration of that point cost about 2.3 s against 0.05 s in the transient, because ngspice rebuilds the matrix row of every held node at every load, and the point needed dynamic gmin stepping (187 iterations), so it took 7.3 of the 45 CPU minutes at tt_1v20_25c. The ring now starts running from the last trim run's end and only its 150 nodes are held. The lane's reset state is a nodeset, which converges in 58 iterations without gmin stepping (about 1.5 minutes). No latch or flop came out in another state than the reset run left it in, and only two cell-internal nodes moved by more than 0.5 V.
+
+Running ring started with uic
+   Starting the running ring with uic and .ic on every node, to skip the operating point, failed. Under uic ngspice did not start those nodes at their .ic values: in a ring-alone run at tt_1v20_25c vctrl started at −0.05 V and the band bits at −0.2 V, and the ring ran at 960 MHz. The operating point stays.

@@ -1,7 +1,9 @@
+import importlib
+
 import numpy
 import pytest
 
-from tick import lane
+from tick import lane, spice
 
 DELTA = 156.25e-12
 RING = 16 * DELTA
@@ -282,3 +284,74 @@ def test_selected_tap_from_one_hot_lines():
         lane.selected_taps(time, numpy.zeros((11, 16)), [0.5e-9], VDD / 2)
     with pytest.raises(ValueError):
         lane.selected_taps(time, lines[:, :15], [0.5e-9], VDD / 2)
+
+
+# bench schedule and the figures from its parts
+
+@pytest.fixture(scope="module")
+def bench():
+    return importlib.import_module("benches.lane")
+
+
+def test_parts_keep_every_case(bench):
+    freqs = {freq for reset, schedule in bench.PARTS for freq in [reset[0]] + [word[0] for word in schedule]}
+    assert freqs == {7.5, 8, 9.25, 10.5, 12, 12.25, 13.75, 15.999}
+    chains = [[reset[0]] + [word[0] for word in schedule] for reset, schedule in bench.PARTS]
+    for change in ([8, 12, 8], [8, 15.999, 7.5]):
+        assert any(chain[k:k + 3] == change for chain in chains for k in range(len(chain)))
+    steps = [(before[1], after[1]) for reset, schedule in bench.PARTS
+             for before, after in zip([reset] + schedule[:-1], schedule)]
+    assert any(after > before for before, after in steps) and any(after < before for before, after in steps)
+    assert sum(reset == bench.TICKS_WORD for reset, _ in bench.PARTS) == 1
+
+
+def test_loads_wait_for_the_hold(bench):
+    for part in bench.PARTS:
+        toggles, stop = bench.timeline(part)
+        assert toggles[0] > bench.RELEASE_REQUEST
+        for before, after in zip(toggles, toggles[1:]):
+            assert after - before >= bench.HOLD_PERIODS * bench.period(7.5) + 1e-9
+        assert stop > toggles[-1] + (bench.COPY_PERIODS + lane.APPLY_AFTER_COPY / 2) * bench.period(7.5)
+
+
+def part_result(bench, ring_mhz=400.0, periods=None, settle=(), loop=(), ticks=None, misplaced=0):
+    return {"ring_mhz": ring_mhz, "misplaced_edges": misplaced, "runt_pulses": 0,
+            "periods": {8: 0.2, 12: 0.3} if periods is None else periods, "settle": list(settle),
+            "settle_tap": [delay + 3e-10 for delay in settle], "loop": list(loop), "ticks": ticks,
+            "phase_shift_errors": 0, "edges_checked": 40}
+
+
+def test_combine_takes_the_worst_part_in_either_order(bench):
+    first = part_result(bench, 400.4, {8: 0.2, 12: 0.9}, [6e-10, 5e-10], [5e-10], [0, 12, 8, 4, 1, 13], 1)
+    second = part_result(bench, 399.9, {8: 1.5}, [8e-10], [7e-10])
+    for results in ([first, second], [second, first]):
+        figures = bench.combine(results)
+        assert figures["period_error_pct"] == 1.5
+        assert figures["select_settle_ps"] == pytest.approx(800)
+        assert figures["select_margin_pct"] == pytest.approx(lane.margin_pct([8e-10], 7.5 * bench.DELTA))
+        assert figures["interlock_ps"] == pytest.approx(700)
+        assert figures["ring_mhz"] == 400.4
+        assert figures["misplaced_edges"] == 1
+        assert figures["ticks_ok"] == 1
+        assert figures["edges_checked"] == 80
+
+
+def test_combine_fails_on_a_missing_case(bench):
+    ticks = [0, 12, 8, 4, 1, 13]
+    with pytest.raises(ValueError):
+        bench.combine([part_result(bench, periods={8: 0.2}, settle=[6e-10], loop=[5e-10], ticks=ticks)])
+    with pytest.raises(ValueError):
+        bench.combine([part_result(bench, ticks=ticks)])
+    with pytest.raises(ValueError):
+        bench.combine([part_result(bench, settle=[6e-10], loop=[5e-10])])
+    wrong = bench.combine([part_result(bench, settle=[6e-10], loop=[5e-10], ticks=[0, 12, 8, 4, 13, 1])])
+    assert wrong["ticks_ok"] == 0
+
+
+def test_analysis_time_is_read_from_the_log(bench, tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("Total elapsed time (seconds) = 130.2 \nTotal analysis time (seconds) = 120.6\n")
+    assert bench.spice_cpu_minutes(log) == pytest.approx(2.01)
+    log.write_text("ngspice-45 done\n")
+    with pytest.raises(spice.SimulationError):
+        bench.spice_cpu_minutes(log)
