@@ -161,3 +161,12 @@ Stage-current noise above budget after the first resizing
 
 Fixed-code drift after the resizing
    The resized ring ran 10.8% faster at 125 °C than at −40 °C at ss_1v14_125c and 5.1% at tt_1v20_25c (ring bench, preset band at vmid), against 6%. At a given stage current the larger ring runs about 16% faster hot than cold at both corners, and the ring current fell with temperature by only 6% (ss) and 14% (tt). The degenerated reference had lifted nring to 0.76 V at ss and −40 °C, which left the bias block's pmos copies 0.38 V of drain room against their diodes' 0.62 V, so the current stayed low when cold. Halving the constant-gm share gave 9.5% and 1.7% (design runs, band 5 and band 4 at vmid). Band units and their reference twice as wide with 3.3 kΩ of degeneration (nring lower) gave 6.9% and −2.1%. The constant-gm share is now a third of that. The ring bench then read +5.4% at ss_1v14_125c (374.4 to 395.2 MHz), −5.0% at tt_1v20_25c (411.0 to 390.9 MHz) and −11.6% at ff_1v26_m40c (393.0 to 350.0 MHz). The drift now differs by corner by 17%, which no weighting of the two shares removes, so ff_1v26_m40c misses the 6% budget. The cause of the corner spread is not found yet. The first landing, with a 0.37 V reference node and a smaller ring, read 0.5 to 1.4% at every corner.
+
+Lane bench run time
+-------------------
+
+Operating point held node by node
+   The lane run held about 2,450 nodes (the ring's operating point and the lane's reset state) with .ic through its operating point. Each iteration of that point cost about 2.3 s against 0.05 s in the transient, because ngspice rebuilds the matrix row of every held node at every load, and the point needed dynamic gmin stepping (187 iterations), so it took 7.3 of the 45 CPU minutes at tt_1v20_25c. The ring now starts running from the last trim run's end and only its 150 nodes are held. The lane's reset state is a nodeset, which converges in 58 iterations without gmin stepping (about 1.5 minutes). No latch or flop came out in another state than the reset run left it in, and only two cell-internal nodes moved by more than 0.5 V.
+
+Running ring started with uic
+   Starting the running ring with uic and .ic on every node, to skip the operating point, failed. Under uic ngspice did not start those nodes at their .ic values: in a ring-alone run at tt_1v20_25c vctrl started at −0.05 V and the band bits at −0.2 V, and the ring ran at 960 MHz. The operating point stays.
