@@ -1,0 +1,171 @@
+import pathlib
+
+import numpy
+import pytest
+
+from tick import model
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VCTRLS = numpy.linspace(0.35, 0.9, 7)
+
+
+def tuning_rows(kvco=300e6, temperatures=(-40, 25, 125), bands=range(16)):
+    rows = []
+    for temperature in temperatures:
+        for band in bands:
+            for vctrl in VCTRLS:
+                rows.append((temperature, band, vctrl, 200e6 + 30e6 * band + kvco * (vctrl - 0.6)))
+    return rows
+
+
+def parameters(**changes):
+    values = {"vdd": 1.2, "temperature": 25, "vmid": 0.6, "window": (0.35, 0.9), "resistor": 10.8e3,
+              "c1": 59e-12, "c2": 3.7e-12, "pfd_pulse": 5.2e-10, "pfd_reset_delay": 2e-10, "divider_delay": 1.8e-9,
+              "lane_select_delay": 6e-10, "lane_interlock_delay": 7e-10,
+              "pump": [(vctrl, 30e-6, 30e-6) for vctrl in numpy.arange(0.2, 1.11, 0.05)], "tuning": tuning_rows()}
+    return values | changes
+
+
+def integrator_crossover(pump_current, resistance, c1, kvco, divide=16):
+    """Closed form of the textbook second-order loop: no c2 and no sampling lag."""
+    a = pump_current * kvco / (divide * c1)
+    tau = resistance * c1
+    omega = numpy.sqrt((a**2 * tau**2 + numpy.sqrt(a**4 * tau**4 + 4 * a**2)) / 2)
+    return omega / (2 * numpy.pi), numpy.degrees(numpy.arctan(omega * tau))
+
+
+# parameter file
+
+def test_file_reads_back_as_written(tmp_path):
+    written = model.write(tmp_path / "parameters.txt", parameters(), ["test"])
+    read = model.read(tmp_path / "parameters.txt")
+    assert read["resistor"] == pytest.approx(10.8e3)
+    assert read["window"] == pytest.approx((0.35, 0.9))
+    assert read["tuning"].shape == written["tuning"].shape == (3 * 16 * 7, 4)
+    assert numpy.allclose(read["pump"], written["pump"])
+
+
+def test_garbled_table_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        model.read(CASES / "model_parameters_garbled.txt")
+
+
+def test_file_with_a_missing_key_fails(tmp_path):
+    model.write(tmp_path / "parameters.txt", parameters())
+    text = (tmp_path / "parameters.txt").read_text()
+    (tmp_path / "short.txt").write_text("\n".join(line for line in text.splitlines() if not line.startswith("c2 ")))
+    with pytest.raises(ValueError, match="missing c2"):
+        model.read(tmp_path / "short.txt")
+    with pytest.raises(ValueError, match="is missing"):
+        model.read(tmp_path / "absent.txt")
+
+
+def test_band_with_two_points_fails(tmp_path):
+    rows = [row for row in tuning_rows() if not (row[1] == 3 and row[0] == 125 and row[2] > 0.4)]
+    with pytest.raises(ValueError, match="band 3 has 1 tuning points at 125 C"):
+        model.write(tmp_path / "parameters.txt", parameters(tuning=rows))
+
+
+def test_unknown_key_and_wrong_width_fail(tmp_path):
+    model.write(tmp_path / "parameters.txt", parameters())
+    text = (tmp_path / "parameters.txt").read_text()
+    (tmp_path / "unknown.txt").write_text(text + "gain 3\n")
+    with pytest.raises(ValueError, match="unknown key"):
+        model.read(tmp_path / "unknown.txt")
+    (tmp_path / "wide.txt").write_text(text + "pump 0.5 3e-5\n")
+    with pytest.raises(ValueError, match="takes 3 values"):
+        model.read(tmp_path / "wide.txt")
+
+
+# crossover and margin
+
+def test_textbook_loop_crossover_and_margin():
+    checked = model.check(parameters(c2=1e-30))
+    fc, margin = model.loop_figures(checked, 7, 0.6)
+    expected_fc, expected_margin = integrator_crossover(30e-6, 10.8e3, 59e-12, 300e6)
+    assert fc == pytest.approx(expected_fc, rel=1e-4)
+    assert margin == pytest.approx(expected_margin - 180 * fc / 25e6, abs=1e-3)
+
+
+def test_crossover_follows_gain_and_current():
+    base = model.loop_figures(model.check(parameters()), 7, 0.6)[0]
+    doubled = model.loop_figures(model.check(parameters(tuning=tuning_rows(kvco=600e6))), 7, 0.6)[0]
+    halved = parameters()
+    halved["pump"] = [(vctrl, 15e-6, 15e-6) for vctrl, _, _ in halved["pump"]]
+    smaller = model.loop_figures(model.check(halved), 7, 0.6)[0]
+    assert 1.6 < doubled / base < 2.0
+    assert 1.6 < base / smaller < 2.0
+
+
+def test_kvco_from_the_table_uses_the_right_temperature_and_segment():
+    rows = tuning_rows(temperatures=(25,)) + [(125, band, vctrl, 100e6 + 200e6 * vctrl)
+                                              for band in range(16) for vctrl in VCTRLS]
+    checked = model.check(parameters(tuning=rows))
+    assert model.kvco_at(checked, 25, 4, 0.5) == pytest.approx(300e6)
+    assert model.kvco_at(checked, 125, 4, 0.5) == pytest.approx(200e6)
+    with pytest.raises(ValueError):
+        model.kvco_at(checked, 25, 4, 0.95)
+
+
+# model against transistors
+
+def test_error_pct_known_answer():
+    cycles = numpy.arange(40)
+    transistors = -1.2e-9 * numpy.exp(-cycles / 8) * numpy.cos(cycles / 5)
+    assert model.error_pct(1.1 * transistors, transistors) == pytest.approx(10.0)
+    assert model.error_pct(transistors, transistors) == 0
+
+
+def test_error_pct_catches_a_swapped_sign():
+    cycles = numpy.arange(40)
+    transistors = -1.2e-9 * numpy.exp(-cycles / 8)
+    assert model.error_pct(-transistors, transistors) == pytest.approx(200.0)
+
+
+def test_error_pct_needs_equal_trains():
+    with pytest.raises(ValueError):
+        model.error_pct(numpy.ones(5), numpy.ones(6))
+    with pytest.raises(ValueError):
+        model.error_pct(numpy.ones(5), numpy.zeros(5))
+
+
+# filter fit and edge delays
+
+def test_filter_fit_recovers_r_c1_c2():
+    frequency = numpy.logspace(3, 8, 26)
+    s = 2j * numpy.pi * frequency
+    admittance = s * 3.7e-12 + s * 59e-12 / (1 + s * 10.8e3 * 59e-12)
+    resistance, c1, c2 = model.fit_filter(frequency, admittance.real, admittance.imag)
+    assert resistance == pytest.approx(10.8e3, rel=1e-6)
+    assert c1 == pytest.approx(59e-12, rel=1e-6)
+    assert c2 == pytest.approx(3.7e-12, rel=1e-6)
+
+
+def test_filter_fit_refuses_a_bare_resistor():
+    frequency = numpy.logspace(3, 8, 26)
+    with pytest.raises(ValueError):
+        model.fit_filter(frequency, numpy.full(26, 1e-4), numpy.zeros(26))
+
+
+def test_edge_delays_take_the_last_clock_edge():
+    clock = numpy.arange(10) * 2.5e-9
+    assert model.edge_delays(clock, [5.3e-9, 12.9e-9]) == pytest.approx([0.3e-9, 0.4e-9])
+    with pytest.raises(ValueError):
+        model.edge_delays(clock + 1e-9, [0.5e-9])
+
+
+# model output
+
+def test_figures_and_traces(tmp_path):
+    assert model.figures("lock_time_us = 11.2\nnoise\nband = 7\n") == {"lock_time_us": 11.2, "band": 7}
+    with pytest.raises(ValueError):
+        model.figures("band = seven\n")
+    (tmp_path / "lane.txt").write_text("1e-9 tap0\n1.1e-9 rise\n2e-9 fall\n3.5e-9 tap0\n3.6e-9 rise\n4e-9 fall\n")
+    taps, rises, falls = model.lane_trace(tmp_path / "lane.txt")
+    assert taps.tolist() == [1e-9, 3.5e-9] and rises.tolist() == [1.1e-9, 3.6e-9]
+    (tmp_path / "bad.txt").write_text("1e-9 tap0\n1.1e-9 up\n")
+    with pytest.raises(ValueError):
+        model.lane_trace(tmp_path / "bad.txt")
+    (tmp_path / "step.txt").write_text("1e-8 -1.2e-9 0.59\n5e-8 -2.6e-9 0.58\n")
+    _, errors, _ = model.step_trace(tmp_path / "step.txt")
+    assert errors.tolist() == [-1.2e-9, -2.6e-9]

@@ -1,0 +1,565 @@
+"""The model's parameter file, the loop figures drawn from it, and the model's own runs and traces."""
+
+import math
+import pathlib
+import subprocess
+
+import numpy
+
+from tick import lane, loop, measure, pump, ring, spice
+
+REFERENCE = 25e6
+DIVIDE = 16
+
+SCALARS = ("vdd", "temperature", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay",
+           "divider_delay", "lane_select_delay", "lane_interlock_delay")
+POSITIVE = {"vdd", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay", "divider_delay",
+            "lane_select_delay", "lane_interlock_delay"}
+UNITS = {"vdd": "V", "temperature": "C", "vmid": "V", "resistor": "ohm", "c1": "F", "c2": "F", "pfd_pulse": "s",
+         "pfd_reset_delay": "s", "divider_delay": "s", "lane_select_delay": "s", "lane_interlock_delay": "s"}
+MINIMUM_POINTS = 3
+
+
+class Parameters(dict):
+    """Parsed parameter file: scalars by key, window as (bottom, top), pump as rows of (vctrl, up, down) and
+    tuning as rows of (temperature, band, vctrl, frequency), each sorted."""
+
+
+def _number(key, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ValueError(f"{key}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{key}: {word!r} is not finite")
+    return value
+
+
+def check(parameters):
+    """Raise ValueError unless parameters hold every key with sane values; return them as Parameters."""
+    checked = Parameters()
+    missing = [key for key in SCALARS + ("window", "pump", "tuning") if key not in parameters]
+    if missing:
+        raise ValueError("missing " + ", ".join(missing))
+    for key in SCALARS:
+        value = measure._scalar(key, parameters[key])
+        if key in POSITIVE and value <= 0:
+            raise ValueError(f"{key} must be above zero, got {value:g}")
+        checked[key] = value
+
+    bottom, top = (measure._scalar("window", value) for value in parameters["window"])
+    if not 0 < bottom < top < checked["vdd"]:
+        raise ValueError(f"window {bottom:g} to {top:g} V does not lie inside the supply")
+    checked["window"] = (bottom, top)
+
+    currents = numpy.array(parameters["pump"], dtype=float, ndmin=2)
+    if currents.shape[1:] != (3,) or currents.shape[0] < 2 or not numpy.all(numpy.isfinite(currents)):
+        raise ValueError("pump needs at least two finite rows of vctrl, up and down")
+    currents = currents[numpy.argsort(currents[:, 0])]
+    if numpy.any(numpy.diff(currents[:, 0]) <= 0) or numpy.any(currents[:, 1:] <= 0):
+        raise ValueError("pump rows must have distinct vctrl and currents above zero")
+    checked["pump"] = currents
+
+    tuning = numpy.array(parameters["tuning"], dtype=float, ndmin=2)
+    if tuning.shape[1:] != (4,) or not numpy.all(numpy.isfinite(tuning)):
+        raise ValueError("tuning rows must be four finite numbers")
+    if numpy.any(tuning[:, 3] <= 0):
+        raise ValueError("a tuning frequency is not above zero")
+    bands = tuning[:, 1]
+    if numpy.any(bands != numpy.round(bands)) or numpy.any(bands < 0) or numpy.any(bands > 15):
+        raise ValueError("a tuning band is not 0 to 15")
+    tuning = tuning[numpy.lexsort((tuning[:, 2], tuning[:, 1], tuning[:, 0]))]
+    for temperature in numpy.unique(tuning[:, 0]):
+        for band in numpy.unique(tuning[:, 1]):
+            rows = tuning[(tuning[:, 0] == temperature) & (tuning[:, 1] == band)]
+            if rows.shape[0] < MINIMUM_POINTS:
+                raise ValueError(f"band {band:g} has {rows.shape[0]} tuning points at {temperature:g} C, "
+                                 f"at least {MINIMUM_POINTS} needed")
+            if numpy.any(numpy.diff(rows[:, 2]) <= 0):
+                raise ValueError(f"band {band:g} repeats a vctrl at {temperature:g} C")
+    checked["tuning"] = tuning
+    return checked
+
+
+def write(path, parameters, comments=()):
+    """Write a parameter file in the model's format, after check()."""
+    parameters = check(parameters)
+    lines = [f"# {comment}" for comment in comments]
+    for key in SCALARS:
+        lines.append(f"{key} {parameters[key]:.9g}  # {UNITS[key]}")
+    lines.append("window {:.6g} {:.6g}  # V".format(*parameters["window"]))
+    lines += [f"pump {vctrl:.6g} {up:.6g} {down:.6g}" for vctrl, up, down in parameters["pump"]]
+    lines += [f"tuning {temperature:g} {band:.0f} {vctrl:.6g} {frequency:.9g}"
+              for temperature, band, vctrl, frequency in parameters["tuning"]]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return parameters
+
+
+def read(path):
+    """Read and check a parameter file; raises ValueError on a missing key or an unparsed line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    parameters = {"pump": [], "tuning": []}
+    widths = {"window": 2, "pump": 3, "tuning": 4}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        width = widths.get(key, 1 if key in SCALARS else None)
+        if width is None:
+            raise ValueError(f"{path}:{number}: unknown key {key!r}")
+        if len(values) != width:
+            raise ValueError(f"{path}:{number}: {key} takes {width} values, got {len(values)}")
+        numbers = [_number(f"{path}:{number}: {key}", word) for word in values]
+        if key in ("pump", "tuning"):
+            parameters[key].append(numbers)
+        elif key in parameters:
+            raise ValueError(f"{path}:{number}: {key} given twice")
+        else:
+            parameters[key] = numbers if key == "window" else numbers[0]
+    for key in ("pump", "tuning"):
+        if not parameters[key]:
+            del parameters[key]
+    return check(parameters)
+
+
+def band_curve(parameters, temperature, band):
+    """(vctrl, frequency) points of one band at one temperature of the table."""
+    tuning = parameters["tuning"]
+    rows = tuning[(tuning[:, 0] == temperature) & (tuning[:, 1] == band)]
+    if rows.shape[0] < MINIMUM_POINTS:
+        raise ValueError(f"no tuning of band {band} at {temperature:g} C")
+    return rows[:, 2], rows[:, 3]
+
+
+def frequency_at(parameters, temperature, band, vctrl):
+    """Ring frequency by linear interpolation in vctrl, as the model does."""
+    points, frequencies = band_curve(parameters, temperature, band)
+    if not points[0] <= vctrl <= points[-1]:
+        raise ValueError(f"vctrl {vctrl:g} V lies outside band {band}'s table at {temperature:g} C")
+    return float(numpy.interp(vctrl, points, frequencies))
+
+
+def kvco_at(parameters, temperature, band, vctrl):
+    """Slope of the interpolated tuning curve at vctrl (Hz/V); the mean of both sides on a table point."""
+    points, frequencies = band_curve(parameters, temperature, band)
+    if not points[0] <= vctrl <= points[-1]:
+        raise ValueError(f"vctrl {vctrl:g} V lies outside band {band}'s table at {temperature:g} C")
+    slopes = numpy.diff(frequencies) / numpy.diff(points)
+    index = int(numpy.searchsorted(points, vctrl, side="right")) - 1
+    index = min(max(index, 0), slopes.size - 1)
+    if vctrl == points[index] and 0 < index:
+        return float((slopes[index - 1] + slopes[index]) / 2)
+    return float(slopes[index])
+
+
+def pump_current_at(parameters, vctrl):
+    """Mean of the up and down currents at vctrl, interpolated linearly."""
+    currents = parameters["pump"]
+    if not currents[0, 0] <= vctrl <= currents[-1, 0]:
+        raise ValueError(f"vctrl {vctrl:g} V lies outside the pump table")
+    up = numpy.interp(vctrl, currents[:, 0], currents[:, 1])
+    down = numpy.interp(vctrl, currents[:, 0], currents[:, 2])
+    return float((up + down) / 2)
+
+
+def loop_figures(parameters, band, vctrl, temperature=None):
+    """Crossover (Hz) and phase margin (degrees, the pump's sampling lag taken) at a locked point of the table."""
+    temperature = parameters["temperature"] if temperature is None else temperature
+    kvco = kvco_at(parameters, temperature, band, vctrl)
+    if kvco <= 0:
+        raise ValueError(f"band {band} does not speed up with vctrl at {vctrl:g} V")
+    return loop.crossover(pump_current_at(parameters, vctrl), parameters["resistor"], parameters["c1"],
+                          parameters["c2"], kvco, DIVIDE, REFERENCE)
+
+
+def error_pct(model_errors, transistor_errors):
+    """rms(model - transistors) / rms(transistors) x 100 of two phase-error trains sampled at the same edges."""
+    model_errors = measure._vector("model phase errors", model_errors, 2)
+    transistor_errors = measure._vector("transistor phase errors", transistor_errors, 2)
+    if model_errors.size != transistor_errors.size:
+        raise ValueError(f"{model_errors.size} model and {transistor_errors.size} transistor phase errors")
+    scale = numpy.sqrt(numpy.mean(transistor_errors**2))
+    if scale == 0:
+        raise ValueError("the transistor phase error is zero throughout")
+    return float(100 * numpy.sqrt(numpy.mean((model_errors - transistor_errors) ** 2)) / scale)
+
+
+def figures(text):
+    """`name = number` lines of a model run's output, by name; raises on a repeated or garbled figure."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise ValueError(f"figure line {line!r} has no number") from None
+        if words[0] in found:
+            raise ValueError(f"{words[0]} printed twice")
+        found[words[0]] = value
+    return found
+
+
+def step_trace(path):
+    """A step run's trace as arrays (edge times, phase errors, vctrl)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 3:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, 3 expected")
+        rows.append([_number(f"{path}:{number}", word) for word in words])
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds {len(rows)} edges")
+    table = numpy.array(rows)
+    return measure._edges("edge times", table[:, 0], 2), table[:, 1], table[:, 2]
+
+
+def lane_trace(path):
+    """A lane run's trace as (tap 0 rises, lane clock rises, lane clock falls), each in time order."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    edges = {"tap0": [], "rise": [], "fall": []}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or words[1] not in edges:
+            raise ValueError(f"{path}:{number}: not 'time tap0|rise|fall': {line!r}")
+        edges[words[1]].append(_number(f"{path}:{number}", words[0]))
+    return tuple(measure._edges(f"{kind} edges", edges[kind], 2) for kind in ("tap0", "rise", "fall"))
+
+
+def run(binary, parameters, case, folder, arguments=(), trace=None, minutes=20):
+    """Run the model binary on one case and return its figures; raises when it fails."""
+    command = [str(binary), f"+params={parameters}", f"+case={case}"]
+    if trace is not None:
+        command.append(f"+trace={trace}")
+    command += [f"+{name}={value}" for name, value in arguments]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"model case {case} ran past {minutes} min") from None
+    (pathlib.Path(folder) / f"{case}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stderr or done.stdout).strip().splitlines()[-3:]
+        raise ValueError(f"model case {case} exited {done.returncode}: " + " | ".join(tail))
+    return figures(done.stdout)
+
+
+# block runs for the parameter file
+
+FILTER_SPAN = (1e3, 1e8)
+FILTER_PER_DECADE = 5
+FILTER_RESIDUAL = 0.01
+PUMP_STEP = 0.025
+PFD_PERIOD = 10e-9
+PFD_CYCLES = 4
+PFD_START = 2e-9
+PFD_EDGE = 70e-12
+PULSE_LIMIT = 5e-9
+DIVIDER_MHZ = 400
+DIVIDER_EDGE = 50e-12
+DIVIDER_RELEASE = 3e-9
+DIVIDER_CYCLES = 40
+
+
+def _fill(template, corner, **values):
+    return spice.fill(template, corner=corner.name, **corner.includes(), vdd=f"{corner.vdd:.4g}", **values)
+
+
+def fit_filter(frequency, conductance, susceptance):
+    """R, C1 and C2 of a series R-C1 branch beside C2 from its admittance G + jB at several frequencies.
+
+    Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in a = R C1, b = C1 + C2 and c = R C1 C2, so a least
+    squares solve gives them; raises when the fit misses a point by more than FILTER_RESIDUAL of |Y|.
+    """
+    frequency = measure._edges("frequency", frequency, 3)
+    conductance = measure._vector("conductance", conductance, 3)
+    susceptance = measure._vector("susceptance", susceptance, 3)
+    if not frequency.size == conductance.size == susceptance.size:
+        raise ValueError("frequency, conductance and susceptance differ in length")
+    if frequency[0] <= 0:
+        raise ValueError("frequency must be above zero")
+    omega = 2 * numpy.pi * frequency
+    magnitude = numpy.hypot(conductance, susceptance)
+    if numpy.any(magnitude == 0):
+        raise ValueError("the admittance is zero at some frequency")
+
+    # rows scaled by |Y| and columns by their norms, so every point and unknown weighs alike
+    zero = numpy.zeros_like(omega)
+    matrix = numpy.vstack([numpy.column_stack([omega * susceptance, zero, -omega**2]),
+                           numpy.column_stack([-omega * conductance, omega, zero])])
+    target = numpy.concatenate([conductance, susceptance])
+    weights = numpy.concatenate([magnitude, magnitude])
+    matrix, target = matrix / weights[:, None], target / weights
+    scale = numpy.linalg.norm(matrix, axis=0)
+    solution = numpy.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
+    a, b, c = solution
+    if not (a > 0 and b > 0 and c > 0):
+        raise ValueError("the admittance does not fit a resistor and two capacitors")
+    c2 = c / a
+    c1 = b - c2
+    if c1 <= 0:
+        raise ValueError("the admittance does not fit a resistor and two capacitors")
+    resistance = a / c1
+
+    s = 1j * omega
+    fitted = s * c2 + s * c1 / (1 + s * resistance * c1)
+    worst = numpy.max(numpy.abs(fitted - (conductance + 1j * susceptance)) / magnitude)
+    if worst > FILTER_RESIDUAL:
+        raise ValueError(f"the filter fit misses a point by {100 * worst:.2g}% of |Y|")
+    return float(resistance), float(c1), float(c2)
+
+
+def filter_values(corner, folder, vctrl):
+    """R, C1 and C2 of the loop_filter cell as netlisted at the corner, from its admittance at vctrl."""
+    includes = corner.includes()
+    text = spice.fill("benches/model/filter.sp", corner=corner.name, header=includes["header"],
+                      netlist=includes["netlist"], vctrl=f"{vctrl:.4g}", per_decade=FILTER_PER_DECADE,
+                      start=f"{FILTER_SPAN[0]:.4g}", stop=f"{FILTER_SPAN[1]:.4g}")
+    spice.run(text, folder, "filter", 5)
+    table = spice.wrdata(pathlib.Path(folder) / "filter.txt", 3)
+    return fit_filter(table[:, 1], table[:, 2], table[:, 3])
+
+
+def pump_table(corner, folder, start, stop):
+    """Rows of (vctrl, up current, down current) from start to stop and the bias block's vmid."""
+    text = _fill("benches/model/pump_sweep.sp", corner, start=f"{start:.4g}", stop=f"{stop:.4g}",
+                 step=f"{PUMP_STEP:.4g}")
+    spice.run(text, folder, "pump", 5)
+    table = spice.wrdata(pathlib.Path(folder) / "pump.txt", 3)
+    vctrl, up, down, vmid = table[:, 0], -table[:, 1], table[:, 2], table[:, 3]
+    if numpy.any(up <= 0) or numpy.any(down <= 0):
+        raise ValueError(f"the pump sources no current somewhere between {start:g} and {stop:g} V")
+    return numpy.column_stack([vctrl, up, down]), float(numpy.median(vmid))
+
+
+def pulses(time, up, up_b, dn, dn_b, both_b, reset_b, vdd, cycles):
+    """Shortest switch pulse of up and dn and the median reset delay (both_b fall to reset_b fall), in s."""
+    up_widths = pump.pulse_widths(time, up - up_b, 0.0)
+    dn_widths = pump.pulse_widths(time, dn - dn_b, 0.0)
+    if up_widths.size != cycles or dn_widths.size != cycles:
+        raise ValueError(f"{up_widths.size} up and {dn_widths.size} down pulses, {cycles} expected")
+    both = measure.crossings(time, both_b, vdd / 2, "fall")
+    reset = measure.crossings(time, reset_b, vdd / 2, "fall")
+    delays = pump.delays(both, reset, PULSE_LIMIT)
+    return float(min(up_widths.min(), dn_widths.min())), float(numpy.median(delays))
+
+
+def pfd_figures(corner, folder, vctrl):
+    """The pfd's shortest pulse at the pump's switches and its reset delay, with ref and fb in phase."""
+    text = _fill("benches/model/pfd.sp", corner, delay=f"{PFD_START:.4e}", edge=f"{PFD_EDGE:.3e}",
+                 high=f"{PFD_PERIOD / 2 - PFD_EDGE:.4e}", period=f"{PFD_PERIOD:.4e}", vctrl=f"{vctrl:.4g}",
+                 stop=f"{PFD_START + PFD_CYCLES * PFD_PERIOD:.4e}")
+    spice.run(text, folder, "pfd", 10)
+    table = spice.wrdata(pathlib.Path(folder) / "pfd.txt", 6)
+    return pulses(*table.T, corner.vdd, PFD_CYCLES)
+
+
+def edge_delays(clock_edges, output_edges):
+    """Delay of each output edge after the last clock edge before it."""
+    clock = measure._edges("clock edges", clock_edges, 1)
+    output = measure._edges("output edges", output_edges, 1)
+    index = numpy.searchsorted(clock, output) - 1
+    if numpy.any(index < 0):
+        raise ValueError("an output edge comes before every clock edge")
+    return output - clock[index]
+
+
+def divider_delay(corner, folder):
+    """Median delay from the last ph0 rise to each fb rise, at DIVIDER_MHZ.
+
+    The divider's first stage toggles on ph0's falling edge, so this delay holds half a ring period and is
+    measured at the locked frequency.
+    """
+    period = 1e-6 / DIVIDER_MHZ
+    release = (math.ceil(DIVIDER_RELEASE / period) + 0.1) * period
+    stop = release + DIVIDER_CYCLES * period
+    reset = f"0 {corner.vdd} {release:.4e} {corner.vdd} {release + DIVIDER_EDGE:.4e} 0"
+    text = _fill("benches/model/divider.sp", corner, mhz=DIVIDER_MHZ, edge=f"{DIVIDER_EDGE:.3e}",
+                 high=f"{period / 2 - DIVIDER_EDGE:.4e}", period=f"{period:.4e}", reset=reset,
+                 step=f"{period / 200:.4e}", stop=f"{stop:.4e}", max_step=f"{period / 50:.4e}")
+    spice.run(text, folder, "divider", 10)
+    time, ph0, fb, rst_b = spice.wrdata(pathlib.Path(folder) / "divider.txt", 3).T
+    half = corner.vdd / 2
+    released = measure.crossings(time, rst_b, half, "rise")
+    if released.size != 1:
+        raise ValueError(f"rst_b rose {released.size} times")
+    clock = measure.crossings(time, ph0, half, "rise")
+    output = measure.crossings(time, fb, half, "rise")
+    output = output[output > released[0]]
+    if output.size < 2:
+        raise ValueError(f"{output.size} fb edges after reset release, at least 2 expected")
+    delays = edge_delays(clock, output)
+    if numpy.any(delays >= period):
+        raise ValueError("an fb edge lags its ph0 edge by a whole period or more")
+    return float(numpy.median(delays))
+
+
+LANE_FREQ = 7.5
+LANE_EDGE = 80e-12
+LANE_ENABLE_AT = 0.5e-9
+LANE_POWER_AT = 1e-9
+LANE_REQUEST_AT = 6e-9
+LANE_EDGES = 14
+LANE_MAXSTEP = 50e-12
+LANE_SETTLE_BAND = 0.1
+TAPS = 16
+
+
+def _rise(vdd, at):
+    return f"0 0 {at:.6g} 0 {at + LANE_EDGE:.6g} {vdd:.4g}"
+
+
+def _ring_state(corner, fixture, folder):
+    """Node voltages of the ring and its tap loads at their operating point, with en low."""
+    text = spice.fill("benches/model/lane_ring.sp", corner=corner.name, **corner.includes(), **fixture,
+                      analysis="op\nprint all")
+    log = spice.run(text, folder, "ring_state", 10)
+    state = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and not words[0].startswith("n."):
+            state[words[0]] = float(words[2])
+    if not any(name.startswith("ph") for name in state):
+        raise spice.SimulationError("the ring's operating point printed no tap voltage")
+    return state
+
+
+def _raw_last_point(path):
+    """The last point of every vector in an ASCII raw file, by name."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split()[1] for k in range(count)]
+        values = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimulationError(f"{path} is not an ASCII raw file") from None
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise spice.SimulationError(f"{path} holds {len(numbers)} numbers for {count} vectors")
+    return {name: float(value) for name, value in zip(names, numbers[-count:])}
+
+
+def _lane_vectors():
+    names = ["clk", "rst_b"] + [f"ph{k}" for k in range(TAPS)]
+    names += ["xlane.clock_a", "xlane.clock_b", "xlane.enable_a", "xlane.enable_b"]
+    for path in "ab":
+        names += [f"xlane.select_{path}{k}" for k in range(TAPS)] + [f"xlane.select_{path}{k}_b" for k in range(TAPS)]
+    return names
+
+
+def lane_delays(corner, folder, band, vctrl):
+    """Worst select settling and interlock delay of one lane on the ring at FREQ 7.5, each from the tap edge
+    that fired the path, in s, from a short run after reset."""
+    folder = pathlib.Path(folder)
+    vdd = corner.vdd
+    code = lane.freq_code(LANE_FREQ)
+    fixture = {"vdd": f"{vdd:.4g}", "vctrl": f"{vctrl:.6g}", "enable": _rise(vdd, LANE_ENABLE_AT)}
+    fixture |= {f"b{bit}": f"{level:.4g}" for bit, level in enumerate(ring.band_levels(corner, band))}
+
+    # ring operating point, then the lane's reset state with its taps held there
+    state = _ring_state(corner, fixture, folder)
+    levels = {f"ph{k}": f"{state[f'ph{k}']:.6g}" for k in range(TAPS)}
+    words = {f"f{bit}": vdd if code >> bit & 1 else 0 for bit in range(16)} | {f"p{bit}": 0 for bit in range(4)}
+    text = spice.fill("benches/model/lane_reset.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
+                      **levels, **{name: f"{level:.4g}" for name, level in words.items()})
+    spice.run(text, folder, "lane_state", 10)
+    raw = _raw_last_point(folder / "lane_state.raw")
+    state |= {name[2:-1]: value for name, value in raw.items() if name.startswith("v(xlane.") and "#" not in name}
+
+    # the lane from reset release at FREQ 7.5
+    names = _lane_vectors()
+    stop = LANE_REQUEST_AT + 2 * TAPS * 2 * LANE_FREQ * 156.25e-12 / TAPS + LANE_EDGES * LANE_FREQ * 156.25e-12
+    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
+    text = spice.fill("benches/model/lane_on_ring.sp", corner=corner.name, **corner.includes(), **fixture,
+                      initial=initial, **{name: f"0 {level:.4g}" for name, level in words.items()}, load0="0 0",
+                      request=_rise(vdd, LANE_REQUEST_AT), power=_rise(vdd, LANE_POWER_AT),
+                      vectors=" ".join(f"v({name})" for name in names), stop=f"{stop:.6g}",
+                      maxstep=f"{LANE_MAXSTEP:.4g}")
+    spice.run(text, folder, "lane", 20)
+    table = spice.wrdata(folder / "lane.txt", len(names))
+    wave = dict(time=table[:, 0], **{name: table[:, k + 1] for k, name in enumerate(names)})
+    return lane_figures(wave, vdd)
+
+
+def _last_before(times, moments):
+    times = numpy.asarray(times)
+    index = numpy.searchsorted(times, moments) - 1
+    if numpy.any(index < 0):
+        raise ValueError("an edge has no clock before it")
+    return times[index]
+
+
+def lane_figures(wave, vdd):
+    """Worst (select settling, interlock) delay after the tap edge that fired each path, from lane waveforms."""
+    time = wave["time"]
+    half = vdd / 2
+    hysteresis = 0.1 * vdd
+    released = measure.crossings(time, wave["rst_b"], half, "rise", hysteresis)
+    if released.size != 1:
+        raise ValueError(f"rst_b rose {released.size} times, once expected")
+    tap_rises = [measure.crossings(time, wave[f"ph{k}"], half, "rise", hysteresis) for k in range(TAPS)]
+    rises = measure.crossings(time, wave["clk"], half, "rise", hysteresis)
+    falls = measure.crossings(time, wave["clk"], half, "fall", hysteresis)
+    rises, falls = rises[rises > released[0]], falls[falls > released[0]]
+    if rises.size < 2 or falls.size < 2:
+        raise ValueError(f"{rises.size} rising and {falls.size} falling lane edges after reset, at least 2 each")
+    clock = {"a": measure.crossings(time, wave["xlane.clock_a"], half, "rise", hysteresis),
+             "b": measure.crossings(time, wave["xlane.clock_b"], half, "rise", hysteresis)}
+    fired = {"a": _last_before(clock["a"], rises), "b": _last_before(clock["b"], falls)}
+    lines = {path: numpy.column_stack([wave[f"xlane.select_{path}{k}"] for k in range(TAPS)]
+                                      + [wave[f"xlane.select_{path}{k}_b"] for k in range(TAPS)]) for path in "ab"}
+    settle, interlock = [], []
+    for path, other in (("a", "b"), ("b", "a")):
+        taps = lane.selected_taps(time, lines[path][:, :TAPS], fired[path], half)
+        enable = measure.crossings(time, wave[f"xlane.enable_{other}"], half, "rise", hysteresis)
+        for moment, tap in zip(fired[path], taps):
+            after = fired[other][fired[other] > moment]
+            if after.size == 0:
+                continue
+            tap_edge = _last_before(tap_rises[tap], [moment])[0]
+            delay = lane.settle_times(time, lines[path], [moment], [after[0]], vdd, LANE_SETTLE_BAND)[0]
+            settle.append(delay + moment - tap_edge)
+            later = enable[enable > tap_edge]
+            if later.size == 0:
+                raise ValueError(f"path {other}'s enable never rose after the tap edge at {tap_edge:.6g} s")
+            interlock.append(later[0] - tap_edge)
+    if len(settle) < 2:
+        raise ValueError(f"{len(settle)} lane edges could be judged, at least 2 needed")
+    return float(max(settle)), float(max(interlock))
+
+
+MODEL = spice.ROOT / "model"
+
+
+def build(folder, minutes=20):
+    """Build the model binary from model/ and rtl/ into folder with model/build.sh; return its path."""
+    script = MODEL / "build.sh"
+    if not script.is_file():
+        raise ValueError(f"{script} is missing, so the model can't be built")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        done = subprocess.run(["bash", str(script), str(folder)], cwd=spice.ROOT, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"the model build ran past {minutes} min") from None
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ValueError(f"the model build exited {done.returncode}; see {folder / 'build.log'}")
+    binary = folder / "pll_model"
+    if not binary.is_file():
+        raise ValueError(f"the model build left no {binary}")
+    return binary
