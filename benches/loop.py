@@ -6,7 +6,7 @@ import numpy
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import loop, measure, ring, spice  # noqa: E402
+from tick import loop, measure, model, ring, spice  # noqa: E402
 
 TARGET_MHZ = 400
 REFERENCE_PERIOD = 40e-9
@@ -24,6 +24,19 @@ FIT_START_CYCLES = -4
 
 CHECK_ERROR = -1e-9
 CHECK_CYCLES = 10
+WHOLE_ERROR = -1.2e-9
+WHOLE_ERROR_MIN = 0.8e-9
+WHOLE_CYCLES = 40
+WHOLE_LIMIT_MINUTES = 30
+RING_OFFSETS = (-0.3, -0.06, 0.0, 0.06, 0.3)
+RING_SKIP = 3
+RING_CYCLES = 6
+RING_SETTLE = 6e-9
+RING_STOP = 40e-9
+PUMP_MARGIN = 0.05
+BANDS = range(16)
+STATE_BEFORE = 0.1e-9
+COARSE_POINTS = 3
 CORRECTING_CYCLES = 3
 MAXSTEP = 50e-12
 RELEASE_AT = 1e-9
@@ -47,13 +60,16 @@ def transient(vctrl, stop, maxstep, saved):
     return {"vctrl": f"{vctrl:.6g}", "stop": f"{stop:.6g}", "maxstep": f"{maxstep:.4g}", "saved": " ".join(saved)}
 
 
-def transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved):
+def band_bits(band):
+    return {f"bit{i}": band >> i & 1 for i in range(4)}
+
+
+def transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved, maxstep=MAXSTEP):
     """The whole loop on transistors, every tap loaded by four lanes' input buffers."""
-    bits = {f"bit{i}": band >> i & 1 for i in range(4)}
     return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(wiring=True), **reference(corner, reference_at),
                       release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
                       enable_start=f"{enable_at:.6g}", enable_end=f"{enable_at + EDGE:.6g}",
-                      **bits, **transient(vctrl, stop, MAXSTEP, saved))
+                      **band_bits(band), **transient(vctrl, stop, maxstep, saved))
 
 
 def fitted_deck(corner, vctrl, coefficients, reference_at, stop, saved):
@@ -79,8 +95,9 @@ def started_at(name, vctrl_wave, vctrl):
         raise spice.SimulationError(f"{name}: vctrl starts at {vctrl_wave[0]:.4g} V, not at {vctrl:.4g} V")
 
 
-def start_times(corner, band, vctrl, name):
-    """Reference and enable times that put the first feedback edge CHECK_ERROR from a reference edge.
+def start_times(corner, band, vctrl, name, error=CHECK_ERROR):
+    """Reference and enable times that put the first feedback edge `error` from a reference edge, and the
+    probe run's CPU seconds, stop time and points per ring cycle.
 
     The reference is held low in this probe. A feedback edge before the ring runs comes from the
     divider's reset release; it is then cleared by a reference edge CLEAR_AFTER later, and the ring
@@ -88,10 +105,18 @@ def start_times(corner, band, vctrl, name):
     """
     half = corner.vdd / 2
     probe = ENABLE_AT + 2 * DIVIDE * 1e3 / TARGET_MHZ * 1e-9 + 10e-9
-    saved = ["v(fb)", "v(up)", "v(dn)", "v(vctrl)"]
+    saved = ["v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(ph0)"]
+    cpu_before = spice.children_cpu_seconds()
     table = simulate(corner, name, transistor_deck(corner, band, vctrl, 1.0, ENABLE_AT, probe, saved), len(saved), 10)
-    time, fb, up, dn, vctrl_wave = table.T
+    cpu = spice.children_cpu_seconds() - cpu_before
+    time, fb, up, dn, vctrl_wave, ph0 = table.T
     started_at(name, vctrl_wave, vctrl)
+    ring_edges = measure.crossings(time, ph0, half, "rise")
+    ring_edges = ring_edges[ring_edges > ENABLE_AT + 2e-9]
+    ring_hz = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    running = time >= ring_edges[0]
+    stats = {"cpu": cpu, "stop": probe, "ring_hz": ring_hz,
+             "points_per_cycle": loop.points_per_cycle(int(running.sum()), time[-1] - ring_edges[0], ring_hz)}
     edges = measure.crossings(time, fb, half, "rise")
     first = loop.first_edge_after(time, fb, half, ENABLE_AT)
     release = edges[edges < ENABLE_AT]
@@ -101,9 +126,9 @@ def start_times(corner, band, vctrl, name):
     if release.size > 1:
         raise spice.SimulationError(f"{name}: {release.size} feedback edges before the ring runs")
     if release.size == 0:
-        return first - CHECK_ERROR, ENABLE_AT
+        return first - error, ENABLE_AT, stats
     reference_at = release[0] + CLEAR_AFTER
-    return reference_at, reference_at + REFERENCE_PERIOD + CHECK_ERROR - (first - ENABLE_AT)
+    return reference_at, reference_at + REFERENCE_PERIOD + error - (first - ENABLE_AT), stats
 
 
 def settling(corner, band, vctrl):
@@ -150,7 +175,7 @@ def settling(corner, band, vctrl):
 def check(corner, band, vctrl):
     """Ten reference cycles on transistors, started in lock with a small phase error; returns pass or fail."""
     half = corner.vdd / 2
-    reference_at, enable_at = start_times(corner, band, vctrl, "check_start")
+    reference_at, enable_at, _ = start_times(corner, band, vctrl, "check_start")
     stop = reference_at + (CHECK_CYCLES + 0.5) * REFERENCE_PERIOD
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     cpu_before = spice.children_cpu_seconds()
@@ -187,16 +212,161 @@ def check(corner, band, vctrl):
     return count_right and correction_right
 
 
+def step_cap(stats):
+    """Step cap just under the probe's mean step while the ring runs, in whole picoseconds and at most MAXSTEP.
+
+    A cap at the error-limited step leaves the time points as they were and removes the rejected steps.
+    """
+    mean = 1 / (stats["ring_hz"] * stats["points_per_cycle"])
+    return min(MAXSTEP, numpy.floor(mean / 1e-12) * 1e-12)
+
+
+def whole(corner, band, vctrl, reference_at, enable_at, stop, maxstep):
+    """The whole loop on transistors from a phase error until settled; returns the lock decision and the
+    phase-error train with its edges and the per-cycle vctrl."""
+    half = corner.vdd / 2
+    saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)", "v(xpll.xfilter.vc1)"]
+    cpu_before = spice.children_cpu_seconds()
+    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved, maxstep)
+    time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, "whole", text, len(saved), 60).T
+    cpu = spice.children_cpu_seconds() - cpu_before
+    started_at("whole", vctrl_wave, vctrl)
+
+    reference_edges = measure.crossings(time, reference_wave, half, "rise")
+    feedback_edges = measure.crossings(time, fb, half, "rise")
+    feedback_edges = feedback_edges[feedback_edges > enable_at]
+    locked, errors = measure.locked(reference_edges, feedback_edges, TOLERANCE, HELD_CYCLES, WHOLE_ERROR_MIN,
+                                    PERIOD_FRACTION)
+    paired, _ = measure.pair_edges(reference_edges, feedback_edges)
+    edges = numpy.concatenate(([max(time[0], paired[0] - REFERENCE_PERIOD)], paired))
+    vctrl_means = loop.cycle_means(time, vctrl_wave, edges)
+    loop.write_trace(corner.folder / "lock_trace.txt", paired, errors, vctrl_means)
+
+    ring_edges = measure.crossings(time, ph0, half, "rise")
+    ring_edges = ring_edges[ring_edges > paired[-HELD_CYCLES]]
+    ring_frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    running = time >= enable_at
+    spice.figure("step_cap_ps", maxstep * 1e12)
+    spice.figure("initial_phase_error_ns", errors[0] * 1e9)
+    spice.figure("final_phase_error_ps", numpy.mean(errors[-HELD_CYCLES:]) * 1e12)
+    if locked:
+        spice.figure("settling_time_us", loop.settling_time(paired, errors, TOLERANCE) * 1e6)
+    spice.figure("vctrl_final", numpy.mean(vctrl_wave[time >= paired[-HELD_CYCLES]]))
+    spice.figure("ring_mhz", ring_frequency / 1e6)
+    spice.figure("points_per_cycle", loop.points_per_cycle(int(running.sum()), time[-1] - enable_at, ring_frequency))
+    spice.figure("whole_run_cpu_minutes", cpu / 60)
+
+    # the state that the model starts from, just before the first feedback edge
+    start = feedback_edges[0] - STATE_BEFORE
+    state = {"vctrl": float(numpy.interp(start, time, vctrl_wave)), "plate": float(numpy.interp(start, time, plate))}
+    return locked, errors, state, float(numpy.mean(vctrl_wave[time >= paired[-HELD_CYCLES]]))
+
+
+def ring_points(corner, band, vctrls, maxstep):
+    """Ring frequency (Hz) at each vctrl of one band, under the whole run's step control and deck options."""
+    folder = corner.folder / "ring_points"
+    lines = []
+    for index, vctrl in enumerate(vctrls):
+        lines += [f"alter vvctrl dc={vctrl:.6g}", f"tran 10p {RING_STOP:.4g} 0 {maxstep:.4g}",
+                  f"wrdata ring_{index}.txt v(ph0)"]
+    text = spice.fill("benches/loop/ring_tuning.sp", corner=corner.name, **corner.includes(),
+                      vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrls[0]:.6g}", **band_bits(band),
+                      release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
+                      enable_start=f"{ENABLE_AT:.4g}", enable_end=f"{ENABLE_AT + EDGE:.4g}",
+                      analyses="\n".join(lines))
+    spice.run(text, folder, "ring_points", 20)
+    frequencies = []
+    for index, vctrl in enumerate(vctrls):
+        time, ph0 = spice.wrdata(folder / f"ring_{index}.txt", 1).T
+        ready = time > ENABLE_AT + RING_SETTLE
+        try:
+            frequencies.append(measure.frequency(time[ready], ph0[ready], corner.vdd / 2, RING_SKIP - 1,
+                                                 RING_CYCLES, 0.1 * corner.vdd))
+        except ValueError as error:
+            raise spice.SimulationError(f"ring at vctrl {vctrl:.4g} V: {error}") from None
+    return frequencies
+
+
+def comparison(corner, band, state, errors, settled_vctrl, maxstep):
+    """The model's step response against the whole transistor run, from the same codes, vctrl, plate and
+    first phase error, with the model's parameters measured here under the run's step control."""
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu_before = spice.children_cpu_seconds()
+    low, high = ring.window(corner)
+    vctrls = sorted(settled_vctrl + offset for offset in RING_OFFSETS)
+    frequencies = ring_points(corner, band, vctrls, maxstep)
+    currents, vmid = model.pump_table(corner, folder, min(vctrls[0], low) - PUMP_MARGIN,
+                                      max(vctrls[-1], high) + PUMP_MARGIN)
+    resistance, c1, c2 = model.filter_values(corner, folder, settled_vctrl)
+    pulse, reset_delay = model.pfd_figures(corner, folder, settled_vctrl)
+    divider_delay = model.divider_delay(corner, folder / "divider")
+
+    # the model's reader takes only a whole table and every key, so the other bands and the lane's delays are
+    # measured too, although the step case never uses them
+    others = [other for other in BANDS if other != band]
+    coarse = numpy.linspace(low, high, COARSE_POINTS)
+    table = ring.tuning(corner, folder / "other_bands", others, coarse)
+    select_delay, interlock_delay = model.lane_delays(corner, folder / "lane")
+    tuning = [(corner.temp, band, v, f) for v, f in zip(vctrls, frequencies)]
+    tuning += [(corner.temp, other, v, table[row, k] * 1e6) for row, other in enumerate(others)
+               for k, v in enumerate(coarse)]
+    parameters = {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
+                  "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
+                  "divider_delay": divider_delay, "lane_select_delay": select_delay,
+                  "lane_interlock_delay": interlock_delay, "pump": currents, "tuning": tuning}
+    path = folder / "parameters.txt"
+    parameters = model.write(path, parameters, [f"loop bench, {corner.name}, band {band} under the whole run's "
+                                                f"{maxstep * 1e12:.0f} ps step cap, the other bands under the ring "
+                                                "bench's step control"])
+    fc, margin = model.loop_figures(parameters, band, settled_vctrl)
+    spice.figure("comparison_kvco_mhz_per_v", model.kvco_at(parameters, corner.temp, band, settled_vctrl) / 1e6)
+    spice.figure("comparison_fc_mhz", fc / 1e6)
+    spice.figure("comparison_phase_margin_deg", margin)
+
+    binary = model.build(folder / "build")
+    trace = folder / "step_trace.txt"
+    model.run(binary, path, "step", folder, [("band", band), ("vctrl", f"{state['vctrl']:.6g}"),
+                                              ("plate", f"{state['plate']:.6g}"),
+                                              ("phase_error", f"{errors[0]:.6e}"), ("cycles", errors.size)], trace)
+    _, model_errors, _ = model.step_trace(trace)
+    if model_errors.size < errors.size:
+        raise spice.SimulationError(f"the model's step run gave {model_errors.size} edges, {errors.size} expected")
+    model_errors = model_errors[:errors.size]
+    if abs(model_errors[0] - errors[0]) > 1e-12:
+        raise spice.SimulationError(f"the model starts at {model_errors[0]:.4g} s of phase error, the transistors "
+                                    f"at {errors[0]:.4g} s")
+    loop.write_trace(folder / "model_trace.txt", numpy.arange(errors.size) * REFERENCE_PERIOD, model_errors,
+                     numpy.full(errors.size, numpy.nan))
+    spice.figure("model_error_pct", model.error_pct(model_errors[1:], errors[1:]))
+    spice.figure("comparison_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
+
+
 def main():
     corner = spice.Corner()
     cpu_before = spice.children_cpu_seconds()
 
     band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
 
-    settled, final_vctrl = settling(corner, band, vctrl)
-    checked = check(corner, band, final_vctrl)
+    # the whole run's cost from a short run on transistors
+    reference_at, enable_at, stats = start_times(corner, band, vctrl, "start", WHOLE_ERROR)
+    maxstep = step_cap(stats)
+    stop = reference_at + (WHOLE_CYCLES + 0.5) * REFERENCE_PERIOD
+    estimate = stats["cpu"] / (stats["stop"] - ENABLE_AT) * (stop - enable_at) / 60
+    spice.figure("whole_run_estimate_minutes", estimate)
+
+    if estimate <= WHOLE_LIMIT_MINUTES:
+        locked, errors, state, settled_vctrl = whole(corner, band, vctrl, reference_at, enable_at, stop, maxstep)
+        spice.figure("run_kind", 1)
+        spice.figure("locked", locked)
+        comparison(corner, band, state, errors, settled_vctrl, maxstep)
+    else:
+        settled, final_vctrl = settling(corner, band, vctrl)
+        checked = check(corner, band, final_vctrl)
+        spice.figure("run_kind", 2)
+        spice.figure("locked", int(settled and checked))
+        print("loop: the whole transistor run would pass the limit, so no model comparison is made", file=sys.stderr)
     spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
-    spice.figure("locked", int(settled and checked))
     return 0
 
 

@@ -53,35 +53,16 @@ def tuning(corner, folder):
     return rows, lockable
 
 
-def preset(rows, temperature, window, bands):
-    """Band and vctrl of the tuning rows that give TARGET_MHZ nearest the window's centre at one temperature."""
-    rows = numpy.asarray(rows, dtype=float)
-    best = None
-    for band in bands:
-        chosen = rows[(rows[:, 0] == temperature) & (rows[:, 1] == band)]
-        chosen = chosen[numpy.argsort(chosen[:, 2])]
-        points, frequencies = chosen[:, 2], chosen[:, 3]
-        if frequencies.size and frequencies[0] <= TARGET_MHZ * 1e6 <= frequencies[-1]:
-            vctrl = float(numpy.interp(TARGET_MHZ * 1e6, frequencies, points))
-            centre = abs(vctrl - numpy.mean(window))
-            if best is None or centre < best[2]:
-                best = (band, vctrl, centre)
-    if best is None:
-        raise spice.SimulationError(f"no band reaches {TARGET_MHZ} MHz at {temperature:g} C")
-    return best[0], best[1]
-
-
 def blocks(corner):
     """Every figure of the parameter file, from runs made here at this corner."""
     folder = corner.folder
     low, high = ring.window(corner)
-    rows, lockable = tuning(corner, folder / "tuning")
+    rows, _ = tuning(corner, folder / "tuning")
     currents, vmid = model.pump_table(corner, folder / "pump", low - PUMP_MARGIN, high + PUMP_MARGIN)
     resistance, c1, c2 = model.filter_values(corner, folder / "filter", vmid)
     pulse, reset_delay = model.pfd_figures(corner, folder / "pfd", vmid)
     divider_delay = model.divider_delay(corner, folder / "divider")
-    band, vctrl = preset(rows, corner.temp, (low, high), lockable)
-    select, interlock = model.lane_delays(corner, folder / "lane", band, vctrl)
+    select, interlock = model.lane_delays(corner, folder / "lane")
     return {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
             "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
             "divider_delay": divider_delay, "lane_select_delay": select, "lane_interlock_delay": interlock,

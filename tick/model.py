@@ -6,7 +6,7 @@ import subprocess
 
 import numpy
 
-from tick import lane, loop, measure, pump, ring, spice
+from tick import lane, loop, measure, pump, spice
 
 REFERENCE = 25e6
 DIVIDE = 16
@@ -408,10 +408,11 @@ def divider_delay(corner, folder):
 
 LANE_FREQ = 7.5
 LANE_EDGE = 80e-12
-LANE_ENABLE_AT = 0.5e-9
-LANE_POWER_AT = 1e-9
-LANE_REQUEST_AT = 6e-9
-LANE_EDGES = 14
+LANE_DELTA = 156.25e-12
+LANE_TAPS_AT = 1e-9
+LANE_POWER_AT = 0.5e-9
+LANE_REQUEST_AT = 3e-9
+LANE_EDGES = 8
 LANE_MAXSTEP = 50e-12
 LANE_SETTLE_BAND = 0.1
 TAPS = 16
@@ -419,37 +420,6 @@ TAPS = 16
 
 def _rise(vdd, at):
     return f"0 0 {at:.6g} 0 {at + LANE_EDGE:.6g} {vdd:.4g}"
-
-
-def _ring_state(corner, fixture, folder):
-    """Node voltages of the ring and its tap loads at their operating point, with en low."""
-    text = spice.fill("benches/model/lane_ring.sp", corner=corner.name, **corner.includes(), **fixture,
-                      analysis="op\nprint all")
-    log = spice.run(text, folder, "ring_state", 10)
-    state = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and not words[0].startswith("n."):
-            state[words[0]] = float(words[2])
-    if not any(name.startswith("ph") for name in state):
-        raise spice.SimulationError("the ring's operating point printed no tap voltage")
-    return state
-
-
-def _raw_last_point(path):
-    """The last point of every vector in an ASCII raw file, by name."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:")
-        names = [lines[start + 1 + k].split()[1] for k in range(count)]
-        values = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError):
-        raise spice.SimulationError(f"{path} is not an ASCII raw file") from None
-    numbers = " ".join(lines[values + 1:]).split()
-    if len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise spice.SimulationError(f"{path} holds {len(numbers)} numbers for {count} vectors")
-    return {name: float(value) for name, value in zip(names, numbers[-count:])}
 
 
 def _lane_vectors():
@@ -460,31 +430,19 @@ def _lane_vectors():
     return names
 
 
-def lane_delays(corner, folder, band, vctrl):
-    """Worst select settling and interlock delay of one lane on the ring at FREQ 7.5, each from the tap edge
-    that fired the path, in s, from a short run after reset."""
+def lane_delays(corner, folder):
+    """Worst select settling and interlock delay of one lane at FREQ 7.5, each from the tap edge that fired
+    the path, in s, from a short run after reset on sixteen taps driven at 400 MHz through kit inverters."""
     folder = pathlib.Path(folder)
     vdd = corner.vdd
     code = lane.freq_code(LANE_FREQ)
-    fixture = {"vdd": f"{vdd:.4g}", "vctrl": f"{vctrl:.6g}", "enable": _rise(vdd, LANE_ENABLE_AT)}
-    fixture |= {f"b{bit}": f"{level:.4g}" for bit, level in enumerate(ring.band_levels(corner, band))}
-
-    # ring operating point, then the lane's reset state with its taps held there
-    state = _ring_state(corner, fixture, folder)
-    levels = {f"ph{k}": f"{state[f'ph{k}']:.6g}" for k in range(TAPS)}
     words = {f"f{bit}": vdd if code >> bit & 1 else 0 for bit in range(16)} | {f"p{bit}": 0 for bit in range(4)}
-    text = spice.fill("benches/model/lane_reset.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
-                      **levels, **{name: f"{level:.4g}" for name, level in words.items()})
-    spice.run(text, folder, "lane_state", 10)
-    raw = _raw_last_point(folder / "lane_state.raw")
-    state |= {name[2:-1]: value for name, value in raw.items() if name.startswith("v(xlane.") and "#" not in name}
-
-    # the lane from reset release at FREQ 7.5
+    delays = {f"delay{k}": f"{LANE_TAPS_AT + k * LANE_DELTA:.6g}" for k in range(TAPS)}
     names = _lane_vectors()
-    stop = LANE_REQUEST_AT + 2 * TAPS * 2 * LANE_FREQ * 156.25e-12 / TAPS + LANE_EDGES * LANE_FREQ * 156.25e-12
-    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
-    text = spice.fill("benches/model/lane_on_ring.sp", corner=corner.name, **corner.includes(), **fixture,
-                      initial=initial, **{name: f"0 {level:.4g}" for name, level in words.items()}, load0="0 0",
+    stop = LANE_REQUEST_AT + 2 * TAPS * LANE_DELTA + LANE_EDGES * LANE_FREQ * LANE_DELTA
+    text = spice.fill("benches/model/lane_taps.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
+                      **delays, edge=f"{LANE_EDGE:.4g}", high=f"{TAPS / 2 * LANE_DELTA - LANE_EDGE:.6g}",
+                      period=f"{TAPS * LANE_DELTA:.6g}", **{name: f"{level:.4g}" for name, level in words.items()},
                       request=_rise(vdd, LANE_REQUEST_AT), power=_rise(vdd, LANE_POWER_AT),
                       vectors=" ".join(f"v({name})" for name in names), stop=f"{stop:.6g}",
                       maxstep=f"{LANE_MAXSTEP:.4g}")

@@ -93,7 +93,7 @@ cdetector fb 0 8f  $ a flop clock pin and about 50 um of wire
 
 * A 10 Gohm shunt on every node gives the operating point a path at its floating nodes. Without it
 * ngspice falls back to a transient op at some corners and loses the initial vctrl.
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 
 .control
 set num_threads=1
