@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane clean
+.PHONY: all test unit signoff loop model ring lane clean
 
 all: test
 
@@ -23,7 +23,7 @@ loop: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
 
-ring lane: $(PACKAGES)
+ring lane model: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 clean:

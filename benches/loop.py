@@ -329,15 +329,15 @@ def comparison(corner, band, state, errors, settled_vctrl, maxstep):
     model.run(binary, path, "step", folder, [("band", band), ("vctrl", f"{state['vctrl']:.6g}"),
                                               ("plate", f"{state['plate']:.6g}"),
                                               ("phase_error", f"{errors[0]:.6e}"), ("cycles", errors.size)], trace)
-    _, model_errors, _ = model.step_trace(trace)
+    model_edges, model_errors, model_vctrl = model.step_trace(trace)
     if model_errors.size < errors.size:
         raise spice.SimulationError(f"the model's step run gave {model_errors.size} edges, {errors.size} expected")
-    model_errors = model_errors[:errors.size]
+    model_edges, model_errors, model_vctrl = (values[:errors.size] for values in (model_edges, model_errors,
+                                                                                  model_vctrl))
     if abs(model_errors[0] - errors[0]) > 1e-12:
         raise spice.SimulationError(f"the model starts at {model_errors[0]:.4g} s of phase error, the transistors "
                                     f"at {errors[0]:.4g} s")
-    loop.write_trace(folder / "model_trace.txt", numpy.arange(errors.size) * REFERENCE_PERIOD, model_errors,
-                     numpy.full(errors.size, numpy.nan))
+    loop.write_trace(folder / "model_trace.txt", model_edges, model_errors, model_vctrl)
     spice.figure("model_error_pct", model.error_pct(model_errors[1:], errors[1:]))
     spice.figure("comparison_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
 

@@ -6,7 +6,7 @@ import numpy
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import lane, model, ring, spice  # noqa: E402
+from tick import model, ring, spice  # noqa: E402
 
 TARGET_MHZ = 400
 END_TEMPERATURES = (-40.0, 125.0)
@@ -18,7 +18,6 @@ RAMP_MS = 10
 LANE_STEP = 1 / 16
 LANE_LAST = 15.999
 LANE_EDGES = 64
-DELTA = 1e-6 / TARGET_MHZ / 16
 
 
 def tuning(corner, folder):
@@ -69,32 +68,6 @@ def blocks(corner):
             "pump": currents, "tuning": rows}
 
 
-def lane_misplaced(path, freq, phase):
-    """Lane edges of a model trace off the times that tick/lane.py's accumulator sum gives, within Δ/2.
-
-    The model's taps are evenly spaced between its tap-0 edges, and each path's latency is taken from its
-    first edge after reset.
-    """
-    taps, rises, falls = model.lane_trace(path)
-    sequence_times = numpy.concatenate([start + numpy.arange(16) * (end - start) / 16
-                                        for start, end in zip(taps[:-1], taps[1:])])
-    sequence_taps = numpy.tile(numpy.arange(16), taps.size - 1)
-    candidates = numpy.flatnonzero((sequence_taps == phase) & (sequence_times <= rises[0] + 1e-15))
-    if candidates.size == 0:
-        raise ValueError(f"FREQ {freq}: no tap {phase} edge before the first lane edge")
-    start = int(candidates[-1])
-    count = rises.size + falls.size + 4
-    positions = lane.steps([(0, lane.freq_code(freq), phase)], count)
-    on_taps = lane.expected_taps(sequence_times, sequence_taps, start, positions)
-    latency_rise = rises[0] - on_taps[0]
-    latency_fall = falls[0] - on_taps[1]
-    for name, latency in (("rising", latency_rise), ("falling", latency_fall)):
-        if not -DELTA / 4 <= latency < 16 * DELTA:
-            raise ValueError(f"FREQ {freq}: {name} latency {latency:.4g} s is not within one ring cycle")
-    until = sequence_times[-1] - 2 * DELTA
-    return lane.misplaced(on_taps[0::2] + latency_rise, on_taps[1::2] + latency_fall, rises, falls, DELTA / 2, until)
-
-
 def lane_freqs():
     steps = int(numpy.floor((LANE_LAST - 7.5) / LANE_STEP + 1e-9))
     return [7.5 + k * LANE_STEP for k in range(steps + 1)] + [LANE_LAST]
@@ -140,7 +113,7 @@ def main():
     for index, freq in enumerate(lane_freqs()):
         trace = folder / f"lane_{index}.txt"
         model.run(binary, path, "lane", folder, [("freq", f"{freq:.6f}"), ("phase", 0), ("edges", LANE_EDGES)], trace)
-        misplaced += lane_misplaced(trace, freq, 0)
+        misplaced += model.lane_misplaced(trace, freq, 0)
     spice.figure("lane_misplaced_edges", misplaced)
     spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
     return 0

@@ -169,3 +169,57 @@ def test_figures_and_traces(tmp_path):
     (tmp_path / "step.txt").write_text("1e-8 -1.2e-9 0.59\n5e-8 -2.6e-9 0.58\n")
     _, errors, _ = model.step_trace(tmp_path / "step.txt")
     assert errors.tolist() == [-1.2e-9, -2.6e-9]
+
+
+# pfd pulses
+
+def pulse_train(time, starts, width, vdd=1.2, edge=20e-12):
+    """Trapezoid pulses of the given width at half height."""
+    wave = numpy.zeros_like(time)
+    for start in starts:
+        wave = numpy.maximum(wave, numpy.clip(numpy.minimum(time - start + edge / 2, start + width + edge / 2 - time)
+                                              / edge, 0, 1) * vdd)
+    return wave
+
+
+def test_pulses_take_the_shorter_pulse_and_the_reset_delay():
+    time = numpy.linspace(0, 40e-9, 40001)
+    starts = [2e-9, 12e-9, 22e-9, 32e-9]
+    up = pulse_train(time, starts, 520e-12)
+    dn = pulse_train(time, starts, 480e-12)
+    both_b = 1.2 - pulse_train(time, [s + 300e-12 for s in starts], 5e-9)
+    reset_b = 1.2 - pulse_train(time, [s + 500e-12 for s in starts], 5e-9)
+    pulse, delay = model.pulses(time, up, 1.2 - up, dn, 1.2 - dn, both_b, reset_b, 1.2, 4)
+    assert pulse == pytest.approx(480e-12, abs=2e-12)
+    assert delay == pytest.approx(200e-12, abs=2e-12)
+    pulse, _ = model.pulses(time, dn, 1.2 - dn, up, 1.2 - up, both_b, reset_b, 1.2, 4)
+    assert pulse == pytest.approx(480e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        model.pulses(time, up, 1.2 - up, dn, 1.2 - dn, both_b, reset_b, 1.2, 5)
+
+
+# lane edges of a model run
+
+def lane_file(path, freq, shift_edge=None, shift=0.0, latency=30e-12):
+    """A lane trace at 400 MHz with edges where the accumulator puts them, one edge optionally moved."""
+    from tick import lane
+    delta = 2.5e-9 / 16
+    positions = lane.steps([(0, lane.freq_code(freq), 0)], 40) + 32
+    lines = [f"{k * 2.5e-9:.15e} tap0" for k in range(int(positions[-1] / 16) + 4)]
+    for j, position in enumerate(positions):
+        moment = position * delta + latency + (shift if j == shift_edge else 0.0)
+        lines.append(f"{moment:.15e} {'rise' if j % 2 == 0 else 'fall'}")
+    path.write_text("\n".join(sorted(lines, key=lambda line: float(line.split()[0]))) + "\n")
+    return path
+
+
+def test_lane_misplaced_counts_a_moved_edge(tmp_path):
+    assert model.lane_misplaced(lane_file(tmp_path / "good.txt", 12.25), 12.25, 0) == 0
+    moved = lane_file(tmp_path / "moved.txt", 12.25, shift_edge=9, shift=2.5e-9 / 16)
+    assert model.lane_misplaced(moved, 12.25, 0) == 2
+    late = lane_file(tmp_path / "late.txt", 7.5, shift_edge=12, shift=2.5e-9)
+    assert model.lane_misplaced(late, 7.5, 0) == 2
+
+
+def test_lane_misplaced_catches_the_wrong_word(tmp_path):
+    assert model.lane_misplaced(lane_file(tmp_path / "lane.txt", 12.25), 12.3125, 0) > 5

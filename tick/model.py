@@ -499,6 +499,34 @@ def lane_figures(wave, vdd):
     return float(max(settle)), float(max(interlock))
 
 
+def lane_misplaced(path, freq, phase):
+    """Lane edges of a model trace off the times that tick/lane.py's accumulator sum gives, within Δ/2.
+
+    The model's taps are evenly spaced between its tap-0 edges, and each path's latency is taken from its
+    first edge after reset.
+    """
+    taps, rises, falls = lane_trace(path)
+    delta = numpy.median(numpy.diff(taps)) / TAPS
+    sequence_times = numpy.concatenate([start + numpy.arange(TAPS) * (end - start) / TAPS
+                                        for start, end in zip(taps[:-1], taps[1:])])
+    sequence_taps = numpy.tile(numpy.arange(TAPS), taps.size - 1)
+    candidates = numpy.flatnonzero((sequence_taps == phase) & (sequence_times <= rises[0] + 1e-15))
+    if candidates.size == 0:
+        raise ValueError(f"FREQ {freq}: no tap {phase} edge before the first lane edge")
+    start = int(candidates[-1])
+    count = rises.size + falls.size + 4
+    positions = lane.steps([(0, lane.freq_code(freq), phase)], count)
+    on_taps = lane.expected_taps(sequence_times, sequence_taps, start, positions)
+    latency_rise = rises[0] - on_taps[0]
+    latency_fall = falls[0] - on_taps[1]
+    for name, latency in (("rising", latency_rise), ("falling", latency_fall)):
+        if not -delta / 4 <= latency < TAPS * delta:
+            raise ValueError(f"FREQ {freq}: {name} latency {latency:.4g} s is not within one ring cycle")
+    # the model stops tracing at its last lane edge
+    until = min(sequence_times[-1] - 2 * delta, max(rises[-1], falls[-1]) + delta)
+    return lane.misplaced(on_taps[0::2] + latency_rise, on_taps[1::2] + latency_fall, rises, falls, delta / 2, until)
+
+
 MODEL = spice.ROOT / "model"
 
 

@@ -1,5 +1,6 @@
-"""Generates lock.png, the loop's lock transient, from the lock_trace.txt and check_trace.txt that the loop bench
-writes into its run folder (the settling run and the ten-cycle transistor run).
+"""Generates lock.png, the loop's lock transient, from the traces that the loop bench writes into its run folder:
+lock_trace.txt (the whole run on transistors, or the split's settling run), check_trace.txt (the split's ten
+transistor cycles, when the split was used) and model/model_trace.txt (the model's step response, when made).
 
 Usage: python3 doc/plots/lock.py RUN_FOLDER [OUTPUT_PNG]
 """
@@ -19,17 +20,25 @@ from tick import loop  # noqa: E402
 def main(folder, output):
     folder = pathlib.Path(folder)
     edges, errors, vctrl = loop.read_trace(folder / "lock_trace.txt")
-    check_edges, check_errors, check_vctrl = loop.read_trace(folder / "check_trace.txt")
+    split = (folder / "check_trace.txt").is_file()
     time = (edges - edges[0]) * 1e6
-    check_time = (check_edges - check_edges[0]) * 1e9
 
-    figure, (phase, control, check) = pyplot.subplots(3, 1, figsize=(7, 7.5))
+    figure, panels = pyplot.subplots(3 if split else 2, 1, figsize=(7, 7.5 if split else 5.5))
     figure.suptitle(f"Loop lock transient, {folder.name}")
+    phase, control = panels[0], panels[1]
 
-    phase.plot(time, errors * 1e9, marker=".", linewidth=1)
+    phase.plot(time, errors * 1e9, marker=".", linewidth=1, label="transistors")
+    model_trace = folder / "model" / "model_trace.txt"
+    if not split and model_trace.is_file():
+        _, model_errors, _ = loop.read_trace(model_trace)
+        phase.plot(time[:model_errors.size], model_errors[:time.size] * 1e9, marker="x", linewidth=1,
+                   label="model, same start")
+        phase.legend(fontsize=8)
     phase.axhline(0, color="grey", linewidth=0.5)
     phase.set_ylabel("fb − ref (ns)")
-    phase.set_title("settling run: bias, pfd, pump and filter on transistors, fitted ring and divider", fontsize=9)
+    title = ("settling run: bias, pfd, pump and filter on transistors, fitted ring and divider" if split
+             else "whole loop on transistors, every tap loaded by four lanes' input buffers")
+    phase.set_title(title, fontsize=9)
     phase.grid(True, linewidth=0.3)
 
     control.plot(time, vctrl * 1e3, linewidth=1)
@@ -37,12 +46,15 @@ def main(folder, output):
     control.set_xlabel("time from the first reference edge (µs)")
     control.grid(True, linewidth=0.3)
 
-    check.plot(check_time, check_errors * 1e12, marker="o", linewidth=1)
-    check.axhline(0, color="grey", linewidth=0.5)
-    check.set_ylabel("fb − ref (ps)")
-    check.set_xlabel("time from the first reference edge (ns)")
-    check.set_title("ten reference cycles, whole loop on transistors, started in lock", fontsize=9)
-    check.grid(True, linewidth=0.3)
+    if split:
+        check_edges, check_errors, _ = loop.read_trace(folder / "check_trace.txt")
+        check = panels[2]
+        check.plot((check_edges - check_edges[0]) * 1e9, check_errors * 1e12, marker="o", linewidth=1)
+        check.axhline(0, color="grey", linewidth=0.5)
+        check.set_ylabel("fb − ref (ps)")
+        check.set_xlabel("time from the first reference edge (ns)")
+        check.set_title("ten reference cycles, whole loop on transistors, started in lock", fontsize=9)
+        check.grid(True, linewidth=0.3)
 
     figure.tight_layout()
     figure.savefig(output, dpi=120)
