@@ -101,3 +101,9 @@ Lane bench operating point
 
 Ring fast in the lane bench
    The lane bench first ran the ring at the preset band and vctrl that the ring bench finds, and its ring ran at 403.9 MHz at tt_1v20_25c and 402.3 MHz at ff_1v26_m40c, against the bench's own 0.2% check. The ring bench's runs cap the step at a fiftieth of a period and relax the truncation test, which reads the ring about 1% slow, while the lane run's finer steps do not. A ring alone with the lane run's step control gave 403.6 and 402.3 MHz at the same points. The bench now trims vctrl with such runs (secant steps to within 0.05%) before the lane run.
+
+Model and loop benches
+----------------------
+
+Model's step response one ring cycle early
+   The loop bench's first comparison of the model with the whole transistor run at tt_1v20_25c read a model_error_pct of 124%. The transistors' phase error went −1233, −1298, −1261 ps over the first three reference edges, and the model's −1233, −3769, −3317 ps. Started at a vctrl where its table gives exactly 400 MHz and with no phase error, the model's second feedback edge still came 2501 ps early, so the first divided interval of the model's step case is 15 ring cycles instead of 16. After that interval the two responses settle to the same vctrl (609.0 and 608.9 mV). The fix belongs in the model's step case, and the row stays open until it is in.
