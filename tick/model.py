@@ -522,8 +522,8 @@ def lane_misplaced(path, freq, phase):
     for name, latency in (("rising", latency_rise), ("falling", latency_fall)):
         if not -delta / 4 <= latency < TAPS * delta:
             raise ValueError(f"FREQ {freq}: {name} latency {latency:.4g} s is not within one ring cycle")
-    # the model stops tracing at its last lane edge
-    until = min(sequence_times[-1] - 2 * delta, max(rises[-1], falls[-1]) + delta)
+    # the model stops tracing at its last lane edge; half a step off the taps, no edge straddles the end
+    until = min(sequence_times[-1] - 2 * delta, max(rises[-1], falls[-1]) + delta) - delta / 2
     return lane.misplaced(on_taps[0::2] + latency_rise, on_taps[1::2] + latency_fall, rises, falls, delta / 2, until)
 
 
