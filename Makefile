@@ -28,6 +28,8 @@ jitter: $(PACKAGES)
 	$(PYTHON) doc/plots/phase_noise.py doc/plots/phase_noise.png build/signoff/saunter_tick.sim.jitter/spec/jitter/$(CORNER)
 
 ring lane: $(PACKAGES)
+
+ring lane model: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))

@@ -327,7 +327,8 @@ module pll_model;
     real  phase_error = required_argument("phase_error");
     int   cycles = int'(required_argument("cycles"));
     real  start = 10e-9;
-    real  first_reference = start + 2e-9 + (phase_error < 0.0 ? -phase_error : 0.0);
+    // the divider delay is added so its rise stays after the start at every corner (2.04 ns at ss)
+    real  first_reference = start + 2e-9 + model_params::divider_delay + (phase_error < 0.0 ? -phase_error : 0.0);
     real  first_rise = first_reference + phase_error - model_params::divider_delay;
     if (step_band < 0 || step_band > 15) $fatal(1, "+band=%0d is not 0 to 15", step_band);
     if (phase_error <= -REFERENCE_PERIOD / 2.0 || phase_error >= REFERENCE_PERIOD / 2.0)

@@ -163,6 +163,19 @@ def test_step_starts_with_the_given_phase_error(model, parameters, tmp_path):
         assert float(rows[0][1]) == pytest.approx(error, abs=1e-13)
 
 
+def test_step_starts_with_a_divider_delay_longer_than_the_start_margin(model, parameters, tmp_path):
+    text = parameters.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("divider_delay")]
+    slow = tmp_path / "slow_divider.params"
+    slow.write_text("\n".join(lines + ["divider_delay 2.04e-9"]) + "\n")
+    trace = tmp_path / "step.txt"
+    done = run_model(model, f"+params={slow}", "+case=step", "+band=9", "+vctrl=0.6", "+plate=0.6",
+                     "+phase_error=-1.25e-9", "+cycles=3", f"+trace={trace}")
+    assert done.returncode == 0, done.stderr
+    rows = [line.split() for line in trace.read_text().splitlines()]
+    assert float(rows[0][1]) == pytest.approx(-1.25e-9, abs=1e-13)
+
+
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("c1 ", "capacitor_one ", 1),
     lambda text: text.replace("resistor 10800", "resistor 10k8"),
