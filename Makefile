@@ -7,7 +7,7 @@ PACKAGES := build/packages.stamp
 
 all: test
 
-test: unit signoff
+test: unit lint logic-unit signoff
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
