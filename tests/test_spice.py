@@ -107,3 +107,16 @@ def test_fill_misspelt_value_raises():
 def test_fill_missing_template_raises():
     with pytest.raises(spice.SimulationError, match="missing"):
         spice.fill("tests/cases/no_such_template.sp")
+
+
+@pytest.mark.parametrize("log, fatal", [
+    ("Warning: singular matrix:  check node n.x1.m1#NOI\nNote: Dynamic gmin stepping completed\n", False),
+    ("singular matrix:  check node n.x1.m1#NOI\n", True),
+    ("Error: singular matrix\n", True),
+    ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint\n", True),
+    ("run simulation(s) aborted\n", True),
+    ("Note: Dynamic gmin stepping completed\n", False),
+])
+def test_fatal_log_lines(log, fatal):
+    assert bool(spice.FATAL.search(log)) == fatal

@@ -15,9 +15,11 @@ KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# ngspice reports most deck faults on stdout and still exits 0
-FATAL = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular matrix|timestep too small"
-                   r"|no such vector|simulation\(s\) aborted|unknown parameter", re.IGNORECASE | re.MULTILINE)
+# ngspice reports most deck faults on stdout and still exits 0. A singular matrix that it only warns of
+# is met by gmin stepping, whose failure ends in source stepping failing or the run being aborted.
+FATAL = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|^(?!\s*warning).*singular matrix"
+                   r"|timestep too small|source stepping failed|no such vector|simulation\(s\) aborted"
+                   r"|unknown parameter", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
