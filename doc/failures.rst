@@ -179,3 +179,15 @@ Model's step response one ring cycle early
 
 Jitter bench with the band filter bypassed
    The jitter bench first held the redesigned ring still with en low for its `.noise` run, and read −87.4 dBc/Hz at 1 MHz at tt_1v20_25c. With en low the band filter's bypass switch is on, so the run measured the band reference unfiltered, which the ring never sees while it runs. The held run now keeps en high, so its operating point is the ring's latched dc state with the bypass off, and a hand run of the same deck read 17.3 Hz/√Hz of frequency noise at 1 MHz (about −98 dBc/Hz) against 60.6 Hz/√Hz with en low.
+
+Sign-off run of the redesigned ring
+-----------------------------------
+
+Singular matrix warnings taken as failures
+   The first whole sign-off run on the redesigned ring stopped the lane bench at tt_1v20_25c and ff_1v26_m40c in its trim runs, and the loop bench at tt_1v20_25c and ss_1v14_125c in its first run. ngspice had warned of a singular matrix at a transistor's noise node, and dynamic gmin stepping then found the operating point, but the runner took any line with "singular matrix" as fatal. Only an unwarned singular matrix, a failed source stepping or an aborted run now stop a run.
+
+Ring operating point at -40 C
+   The model bench stopped at ss_1v14_125c because the ring's open-loop run in band 0 at the window bottom, at −40 °C on the slow models, found no operating point: dynamic and true gmin stepping and source stepping all failed. The same deck with a 1 TΩ shunt from every node to ground (`rshunt`, about 1 pA) converges, and the ring's open-loop deck now carries it.
+
+Benches stopped by their time limits
+   In the same run the ring bench at ff_1v26_m40c and the jitter bench at every corner ran past their limits of 30 and 15 minutes, because the redesigned ring is larger and eight benches shared the machine. The limits now allow for a loaded machine.

@@ -18,50 +18,59 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), because the ring is not drawn yet. Each was printed by the bench named in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-20 in a fresh clone of commit 6ed5a08, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run ended SIGNOFF OPEN: its spec check passed 12 of 27 items, and everything that failed stands in `signoff/pending`. The two plots at the end come from the same run.
+Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. The ring was redesigned for noise, matching and speed in this revision, so figures of the first ring are not repeated here. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` started on 2026-12-20 in a fresh clone of commit e8c749c, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run was stopped before its end, because the loop, lane and model benches had stopped on faults of the benches themselves (doc/failures.rst, "Sign-off run of the redesigned ring"). The benches it had not finished were then run alone with `signoff sim` on commit VERIFY_COMMIT, as each row says. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 125.2 | 116.6 | 152.4 | ring |
-| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 659.3 | 519.7 | 815.2 | ring |
-| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 118.4 | 92.6 | 143.1 | ring |
-| ring_startup (own row), start from the latched state | 1 | 1 | 1 | 1 | ring |
-| lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 1 | loop |
-| select_margin at FREQ = 7.5 | ≥ 20 % | 47.9 | 30.6 | 61.7 | lane |
-| misplaced_edges across FREQ and PHASE changes | 0 | 0 | 0 | 0 | lane |
-| runt_pulses | 0 | 0 | 0 | 0 | lane |
-| lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.24 | 0.41 | 0.21 | lane |
-| lane_ticks (own row), taps 0, 12, 8, 4, 1, 13 after reset at FREQ = 12.25 | 1 | 1 | 1 | 1 | lane |
-| lane_phase_shift (own row), PHASE changes off their net shift | 0 | 0 | 0 | 0 | lane |
+| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 101.7 | 96.2 | 112.5 | ring |
+| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 889.5 | 656.5 | 1146.2 | ring |
+| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 95.2 | 69.5 | 113.6 | ring |
+| ring_startup (own row), start from the latched state | 1 | 1 | 1 | RINGFF_STARTUP | ring |
+| phase_step_min, shortest step over 20 mismatch samples | ≥ 136 ps | | 146.4 | | phase_steps |
+| phase_step_max, longest step over 20 mismatch samples | ≤ 176 ps | | 167.7 | | phase_steps |
+| reference_spur | ≤ −35 dBc | −79.2 | −77.5 | −80.4 | pump |
+| pump_window (own row), window inside the pump's | 1 | 1 | 1 | 1 | pump |
+| random_jitter (estimate) | ≤ 15 ps | JITTER_TT | | | jitter, `signoff sim` at tt |
+| lock_typical, lock_every_corner, whole loop on transistors | 1 | LOOP_TT | | | loop, `signoff sim` at tt |
+| select_margin at FREQ = 7.5 | ≥ 20 % | LANE_SEL | | | lane, `signoff sim` at tt |
+| misplaced_edges, runt_pulses | 0 | LANE_MIS | | | lane, `signoff sim` at tt |
+| lane_period at FREQ = 8 and 12 | ≤ 2 % | LANE_PER | | | lane, `signoff sim` at tt |
+| lane_ticks, lane_phase_shift (own rows) | 1, 0 | LANE_OWN | | | lane, `signoff sim` at tt |
+| lock_time (model) | ≤ 15 µs | | MODEL_SS_LOCK | MODEL_FF_LOCK | model, `signoff sim` at ss and ff |
+| ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | | MODEL_SS_RAMP | MODEL_FF_RAMP | model, `signoff sim` at ss and ff |
+| model_agreement | ≤ 20 % | LOOP_AGREE | | | loop, `signoff sim` at tt |
+| logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
+| reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
 
 The project's own figures, printed beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Kvco over the window, every band (MHz/V) | 266 to 339 | 219 to 268 | 283 to 395 | ring |
-| Fixed-code drift, −40 to 125 °C (%) | 0.54 | 0.77 | 1.36 | ring |
-| Preset band for 400 MHz at vmid | 7 | 10 | 5 | ring |
-| Ring and bias power at the preset band (mW) | 1.78, 0.52 | 1.55, 0.43 | 2.09, 0.63 | ring |
-| Settling time after a 3 ns phase error, settling run (µs) | 1.04 | 1.56 | 1.08 | loop |
-| Points per ring cycle, ten-cycle transistor run | 64.4 | 51.2 | 80.9 | loop |
-| CPU minutes of the loop bench | 14.1 | 10.0 | 16.5 | loop |
-| Interlock margin at FREQ = 7.5 (%) | 53.2 | 34.3 | 66.0 | lane |
-| CPU minutes of the lane bench | 45.3 | 31.1 | 50.2 | lane |
+| Lock bands near 400 MHz | 3 to 5 | 4 to 7 | 2 to 5 | ring |
+| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 334 to 409 | 221 to 366 | 313 to 454 | ring (ff from the ring bench run by itself before the whole run) |
+| Fixed-code drift, −40 to 125 °C (%) | 5.0 | 5.8 | 11.6 | ring (ff as above) |
+| V-to-I tracking, worst over the window (mV) | 11.3 | 10.8 | 22.5 | ring (ff as above) |
+| Vco and bias power at 400 MHz (mW) | 9.01, 0.56 | 7.71, 0.45 | 10.42, 0.68 | ring (ff as above) |
+| Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.3 | −99.0 | −98.8 | jitter |
+| Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 3.05, 1.56, 0.71, 3.74 | | phase_steps |
+| Steps at one lane's mux inputs over 20 samples (ps) | | 145.9 to 166.9 | | phase_steps |
+| Shortest PFD pulse in lock, reset delay (ps) | 515, 192 | 693, 238 | 393, 156 | pump |
+| C1 plate settling to 5 mV in hold (µs) | 3.79 | 5.07 | 2.85 | pump |
+| Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.5 | 4.5, 5.6 | 4.8, 4.0 | pump |
+| CPU minutes of the ring, pump bench | 24.9, 8.8 | 22.8, 6.8 | , 11.4 | ring, pump |
 
-Kvco falls to 219 MHz/V in the high bands at ss, under the plan's 240 MHz/V. The rows that are not met yet, and every part not built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
+The ring's fixed-code drift at ff and the spread of Kvco over the corners miss the plan (6% and 240 to 400 MHz/V), and with the landed filter the loop's crossover runs from 0.68 MHz at ss to about 1.44 MHz at ff against the plan's 0.7 to 1.3 MHz, with at least 52° of margin. Both stand in `signoff/pending` with the CI budget, which the whole run exceeds.
 
-The loop filter was sized from the ring's measured gain. Its values are R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R follows the supply only. The loop's crossover and phase margin below are calculated with `tick/loop.py` (pump sampling lag included) from the Kvco that the loop bench fits at the preset band, the pump currents of the charge pump's block bench, and the kit's R and C at that corner. They are calculations, not simulations.
+The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The crossover and margin below are calculated with `tick/loop.py` (pump sampling lag included) from the ring bench's slopes on the lock bands. They are calculations, not simulations.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the preset band (MHz/V) | 325.9 | 259.3 | 376.1 |
-| Icp (µA) | 30.0 | 25.4 | 35.6 |
-| Crossover fc (MHz) | 0.99 | 0.74 | 1.22 |
-| Phase margin (°) | 55.5 | 57.1 | 53.9 |
+| Kvco on the lock bands (MHz/V) | 334 to 409 | 221 to 366 | 313 to 454 |
+| Icp (µA) | 30.2 | 26.1 | 35.2 |
+| Crossover fc (MHz) | 1.03 to 1.21 | 0.68 to 1.02 | about 1.02 to 1.44 |
+| Phase margin (°) | 53.6 to 55.3 | 55.0 to 57.2 | at least about 52 |
 
-The loop bench uses the specification's two-run split at every corner. A whole-loop transient on transistors of 3 µs took 43 CPU minutes at tt, 25 at ss and about 54 at ff, against the 30 minutes a corner that the specification allows. The settling run keeps the bias, pfd, pump and filter on transistors around an oscillator and divider fitted to the ring bench's tuning at that corner, and starts with a 3 ns phase error. The second run is ten reference cycles of the whole loop on transistors, every tap loaded by four lanes' input buffers, started near lock with a 1 ns phase error. It must show 16 ring edges between feedback edges and a correction of the right sign. locked is 1 only when both runs pass.
-
-The lane bench runs the ring and one lane on transistors, the other three lanes' input buffers on every tap, and every input driven through a real source impedance. The ring runs open loop at the preset band, with vctrl trimmed first by short runs of the ring alone so that it runs at 400 MHz within 0.05% under the lane run's own step control. It goes through FREQ 12.25 at reset, then 8 → 12 → 8 → 15.999 → 7.5 → 9.25 → 10.5 → 13.75 with PHASE steps up and down. An edge counts as misplaced unless it lies within Δ/2 of the time that the accumulator model's unwrapped sum of FREQ and PHASE steps gives, ring cycles included. The first six edges after reset at FREQ = 12.25 must fire on taps 0, 12, 8, 4, 1, 13, and the net shift after each PHASE change must equal the change of the word. Both are the project's own rows (lane_ticks, lane_phase_shift).
+The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which it did at every corner on the first ring. The same whole run, 40 reference cycles after a 1.25 ns phase error, is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in two parts that each start from reset on a running ring, with the other three lanes' input buffers on every tap. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures every block at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
 Running it
 ----------
@@ -70,16 +79,17 @@ The project needs:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`).
-- Python 3 with the packages of `requirements.txt`, which both commands below install.
-
-Two commands do all the set-up and the work:
+- Verilator 5 and Icarus Verilog 13 for the model and the logic, and Yosys with `read_slang` built in for `make lint`.
+- Python 3 with the packages of `requirements.txt`, which the commands below install.
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at tt_1v20_25c and writes the lock transient to `doc/plots/lock.png` |
-| `make test` | runs the unit tests and `signoff run signoff/saunter_tick.toml`, whole |
+| `make test` | unit tests, `make lint`, `make logic-unit`, and `signoff run signoff/saunter_tick.toml`, whole |
+| `make ring`, `make lane`, `make loop`, `make model`, `make jitter`, `make pump` | that bench at tt_1v20_25c (`CORNER=ss_1v14_125c make lane` picks another corner); `make loop` and `make jitter` redraw their plots |
+| `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples (`SAMPLES=0` gives the systematic steps) |
+| `make lint`, `make logic-unit`, `make reset-test` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches in Icarus, and the reset test |
 
-`make ring` and `make lane` run those benches at tt_1v20_25c, and `CORNER=ss_1v14_125c make lane` picks another corner. The whole `.ci/run` took 192 CPU minutes and 51 minutes on 8 cores, most of it in the lane bench (31 to 50 CPU minutes a corner, over the 30 minutes that the plan gives one bench).
+`.ci/run` prints every bench's wall and CPU minutes after the sign-off run (`tools/bench_times.py`), then `signoff/pending`.
 
 Layout
 ------
@@ -87,12 +97,19 @@ Layout
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: bias, pfd, charge_pump, loop_filter, vco, divider, lane, and `pll.spice`, which only wires them |
-| `benches/` | the ring, loop and lane benches that `signoff` runs, each with its ngspice deck templates in a folder of its name, and the block benches under `benches/blocks/` (`signoff sim benches/blocks/blocks.toml BENCH`) |
+| `rtl/` | `pll_ctrl`: sequencer, band search, frequency counter, lock detector and registers, with its register map in `rtl/README.rst` and its unit testbenches |
+| `model/` | the real-number model of every block, closed around `pll_ctrl` and run by Verilator (`model/README.rst`) |
+| `noise/` | the noise budget: loop transfer functions, phase noise by source, impulse sensitivity and jitter integration |
+| `benches/` | the benches that `signoff` runs, each with its ngspice deck templates in a folder of its name, the control window (`benches/window.toml`), and the block benches under `benches/blocks/` (`signoff sim benches/blocks/blocks.toml BENCH`) |
 | `tick/` | the measurements and deck set-up that the benches share, with the lane's accumulator model |
-| `tests/` | unit tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
+
+The tuning curves come from the ring bench at each corner in the stopped whole run of commit e8c749c (three points a band; the seven-point slopes above are the bench's own). The lock transient PLOT_LOCK The phase noise by source PLOT_NOISE
 
 ![Tuning curves](doc/plots/tuning.png)
 
 ![Lock transient](doc/plots/lock.png)
+
+![Phase noise by source](doc/plots/phase_noise.png)
