@@ -186,8 +186,8 @@ Sign-off run of the redesigned ring
 Singular matrix warnings taken as failures
    The first whole sign-off run on the redesigned ring stopped the lane bench at tt_1v20_25c and ff_1v26_m40c in its trim runs, and the loop bench at tt_1v20_25c and ss_1v14_125c in its first run. ngspice had warned of a singular matrix at a transistor's noise node, and dynamic gmin stepping then found the operating point, but the runner took any line with "singular matrix" as fatal. Only an unwarned singular matrix, a failed source stepping or an aborted run now stop a run.
 
-Ring operating point at -40 C
-   The model bench stopped at ss_1v14_125c because the ring's open-loop run in band 0 at the window bottom, at −40 °C on the slow models, found no operating point: dynamic and true gmin stepping and source stepping all failed. A 1 TΩ shunt from every node to ground (`rshunt`) let band 0 converge, but band 1 at 0.595 V still failed every stepping method. With 1 GΩ (about 1 nA a node, against the bias block's microamperes) dynamic gmin stepping converges there, and the ring's open-loop deck now carries it.
+Ring operating point at -40 C (not mended)
+   The model bench stopped at ss_1v14_125c because the ring's open-loop run in band 0 at the window bottom, at −40 °C on the slow models, found no operating point: dynamic and true gmin stepping and source stepping all failed. Two attempts with a shunt from every node to ground (`rshunt`) were run with the model bench at ss_1v14_125c. With 1 TΩ band 0 converged but band 1 at 0.595 V failed every stepping method. With 1 GΩ band 1 converged in a hand run, and band 0 at 0.35 V failed in the bench. The shunt was taken out again, because the ring, pump and phase_steps benches had run without it at every corner. The cause is not found yet, so the model rows stay pending at the slow corner.
 
 Benches stopped by their time limits
    In the same run the ring bench at ff_1v26_m40c and the jitter bench at every corner ran past their limits of 30 and 15 minutes, because the redesigned ring is larger and eight benches shared the machine. The limits now allow for a loaded machine.

@@ -36,10 +36,7 @@ xloads vdd_load ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 .nodeset v(xvco.q0)=0 v(xvco.qb0)={{vdd}} v(xvco.q1)=0 v(xvco.qb1)={{vdd}} v(xvco.q2)=0 v(xvco.qb2)={{vdd}} v(xvco.q3)=0 v(xvco.qb3)={{vdd}} v(xvco.q4)=0 v(xvco.qb4)={{vdd}} v(xvco.q5)=0 v(xvco.qb5)={{vdd}} v(xvco.q6)=0 v(xvco.qb6)={{vdd}} v(xvco.q7)=0 v(xvco.qb7)={{vdd}}
 
 * the step is held by maxstep, so a looser truncation test only drops edge points (0.02% in frequency)
-* 1 Gohm from every node to ground lets the operating point converge in the low bands at -40 C on the
-* slow models, where every stepping method failed without it (1 Tohm was not enough in band 1); it
-* draws about 1 nA a node against the bias block's microamperes
-.options method=trap trtol=20 rshunt=1e9
+.options method=trap trtol=20
 
 .control
 set num_threads=1
