@@ -178,7 +178,7 @@ Model's step response one ring cycle early
    The loop bench's first comparison of the model with the whole transistor run at tt_1v20_25c read a model_error_pct of 124%. The transistors' phase error went −1233, −1298, −1261 ps over the first three reference edges, and the model's −1233, −3769, −3317 ps. Started at a vctrl where its table gives exactly 400 MHz and with no phase error, the model's second feedback edge still came 2501 ps early, so the first divided interval of the model's step case is 15 ring cycles instead of 16. After that interval the two responses settle to the same vctrl (609.0 and 608.9 mV). The model's step case now starts the divider on exactly the given phase error, and with it the same transistor trace and parameter file give 3.6%, recomputed outside the bench. The mended step case puts the ring's first rise 2 ns after its start less the divider delay, so it refuses to start when that delay passes 2 ns, as at ss_1v14_125c (2.04 ns at 400 MHz).
 
 Random jitter of the redesigned ring (first attempt)
-   The redesigned ring (band current filtered and degenerated, whole-header mirror diode, V-to-I at twice the current) brings the stage current's phase noise from −85.3 to −98.3 dBc/Hz at 1 MHz at tt_1v20_25c, and the jitter bench's estimate from 48.1 to 19.1 ps, against 15 ps. The stage current now gives 10.4 ps (V-to-I 7.8, mirror chain 6.2, band DAC 2.8, bias reference 1.1) and the switching devices 15.7 ps, up from 6.6 ps, because the larger switching devices and nodes carry more noise charge than the ring's larger swing buys back. This is the first recorded attempt at the row; the next one goes to the switching devices and the V-to-I.
+   The redesigned ring (band current filtered and degenerated, whole-header mirror diode, V-to-I at twice the current) brings the stage current's phase noise from −85.3 to −98.3 dBc/Hz at 1 MHz at tt_1v20_25c, and the jitter bench's estimate from 48.1 to 19.1 ps, against 15 ps. The stage current now gives 10.4 ps (V-to-I 7.8, mirror chain 6.2, band DAC 2.8, bias reference 1.1) and the switching devices 15.7 ps, up from 6.6 ps on the first ring. Why the switching share rose has not been analysed yet. This is the first recorded attempt at the row; the next one goes to the switching devices and the V-to-I.
 
 Jitter bench with the band filter bypassed
    The jitter bench first held the redesigned ring still with en low for its `.noise` run, and read −87.4 dBc/Hz at 1 MHz at tt_1v20_25c. With en low the band filter's bypass switch is on, so the run measured the band reference unfiltered, which the ring never sees while it runs. The held run now keeps en high, so its operating point is the ring's latched dc state with the bypass off, and a hand run of the same deck read 17.3 Hz/√Hz of frequency noise at 1 MHz (about −98 dBc/Hz) against 60.6 Hz/√Hz with en low.
