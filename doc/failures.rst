@@ -112,7 +112,7 @@ Pump re-evaluation slowed a dead ring
    The pump re-evaluated a long pulse every 1 ns by a forked wait that was then disabled. Verilator's disable of a fork costs more the more forks have run, so the ring_dead case, where up stays high once the loop closes, took 178 s for 60 µs. A separate process now ticks every 1 ns only while current flows, and the case takes 0.3 s. The ring's edges wait on a few reusable timers for the same reason, and a 10 ms ramp takes 23 s.
 
 Too-fast ring not too fast
-   The logic bench's first too-fast ring was the ff ring at twice its speed. Band 0 then runs at 305 MHz at the bottom of the window, so the loop could lock on it, and the case passed on pll_ctrl's end-band check at vmid without showing a ring that can't lock. The set is now the ff ring at three times its speed, whose band 0 is at 457 MHz at the window bottom.
+   The logic bench's first too-fast ring was the ff ring at twice its speed. Band 0 then runs at 305 MHz at the bottom of the window, so the loop could lock on it, and the case passed on pll_ctrl's end-band check at vmid without showing a ring that can't lock. The set became the ff ring at three times its speed, whose band 0 was at 457 MHz at the window bottom, and on the redesigned ring (band 0 at 112.5 MHz at ff) it is four times its speed, 450 MHz.
 
 Pfd outputs set late
    The model's pfd first set and cleared each output in one process, with a delayed assignment for the clear. Verilator then set up and dn only after the reset-to-output time as well, 0.32 ns late at tt, which a debug trace of the step case showed as a first phase error 18 ps short of the 3 ns asked for. The clear now reaches the flops through its own delayed signal, the outputs rise on their clock edges, and the first phase error of the step case is exact for errors of −15 to +3 ns.
