@@ -112,6 +112,7 @@ def test_fill_missing_template_raises():
 @pytest.mark.parametrize("log, fatal", [
     ("Warning: singular matrix:  check node n.x1.m1#NOI\nNote: Dynamic gmin stepping completed\n", False),
     ("singular matrix:  check node n.x1.m1#NOI\n", True),
+    ("OSDI(debug) n.xpll.xvco.xrbit3.nr1: WARNING: Warning: singular matrix:  check node n.x1#NOI\n", False),
     ("Error: singular matrix\n", True),
     ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n", True),
     ("doAnalyses: TRAN:  Timestep too small; initial timepoint\n", True),

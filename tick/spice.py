@@ -17,7 +17,7 @@ STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice
 
 # ngspice reports most deck faults on stdout and still exits 0. A singular matrix that it only warns of
 # is met by gmin stepping, whose failure ends in source stepping failing or the run being aborted.
-FATAL = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|^(?!\s*warning).*singular matrix"
+FATAL = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|^(?!.*warning).*singular matrix"
                    r"|timestep too small|source stepping failed|no such vector|simulation\(s\) aborted"
                    r"|unknown parameter", re.IGNORECASE | re.MULTILINE)
 
