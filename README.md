@@ -18,46 +18,40 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. The ring was redesigned for noise, matching and speed in this revision, so figures of the first ring are not repeated here. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` started on 2026-12-20 in a fresh clone of commit e8c749c, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run was stopped before its end, because the loop, lane and model benches had stopped on faults of the benches themselves (doc/failures.rst, "Sign-off run of the redesigned ring"). The benches it had not finished were then run alone with `signoff sim` on commit VERIFY_COMMIT, as each row says. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. The ring was redesigned for noise, matching and speed in this revision, so figures of the first ring are not repeated here. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` started on 2026-12-20 in a fresh clone of commit e8c749c, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run was stopped before its end, because the loop, lane and model benches had stopped on faults of the benches themselves (doc/failures.rst, "Sign-off run of the redesigned ring"). The benches it had not finished were then run alone with `signoff sim` after the mends, as each row says. The lane, loop and model benches had not finished those runs on the redesigned ring when this was written, so their rows have no figure here and stand in `signoff/pending` or rest on the CI run of this commit. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 101.7 | 96.2 | 112.5 | ring |
-| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 889.5 | 656.5 | 1146.2 | ring |
-| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 95.2 | 69.5 | 113.6 | ring |
-| ring_startup (own row), start from the latched state | 1 | 1 | 1 | RINGFF_STARTUP | ring |
+| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 101.7 | 96.2 | 112.4 | ring |
+| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 889.5 | 656.5 | 1147.5 | ring |
+| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 95.2 | 69.5 | 113.5 | ring |
+| ring_startup (own row), start from the latched state | 1 | 1 | 1 | 1 | ring (ff run alone, see below) |
 | phase_step_min, shortest step over 20 mismatch samples | ≥ 136 ps | | 146.4 | | phase_steps |
 | phase_step_max, longest step over 20 mismatch samples | ≤ 176 ps | | 167.7 | | phase_steps |
 | reference_spur | ≤ −35 dBc | −79.2 | −77.5 | −80.4 | pump |
 | pump_window (own row), window inside the pump's | 1 | 1 | 1 | 1 | pump |
-| random_jitter (estimate) | ≤ 15 ps | JITTER_TT | | | jitter, `signoff sim` at tt |
-| lock_typical, lock_every_corner, whole loop on transistors | 1 | LOOP_TT | | | loop, `signoff sim` at tt |
-| select_margin at FREQ = 7.5 | ≥ 20 % | LANE_SEL | | | lane, `signoff sim` at tt |
-| misplaced_edges, runt_pulses | 0 | LANE_MIS | | | lane, `signoff sim` at tt |
-| lane_period at FREQ = 8 and 12 | ≤ 2 % | LANE_PER | | | lane, `signoff sim` at tt |
-| lane_ticks, lane_phase_shift (own rows) | 1, 0 | LANE_OWN | | | lane, `signoff sim` at tt |
-| lock_time (model) | ≤ 15 µs | | MODEL_SS_LOCK | MODEL_FF_LOCK | model, `signoff sim` at ss and ff |
-| ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | | MODEL_SS_RAMP | MODEL_FF_RAMP | model, `signoff sim` at ss and ff |
-| model_agreement | ≤ 20 % | LOOP_AGREE | | | loop, `signoff sim` at tt |
+| random_jitter (estimate, not met) | ≤ 15 ps | 19.1 | | | jitter, `signoff sim` at tt |
 | logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
 | reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
+
+The ring bench at ff_1v26_m40c was run alone with `signoff sim` (commit 6011546, whose open-loop deck had a 1 TΩ node shunt that was taken out again later), because the whole run had stopped it at its time limit. The jitter figure is an estimate from simulated sensitivities and device noise.
 
 The project's own figures, printed beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Lock bands near 400 MHz | 3 to 5 | 4 to 7 | 2 to 5 | ring |
-| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 334 to 409 | 221 to 366 | 313 to 454 | ring (ff from the ring bench run by itself before the whole run) |
-| Fixed-code drift, −40 to 125 °C (%) | 5.0 | 5.8 | 11.6 | ring (ff as above) |
-| V-to-I tracking, worst over the window (mV) | 11.3 | 10.8 | 22.5 | ring (ff as above) |
-| Vco and bias power at 400 MHz (mW) | 9.01, 0.56 | 7.71, 0.45 | 10.42, 0.68 | ring (ff as above) |
+| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 334 to 409 | 221 to 366 | 312 to 446 | ring |
+| Fixed-code drift, −40 to 125 °C (%) | 5.0 | 5.8 | 11.6 | ring |
+| V-to-I tracking, worst over the window (mV) | 11.3 | 10.8 | 22.5 | ring |
+| Vco and bias power at 400 MHz (mW) | 9.01, 0.56 | 7.71, 0.45 | 10.94, 0.68 | ring |
 | Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.3 | −99.0 | −98.8 | jitter |
 | Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 3.05, 1.56, 0.71, 3.74 | | phase_steps |
 | Steps at one lane's mux inputs over 20 samples (ps) | | 145.9 to 166.9 | | phase_steps |
 | Shortest PFD pulse in lock, reset delay (ps) | 515, 192 | 693, 238 | 393, 156 | pump |
 | C1 plate settling to 5 mV in hold (µs) | 3.79 | 5.07 | 2.85 | pump |
 | Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.5 | 4.5, 5.6 | 4.8, 4.0 | pump |
-| CPU minutes of the ring, pump bench | 24.9, 8.8 | 22.8, 6.8 | , 11.4 | ring, pump |
+| CPU minutes of the ring, pump bench | 24.9, 8.8 | 22.8, 6.8 | 28.4, 11.4 | ring, pump |
 
 The ring's fixed-code drift at ff and the spread of Kvco over the corners miss the plan (6% and 240 to 400 MHz/V), and with the landed filter the loop's crossover runs from 0.68 MHz at ss to about 1.44 MHz at ff against the plan's 0.7 to 1.3 MHz, with at least 52° of margin. Both stand in `signoff/pending` with the CI budget, which the whole run exceeds.
 
@@ -65,7 +59,7 @@ The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), a
 
 | | tt | ss | ff |
 |---|---|---|---|
-| Kvco on the lock bands (MHz/V) | 334 to 409 | 221 to 366 | 313 to 454 |
+| Kvco on the lock bands (MHz/V) | 334 to 409 | 221 to 366 | 312 to 446 |
 | Icp (µA) | 30.2 | 26.1 | 35.2 |
 | Crossover fc (MHz) | 1.03 to 1.21 | 0.68 to 1.02 | about 1.02 to 1.44 |
 | Phase margin (°) | 53.6 to 55.3 | 55.0 to 57.2 | at least about 52 |
@@ -106,7 +100,7 @@ Layout
 | `signoff/` | the configuration, the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
 
-The tuning curves come from the ring bench at each corner in the stopped whole run of commit e8c749c (three points a band; the seven-point slopes above are the bench's own). The lock transient PLOT_LOCK The phase noise by source PLOT_NOISE
+The tuning curves come from the ring bench at each corner in the stopped whole run of commit e8c749c (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at ff_1v26_m40c on the first ring, with the model's step response beside it, and is not redrawn yet. The phase noise by source is the jitter bench's estimate at tt_1v20_25c on the redesigned ring (`signoff sim`).
 
 ![Tuning curves](doc/plots/tuning.png)
 
