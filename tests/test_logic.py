@@ -87,13 +87,13 @@ def test_band_ends_meet_the_ring_figures():
     vmid, centres = logic.band_centres(values)
     top = values["vdd"] - values["window_headroom"]
     assert vmid == pytest.approx(0.5 * (0.35 + 0.84))
-    assert centres[0] + values["kvco"] * (values["window_bottom"] - vmid) == pytest.approx(116.6e6)
-    assert centres[15] + values["kvco"] * (top - vmid) == pytest.approx(519.7e6)
+    assert centres[0] + values["kvco"] * (values["window_bottom"] - vmid) == pytest.approx(96.2e6)
+    assert centres[15] + values["kvco"] * (top - vmid) == pytest.approx(656.5e6)
     assert all(high > low for low, high in zip(centres, centres[1:]))
 
 
 def test_swapped_ring_ends_fail():
-    values = logic.load_sets()["slow"] | {"f_low": 519.7e6, "f_high": 116.6e6}
+    values = logic.load_sets()["slow"] | {"f_low": 656.5e6, "f_high": 96.2e6}
     with pytest.raises(logic.BenchError):
         logic.band_centres(values)
 
@@ -101,8 +101,8 @@ def test_swapped_ring_ends_fail():
 def test_derived_sets_keep_their_base():
     sets = logic.load_sets()
     assert sets["ring_too_fast"]["kvco"] == sets["fast"]["kvco"]
-    assert sets["ring_too_fast"]["speed"] == 3.0
-    assert sets["gain_low_pump_high"]["icp"] == 35.6e-6 and sets["gain_low_pump_high"]["kvco"] == 219e6
+    assert sets["ring_too_fast"]["speed"] == 4.0
+    assert sets["gain_low_pump_high"]["icp"] == 35.6e-6 and sets["gain_low_pump_high"]["kvco"] == 221e6
 
 
 def test_parameter_file_holds_every_key():
@@ -182,7 +182,7 @@ def test_step_starts_with_a_divider_delay_longer_than_the_start_margin(model, pa
     lambda text: text + "window 0.3\n",
     lambda text: "\n".join(line for line in text.splitlines()
                            if not (line.startswith("tuning 25 4 ") and float(line.split()[3]) > 0.15)),
-    lambda text: text.replace("pfd_pulse 5.24e-10", ""),
+    lambda text: text.replace("pfd_pulse 5.15e-10", ""),
 ])
 def test_model_refuses_bad_parameters(model, tmp_path, edit):
     path = tmp_path / "bad.params"
