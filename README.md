@@ -68,7 +68,7 @@ The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), a
 | Crossover fc (MHz) | 1.03 to 1.21 | 0.68 to 1.02 | about 1.02 to 1.44 |
 | Phase margin (°) | 53.6 to 55.3 | 55.0 to 57.2 | at least about 52 |
 
-The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which it did at every corner on the first ring. The same whole run, 40 reference cycles after a 1.25 ns phase error, is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in two parts that each start from reset on a running ring, with the other three lanes' input buffers on every tap. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures every block at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which it did at every corner on the first ring. On the redesigned ring its estimate at tt is 61.7 CPU minutes, so it takes the split there, and its settling run locked in a run by itself (commit f27ba58, `signoff sim` at tt). The same whole run, 40 reference cycles after a 1.25 ns phase error, is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in two parts that each start from reset on a running ring, with the other three lanes' input buffers on every tap. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures every block at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
 Running it
 ----------
