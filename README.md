@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. The ring was redesigned for noise, matching and speed in this revision, so figures of the first ring are not repeated here. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` started on 2026-12-20 in a fresh clone of commit e8c749c, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run was stopped before its end, because the loop, lane and model benches had stopped on faults of the benches themselves (doc/failures.rst, "Sign-off run of the redesigned ring"). The benches it had not finished were then run alone with `signoff sim` after the mends, as each row says. The lane bench finished at tt (commit 6011546, 56.7 CPU minutes and 39 minutes of wall time in two parts). The loop and model benches had not finished their runs on the redesigned ring when this was written, so their rows have no figure here and stand in `signoff/pending` or rest on the CI run of this commit. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. The ring was redesigned for noise, matching and speed in this revision, so figures of the first ring are not repeated here. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` started on 2026-12-20 in a fresh clone of commit e8c749c, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run was stopped before its end, because the loop, lane and model benches had stopped on faults of the benches themselves (doc/failures.rst, "Sign-off run of the redesigned ring"). The benches it had not finished were then run alone with `signoff sim` after the mends, as each row says. The lane bench finished at tt (commit 6011546, 56.7 CPU minutes and 39 minutes of wall time in two parts). The loop bench locked at tt (commit f27ba58) but made no model comparison, and the model bench had not finished its runs on the redesigned ring when this was written, so those rows have no figure here and stand in `signoff/pending` or rest on the CI run of this commit. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
@@ -31,6 +31,7 @@ Every figure below comes from the schematic (transistors with junction areas and
 | reference_spur | ≤ −35 dBc | −79.2 | −77.5 | −80.4 | pump |
 | pump_window (own row), window inside the pump's | 1 | 1 | 1 | 1 | pump |
 | random_jitter (estimate, not met) | ≤ 15 ps | 19.1 | | | jitter, `signoff sim` at tt |
+| lock_typical, whole loop on transistors (split at tt) | 1 | 1 | | | loop, `signoff sim` at tt |
 | select_margin at FREQ = 7.5 | ≥ 20 % | 48.1 | | | lane, `signoff sim` at tt |
 | misplaced_edges, runt_pulses | 0 | 0, 0 | | | lane, `signoff sim` at tt |
 | lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.30 | | | lane, `signoff sim` at tt |
