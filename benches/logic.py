@@ -9,6 +9,10 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tick import spice  # noqa: E402
+
 SETS = ROOT / "benches" / "logic" / "sets.toml"
 TEMPERATURES = (-40.0, 25.0, 125.0)
 BANDS = 16
@@ -224,9 +228,7 @@ def main():
     unknowns = reset_unknowns(run([str(script), str(folder / "reset")], folder, "reset_test"))
     print(f"reset_x_outputs = {unknowns}")
     print(f"failures = {failures}", flush=True)
-    usage = os.times()
-    print(f"bench_wall_minutes = {(time.perf_counter() - started) / 60:.4g}")
-    print(f"bench_cpu_minutes = {(usage.user + usage.system + usage.children_user + usage.children_system) / 60:.4g}")
+    spice.bench_times(started)
     return 0
 
 

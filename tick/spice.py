@@ -145,7 +145,12 @@ def bench(name, body):
     except (SimulationError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    bench_times(wall)
+    sys.exit(code)
+
+
+def bench_times(wall):
+    """Print the bench's wall minutes since `wall` (a perf_counter reading) and its CPU minutes, children included."""
     usage = os.times()
     figure("bench_wall_minutes", (time.perf_counter() - wall) / 60)
     figure("bench_cpu_minutes", (usage.user + usage.system + usage.children_user + usage.children_system) / 60)
-    sys.exit(code)
