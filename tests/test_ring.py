@@ -69,11 +69,11 @@ def test_measure_known_frequency_and_currents(tmp_path):
 
 
 def test_measure_too_few_cycles_gives_an_estimate_only(tmp_path):
-    time, ph0 = square(200e6, 1e-9, 30e-9)
+    time, ph0 = square(100e6, 1e-9, 30e-9)
     zero = numpy.zeros_like(time)
     result, estimate = ring._measure(Corner(), write_wrdata(tmp_path / "point.txt", time, [ph0, zero, zero, zero]))
     assert result is None
-    assert estimate == pytest.approx(200e6, rel=1e-2)
+    assert estimate == pytest.approx(100e6, rel=1e-2)
 
 
 def test_measure_dead_ring_gives_nothing(tmp_path):
@@ -217,3 +217,15 @@ def test_at_frequency_outside():
 def test_at_frequency_garbled():
     with pytest.raises(ValueError):
         ring.at_frequency([380.0, 420.0, 450.0], [9.0, 11.0], 400)
+
+
+def test_node_voltages_from_print_all():
+    log = "\n".join(["Doing analysis at TEMP = 25.0", "b0                  =  1.200000e+00", "xvco.q0 = 0.000000e+00",
+                     "xvco.xrv.dt = 2.5e+01", "n.xvco.xtp0.nsg13_lv_pmos#gp = 1.1e+00", "vring#branch = -7.1e-03",
+                     "xvco.ps = 6.25e-01"])
+    assert ring.node_voltages(log) == {"b0": 1.2, "xvco.q0": 0.0, "xvco.ps": 0.625}
+
+
+def test_node_voltages_no_point():
+    with pytest.raises(spice.SimulationError):
+        ring.node_voltages("Error: no such vector\nvring#branch = -7.1e-03")

@@ -1,6 +1,7 @@
 """Open-loop runs of the ring: the vco and bias with four lanes' input buffers on every tap."""
 
 import pathlib
+import re
 import tomllib
 
 import numpy
@@ -14,8 +15,8 @@ TAP_LOADS = spice.ROOT / "benches" / "ring" / "tap_loads.sp"
 WINDOW = spice.ROOT / "benches" / "window.toml"
 EDGE = 80e-12
 ENABLE_AT = 0.3e-9
-SKIP_EDGES = 2
-CYCLES = 5
+SKIP_EDGES = 1
+CYCLES = 3
 STEPS_PER_CYCLE = 50
 FIRST_GUESS_HZ = 135e6
 VCTRL_SHARE = 0.75
@@ -23,6 +24,10 @@ BAND_STEP = 1.1
 GUESS_TOLERANCE = 0.15
 RETRIES = 3
 SAVED = "v(ph0) i(vring) i(vbias) i(vload)"
+START_BAND = 8
+LATCHED = ".nodeset " + " ".join(f"v(xvco.q{stage})=0 v(xvco.qb{stage})={{vdd}}" for stage in range(8))
+NODE = re.compile(r"^([a-z][a-z0-9_.]*)\s+=\s+([-+0-9.eE]+)$")
+_starts = {}
 
 
 def window(corner):
@@ -36,6 +41,43 @@ def _fill(template, corner, **values):
     """A ring deck from its template, with the corner's includes and supply and the given values."""
     return spice.fill(template, corner=corner.name, **corner.includes(), tap_loads=TAP_LOADS,
                       vdd=f"{corner.vdd:.4g}", **values)
+
+
+def node_voltages(log):
+    """Node voltages that `print all` wrote after an operating point, by node name.
+
+    Device-internal and thermal nodes are left out, and a log with no node raises.
+    """
+    found = {}
+    for line in log.splitlines():
+        match = NODE.match(line.strip())
+        if match and not match.group(1).endswith(".dt"):
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise spice.SimulationError("the operating point printed no node voltage")
+    return found
+
+
+def start(corner, folder, temp=None):
+    """.nodeset lines for every node of the open-loop deck with en low, from one operating point a
+    temperature in band START_BAND at mid-window.
+
+    Without them every transient's operating point needs gmin stepping, a fifth of a point's time, and
+    at -40 C on the slow models every stepping method fails. A temperature other than the corner's starts
+    from the corner's own point.
+    """
+    key = (corner.name, temp)
+    if key not in _starts:
+        nodesets = LATCHED.replace("{vdd}", f"{corner.vdd:.4g}") if temp is None else start(corner, folder)
+        bottom, top = window(corner)
+        lines = [] if temp is None else [f"option temp={temp:g}"]
+        lines += _settings(corner, START_BAND, (bottom + top) / 2) + ["op", "print all"]
+        deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", nodesets=nodesets,
+                     analyses="\n".join(lines))
+        name = "start" if temp is None else f"start_{temp:g}"
+        voltages = node_voltages(spice.run(deck, folder, name))
+        _starts[key] = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+    return _starts[key]
 
 
 def _settings(corner, band, vctrl):
@@ -60,14 +102,14 @@ def _transient(guess_hz):
 
 
 def _deck(corner, points, temp, tag):
-    """One deck that runs every (band, vctrl, guess) point in turn and writes ph0 and supply currents."""
+    """Analysis lines that run every (band, vctrl, guess) point in turn and write ph0 and supply currents."""
     lines = [] if temp is None else [f"option temp={temp:g}"]
     for index, (band, vctrl, guess) in enumerate(points):
         step, stop = _transient(guess)
         lines += _settings(corner, band, vctrl)
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         lines.append(f"wrdata {tag}_{index}.txt {SAVED}")
-    return _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))
+    return lines
 
 
 def _temperatures(log):
@@ -111,7 +153,10 @@ def run_points(corner, folder, points, temp=None, tag="ring"):
         if not order:
             break
         name = f"{tag}_{attempt}"
-        log = spice.run(_deck(corner, [pending[i] for i in order], temp, name), folder, name)
+        deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}",
+                     nodesets=start(corner, folder, temp),
+                     analyses="\n".join(_deck(corner, [pending[i] for i in order], temp, name)))
+        log = spice.run(deck, folder, name)
         if temp is not None:
             seen = _temperatures(log)
             if not seen or any(abs(value - temp) > 1e-6 for value in seen):
@@ -251,7 +296,8 @@ def tracking(corner, folder, band, bottom, top, step=0.01):
     """x against vctrl of the v-to-i over the window, from a dc sweep with the ring stopped (en low)."""
     lines = _settings(corner, band, bottom) + [f"dc vvctrl {bottom:.5g} {top:.5g} {step:.4g}",
                                                "wrdata tracking.txt v(vctrl) v(xvco.x)"]
-    deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))
+    deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}",
+                 nodesets=start(corner, folder), analyses="\n".join(lines))
     spice.run(deck, folder, "tracking")
     table = spice.wrdata(folder / "tracking.txt", 2)
     if table.shape[0] < round((top - bottom) / step):
@@ -323,10 +369,11 @@ START_WAIT = 10e-9
 START_LIMIT = 3e-9
 START_SETTLE = 5e-9
 START_TOLERANCE = 0.02
+START_CYCLES = 5
 
 
 def started(time, ph0, vdd, enable_at, expected_hz, start_limit=START_LIMIT, settle=START_SETTLE,
-            tolerance=START_TOLERANCE, cycles=CYCLES):
+            tolerance=START_TOLERANCE, cycles=START_CYCLES):
     """1 when ph0 is quiet before enable_at, rises within start_limit after it, and runs at expected_hz
     within tolerance over `cycles` periods once `settle` has passed; else 0."""
     time = numpy.asarray(time, dtype=float)
@@ -354,7 +401,7 @@ def startup(corner, folder, band, vctrl, expected_hz):
     raise it, and return started() of ph0 against expected_hz."""
     period = 1 / expected_hz
     step = period / STEPS_PER_CYCLE
-    stop = START_WAIT + START_SETTLE + (CYCLES + 2) * period
+    stop = START_WAIT + START_SETTLE + (START_CYCLES + 2) * period
     lines = _settings(corner, band, vctrl) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                                               "wrdata startup.txt v(ph0) v(xvco.q0) v(xvco.qb0)"]
     deck = _fill(STARTUP, corner, enable_at=f"{START_WAIT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))

@@ -33,7 +33,7 @@ xvco vdd_ring 0 vctrl b0 b1 b2 b3 nring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 p
 xloads vdd_load ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 tap_loads
 
 * start from the state that en low forces
-.nodeset v(xvco.q0)=0 v(xvco.qb0)={{vdd}} v(xvco.q1)=0 v(xvco.qb1)={{vdd}} v(xvco.q2)=0 v(xvco.qb2)={{vdd}} v(xvco.q3)=0 v(xvco.qb3)={{vdd}} v(xvco.q4)=0 v(xvco.qb4)={{vdd}} v(xvco.q5)=0 v(xvco.qb5)={{vdd}} v(xvco.q6)=0 v(xvco.qb6)={{vdd}} v(xvco.q7)=0 v(xvco.qb7)={{vdd}}
+{{nodesets}}
 
 * the step is held by maxstep, so a looser truncation test only drops edge points (0.02% in frequency)
 .options method=trap trtol=20
