@@ -19,23 +19,30 @@ LABELS = ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages",
 
 # sensitivity runs
 # the injection and the vctrl step move the ring by 1 to 5%, far above the 0.1% that the step grid leaves on a
-# single edge at 50 steps a cycle
+# single edge at 50 steps a cycle. The last run only finds the period at the kick run's step, which scatters
+# by under 0.01% at 200 steps a cycle.
 EDGE = 80e-12
 ENABLE_AT = 0.3e-9
 SENSE_STEPS = 50
-SKIP_EDGES = 6
-SENSE_CYCLES = 10
+SKIP_EDGES = 5
+SENSE_CYCLES = 6
+FINE_CYCLES = 3
 INJECTION_SHARE = 0.05
 VCTRL_STEP = 0.03
 
 # impulse sensitivity
-KICKS = 32
-KICK_SPACING = 3
-KICK_CHARGE = 1e-15
+# kicks come in pairs of opposite charge at one phase, because each corner of the kick source restarts the
+# integration and moves the edges by up to a few picoseconds whatever the charge. Falling edges are fitted
+# too, so a kick a cycle after the last still has a settled edge between them. At 100 steps a cycle the
+# edges scatter by 1 ps, as much as a kick moves them, so the kick run keeps 200.
+KICK_PAIRS = 16
+KICK_SPACING = 1
+KICK_CHARGE = 2e-15
 KICK_HALF_WIDTH = 1 / 40
 KICK_STEPS = 200
-LEAD_CYCLES = 3
-SETTLE_CYCLES = 1.5
+FIRST_KICK_CYCLES = 8
+FIT_LEAD_CYCLES = 2.5
+SETTLE_CYCLES = 0.5
 CYCLE_POINTS = 200
 OPERATING_POINT = ("sid", "sfl", "ids", "gm", "gmb", "gds")
 PHASE_LIMIT = 0.1
@@ -47,9 +54,11 @@ GRID = numpy.logspace(3, 8, 251)
 REFERENCE_FLOOR_DBC = -150
 PFD_FLOOR_DBC = -160
 PULSE_PERIOD = 10e-9
-PULSE_CYCLES = 3
+PULSE_CYCLES = 2
 PULSE_START = 2e-9
 PULSE_EDGE = 70e-12
+# a 20 ps step cap reads the lock pulse 0.5% longer than a 10 ps one, in half the time
+PULSE_STEP = 20e-12
 FIT_BAND = (10e3, 50e6)
 
 SAVED_SENSE = "v(ph0) v(xvco.ps) v(xvco.ns)"
@@ -81,7 +90,8 @@ def held_deck(corner, band, vctrl, analyses, gain_ps=0.0, gain_ns=0.0):
 def ring_deck(corner, band, vctrl, node, kicks, analyses):
     return spice.fill("benches/jitter/ring_run.sp", corner=corner.name, **corner.includes(), tap_loads=ring.TAP_LOADS,
                       vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrl:.6g}", **bits(corner, band), enable_at=f"{ENABLE_AT:.4g}",
-                      edge=f"{EDGE:.4g}", stage_node=node, kicks=kicks, analyses="\n".join(analyses))
+                      edge=f"{EDGE:.4g}", stage_node=node, kicks=kicks,
+                      nodesets=ring.start(corner, corner.folder / "preset"), analyses="\n".join(analyses))
 
 
 def mirror_currents(corner, folder, vco, band, vctrl):
@@ -102,29 +112,29 @@ def sensitivity_runs(corner, folder, band, vctrl, node, injection, period):
     """Frequency and mean mirror gate voltages at the preset point, with extra current on each mirror gate
     and with vctrl raised by VCTRL_STEP, as one dict per run, and last the base point again at the kick
     run's step, whose frequency places the kicks."""
-    settings = [(0, 0, vctrl, SENSE_STEPS), (injection["ps"], 0, vctrl, SENSE_STEPS),
-                (0, injection["ns"], vctrl, SENSE_STEPS), (0, 0, vctrl + VCTRL_STEP, SENSE_STEPS),
-                (0, 0, vctrl, KICK_STEPS)]
-    stop = ENABLE_AT + (SKIP_EDGES + SENSE_CYCLES + 2) * period
+    settings = [(0, 0, vctrl, SENSE_STEPS, SENSE_CYCLES), (injection["ps"], 0, vctrl, SENSE_STEPS, SENSE_CYCLES),
+                (0, injection["ns"], vctrl, SENSE_STEPS, SENSE_CYCLES),
+                (0, 0, vctrl + VCTRL_STEP, SENSE_STEPS, SENSE_CYCLES), (0, 0, vctrl, KICK_STEPS, FINE_CYCLES)]
     lines = []
-    for index, (sink, source, control, steps) in enumerate(settings):
+    for index, (sink, source, control, steps, cycles) in enumerate(settings):
         step = period / steps
+        stop = ENABLE_AT + (SKIP_EDGES + cycles + 2) * period
         lines += [f"alter ips dc={sink:.6e}", f"alter ins dc={source:.6e}", f"alter vvctrl dc={control:.6g}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata sense_{index}.txt {SAVED_SENSE}"]
     spice.run(ring_deck(corner, band, vctrl, node, "0 0 1 0", lines), folder, "sense")
 
     results = []
-    for index in range(len(settings)):
+    for index, (*_, cycles) in enumerate(settings):
         table = spice.wrdata(folder / f"sense_{index}.txt", 3)
         time = table[:, 0]
         edges = measure.crossings(time, table[:, 1], corner.vdd / 2, "rise", hysteresis=0.1 * corner.vdd)
-        used = edges[edges > ENABLE_AT][SKIP_EDGES:SKIP_EDGES + SENSE_CYCLES + 1]
-        if used.size < SENSE_CYCLES + 1:
-            raise spice.SimulationError(f"sensitivity run {index} gave {used.size} edges, {SENSE_CYCLES + 1} needed")
+        used = edges[edges > ENABLE_AT][SKIP_EDGES:SKIP_EDGES + cycles + 1]
+        if used.size < cycles + 1:
+            raise spice.SimulationError(f"sensitivity run {index} gave {used.size} edges, {cycles + 1} needed")
         window = (time >= used[0]) & (time <= used[-1])
         span = time[window][-1] - time[window][0]
         means = [numpy.trapezoid(table[window, column], time[window]) / span for column in (2, 3)]
-        results.append({"hz": SENSE_CYCLES / (used[-1] - used[0]), "ps": means[0], "ns": means[1]})
+        results.append({"hz": cycles / (used[-1] - used[0]), "ps": means[0], "ns": means[1]})
     return results
 
 
@@ -154,30 +164,30 @@ def current_noise(corner, folder, band, vctrl, gain_ps, gain_ns, groups):
 
 
 def kick_list(first, period):
-    """Kick centres KICK_SPACING cycles and 1 / KICKS of a cycle apart, so they step once through the cycle
-    and every kick is followed by a settled edge."""
-    count = numpy.arange(KICKS)
-    return first + count * KICK_SPACING * period + (count + 0.5) / KICKS * period
+    """Kick centres KICK_SPACING cycles apart, two at each of KICK_PAIRS phases that step once through the
+    cycle, so every kick is followed by a settled edge."""
+    count = numpy.arange(2 * KICK_PAIRS)
+    return first + count * KICK_SPACING * period + (count // 2 + 0.5) / KICK_PAIRS * period
 
 
 def pwl(kicks, period):
-    """Triangular current pulses of KICK_CHARGE each, as PWL pairs."""
+    """Triangular current pulses of KICK_CHARGE each, positive and negative in turn, as PWL pairs."""
     half = KICK_HALF_WIDTH * period
     peak = KICK_CHARGE / half
     pairs = [(0.0, 0.0)]
-    for centre in kicks:
-        pairs += [(centre - half, 0.0), (centre, peak), (centre + half, 0.0)]
+    for index, centre in enumerate(kicks):
+        pairs += [(centre - half, 0.0), (centre, peak if index % 2 == 0 else -peak), (centre + half, 0.0)]
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in pairs)
 
 
 def kick_run(corner, folder, vco, band, vctrl, node, period):
-    """One transient with KICKS charge kicks into the stage node, saving ph0 and the noise, as the operating
-    point gives it, of the stage's switching and starving devices. Returns (table, kick times, vector names)."""
+    """One transient with KICK_PAIRS pairs of charge kicks into the stage node, saving ph0 and the noise, as the
+    operating point gives it, of the stage's switching and starving devices. Returns (table, kick times, vector
+    names)."""
     switching, starving = netlist.stage_devices(vco, node, GATES)
     devices = [netlist.device(f"xvco.{name}", t[4]) for name, t in {**switching, **starving}.items()]
     vectors = [f"@{device}[{item}]" for device in devices for item in OPERATING_POINT]
-    first = ENABLE_AT + 2 * LEAD_CYCLES * period
-    kicks = kick_list(first, period)
+    kicks = kick_list(ENABLE_AT + FIRST_KICK_CYCLES * period, period)
     stop = kicks[-1] + KICK_SPACING * period
     step = period / KICK_STEPS
     lines = ["save v(ph0) " + " ".join(vectors), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -189,23 +199,24 @@ def kick_run(corner, folder, vco, band, vctrl, node, period):
 def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
     """Free-running phase noise of the switching and starving devices through the impulse sensitivity.
 
-    Returns (S_phi on frequency, rms h, mean h over rms h) for the whole ring.
+    Returns (S_phi on frequency, rms h, mean h over rms h, the kicks' mean offset in s) for the whole ring.
     """
     switching, starving = netlist.stage_devices(vco, node, GATES)
     time = table[:, 0]
     period_guess = (kicks[1] - kicks[0]) / KICK_SPACING
 
-    # impulse sensitivity
-    edges = measure.crossings(time, table[:, 1], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    edges = edges[edges > kicks[0] - LEAD_CYCLES * period_guess]
-    phase, shift, period = isf.sensitivity(edges, kicks, KICK_CHARGE, SETTLE_CYCLES)
+    # impulse sensitivity, from edges after the start-up has settled
+    edges, falling = (measure.crossings(time, table[:, 1], vdd / 2, edge, hysteresis=0.1 * vdd)
+                      for edge in ("rise", "fall"))
+    edges = edges[edges > kicks[0] - FIT_LEAD_CYCLES * period_guess]
+    phase, shift, period, offset = isf.paired_sensitivity(edges, kicks, KICK_CHARGE, SETTLE_CYCLES, falling=falling)
     if numpy.max(numpy.abs(shift)) * KICK_CHARGE > PHASE_LIMIT:
         raise spice.SimulationError(f"a kick moved the phase by over {PHASE_LIMIT} rad, too far for a linear reading")
     _, h = isf.on_cycle(phase, shift, CYCLE_POINTS)
     numpy.savetxt(folder / "isf.txt", numpy.column_stack([phase, shift]), header="phase h_rad_per_coulomb", fmt="%.6e")
 
     # device noise over one cycle before the first kick, on the same phase grid
-    _, start, _ = isf.kick_shifts(edges, kicks, SETTLE_CYCLES)
+    _, start, _ = isf.kick_shifts(edges, kicks, SETTLE_CYCLES, falling)
     cycles = numpy.floor((kicks[0] - KICK_HALF_WIDTH * period - start) / period) - 1
     if cycles < 0:
         raise spice.SimulationError("no whole cycle before the first kick")
@@ -243,7 +254,7 @@ def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
         total += 2 * stages * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * share**2, silent)
         total += 4 * stages * sources.from_impulse_sensitivity(frequency, h, silent, wave(name, "sfl") * share**2)
     rms = float(numpy.sqrt(numpy.mean(h**2)))
-    return total, rms, float(abs(numpy.mean(h)) / rms)
+    return total, rms, float(abs(numpy.mean(h)) / rms), offset
 
 
 def pump_deck(corner, vctrl, analyses):
@@ -256,11 +267,12 @@ def pump_deck(corner, vctrl, analyses):
 def pump_runs(corner, folder, vctrl):
     """Pump current at the locked vctrl, the lock pulse width, the pump's current noise while both currents
     flow, and the filter's R, C1 and C2, from one deck."""
-    stop = PULSE_START + PULSE_CYCLES * PULSE_PERIOD
+    # stop between clock edges, because a source corner at the stop time ends the run with a time step too small
+    stop = PULSE_START + (PULSE_CYCLES - 0.25) * PULSE_PERIOD
     analyses = ["op", "print i(vup_meter) i(vdown_meter)",
                 f"noise v(pump_current) vlocked {NOISE_SWEEP} 1", "setplot noise1", "write pump_noise.raw",
                 "ac dec 20 1k 1g", "let zr = real(v(probe))", "let zi = imag(v(probe))", "wrdata filter.txt zr zi",
-                f"tran 2p {stop:.4e} 0 10p", "wrdata pulse.txt v(up) v(up_b) v(dn) v(dn_b)"]
+                f"tran 2p {stop:.4e} 0 {PULSE_STEP:.3g}", "wrdata pulse.txt v(up) v(up_b) v(dn) v(dn_b)"]
     log = spice.run(pump_deck(corner, vctrl, analyses), folder, "pump")
     if "Using SPARSE" not in log:
         raise spice.SimulationError("the pump's noise run did not use the sparse solver, and KLU breaks .noise")
@@ -330,9 +342,11 @@ def main():
 
     # switching devices through the impulse sensitivity
     table, kicks, vectors = kick_run(corner, folder / "kicks", vco, band, vctrl, node, period)
-    switching, isf_rms, isf_dc = switching_noise(corner.vdd, vco, node, table, kicks, vectors, GRID, folder / "kicks")
+    switching, isf_rms, isf_dc, offset = switching_noise(corner.vdd, vco, node, table, kicks, vectors, GRID,
+                                                         folder / "kicks")
     spice.figure("isf_rms_rad_per_fc", isf_rms * 1e-15)
     spice.figure("isf_dc_ratio", isf_dc)
+    spice.figure("kick_offset_ps", offset * 1e12)
     free_running = ring_current + switching
     spice.figure("free_running_dbc_1mhz", float(jitter.dbc(numpy.interp(6.0, numpy.log10(GRID), free_running))))
 

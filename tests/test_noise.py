@@ -116,6 +116,56 @@ def test_kicks_too_close_for_a_settled_edge_fail():
         isf.kick_shifts(edges, kicks, settle_cycles=1.5)
 
 
+def paired_edges(sensitivity, offset, charge=2e-15, period=2.5e-9, spacing=2, duty=0.45):
+    """Rising and falling edges of a ring kicked by +charge and then -charge at each phase of a list, where
+    every kick also adds a delay `offset` that does not follow its charge, and the kick times."""
+    pairs = len(sensitivity)
+    count = numpy.arange(2 * pairs)
+    kicks = 1e-9 + 3 * period + count * spacing * period + (count // 2 + 0.5) / pairs * period
+    signs = numpy.where(count % 2 == 0, 1.0, -1.0)
+    delays = -numpy.repeat(sensitivity, 2) * signs * charge * period / (2 * numpy.pi) + offset
+    rising = 1e-9 + numpy.arange(2 * pairs * spacing + 6) * period
+    falling = rising[:-1] + duty * period
+    for kick, delay in zip(kicks, delays):
+        rising[rising > kick] += delay
+        falling[falling > kick] += delay
+    return rising, falling, kicks
+
+
+def test_paired_kicks_cancel_an_offset_that_does_not_follow_the_charge():
+    # the unpaired reading takes the offset, 0.6 ps a kick, for a sensitivity of -0.75e12 rad/C
+    sensitivity = 1e12 * numpy.array([0.0, 0.2, -1.2, 1.5, 0.1, -0.3])
+    rising, _, kicks = paired_edges(sensitivity, 0.6e-12)
+    phase, found, period, offset = isf.paired_sensitivity(rising, kicks, 2e-15, settle_cycles=1.0)
+    assert found == pytest.approx(sensitivity, abs=1e6)
+    assert offset == pytest.approx(0.6e-12, rel=1e-6)
+    assert phase == pytest.approx((numpy.arange(6) + 0.5) / 6)
+    _, unpaired, _ = isf.sensitivity(rising, kicks, 2e-15, settle_cycles=1.0)
+    assert numpy.mean(unpaired) == pytest.approx(-0.75e12, rel=0.01)
+
+
+def test_falling_edges_let_kicks_come_a_cycle_apart():
+    sensitivity = 1e12 * numpy.array([0.4, -0.8, 1.0, 0.0])
+    rising, falling, kicks = paired_edges(sensitivity, 0.3e-12, spacing=1)
+    _, found, _, _ = isf.paired_sensitivity(rising, kicks, 2e-15, settle_cycles=0.5, falling=falling)
+    assert found == pytest.approx(sensitivity, abs=1e6)
+    with pytest.raises(ValueError):
+        isf.paired_sensitivity(rising, kicks, 2e-15, settle_cycles=0.5)
+
+
+def test_a_missing_falling_edge_fails():
+    rising, falling, kicks = paired_edges(numpy.zeros(4), 0.0, spacing=1)
+    with pytest.raises(ValueError):
+        isf.paired_sensitivity(rising, kicks, 2e-15, settle_cycles=0.5, falling=numpy.delete(falling, 5))
+
+
+def test_pairs_at_different_phases_fail():
+    rising, _, kicks = paired_edges(numpy.zeros(4), 0.0)
+    kicks[1::2] += 0.05 * 2.5e-9
+    with pytest.raises(ValueError):
+        isf.paired_sensitivity(rising, kicks, 2e-15, settle_cycles=1.0)
+
+
 def test_cycle_interpolation_wraps():
     grid, values = isf.on_cycle([0.1, 0.3, 0.5, 0.9], [1.0, 3.0, 5.0, 9.0], 10)
     assert values[0] == pytest.approx(5.0)

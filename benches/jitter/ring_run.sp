@@ -38,6 +38,9 @@ ips xvco.ps 0 dc 0
 ins 0 xvco.ns dc 0
 ikick 0 xvco.{{stage_node}} pwl({{kicks}})
 
+* start from the state that en low forces
+{{nodesets}}
+
 .options method=trap trtol=20
 
 .control
