@@ -25,7 +25,7 @@ EDGE = 80e-12
 ENABLE_AT = 0.3e-9
 SENSE_STEPS = 50
 SKIP_EDGES = 5
-SENSE_CYCLES = 6
+SENSE_CYCLES = 5
 FINE_CYCLES = 3
 INJECTION_SHARE = 0.05
 VCTRL_STEP = 0.03
@@ -33,16 +33,17 @@ VCTRL_STEP = 0.03
 # impulse sensitivity
 # kicks come in pairs of opposite charge at one phase, because each corner of the kick source restarts the
 # integration and moves the edges by up to a few picoseconds whatever the charge. Falling edges are fitted
-# too, so a kick a cycle after the last still has a settled edge between them. At 100 steps a cycle the
-# edges scatter by 1 ps, as much as a kick moves them, so the kick run keeps 200.
-KICK_PAIRS = 16
+# too, and the ring settles within 0.3 of a cycle, so a kick a cycle after the last still has a settled
+# edge between them at any duty cycle from 0.3 to 0.7. At 100 steps a cycle the edges scatter by 1 ps, as
+# much as a kick moves them, so the kick run keeps 200.
+KICK_PAIRS = 12
 KICK_SPACING = 1
 KICK_CHARGE = 2e-15
 KICK_HALF_WIDTH = 1 / 40
 KICK_STEPS = 200
 FIRST_KICK_CYCLES = 8
 FIT_LEAD_CYCLES = 2.5
-SETTLE_CYCLES = 0.5
+SETTLE_CYCLES = 0.3
 CYCLE_POINTS = 200
 OPERATING_POINT = ("sid", "sfl", "ids", "gm", "gmb", "gds")
 PHASE_LIMIT = 0.1
