@@ -19,14 +19,15 @@ LABELS = ("bias reference", "mirror chain", "V-to-I", "band DAC", "ring stages",
 
 # sensitivity runs
 # the injection and the vctrl step move the ring by 1 to 5%, far above the 0.1% that the step grid leaves on a
-# single edge at 50 steps a cycle. The last run only finds the period at the kick run's step, which scatters
-# by under 0.01% at 200 steps a cycle.
+# single edge at 50 steps a cycle. The last run only places the kicks, for which the period at the kick run's
+# step after four edges, 0.03% from its settled value, will do.
 EDGE = 80e-12
 ENABLE_AT = 0.3e-9
 SENSE_STEPS = 50
 SKIP_EDGES = 5
 SENSE_CYCLES = 5
-FINE_CYCLES = 3
+FINE_SKIP_EDGES = 4
+FINE_CYCLES = 2
 INJECTION_SHARE = 0.05
 VCTRL_STEP = 0.03
 
@@ -36,7 +37,8 @@ VCTRL_STEP = 0.03
 # too, and the ring settles within 0.3 of a cycle, so a kick a cycle after the last still has a settled
 # edge between them at any duty cycle from 0.3 to 0.7. At 100 steps a cycle the edges scatter by 1 ps, as
 # much as a kick moves them, so the kick run keeps 200.
-KICK_PAIRS = 12
+# the sensitivity's lobes are under a tenth of a cycle wide: 12 pairs read its rms 17% (tt) and 30% (ss) below 16
+KICK_PAIRS = 16
 KICK_SPACING = 1
 KICK_CHARGE = 2e-15
 KICK_HALF_WIDTH = 1 / 40
@@ -113,23 +115,23 @@ def sensitivity_runs(corner, folder, band, vctrl, node, injection, period):
     """Frequency and mean mirror gate voltages at the preset point, with extra current on each mirror gate
     and with vctrl raised by VCTRL_STEP, as one dict per run, and last the base point again at the kick
     run's step, whose frequency places the kicks."""
-    settings = [(0, 0, vctrl, SENSE_STEPS, SENSE_CYCLES), (injection["ps"], 0, vctrl, SENSE_STEPS, SENSE_CYCLES),
-                (0, injection["ns"], vctrl, SENSE_STEPS, SENSE_CYCLES),
-                (0, 0, vctrl + VCTRL_STEP, SENSE_STEPS, SENSE_CYCLES), (0, 0, vctrl, KICK_STEPS, FINE_CYCLES)]
+    sensed = (SENSE_STEPS, SKIP_EDGES, SENSE_CYCLES)
+    settings = [(0, 0, vctrl, *sensed), (injection["ps"], 0, vctrl, *sensed), (0, injection["ns"], vctrl, *sensed),
+                (0, 0, vctrl + VCTRL_STEP, *sensed), (0, 0, vctrl, KICK_STEPS, FINE_SKIP_EDGES, FINE_CYCLES)]
     lines = []
-    for index, (sink, source, control, steps, cycles) in enumerate(settings):
+    for index, (sink, source, control, steps, skip, cycles) in enumerate(settings):
         step = period / steps
-        stop = ENABLE_AT + (SKIP_EDGES + cycles + 2) * period
+        stop = ENABLE_AT + (skip + cycles + 2) * period
         lines += [f"alter ips dc={sink:.6e}", f"alter ins dc={source:.6e}", f"alter vvctrl dc={control:.6g}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata sense_{index}.txt {SAVED_SENSE}"]
     spice.run(ring_deck(corner, band, vctrl, node, "0 0 1 0", lines), folder, "sense")
 
     results = []
-    for index, (*_, cycles) in enumerate(settings):
+    for index, (*_, skip, cycles) in enumerate(settings):
         table = spice.wrdata(folder / f"sense_{index}.txt", 3)
         time = table[:, 0]
         edges = measure.crossings(time, table[:, 1], corner.vdd / 2, "rise", hysteresis=0.1 * corner.vdd)
-        used = edges[edges > ENABLE_AT][SKIP_EDGES:SKIP_EDGES + cycles + 1]
+        used = edges[edges > ENABLE_AT][skip:skip + cycles + 1]
         if used.size < cycles + 1:
             raise spice.SimulationError(f"sensitivity run {index} gave {used.size} edges, {cycles + 1} needed")
         window = (time >= used[0]) & (time <= used[-1])
