@@ -235,7 +235,8 @@ def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
     total = numpy.zeros_like(frequency)
 
     # a switching device in series with a starving one passes g_starving / (g_starving + g_switching) of its
-    # noise current, where g_switching = gm + gmb + gds is its conductance seen from its source
+    # noise current, where g_switching = gm + gmb + gds is its conductance seen from its source. Against paired
+    # kicks into the header and footer nodes at tt, this share reads the switching devices' jitter 0.7 ps low
     for name, (drain, _gate, source, *_rest) in switching.items():
         inner = source if drain == node else drain
         outer = sum(wave(other, "gds") for other, t in starving.items() if t[0] == inner)

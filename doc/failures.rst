@@ -199,7 +199,7 @@ Jitter bench
 ------------
 
 Kick offset read as impulse sensitivity
-   The jitter bench estimated 19.1 ps at tt_1v20_25c, and 15.7 ps of it came from the switching devices, which read −95.1 dBc/Hz at 1 MHz free-running. A hand estimate of the ring's thermal phase noise from its node charge, stage current and impulse sensitivity gives about −109 dBc/Hz. The kick run's fit had taken an offset that does not follow the charge for the effect of every kick. Each corner of the PWL kick source restarts the integration, and the fit's first edges lay in the ring's start-up, where the period still grows by 18 ps over five cycles. A kick run with kicks of 1e-20 C at 100 steps a cycle read 2.7 to 3.4 ps a kick, and the same run with 2 fC kicks read the same within 0.9 ps. At 200 steps a cycle with 1 fC kicks the offset made the sensitivity mostly one-signed (mean over rms 0.72) with an rms of 2.1 rad/pC, against 0.45 rad/pC from paired kicks. Kicks now come in pairs of opposite charge at one phase, and the sensitivity is the difference of a pair's delays, so the offset cancels. The fit starts 2.5 cycles before the first kick, which comes 8 cycles after en. A unit test with an offset of 0.6 ps a kick recovers the sensitivity from the pairs and shows the unpaired reading taken by the offset. With the mend the switching devices read −109.3 dBc/Hz (thermal) and −116.6 dBc/Hz (flicker) at 1 MHz, and the bench reads 10.9 ps at tt_1v20_25c, 3.1 ps of it from the switching devices.
+   The jitter bench estimated 19.1 ps at tt_1v20_25c, and 15.7 ps of it came from the switching devices, which read −95.1 dBc/Hz at 1 MHz free-running. A hand estimate of the ring's thermal phase noise from its node charge, stage current and impulse sensitivity gives about −109 dBc/Hz. The kick run's fit had taken an offset that does not follow the charge for the effect of every kick. Each corner of the PWL kick source restarts the integration, and the fit's first edges lay in the ring's start-up, where the period still grows by 18 ps over five cycles. A kick run with kicks of 1e-20 C at 100 steps a cycle read 2.7 to 3.4 ps a kick, and the same run with 2 fC kicks read the same within 0.9 ps. At 200 steps a cycle with 1 fC kicks the offset made the sensitivity mostly one-signed (mean over rms 0.72) with an rms of 2.1 rad/pC, against 0.45 rad/pC from paired kicks. Kicks now come in pairs of opposite charge at one phase, and the sensitivity is the difference of a pair's delays, so the offset cancels. The fit starts 2.5 cycles before the first kick, which comes 8 cycles after en. A unit test with an offset of 0.6 ps a kick recovers the sensitivity from the pairs and shows the unpaired reading taken by the offset. With the mend the switching devices read −109.4 dBc/Hz (thermal) and −116.9 dBc/Hz (flicker) at 1 MHz free-running, and the bench reads 10.9 ps at tt_1v20_25c, 3.0 ps of it from the switching devices (`signoff sim`, commit aca7840).
 
 Kicks a cycle apart with half a cycle of settling
    To save time the kicks were set one cycle apart, with rising and falling edges fitted and the edges within half a cycle of a kick left out. At ff_1v26_m40c the fit found a kick with no settled edge before the next one, because ph0 is high for 0.507 of a cycle, so half a cycle after some kicks no edge comes before the next kick. Edges are now left out for 0.3 of a cycle. On a run with kicks three cycles apart at tt_1v20_25c, leaving out 0.3 or 1.0 cycles of both edges gave the same sensitivity within 0.07 rad/pC at every phase, and an rms within 2% of the reading from rising edges alone with 1.5 cycles left out.
