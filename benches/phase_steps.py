@@ -4,7 +4,7 @@ import sys
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import measure, phase_steps, spice  # noqa: E402
+from tick import measure, phase_steps, ring, spice  # noqa: E402
 
 TARGET_MHZ = 400
 TARGET_HZ = TARGET_MHZ * 1e6
@@ -12,15 +12,24 @@ RING_TOLERANCE = 5e-3
 PHASES = phase_steps.PHASES
 MEASURED_LANE = 0
 EDGE = 80e-12
-ENABLE_AT = 0.5e-9
+ENABLE_AT = 0.1e-9
 STEPS_PER_CYCLE = 200
 MAXSTEP = 1 / TARGET_HZ / STEPS_PER_CYCLE
+STOP_MARGIN_CYCLES = 1.5
+
+# The first cycle after en runs about 30% long, and in the second the steps next to stage 0 are still
+# about 1 ps off, so one cycle is measured after two. More cycles moved no step by more than 0.3 ps.
 SETTLE_EDGES = 2
-CYCLES = 5
-TRIM_CYCLES = 3
+CYCLES = 1
+
+# The trim runs on twice the final step, which reads the ring about 0.16% slow, so the final run lands
+# that much fast. The slope is band 5's at ss_1v14_125c, fitted to the trims of 20 samples.
+TRIM_FIRST_EDGE = 2
+TRIM_CYCLES = 1
 TRIM_STEPS = 1
-TRIM_KVCO = 260e6
-TRIM_MARGIN_CYCLES = 1.5
+TRIM_KVCO = 300e6
+TRIM_MAXSTEP = 2 * MAXSTEP
+LATCHED = ".nodeset " + " ".join(f"v(xvco.q{stage})=0 v(xvco.qb{stage})={{vdd}}" for stage in range(8))
 
 # the band search runs as the sequencer's, at vmid from the top bit down, on a coarse step that only
 # has to tell the bands apart; its stop time lets band 1 at 150 MHz give its edges
@@ -28,6 +37,8 @@ SEARCH_MAXSTEP = 100e-12
 SEARCH_FIRST_EDGE = 2
 SEARCH_CYCLES = 1
 SEARCH_SLOWEST_HZ = 150e6
+
+COUNTER_LIMIT = 15
 
 
 def pwl(points):
@@ -58,8 +69,22 @@ def frequency_lines(tag, first, cycles, half):
             f"let {tag}_hz = {cycles} / ({tag}_end - {tag}_start)"]
 
 
+def transient(step, stop, maxstep, edges):
+    """A transient that ends at `stop`, or once the measured lane's phase 0 input has fallen `edges` times.
+
+    That input falls after phase 0 and every stage and tap of the cycle, so each edge that the run
+    measures is in its data.
+    """
+    if not 1 <= edges <= COUNTER_LIMIT:
+        raise ValueError(f"the cycle counter counts 1 to {COUNTER_LIMIT} edges, not {edges}")
+    return ["delete all",
+            f"stop when v(cycles) > {edges - 0.5:g}",
+            f"tran {step:.4g} {stop:.4g} 0 {maxstep:.4g}",
+            "delete all"]
+
+
 def control_lines(corner):
-    """Band search at vmid, then TRIM_STEPS short runs that move vctrl toward TARGET_HZ, all in this run."""
+    """Band search at vmid, TRIM_STEPS short runs that move vctrl toward TARGET_HZ, then the measured run."""
     half = corner.vdd / 2
     search_stop = ENABLE_AT + (SEARCH_FIRST_EDGE + SEARCH_CYCLES + 1) / SEARCH_SLOWEST_HZ
     lines = ["op",
@@ -68,34 +93,50 @@ def control_lines(corner):
              "alter vvctrl dc = $trim_vctrl",
              "echo search_vmid $trim_vctrl"]
     for bit in (3, 2, 1, 0):
-        lines += [f"alter vb{bit} dc = {corner.vdd:.4g}",
-                  f"tran {SEARCH_MAXSTEP / 4:.4g} {search_stop:.4g} 0 {SEARCH_MAXSTEP:.4g}"]
+        lines.append(f"alter vb{bit} dc = {corner.vdd:.4g}")
+        lines += transient(SEARCH_MAXSTEP / 4, search_stop, SEARCH_MAXSTEP, SEARCH_FIRST_EDGE + SEARCH_CYCLES)
         lines += frequency_lines("search", SEARCH_FIRST_EDGE, SEARCH_CYCLES, half)
         lines += [f"echo search_point {bit} $&search_hz",
                   f"if search_hz > {TARGET_HZ:.6g}",
                   f"alter vb{bit} dc = 0",
                   "end"]
 
-    first = SETTLE_EDGES + 1
-    trim_stop = ENABLE_AT + (first + TRIM_CYCLES + TRIM_MARGIN_CYCLES) / TARGET_HZ
+    trim_stop = ENABLE_AT + (TRIM_FIRST_EDGE + TRIM_CYCLES + STOP_MARGIN_CYCLES) / TARGET_HZ
     for _ in range(TRIM_STEPS):
-        lines.append(f"tran {MAXSTEP / 4:.4g} {trim_stop:.4g} 0 {MAXSTEP:.4g}")
-        lines += frequency_lines("trim", first, TRIM_CYCLES, half)
+        lines += transient(TRIM_MAXSTEP / 4, trim_stop, TRIM_MAXSTEP, TRIM_FIRST_EDGE + TRIM_CYCLES)
+        lines += frequency_lines("trim", TRIM_FIRST_EDGE, TRIM_CYCLES, half)
         lines += [f"let trim_next = $trim_vctrl + ({TARGET_HZ:.6g} - trim_hz) / {TRIM_KVCO:.6g}",
                   "echo trim_point $trim_vctrl $&trim_hz",
                   'set trim_vctrl = "$&trim_next"',
                   "alter vvctrl dc = $trim_vctrl"]
     lines.append("echo trim_final $trim_vctrl")
+
+    first = SETTLE_EDGES + 1
+    stop = ENABLE_AT + (first + CYCLES + STOP_MARGIN_CYCLES) / TARGET_HZ
+    lines += transient(MAXSTEP / 4, stop, MAXSTEP, first + CYCLES)
+    lines.append("wrdata steps.txt " + " ".join(f"v({name})" for name in saved_vectors()))
     return "\n".join(lines)
 
 
-def deck(corner):
+def deck(corner, analyses, vectors, nodesets):
     vdd = corner.vdd
-    stop = ENABLE_AT + (SETTLE_EDGES + CYCLES + TRIM_MARGIN_CYCLES) / TARGET_HZ
     return spice.fill("benches/phase_steps/steps.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
                       vctrl=f"{vdd / 2:.4g}", enable=pwl([(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + EDGE, vdd)]),
-                      vectors=" ".join(f"v({name})" for name in saved_vectors()), trim=control_lines(corner),
-                      step=f"{MAXSTEP / 4:.4g}", stop=f"{stop:.4g}", maxstep=f"{MAXSTEP:.4g}")
+                      half=f"{vdd / 2:.4g}", nodesets=nodesets, vectors=vectors,
+                      analyses=analyses)
+
+
+def start(corner, folder):
+    """.nodeset lines for every node, from an operating point with en low and band 0.
+
+    Without them every analysis of the main run starts with gmin stepping, which took a fifth of its time.
+    From the latched state alone the direct attempt fails, so this operating point skips it, and gmin
+    stepping in steps of 1000 rather than 10 reached the same point in about half the time.
+    """
+    latched = LATCHED.replace("{vdd}", f"{corner.vdd:.4g}")
+    log = spice.run(deck(corner, "option noopiter gminfactor=1000\nop\nprint all", "all", latched), folder, "start")
+    voltages = ring.node_voltages(log)
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
 
 
 def control_report(log):
@@ -129,7 +170,9 @@ def main():
     cpu_before = spice.children_cpu_seconds()
 
     folder = corner.folder / "phase_steps"
-    log = spice.run(deck(corner), folder, "steps", 20)
+    nodesets = start(corner, folder)
+    vectors = " ".join(f"v({name})" for name in saved_vectors()) + " v(vmid) v(cycles)"
+    log = spice.run(deck(corner, control_lines(corner), vectors, nodesets), folder, "steps", 20)
     vmid, band, searched, points, final = control_report(log)
     print(f"vmid {vmid:.4f} V; band trials " + ", ".join(f"bit {bit} {hz / 1e6:.1f} MHz" for bit, hz in searched),
           file=sys.stderr)
@@ -141,9 +184,9 @@ def main():
     time = table[:, 0]
     wave = {name: table[:, k + 1] for k, name in enumerate(names)}
     half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
-    settled = ENABLE_AT + SETTLE_EDGES / TARGET_HZ
 
     tap_edges = edges(time, wave, tap_nodes(), half, "rise", hysteresis)
+    settled = phase_steps.settled(tap_edges[0], SETTLE_EDGES)
     mux_edges = edges(time, wave, lane_input_nodes(MEASURED_LANE), half, "fall", hysteresis)
     stage, period = phase_steps.steps(edges(time, wave, stage_nodes(), half, "rise", hysteresis), CYCLES, settled)
     taps, tap_period = phase_steps.steps(tap_edges, CYCLES, settled)

@@ -157,3 +157,26 @@ def test_delays_refuse_mismatched_rows():
         phase_steps.delays(rows, rows[:3], PERIOD)
     with pytest.raises(ValueError, match="period"):
         phase_steps.delays(rows, rows, 0)
+
+
+def test_settled_lies_midway_after_the_skipped_edges():
+    phase_0 = [1.6e-9, 4.8e-9, 7.3e-9, 9.8e-9]
+    assert phase_steps.settled(phase_0, 2) == pytest.approx(6.05e-9)
+    assert phase_steps.settled(phase_0, 1) == pytest.approx(3.2e-9)
+
+
+def test_settled_starts_every_node_on_the_same_cycle():
+    # a stage edge 80 ps before the tap and a lane input edge 36 ps after it
+    edges = ring_edges([DELTA] * 16, cycles=6)
+    after = phase_steps.settled(edges[0], 2)
+    early = [phase - 80e-12 for phase in edges]
+    late = [phase + 36e-12 for phase in edges]
+    starts = [phase_steps.cycles(group, 2, after)[0, 0] for group in (early, edges, late)]
+    assert starts == pytest.approx([edges[0][2] - 80e-12, edges[0][2], edges[0][2] + 36e-12])
+
+
+@pytest.mark.parametrize("phase_0, skipped", [([1e-9, 3e-9], 2), ([1e-9, 3e-9], 0), ([3e-9, 1e-9, 5e-9], 1),
+                                              (None, 1), ([1e-9, float("nan"), 5e-9], 1)])
+def test_settled_fails_on_too_few_or_garbled_edges(phase_0, skipped):
+    with pytest.raises(ValueError):
+        phase_steps.settled(phase_0, skipped)

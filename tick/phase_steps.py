@@ -8,6 +8,17 @@ PHASES = 16
 DELTA = 2.5e-9 / PHASES
 
 
+def settled(phase_0, skipped):
+    """Time midway between phase 0's last skipped edge and its first measured one, so that the edges of
+    one cycle at every node near phase 0 (a stage output before the tap, a lane input after it) fall on
+    the same side of it. skipped counts the edges left out from the start, at least one."""
+    skipped = measure._count("skipped", skipped, 1)
+    phase_0 = measure._edges("phase 0 edges", phase_0, 1)
+    if phase_0.size < skipped + 1:
+        raise ValueError(f"phase 0 has {phase_0.size} edges, {skipped + 1} needed to skip {skipped}")
+    return float((phase_0[skipped - 1] + phase_0[skipped]) / 2)
+
+
 def cycles(edges, count, after=0.0):
     """Edge times as an array of shape (count, PHASES + 1): row n holds phase 0 to 15 of cycle n and
     phase 0 of cycle n + 1, from the first phase 0 edge after `after`.

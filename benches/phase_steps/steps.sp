@@ -161,21 +161,39 @@ clanes2_15 lane2_tap15_b 0 5e-15
 xlanes3_15 vdd 0 ph15 lane3_tap15_b lane_input
 clanes3_15 lane3_tap15_b 0 5e-15
 
-* start from the state that en low forces
-.nodeset v(xvco.q0)=0 v(xvco.qb0)={{vdd}} v(xvco.q1)=0 v(xvco.qb1)={{vdd}} v(xvco.q2)=0 v(xvco.qb2)={{vdd}} v(xvco.q3)=0 v(xvco.qb3)={{vdd}} v(xvco.q4)=0 v(xvco.qb4)={{vdd}} v(xvco.q5)=0 v(xvco.qb5)={{vdd}} v(xvco.q6)=0 v(xvco.qb6)={{vdd}} v(xvco.q7)=0 v(xvco.qb7)={{vdd}}
+* cycle counter, the falls of the measured lane's phase 0 input, for the runs' stops
+* The bridge draws no current, so the counter loads no node. Event delays are 1 ps, not the default
+* 1 ns, so a run stops one time point after the edge it needs.
+acycles_in [lane0_tap0_b] [cycles_edge] cycles_adc
+acycles_clock cycles_edge cycles_clock cycles_inverter
+acycles0 cycles_one cycles_clock cycles_zero cycles_zero cycles_q0 cycles_q0b cycles_toggle
+acycles1 cycles_one cycles_q0b cycles_zero cycles_zero cycles_q1 cycles_q1b cycles_toggle
+acycles2 cycles_one cycles_q1b cycles_zero cycles_zero cycles_q2 cycles_q2b cycles_toggle
+acycles3 cycles_one cycles_q2b cycles_zero cycles_zero cycles_q3 cycles_q3b cycles_toggle
+acycles_one cycles_one cycles_high
+acycles_zero cycles_zero cycles_low
+acycles_out [cycles_q0 cycles_q1 cycles_q2 cycles_q3] [cycles_b0 cycles_b1 cycles_b2 cycles_b3] cycles_dac
+bcycles cycles 0 v = v(cycles_b0) + 2 * v(cycles_b1) + 4 * v(cycles_b2) + 8 * v(cycles_b3)
+.model cycles_adc adc_bridge(in_low={{half}} in_high={{half}} rise_delay=1e-12 fall_delay=1e-12)
+.model cycles_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model cycles_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model cycles_high d_pullup
+.model cycles_low d_pulldown
+.model cycles_dac dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
 
-* the step is held by maxstep, so a looser truncation test only drops edge points
-.options method=trap trtol=20
+* start from an operating point with en low
+{{nodesets}}
+
+* the step is held by maxstep, so a looser truncation test only drops edge points; xtrtol keeps it with
+* the counter's event devices, which would otherwise force trtol to 1
+.options method=trap trtol=20 xtrtol=20
 
 .control
 set num_threads=1
-save {{vectors}} v(vmid)
+save {{vectors}}
 
-* band search and vctrl trim in this same run, because mismatch is drawn as the deck is read
-{{trim}}
-
-tran {{step}} {{stop}} 0 {{maxstep}}
-wrdata steps.txt {{vectors}}
+* band search, vctrl trim and the measured run in this same run, because mismatch is drawn as the deck is read
+{{analyses}}
 quit
 .endc
 .end
