@@ -69,18 +69,23 @@ def frequency_lines(tag, first, cycles, half):
             f"let {tag}_hz = {cycles} / ({tag}_end - {tag}_start)"]
 
 
+def saved():
+    return " ".join(f"v({name})" for name in saved_vectors()) + " v(vmid) v(cycles)"
+
+
 def transient(step, stop, maxstep, edges):
     """A transient that ends at `stop`, or once the measured lane's phase 0 input has fallen `edges` times.
 
     That input falls after phase 0 and every stage and tap of the cycle, so each edge that the run
-    measures is in its data.
+    measures is in its data. delete clears the saved vectors along with the last run's stop, so they
+    are saved again.
     """
     if not 1 <= edges <= COUNTER_LIMIT:
         raise ValueError(f"the cycle counter counts 1 to {COUNTER_LIMIT} edges, not {edges}")
     return ["delete all",
+            f"save {saved()}",
             f"stop when v(cycles) > {edges - 0.5:g}",
-            f"tran {step:.4g} {stop:.4g} 0 {maxstep:.4g}",
-            "delete all"]
+            f"tran {step:.4g} {stop:.4g} 0 {maxstep:.4g}"]
 
 
 def control_lines(corner):
@@ -170,9 +175,7 @@ def main():
     cpu_before = spice.children_cpu_seconds()
 
     folder = corner.folder / "phase_steps"
-    nodesets = start(corner, folder)
-    vectors = " ".join(f"v({name})" for name in saved_vectors()) + " v(vmid) v(cycles)"
-    log = spice.run(deck(corner, control_lines(corner), vectors, nodesets), folder, "steps", 20)
+    log = spice.run(deck(corner, control_lines(corner), saved(), start(corner, folder)), folder, "steps", 20)
     vmid, band, searched, points, final = control_report(log)
     print(f"vmid {vmid:.4f} V; band trials " + ", ".join(f"bit {bit} {hz / 1e6:.1f} MHz" for bit, hz in searched),
           file=sys.stderr)

@@ -30,8 +30,9 @@ ren en_source en 5k
 xvco vdd 0 vctrl b0 b1 b2 b3 nring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vco
 
 * four lanes' input buffers on every tap, each loaded by its lane's tap inverter and wire (lane 0 is measured)
-* The lanes behind the buffers are left out. With their latches and flops in reset the operating point fails
-* gmin and source stepping, and a lane costs several times the ring's time a point.
+* The lanes behind the buffers are left out. With their latches and flops in reset the operating point had no
+* solution after 12 and 19 minutes, even from nodesets of the converged ring and of a lane's own reset run, and
+* a lane costs several times the ring's time a point.
 xlanes0_0 vdd 0 ph0 lane0_tap0_b lane_input
 clanes0_0 lane0_tap0_b 0 5e-15
 xlanes1_0 vdd 0 ph0 lane1_tap0_b lane_input
