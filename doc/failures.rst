@@ -194,3 +194,14 @@ Ring operating point at -40 C (not mended)
 
 Benches stopped by their time limits
    In the same run the ring bench at ff_1v26_m40c and the jitter bench at every corner ran past their limits of 30 and 15 minutes, because the redesigned ring is larger and eight benches shared the machine. The limits now allow for a loaded machine.
+
+CI run time of the redesigned ring
+----------------------------------
+
+CI stopped at its time limit
+   The CI run of the commit that landed the redesigned ring did not finish within its 120 minutes. Its benches needed well over 500 CPU minutes (ring 23 to 28, lane 57 at tt_1v20_25c, loop 31 to 44, model about 45 and jitter 15 CPU minutes a corner, phase_steps 52 over its 20 samples), against 200 for the whole run. A ring open-loop point cost about 20 s. Of that, its operating point took 4 s of dynamic gmin stepping (1,507 iterations), and its transient took 891 time points, 213 of them rejected, at 4.4 iterations a point.
+
+   Every ring run now starts from `.nodeset` values for every node, taken from one operating point at the corner's temperature in band 8 at mid-window (4 to 7 iterations in place of 1,507). A run at another temperature starts from that point too. Every simulation now runs at `reltol=3e-3`, set once in the sign-off configuration, which halves a ring transient (472 points with none rejected) and moves the frequency by about −0.25%. The ring bench measures 3 cycles after 1 skipped edge instead of 5 after 2, which moves the frequency by under 0.1%. The ring bench then took 7.4, 8.7 and 8.5 CPU minutes at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (signoff sim on commit 2c914a1), with every ring row met. The figures were f_low 102.3 / 96.2 / 113.7 MHz, f_high 886.9 / 653.6 / 1141.5 MHz, overlap 93.8 / 68.3 / 111.6 MHz, and drift 4.5 / 5.4 / 10.9%.
+
+Ring operating point at -40 C (mended)
+   The operating point at −40 °C on the slow models, which failed every stepping method (see above), converges in 7 iterations from the nodesets of a 25 °C point and with gmin stepping from those of the 125 °C point. This was run by hand on the model bench's failing band-0 deck.
