@@ -59,3 +59,8 @@ phase_steps: $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# the power row holds at the typical corner only
+.PHONY: power
+power: $(PACKAGES)
+	signoff sim $(SIGNOFF_CONFIG) power --corner tt_1v20_25c
