@@ -16,14 +16,14 @@ DELTA = 1e-6 / TARGET_MHZ / TAPS
 FREQ = 12.25
 PHASE = 0
 EDGE = 80e-12
-RESET_AT = 0.5e-9
-ENABLE_AT = 1e-9
-CLEAR_UNTIL = 1e-9
-REQUEST_AT = 2e-9
+RESET_AT = 0.2e-9
+ENABLE_AT = 0.5e-9
+CLEAR_UNTIL = 0.5e-9
+REQUEST_AT = 1.2e-9
 LANE_STATE_STOP = 3e-9
 PROBE_CYCLES = 10
 MAXSTEP = 50e-12
-WINDOW_START = 7e-9
+WINDOW_START = 11.5e-9
 EDGE_MARGIN = 2e-9
 CYCLES = 1
 LOCK_TOLERANCE = 150e-12
@@ -74,15 +74,22 @@ def mean_power(time, current, vdd, start, stop, period):
 
 
 def steady_clock(edges, start, stop, period, tolerance):
-    """Raise unless rising edges run through the window from start to stop with every interval within
-    tolerance (relative) of period; return their mean period."""
+    """Raise unless rising edges run through the window from start to stop, from the last edge before it
+    on, with every interval within tolerance (relative) of period; return their mean period.
+
+    The interval across the window's start is judged too, so a clock still in its start-up fails.
+    """
     edges = numpy.asarray(edges, dtype=float)
     period = measure._positive("period", period)
     inside = edges[(edges >= start) & (edges <= stop)]
     if inside.size < 2:
         raise ValueError(f"{inside.size} edges in the window, so the clock is not running")
-    if inside[0] - start > period * (1 + tolerance) or stop - inside[-1] > period * (1 + tolerance):
+    if stop - inside[-1] > period * (1 + tolerance):
         raise ValueError("the clock does not run through the whole window")
+    before = edges[edges < start]
+    if before.size == 0:
+        raise ValueError("the clock has no edge before the window, so its start has not passed")
+    inside = numpy.concatenate((before[-1:], inside))
     intervals = numpy.diff(inside)
     worst = intervals[numpy.argmax(numpy.abs(intervals / period - 1))]
     if abs(worst / period - 1) > tolerance:

@@ -86,10 +86,20 @@ def test_a_clock_that_stops_in_the_window_fails():
         power.steady_clock(edges, 2e-9, 42e-9, 2.5e-9, 0.01)
 
 
+def test_a_clock_still_starting_at_the_window_fails():
+    # a first period of 5 ns that spans the window's start, then 2.5 ns
+    edges = numpy.concatenate(([0.5e-9], numpy.arange(5.5e-9, 50e-9, 2.5e-9)))
+    with pytest.raises(ValueError, match="interval"):
+        power.steady_clock(edges, 4e-9, 44e-9, 2.5e-9, 0.1)
+    assert power.steady_clock(edges, 6e-9, 46e-9, 2.5e-9, 0.1) == pytest.approx(2.5e-9)
+    with pytest.raises(ValueError, match="start has not passed"):
+        power.steady_clock(edges, 0.2e-9, 40.2e-9, 2.5e-9, 0.1)
+
+
 def test_a_clock_at_half_speed_fails():
     edges = numpy.arange(0, 50e-9, 5e-9)
     with pytest.raises(ValueError, match="interval"):
-        power.steady_clock(edges, 0, 40e-9, 2.5e-9, 0.1)
+        power.steady_clock(edges, 1e-9, 41e-9, 2.5e-9, 0.1)
 
 
 def test_phase_errors_keep_their_sign():

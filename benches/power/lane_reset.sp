@@ -86,7 +86,8 @@ xlane vdd_lane 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph1
 
 .options method=trap klu
 
-* a short start from zero settles the lane's reset state, whose operating point alone is slow to find
+* Without the lane's reset state as nodesets the whole loop's operating point failed every stepping
+* method, so a short start from zero settles that state here.
 .control
 set num_threads=1
 set filetype=ascii
