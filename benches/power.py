@@ -10,7 +10,6 @@ from tick import measure, ring, spice  # noqa: E402
 
 TARGET_MHZ = 400
 REFERENCE_PERIOD = 40e-9
-DIVIDE = 16
 TAPS = 16
 DELTA = 1e-6 / TARGET_MHZ / TAPS
 FREQ = 12.25
@@ -23,6 +22,7 @@ REQUEST_AT = 1.2e-9
 LANE_STATE_STOP = 3e-9
 PROBE_CYCLES = 10
 MAXSTEP = 50e-12
+# the lane's first period after reset runs about 32 steps long, so the window opens after its second rise
 WINDOW_START = 11.5e-9
 EDGE_MARGIN = 2e-9
 CYCLES = 1
