@@ -145,13 +145,17 @@ def main():
 
     # window against the pump
     vctrl, up, down, tracking, vmid = sweep(corner)
-    low, high = pump.window(vctrl, up, down, tracking, vmid)
+    found = pump.window(vctrl, up, down, tracking, vmid)
     mismatch = pump.mismatch_pct(up, down)
     spice.figure("current_mismatch_pct", abs(pump.worst_over(vctrl, mismatch, bottom, top)))
     spice.figure("tracking_mv", abs(pump.worst_over(vctrl, tracking, bottom, top)) * 1e3)
-    spice.figure("window_low_v", low)
-    spice.figure("window_high_v", high)
-    spice.figure("window_ok", int(low <= bottom and top <= high))
+    if found is None:
+        spice.figure("window_ok", 0)
+    else:
+        low, high = found
+        spice.figure("window_low_v", low)
+        spice.figure("window_high_v", high)
+        spice.figure("window_ok", int(low <= bottom and top <= high))
 
     # dead zone at both window ends, where the charge line also gives the pump's gain
     offsets = numpy.array(OFFSETS_PS) * 1e-12

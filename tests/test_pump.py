@@ -63,10 +63,10 @@ def test_window_stops_at_a_gap():
     assert pump.window(vctrl, up, down, tracking, 0.6) == pytest.approx((0.33, 0.69))
 
 
-def test_window_fails_at_a_bad_centre():
+def test_window_none_at_a_bad_centre():
     vctrl, up, down, tracking = sweep()
-    with pytest.raises(ValueError, match="centre"):
-        pump.window(vctrl, up, down, tracking + 0.05, 0.6)
+    assert pump.window(vctrl, up, down, tracking + 0.05, 0.6) is None
+    assert pump.window(vctrl, up, 1.3 * down, tracking, 0.6) is None
 
 
 def test_window_fails_when_the_sweep_is_too_narrow():

@@ -26,7 +26,8 @@ def window(vctrl, up, down, tracking, centre, mismatch_limit_pct=10.0, tracking_
     """Lowest and highest vctrl of the unbroken range around centre where the currents match and the dump tracks.
 
     up and down are the pump's output currents, tracking the dump node minus vctrl, all sampled at vctrl.
-    Raises when centre itself fails or the range runs into either end of the sweep.
+    None when centre itself fails, because then the pump has no window; raises when the range runs into
+    either end of the sweep.
     """
     vctrl = _table("vctrl", vctrl)
     if numpy.any(numpy.diff(vctrl) <= 0):
@@ -42,8 +43,7 @@ def window(vctrl, up, down, tracking, centre, mismatch_limit_pct=10.0, tracking_
     good = (numpy.abs(mismatch) <= mismatch_limit_pct) & (numpy.abs(tracking) <= tracking_limit)
     middle = int(numpy.argmin(numpy.abs(vctrl - centre)))
     if not good[middle]:
-        raise ValueError(f"the pump fails at the centre ({mismatch[middle]:+.1f}% mismatch, "
-                         f"{tracking[middle] * 1e3:+.1f} mV tracking)")
+        return None
     low = middle
     while low > 0 and good[low - 1]:
         low -= 1
