@@ -33,11 +33,11 @@ VCTRL_STEP = 0.03
 
 # impulse sensitivity
 # kicks come in pairs of opposite charge at one phase, because each corner of the kick source restarts the
-# integration and moves the edges by up to a few picoseconds whatever the charge. Falling edges are fitted
+# integration and moves the edges by up to 0.3 ps whatever the charge. Falling edges are fitted
 # too, and the ring settles within 0.3 of a cycle, so a kick a cycle after the last still has a settled
 # edge between them at any duty cycle from 0.3 to 0.7. At 100 steps a cycle the edges scatter by 1 ps, as
 # much as a kick moves them, so the kick run keeps 200.
-# the sensitivity's lobes are under a tenth of a cycle wide: 12 pairs read its rms 17% (tt) and 30% (ss) below 16
+# 12 pairs read the sensitivity's rms 12% (tt) and 32% (ss) below 16, as its lobes are under a tenth of a cycle wide
 KICK_PAIRS = 16
 KICK_SPACING = 1
 KICK_CHARGE = 2e-15
