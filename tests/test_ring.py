@@ -229,3 +229,11 @@ def test_node_voltages_from_print_all():
 def test_node_voltages_no_point():
     with pytest.raises(spice.SimulationError):
         ring.node_voltages("Error: no such vector\nvring#branch = -7.1e-03")
+
+
+def test_preset_guess_scales_with_band_and_vctrl():
+    assert ring.preset_guess(None, 0, 0.6) == pytest.approx(ring.FIRST_GUESS_HZ)
+    assert ring.preset_guess((8, 0.6, 550e6), 8, 0.6) == pytest.approx(550e6)
+    assert ring.preset_guess((8, 0.6, 550e6), 4, 0.6) == pytest.approx(350e6)
+    assert ring.preset_guess((4, 0.6, 350e6), 8, 0.6) == pytest.approx(550e6)
+    assert ring.preset_guess((4, 0.6, 350e6), 4, 0.7) > 350e6 > ring.preset_guess((4, 0.6, 350e6), 4, 0.5)

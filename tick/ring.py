@@ -21,6 +21,7 @@ STEPS_PER_CYCLE = 50
 FIRST_GUESS_HZ = 135e6
 VCTRL_SHARE = 0.75
 BAND_STEP = 1.1
+BAND_OFFSET = 3
 GUESS_TOLERANCE = 0.15
 RETRIES = 3
 SAVED = "v(ph0) i(vring) i(vbias) i(vload)"
@@ -312,6 +313,18 @@ def nearest_band(frequencies, target):
     return min(sorted(frequencies), key=lambda band: (abs(frequencies[band] - target), band))
 
 
+def preset_guess(last, band, vctrl):
+    """Frequency guess in Hz for a band and vctrl from the last (band, vctrl, hz) measured, or None.
+
+    At a fixed vctrl the frequency runs close to proportional to the band number plus BAND_OFFSET, and
+    VCTRL_SHARE of it to vctrl; with nothing measured, band 0 is taken at FIRST_GUESS_HZ.
+    """
+    if last is None:
+        return FIRST_GUESS_HZ * (band + BAND_OFFSET) / BAND_OFFSET
+    last_band, last_vctrl, hz = last
+    return hz * (band + BAND_OFFSET) / (last_band + BAND_OFFSET) * (1 + VCTRL_SHARE * (vctrl / last_vctrl - 1))
+
+
 def preset(corner, folder, target_mhz=400):
     """Band nearest target_mhz at vmid, and the vctrl that gives target_mhz in that band, as (band, vctrl).
 
@@ -324,9 +337,9 @@ def preset(corner, folder, target_mhz=400):
     runs = []
 
     def at(band, vctrl):
-        guess = runs[-1] if runs else FIRST_GUESS_HZ
+        guess = preset_guess(runs[-1] if runs else None, band, vctrl)
         result = run_points(corner, folder, [(band, vctrl, guess)], tag=f"preset{len(runs)}")[0]
-        runs.append(result["hz"])
+        runs.append((band, vctrl, result["hz"]))
         return result["hz"] / 1e6
 
     # binary search at vmid
