@@ -8,11 +8,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from tick import model, ring, spice  # noqa: E402
 
-TARGET_MHZ = 400
+TARGET_HZ = 400e6
 END_TEMPERATURES = (-40.0, 125.0)
-BANDS = range(16)
 COARSE_POINTS = 3
 FINE_POINTS = 7
+SEARCH_GUARD = 0.02
+FIRST_GUESS_HZ = 175e6
+VCTRL_SHARE = 0.5
 PUMP_MARGIN = 0.2
 RAMP_MS = 10
 LANE_STEP = 1 / 16
@@ -20,44 +22,77 @@ LANE_LAST = 15.999
 LANE_EDGES = 64
 
 
-def tuning(corner, folder):
-    """Tuning rows (temperature, band, vctrl, Hz): three points a band across the window at the corner's and
-    both end temperatures, and seven on every band that reaches TARGET_MHZ in the window at any of them."""
+class Tuning:
+    """Ring frequencies measured at this corner, by (temperature, band), with the corner's own
+    temperature on its header and ngspice's temp option for the others."""
+
+    def __init__(self, corner, folder, vctrls, centre):
+        self.corner, self.folder, self.vctrls, self.centre = corner, folder, vctrls, centre
+        self.points = {}
+        self.runs = 0
+
+    def measure(self, temperature, wanted):
+        """Run every (band, vctrl) of wanted not yet measured at temperature, in one deck."""
+        known = {key: tuple(zip(*sorted(values.items()))) for key, values in self.points.items()}
+        points = [(band, vctrl, model.frequency_guess(known, temperature, band, vctrl, self.centre,
+                                                      FIRST_GUESS_HZ, VCTRL_SHARE))
+                  for band, vctrl in wanted if vctrl not in self.points.get((temperature, band), {})]
+        if not points:
+            return
+        override = None if temperature == self.corner.temp else temperature
+        self.runs += 1
+        results = ring.run_points(self.corner, self.folder / f"{temperature:g}", points, override,
+                                  tag=f"run{self.runs}")
+        for result in results:
+            self.points.setdefault((temperature, result["band"]), {})[result["vctrl"]] = result["hz"]
+
+    def search(self, temperature, vmid):
+        """Bands the search can end on at temperature, measuring three points on each band it counts."""
+        def frequencies(bands):
+            self.measure(temperature, [(band, vctrl) for band in bands for vctrl in self.vctrls])
+            return {band: self.at(temperature, band, vmid) for band in bands}
+
+        return model.search_bands(frequencies, TARGET_HZ, SEARCH_GUARD)
+
+    def at(self, temperature, band, vctrl):
+        vctrls, hertz = zip(*sorted(self.points[temperature, band].items()))
+        return float(numpy.interp(vctrl, vctrls, hertz))
+
+    def rows(self):
+        return [(temperature, band, vctrl, hz) for (temperature, band), values in sorted(self.points.items())
+                for vctrl, hz in sorted(values.items())]
+
+
+def tuning(corner, folder, vmid):
+    """Tuning rows (temperature, band, vctrl, Hz) and the bands the search can end on at the corner's
+    temperature.
+
+    Only what the model's runs read is measured. At the corner's and both end temperatures the bands
+    that the search counts get three points across the window, followed trial by trial. The bands it can
+    end on at any of them get three points at every temperature, because a ramp carries its band across
+    the range, and those at the corner's temperature get seven, where lock and the loop figures are taken.
+    """
     low, high = ring.window(corner)
     fine = numpy.linspace(low, high, FINE_POINTS)
     coarse = fine[::(FINE_POINTS - 1) // (COARSE_POINTS - 1)]
-    temperatures = sorted({float(corner.temp), *END_TEMPERATURES})
+    table = Tuning(corner, folder, coarse, (low + high) / 2)
+    temperatures = [float(corner.temp)] + [value for value in END_TEMPERATURES if value != corner.temp]
 
-    # the corner's own temperature runs on its header; ngspice's temp option sets the others
-    def override(temperature):
-        return None if temperature == corner.temp else temperature
-
-    tables = {}
+    ends = {temperature: table.search(temperature, vmid) for temperature in temperatures}
+    locking = sorted({band for bands in ends.values() for band in bands})
     for temperature in temperatures:
-        tables[temperature] = ring.tuning(corner, folder / f"coarse_{temperature:g}", BANDS, coarse,
-                                          override(temperature))
-    lockable = sorted({band for table in tables.values() for band in BANDS
-                       if table[band, 0] <= TARGET_MHZ <= table[band, -1]})
-    if not lockable:
-        raise spice.SimulationError(f"no band reaches {TARGET_MHZ} MHz inside the window at any temperature")
-
-    rows = []
-    for temperature in temperatures:
-        table = tables[temperature]
-        extra = [(band, vctrl, numpy.interp(vctrl, coarse, table[band]) * 1e6)
-                 for band in lockable for vctrl in fine if not numpy.any(numpy.isclose(vctrl, coarse))]
-        results = ring.run_points(corner, folder / f"fine_{temperature:g}", extra, override(temperature), tag="fine")
-        rows += [(temperature, band, vctrl, table[band, k] * 1e6) for band in BANDS for k, vctrl in enumerate(coarse)]
-        rows += [(temperature, result["band"], result["vctrl"], result["hz"]) for result in results]
-    return rows, lockable
+        vctrls = fine if temperature == corner.temp else coarse
+        table.measure(temperature, [(band, vctrl) for band in locking for vctrl in coarse]
+                      + [(band, vctrl) for band in ends[temperature] for vctrl in vctrls])
+    return table.rows(), ends[float(corner.temp)]
 
 
 def blocks(corner):
     """Every figure of the parameter file, from runs made here at this corner."""
     folder = corner.folder
     low, high = ring.window(corner)
-    rows, _ = tuning(corner, folder / "tuning")
     currents, vmid = model.pump_table(corner, folder / "pump", low - PUMP_MARGIN, high + PUMP_MARGIN)
+    rows, lock_bands = tuning(corner, folder / "tuning", vmid)
     resistance, c1, c2 = model.filter_values(corner, folder / "filter", vmid)
     pulse, reset_delay = model.pfd_figures(corner, folder / "pfd", vmid)
     divider_delay = model.divider_delay(corner, folder / "divider")
@@ -65,7 +100,7 @@ def blocks(corner):
     return {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
             "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
             "divider_delay": divider_delay, "lane_select_delay": select, "lane_interlock_delay": interlock,
-            "pump": currents, "tuning": rows}
+            "pump": currents, "tuning": rows}, lock_bands
 
 
 def lane_freqs():
@@ -77,9 +112,11 @@ def main():
     corner = spice.Corner()
     cpu_before = spice.children_cpu_seconds()
 
-    parameters = blocks(corner)
+    parameters, lock_bands = blocks(corner)
     path = corner.folder / "parameters.txt"
     parameters = model.write(path, parameters, [f"written by the model bench at {corner.name} from its own runs"])
+    spice.figure("tuning_points", len(parameters["tuning"]))
+    spice.figure("block_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
     binary = model.build(corner.folder / "build")
     folder = corner.folder / "runs"
     folder.mkdir(exist_ok=True)
@@ -93,6 +130,9 @@ def main():
     spice.figure("model_band", locked["band"])
     spice.figure("model_vctrl_final", locked["vctrl_final"])
     if locked["locked"] == 1 and locked["cal_fail"] == 0:
+        if int(locked["band"]) not in lock_bands:
+            raise ValueError(f"the model locked in band {locked['band']:g}, which has no seven-point tuning, "
+                             f"while the search was expected to end on band {lock_bands}")
         spice.figure("lock_time_us", locked["lock_time_us"])
         fc, margin = model.loop_figures(parameters, int(locked["band"]), locked["vctrl_final"])
         spice.figure("fc_mhz", fc / 1e6)

@@ -1,9 +1,14 @@
 #!/usr/bin/env bash
-# usage: model/build.sh OUT_DIR
-# builds OUT_DIR/pll_model (the loop around rtl/pll_ctrl) and OUT_DIR/accumulator_test
+# usage: model/build.sh OUT_DIR [TARGET]
+# builds OUT_DIR/pll_model (the loop around rtl/pll_ctrl) and OUT_DIR/accumulator_test, or only TARGET
 set -euo pipefail
 
-out=${1:?usage: model/build.sh OUT_DIR}
+out=${1:?usage: model/build.sh OUT_DIR [pll_model|accumulator_test]}
+target=${2:-all}
+case $target in
+    all|pll_model|accumulator_test) ;;
+    *) echo "model/build.sh: unknown target $target" >&2; exit 1 ;;
+esac
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
@@ -19,11 +24,15 @@ fi
 
 # --no-sched-zero-delay: every delay in the model is positive at run time (the parameter file's
 # checks refuse a zero or negative one), so Verilator need not schedule for #0
-flags=(--binary --timing -Wall --no-sched-zero-delay --build-jobs 2 -O2 -Wno-BLKSEQ -Wno-SYNCASYNCNET)
+flags=(--binary --timing -Wall --no-sched-zero-delay --build-jobs 1 -O2 -Wno-BLKSEQ -Wno-SYNCASYNCNET)
 
-verilator "${flags[@]}" --Mdir "$out/pll_model.obj" --top-module pll_model -o "$out/pll_model" \
-    "${packages[@]}" "${blocks[@]}" "${logic[@]}" "$root/model/pll_model.sv"
+if [ "$target" != accumulator_test ]; then
+    verilator "${flags[@]}" --Mdir "$out/pll_model.obj" --top-module pll_model -o "$out/pll_model" \
+        "${packages[@]}" "${blocks[@]}" "${logic[@]}" "$root/model/pll_model.sv"
+fi
 
-verilator "${flags[@]}" --Mdir "$out/accumulator_test.obj" --top-module accumulator_test \
-    -o "$out/accumulator_test" \
-    "${packages[@]}" "${blocks[@]}" "$root/model/accumulator_test.sv"
+if [ "$target" != pll_model ]; then
+    verilator "${flags[@]}" --Mdir "$out/accumulator_test.obj" --top-module accumulator_test \
+        -o "$out/accumulator_test" \
+        "${packages[@]}" "${blocks[@]}" "$root/model/accumulator_test.sv"
+fi

@@ -238,7 +238,7 @@ package model_params;
 
     for (int k = 0; k < temperatures; k++)
       for (int band = 0; band < BANDS; band++) begin
-        if (tuning_points[k][band] < 3)
+        if (tuning_points[k][band] != 0 && tuning_points[k][band] < 3)
           refuse($sformatf("band %0d has %0d tuning points at %g C, at least 3 needed",
                            band, tuning_points[k][band], tuning_temperature[k]));
         for (int p = 0; p < tuning_points[k][band]; p++)
@@ -266,6 +266,9 @@ package model_params;
   function automatic void band_frequency(int slot, int band, real vctrl, output real frequency, output real gain);
     int count = tuning_points[slot][band];
     int k = 0;
+    if (count == 0)
+      refuse($sformatf("band %0d queried at %g C, where the table has no point of it", band,
+                       tuning_temperature[slot]));
     check_range(tuning_vctrl[slot][band][0], tuning_vctrl[slot][band][1], tuning_vctrl[slot][band][count - 2],
                 tuning_vctrl[slot][band][count - 1], vctrl, band);
     while (k < count - 2 && vctrl > tuning_vctrl[slot][band][k + 1]) k++;
@@ -298,11 +301,19 @@ package model_params;
       while (below < temperatures - 2 && at_temperature > sorted_temperature(below + 1)) below++;
       low = order[below];
       high = order[below + 1];
-      band_frequency(low, band, vctrl, f_low, k_low);
-      band_frequency(high, band, vctrl, f_high, k_high);
       weight = (at_temperature - tuning_temperature[low]) / (tuning_temperature[high] - tuning_temperature[low]);
-      frequency = f_low + weight * (f_high - f_low);
-      gain = k_low + weight * (k_high - k_low);
+
+      // a band need not be tabulated at every temperature, so a slot that takes no weight is not read
+      if (weight == 0.0) begin
+        band_frequency(low, band, vctrl, frequency, gain);
+      end else if (weight == 1.0) begin
+        band_frequency(high, band, vctrl, frequency, gain);
+      end else begin
+        band_frequency(low, band, vctrl, f_low, k_low);
+        band_frequency(high, band, vctrl, f_high, k_high);
+        frequency = f_low + weight * (f_high - f_low);
+        gain = k_low + weight * (k_high - k_low);
+      end
     end
     if (frequency < 0) begin
       frequency = 0;

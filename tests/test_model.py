@@ -223,3 +223,106 @@ def test_lane_misplaced_counts_a_moved_edge(tmp_path):
 
 def test_lane_misplaced_catches_the_wrong_word(tmp_path):
     assert model.lane_misplaced(lane_file(tmp_path / "lane.txt", 12.25), 12.3125, 0) > 5
+
+
+# band search and guesses
+
+def counted(frequencies):
+    calls = []
+
+    def measure(bands):
+        calls.append(list(bands))
+        return {band: frequencies[band] for band in bands}
+    return measure, calls
+
+
+def test_search_follows_the_sequencer():
+    # trials 8 (fast), 4 (slow), 6 (fast), 5 (fast), then the neighbour 4
+    frequencies = {band: 295e6 + 22e6 * band for band in range(16)}
+    measure, calls = counted(frequencies)
+    assert model.search_bands(measure, 400e6, 0.0) == [5]
+    assert calls == [[8], [4], [6], [5]]
+    frequencies[4] = 398e6
+    frequencies[5] = 412e6
+    measure, calls = counted(frequencies)
+    assert model.search_bands(measure, 400e6, 0.0) == [4]
+    assert calls == [[8], [4], [6], [5]]
+
+
+def test_search_ends_on_the_nearer_band_either_way():
+    slow = {band: 200e6 + 20e6 * band for band in range(16)}
+    assert model.search_bands(counted(slow)[0], 400e6, 0.0) == [10]
+    fast = {band: 600e6 - 20e6 * (15 - band) for band in range(16)}
+    assert model.search_bands(counted(fast)[0], 400e6, 0.0) == [5]
+
+
+def test_search_follows_a_count_near_the_target_both_ways():
+    frequencies = {band: 240e6 + 40e6 * band for band in range(16)}
+    frequencies[4] = 401e6
+    measure, calls = counted(frequencies)
+    ends = model.search_bands(measure, 400e6, 0.02)
+    assert calls[:2] == [[8], [4]]
+    assert calls[2] == [2, 6]
+    assert 4 in ends and all(abs(frequencies[band] / 400e6 - 1) < 0.15 for band in ends)
+
+
+def test_search_at_the_ends_of_the_bands():
+    assert model.search_bands(counted({band: 500e6 + band for band in range(16)})[0], 400e6, 0.0) == [0]
+    assert model.search_bands(counted({band: 100e6 + band for band in range(16)})[0], 400e6, 0.0) == [15]
+
+
+def test_search_needs_every_band_it_counts():
+    with pytest.raises(ValueError, match="no frequency given for band 8"):
+        model.search_bands(lambda bands: {}, 400e6, 0.0)
+    with pytest.raises(ValueError, match="band 8 does not run"):
+        model.search_bands(lambda bands: {band: 0.0 for band in bands}, 400e6, 0.0)
+
+
+def test_guess_takes_the_band_at_another_temperature():
+    known = {(25.0, 6): ((0.35, 0.6, 0.85), (300e6, 400e6, 500e6)), (125.0, 6): ((0.35, 0.6, 0.85), (1, 2, 3))}
+    assert model.frequency_guess(known, -40.0, 6, 0.6, 0.6, 1e8, 0.75) == pytest.approx(400e6)
+    assert model.frequency_guess(known, 100.0, 6, 0.35, 0.6, 1e8, 0.75) == pytest.approx(1)
+
+
+def test_guess_scales_from_the_nearest_bands():
+    known = {(25.0, 8): ((0.35, 0.6, 0.85), (360e6, 480e6, 600e6))}
+    assert model.frequency_guess(known, 25.0, 4, 0.6, 0.6, 1e8, 0.75) == pytest.approx(320e6)
+    assert model.frequency_guess(known, 25.0, 4, 0.85, 0.6, 1e8, 0.75) == pytest.approx(400e6)
+    known[25.0, 4] = ((0.35, 0.6, 0.85), (240e6, 320e6, 400e6))
+    assert model.frequency_guess(known, 25.0, 6, 0.6, 0.6, 1e8, 0.75) == pytest.approx(400e6)
+    assert model.frequency_guess({}, 25.0, 0, 0.6, 0.6, 1e8, 0.75) == pytest.approx(1e8)
+    assert model.frequency_guess({}, 25.0, 4, 0.3, 0.6, 1e8, 0.75) == pytest.approx(2e8 * 0.625)
+
+
+def test_band_missing_at_one_temperature_is_kept(tmp_path):
+    rows = [row for row in tuning_rows() if not (row[1] == 3 and row[0] == 125)]
+    written = model.write(tmp_path / "parameters.txt", parameters(tuning=rows))
+    assert written["tuning"].shape == ((3 * 16 - 1) * 7, 4)
+    with pytest.raises(ValueError, match="no tuning of band 3 at 125 C"):
+        model.frequency_at(written, 125, 3, 0.6)
+
+
+# partial tables in the model itself
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("model"))
+
+
+def partial_table(path, missing):
+    rows = [row for row in tuning_rows() if (row[0], row[1]) not in missing]
+    model.write(path, parameters(tuning=rows))
+    return path
+
+
+def test_model_locks_with_unread_bands_left_out(binary, tmp_path):
+    # at 25 C the search counts bands 8, 4, 6 and 7 and keeps 7
+    path = partial_table(tmp_path / "partial.txt", {(25, 3), (25, 5), (-40, 8), (125, 8)})
+    locked = model.run(binary, path, "lock", tmp_path)
+    assert locked["locked"] == 1 and locked["band"] == 7
+
+
+def test_model_refuses_a_searched_band_left_out(binary, tmp_path):
+    path = partial_table(tmp_path / "partial.txt", {(25, 6)})
+    with pytest.raises(ValueError, match="band 6 queried at 25 C"):
+        model.run(binary, path, "lock", tmp_path)

@@ -22,7 +22,8 @@ MINIMUM_POINTS = 3
 
 class Parameters(dict):
     """Parsed parameter file: scalars by key, window as (bottom, top), pump as rows of (vctrl, up, down) and
-    tuning as rows of (temperature, band, vctrl, frequency), each sorted."""
+    tuning as rows of (temperature, band, vctrl, frequency), each sorted. A band may be missing at a
+    temperature, and the model refuses a query of it there."""
 
 
 def _number(key, word):
@@ -69,14 +70,13 @@ def check(parameters):
     if numpy.any(bands != numpy.round(bands)) or numpy.any(bands < 0) or numpy.any(bands > 15):
         raise ValueError("a tuning band is not 0 to 15")
     tuning = tuning[numpy.lexsort((tuning[:, 2], tuning[:, 1], tuning[:, 0]))]
-    for temperature in numpy.unique(tuning[:, 0]):
-        for band in numpy.unique(tuning[:, 1]):
-            rows = tuning[(tuning[:, 0] == temperature) & (tuning[:, 1] == band)]
-            if rows.shape[0] < MINIMUM_POINTS:
-                raise ValueError(f"band {band:g} has {rows.shape[0]} tuning points at {temperature:g} C, "
-                                 f"at least {MINIMUM_POINTS} needed")
-            if numpy.any(numpy.diff(rows[:, 2]) <= 0):
-                raise ValueError(f"band {band:g} repeats a vctrl at {temperature:g} C")
+    for temperature, band in numpy.unique(tuning[:, :2], axis=0):
+        rows = tuning[(tuning[:, 0] == temperature) & (tuning[:, 1] == band)]
+        if rows.shape[0] < MINIMUM_POINTS:
+            raise ValueError(f"band {band:g} has {rows.shape[0]} tuning points at {temperature:g} C, "
+                             f"at least {MINIMUM_POINTS} needed")
+        if numpy.any(numpy.diff(rows[:, 2]) <= 0):
+            raise ValueError(f"band {band:g} repeats a vctrl at {temperature:g} C")
     checked["tuning"] = tuning
     return checked
 
@@ -173,6 +173,87 @@ def loop_figures(parameters, band, vctrl, temperature=None):
         raise ValueError(f"band {band} does not speed up with vctrl at {vctrl:g} V")
     return loop.crossover(pump_current_at(parameters, vctrl), parameters["resistor"], parameters["c1"],
                           parameters["c2"], kvco, DIVIDE, REFERENCE)
+
+
+# band search as pll_ctrl runs it: four binary trials from band 8, then the fourth trial's neighbour
+
+SEARCH_START = 8
+SEARCH_TRIALS = 4
+TOP_BAND = 15
+
+
+def _outcomes(frequency, target, guard):
+    """Whether a count reads fast, both ways when the frequency lies within guard of the target."""
+    if abs(frequency / target - 1) <= guard:
+        return (False, True)
+    return (frequency > target,)
+
+
+def search_bands(frequencies, target, guard):
+    """Bands the search can end on, searching the bands that frequencies(bands) measures.
+
+    frequencies takes a sorted list of bands and returns their frequencies at vmid by band; it is called
+    once a trial, with every band that trial can count. A count within guard of the target, or a choice
+    between two bands whose distances from the target differ by less than guard of it, is followed both
+    ways, because the sequencer's counts are quantised and the model's table is interpolated.
+    """
+    if not 0 <= guard < 1 or not target > 0:
+        raise ValueError("target must be above zero and guard from 0 to below 1")
+    known = {}
+    states = {(SEARCH_START, None)}
+    for trial in range(SEARCH_TRIALS + 1):
+        bands = sorted({band for band, _ in states} - known.keys())
+        if bands:
+            measured = frequencies(bands)
+            missing = [band for band in bands if band not in measured]
+            if missing:
+                raise ValueError(f"no frequency given for band {missing[0]}")
+            known.update({band: float(measured[band]) for band in bands})
+        following = set()
+        for band, fourth in states:
+            frequency = known[band]
+            if not frequency > 0:
+                raise ValueError(f"band {band} does not run")
+            if trial < SEARCH_TRIALS - 1:
+                bit = SEARCH_START >> trial
+                following |= {((band & ~bit if fast else band) | bit >> 1, None)
+                              for fast in _outcomes(frequency, target, guard)}
+            elif trial == SEARCH_TRIALS - 1:
+                following |= {(band - 1 if fast else min(band + 1, TOP_BAND), band)
+                              for fast in _outcomes(frequency, target, guard)}
+            else:
+                distances = {fourth: abs(known[fourth] - target), band: abs(frequency - target)}
+                nearest = min(distances.values())
+                following |= {end for end, distance in distances.items() if distance - nearest <= guard * target}
+        states = following
+    return sorted(states)
+
+
+def frequency_guess(known, temperature, band, vctrl, centre, first_hz, vctrl_share):
+    """Guess of a ring frequency (Hz) before it is measured, from known[(temperature, band)] = (vctrls, Hz).
+
+    The same band at the nearest other temperature is taken as it is. Otherwise the frequency at the
+    window centre follows band + 4, which a binary-weighted band current on a fixed share gives, fitted
+    to the nearest measured bands, and the shape across the window is that of the nearest measured band;
+    with nothing measured, band 0 runs at first_hz and vctrl_share of the frequency follows vctrl.
+    """
+    others = sorted((abs(other - temperature), other) for other, measured_band in known
+                    if measured_band == band and other != temperature)
+    if others:
+        vctrls, hertz = known[others[0][1], band]
+        return float(numpy.interp(vctrl, vctrls, hertz))
+    near = [key for key in known if key[0] == temperature] or list(known)
+    if not near:
+        return first_hz * (band + 4) / 4 * (1 + vctrl_share * (vctrl / centre - 1))
+    near.sort(key=lambda key: (abs(key[0] - temperature), abs(key[1] - band), key[1]))
+    at_centre = {key[1]: float(numpy.interp(centre, *known[key])) for key in near if key[0] == near[0][0]}
+    bands = sorted(at_centre, key=lambda other: (abs(other - band), other))[:2]
+    hz = at_centre[bands[0]] * (band + 4) / (bands[0] + 4)
+    if len(bands) == 2 and (at_centre[bands[1]] - at_centre[bands[0]]) * (bands[1] - bands[0]) > 0:
+        slope = (at_centre[bands[1]] - at_centre[bands[0]]) / (bands[1] - bands[0])
+        hz = max(at_centre[bands[0]] + slope * (band - bands[0]), hz / 2)
+    vctrls, hertz = known[near[0][0], bands[0]]
+    return float(hz * numpy.interp(vctrl, vctrls, hertz) / numpy.interp(centre, vctrls, hertz))
 
 
 def error_pct(model_errors, transistor_errors):
@@ -412,7 +493,7 @@ LANE_DELTA = 156.25e-12
 LANE_TAPS_AT = 1e-9
 LANE_POWER_AT = 0.5e-9
 LANE_REQUEST_AT = 3e-9
-LANE_EDGES = 8
+LANE_EDGES = 3
 LANE_MAXSTEP = 50e-12
 LANE_SETTLE_BAND = 0.1
 TAPS = 16
@@ -531,15 +612,16 @@ MODEL = spice.ROOT / "model"
 
 
 def build(folder, minutes=20):
-    """Build the model binary from model/ and rtl/ into folder with model/build.sh; return its path."""
+    """Build the model binary (not the accumulator test) from model/ and rtl/ into folder with model/build.sh;
+    return its path."""
     script = MODEL / "build.sh"
     if not script.is_file():
         raise ValueError(f"{script} is missing, so the model can't be built")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        done = subprocess.run(["bash", str(script), str(folder)], cwd=spice.ROOT, capture_output=True, text=True,
-                              timeout=60 * minutes)
+        done = subprocess.run(["bash", str(script), str(folder), "pll_model"], cwd=spice.ROOT, capture_output=True,
+                              text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise ValueError(f"the model build ran past {minutes} min") from None
     (folder / "build.log").write_text(done.stdout + done.stderr)

@@ -25,7 +25,6 @@ cdiv2 div2 0 12f  $ estimated wire load, 100 um from the divider to the counter 
 .control
 set num_threads=1
 option method=trap
-option reltol=1e-4
 tran {{step}} {{stop}} 0 {{max_step}}
 wrdata divider.txt v(ph0) v(fb) v(rst_b)
 .endc
