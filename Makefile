@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model jitter pump phase_steps clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model model-build jitter pump phase_steps clean lint synth logic-unit reset-test
 
 all: test
 
@@ -47,7 +47,7 @@ logic-unit:
 reset-test:
 	rtl/reset_test.sh build/logic/reset
 
-model:
+model-build:
 	model/build.sh build/model
 
 pump: $(PACKAGES)

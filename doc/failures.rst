@@ -194,3 +194,12 @@ Ring operating point at -40 C (not mended)
 
 Benches stopped by their time limits
    In the same run the ring bench at ff_1v26_m40c and the jitter bench at every corner ran past their limits of 30 and 15 minutes, because the redesigned ring is larger and eight benches shared the machine. The limits now allow for a loaded machine.
+
+Model bench run time
+--------------------
+
+Ring tables at three temperatures
+   The model bench measured every band at three points at the corner's temperature and at both ends of the range, and seven points on every band that reached 400 MHz at any of them, which took most of about 45 CPU minutes a corner. Its runs read far less: the band search counts five bands at vmid, the lock and lane cases run in the band it keeps, and a ramp carries the band kept at its start across the range. The bench now follows the search trial by trial at each temperature on the bands it counts (three points each), measures the bands it can end on at every temperature, and adds seven points only on the band kept at the corner's temperature. A count within 2% of the target, or a choice between two bands closer than that, is followed both ways, and the model refuses a query of a band the table lacks. The bench read 28 points at ss_1v14_125c and 46 at tt_1v20_25c.
+
+Lane released too soon after power-up
+   The lane run of the model bench was shortened by moving the reset request from 3 to 2 ns, which released the lane 1.8 ns after the taps started from the all-zero state. At ss_1v14_125c its second edge then came a whole ring cycle late (rise at 4.53 ns, fall at 6.98 ns instead of about 5.7 ns) and the bench stopped on too few edges. With the request at 3 ns the edges come 1.17 ns apart from the first one, so the request stays there, and the run now ends after three edges of FREQ 7.5 instead of eight. Its select and interlock delays at ss_1v14_125c were the same to 1 ps as with eight edges (1.231 and 0.670 ns), and the run ends at 11.5 ns instead of 17.4 ns (4.5 CPU minutes with eight edges).
