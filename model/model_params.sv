@@ -255,22 +255,20 @@ package model_params;
       refuse("divider and lane delays must be positive");
   endfunction
 
-  // a query more than one end step outside a sorted list is refused (band -1 is the pump table)
-  function automatic void check_range(real first, real second, real before_last, real last, real at, int band);
-    if (at < first - (second - first) || at > last + (last - before_last))
-      refuse($sformatf("%s queried at %g V, more than one step outside %g to %g V",
-                       band < 0 ? "the pump table" : $sformatf("band %0d", band), at, first, last));
-  endfunction
-
   // linear interpolation in one band at one temperature, with its slope
+  // beyond its end points a band holds its end frequency, because the ring is measured only across the control
+  // window, so a loop that needs more runs out of range there rather than on an extrapolated gain
   function automatic void band_frequency(int slot, int band, real vctrl, output real frequency, output real gain);
     int count = tuning_points[slot][band];
     int k = 0;
     if (count == 0)
       refuse($sformatf("band %0d queried at %g C, where the table has no point of it", band,
                        tuning_temperature[slot]));
-    check_range(tuning_vctrl[slot][band][0], tuning_vctrl[slot][band][1], tuning_vctrl[slot][band][count - 2],
-                tuning_vctrl[slot][band][count - 1], vctrl, band);
+    if (vctrl <= tuning_vctrl[slot][band][0] || vctrl >= tuning_vctrl[slot][band][count - 1]) begin
+      frequency = tuning_frequency[slot][band][vctrl <= tuning_vctrl[slot][band][0] ? 0 : count - 1];
+      gain = 0.0;
+      return;
+    end
     while (k < count - 2 && vctrl > tuning_vctrl[slot][band][k + 1]) k++;
     gain = (tuning_frequency[slot][band][k + 1] - tuning_frequency[slot][band][k]) /
            (tuning_vctrl[slot][band][k + 1] - tuning_vctrl[slot][band][k]);
@@ -321,14 +319,14 @@ package model_params;
     end
   endfunction
 
-  // pump up and down currents at vctrl
+  // pump up and down currents at vctrl, held at the table's end values beyond it
   function automatic void pump(real vctrl, output real up, output real down);
     int k = 0;
     real weight;
-    check_range(pump_vctrl[0], pump_vctrl[1], pump_vctrl[pump_points - 2], pump_vctrl[pump_points - 1], vctrl,
-                -1);
-    while (k < pump_points - 2 && vctrl > pump_vctrl[k + 1]) k++;
-    weight = (vctrl - pump_vctrl[k]) / (pump_vctrl[k + 1] - pump_vctrl[k]);
+    real at = vctrl < pump_vctrl[0] ? pump_vctrl[0] : vctrl > pump_vctrl[pump_points - 1] ?
+              pump_vctrl[pump_points - 1] : vctrl;
+    while (k < pump_points - 2 && at > pump_vctrl[k + 1]) k++;
+    weight = (at - pump_vctrl[k]) / (pump_vctrl[k + 1] - pump_vctrl[k]);
     up = pump_up[k] + weight * (pump_up[k + 1] - pump_up[k]);
     down = pump_down[k] + weight * (pump_down[k + 1] - pump_down[k]);
     if (up < 0.0) up = 0.0;

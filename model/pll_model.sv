@@ -263,6 +263,9 @@ module pll_model;
     $display("vctrl_final = %.5f", vctrl_now());
   endtask
 
+  bit ramping;
+  localparam real RAMP_STOP = 200e-9;
+
   // lock at one end of the table's temperatures and ramp to the other
   task automatic case_ramp(bit rising);
     real low = model_params::sorted_temperature(0);
@@ -278,17 +281,32 @@ module pll_model;
     if (!success) $fatal(1, "the loop did not lock at %g C, so the ramp can't start", from);
     wait_for(2e-6);
     observe();
+    ramping = 1'b1;
     for (int k = 1; k <= steps; k++) begin
       wait_for(duration / steps);
       temperature = from + (to - from) * real'(k) / real'(steps);
     end
     wait_for(2e-6);
+    ramp_figures();
+  endtask
+
+  task automatic ramp_figures();
     $display("band_changes = %0d", band_changes);
     $display("lol_flags = %0d", lol_flags);
     $display("cycle_slips = %0d", cycle_slips);
     $display("vctrl_min = %.5f", vctrl_min);
     $display("vctrl_max = %.5f", vctrl_max);
   endtask
+
+  // a ramp ends RAMP_STOP after its first loss of lock, once the new search has moved to band 8, because the
+  // search then runs at the ramp's temperature, where the bench's table need not hold every band
+  always @(posedge lol)
+    if (ramping) begin
+      #(RAMP_STOP);
+      $display("lost_lock_at_c = %.2f", temperature);
+      ramp_figures();
+      $finish;
+    end
 
   // closed loop from a given band, plate, vctrl and first phase error, with the logic bypassed
   real    step_reference[$];

@@ -326,3 +326,22 @@ def test_model_refuses_a_searched_band_left_out(binary, tmp_path):
     path = partial_table(tmp_path / "partial.txt", {(25, 6)})
     with pytest.raises(ValueError, match="band 6 queried at 25 C"):
         model.run(binary, path, "lock", tmp_path)
+
+
+def test_ramp_holds_lock_without_drift(binary, tmp_path):
+    path = partial_table(tmp_path / "steady.txt", set())
+    ramp = model.run(binary, path, "ramp_up", tmp_path, [("ramp_ms", 1)])
+    assert (ramp["band_changes"], ramp["lol_flags"], ramp["cycle_slips"]) == (0, 0, 0)
+    assert "lost_lock_at_c" not in ramp
+
+
+def test_ramp_past_the_band_loses_lock_and_stops(binary, tmp_path):
+    # the ring runs 25% faster at 125 C and 16% slower at -40 C than at 25 C, more than a band tunes
+    rows = [(temperature, band, vctrl, hz * (1 + 0.0025 * (temperature - 25)))
+            for temperature, band, vctrl, hz in tuning_rows()]
+    path = tmp_path / "drifting.txt"
+    model.write(path, parameters(tuning=rows))
+    for case in ("ramp_up", "ramp_down"):
+        ramp = model.run(binary, path, case, tmp_path, [("ramp_ms", 1)])
+        assert ramp["lol_flags"] == 1 and ramp["band_changes"] >= 1
+        assert -40 < ramp["lost_lock_at_c"] < 125
