@@ -203,3 +203,6 @@ Ring tables at three temperatures
 
 Lane released too soon after power-up
    The lane run of the model bench was shortened by moving the reset request from 3 to 2 ns, which released the lane 1.8 ns after the taps started from the all-zero state. At ss_1v14_125c its second edge then came a whole ring cycle late (rise at 4.53 ns, fall at 6.98 ns instead of about 5.7 ns) and the bench stopped on too few edges. With the request at 3 ns the edges come 1.17 ns apart from the first one, so the request stays there, and the run now ends after three edges of FREQ 7.5 instead of eight. Its select and interlock delays at ss_1v14_125c were the same to 1 ps as with eight edges (1.231 and 0.670 ns), and the run ends at 11.5 ns instead of 17.4 ns (4.5 CPU minutes with eight edges).
+
+Ramp held on an extrapolated ring
+   With the bias block's constant-gm share planted 36 times too large, the ring's drift from −40 to 125 °C at ss_1v14_125c grew from 5.7% to 15.5% (band 5 at vmid) and the band kept at one end could not reach 400 MHz inside the control window at the other. The model's ramps still held lock, with vctrl from 0.285 to 0.910 V against the window's 0.35 to 0.84 V, because the model extended every band and the pump by one table step beyond the measured points. A band now holds its end frequency beyond them, so such a ramp loses lock (at 100.8 °C rising and −13.9 °C falling). The search that the sequencer then starts runs at the ramp's temperature, where the bench measures only the bands that its own runs read, so a ramp now ends 200 ns after its first loss-of-lock flag. The clean parameter files of all three corners give the same figures as before. An earlier plant with the share 8 times too large (4 µm wide) raised the drift to 10.2% only, and the ramps held lock inside the window.
