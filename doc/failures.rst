@@ -195,11 +195,37 @@ Ring operating point at -40 C (not mended)
 Benches stopped by their time limits
    In the same run the ring bench at ff_1v26_m40c and the jitter bench at every corner ran past their limits of 30 and 15 minutes, because the redesigned ring is larger and eight benches shared the machine. The limits now allow for a loaded machine.
 
+CI run time of the redesigned ring
+----------------------------------
+
+CI stopped at its time limit
+   The CI run of the commit that landed the redesigned ring did not finish within its 120 minutes. Its benches needed well over 500 CPU minutes (ring 23 to 28, lane 57 at tt_1v20_25c, loop 31 to 44, model about 45 and jitter 15 CPU minutes a corner, phase_steps 52 over its 20 samples), against 200 for the whole run. A ring open-loop point cost about 20 s. Of that, its operating point took 4 s of dynamic gmin stepping (1,507 iterations), and its transient took 891 time points, 213 of them rejected, at 4.4 iterations a point.
+
+   Every ring run now starts from `.nodeset` values for every node, taken from one operating point at the corner's temperature in band 8 at mid-window (4 to 7 iterations in place of 1,507). A run at another temperature starts from that point too. Every simulation now runs at `reltol=3e-3`, set once in the sign-off configuration, which halves a ring transient (472 points with none rejected) and moves the frequency by about −0.25%. The ring bench measures 3 cycles after 1 skipped edge instead of 5 after 2, which moves the frequency by under 0.1%. The ring bench then took 7.4, 8.7 and 8.5 CPU minutes at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (signoff sim on commit 2c914a1), with every ring row met. The figures were f_low 102.3 / 96.2 / 113.7 MHz, f_high 886.9 / 653.6 / 1141.5 MHz, overlap 93.8 / 68.3 / 111.6 MHz, and drift 4.5 / 5.4 / 10.9%.
+
+Ring operating point at -40 C (mended)
+   The operating point at −40 °C on the slow models, which failed every stepping method (see above), converges in 7 iterations from the nodesets of a 25 °C point and with gmin stepping from those of the 125 °C point. This was run by hand on the model bench's failing band-0 deck.
+
+Jitter bench
+------------
+
+Kick offset read as impulse sensitivity
+   The jitter bench estimated 19.1 ps at tt_1v20_25c, and 15.7 ps of it came from the switching devices, which read −95.1 dBc/Hz at 1 MHz free-running. A hand estimate of the ring's thermal phase noise from its node charge, stage current and impulse sensitivity gives about −109 dBc/Hz. The kick run's fit had taken an offset that does not follow the charge for the effect of every kick. Each corner of the PWL kick source restarts the integration, and the fit's first edges lay in the ring's start-up, where the period still grows by 18 ps over five cycles. A kick run with kicks of 1e-20 C at 100 steps a cycle read 2.7 to 3.4 ps a kick, and the same run with 2 fC kicks read the same within 0.9 ps. At 200 steps a cycle with 1 fC kicks the offset made the sensitivity mostly one-signed (mean over rms 0.72) with an rms of 2.1 rad/pC, against 0.45 rad/pC from paired kicks. Kicks now come in pairs of opposite charge at one phase, and the sensitivity is the difference of a pair's delays, so the offset cancels. The fit starts 2.5 cycles before the first kick, which comes 8 cycles after en. A unit test with an offset of 0.6 ps a kick recovers the sensitivity from the pairs and shows the unpaired reading taken by the offset. With the mend the switching devices read −109.4 dBc/Hz (thermal) and −116.9 dBc/Hz (flicker) at 1 MHz free-running, and the bench reads 10.9 ps at tt_1v20_25c, 3.0 ps of it from the switching devices (`signoff sim`, commit aca7840).
+
+Kicks a cycle apart with half a cycle of settling
+   To save time the kicks were set one cycle apart, with rising and falling edges fitted and the edges within half a cycle of a kick left out. At ff_1v26_m40c the fit found a kick with no settled edge before the next one, because ph0 is high for 0.507 of a cycle, so half a cycle after some kicks no edge comes before the next kick. Edges are now left out for 0.3 of a cycle. On a run with kicks three cycles apart at tt_1v20_25c, leaving out 0.3 or 1.0 cycles of both edges gave the same sensitivity within 0.07 rad/pC at every phase, and an rms within 2% of the reading from rising edges alone with 1.5 cycles left out.
+
+Pump run ended at a clock edge
+   With the pump run's step cap raised from 10 to 20 ps, its transient stopped at its last time point with a time step too small, because the run ended exactly on a clock edge of the pulse source. The run now stops a quarter of a clock period before that edge.
+
 Model bench run time
 --------------------
 
 Ring tables at three temperatures
    The model bench measured every band at three points at the corner's temperature and at both ends of the range, and seven points on every band that reached 400 MHz at any of them, which took most of about 45 CPU minutes a corner. Its runs read far less: the band search counts five bands at vmid, the lock and lane cases run in the band it keeps, and a ramp carries the band kept at its start across the range. The bench now follows the search trial by trial at each temperature on the bands it counts (three points each), measures the bands it can end on at every temperature, and adds seven points only on the band kept at the corner's temperature. A count within 2% of the target, or a choice between two bands closer than that, is followed both ways, and the model refuses a query of a band the table lacks. The bench read 28 points at ss_1v14_125c and 46 at tt_1v20_25c.
+
+Start point at -40 C on the slow corner
+   In every model bench run at ss_1v14_125c the ring's −40 °C start point, taken from the nodesets of the 125 °C point, failed dynamic and true gmin stepping and converged by source stepping, after which every band ran at −40 °C. At tt_1v20_25c and ff_1v26_m40c the other temperatures converged by dynamic gmin stepping. The bench ran to its end at all three corners.
 
 Lane released too soon after power-up
    The lane run of the model bench was shortened by moving the reset request from 3 to 2 ns, which released the lane 1.8 ns after the taps started from the all-zero state. At ss_1v14_125c its second edge then came a whole ring cycle late (rise at 4.53 ns, fall at 6.98 ns instead of about 5.7 ns) and the bench stopped on too few edges. With the request at 3 ns the edges come 1.17 ns apart from the first one, so the request stays there, and the run now ends after three edges of FREQ 7.5 instead of eight. Its select and interlock delays at ss_1v14_125c were the same to 1 ps as with eight edges (1.231 and 0.670 ns), and the run ends at 11.5 ns instead of 17.4 ns (4.5 CPU minutes with eight edges).
