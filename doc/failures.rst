@@ -225,7 +225,7 @@ Ring tables at three temperatures
    The model bench measured every band at three points at the corner's temperature and at both ends of the range, and seven points on every band that reached 400 MHz at any of them, which took most of about 45 CPU minutes a corner. Its runs read far less: the band search counts five bands at vmid, the lock and lane cases run in the band it keeps, and a ramp carries the band kept at its start across the range. The bench now follows the search trial by trial at each temperature on the bands it counts (three points each), measures the bands it can end on at every temperature, and adds seven points only on the band kept at the corner's temperature. A count within 2% of the target, or a choice between two bands closer than that, is followed both ways, and the model refuses a query of a band the table lacks. The bench read 28 points at ss_1v14_125c and 46 at tt_1v20_25c.
 
 Start point at -40 C on the slow corner
-   In every model bench run at ss_1v14_125c the ring's −40 °C start point, taken from the nodesets of the 125 °C point, failed dynamic and true gmin stepping and converged by source stepping, after which every band ran at −40 °C. At tt_1v20_25c and ff_1v26_m40c the other temperatures converged by dynamic gmin stepping. The bench ran to its end at all three corners.
+   In every model bench run at ss_1v14_125c the ring's −40 °C start point, taken from the nodesets of the 125 °C point, failed dynamic and true gmin stepping and converged by source stepping, after which every band ran at −40 °C. At tt_1v20_25c and ff_1v26_m40c the start points at the other temperatures converged directly from the nodesets, and only the corner's own point, from the latched state, needed dynamic gmin stepping. The bench ran to its end at all three corners.
 
 Lane released too soon after power-up
    The lane run of the model bench was shortened by moving the reset request from 3 to 2 ns, which released the lane 1.8 ns after the taps started from the all-zero state. At ss_1v14_125c its second edge then came a whole ring cycle late (rise at 4.53 ns, fall at 6.98 ns instead of about 5.7 ns) and the bench stopped on too few edges. With the request at 3 ns the edges come 1.17 ns apart from the first one, so the request stays there, and the run now ends after three edges of FREQ 7.5 instead of eight. Its select and interlock delays at ss_1v14_125c were the same to 1 ps as with eight edges (1.231 and 0.670 ns), and the run ends at 11.5 ns instead of 17.4 ns (4.5 CPU minutes with eight edges).
