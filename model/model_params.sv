@@ -238,7 +238,7 @@ package model_params;
 
     for (int k = 0; k < temperatures; k++)
       for (int band = 0; band < BANDS; band++) begin
-        if (tuning_points[k][band] < 3)
+        if (tuning_points[k][band] != 0 && tuning_points[k][band] < 3)
           refuse($sformatf("band %0d has %0d tuning points at %g C, at least 3 needed",
                            band, tuning_points[k][band], tuning_temperature[k]));
         for (int p = 0; p < tuning_points[k][band]; p++)
@@ -255,19 +255,20 @@ package model_params;
       refuse("divider and lane delays must be positive");
   endfunction
 
-  // a query more than one end step outside a sorted list is refused (band -1 is the pump table)
-  function automatic void check_range(real first, real second, real before_last, real last, real at, int band);
-    if (at < first - (second - first) || at > last + (last - before_last))
-      refuse($sformatf("%s queried at %g V, more than one step outside %g to %g V",
-                       band < 0 ? "the pump table" : $sformatf("band %0d", band), at, first, last));
-  endfunction
-
   // linear interpolation in one band at one temperature, with its slope
+  // beyond its end points a band holds its end frequency, because the ring is measured only across the control
+  // window, so a loop that needs more runs out of range there rather than on an extrapolated gain
   function automatic void band_frequency(int slot, int band, real vctrl, output real frequency, output real gain);
     int count = tuning_points[slot][band];
     int k = 0;
-    check_range(tuning_vctrl[slot][band][0], tuning_vctrl[slot][band][1], tuning_vctrl[slot][band][count - 2],
-                tuning_vctrl[slot][band][count - 1], vctrl, band);
+    if (count == 0)
+      refuse($sformatf("band %0d queried at %g C, where the table has no point of it", band,
+                       tuning_temperature[slot]));
+    if (vctrl <= tuning_vctrl[slot][band][0] || vctrl >= tuning_vctrl[slot][band][count - 1]) begin
+      frequency = tuning_frequency[slot][band][vctrl <= tuning_vctrl[slot][band][0] ? 0 : count - 1];
+      gain = 0.0;
+      return;
+    end
     while (k < count - 2 && vctrl > tuning_vctrl[slot][band][k + 1]) k++;
     gain = (tuning_frequency[slot][band][k + 1] - tuning_frequency[slot][band][k]) /
            (tuning_vctrl[slot][band][k + 1] - tuning_vctrl[slot][band][k]);
@@ -298,11 +299,19 @@ package model_params;
       while (below < temperatures - 2 && at_temperature > sorted_temperature(below + 1)) below++;
       low = order[below];
       high = order[below + 1];
-      band_frequency(low, band, vctrl, f_low, k_low);
-      band_frequency(high, band, vctrl, f_high, k_high);
       weight = (at_temperature - tuning_temperature[low]) / (tuning_temperature[high] - tuning_temperature[low]);
-      frequency = f_low + weight * (f_high - f_low);
-      gain = k_low + weight * (k_high - k_low);
+
+      // a band need not be tabulated at every temperature, so a slot that takes no weight is not read
+      if (weight == 0.0) begin
+        band_frequency(low, band, vctrl, frequency, gain);
+      end else if (weight == 1.0) begin
+        band_frequency(high, band, vctrl, frequency, gain);
+      end else begin
+        band_frequency(low, band, vctrl, f_low, k_low);
+        band_frequency(high, band, vctrl, f_high, k_high);
+        frequency = f_low + weight * (f_high - f_low);
+        gain = k_low + weight * (k_high - k_low);
+      end
     end
     if (frequency < 0) begin
       frequency = 0;
@@ -310,14 +319,14 @@ package model_params;
     end
   endfunction
 
-  // pump up and down currents at vctrl
+  // pump up and down currents at vctrl, held at the table's end values beyond it
   function automatic void pump(real vctrl, output real up, output real down);
     int k = 0;
     real weight;
-    check_range(pump_vctrl[0], pump_vctrl[1], pump_vctrl[pump_points - 2], pump_vctrl[pump_points - 1], vctrl,
-                -1);
-    while (k < pump_points - 2 && vctrl > pump_vctrl[k + 1]) k++;
-    weight = (vctrl - pump_vctrl[k]) / (pump_vctrl[k + 1] - pump_vctrl[k]);
+    real at = vctrl < pump_vctrl[0] ? pump_vctrl[0] : vctrl > pump_vctrl[pump_points - 1] ?
+              pump_vctrl[pump_points - 1] : vctrl;
+    while (k < pump_points - 2 && at > pump_vctrl[k + 1]) k++;
+    weight = (at - pump_vctrl[k]) / (pump_vctrl[k + 1] - pump_vctrl[k]);
     up = pump_up[k] + weight * (pump_up[k + 1] - pump_up[k]);
     down = pump_down[k] + weight * (pump_down[k + 1] - pump_down[k]);
     if (up < 0.0) up = 0.0;
