@@ -204,7 +204,7 @@ CI stopped at its time limit
    Every ring run now starts from `.nodeset` values for every node, taken from one operating point at the corner's temperature in band 8 at mid-window (4 to 7 iterations in place of 1,507). A run at another temperature starts from that point too. Every simulation now runs at `reltol=3e-3`, set once in the sign-off configuration, which halves a ring transient (472 points with none rejected) and moves the frequency by about −0.25%. The ring bench measures 3 cycles after 1 skipped edge instead of 5 after 2, which moves the frequency by under 0.1%. The ring bench then took 7.4, 8.7 and 8.5 CPU minutes at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (signoff sim on commit 2c914a1), with every ring row met. The figures were f_low 102.3 / 96.2 / 113.7 MHz, f_high 886.9 / 653.6 / 1141.5 MHz, overlap 93.8 / 68.3 / 111.6 MHz, and drift 4.5 / 5.4 / 10.9%.
 
 Ring operating point at -40 C (mended)
-   The operating point at −40 °C on the slow models, which failed every stepping method (see above), converges in 7 iterations from the nodesets of a 25 °C point and with gmin stepping from those of the 125 °C point. This was run by hand on the model bench's failing band-0 deck.
+   The operating point at −40 °C on the slow models, which failed every stepping method (see above), converged in 7 iterations from the nodesets of a 25 °C point and, with gmin stepping, from those of the 125 °C point, in hand runs of the model bench's failing band-0 deck at 0.35 V. In the model bench itself the −40 °C start point, taken in band 8 at mid-window from the 125 °C point, needed source stepping (see the model bench's note below), and every band then ran.
 
 Jitter bench
 ------------
