@@ -21,7 +21,8 @@ signoff: $(PACKAGES)
 
 loop: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
+	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png \
+		"signoff sim loop at $(CORNER), commit $$(git rev-parse --short HEAD)"
 
 jitter: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) jitter --corner $(CORNER)

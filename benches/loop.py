@@ -26,9 +26,9 @@ CHECK_ERROR = -1e-9
 CHECK_CYCLES = 10
 WHOLE_ERROR = -1.2e-9
 WHOLE_ERROR_MIN = 0.8e-9
-WHOLE_CYCLES = 40
+WHOLE_SPAN = 2
 WHOLE_LIMIT_MINUTES = 30
-RING_OFFSETS = (-0.3, -0.06, 0.0, 0.06, 0.3)
+RING_OFFSETS = (-0.3, -0.03, 0.0, 0.03, 0.3)
 RING_SKIP = 3
 RING_CYCLES = 6
 RING_SETTLE = 6e-9
@@ -38,8 +38,11 @@ BANDS = range(16)
 STATE_BEFORE = 0.1e-9
 COARSE_POINTS = 3
 CORRECTING_CYCLES = 3
+
+# fifty steps a ring cycle at 400 MHz, as in the ring bench; the decks' loose trtol lets every step reach it
 MAXSTEP = 50e-12
 RELEASE_AT = 1e-9
+FILTER_NODES = ("vctrl", "xpll.xfilter.vc1")
 ENABLE_AT = 4e-9
 CLEAR_AFTER = 0.3e-9
 EDGE = 100e-12
@@ -60,16 +63,22 @@ def transient(vctrl, stop, maxstep, saved):
     return {"vctrl": f"{vctrl:.6g}", "stop": f"{stop:.6g}", "maxstep": f"{maxstep:.4g}", "saved": " ".join(saved)}
 
 
+def transient_lines(stop, maxstep, saved):
+    """Control lines of one transient that writes the saved vectors to trace.txt."""
+    vectors = " ".join(saved)
+    return [f"save {vectors}", f"tran 10p {stop:.6g} 0 {maxstep:.4g}", f"wrdata trace.txt {vectors}"]
+
+
 def band_bits(band):
     return {f"bit{i}": band >> i & 1 for i in range(4)}
 
 
-def transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved, maxstep=MAXSTEP):
+def transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets=""):
     """The whole loop on transistors, every tap loaded by four lanes' input buffers."""
     return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(wiring=True), **reference(corner, reference_at),
                       release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
                       enable_start=f"{enable_at:.6g}", enable_end=f"{enable_at + EDGE:.6g}",
-                      **band_bits(band), **transient(vctrl, stop, maxstep, saved))
+                      **band_bits(band), vctrl=f"{vctrl:.6g}", nodesets=nodesets, analyses="\n".join(analyses))
 
 
 def fitted_deck(corner, vctrl, coefficients, reference_at, stop, saved):
@@ -95,7 +104,7 @@ def started_at(name, vctrl_wave, vctrl):
         raise spice.SimulationError(f"{name}: vctrl starts at {vctrl_wave[0]:.4g} V, not at {vctrl:.4g} V")
 
 
-def start_times(corner, band, vctrl, name, error=CHECK_ERROR):
+def start_times(corner, band, vctrl, name, error=CHECK_ERROR, nodesets=""):
     """Reference and enable times that put the first feedback edge `error` from a reference edge, and the
     probe run's CPU seconds, stop time and points per ring cycle.
 
@@ -107,7 +116,8 @@ def start_times(corner, band, vctrl, name, error=CHECK_ERROR):
     probe = ENABLE_AT + 2 * DIVIDE * 1e3 / TARGET_MHZ * 1e-9 + 10e-9
     saved = ["v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(ph0)"]
     cpu_before = spice.children_cpu_seconds()
-    table = simulate(corner, name, transistor_deck(corner, band, vctrl, 1.0, ENABLE_AT, probe, saved), len(saved), 10)
+    text = transistor_deck(corner, band, vctrl, 1.0, ENABLE_AT, transient_lines(probe, MAXSTEP, saved), nodesets)
+    table = simulate(corner, name, text, len(saved), 10)
     cpu = spice.children_cpu_seconds() - cpu_before
     time, fb, up, dn, vctrl_wave, ph0 = table.T
     started_at(name, vctrl_wave, vctrl)
@@ -175,11 +185,12 @@ def settling(corner, band, vctrl):
 def check(corner, band, vctrl):
     """Ten reference cycles on transistors, started in lock with a small phase error; returns pass or fail."""
     half = corner.vdd / 2
-    reference_at, enable_at, _ = start_times(corner, band, vctrl, "check_start")
+    nodesets = nodeset_lines(operating_point(corner, band, vctrl, "check_op"), vctrl)
+    reference_at, enable_at, _ = start_times(corner, band, vctrl, "check_start", CHECK_ERROR, nodesets)
     stop = reference_at + (CHECK_CYCLES + 0.5) * REFERENCE_PERIOD
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     cpu_before = spice.children_cpu_seconds()
-    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved)
+    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, transient_lines(stop, MAXSTEP, saved), nodesets)
     time, reference_wave, fb, ph0, vctrl_wave = simulate(corner, "check", text, len(saved), 30).T
     cpu = spice.children_cpu_seconds() - cpu_before
     started_at("check", vctrl_wave, vctrl)
@@ -212,22 +223,33 @@ def check(corner, band, vctrl):
     return count_right and correction_right
 
 
-def step_cap(stats):
-    """Step cap just under the probe's mean step while the ring runs, in whole picoseconds and at most MAXSTEP.
+def operating_point(corner, band, vctrl, name):
+    """Node voltages of the loop deck's operating point, for nodeset_lines()."""
+    text = transistor_deck(corner, band, vctrl, 1.0, ENABLE_AT, ["op", "print all"])
+    voltages = ring.node_voltages(spice.run(text, corner.folder / name, name, 10))
+    for node in FILTER_NODES:
+        if node not in voltages:
+            raise spice.SimulationError(f"{name}: the operating point printed no {node}")
+    return voltages
 
-    A cap at the error-limited step leaves the time points as they were and removes the rejected steps.
+
+def nodeset_lines(voltages, vctrl):
+    """.nodeset lines for every node, with vctrl and the C1 plate put at the run's start.
+
+    The op analysis ignores .ic, so the filter floats to wherever leakage puts it; the two nodes are
+    set by hand and the transient's own operating point then converges from these guesses directly.
     """
-    mean = 1 / (stats["ring_hz"] * stats["points_per_cycle"])
-    return min(MAXSTEP, numpy.floor(mean / 1e-12) * 1e-12)
+    voltages = voltages | {node: vctrl for node in FILTER_NODES}
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
 
 
-def whole(corner, band, vctrl, reference_at, enable_at, stop, maxstep):
+def whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets):
     """The whole loop on transistors from a phase error until settled; returns the lock decision and the
     phase-error train with its edges and the per-cycle vctrl."""
     half = corner.vdd / 2
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)", "v(xpll.xfilter.vc1)"]
     cpu_before = spice.children_cpu_seconds()
-    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, stop, saved, maxstep)
+    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, transient_lines(stop, MAXSTEP, saved), nodesets)
     time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, "whole", text, len(saved), 60).T
     cpu = spice.children_cpu_seconds() - cpu_before
     started_at("whole", vctrl_wave, vctrl)
@@ -246,7 +268,7 @@ def whole(corner, band, vctrl, reference_at, enable_at, stop, maxstep):
     ring_edges = ring_edges[ring_edges > paired[-HELD_CYCLES]]
     ring_frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
     running = time >= enable_at
-    spice.figure("step_cap_ps", maxstep * 1e12)
+    spice.figure("step_cap_ps", MAXSTEP * 1e12)
     spice.figure("initial_phase_error_ns", errors[0] * 1e9)
     spice.figure("final_phase_error_ps", numpy.mean(errors[-HELD_CYCLES:]) * 1e12)
     if locked:
@@ -287,18 +309,17 @@ def ring_points(corner, band, vctrls, maxstep):
     return frequencies
 
 
-def comparison(corner, band, state, errors, settled_vctrl, maxstep):
+def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_table):
     """The model's step response against the whole transistor run, from the same codes, vctrl, plate and
     first phase error, with the model's parameters measured here under the run's step control."""
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     cpu_before = spice.children_cpu_seconds()
     low, high = ring.window(corner)
-    vctrls = sorted(settled_vctrl + offset for offset in RING_OFFSETS)
-    frequencies = ring_points(corner, band, vctrls, maxstep)
+    vctrls, frequencies = ring_table
     currents, vmid = model.pump_table(corner, folder, min(vctrls[0], low) - PUMP_MARGIN,
                                       max(vctrls[-1], high) + PUMP_MARGIN)
-    resistance, c1, c2 = model.filter_values(corner, folder, settled_vctrl)
+    resistance, c1, c2 = filter_values
     pulse, reset_delay = model.pfd_figures(corner, folder, settled_vctrl)
     divider_delay = model.divider_delay(corner, folder / "divider")
 
@@ -317,7 +338,7 @@ def comparison(corner, band, state, errors, settled_vctrl, maxstep):
                   "lane_interlock_delay": interlock_delay, "pump": currents, "tuning": tuning}
     path = folder / "parameters.txt"
     parameters = model.write(path, parameters, [f"loop bench, {corner.name}, band {band} under the whole run's "
-                                                f"{maxstep * 1e12:.0f} ps step cap, the other bands under the ring "
+                                                f"{MAXSTEP * 1e12:.0f} ps step cap, the other bands under the ring "
                                                 "bench's step control"])
     fc, margin = model.loop_figures(parameters, band, settled_vctrl)
     spice.figure("comparison_kvco_mhz_per_v", model.kvco_at(parameters, corner.temp, band, settled_vctrl) / 1e6)
@@ -346,20 +367,35 @@ def main():
     corner = spice.Corner()
     cpu_before = spice.children_cpu_seconds()
 
-    band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
+    band, preset = ring.printed_preset(corner, TARGET_MHZ)
+
+    # run length from the filter as netlisted
+    filter_values = model.filter_values(corner, corner.folder / "filter", preset)
+    cycles = loop.cycles_covering(filter_values[0], filter_values[1], REFERENCE_PERIOD, WHOLE_SPAN)
+    spice.figure("whole_cycles", cycles)
+
+    # The loop's ring runs a little slower than the ring bench's at the preset, and a start off frequency
+    # adds a slow tail of R·C1 to the phase step's response. The run starts where the loop's ring side
+    # gives the target, and the model's tuning points come from the same runs.
+    vctrls = [preset + offset for offset in RING_OFFSETS]
+    frequencies = ring_points(corner, band, vctrls, MAXSTEP)
+    vctrl = ring.at_frequency(frequencies, vctrls, TARGET_MHZ * 1e6)
+    spice.figure("start_vctrl", vctrl)
 
     # the whole run's cost from a short run on transistors
-    reference_at, enable_at, stats = start_times(corner, band, vctrl, "start", WHOLE_ERROR)
-    maxstep = step_cap(stats)
-    stop = reference_at + (WHOLE_CYCLES + 0.5) * REFERENCE_PERIOD
+    voltages = operating_point(corner, band, vctrl, "op")
+    reference_at, enable_at, stats = start_times(corner, band, vctrl, "start", WHOLE_ERROR,
+                                                 nodeset_lines(voltages, vctrl))
+    stop = reference_at + (cycles + 0.5) * REFERENCE_PERIOD
     estimate = stats["cpu"] / (stats["stop"] - ENABLE_AT) * (stop - enable_at) / 60
     spice.figure("whole_run_estimate_minutes", estimate)
 
     if estimate <= WHOLE_LIMIT_MINUTES:
-        locked, errors, state, settled_vctrl = whole(corner, band, vctrl, reference_at, enable_at, stop, maxstep)
+        nodesets = nodeset_lines(voltages, vctrl)
+        locked, errors, state, settled_vctrl = whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets)
         spice.figure("run_kind", 1)
         spice.figure("locked", locked)
-        comparison(corner, band, state, errors, settled_vctrl, maxstep)
+        comparison(corner, band, state, errors, settled_vctrl, filter_values, (vctrls, frequencies))
     else:
         settled, final_vctrl = settling(corner, band, vctrl)
         checked = check(corner, band, final_vctrl)

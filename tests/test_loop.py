@@ -78,6 +78,26 @@ def test_first_edge_after_none_left():
         loop.first_edge_after(time, signal, 0.6, 0, "up")
 
 
+# run length
+
+def test_cycles_covering_two_filter_time_constants():
+    # R·C1 = 637.2 ns, so two of them span 31.86 reference periods of 40 ns
+    assert loop.cycles_covering(10.8e3, 59e-12, 40e-9) == 32
+    assert loop.cycles_covering(10.8e3, 59e-12, 40e-9, span=1) == 16
+    assert loop.cycles_covering(10.8e3, 59e-12, 20e-9) == 64
+
+
+def test_cycles_covering_a_whole_ratio():
+    assert loop.cycles_covering(1e3, 20e-12, 40e-9) == 1
+    assert loop.cycles_covering(1e3, 20.1e-12, 40e-9) == 2
+
+
+def test_cycles_covering_garbled():
+    for bad in ({"resistance": -1}, {"c1": 0}, {"period": float("nan")}, {"span": None}):
+        with pytest.raises(ValueError):
+            loop.cycles_covering(**({"resistance": 10.8e3, "c1": 59e-12, "period": 40e-9} | bad))
+
+
 # settling time
 
 def test_settling_time_from_last_excursion():

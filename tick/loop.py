@@ -64,6 +64,17 @@ def crossover(pump_current, resistance, c1, c2, kvco, divide=16, reference=25e6)
     return float(fc), float(numpy.degrees(zero - pole) - 180 * fc / reference)
 
 
+def cycles_covering(resistance, c1, period, span=2):
+    """Fewest whole reference periods that cover span·R·C1 of the filter."""
+    resistance = _positive("resistance", resistance)
+    c1 = _positive("c1", c1)
+    period = _positive("period", period)
+    span = _positive("span", span)
+
+    # a ratio that is a whole number within rounding is not pushed up a cycle
+    return int(numpy.ceil(span * resistance * c1 / period - 1e-9))
+
+
 def first_edge_after(time, signal, level, after, edge="rise"):
     """Time of the first crossing of level after `after`, or ValueError when there is none."""
     edges = measure.crossings(time, signal, level, edge)

@@ -94,7 +94,7 @@ cmux15 ph15_lanes 0 6e-14  $ two mux inputs and their wiring, 15f a lane
 ccounter div2 0 8f  $ a flop clock pin and about 50 um of wire
 
 * the loop deck's options, so the ring runs at the frequency that the loop run sees
-.options method=trap rshunt=1e10 klu
+.options method=trap rshunt=1e10 klu trtol=20
 
 .control
 set num_threads=1

@@ -91,14 +91,17 @@ cdetector fb 0 8f  $ a flop clock pin and about 50 um of wire
 
 .ic v(vctrl)={{vctrl}} v(xpll.xfilter.vc1)={{vctrl}}
 
+* starting guesses from an operating point of this deck
+{{nodesets}}
+
 * A 10 Gohm shunt on every node gives the operating point a path at its floating nodes. Without it
 * ngspice falls back to a transient op at some corners and loses the initial vctrl.
-.options method=trap rshunt=1e10 klu
+* The loose truncation test leaves every step at maxstep, as in the ring bench, and takes a third
+* off the run.
+.options method=trap rshunt=1e10 klu trtol=20
 
 .control
 set num_threads=1
-save {{saved}}
-tran 10p {{stop}} 0 {{maxstep}}
-wrdata trace.txt {{saved}}
+{{analyses}}
 .endc
 .end

@@ -2,7 +2,9 @@
 lock_trace.txt (the whole run on transistors, or the split's settling run), check_trace.txt (the split's ten
 transistor cycles, when the split was used) and model/model_trace.txt (the model's step response, when made).
 
-Usage: python3 doc/plots/lock.py RUN_FOLDER [OUTPUT_PNG]
+Usage: python3 doc/plots/lock.py RUN_FOLDER [OUTPUT_PNG [RUN]]
+
+RUN names the run that made the traces (for example the command, corner and commit) and goes into the title.
 """
 
 import pathlib
@@ -17,14 +19,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from tick import loop  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, run=None):
     folder = pathlib.Path(folder)
     edges, errors, vctrl = loop.read_trace(folder / "lock_trace.txt")
     split = (folder / "check_trace.txt").is_file()
     time = (edges - edges[0]) * 1e6
 
     figure, panels = pyplot.subplots(3 if split else 2, 1, figsize=(7, 7.5 if split else 5.5))
-    figure.suptitle(f"Loop lock transient, {folder.name}")
+    figure.suptitle(f"Loop lock transient, {run or folder.name}, schematic", fontsize=10)
     phase, control = panels[0], panels[1]
 
     phase.plot(time, errors * 1e9, marker=".", linewidth=1, label="transistors")
@@ -61,6 +63,7 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
+    if len(sys.argv) not in (2, 3, 4):
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else pathlib.Path(__file__).with_name("lock.png"))
+    main(sys.argv[1], sys.argv[2] if len(sys.argv) >= 3 else pathlib.Path(__file__).with_name("lock.png"),
+         sys.argv[3] if len(sys.argv) == 4 else None)
