@@ -190,7 +190,8 @@ def check(corner, band, vctrl):
     stop = reference_at + (CHECK_CYCLES + 0.5) * REFERENCE_PERIOD
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     cpu_before = spice.children_cpu_seconds()
-    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, transient_lines(stop, MAXSTEP, saved), nodesets)
+    analyses = transient_lines(stop, MAXSTEP, saved)
+    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets)
     time, reference_wave, fb, ph0, vctrl_wave = simulate(corner, "check", text, len(saved), 30).T
     cpu = spice.children_cpu_seconds() - cpu_before
     started_at("check", vctrl_wave, vctrl)
@@ -249,7 +250,8 @@ def whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets):
     half = corner.vdd / 2
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)", "v(xpll.xfilter.vc1)"]
     cpu_before = spice.children_cpu_seconds()
-    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, transient_lines(stop, MAXSTEP, saved), nodesets)
+    analyses = transient_lines(stop, MAXSTEP, saved)
+    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets)
     time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, "whole", text, len(saved), 60).T
     cpu = spice.children_cpu_seconds() - cpu_before
     started_at("whole", vctrl_wave, vctrl)

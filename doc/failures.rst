@@ -203,3 +203,6 @@ Whole run past its budget
 
 Whole run started off frequency
    The first whole run at tt_1v20_25c under that step control did not lock (`signoff sim`, locked 0). The phase error went from −1239 ps to +442 ps at the eleventh reference edge and was still at +98 ps at the last, and the last ten edges averaged 153 ps against the tolerance of ±150 ps. The run had started at the ring bench's preset (0.5867 V), but the loop's ring side gives 400 MHz only at 0.5886 V and the loop settled at 0.5902 V, so the phase step carried a frequency error of about 0.3%, whose tail decays with R·C1. The run now starts where the loop's own ring, bias and divider deck gives 400 MHz under the same step control, and at tt_1v20_25c it locked with a peak of +238 ps, settled in 0.84 µs and ended at +103 ps. The model's error was 9.9% in the first run and 13.7% in the second.
+
+Whole run at the fast corner not settled (not mended)
+   The whole run at ff_1v26_m40c did not lock (`signoff sim`, locked 0). From −1240 ps the phase error reached +322 ps at the twelfth reference edge and was still +166 ps at the last of its 26 cycles (two R·C1 at the fast corner), and the last ten edges averaged 212 ps. The run started at 0.6811 V, where the loop's ring side gives 400 MHz, but the loop settled near 0.6836 V. Over 100 ns windows of the same run the ring ran at 400.1 MHz with a cycle mean of 0.6833 V on vctrl, about 0.25% slower than the ring-side deck at that vctrl, while at tt_1v20_25c a probe with no pump pulse yet ran the ring 0.1% faster than the ring-side deck at the same vctrl. The ring is therefore slower once the pump pulses every reference cycle, and the phase step carries that frequency error into a tail of R·C1. The model, whose ring comes from the ring-side deck, settled at its start and ended at +52 ps, so the same run read a model error of 28.8%. The cause in the circuit is not found yet.
