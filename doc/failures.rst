@@ -199,7 +199,7 @@ Loop bench's whole run on the redesigned ring
 ---------------------------------------------
 
 Whole run past its budget
-   The loop bench estimated its whole transistor run at 61.7 CPU minutes at tt_1v20_25c, because its ten-cycle transistor run took 14.4 minutes at 145 points a ring cycle, so it took the split and made no model comparison. With reltol at 3e-3 and the error-limited step, a hand run of the bench's 94 ns probe at tt_1v20_25c took 85 s at 70 points a cycle. The loop decks now set trtol=20, so every step is held at the 50 ps cap (fifty steps a cycle at 400 MHz, as in the ring bench), and the same probe took 52 s at 55 points a cycle. The run also lasts two R·C1 of the filter as netlisted (32 reference cycles at tt instead of 40), and starts from nodesets of one operating point of the loop deck. The whole run then took 13.0 CPU minutes at tt_1v20_25c and the bench 30.0, of which the model's block runs took 12.7.
+   The loop bench estimated its whole transistor run at 61.7 CPU minutes at tt_1v20_25c, because its ten-cycle transistor run took 14.4 minutes at 145 points a ring cycle, so it took the split and made no model comparison. With reltol at 3e-3 and the error-limited step, a hand run of the bench's 94 ns probe at tt_1v20_25c took 85 s at 70 points a cycle. The loop decks now set trtol=20, so every step is held at the 50 ps cap (fifty steps a cycle at 400 MHz, as in the ring bench), and the same probe took 52 s at 55 points a cycle. The run also lasts two R·C1 of the filter as netlisted (32 reference cycles at tt instead of 40), and starts from nodesets of one operating point of the loop deck. The whole run then took 13.0, 17.4 and 12.6 CPU minutes at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (32, 40 and 26 reference cycles) and the bench 30.0, 35.3 and 32.7, of which the model's block runs took 12.7, 13.2 and 13.8.
 
 Whole run started off frequency
    The first whole run at tt_1v20_25c under that step control did not lock (`signoff sim`, locked 0). The phase error went from −1239 ps to +442 ps at the eleventh reference edge and was still at +98 ps at the last, and the last ten edges averaged 153 ps against the tolerance of ±150 ps. The run had started at the ring bench's preset (0.5867 V), but the loop's ring side gives 400 MHz only at 0.5886 V and the loop settled at 0.5902 V, so the phase step carried a frequency error of about 0.3%, whose tail decays with R·C1. The run now starts where the loop's own ring, bias and divider deck gives 400 MHz under the same step control, and at tt_1v20_25c it locked with a peak of +238 ps, settled in 0.84 µs and ended at +103 ps. The model's error was 9.9% in the first run and 13.7% in the second.
