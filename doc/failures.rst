@@ -232,3 +232,15 @@ Lane released too soon after power-up
 
 Ramp held on an extrapolated ring
    With the bias block's constant-gm share planted 36 times too large, the ring's drift from −40 to 125 °C at ss_1v14_125c grew from 5.7% to 15.5% (band 5 at vmid) and the band kept at one end could not reach 400 MHz inside the control window at the other. The model's ramps still held lock, with vctrl from 0.285 to 0.910 V against the window's 0.35 to 0.84 V, because the model extended every band and the pump by one table step beyond the measured points. A band now holds its end frequency beyond them, so such a ramp loses lock (at 100.8 °C rising and −13.9 °C falling). The search that the sequencer then starts runs at the ramp's temperature, where the bench measures only the bands that its own runs read, so a ramp now ends 200 ns after its first loss-of-lock flag. The clean parameter files of all three corners give the same figures as before. An earlier plant with the share 8 times too large (4 µm wide) raised the drift to 10.2% only, and the ramps held lock inside the window.
+
+Loop bench's whole run on the redesigned ring
+---------------------------------------------
+
+Whole run past its budget
+   The loop bench estimated its whole transistor run at 61.7 CPU minutes at tt_1v20_25c, because its ten-cycle transistor run took 14.4 minutes at 145 points a ring cycle, so it took the split and made no model comparison. With reltol at 3e-3 and the error-limited step, a hand run of the bench's 94 ns probe at tt_1v20_25c took 85 s at 70 points a cycle. The loop decks now set trtol=20, so every step is held at the 50 ps cap (fifty steps a cycle at 400 MHz, as in the ring bench), and the same probe took 52 s at 55 points a cycle. The run also lasts two R·C1 of the filter as netlisted (32 reference cycles at tt instead of 40), and starts from nodesets of one operating point of the loop deck. The whole run then took 13.0, 17.4 and 12.6 CPU minutes at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (32, 40 and 26 reference cycles) and the bench 30.0, 35.3 and 32.7, of which the model's block runs took 12.7, 13.2 and 13.8.
+
+Whole run started off frequency
+   The first whole run at tt_1v20_25c under that step control did not lock (`signoff sim`, locked 0). The phase error went from −1239 ps to +442 ps at the eleventh reference edge and was still at +98 ps at the last, and the last ten edges averaged 153 ps against the tolerance of ±150 ps. The run had started at the ring bench's preset (0.5867 V), but the loop's ring side gives 400 MHz only at 0.5886 V and the loop settled at 0.5902 V, so the phase step carried a frequency error of about 0.3%, whose tail decays with R·C1. The run now starts where the loop's own ring, bias and divider deck gives 400 MHz under the same step control, and at tt_1v20_25c it locked with a peak of +238 ps, settled in 0.84 µs and ended at +103 ps. The model's error was 9.9% in the first run and 13.7% in the second.
+
+Whole run at the fast corner not settled (not mended)
+   The whole run at ff_1v26_m40c did not lock (`signoff sim`, locked 0). From −1240 ps the phase error reached +322 ps at the twelfth reference edge and was still +166 ps at the last of its 26 cycles (two R·C1 at the fast corner), and the last ten edges averaged 212 ps. The run started at 0.6811 V, where the loop's ring side gives 400 MHz, but the loop settled near 0.6836 V. Over 100 ns windows of the same run the ring ran at 400.1 MHz with a cycle mean of 0.6833 V on vctrl, about 0.25% slower than the ring-side deck at that vctrl, while at tt_1v20_25c a probe with no pump pulse yet ran the ring 0.1% faster than the ring-side deck at the same vctrl. The ring is therefore slower once the pump pulses every reference cycle, and the phase step carries that frequency error into a tail of R·C1. The model, whose ring comes from the ring-side deck, settled at its start and ended at +52 ps, so the same run read a model error of 28.8%. The cause in the circuit is not found yet.
