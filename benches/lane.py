@@ -1,4 +1,3 @@
-import concurrent.futures
 import pathlib
 import re
 import sys
@@ -17,28 +16,44 @@ DELTA = 1e-6 / TARGET_MHZ / TAPS
 EDGE = 80e-12
 CLEAR_UNTIL = 1e-9
 ENABLE_AT = 0.5e-9
+# the ring clocks the lane's pipeline in reset, which needs a ring cycle of it before the release
 RELEASE_REQUEST = 3e-9
-FIRST_TOGGLE = 5e-9
-# step caps just under each corner's error-limited step, which removes most rejected steps
-MAXSTEP = {"ss": 40e-12, "tt": 30e-12, "ff": 25e-12}
-FINEST_STEP = 25e-12
+# release comes at the first tap 8 rise after the request, so the first toggle waits a ring cycle and a margin
+FIRST_TOGGLE = 3.5e-9
+# step caps near the error-limited step at reltol 3e-3; above them the rejected steps and the iterations of each
+# step grow faster than the steps shrink
+MAXSTEP = {"ss": 45e-12, "tt": 45e-12, "ff": 38e-12}
+FINEST_STEP = 38e-12
 TICKS = [0, 12, 8, 4, 1, 13]
 RUNT_LOW, RUNT_HIGH = 0.2, 0.8
 RUNT_WIDTH = 3 * DELTA
 SETTLE_BAND = 0.1
 INTERLOCK_WINDOW = 7 * DELTA
-TRIM_STOP = 30e-9
 TRIM_SETTLE = 5e-9
-TRIM_CYCLES = 8
+TRIM_CYCLES = 5
+TRIM_STOP = ENABLE_AT + TRIM_SETTLE + (TRIM_CYCLES + 2.5) / (TARGET_MHZ * 1e6)
 TRIM_TOLERANCE = 5e-4
 TRIM_KVCO = 300e6
 TRIM_STEPS = 4
-PARALLEL_RUNS = 2
+# the lane's own input buffer stands in the trim runs beside the other three, so the ring is trimmed under
+# the lane run's load
+TRIM_LANES = 4
+OTHER_LANES = 3
 
-# each part starts from reset with its word, then loads (FREQ, PHASE, lane periods it should run); PHASE
-# moves up only where FREQ allows a 15 step, so not at 15.999
-PARTS = [((12.25, 0), [(8, 0, 3), (12, 1, 3), (8, 0, 3), (15.999, 0, 3), (7.5, 3, 4)]),
-         ((9.25, 3), [(10.5, 1, 3), (13.75, 6, 4)])]
+# one run from reset with its word, then loads of (FREQ, PHASE, lane periods it should run), each held for
+# the copy's three lane periods:
+#   reset 12.25/0   the first six ticks, select pattern p+8/p+9 (the lane_ticks row)
+#   13.75/3         select pattern p+11/p+12, PHASE up by three
+#   10.5/1          select pattern p+5, where a path fired twice with a level gate; PHASE down by two
+#   9.25/2          select pattern p+2/p+3, PHASE up by one
+#   8/3             lane_period at 8, PHASE up at 8
+#   12/2            8 -> 12 -> 8, lane_period at 12, PHASE down at 12, which delays alone left 16 steps off
+#   8/1             12 -> 8, PHASE down at 8
+#   15.999/0        8 -> 15.999, PHASE down where a 16 step may not grow
+#   7.5/1           15.999 -> 7.5, select_margin on the 7 and 8 step edges after one PHASE move up
+# every edge counts for misplaced_edges and runt_pulses, and every PHASE change for lane_phase_shift
+PARTS = [((12.25, 0), [(13.75, 3, 3), (10.5, 1, 3), (9.25, 2, 3), (8, 3, 3), (12, 2, 3), (8, 1, 3),
+                       (15.999, 0, 3), (7.5, 1, 3)])]
 PERIOD_FREQS = (8, 12)
 SELECT_FREQ = 7.5
 TICKS_WORD = (12.25, 0)
@@ -121,12 +136,12 @@ def bit_points(name, changes, vdd, width):
 
 
 def ring_hz(corner, fixture, folder, name):
-    """Frequency of the ring alone at the fixture's vctrl, under the lane run's own step control, and the node
-    voltages at the run's end."""
+    """Frequency of the ring with four lanes' tap buffers at the fixture's vctrl, under the lane run's own step
+    control, and the node voltages at the run's end."""
     analysis = (f"set filetype=ascii\ntran 5p {TRIM_STOP:.4g} 0 {step_cap(corner)}\nwrdata {name}.txt v(ph0)\n"
                 f"write {name}.raw")
     text = spice.fill("benches/lane/ring_point.sp", corner=corner.name, **corner.includes(), **fixture,
-                      analysis=analysis)
+                      lanes=TRIM_LANES, analysis=analysis)
     spice.run(text, folder, name, 10)
     time, ph0 = spice.wrdata(folder / f"{name}.txt", 1).T
     ready = time > ENABLE_AT + TRIM_SETTLE
@@ -139,12 +154,53 @@ def ring_hz(corner, fixture, folder, name):
     return hz, state
 
 
+def band_guess(measured, band):
+    """Frequency guess in Hz for a band at vmid from the bands measured so far, by band number: geometric
+    through the two nearest, ring.BAND_STEP a band from a single one, and TARGET_MHZ before any."""
+    if not measured:
+        return TARGET_MHZ * 1e6
+    nearest = sorted(measured, key=lambda known: (abs(known - band), known))[:2]
+    if len(nearest) == 1:
+        return measured[nearest[0]] * ring.BAND_STEP ** (band - nearest[0])
+    low, high = sorted(nearest)
+    return measured[low] * (measured[high] / measured[low]) ** ((band - low) / (high - low))
+
+
+def preset(corner, folder):
+    """Band nearest TARGET_MHZ at vmid and a first vctrl for the trim, as (band, vctrl).
+
+    The band comes from a binary search like the sequencer's, with the band above also measured, on the ring
+    bench's own short runs. vctrl is moved from vmid by the band's error over TRIM_KVCO, because the trim runs
+    under another step control and find their own slope.
+    """
+    target = TARGET_MHZ * 1e6
+    centre = ring.vmid(corner, folder)
+    measured = {}
+
+    def at(band):
+        points = [(band, centre, band_guess(measured, band))]
+        measured[band] = ring.run_points(corner, folder, points, tag=f"band{band}")[0]["hz"]
+        return measured[band]
+
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | 1 << bit
+        if at(trial) <= target:
+            band = trial
+    for neighbour in (band, band + 1):
+        if neighbour <= 15 and neighbour not in measured:
+            at(neighbour)
+    band = ring.nearest_band({known: measured[known] for known in (band, band + 1) if known in measured}, target)
+    spice.figure("preset_band", band)
+    return band, centre + (target - measured[band]) / TRIM_KVCO
+
+
 def trim(corner, fixture, folder):
     """The fixture with vctrl moved until the ring runs at TARGET_MHZ within TRIM_TOLERANCE, and the running
     ring's node voltages at the end of the last trim run.
 
-    The preset comes from the ring bench's coarser step control, which leaves this run's ring up to 1% fast,
-    and the lane period is judged against the nominal 2·FREQ·Δ.
+    The lane period is judged against the nominal 2·FREQ·Δ, and the ring's frequency depends on the step
+    control, so the trim runs share the lane run's.
     """
     target = TARGET_MHZ * 1e6
     vctrl = float(fixture["vctrl"])
@@ -246,12 +302,12 @@ def deck(corner, fixture, part, ring_running, reset_state):
 
     vectors = " ".join(f"v({name})" for name in saved_vectors())
     return spice.fill("benches/lane/lane_on_ring.sp", corner=corner.name, **corner.includes(), **fixture,
-                      initial="\n".join(initial), **sources, request=step_points(vdd, RELEASE_REQUEST),
+                      lanes=OTHER_LANES, initial="\n".join(initial), **sources, request=step_points(vdd, RELEASE_REQUEST),
                       power=step_points(vdd, CLEAR_UNTIL), vectors=vectors, stop=f"{stop:.6g}",
                       maxstep=step_cap(corner))
 
 
-def run(corner, fixture, ring_running, part, folder, minutes=40):
+def run(corner, fixture, ring_running, part, folder, minutes=60):
     """Run one part's lane deck and return its waveforms by name."""
     reset_state = lane_state(corner, part, ring_running, folder)
     spice.run(deck(corner, fixture, part, ring_running, reset_state), folder, "lane", minutes)
@@ -267,6 +323,17 @@ def last_before(times, moments):
     if numpy.any(index < 0):
         raise ValueError("an edge has no clock before it")
     return times[index]
+
+
+def period_errors(measured, codes, moves, code, nominal):
+    """Errors in % of the periods from edge j to edge j + 2 where both steps between them run at code with no
+    PHASE move and both edges were measured (measured is nan where an edge was missing)."""
+    measured = numpy.asarray(measured, dtype=float)
+    if len(codes) != len(moves) or len(codes) < measured.size - 1:
+        raise ValueError(f"{measured.size} edges, {len(codes)} codes and {len(moves)} moves")
+    return [lane.period_error_pct([measured[j], measured[j + 2]], nominal) for j in range(measured.size - 2)
+            if codes[j] == code and codes[j + 1] == code and moves[j] == 0 and moves[j + 1] == 0
+            and numpy.isfinite(measured[j]) and numpy.isfinite(measured[j + 2])]
 
 
 def evaluate(wave, vdd, part, log=print):
@@ -353,7 +420,9 @@ def evaluate(wave, vdd, part, log=print):
         log(f"PHASE {table[k - 1][1]} -> {table[k][1]}: net shift {seen:+.2f} steps at edge {last}, {want:+d} due")
         if want != table[k][1] - table[k - 1][1]:
             log(f"PHASE {table[k - 1][1]} -> {table[k][1]} had not finished by edge {last}")
-        if not numpy.isfinite(seen) or round(seen) != want:
+
+        # an edge from before the word applied can't show the shift, which happens when later edges are missing
+        if last < schedule[k][0] or not numpy.isfinite(seen) or round(seen) != want:
             shift_errors += 1
 
     # periods at FREQ 8 and 12 where no PHASE move falls inside
@@ -363,12 +432,9 @@ def evaluate(wave, vdd, part, log=print):
         code = lane.freq_code(freq)
         if not numpy.any(codes == code):
             continue
-        periods[freq] = 0.0
-        for j in range(on_taps.size - 2):
-            if codes[j] == code and codes[j + 1] == code and moves[j] == 0 and moves[j + 1] == 0:
-                if numpy.isfinite(measured[j]) and numpy.isfinite(measured[j + 2]):
-                    error = lane.period_error_pct([measured[j], measured[j + 2]], period(freq))
-                    periods[freq] = max(periods[freq], error)
+        judged = period_errors(measured, codes, moves, code, period(freq))
+        if judged:
+            periods[freq] = max(judged)
 
     # select and interlock at FREQ 7.5
     code = lane.freq_code(SELECT_FREQ)
@@ -422,7 +488,7 @@ def combine(results):
             periods[freq] = max(periods.get(freq, 0.0), error)
     for freq in PERIOD_FREQS:
         if freq not in periods:
-            raise ValueError(f"no step ran at FREQ {freq}")
+            raise ValueError(f"no lane period at FREQ {freq} could be judged")
     settle = [delay for result in results for delay in result["settle"]]
     settle_tap = [delay for result in results for delay in result["settle_tap"]]
     loop = [delay for result in results for delay in result["loop"]]
@@ -450,15 +516,14 @@ def main():
     corner = spice.Corner()
     cpu_before = spice.children_cpu_seconds()
 
-    band, vctrl = ring.printed_preset(corner, TARGET_MHZ)
+    band, vctrl = preset(corner, corner.folder / "preset")
 
     folder = corner.folder / "lane"
     fixture, ring_running = trim(corner, ring_fixture(corner, band, vctrl), folder)
 
-    # parts are independent decks, so they run side by side, one ngspice thread each
+    # one part costs less than two side by side, which each pay a reset word, an operating point and a lane state
     folders = [folder / f"part{number}" for number in range(1, len(PARTS) + 1)]
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        waves = list(pool.map(lambda part, where: run(corner, fixture, ring_running, part, where), PARTS, folders))
+    waves = [run(corner, fixture, ring_running, part, where) for part, where in zip(PARTS, folders)]
 
     results = []
     for number, (part, wave) in enumerate(zip(PARTS, waves), 1):

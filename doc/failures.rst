@@ -194,3 +194,12 @@ Ring operating point at -40 C (not mended)
 
 Benches stopped by their time limits
    In the same run the ring bench at ff_1v26_m40c and the jitter bench at every corner ran past their limits of 30 and 15 minutes, because the redesigned ring is larger and eight benches shared the machine. The limits now allow for a loaded machine.
+
+Lane bench within the CPU budget
+--------------------------------
+
+Reset released before the pipeline was clocked
+   The lane bench's first one-part run asked for the release at 1 ns, and rst_b rose at 1.59 ns at tt_1v20_25c and at 2.16 ns at ss_1v14_125c, less than a ring cycle after the start. The lane starts from a reset state solved with its taps held still, and in reset the ring clocks its pipeline, so the first edges fired on the wrong taps (first taps 0, 0, 0, 12, 9, 5 against 0, 12, 8, 4, 1, 13) and 135 edges were misplaced. The request is back at 3 ns, which gives the pipeline at least one ring cycle before the release.
+
+Period and phase-shift checks with no edge to judge
+   In the same run lane_period read 0% and lane_phase_shift 0 errors, because with every edge after the first misplaced no pair of edges could be judged: a FREQ with no judged period kept an error of zero, and each PHASE change was judged at edge 0, before its word applied. A FREQ with no judged period now stops the bench, and a PHASE change judged before its word applies counts as an error.

@@ -299,9 +299,9 @@ def test_parts_keep_every_case(bench):
     chains = [[reset[0]] + [word[0] for word in schedule] for reset, schedule in bench.PARTS]
     for change in ([8, 12, 8], [8, 15.999, 7.5]):
         assert any(chain[k:k + 3] == change for chain in chains for k in range(len(chain)))
-    steps = [(before[1], after[1]) for reset, schedule in bench.PARTS
-             for before, after in zip([reset] + schedule[:-1], schedule)]
-    assert any(after > before for before, after in steps) and any(after < before for before, after in steps)
+    moves = {(after[0], (after[1] > before[1]) - (after[1] < before[1])) for reset, schedule in bench.PARTS
+             for before, after in zip([reset] + schedule[:-1], schedule)}
+    assert {(8, 1), (8, -1), (12, -1), (15.999, -1)} <= moves
     assert sum(reset == bench.TICKS_WORD for reset, _ in bench.PARTS) == 1
 
 
@@ -355,3 +355,39 @@ def test_analysis_time_is_read_from_the_log(bench, tmp_path):
     log.write_text("ngspice-45 done\n")
     with pytest.raises(spice.SimulationError):
         bench.spice_cpu_minutes(log)
+
+
+def test_band_guess_follows_the_nearest_bands(bench):
+    step = bench.ring.BAND_STEP
+    assert bench.band_guess({}, 8) == pytest.approx(bench.TARGET_MHZ * 1e6)
+    assert bench.band_guess({4: 300e6}, 6) == pytest.approx(300e6 * step ** 2)
+    assert bench.band_guess({4: 300e6}, 2) == pytest.approx(300e6 / step ** 2)
+    for measured in ({4: 300e6, 6: 363e6}, {6: 363e6, 4: 300e6}):
+        assert bench.band_guess(measured, 5) == pytest.approx((300e6 * 363e6) ** 0.5)
+        assert bench.band_guess(measured, 8) == pytest.approx(363e6 * 363 / 300)
+        assert bench.band_guess(measured, 2) == pytest.approx(300e6 * 300 / 363)
+    spread = {12: 700e6, 2: 250e6, 4: 300e6}
+    assert bench.band_guess(spread, 3) == pytest.approx((250e6 * 300e6) ** 0.5)
+    assert bench.band_guess(spread, 10) == pytest.approx(300e6 * (700 / 300) ** 0.75)
+
+
+def test_period_errors_judge_only_whole_measured_steps(bench):
+    nominal = bench.period(8)
+    eight, twelve = lane.freq_code(8), lane.freq_code(12)
+    edges = [k * nominal / 2 for k in range(7)]
+    for shift in (0.01, -0.01):
+        measured = list(edges)
+        measured[6] += shift * nominal
+        errors = bench.period_errors(measured, [eight] * 6, [0] * 6, eight, nominal)
+        assert len(errors) == 5 and max(errors) == pytest.approx(1.0) and errors[:4] == pytest.approx([0] * 4)
+    measured = list(edges)
+    measured[6] += 0.02 * nominal
+    assert max(bench.period_errors(measured, [eight] * 6, [0] * 6, eight, nominal)) == pytest.approx(2.0)
+    assert max(bench.period_errors(measured, [eight] * 6, [0, 0, 0, 0, 1, 0], eight, nominal)) == pytest.approx(0)
+    assert max(bench.period_errors(measured, [eight] * 5 + [twelve], [0] * 6, eight, nominal)) == pytest.approx(0)
+    measured[6] = numpy.nan
+    assert len(bench.period_errors(measured, [eight] * 6, [0] * 6, eight, nominal)) == 4
+    assert bench.period_errors([numpy.nan] * 7, [eight] * 6, [0] * 6, eight, nominal) == []
+    assert bench.period_errors(edges, [twelve] * 6, [0] * 6, eight, nominal) == []
+    with pytest.raises(ValueError):
+        bench.period_errors(edges, [eight] * 4, [0] * 4, eight, nominal)

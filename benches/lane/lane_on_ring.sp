@@ -5,7 +5,7 @@
 
 vsupply vdd 0 {{vdd}}
 .param ring_supply={{vdd}} ring_vctrl={{vctrl}} ring_enable_from={{vdd}} ring_enable_at={{enable_at}}
-.param ring_b0={{b0}} ring_b1={{b1}} ring_b2={{b2}} ring_b3={{b3}}
+.param ring_b0={{b0}} ring_b1={{b1}} ring_b2={{b2}} ring_b3={{b3}} ring_lanes={{lanes}}
 .include {{fixture}}
 
 * running ring and lane reset state
