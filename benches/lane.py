@@ -50,10 +50,11 @@ OTHER_LANES = 3
 #   12/2            8 -> 12 -> 8, lane_period at 12, PHASE down at 12, which delays alone left 16 steps off
 #   8/1             12 -> 8, PHASE down at 8
 #   15.999/0        8 -> 15.999, PHASE down where a 16 step may not grow
-#   7.5/1           15.999 -> 7.5, select_margin on the 7 and 8 step edges after one PHASE move up
+#   7.5/1           15.999 -> 7.5, PHASE up by one, then select_margin on 7 and 8 step edges, four periods
+#                   so that both paths show several
 # every edge counts for misplaced_edges and runt_pulses, and every PHASE change for lane_phase_shift
 PARTS = [((12.25, 0), [(13.75, 3, 3), (10.5, 1, 3), (9.25, 2, 3), (8, 3, 3), (12, 2, 3), (8, 1, 3),
-                       (15.999, 0, 3), (7.5, 1, 3)])]
+                       (15.999, 0, 3), (7.5, 1, 4)])]
 PERIOD_FREQS = (8, 12)
 SELECT_FREQ = 7.5
 TICKS_WORD = (12.25, 0)
