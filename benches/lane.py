@@ -303,9 +303,9 @@ def deck(corner, fixture, part, ring_running, reset_state):
 
     vectors = " ".join(f"v({name})" for name in saved_vectors())
     return spice.fill("benches/lane/lane_on_ring.sp", corner=corner.name, **corner.includes(), **fixture,
-                      lanes=OTHER_LANES, initial="\n".join(initial), **sources, request=step_points(vdd, RELEASE_REQUEST),
-                      power=step_points(vdd, CLEAR_UNTIL), vectors=vectors, stop=f"{stop:.6g}",
-                      maxstep=step_cap(corner))
+                      lanes=OTHER_LANES, initial="\n".join(initial), **sources,
+                      request=step_points(vdd, RELEASE_REQUEST), power=step_points(vdd, CLEAR_UNTIL),
+                      vectors=vectors, stop=f"{stop:.6g}", maxstep=step_cap(corner))
 
 
 def run(corner, fixture, ring_running, part, folder, minutes=60):
