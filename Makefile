@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model model-build jitter pump phase_steps clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps clean lint synth logic-unit reset-test
 
 all: test
 
@@ -62,6 +62,5 @@ clean:
 	rm -rf build
 
 # the power row holds at the typical corner only
-.PHONY: power
 power: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) power --corner tt_1v20_25c

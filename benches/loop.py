@@ -291,16 +291,23 @@ def whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets):
 def ring_points(corner, band, vctrls, maxstep):
     """Ring frequency (Hz) at each vctrl of one band, under the whole run's step control and deck options."""
     folder = corner.folder / "ring_points"
+
+    def deck(nodesets, analyses):
+        return spice.fill("benches/loop/ring_tuning.sp", corner=corner.name, **corner.includes(),
+                          vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrls[0]:.6g}", **band_bits(band),
+                          release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
+                          enable_start=f"{ENABLE_AT:.4g}", enable_end=f"{ENABLE_AT + EDGE:.4g}",
+                          nodesets=nodesets, analyses="\n".join(analyses))
+
+    middle = vctrls[len(vctrls) // 2]
+    log = spice.run(deck("", [f"alter vvctrl dc={middle:.6g}", "op", "print all"]), folder, "ring_op", 10)
+    voltages = {node: value for node, value in ring.node_voltages(log).items() if node != "vctrl"}
+    nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
     lines = []
     for index, vctrl in enumerate(vctrls):
         lines += [f"alter vvctrl dc={vctrl:.6g}", f"tran 10p {RING_STOP:.4g} 0 {maxstep:.4g}",
                   f"wrdata ring_{index}.txt v(ph0)"]
-    text = spice.fill("benches/loop/ring_tuning.sp", corner=corner.name, **corner.includes(),
-                      vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrls[0]:.6g}", **band_bits(band),
-                      release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
-                      enable_start=f"{ENABLE_AT:.4g}", enable_end=f"{ENABLE_AT + EDGE:.4g}",
-                      analyses="\n".join(lines))
-    spice.run(text, folder, "ring_points", 20)
+    spice.run(deck(nodesets, lines), folder, "ring_points", 20)
     frequencies = []
     for index, vctrl in enumerate(vctrls):
         time, ph0 = spice.wrdata(folder / f"ring_{index}.txt", 1).T

@@ -51,7 +51,7 @@ The architecture was read against the specification before design work began, by
      - With no quiet interval in a ring cycle, a cycle takes 160 to 256 time points, and six µs of closed loop would take 29 to 46 minutes a corner.
      - high
      - The loop run is a few µs after a phase step and prints its points per cycle and CPU time. Over 30 minutes a corner, the specification's two-run split applies.
-     - loop bench, points_per_cycle and cpu_minutes at every corner.
+     - loop bench, points_per_cycle and cpu_minutes at every corner; power bench, one reference cycle of the loop and a lane started in lock.
    * - R9
      - With Icp·R spread and Kvco up to 330 MHz/V, fc reached about 2.2 MHz and the margin fell to about 40° after the pump's sampling lag.
      - medium
@@ -96,7 +96,7 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
      - The loop bench went straight to the two-run split without estimating the whole transistor run, though the whole run fits 30 CPU minutes at some corners.
      - high
      - The loop bench times a short transistor run, prints its estimate of the whole run (whole_run_estimate_minutes) and runs the whole loop on transistors where the estimate fits 30 minutes, the split only where it doesn't, and prints which (run_kind).
-     - loop bench, every corner
+     - loop bench, every corner. On the redesigned ring every corner's estimate fits 30 minutes, so every corner runs the whole loop.
    * - L2
      - The ss top band reached only 520 MHz at the window top, so an extracted ring at 0.8 of the schematic's speed misses ring_high, and the wire loads were optimistic.
      - high
@@ -131,7 +131,7 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
      - Random jitter about 49 ps against 15 ps, almost all from the stage-current path (the bias reference, the mirror diodes, the V-to-I and the band DAC), because a µA-level reference is scaled about 100 times into the stages.
      - high
      - The band current's reference is filtered by a triode pmos and a 6 pF MOS capacitor, the band units and their reference are degenerated, the mirror diode is a whole header, and the V-to-I runs at twice the current with larger devices. The jitter bench estimates the loop's random jitter from simulated sensitivities and device noise at every corner.
-     - jitter bench at every corner (rows random_jitter and random_jitter_stretch)
+     - jitter bench at every corner (rows random_jitter and random_jitter_stretch). The first estimate of the redesigned ring, 19.1 ps, carried a fault of the bench itself (doc/failures.rst, Kick offset read as impulse sensitivity).
    * - M1
      - With the kit's mismatch models at ss the steps at the taps spanned 133.5 to 180.7 ps over eight samples, from the stages and the tap buffers.
      - high
@@ -146,7 +146,7 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
      - Stages placed in order make the wrap about seven pitches long, so one step is 180 to 190 ps in every sample.
      - high
      - Interleaved placement with every link two pitches long, and a systematic budget of 8 ps.
-     - phase_steps without mismatch (--samples 0) prints the systematic spread, 0.23 ps on the schematic; the extracted ring comes with the drawn vco
+     - phase_steps without mismatch (--samples 0) prints the systematic spread, 0.68 ps on the schematic over the bench's one measured cycle (0.20 ps over five cycles); the extracted ring comes with the drawn vco
    * - P3
      - model_error_pct could come from the split's behavioural settling run or from a short run started in lock.
      - high

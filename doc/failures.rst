@@ -255,3 +255,6 @@ Reset released before the pipeline was clocked
 
 Period and phase-shift checks with no edge to judge
    In the same run lane_period read 0% and lane_phase_shift 0 errors, because with every edge after the first misplaced no pair of edges could be judged: a FREQ with no judged period kept an error of zero, and each PHASE change was judged at edge 0, before its word applied. A FREQ with no judged period now stops the bench, and a PHASE change judged before its word applies counts as an error.
+
+Loop bench's ring points without an operating point at ff
+   In the whole CI run of commit 262ec31 the loop bench stopped at ff_1v26_m40c: its ring-side runs at 0.647 and 0.707 V found no operating point (gmin and source stepping failed), while 0.377, 0.677 and 0.977 V converged. That run's preset vctrl was 0.677 V against 0.676 V in the run before it, because the preset now guesses each run's frequency from the band. The ring-side deck now starts from nodesets of its own operating point at the middle vctrl, and in a hand run of the failing deck both points then converged with no stepping.

@@ -93,6 +93,9 @@ cmux15 ph15_lanes 0 6e-14  $ two mux inputs and their wiring, 15f a lane
 * the logic's counter and lock detector
 ccounter div2 0 8f  $ a flop clock pin and about 50 um of wire
 
+* from the operating point at the middle vctrl, without which some points found none at ff
+{{nodesets}}
+
 * the loop deck's options, so the ring runs at the frequency that the loop run sees
 .options method=trap rshunt=1e10 klu trtol=20
 
