@@ -258,3 +258,7 @@ Period and phase-shift checks with no edge to judge
 
 Loop bench's ring points without an operating point at ff
    In the whole CI run of commit 262ec31 the loop bench stopped at ff_1v26_m40c: its ring-side runs at 0.647 and 0.707 V found no operating point (gmin and source stepping failed), while 0.377, 0.677 and 0.977 V converged. That run's preset vctrl was 0.677 V against 0.676 V in the run before it, because the preset now guesses each run's frequency from the band. The ring-side deck now starts from nodesets of its own operating point at the middle vctrl, and in a hand run of the failing deck both points then converged with no stepping.
+
+Whole run at the fast corner, 40 cycles (second attempt, not mended)
+   In the whole CI run of commit a60b9e3 the whole run at ff_1v26_m40c lasted 40 reference cycles and still read locked 0. The phase error rose from −1240 ps to +298 ps at the fourteenth edge and fell to 161, 146, 137, 132, 133, 133, 130, 132, 134 and 133 ps over the last ten, against the tolerance of ±150 ps. The tail has flattened into a static offset of about +133 ps, so a longer run alone would pass only by its last edges. At tt_1v20_25c and ss_1v14_125c the same run ended at +88 and +38 ps. The offset at ff is not explained yet. The pump bench's own lock run reads −56 ps there, with the opposite sign, so the in-loop frequency offset of the ring (see above) is the first suspect. The model's error in the same run was 36.3% (16.0% at tt_1v20_25c and 8.4% at ss_1v14_125c).
+

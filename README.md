@@ -18,58 +18,75 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. The ring was redesigned for noise, matching and speed in this revision, so figures of the first ring are not repeated here. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` started on 2026-12-20 in a fresh clone of commit e8c749c, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. That run was stopped before its end, because the loop, lane and model benches had stopped on faults of the benches themselves (doc/failures.rst, "Sign-off run of the redesigned ring"). The benches it had not finished were then run alone with `signoff sim` after the mends, as each row says. The lane bench finished at tt (commit 6011546, 56.7 CPU minutes and 39 minutes of wall time in two parts). The loop bench locked at tt (commit f27ba58) but made no model comparison, and the model bench had not finished its runs on the redesigned ring when this was written, so those rows have no figure here and stand in `signoff/pending` or rest on the CI run of this commit. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-21 in a fresh clone of commit a60b9e3 with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. At ff_1v26_m40c the whole loop ended 40 reference cycles on a static phase offset of about +133 ps, so it missed lock_every_corner by its last ten edges, and the model missed model_agreement there. Both stand in `signoff/pending`. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss | ff | Bench, run |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 101.7 | 96.2 | 112.4 | ring |
-| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 889.5 | 656.5 | 1147.5 | ring |
-| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 95.2 | 69.5 | 113.5 | ring |
-| ring_startup (own row), start from the latched state | 1 | 1 | 1 | 1 | ring (ff run alone, see below) |
+| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 102.3 | 96.2 | 113.7 | ring |
+| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 886.9 | 653.6 | 1141.5 | ring |
+| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 93.8 | 68.3 | 111.6 | ring |
+| ring_startup (own row), start from the latched state | 1 | 1 | 1 | 1 | ring |
 | phase_step_min, shortest step over 20 mismatch samples | ≥ 136 ps | | 146.4 | | phase_steps |
-| phase_step_max, longest step over 20 mismatch samples | ≤ 176 ps | | 167.7 | | phase_steps |
-| reference_spur | ≤ −35 dBc | −79.2 | −77.5 | −80.4 | pump |
+| phase_step_max, longest step over 20 mismatch samples | ≤ 176 ps | | 167.9 | | phase_steps |
+| select_margin at FREQ = 7.5 | ≥ 20 % | 47.9 | 24.0 | 62.7 | lane |
+| misplaced_edges, runt_pulses | 0 | 0, 0 | 0, 0 | 0, 0 | lane |
+| lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.41 | 0.31 | 0.55 | lane |
+| lane_ticks, lane_phase_shift (own rows) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | lane |
+| reference_spur | ≤ −35 dBc | −79.7 | −78.0 | −80.2 | pump |
 | pump_window (own row), window inside the pump's | 1 | 1 | 1 | 1 | pump |
-| random_jitter (estimate, not met) | ≤ 15 ps | 19.1 | | | jitter, `signoff sim` at tt |
-| lock_typical, whole loop on transistors (split at tt) | 1 | 1 | | | loop, `signoff sim` at tt |
-| select_margin at FREQ = 7.5 | ≥ 20 % | 48.1 | | | lane, `signoff sim` at tt |
-| misplaced_edges, runt_pulses | 0 | 0, 0 | | | lane, `signoff sim` at tt |
-| lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.30 | | | lane, `signoff sim` at tt |
-| lane_ticks, lane_phase_shift (own rows) | 1, 0 | 1, 0 | | | lane, `signoff sim` at tt |
+| power, loop plus one lane in lock | ≤ 35 mW | 11.5 | | | power |
+| random_jitter (estimate) | ≤ 15 ps | 11.5 | 13.1 | 9.5 | jitter |
+| random_jitter_stretch (estimate) | ≤ 12 ps | 11.5 | 13.1 (missed) | 9.5 | jitter |
+| lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 0 (missed) | loop |
+| model_agreement, whole transistor run against the model | ≤ 20 % | 16.0 | 8.4 | 36.3 (missed) | loop |
+| lock_time from reset release (model) | ≤ 15 µs | 9.66 | 9.66 | 9.66 | model |
+| ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model |
 | logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
 | reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
 
-The ring bench at ff_1v26_m40c was run alone with `signoff sim` (commit 6011546, whose open-loop deck had a 1 TΩ node shunt that was taken out again later), because the whole run had stopped it at its time limit. The jitter figure is an estimate from simulated sensitivities and device noise.
+The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from schematic block runs. The lock time is set by the sequencer's counts, so it is the same at every corner. The stretch row for random jitter gates nothing.
 
 The project's own figures, printed beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Lock bands near 400 MHz | 3 to 5 | 4 to 7 | 2 to 5 | ring |
-| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 334 to 409 | 221 to 366 | 312 to 446 | ring |
-| Fixed-code drift, −40 to 125 °C (%) | 5.0 | 5.8 | 11.6 | ring |
+| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 340 to 405 | 225 to 357 | 310 to 454 | ring |
+| Fixed-code drift, −40 to 125 °C (%) | 4.5 | 5.4 | 10.9 | ring |
 | V-to-I tracking, worst over the window (mV) | 11.3 | 10.8 | 22.5 | ring |
-| Vco and bias power at 400 MHz (mW) | 9.01, 0.56 | 7.71, 0.45 | 10.94, 0.68 | ring |
-| Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.3 | −99.0 | −98.8 | jitter |
-| Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 3.05, 1.56, 0.71, 3.74 | | phase_steps |
-| Steps at one lane's mux inputs over 20 samples (ps) | | 145.9 to 166.9 | | phase_steps |
-| Shortest PFD pulse in lock, reset delay (ps) | 515, 192 | 693, 238 | 393, 156 | pump |
+| Vco and bias power at 400 MHz (mW) | 9.04, 0.56 | 7.74, 0.45 | 10.99, 0.68 | ring |
+| Power of the loop and one lane by block: ring, lane, other lanes' input buffers, bias, pump and PFD, divider (mW) | 9.02, 1.08, 0.61, 0.47, 0.31, 0.03 | | | power |
+| Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.6, 3.0, 2.2, 2.5 | 12.0, 3.6, 2.8, 2.7 | 8.7, 2.6, 1.6, 2.0 | jitter |
+| Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.0 | −98.5 | −99.3 | jitter |
+| Crossover fc and phase margin in the model (MHz, °) | 1.11, 54.6 | 0.82, 56.8 | 1.19, 54.1 | model |
+| Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 3.05, 1.55, 0.72, 3.75 | | phase_steps |
+| Steps at one lane's mux inputs over 20 samples (ps) | | 146.0 to 167.2 | | phase_steps |
+| Shortest PFD pulse in lock, reset delay (ps) | 516, 191 | 694, 238 | 393, 155 | pump |
 | C1 plate settling to 5 mV in hold (µs) | 3.79 | 5.07 | 2.85 | pump |
 | Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.5 | 4.5, 5.6 | 4.8, 4.0 | pump |
-| CPU minutes of the ring, pump bench | 24.9, 8.8 | 22.8, 6.8 | 28.4, 11.4 | ring, pump |
+| Select and interlock margin of the lane at FREQ = 7.5 (%) | 47.9, 56.4 | 24.0, 40.1 | 62.7, 68.2 | lane |
 
-The ring's fixed-code drift at ff and the spread of Kvco over the corners miss the plan (6% and 240 to 400 MHz/V), and with the landed filter the loop's crossover runs from 0.68 MHz at ss to about 1.44 MHz at ff against the plan's 0.7 to 1.3 MHz, with at least 52° of margin. Both stand in `signoff/pending` with the CI budget, which the whole run exceeds.
+The ring's fixed-code drift at ff and the spread of Kvco over the corners miss the plan (6% and 240 to 400 MHz/V). With the landed filter the crossover over all lock bands runs from about 0.68 MHz at ss to about 1.44 MHz at ff against the plan's 0.7 to 1.3 MHz, though in the bands that the model and the jitter bench lock in it stays within 0.82 to 1.20 MHz. Both stand in `signoff/pending`.
 
-The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The crossover and margin below are calculated with `tick/loop.py` (pump sampling lag included) from the ring bench's slopes on the lock bands. They are calculations, not simulations.
+The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only.
 
-| | tt | ss | ff |
+The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which on the redesigned ring is every corner. The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+
+CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
+
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| Kvco on the lock bands (MHz/V) | 334 to 409 | 221 to 366 | 312 to 446 |
-| Icp (µA) | 30.2 | 26.1 | 35.2 |
-| Crossover fc (MHz) | 1.03 to 1.21 | 0.68 to 1.02 | about 1.02 to 1.44 |
-| Phase margin (°) | 53.6 to 55.3 | 55.0 to 57.2 | at least about 52 |
+| ring | 8.1 | 8.3 | 8.9 |
+| lane | 21.1 | 18.5 | 25.4 |
+| loop | 33.6 | 32.3 | 38.5 |
+| model | 10.7 | 8.9 | 10.3 |
+| jitter | 4.4 | 4.0 | 4.6 |
+| pump | 5.5 | 4.9 | 6.4 |
+| power | 10.7 | | |
+| phase_steps, 20 samples | | 11.4 | |
+| logic (no corner) | 1.5 | | |
 
-The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which it did at every corner on the first ring. On the redesigned ring its estimate at tt is 61.7 CPU minutes, so it takes the split there, and its settling run locked in a run by itself (commit f27ba58, `signoff sim` at tt). The same whole run, 40 reference cycles after a 1.25 ns phase error, is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in two parts that each start from reset on a running ring, with the other three lanes' input buffers on every tap. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures every block at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+The faults' reruns in patched copies come on top: the pump fault reruns the pump bench and the bias fault the model bench at every corner.
 
 Running it
 ----------
@@ -85,6 +102,8 @@ The project needs:
 |---|---|
 | `make test` | unit tests, `make lint`, `make logic-unit`, and `signoff run signoff/saunter_tick.toml`, whole |
 | `make ring`, `make lane`, `make loop`, `make model`, `make jitter`, `make pump` | that bench at tt_1v20_25c (`CORNER=ss_1v14_125c make lane` picks another corner); `make loop` and `make jitter` redraw their plots |
+| `make power` | the power bench at tt_1v20_25c, where the row holds |
+| `make model-build` | builds the real-number model alone |
 | `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples (`SAMPLES=0` gives the systematic steps) |
 | `make lint`, `make logic-unit`, `make reset-test` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches in Icarus, and the reset test |
 
@@ -105,7 +124,7 @@ Layout
 | `signoff/` | the configuration, the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
 
-The tuning curves come from the ring bench at each corner in the stopped whole run of commit e8c749c (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at ff_1v26_m40c on the first ring, with the model's step response beside it, and is not redrawn yet. The phase noise by source is the jitter bench's estimate at tt_1v20_25c on the redesigned ring (`signoff sim`).
+The tuning curves come from the ring bench at each corner in the whole CI run named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c (`signoff sim`, commit 7fe21d5), with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c (`signoff sim`, commit aca7840). All three are from the schematic.
 
 ![Tuning curves](doc/plots/tuning.png)
 
