@@ -1,6 +1,7 @@
 import re
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RESISTORS = ("rppd", "rhigh", "rsil")
 GROUPS = ("mirror chain", "band DAC", "V-to-I", "ring stages")
 
 
@@ -81,12 +82,14 @@ def stage_devices(vco, node, gates=("ps", "ns")):
 
 def filtered_references(vco, reference, fixed):
     """Nets that carry a filtered copy of a reference port: reached from it through a transistor's channel
-    and otherwise found only on gates or on capacitors to a supply, so they join no cluster (a bypass
-    switch's gate would otherwise join its control to the reference)."""
+    or a resistor and otherwise found only on gates or on capacitors to a supply, so they join no cluster
+    (a bypass switch's gate would otherwise join its control to the reference)."""
     supplies = set(vco.ports[:2]) | {"0"}
     found = set()
-    for drain, gate, source, bulk, model in vco.mos().values():
-        for near, far in ((drain, source), (source, drain)):
+    ends = [(drain, source) for drain, gate, source, bulk, model in vco.mos().values()]
+    ends += [tuple(nodes[:2]) for nodes, model in vco.instances.values() if model in RESISTORS]
+    for first, second in ends:
+        for near, far in ((first, second), (second, first)):
             if near in reference and far not in fixed:
                 found.add(far)
     for net in list(found):

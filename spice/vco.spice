@@ -9,10 +9,12 @@ xenp en_on en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=
 cen en vss 5e-15  $ estimated wire load, 40 um from the pin
 
 * band reference filter
-* the bypass shorts the filter while en is low, so the band current settles with the bias before the search
-xfilter nring_f vss nring nring sg13_lv_pmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ about 1 Mohm in triode, with no dc current and so no flicker
-xbypass nring_f en_on nring nring sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ on only while en is low
-xfiltercap vss nring_f vss vss sg13_lv_nmos w=20u l=20u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ mos capacitor, 6 pF, with the band units' gates a corner near 20 kHz
+* The band units' gates leak about 7 nA through the resistor, and the filtered node drifts by that drop
+* once en releases the bypass. The capacitor is cmim, with no gate leakage of its own, and large enough
+* that the drop stays near 0.7 mV with the corner far below the loop bandwidth.
+xrfilter nring_f nring vss rppd w=0.5u l=192u  $ 100 kohm, with 44 pF a corner near 36 kHz
+xbypass nring_f en_on nring nring sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 5 kohm, on only while en is low
+xfiltercap nring_f vss cap_cmim w=70.1u l=70.1u m=6  $ 44 pF, units of the loop filter's size
 cnring nring vss 5e-15  $ estimated wire load, 40 um inside the block
 
 * stage current mirrors

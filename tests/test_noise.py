@@ -366,3 +366,19 @@ def test_bypass_left_joined_without_the_filter_rule_would_merge_the_clusters():
     filtered.instances["xload"] = (["nring_f", "gv", "vss", "vss"], "sg13_lv_nmos")
     with pytest.raises(ValueError):
         netlist.groups(filtered, tap="ph0")
+
+
+def test_groups_with_a_resistor_filtered_band_reference():
+    filtered = netlist.parse((CASES / "ring_cell_resistor_filtered.sp").read_text())["ring"]
+    found = netlist.groups(filtered, tap="ph0")
+    assert sorted(name for name, group in found.items() if group == "V-to-I") == ["xgain", "xinput", "xtail"]
+    assert sorted(name for name, group in found.items() if group == "band DAC") == [
+        "xband", "xbit", "xfiltercap", "xrfilter", "xswitch"]
+
+
+def test_resistor_filter_left_out_of_the_filter_rule_would_join_the_tail_to_the_band_dac():
+    filtered = netlist.parse((CASES / "ring_cell_resistor_filtered.sp").read_text())["ring"]
+    nodes, _ = filtered.instances["xrfilter"]
+    filtered.instances["xrfilter"] = (nodes, "resistor_of_another_name")
+    found = netlist.groups(filtered, tap="ph0")
+    assert found["xband"] == found["xbit"] == "V-to-I"
