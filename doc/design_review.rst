@@ -130,7 +130,7 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
    * - N1
      - Random jitter about 49 ps against 15 ps, almost all from the stage-current path (the bias reference, the mirror diodes, the V-to-I and the band DAC), because a µA-level reference is scaled about 100 times into the stages.
      - high
-     - The band current's reference is filtered by a triode pmos and a 6 pF MOS capacitor, the band units and their reference are degenerated, the mirror diode is a whole header, and the V-to-I runs at twice the current with larger devices. The jitter bench estimates the loop's random jitter from simulated sensitivities and device noise at every corner.
+     - The band current's reference is filtered by 100 kΩ of rppd and 44 pF of cmim, bypassed while en is low (a triode pmos with a MOS capacitor carried about 10 nA of gate leakage and drifted the ring by up to 2% after en, see doc/failures.rst, Band filter drift), the band units and their reference are degenerated, the mirror diode is a whole header, and the V-to-I runs at twice the current with larger devices. The jitter bench estimates the loop's random jitter from simulated sensitivities and device noise at every corner.
      - jitter bench at every corner (rows random_jitter and random_jitter_stretch). The first estimate of the redesigned ring, 19.1 ps, carried a fault of the bench itself (doc/failures.rst, Kick offset read as impulse sensitivity).
    * - M1
      - With the kit's mismatch models at ss the steps at the taps spanned 133.5 to 180.7 ps over eight samples, from the stages and the tap buffers.
