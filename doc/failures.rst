@@ -269,3 +269,6 @@ Band filter drift
 Gate leakage through the band reference filter
    The ring's band current is taken from a filtered copy of the bias block's reference (nring_f). The filter was a PMOS in triode of about 0.7 MΩ with a 6 pF MOS capacitor, bypassed while en is low. At ff_1v26_m40c the operating point with en high put nring_f 7.8 mV below nring, because about 10 nA of gate leakage (3.4 nA from the MOS capacitor, the rest from the band units' gates) flows through the resistor. Every bench starts with en low, so the filter starts at nring and drifts by that drop once en rises, with a time constant of several microseconds, while the benches measure the ring within 40 ns of en. In the whole loop run of the CI run of a60b9e3 the ring's frequency at a fixed vctrl fell from −0.05% to −0.34% of the ring-side points over 1.6 µs (frequency per reference cycle against those points, read from the run's trace), and a ring of the same deck at fixed vctrl ran 398.46 MHz at 10 ns and 398.16 MHz at 340 ns while nring_f fell 0.28 mV. The loop tracked that frequency ramp with a static phase error near +133 ps, which missed lock_every_corner, and the model, whose ring has no drift, read 36.3% of error there.
    A 35 kΩ resistor with the same capacitor and no bypass settles in 0.21 µs with a drop of 0.35 mV, and its ring ran flat within ±0.03 MHz over 400 ns at ff_1v26_m40c, but the jitter bench then read 22.0 ps at ss_1v14_125c, 17.4 ps of it from the bias reference (`signoff sim`, jitter only). With 30 kΩ, the bypass back and 29.5 or 44 pF of cmim, it read 15.3 and 14.3 ps. The filter is now 100 kΩ of rppd with 44 pF of cmim (six units of the loop filter's size, about 0.03 mm²) and the bypass. The cmim has no gate leakage, so the drop is 0.67 mV at ff_1v26_m40c, and over 1 µs after en the ring slows by about 0.05% a microsecond (398.39 to 398.20 MHz) instead of 0.2%. The jitter bench reads 13.1 ps at ss_1v14_125c, 2.5 ps of it from the bias reference (hand runs and `signoff sim` on the uncommitted change).
+
+Band filter bypass too weak for the larger capacitor
+   The bypass that holds the band filter at the bias block's reference while en is low was a PMOS with its gate at ground, and at nring (about 0.45 to 0.5 V) it has only that much gate drive. With the 44 pF cmim, the ring bench's new start-up run from pd falling found the stage current settled within 0.5% only 4.7 µs (tt_1v20_25c) and 6.9 µs (ss_1v14_125c) after pd fell, against the 1 µs that pll_ctrl waits before raising en. The bypass is now an NMOS driven by en_b, with 0.7 V of gate drive, and the same run then settles in 1.95 µs at tt_1v20_25c and 2.7 µs at ss_1v14_125c (hand runs of the ring bench's start-up deck, band 15 and band 0). What remains is the bias block charging 44 pF from its reference current, so the wait before en is set from these figures.
