@@ -64,6 +64,16 @@ def main():
     slow = ring.startup(corner, folder / "startup_slow", BANDS[0], bottom, table[0, 0] * 1e6)
     spice.figure("startup_ok", fast * slow)
 
+    # bias and band current settled before pll_ctrl raises en
+    settles = ring.bias_settle(corner, folder / "bias_start", (BANDS[-1], BANDS[0]), centre)
+    for band, seconds in settles.items():
+        spice.figure(f"bias_settle_band{band}_us", seconds * 1e6)
+    wait = ring.enable_wait()
+    settle, margin = ring.enable_margin(wait, settles)
+    spice.figure("bias_settle_us", settle * 1e6)
+    spice.figure("enable_wait_us", wait * 1e6)
+    spice.figure("enable_margin_us", margin * 1e6)
+
     # supply power at 400 MHz in a lock band, the preset band when it is one
     power_band = band if band in lock else lock[0]
     measured = sorted((vctrl, result) for (row, vctrl), result in records.items() if row == power_band)

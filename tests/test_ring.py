@@ -237,3 +237,114 @@ def test_preset_guess_scales_with_band_and_vctrl():
     assert ring.preset_guess((8, 0.6, 550e6), 4, 0.6) == pytest.approx(350e6)
     assert ring.preset_guess((4, 0.6, 350e6), 8, 0.6) == pytest.approx(550e6)
     assert ring.preset_guess((4, 0.6, 350e6), 4, 0.7) > 350e6 > ring.preset_guess((4, 0.6, 350e6), 4, 0.5)
+
+
+def approach(final, start, tau, stop=8e-6, step=1e-9):
+    """An exponential from start to final with time constant tau, sampled every step."""
+    time = numpy.arange(0, stop, step)
+    return time, final + (start - final) * numpy.exp(-time / tau)
+
+
+def test_settle_time_rising_exponential():
+    time, values = approach(3e-3, 0.0, 0.5e-6)
+    assert ring.settle_time(time, values, 3e-3) == pytest.approx(0.5e-6 * numpy.log(200), rel=1e-3)
+
+
+def test_settle_time_falling_from_above():
+    time, values = approach(3e-3, 9e-3, 0.4e-6)
+    assert ring.settle_time(time, values, 3e-3) == pytest.approx(0.4e-6 * numpy.log(400), rel=1e-3)
+
+
+def test_settle_time_negative_final():
+    time, values = approach(-4.6e-4, 0.0, 0.5e-6)
+    assert ring.settle_time(time, values, -4.6e-4) == pytest.approx(0.5e-6 * numpy.log(200), rel=1e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time, values = approach(1.0, 0.0, 0.2e-6)
+    values = numpy.where((time > 3.0e-6) & (time < 3.2e-6), 1.02, values)
+    assert ring.settle_time(time, values, 1.0) == pytest.approx(3.2e-6, abs=2e-9)
+
+
+def test_settle_time_settled_from_the_start():
+    time = numpy.linspace(0, 4e-6, 401)
+    assert ring.settle_time(time, numpy.full(time.size, 2.0), 2.0) == 0.0
+
+
+def test_settle_time_never_settles():
+    time = numpy.linspace(0, 8e-6, 801)
+    with pytest.raises(ValueError, match="ends"):
+        ring.settle_time(time, 1.0 + 0.1 * time / 8e-6, 1.0)
+
+
+def test_settle_time_settles_too_late_to_show():
+    time, values = approach(1.0, 0.0, 1.4e-6)
+    with pytest.raises(ValueError, match="before the run ends"):
+        ring.settle_time(time, values, 1.0)
+
+
+def test_settle_time_end_away_from_final():
+    time, values = approach(1.0, 0.0, 0.2e-6)
+    with pytest.raises(ValueError, match="ends"):
+        ring.settle_time(time, values, 1.01)
+
+
+@pytest.mark.parametrize("values, final", [(None, 1.0), ([0.5, 1.0], 1.0), (numpy.full(101, numpy.nan), 1.0),
+                                           (numpy.ones(101), 0.0), (numpy.ones(101), None)])
+def test_settle_time_missing_or_garbled(values, final):
+    with pytest.raises(ValueError):
+        ring.settle_time(numpy.linspace(0, 4e-6, 101), values, final, hold=0)
+
+
+def test_enable_wait_from_the_parameter():
+    assert ring.enable_wait(CASES / "ring_pll_ctrl_params.sv") == pytest.approx(1.6e-6)
+    assert ring.enable_wait(CASES / "ring_pll_ctrl_params.sv", 50e6) == pytest.approx(0.8e-6)
+
+
+def test_enable_wait_of_the_design_is_whole_reference_cycles():
+    wait = ring.enable_wait()
+    assert wait > 0
+    assert wait * ring.REFERENCE_HZ == pytest.approx(round(wait * ring.REFERENCE_HZ))
+
+
+def test_enable_wait_missing(tmp_path):
+    with pytest.raises(ValueError):
+        ring.enable_wait(tmp_path / "pll_ctrl.sv")
+
+
+@pytest.mark.parametrize("text", ["module pll_ctrl #(parameter int HOLD_CYCLES = 150) ();\nendmodule\n",
+                                  "    parameter int BIAS_CYCLES = 25,\n    parameter int BIAS_CYCLES = 30,\n",
+                                  "    parameter int BIAS_CYCLES = twenty,\n"])
+def test_enable_wait_garbled(tmp_path, text):
+    path = tmp_path / "pll_ctrl.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        ring.enable_wait(path)
+
+
+def test_enable_margin_takes_the_slowest_band_in_either_order():
+    assert ring.enable_margin(1e-6, {15: 0.7e-6, 0: 0.4e-6}) == pytest.approx((0.7e-6, 0.3e-6))
+    assert ring.enable_margin(1e-6, {15: 0.4e-6, 0: 0.7e-6}) == pytest.approx((0.7e-6, 0.3e-6))
+    assert ring.enable_margin(1e-6, {15: 4.7e-6, 0: 4.6e-6}) == pytest.approx((4.7e-6, -3.7e-6))
+
+
+@pytest.mark.parametrize("wait, settles", [(1e-6, {}), (None, {0: 0.5e-6}), (1e-6, {0: None}), (0.0, {0: 0.5e-6})])
+def test_enable_margin_missing(wait, settles):
+    with pytest.raises(ValueError):
+        ring.enable_margin(wait, settles)
+
+
+def test_printed_values_in_order():
+    log = "\n".join(["Doing analysis at TEMP = 25.0", "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.067048e-03",
+                     "v(xvco.nring_f) = 5.035195e-01", "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 4.683241e-04"])
+    assert ring.printed(log, ring.MIRROR_CURRENT, 2) == [3.067048e-03, 4.683241e-04]
+
+
+@pytest.mark.parametrize("log", ["@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.067048e-03",
+                                 "Error: no such vector\n@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.0e-03\n"
+                                 "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = nan",
+                                 "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.0e-03\n"
+                                 "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = three"])
+def test_printed_values_missing_or_garbled(log):
+    with pytest.raises(spice.SimulationError):
+        ring.printed(log, ring.MIRROR_CURRENT, 2)

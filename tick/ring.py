@@ -11,6 +11,7 @@ from tick import measure, spice
 OPEN_LOOP = "benches/ring/open_loop.sp"
 BIAS_POINT = "benches/ring/bias_point.sp"
 STARTUP = "benches/ring/startup.sp"
+BIAS_START = "benches/ring/bias_start.sp"
 TAP_LOADS = spice.ROOT / "benches" / "ring" / "tap_loads.sp"
 WINDOW = spice.ROOT / "benches" / "window.toml"
 EDGE = 80e-12
@@ -452,3 +453,107 @@ def read_table(path):
     if not numpy.all(numpy.isfinite(table)) or numpy.any(table <= 0):
         raise ValueError(f"{path}: a frequency is not finite and positive")
     return lines[0][1], vctrls, table
+
+
+# bias start-up from power-down, with en held low so the stage currents are static
+PLL_CTRL = spice.ROOT / "rtl" / "pll_ctrl.sv"
+REFERENCE_HZ = 25e6
+BIAS_CYCLES = re.compile(r"^\s*parameter\s+int\s+BIAS_CYCLES\s*=\s*(\d+)\s*,?\s*$", re.MULTILINE)
+MIRROR_CURRENT = "@n.xvco.xpsdiode.nsg13_lv_pmos[ids]"
+SETTLE_TOLERANCE = 5e-3
+SETTLE_STOP = 12e-6
+SETTLE_STEP = 10e-9
+SETTLE_HOLD = 1e-6
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$", re.MULTILINE)
+
+
+def enable_wait(path=PLL_CTRL, reference_hz=REFERENCE_HZ):
+    """Time from pd falling to en rising in seconds: pll_ctrl's BIAS_CYCLES default over the reference."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    found = BIAS_CYCLES.findall(path.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path.name}: {len(found)} BIAS_CYCLES parameters, one expected")
+    cycles = int(found[0])
+    if cycles < 1:
+        raise ValueError(f"{path.name}: BIAS_CYCLES is {cycles}")
+    return cycles / measure._positive("reference_hz", reference_hz)
+
+
+def settle_time(time, values, final, tolerance=SETTLE_TOLERANCE, hold=SETTLE_HOLD):
+    """Time from the start of a run after which values stay within tolerance of final (relative), in
+    seconds, with the crossing interpolated between samples.
+
+    Raises ValueError when the run does not end inside the band, or has been inside it for less than
+    hold, because then it has not been shown to settle.
+    """
+    time = measure._edges("time", time, 2)
+    values = measure._vector("values", values, 2)
+    if values.size != time.size:
+        raise ValueError(f"time has {time.size} points and values {values.size}")
+    final = measure._scalar("final", final)
+    if final == 0:
+        raise ValueError("final is zero, so no relative band can be set")
+    tolerance = measure._positive("tolerance", tolerance)
+    hold = measure._scalar("hold", hold)
+    error = numpy.abs(values / final - 1)
+    outside = numpy.flatnonzero(error > tolerance)
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ValueError(f"the run ends {error[-1] * 100:.3g}% from the final value, outside {tolerance * 100:.3g}%")
+    share = (error[last] - tolerance) / (error[last] - error[last + 1])
+    settled_at = float(time[last] + share * (time[last + 1] - time[last]))
+    if time[-1] - settled_at < hold:
+        raise ValueError(f"settled at {settled_at:.4g} s, less than {hold:.3g} s before the run ends")
+    return settled_at
+
+
+def bias_settle(corner, folder, bands, vctrl, stop=SETTLE_STOP, step=SETTLE_STEP):
+    """Settling time of the stage mirror current after pd falls at t = 0, by band, in seconds.
+
+    en stays low, so the ring is stopped and the mirror current is static. The final value is the operating
+    point with pd low, and the run must end within SETTLE_TOLERANCE of it.
+    """
+    watched = [MIRROR_CURRENT, "v(xvco.nring_f)", "v(nring)"]
+    lines = []
+    for band in bands:
+        lines += [f"alter vb{bit} dc={level:.4g}" for bit, level in enumerate(band_levels(corner, band))]
+        lines += ["op", "print " + " ".join(watched), "save " + " ".join(watched),
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata bias_start_{band}.txt " + " ".join(watched)]
+    deck = spice.fill(BIAS_START, corner=corner.name, **corner.includes(), tap_loads=TAP_LOADS,
+                      vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrl:.5g}", edge=f"{EDGE:.4g}",
+                      nodesets=LATCHED.replace("{vdd}", f"{corner.vdd:.4g}"), analyses="\n".join(lines))
+    finals = printed(spice.run(deck, folder, "bias_start"), MIRROR_CURRENT, len(bands))
+    settles = {}
+    for band, final in zip(bands, finals):
+        table = spice.wrdata(folder / f"bias_start_{band}.txt", len(watched))
+        try:
+            settles[band] = settle_time(table[:, 0], table[:, 1], final)
+        except ValueError as error:
+            raise spice.SimulationError(f"band {band}: {error}") from None
+    return settles
+
+
+def printed(log, name, count):
+    """The values that ngspice printed for name (as `name = value` lines), which must appear count times."""
+    values = []
+    for match in PRINTED.finditer(log):
+        if match.group(1).lower() == name.lower():
+            try:
+                values.append(float(match.group(2)))
+            except ValueError:
+                raise spice.SimulationError(f"{name} printed as {match.group(2)!r}") from None
+    if len(values) != count or not numpy.all(numpy.isfinite(values)):
+        raise spice.SimulationError(f"{name} printed {len(values)} finite values, {count} expected")
+    return values
+
+
+def enable_margin(wait, settles):
+    """The slowest of the settling times by band, and the wait left after it, as (settle, margin) in seconds."""
+    if not settles:
+        raise ValueError("no settling time given")
+    settle = max(measure._scalar(f"band {band}", value) for band, value in settles.items())
+    return settle, measure._positive("wait", wait) - settle
