@@ -37,6 +37,9 @@ xloads vdd_load ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 
 .control
 set num_threads=1
+* tighter than the project's reltol, because the figure is a 0.5% band, and at 3e-3 the fast corner's band 0
+* run stopped on a time step too small 0.13 us after pd fell
+option reltol=1e-3
 {{analyses}}
 quit
 .endc
