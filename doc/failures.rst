@@ -269,3 +269,11 @@ Band filter drift
 Gate leakage through the band reference filter
    The ring's band current is taken from a filtered copy of the bias block's reference (nring_f). The filter was a PMOS in triode of about 0.7 MΩ with a 6 pF MOS capacitor, bypassed while en is low. At ff_1v26_m40c the operating point with en high put nring_f 7.8 mV below nring, because about 10 nA of gate leakage (3.4 nA from the MOS capacitor, the rest from the band units' gates) flows through the resistor. Every bench starts with en low, so the filter starts at nring and drifts by that drop once en rises, with a time constant of several microseconds, while the benches measure the ring within 40 ns of en. In the whole loop run of the CI run of a60b9e3 the ring's frequency at a fixed vctrl fell from −0.05% to −0.34% of the ring-side points over 1.6 µs (frequency per reference cycle against those points, read from the run's trace), and a ring of the same deck at fixed vctrl ran 398.46 MHz at 10 ns and 398.16 MHz at 340 ns while nring_f fell 0.28 mV. The loop tracked that frequency ramp with a static phase error near +133 ps, which missed lock_every_corner, and the model, whose ring has no drift, read 36.3% of error there.
    A 35 kΩ resistor with the same capacitor and no bypass settles in 0.21 µs with a drop of 0.35 mV, and its ring ran flat within ±0.03 MHz over 400 ns at ff_1v26_m40c, but the jitter bench then read 22.0 ps at ss_1v14_125c, 17.4 ps of it from the bias reference (`signoff sim`, jitter only). With 30 kΩ, the bypass back and 29.5 or 44 pF of cmim, it read 15.3 and 14.3 ps. The filter is now 100 kΩ of rppd with 44 pF of cmim (six units of the loop filter's size, about 0.03 mm²) and the bypass. The cmim has no gate leakage, so the drop is 0.67 mV at ff_1v26_m40c, and over 1 µs after en the ring slows by about 0.05% a microsecond (398.39 to 398.20 MHz) instead of 0.2%. The jitter bench reads 13.1 ps at ss_1v14_125c, 2.5 ps of it from the bias reference (hand runs and `signoff sim` on the uncommitted change).
+
+
+Bias start-up against the enable wait
+-------------------------------------
+
+Band current settled long after en
+   pll_ctrl raises en 25 reference cycles (1.0 µs) after pd falls. The ring bench's start-up run from power-down (bias block and vco, en held low, bands 15 and 0, pd falling through 5 kΩ at t = 0) put the stage mirror current within 0.5% of its operating point only 4.73 µs (tt_1v20_25c), 6.90 µs (ss_1v14_125c) and 3.41 µs (ff_1v26_m40c) after pd fell (`signoff sim` of the ring bench, at commit c2c5be7 for tt_1v20_25c and ss_1v14_125c and at 1e02ba2, whose deck runs at reltol 1e-3, for ff_1v26_m40c). At 1.0 µs the band 15 current was 29% of its final value at tt_1v20_25c. While en is low the band filter's bypass is a PMOS with its gate at ground passing nring, about 0.5 V, so it conducts weakly and the 44 pF capacitor charges slowly and holds nring down (0.45 V at 1.0 µs against 0.50 V). Once en rises the bypass opens and the filtered node is left to the 100 kΩ resistor.
+   In a hand run of the same start-up run with the bypass changed to an NMOS of the same size gated by en_b, the current settled in 1.96, 2.65 and 1.47 µs at the same three corners (not committed). nring then charges the 44 pF capacitor as fast as the bias block's reference device allows, so the capacitor itself sets about 2.7 µs at ss_1v14_125c. A wait of 178 cycles (7.1 µs) covers the landed circuit, but in `signoff sim` of the logic bench with BIAS_CYCLES at 178 four lock cases missed, with lock at 15.78 µs against the 15 µs limit. With the NMOS bypass a wait of 75 cycles (3.0 µs) would leave 0.35 µs at ss_1v14_125c, and the logic bench passed with BIAS_CYCLES at 75, with lock at 11.66 µs. Not mended yet, so the wait stays at 25 cycles and the case stands in signoff/pending.
