@@ -52,13 +52,13 @@ module lock_test;
                 edges_before_en = ring.edges;
                 wait (en);
                 en_high = $time;
-                check(en_high - pd_low == 25 * 40, $sformatf("en rose %0d ns after pd fell", en_high - pd_low));
+                check(en_high - pd_low == dut.BIAS_CYCLES * 40, $sformatf("en rose %0d ns after pd fell", en_high - pd_low));
                 check(ring.edges == edges_before_en, "ring ran before en");
                 check(hold, "hold low during the bias");
                 wait (dut.search_done);
                 search_end = $time;
                 wait (!hold);
-                check($time - en_high >= 150 * 40, $sformatf("hold fell %0d ns after en rose", $time - en_high));
+                check($time - en_high >= dut.HOLD_CYCLES * 40, $sformatf("hold fell %0d ns after en rose", $time - en_high));
                 check($time > search_end, "hold fell before the search ended");
             end
         join

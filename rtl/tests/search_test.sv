@@ -174,7 +174,7 @@ module search_test;
         join_any
         disable fork;
         check(cal_fail, "dead ring: no cal_fail");
-        check($time - start <= 80 * 40, $sformatf("dead ring: cal_fail after %0t ns", $time - start));
+        check($time - start <= (dut.BIAS_CYCLES + 55) * 40, $sformatf("dead ring: cal_fail after %0t ns", $time - start));
         read(4'h0, status);
         check(status[3] && status[2], $sformatf("dead ring: STATUS reads %h", status));
         repeat (200) @(posedge clk_ref);
