@@ -71,7 +71,7 @@ The architecture was read against the specification before design work began, by
      - An even loop of 16 inverters has a latched DC state, the vco's en pin had no defined action and nothing drove it, so a supply ramp could leave the ring stopped.
      - high
      - en low forces stage 0's outputs to opposite levels and stops the ring. The sequencer raises en after the bias settles.
-     - ring bench, start-up from the latched state at every corner (the project's row ring_startup); lock_test in make logic-unit (en 25 reference cycles after pd, the ring stopped until then) and the logic bench's lock cases. The transistor benches still drive en from a source.
+     - ring bench, start-up from the latched state at every corner (the project's row ring_startup), and its start-up run from pd falling with en held low, which prints the stage current's settling (bias_settle_us) against pll_ctrl's wait before en (enable_wait_us, 80 reference cycles) at every corner; lock_test in make logic-unit (en BIAS_CYCLES after pd, the ring stopped until then) and the logic bench's lock cases.
    * - S4
      - Each open mux gate adds its common node to the shared tap, so with four lanes on one tap the adjacent steps move about ±40 ps.
      - high

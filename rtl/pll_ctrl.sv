@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
-    parameter int BIAS_CYCLES = 25,
+    parameter int BIAS_CYCLES = 80,
     parameter int STEP_WAIT_CYCLES = 8,
     parameter int WINDOW_CYCLES = 16,
     parameter int TARGET_COUNT = 128,

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES = 25,
+    parameter int BIAS_CYCLES = 80,
     parameter int HOLD_CYCLES = 150
 ) (
     input  logic       clk_ref,
