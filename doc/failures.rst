@@ -276,3 +276,6 @@ Bias start-up against the enable wait
 Band current settled long after en
    pll_ctrl raised en 25 reference cycles (1.0 µs) after pd falls. The ring bench's start-up run from power-down (bias block and vco, en held low, bands 15 and 0, pd falling through 5 kΩ at t = 0) put the stage mirror current within 0.5% of its operating point only 4.73 µs (tt_1v20_25c), 6.90 µs (ss_1v14_125c) and 3.41 µs (ff_1v26_m40c) after pd fell (`signoff sim` of the ring bench at commits c2c5be7 and 1e02ba2, with the 44 pF band filter). At 1.0 µs the band 15 current was 29% of its final value at tt_1v20_25c. While en is low the band filter's bypass was a PMOS with its gate at ground passing nring, about 0.5 V, so it conducted weakly, the 44 pF capacitor charged slowly and held nring down (0.45 V at 1.0 µs against 0.50 V). A wait of 178 cycles (7.1 µs) would cover that circuit, but it delays lock in the logic bench's cases to 15.78 µs, over the 15 µs limit.
    The bypass is now an NMOS driven by en_b, with about 0.7 V of gate drive. In hand runs of the same start-up deck the current then settled in 1.96, 2.65 and 1.47 µs at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. The rest is the bias block charging 44 pF from its reference current. The wait before en is now 80 cycles (3.2 µs), which leaves about 0.55 µs at ss_1v14_125c.
+
+Ring current with pd high (open)
+   In the ring bench's start-up run the stage mirror carried 0.28 mA (band 0) to 0.94 mA (band 15) before pd fell, with vctrl held at vmid through 10 kΩ. The bias block's reference is off then, so the current flows through the V-to-I and the band switches, which neither pd nor en turns off. The specification has no power-down row, and the sequencer keeps pd low in every run the benches make, so no figure moves. It is not mended yet.
