@@ -36,9 +36,7 @@ RING_CYCLES = 6
 RING_SETTLE = 6e-9
 RING_STOP = 40e-9
 PUMP_MARGIN = 0.05
-BANDS = range(16)
 STATE_BEFORE = 0.1e-9
-COARSE_POINTS = 3
 CORRECTING_CYCLES = 3
 
 # fifty steps a ring cycle at 400 MHz, as in the ring bench; the decks' loose trtol lets every step reach it
@@ -334,23 +332,14 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
     pulse, reset_delay = model.pfd_figures(corner, folder, settled_vctrl)
     divider_delay = model.divider_delay(corner, folder / "divider")
 
-    # the model's reader takes only a whole table and every key, so the other bands and the lane's delays are
-    # measured too, although the step case never uses them
-    others = [other for other in BANDS if other != band]
-    coarse = numpy.linspace(low, high, COARSE_POINTS)
-    table = ring.tuning(corner, folder / "other_bands", others, coarse)
-    select_delay, interlock_delay = model.lane_delays(corner, folder / "lane")
+    # the step case reads only its own band and no lane, so the file holds nothing else
     tuning = [(corner.temp, band, v, f) for v, f in zip(vctrls, frequencies)]
-    tuning += [(corner.temp, other, v, table[row, k] * 1e6) for row, other in enumerate(others)
-               for k, v in enumerate(coarse)]
     parameters = {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
                   "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
-                  "divider_delay": divider_delay, "lane_select_delay": select_delay,
-                  "lane_interlock_delay": interlock_delay, "pump": currents, "tuning": tuning}
+                  "divider_delay": divider_delay, "pump": currents, "tuning": tuning}
     path = folder / "parameters.txt"
-    parameters = model.write(path, parameters, [f"loop bench, {corner.name}, band {band} under the whole run's "
-                                                f"{MAXSTEP * 1e12:.0f} ps step cap, the other bands under the ring "
-                                                "bench's step control"])
+    parameters = model.write(path, parameters, [f"loop bench, {corner.name}, band {band} alone under the whole "
+                                                f"run's {MAXSTEP * 1e12:.0f} ps step cap, for the step case"])
     fc, margin = model.loop_figures(parameters, band, settled_vctrl)
     spice.figure("comparison_kvco_mhz_per_v", model.kvco_at(parameters, corner.temp, band, settled_vctrl) / 1e6)
     spice.figure("comparison_fc_mhz", fc / 1e6)

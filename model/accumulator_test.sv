@@ -50,6 +50,7 @@ module accumulator_test;
     // slow corner's lane delays, well inside the 7 delta window
     model_params::lane_select_delay = 0.6e-9;
     model_params::lane_interlock_delay = 0.7e-9;
+    model_params::lane_delays_given = 1'b1;
 
     for (int k = 0; k < 6; k++) begin
       sequence_text = {sequence_text, $sformatf(" %0d", position % 16)};

@@ -88,6 +88,7 @@ module lane (
   // an edge closes its own gate, toggles its flop, works out the path's next tap and enables the
   // other path; the select settles and the other gate opens only after their delays
   task automatic fire(int path);
+    real select_delay, interlock_delay;
     toggle[path] = !toggle[path];
     open[path] = 1'b0;
 
@@ -109,8 +110,9 @@ module lane (
 
     latest = next_position();
     position[path] = latest;
-    select[path] <= #(lane_select_delay) latest[3:0];
-    enable[1 - path] <= #(lane_interlock_delay) 1'b1;
+    lane_delays(select_delay, interlock_delay);
+    select[path] <= #(select_delay) latest[3:0];
+    enable[1 - path] <= #(interlock_delay) 1'b1;
   endtask
 
   always @(posedge mux[A]) if (reset_n && open[A]) fire(A);

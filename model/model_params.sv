@@ -24,6 +24,7 @@ package model_params;
   real divider_delay;
   real lane_select_delay;
   real lane_interlock_delay;
+  bit  lane_delays_given;         // a step-only file leaves the lane out
 
   // pump current against vctrl, sorted by vctrl
   int  pump_points;
@@ -147,8 +148,7 @@ package model_params;
     string fields[$];
     string seen[string];
     string required[$] = '{"vdd", "temperature", "vmid", "window", "resistor", "c1", "c2", "pfd_pulse",
-                            "pfd_reset_delay", "pump", "tuning", "divider_delay", "lane_select_delay",
-                            "lane_interlock_delay"};
+                            "pfd_reset_delay", "pump", "tuning", "divider_delay"};
     source = path;
     pump_points = 0;
     temperatures = 0;
@@ -219,6 +219,11 @@ package model_params;
 
     foreach (required[k])
       if (!seen.exists(required[k])) refuse($sformatf("no %s given", required[k]));
+
+    // the lane's delays come as a pair or not at all
+    if (seen.exists("lane_select_delay") != seen.exists("lane_interlock_delay"))
+      refuse("lane_select_delay and lane_interlock_delay must be given together");
+    lane_delays_given = seen.exists("lane_select_delay");
     check();
   endfunction
 
@@ -251,8 +256,16 @@ package model_params;
     if (!(window_bottom < vmid && vmid < window_top && window_top < vdd)) refuse("vmid must lie inside the window, and the window below vdd");
     if (!(pfd_reset_delay > 0 && pfd_pulse > pfd_reset_delay))
       refuse("the pfd's shortest pulse must exceed its reset delay, both positive");
-    if (!(divider_delay >= 0 && lane_select_delay > 0 && lane_interlock_delay > 0))
-      refuse("divider and lane delays must be positive");
+    if (!(divider_delay >= 0)) refuse("the divider delay must not be negative");
+    if (lane_delays_given && !(lane_select_delay > 0 && lane_interlock_delay > 0))
+      refuse("lane delays must be positive");
+  endfunction
+
+  // a lane run needs the lane's delays, which a step-only file leaves out
+  function automatic void lane_delays(output real select, output real interlock);
+    if (!lane_delays_given) refuse("a lane is run, but the file gives no lane_select_delay or lane_interlock_delay");
+    select = lane_select_delay;
+    interlock = lane_interlock_delay;
   endfunction
 
   // linear interpolation in one band at one temperature, with its slope

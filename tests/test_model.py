@@ -345,3 +345,81 @@ def test_ramp_past_the_band_loses_lock_and_stops(binary, tmp_path):
         ramp = model.run(binary, path, case, tmp_path, [("ramp_ms", 1)])
         assert ramp["lol_flags"] == 1 and ramp["band_changes"] >= 1
         assert -40 < ramp["lost_lock_at_c"] < 125
+
+
+# a file for the step case alone
+
+def step_only(path, band=7, **changes):
+    values = parameters(tuning=tuning_rows(temperatures=(25,), bands=(band,)), **changes)
+    for key in model.LANE_KEYS:
+        del values[key]
+    return model.write(path, values, ["step case only"])
+
+
+def test_step_only_file_reads_back(tmp_path):
+    written = step_only(tmp_path / "step.txt")
+    read = model.read(tmp_path / "step.txt")
+    assert read["tuning"].shape == written["tuning"].shape == (7, 4)
+    assert not any(key in read for key in model.LANE_KEYS)
+    assert "lane_select_delay" not in (tmp_path / "step.txt").read_text()
+    assert model.frequency_at(read, 25, 7, 0.6) == pytest.approx(410e6)
+    with pytest.raises(ValueError, match="no tuning of band 6 at 25 C"):
+        model.frequency_at(read, 25, 6, 0.6)
+
+
+def test_step_only_file_still_needs_the_step_keys(tmp_path):
+    step_only(tmp_path / "step.txt")
+    text = (tmp_path / "step.txt").read_text()
+    (tmp_path / "short.txt").write_text("\n".join(line for line in text.splitlines()
+                                                  if not line.startswith("divider_delay ")) + "\n")
+    with pytest.raises(ValueError, match="missing divider_delay"):
+        model.read(tmp_path / "short.txt")
+    (tmp_path / "half.txt").write_text(text + "lane_select_delay 6e-10\n")
+    with pytest.raises(ValueError, match="must be given together"):
+        model.read(tmp_path / "half.txt")
+
+
+def step_case(binary, path, folder, band=7, cycles=20):
+    trace = folder / "trace.txt"
+    figures = model.run(binary, path, "step", folder, [("band", band), ("vctrl", 0.6), ("plate", 0.6),
+                                                       ("phase_error", "-1.2e-9"), ("cycles", cycles)], trace)
+    return figures, model.step_trace(trace)
+
+
+def test_model_runs_the_step_from_a_step_only_file(binary, tmp_path):
+    path = tmp_path / "step.txt"
+    step_only(path)
+    figures, (edges, errors, vctrl) = step_case(binary, path, tmp_path)
+    assert figures["cycles"] == 20 and errors.size == 20
+    assert errors[0] == pytest.approx(-1.2e-9, abs=1e-13)
+
+    # the whole file gives the same response to the step
+    whole = tmp_path / "whole.txt"
+    model.write(whole, parameters())
+    _, (_, whole_errors, _) = step_case(binary, whole, tmp_path)
+    assert numpy.allclose(errors, whole_errors, rtol=0, atol=1e-15)
+
+
+def test_model_refuses_a_step_in_a_band_left_out(binary, tmp_path):
+    path = tmp_path / "step.txt"
+    step_only(path, band=6)
+    with pytest.raises(ValueError, match="band 7 queried at 25 C"):
+        step_case(binary, path, tmp_path)
+
+
+def test_model_refuses_a_lane_run_without_lane_delays(binary, tmp_path):
+    values = parameters(tuning=tuning_rows(temperatures=(25,)))
+    for key in model.LANE_KEYS:
+        del values[key]
+    path = tmp_path / "no_lane.txt"
+    model.write(path, values)
+    with pytest.raises(ValueError, match="gives no lane_select_delay"):
+        model.run(binary, path, "lane", tmp_path, [("freq", "8.0"), ("phase", 0), ("edges", 8)], tmp_path / "lane.txt")
+
+
+def test_model_refuses_one_lane_delay_alone(binary, tmp_path):
+    path = tmp_path / "step.txt"
+    step_only(path)
+    path.write_text(path.read_text() + "lane_interlock_delay 7e-10\n")
+    with pytest.raises(ValueError, match="must be given together"):
+        step_case(binary, path, tmp_path)

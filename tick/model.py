@@ -17,13 +17,16 @@ POSITIVE = {"vdd", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay
             "lane_select_delay", "lane_interlock_delay"}
 UNITS = {"vdd": "V", "temperature": "C", "vmid": "V", "resistor": "ohm", "c1": "F", "c2": "F", "pfd_pulse": "s",
          "pfd_reset_delay": "s", "divider_delay": "s", "lane_select_delay": "s", "lane_interlock_delay": "s"}
+# a file for the step case alone may leave out the lane, whose delays then come as a pair or not at all
+LANE_KEYS = ("lane_select_delay", "lane_interlock_delay")
 MINIMUM_POINTS = 3
 
 
 class Parameters(dict):
     """Parsed parameter file: scalars by key, window as (bottom, top), pump as rows of (vctrl, up, down) and
     tuning as rows of (temperature, band, vctrl, frequency), each sorted. A band may be missing at a
-    temperature, and the model refuses a query of it there."""
+    temperature, and the model refuses a query of it there. The lane's delays may be missing, and the
+    model then refuses a lane run."""
 
 
 def _number(key, word):
@@ -37,12 +40,19 @@ def _number(key, word):
 
 
 def check(parameters):
-    """Raise ValueError unless parameters hold every key with sane values; return them as Parameters."""
+    """Raise ValueError unless parameters hold every key (the lane's delays may be left out together) with sane
+    values; return them as Parameters."""
     checked = Parameters()
-    missing = [key for key in SCALARS + ("window", "pump", "tuning") if key not in parameters]
+    missing = [key for key in SCALARS + ("window", "pump", "tuning")
+               if key not in parameters and key not in LANE_KEYS]
     if missing:
         raise ValueError("missing " + ", ".join(missing))
+    lane_given = [key in parameters for key in LANE_KEYS]
+    if any(lane_given) and not all(lane_given):
+        raise ValueError(" and ".join(LANE_KEYS) + " must be given together")
     for key in SCALARS:
+        if key not in parameters:
+            continue
         value = measure._scalar(key, parameters[key])
         if key in POSITIVE and value <= 0:
             raise ValueError(f"{key} must be above zero, got {value:g}")
@@ -86,7 +96,8 @@ def write(path, parameters, comments=()):
     parameters = check(parameters)
     lines = [f"# {comment}" for comment in comments]
     for key in SCALARS:
-        lines.append(f"{key} {parameters[key]:.9g}  # {UNITS[key]}")
+        if key in parameters:
+            lines.append(f"{key} {parameters[key]:.9g}  # {UNITS[key]}")
     lines.append("window {:.6g} {:.6g}  # V".format(*parameters["window"]))
     lines += [f"pump {vctrl:.6g} {up:.6g} {down:.6g}" for vctrl, up, down in parameters["pump"]]
     lines += [f"tuning {temperature:g} {band:.0f} {vctrl:.6g} {frequency:.9g}"
