@@ -147,7 +147,7 @@ def ring_hz(corner, fixture, folder, name):
     time, ph0 = spice.wrdata(folder / f"{name}.txt", 1).T
     ready = time > ENABLE_AT + TRIM_SETTLE
     hz = measure.frequency(time[ready], ph0[ready], corner.vdd / 2, 1, TRIM_CYCLES, 0.1 * corner.vdd)
-    last = read_last_point(folder / f"{name}.raw")
+    last = spice.last_point(folder / f"{name}.raw")
     state = {node[2:-1]: value for node, value in last.items()
              if node.startswith("v(") and "#" not in node and node != "v(vdd)" and not node.endswith("_source)")}
     if not any(node.startswith("ph") for node in state):
@@ -234,23 +234,6 @@ def saved_vectors():
     return names
 
 
-def read_last_point(path):
-    """The last point of every vector in an ASCII raw file, by name."""
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:")
-        names = [lines[start + 1 + k].split()[1] for k in range(count)]
-        values = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError):
-        raise spice.SimulationError(f"{path} is not an ASCII raw file") from None
-    numbers = " ".join(lines[values + 1:]).split()
-    if len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise spice.SimulationError(f"{path} holds {len(numbers)} numbers for {count} vectors")
-    last = numbers[-count:]
-    return {name: float(value) for name, value in zip(names, last)}
-
-
 def spice_cpu_minutes(log):
     """CPU minutes of one ngspice analysis, from the statistics that its rusage command printed to the log."""
     found = re.findall(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", log.read_text(errors="replace"),
@@ -274,7 +257,7 @@ def lane_state(corner, part, state, folder):
     text = spice.fill("benches/lane/lane_reset.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
                       **{pin: f"{level:.6g}" for pin, level in levels.items()})
     spice.run(text, folder, "lane_state", 10)
-    raw = read_last_point(folder / "lane_state.raw")
+    raw = spice.last_point(folder / "lane_state.raw")
     nodes = {name[2:-1]: value for name, value in raw.items() if name.startswith("v(") and "#" not in name}
     return {name: value for name, value in nodes.items()
             if name not in levels and name != "vdd" and not name.endswith("_source")}

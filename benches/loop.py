@@ -241,7 +241,7 @@ def nodeset_lines(voltages, vctrl):
     set by hand and the transient's own operating point then converges from these guesses directly.
     """
     voltages = voltages | {node: vctrl for node in FILTER_NODES}
-    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+    return spice.nodesets(voltages)
 
 
 def whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets):
@@ -300,7 +300,7 @@ def ring_points(corner, band, vctrls, maxstep):
     middle = vctrls[len(vctrls) // 2]
     log = spice.run(deck("", [f"alter vvctrl dc={middle:.6g}", "op", "print all"]), folder, "ring_op", 10)
     voltages = {node: value for node, value in ring.node_voltages(log).items() if node != "vctrl"}
-    nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+    nodesets = spice.nodesets(voltages)
     lines = []
     for index, vctrl in enumerate(vctrls):
         lines += [f"alter vvctrl dc={vctrl:.6g}", f"tran 10p {RING_STOP:.4g} 0 {maxstep:.4g}",

@@ -142,11 +142,25 @@ def main():
               file=sys.stderr)
 
     # temperature ramps both ways
-    ramps = [model.run(binary, path, case, folder, [("ramp_ms", RAMP_MS)]) for case in ("ramp_up", "ramp_down")]
+    ramps = [model.run(binary, path, case, folder, [("ramp_ms", RAMP_MS)], folder / f"{case}.txt")
+             for case in ("ramp_up", "ramp_down")]
     for name in ("band_changes", "lol_flags", "cycle_slips"):
         spice.figure(f"ramp_{name}", sum(ramp[name] for ramp in ramps))
-    spice.figure("ramp_vctrl_min", min(ramp["vctrl_min"] for ramp in ramps))
-    spice.figure("ramp_vctrl_max", max(ramp["vctrl_max"] for ramp in ramps))
+    vctrl_min = min(ramp["vctrl_min"] for ramp in ramps)
+    vctrl_max = max(ramp["vctrl_max"] for ramp in ramps)
+    spice.figure("ramp_vctrl_min", vctrl_min)
+    spice.figure("ramp_vctrl_max", vctrl_max)
+
+    # loop figures wherever the ramps went, from the model's own tables
+    visited = [numpy.concatenate(columns) for columns in zip(*(model.ramp_trace(folder / f"{case}.txt")
+                                                               for case in ("ramp_up", "ramp_down")))]
+    fc_min, fc_max, margin_min = model.ramp_loop_figures(parameters, *visited)
+    spice.figure("ramp_fc_min_mhz", fc_min / 1e6)
+    spice.figure("ramp_fc_max_mhz", fc_max / 1e6)
+    spice.figure("ramp_margin_min_deg", margin_min)
+    spare_low, spare_high = model.window_spare_pct(parameters["window"], vctrl_min, vctrl_max)
+    spice.figure("ramp_spare_low_pct", spare_low)
+    spice.figure("ramp_spare_high_pct", spare_high)
 
     # lane sweep
     misplaced = 0

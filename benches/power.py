@@ -7,6 +7,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from tick import measure, ring, spice  # noqa: E402
+from tick.spice import last_point  # noqa: E402
 
 TARGET_MHZ = 400
 REFERENCE_PERIOD = 40e-9
@@ -180,22 +181,6 @@ def lane_state(corner, voltages):
     last = last_point(folder / "lane_state.raw")
     return {name[2:-1]: value for name, value in last.items()
             if name.startswith("v(xlane.") and "#" not in name}
-
-
-def last_point(path):
-    """The last point of every vector in an ASCII raw file, by name."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:")
-        names = [lines[start + 1 + k].split()[1] for k in range(count)]
-        values = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError):
-        raise spice.SimulationError(f"{path} is not an ASCII raw file") from None
-    numbers = " ".join(lines[values + 1:]).split()
-    if len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise spice.SimulationError(f"{path} holds {len(numbers)} numbers for {count} vectors")
-    return {name: float(value) for name, value in zip(names, numbers[-count:])}
 
 
 def main():

@@ -264,7 +264,12 @@ module pll_model;
   endtask
 
   bit ramping;
+  bit ramp_tracing;
   localparam real RAMP_STOP = 200e-9;
+
+  // a ramp's trace holds the temperature, band and vctrl at every reference edge that it observes
+  always @(posedge clk_ref)
+    if (ramp_tracing) $fdisplay(trace, "%.6f %0d %.9f", temperature, band, vctrl_now());
 
   // lock at one end of the table's temperatures and ramp to the other
   task automatic case_ramp(bit rising);
@@ -280,8 +285,10 @@ module pll_model;
     wait_lock(LOCK_TIMEOUT, success);
     if (!success) $fatal(1, "the loop did not lock at %g C, so the ramp can't start", from);
     wait_for(2e-6);
+    if ($test$plusargs("trace=")) open_trace();
     observe();
     ramping = 1'b1;
+    ramp_tracing = trace != 0;
     for (int k = 1; k <= steps; k++) begin
       wait_for(duration / steps);
       temperature = from + (to - from) * real'(k) / real'(steps);
@@ -291,6 +298,10 @@ module pll_model;
   endtask
 
   task automatic ramp_figures();
+    if (ramp_tracing) begin
+      ramp_tracing = 1'b0;
+      $fclose(trace);
+    end
     $display("band_changes = %0d", band_changes);
     $display("lol_flags = %0d", lol_flags);
     $display("cycle_slips = %0d", cycle_slips);
@@ -554,6 +565,8 @@ module pll_model;
     observing = 1'b0;
     stepping = 1'b0;
     lane_tracing = 1'b0;
+    ramp_tracing = 1'b0;
+    trace = 0;
     first_lock = -1.0;
     first_fail = -1.0;
     false_locks = 0;

@@ -251,3 +251,26 @@ def test_corrects_garbled():
         loop.corrects([0.5e-9, numpy.nan, 0.1e-9, 0.1e-9, 0], [0.6] * 5)
     with pytest.raises(ValueError):
         loop.corrects([0.5e-9, 0.4e-9, 0.3e-9, 0.2e-9, 0.1e-9], [0.6] * 4)
+
+
+# nodesets and raw files shared by the benches
+
+def test_nodesets_one_line_a_node_sorted():
+    from tick import spice
+    text = spice.nodesets({"xvco.q1": 1.2, "vctrl": 0.61234567, "fb": 0.0})
+    assert text.splitlines() == [".nodeset v(fb)=0", ".nodeset v(vctrl)=0.612346", ".nodeset v(xvco.q1)=1.2"]
+    assert spice.nodesets({}) == ""
+
+
+def test_last_point_missing_or_short(tmp_path):
+    from tick import spice
+    with pytest.raises(spice.SimulationError, match="is missing"):
+        spice.last_point(tmp_path / "absent.raw")
+    path = tmp_path / "short.raw"
+    path.write_text("Title: lane\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                    "Values:\n 0\t0.0\n\t1.2\n 1\t1e-9\n")
+    with pytest.raises(spice.SimulationError, match="5 numbers for 2 vectors"):
+        spice.last_point(path)
+    path.write_text(path.read_text() + "\t0.3V\n")
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.last_point(path)

@@ -3,7 +3,7 @@ import pathlib
 import numpy
 import pytest
 
-from tick import model
+from tick import loop, model
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VCTRLS = numpy.linspace(0.35, 0.9, 7)
@@ -423,3 +423,90 @@ def test_model_refuses_one_lane_delay_alone(binary, tmp_path):
     path.write_text(path.read_text() + "lane_interlock_delay 7e-10\n")
     with pytest.raises(ValueError, match="must be given together"):
         step_case(binary, path, tmp_path)
+
+
+# loop figures over a ramp
+
+def ramp_table():
+    # Kvco 200 MHz/V at -40 C and 400 MHz/V at 125 C in band 7; at 25 C band 7 turns from 300 to 500 MHz/V at
+    # 0.6 V, and band 3 is left out at 125 C
+    rows = [(-40, band, vctrl, 300e6 + 200e6 * vctrl) for band in (3, 7) for vctrl in VCTRLS]
+    rows += [(125, 7, vctrl, 300e6 + 400e6 * vctrl) for vctrl in VCTRLS]
+    rows += [(25, band, vctrl, 300e6 + 300e6 * vctrl + 200e6 * max(vctrl - 0.6, 0)) for band in (3, 7)
+             for vctrl in (0.35, 0.5, 0.6, 0.75, 0.9)]
+    return model.check(parameters(tuning=rows))
+
+
+def test_kvco_visited_as_the_model_interpolates():
+    table = ramp_table()
+    kvco = model.kvco_visited(table, [-40, 125, 25, 25, 25, 75, 75, -7.5], [7, 7, 7, 7, 7, 7, 7, 7],
+                              [0.5, 0.5, 0.55, 0.6, 0.65, 0.55, 0.65, 0.55])
+    assert kvco / 1e6 == pytest.approx([200, 400, 300, 300, 500, 350, 450, 250])
+    assert model.kvco_visited(table, [-40, 25], [3, 3], [0.5, 0.7]) / 1e6 == pytest.approx([200, 500])
+
+
+def test_kvco_visited_refuses_what_the_table_lacks():
+    table = ramp_table()
+    with pytest.raises(ValueError, match="no tuning of band 3 at 125 C"):
+        model.kvco_visited(table, [100], [3], [0.5])
+    with pytest.raises(ValueError, match="outside the table's -40 to 125 C"):
+        model.kvco_visited(table, [130], [7], [0.5])
+    with pytest.raises(ValueError, match="no gain"):
+        model.kvco_visited(table, [25], [7], [0.9])
+    with pytest.raises(ValueError, match="equal lists"):
+        model.kvco_visited(table, [25, 25], [7], [0.5])
+
+
+def test_ramp_loop_figures_take_the_extremes_either_way():
+    table = ramp_table()
+    slow = model.loop_figures(table, 7, 0.5, temperature=-40)
+    fast = model.loop_figures(table, 7, 0.5, temperature=125)
+    assert fast[0] / slow[0] == pytest.approx(2, rel=0.1)
+    for order in ([-40, 25, 125], [125, 25, -40]):
+        fc_min, fc_max, margin_min = model.ramp_loop_figures(table, order, [7, 7, 7], [0.5, 0.5, 0.5])
+        assert (fc_min, fc_max) == pytest.approx((slow[0], fast[0]), rel=1e-9)
+        assert margin_min == pytest.approx(min(slow[1], fast[1]), abs=1e-9)
+
+
+def test_crossovers_agree_with_one_crossover():
+    fc, margin = loop.crossovers([30e-6 * 200e6, 30e-6 * 400e6], 10.8e3, 59e-12, 3.7e-12)
+    for k, kvco in enumerate((200e6, 400e6)):
+        assert (fc[k], margin[k]) == pytest.approx(loop.crossover(30e-6, 10.8e3, 59e-12, 3.7e-12, kvco))
+    with pytest.raises(ValueError):
+        loop.crossovers([6e3, -1], 10.8e3, 59e-12, 3.7e-12)
+    with pytest.raises(ValueError):
+        loop.crossovers([], 10.8e3, 59e-12, 3.7e-12)
+
+
+def test_window_spare_known_answer():
+    assert model.window_spare_pct((0.35, 0.85), 0.45, 0.80) == pytest.approx((20, 10))
+    assert model.window_spare_pct((0.35, 0.85), 0.30, 0.90) == pytest.approx((-10, -10))
+    with pytest.raises(ValueError, match="lies above"):
+        model.window_spare_pct((0.35, 0.85), 0.80, 0.45)
+    with pytest.raises(ValueError, match="empty"):
+        model.window_spare_pct((0.85, 0.35), 0.45, 0.80)
+
+
+def test_ramp_trace_read_missing_and_garbled(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("-40.000000 7 0.561\n-39.990000 7 0.562\n")
+    temperatures, bands, vctrls = model.ramp_trace(path)
+    assert temperatures.tolist() == [-40, -39.99] and bands.tolist() == [7, 7] and vctrls.tolist() == [0.561, 0.562]
+    with pytest.raises(ValueError, match="is missing"):
+        model.ramp_trace(tmp_path / "absent.txt")
+    path.write_text("-40.000000 7 0.561\n-39.990000 7\n")
+    with pytest.raises(ValueError):
+        model.ramp_trace(path)
+    path.write_text("-40.000000 7 0.561\n")
+    with pytest.raises(ValueError, match="1 rows"):
+        model.ramp_trace(path)
+
+
+def test_model_traces_its_ramp(binary, tmp_path):
+    path = partial_table(tmp_path / "steady.txt", set())
+    figures = model.run(binary, path, "ramp_down", tmp_path, [("ramp_ms", 0.2)], tmp_path / "ramp.txt")
+    temperatures, bands, vctrls = model.ramp_trace(tmp_path / "ramp.txt")
+    assert temperatures[0] == 125 and temperatures[-1] == -40 and numpy.all(numpy.diff(temperatures) <= 0)
+    assert numpy.all(bands == bands[0])
+    assert (vctrls.min(), vctrls.max()) == pytest.approx((figures["vctrl_min"], figures["vctrl_max"]), abs=2e-5)
+    assert temperatures.size == pytest.approx(0.2e-3 / 40e-9, rel=0.02)

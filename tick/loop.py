@@ -42,26 +42,36 @@ def loop_gain(frequency, pump_current, resistance, c1, c2, kvco, divide=16, refe
 
 def crossover(pump_current, resistance, c1, c2, kvco, divide=16, reference=25e6):
     """Unity-gain frequency (Hz) and phase margin (degrees) of the loop, the sampling lag included."""
+    gain = _positive("pump_current", pump_current) * _positive("kvco", kvco)
+    fc, margin = crossovers([gain], resistance, c1, c2, divide, reference)
+    return float(fc[0]), float(margin[0])
+
+
+def crossovers(gains, resistance, c1, c2, divide=16, reference=25e6):
+    """Unity-gain frequencies (Hz) and phase margins (degrees), the sampling lag included, of loops that
+    share one filter and whose pump current times Kvco (A·Hz/V) is each of gains."""
+    gains = numpy.asarray(gains, dtype=float)
+    if gains.ndim != 1 or gains.size == 0 or not numpy.all(numpy.isfinite(gains)) or numpy.any(gains <= 0):
+        raise ValueError("gains must be a list of finite values above zero")
+
     def magnitude(f):
-        return abs(loop_gain(f, pump_current, resistance, c1, c2, kvco, divide, reference))
+        return gains * numpy.abs(loop_gain(f, 1.0, resistance, c1, c2, 1.0, divide, reference))
 
     # the magnitude falls monotonically, so bisect on a log scale
-    low, high = 1.0, 1e12
-    if not magnitude(low) > 1 > magnitude(high):
+    low, high = numpy.full(gains.size, 1.0), numpy.full(gains.size, 1e12)
+    if not numpy.all(magnitude(low) > 1) or not numpy.all(magnitude(high) < 1):
         raise ValueError("the loop gain does not cross unity between 1 Hz and 1 THz")
     for _ in range(200):
         middle = numpy.sqrt(low * high)
-        if magnitude(middle) > 1:
-            low = middle
-        else:
-            high = middle
+        above = magnitude(middle) > 1
+        low, high = numpy.where(above, middle, low), numpy.where(above, high, middle)
     fc = numpy.sqrt(low * high)
 
     # two integrators take 180 degrees, so the margin is the zero's lead less the pole's and the lag
     omega = 2 * numpy.pi * fc
     zero = numpy.arctan(omega * resistance * c1)
     pole = numpy.arctan(omega * resistance * c1 * c2 / (c1 + c2))
-    return float(fc), float(numpy.degrees(zero - pole) - 180 * fc / reference)
+    return fc, numpy.degrees(zero - pole) - 180 * fc / reference
 
 
 def cycles_covering(resistance, c1, period, span=2):

@@ -186,6 +186,91 @@ def loop_figures(parameters, band, vctrl, temperature=None):
                           parameters["c2"], kvco, DIVIDE, REFERENCE)
 
 
+def _slopes(points, frequencies, vctrls, where):
+    """Slope of each vctrl's segment of one band's table, the segment picked as the model picks it."""
+    if numpy.any(vctrls <= points[0]) or numpy.any(vctrls >= points[-1]):
+        raise ValueError(f"a vctrl lies on or beyond the ends of {where}, where the model's ring has no gain")
+    index = numpy.clip(numpy.searchsorted(points, vctrls, side="left") - 1, 0, points.size - 2)
+    return (frequencies[index + 1] - frequencies[index]) / (points[index + 1] - points[index])
+
+
+def kvco_visited(parameters, temperatures, bands, vctrls):
+    """Kvco (Hz/V) at each (temperature, band, vctrl) as the model takes it: the slope of the band's table
+    at each table temperature, linear in temperature between them, and only one table temperature's slope
+    on that temperature."""
+    temperatures, bands, vctrls = (numpy.asarray(values, dtype=float) for values in (temperatures, bands, vctrls))
+    if not temperatures.shape == bands.shape == vctrls.shape or temperatures.ndim != 1 or temperatures.size == 0:
+        raise ValueError("temperatures, bands and vctrls must be equal lists")
+    table = numpy.unique(parameters["tuning"][:, 0])
+    if numpy.any(temperatures < table[0]) or numpy.any(temperatures > table[-1]):
+        raise ValueError(f"a temperature lies outside the table's {table[0]:g} to {table[-1]:g} C")
+    if table.size == 1:
+        below = above = numpy.zeros(temperatures.size, dtype=int)
+        weight = numpy.zeros_like(temperatures)
+    else:
+        above = numpy.clip(numpy.searchsorted(table, temperatures, side="left"), 1, table.size - 1)
+        below = above - 1
+        weight = (temperatures - table[below]) / (table[above] - table[below])
+
+    kvco = numpy.zeros_like(vctrls)
+    for slot, share in ((below, 1 - weight), (above, weight)):
+        used = share > 0
+        for index, band in numpy.unique(numpy.column_stack([slot[used], bands[used]]), axis=0):
+            chosen = used & (slot == index) & (bands == band)
+            temperature = table[int(index)]
+            points, frequencies = band_curve(parameters, temperature, int(band))
+            kvco[chosen] += share[chosen] * _slopes(points, frequencies, vctrls[chosen],
+                                                    f"band {band:g}'s table at {temperature:g} C")
+    return kvco
+
+
+def pump_currents_at(parameters, vctrls):
+    """Mean of the up and down currents at each vctrl, interpolated linearly."""
+    currents = parameters["pump"]
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    if numpy.any(vctrls < currents[0, 0]) or numpy.any(vctrls > currents[-1, 0]):
+        raise ValueError("a vctrl lies outside the pump table")
+    return (numpy.interp(vctrls, currents[:, 0], currents[:, 1]) + numpy.interp(vctrls, currents[:, 0],
+                                                                                  currents[:, 2])) / 2
+
+
+def ramp_loop_figures(parameters, temperatures, bands, vctrls):
+    """Lowest and highest crossover (Hz) and the least phase margin (degrees) over the points that a ramp
+    visits, from the model's Kvco there, the pump table and the filter."""
+    kvco = kvco_visited(parameters, temperatures, bands, vctrls)
+    if numpy.any(kvco <= 0):
+        raise ValueError("a band does not speed up with vctrl at a point the ramp visits")
+    fc, margin = loop.crossovers(pump_currents_at(parameters, vctrls) * kvco, parameters["resistor"],
+                                 parameters["c1"], parameters["c2"], DIVIDE, REFERENCE)
+    return float(fc.min()), float(fc.max()), float(margin.min())
+
+
+def window_spare_pct(window, vctrl_min, vctrl_max):
+    """Room left below vctrl_min and above vctrl_max, each in percent of the window's width."""
+    bottom, top = (measure._scalar("window", value) for value in window)
+    vctrl_min = measure._scalar("vctrl_min", vctrl_min)
+    vctrl_max = measure._scalar("vctrl_max", vctrl_max)
+    if not bottom < top:
+        raise ValueError(f"window {bottom:g} to {top:g} V is empty")
+    if vctrl_min > vctrl_max:
+        raise ValueError(f"vctrl_min {vctrl_min:g} V lies above vctrl_max {vctrl_max:g} V")
+    return 100 * (vctrl_min - bottom) / (top - bottom), 100 * (top - vctrl_max) / (top - bottom)
+
+
+def ramp_trace(path):
+    """A ramp's trace as arrays (temperatures, bands, vctrls), one entry a reference edge."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 3 or not numpy.all(numpy.isfinite(table)):
+        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, at least 2 rows of 3 expected")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
 # band search as pll_ctrl runs it: four binary trials from band 8, then the fourth trial's neighbour
 
 SEARCH_START = 8

@@ -77,7 +77,7 @@ def start(corner, folder, temp=None):
                      analyses="\n".join(lines))
         name = "start" if temp is None else f"start_{temp:g}"
         voltages = node_voltages(spice.run(deck, folder, name))
-        _starts[key] = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+        _starts[key] = spice.nodesets(voltages)
     return _starts[key]
 
 

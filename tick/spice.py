@@ -129,6 +129,33 @@ def wrdata(path, columns):
     return numpy.column_stack([table[:, 0], table[:, 1::2]])
 
 
+def last_point(path):
+    """The last point of every vector in an ngspice ASCII raw file, by vector name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split()[1] for k in range(count)]
+        values = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise SimulationError(f"{path} holds {len(numbers)} numbers for {count} vectors")
+    try:
+        return {name: float(value) for name, value in zip(names, numbers[-count:])}
+    except ValueError:
+        raise SimulationError(f"{path}: a value of the last point is not a number") from None
+
+
+def nodesets(voltages):
+    """.nodeset lines, one a node, sorted by node name, from node voltages by name."""
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+
+
 def figure(name, value, digits=6):
     """Print one figure in the form signoff reads."""
     if value is None or not numpy.isfinite(value):
