@@ -498,7 +498,7 @@ def test_ramp_trace_read_missing_and_garbled(tmp_path):
     with pytest.raises(ValueError):
         model.ramp_trace(path)
     path.write_text("-40.000000 7 0.561\n")
-    with pytest.raises(ValueError, match="1 rows"):
+    with pytest.raises(ValueError, match="holds 1 rows"):
         model.ramp_trace(path)
 
 

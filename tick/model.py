@@ -259,15 +259,7 @@ def window_spare_pct(window, vctrl_min, vctrl_max):
 
 def ramp_trace(path):
     """A ramp's trace as arrays (temperatures, bands, vctrls), one entry a reference edge."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 3 or not numpy.all(numpy.isfinite(table)):
-        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, at least 2 rows of 3 expected")
+    table = _rows(path, 3)
     return table[:, 0], table[:, 1], table[:, 2]
 
 
@@ -381,8 +373,8 @@ def figures(text):
     return found
 
 
-def step_trace(path):
-    """A step run's trace as arrays (edge times, phase errors, vctrl)."""
+def _rows(path, width, least=2):
+    """Rows of `width` numbers from a text table in which '#' starts a comment."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
@@ -391,12 +383,17 @@ def step_trace(path):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 3:
-            raise ValueError(f"{path}:{number}: {len(words)} columns, 3 expected")
+        if len(words) != width:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, {width} expected")
         rows.append([_number(f"{path}:{number}", word) for word in words])
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds {len(rows)} edges")
-    table = numpy.array(rows)
+    if len(rows) < least:
+        raise ValueError(f"{path} holds {len(rows)} rows, at least {least} expected")
+    return numpy.array(rows)
+
+
+def step_trace(path):
+    """A step run's trace as arrays (edge times, phase errors, vctrl)."""
+    table = _rows(path, 3)
     return measure._edges("edge times", table[:, 0], 2), table[:, 1], table[:, 2]
 
 
