@@ -269,3 +269,13 @@ Band filter drift
 Gate leakage through the band reference filter
    The ring's band current is taken from a filtered copy of the bias block's reference (nring_f). The filter was a PMOS in triode of about 0.7 MΩ with a 6 pF MOS capacitor, bypassed while en is low. At ff_1v26_m40c the operating point with en high put nring_f 7.8 mV below nring, because about 10 nA of gate leakage (3.4 nA from the MOS capacitor, the rest from the band units' gates) flows through the resistor. Every bench starts with en low, so the filter starts at nring and drifts by that drop once en rises, with a time constant of several microseconds, while the benches measure the ring within 40 ns of en. In the whole loop run of the CI run of a60b9e3 the ring's frequency at a fixed vctrl fell from −0.05% to −0.34% of the ring-side points over 1.6 µs (frequency per reference cycle against those points, read from the run's trace), and a ring of the same deck at fixed vctrl ran 398.46 MHz at 10 ns and 398.16 MHz at 340 ns while nring_f fell 0.28 mV. The loop tracked that frequency ramp with a static phase error near +133 ps, which missed lock_every_corner, and the model, whose ring has no drift, read 36.3% of error there.
    A 35 kΩ resistor with the same capacitor and no bypass settles in 0.21 µs with a drop of 0.35 mV, and its ring ran flat within ±0.03 MHz over 400 ns at ff_1v26_m40c, but the jitter bench then read 22.0 ps at ss_1v14_125c, 17.4 ps of it from the bias reference (`signoff sim`, jitter only). With 30 kΩ, the bypass back and 29.5 or 44 pF of cmim, it read 15.3 and 14.3 ps. The filter is now 100 kΩ of rppd with 44 pF of cmim (six units of the loop filter's size, about 0.03 mm²) and the bypass. The cmim has no gate leakage, so the drop is 0.67 mV at ff_1v26_m40c, and over 1 µs after en the ring slows by about 0.05% a microsecond (398.39 to 398.20 MHz) instead of 0.2%. The jitter bench reads 13.1 ps at ss_1v14_125c, 2.5 ps of it from the bias reference (hand runs and `signoff sim` on the uncommitted change).
+
+
+Loop bench on the mended band filter
+------------------------------------
+
+Static offset at the fast corner gone
+   With the band reference filter on rppd and cmim, the whole run at ff_1v26_m40c locked (`signoff sim` on commits 3021f23 and 515feec, with the same figures). From −1240 ps the phase error peaked at +244 ps at the twelfth reference edge and fell to +20 ps at the last of 40, and the last ten edges averaged +34 ps, where the run of a60b9e3 ended on +133 ps. The ring's frequency in each reference cycle, taken from the feedback edges, read −0.02% to −0.07% of the ring-side points at that cycle's mean vctrl from the twentieth cycle to the last, with no trend, where it had fallen to −0.34% before. In the first twenty cycles, while vctrl moves fast within a cycle, it read −0.07% to +0.11%. The model's error there was 9.8% instead of 36.3%. No change was made to the loop bench for this.
+
+Crossover over the fast corner's ramps
+   The model bench's new ramp figures at ff_1v26_m40c put the crossover at 1.16 to 1.33 MHz against the plan's 0.7 to 1.3 MHz (`signoff sim` on commit 515feec). The top is reached in band 3 at 125 °C with vctrl at 0.773 V, where the model's Kvco is 417 MHz/V, with a pump current of 35.4 µA and a filter resistor of 9.63 kΩ as netlisted at that corner. The phase margin stays at 53.1° or more. Nothing was changed, because the spread of Kvco over the corners already stands in signoff/pending as loop-bandwidth.
