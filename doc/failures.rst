@@ -259,7 +259,7 @@ Period and phase-shift checks with no edge to judge
 Loop bench's ring points without an operating point at ff
    In the whole CI run of commit 262ec31 the loop bench stopped at ff_1v26_m40c: its ring-side runs at 0.647 and 0.707 V found no operating point (gmin and source stepping failed), while 0.377, 0.677 and 0.977 V converged. That run's preset vctrl was 0.677 V against 0.676 V in the run before it, because the preset now guesses each run's frequency from the band. The ring-side deck now starts from nodesets of its own operating point at the middle vctrl, and in a hand run of the failing deck both points then converged with no stepping.
 
-Whole run at the fast corner, 40 cycles (second attempt, not mended)
+Whole run at the fast corner, 40 cycles (second attempt, mended by the band filter below)
    In the whole CI run of commit a60b9e3 the whole run at ff_1v26_m40c lasted 40 reference cycles and still read locked 0. The phase error rose from −1240 ps to +298 ps at the fourteenth edge and fell to 161, 146, 137, 132, 133, 133, 130, 132, 134 and 133 ps over the last ten, against the tolerance of ±150 ps. The tail has flattened into a static offset of about +133 ps, so a longer run alone would pass only by its last edges. At tt_1v20_25c and ss_1v14_125c the same run ended at +88 and +38 ps. The offset at ff is not explained yet. The pump bench's own lock run reads −56 ps there, with the opposite sign, so the in-loop frequency offset of the ring (see above) is the first suspect. The model's error in the same run was 36.3% (16.0% at tt_1v20_25c and 8.4% at ss_1v14_125c).
 
 
@@ -279,3 +279,13 @@ Band current settled long after en
 
 Ring current with pd high (open)
    In the ring bench's start-up run the stage mirror carried 0.28 mA (band 0) to 0.94 mA (band 15) before pd fell, with vctrl held at vmid through 10 kΩ. The bias block's reference is off then, so the current flows through the V-to-I and the band switches, which neither pd nor en turns off. The specification has no power-down row, and the sequencer keeps pd low in every run the benches make, so no figure moves. It is not mended yet.
+
+
+Loop bench on the mended band filter
+------------------------------------
+
+Static offset at the fast corner gone
+   With the band reference filter on rppd and cmim, the whole run at ff_1v26_m40c locked (`signoff sim` on commits 3021f23 and 515feec, with the same figures). From −1240 ps the phase error peaked at +244 ps at the twelfth reference edge and fell to +20 ps at the last of 40, and the last ten edges averaged +34 ps, where the run of a60b9e3 ended on +133 ps. The ring's frequency in each reference cycle, taken from the feedback edges, read −0.02% to −0.07% of the ring-side points at that cycle's mean vctrl from the twentieth cycle to the last, with no trend, where it had fallen to −0.34% before. In the first twenty cycles, while vctrl moves fast within a cycle, it read −0.07% to +0.11%. The model's error there was 9.8% instead of 36.3%. No change was made to the loop bench for this.
+
+Crossover over the fast corner's ramps
+   The model bench's new ramp figures at ff_1v26_m40c put the crossover at 1.16 to 1.33 MHz against the plan's 0.7 to 1.3 MHz (`signoff sim` on commit 515feec). The top is reached in band 3 at 125 °C with vctrl at 0.773 V, where the model's Kvco is 417 MHz/V, with a pump current of 35.4 µA and a filter resistor of 9.63 kΩ as netlisted at that corner. The phase margin stays at 53.1° or more. Nothing was changed, because the spread of Kvco over the corners already stands in signoff/pending as loop-bandwidth.

@@ -6,8 +6,8 @@ module bias (
     output logic on,
     output real  vmid
 );
-  // the bias's own start-up is not measured, so it is taken as settled as soon as pd falls; the
-  // sequencer's 25 reference cycles of bias settling are then margin in the model
+  // taken as settled as soon as pd falls: the ring bench measures the bias and band current's
+  // settling on transistors against the sequencer's wait before en, which the model keeps
   assign on = !pd;
   assign vmid = pd ? 0.0 : model_params::vmid;
 

@@ -17,13 +17,16 @@ POSITIVE = {"vdd", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay
             "lane_select_delay", "lane_interlock_delay"}
 UNITS = {"vdd": "V", "temperature": "C", "vmid": "V", "resistor": "ohm", "c1": "F", "c2": "F", "pfd_pulse": "s",
          "pfd_reset_delay": "s", "divider_delay": "s", "lane_select_delay": "s", "lane_interlock_delay": "s"}
+# a file for the step case alone may leave out the lane, whose delays then come as a pair or not at all
+LANE_KEYS = ("lane_select_delay", "lane_interlock_delay")
 MINIMUM_POINTS = 3
 
 
 class Parameters(dict):
     """Parsed parameter file: scalars by key, window as (bottom, top), pump as rows of (vctrl, up, down) and
     tuning as rows of (temperature, band, vctrl, frequency), each sorted. A band may be missing at a
-    temperature, and the model refuses a query of it there."""
+    temperature, and the model refuses a query of it there. The lane's delays may be missing, and the
+    model then refuses a lane run."""
 
 
 def _number(key, word):
@@ -37,12 +40,19 @@ def _number(key, word):
 
 
 def check(parameters):
-    """Raise ValueError unless parameters hold every key with sane values; return them as Parameters."""
+    """Raise ValueError unless parameters hold every key (the lane's delays may be left out together) with sane
+    values; return them as Parameters."""
     checked = Parameters()
-    missing = [key for key in SCALARS + ("window", "pump", "tuning") if key not in parameters]
+    missing = [key for key in SCALARS + ("window", "pump", "tuning")
+               if key not in parameters and key not in LANE_KEYS]
     if missing:
         raise ValueError("missing " + ", ".join(missing))
+    lane_given = [key in parameters for key in LANE_KEYS]
+    if any(lane_given) and not all(lane_given):
+        raise ValueError(" and ".join(LANE_KEYS) + " must be given together")
     for key in SCALARS:
+        if key not in parameters:
+            continue
         value = measure._scalar(key, parameters[key])
         if key in POSITIVE and value <= 0:
             raise ValueError(f"{key} must be above zero, got {value:g}")
@@ -86,7 +96,8 @@ def write(path, parameters, comments=()):
     parameters = check(parameters)
     lines = [f"# {comment}" for comment in comments]
     for key in SCALARS:
-        lines.append(f"{key} {parameters[key]:.9g}  # {UNITS[key]}")
+        if key in parameters:
+            lines.append(f"{key} {parameters[key]:.9g}  # {UNITS[key]}")
     lines.append("window {:.6g} {:.6g}  # V".format(*parameters["window"]))
     lines += [f"pump {vctrl:.6g} {up:.6g} {down:.6g}" for vctrl, up, down in parameters["pump"]]
     lines += [f"tuning {temperature:g} {band:.0f} {vctrl:.6g} {frequency:.9g}"
@@ -173,6 +184,83 @@ def loop_figures(parameters, band, vctrl, temperature=None):
         raise ValueError(f"band {band} does not speed up with vctrl at {vctrl:g} V")
     return loop.crossover(pump_current_at(parameters, vctrl), parameters["resistor"], parameters["c1"],
                           parameters["c2"], kvco, DIVIDE, REFERENCE)
+
+
+def _slopes(points, frequencies, vctrls, where):
+    """Slope of each vctrl's segment of one band's table, the segment picked as the model picks it."""
+    if numpy.any(vctrls <= points[0]) or numpy.any(vctrls >= points[-1]):
+        raise ValueError(f"a vctrl lies on or beyond the ends of {where}, where the model's ring has no gain")
+    index = numpy.clip(numpy.searchsorted(points, vctrls, side="left") - 1, 0, points.size - 2)
+    return (frequencies[index + 1] - frequencies[index]) / (points[index + 1] - points[index])
+
+
+def kvco_visited(parameters, temperatures, bands, vctrls):
+    """Kvco (Hz/V) at each (temperature, band, vctrl) as the model takes it: the slope of the band's table
+    at each table temperature, linear in temperature between them, and only one table temperature's slope
+    on that temperature."""
+    temperatures, bands, vctrls = (numpy.asarray(values, dtype=float) for values in (temperatures, bands, vctrls))
+    if not temperatures.shape == bands.shape == vctrls.shape or temperatures.ndim != 1 or temperatures.size == 0:
+        raise ValueError("temperatures, bands and vctrls must be equal lists")
+    table = numpy.unique(parameters["tuning"][:, 0])
+    if numpy.any(temperatures < table[0]) or numpy.any(temperatures > table[-1]):
+        raise ValueError(f"a temperature lies outside the table's {table[0]:g} to {table[-1]:g} C")
+    if table.size == 1:
+        below = above = numpy.zeros(temperatures.size, dtype=int)
+        weight = numpy.zeros_like(temperatures)
+    else:
+        above = numpy.clip(numpy.searchsorted(table, temperatures, side="left"), 1, table.size - 1)
+        below = above - 1
+        weight = (temperatures - table[below]) / (table[above] - table[below])
+
+    kvco = numpy.zeros_like(vctrls)
+    for slot, share in ((below, 1 - weight), (above, weight)):
+        used = share > 0
+        for index, band in numpy.unique(numpy.column_stack([slot[used], bands[used]]), axis=0):
+            chosen = used & (slot == index) & (bands == band)
+            temperature = table[int(index)]
+            points, frequencies = band_curve(parameters, temperature, int(band))
+            kvco[chosen] += share[chosen] * _slopes(points, frequencies, vctrls[chosen],
+                                                    f"band {band:g}'s table at {temperature:g} C")
+    return kvco
+
+
+def pump_currents_at(parameters, vctrls):
+    """Mean of the up and down currents at each vctrl, interpolated linearly."""
+    currents = parameters["pump"]
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    if numpy.any(vctrls < currents[0, 0]) or numpy.any(vctrls > currents[-1, 0]):
+        raise ValueError("a vctrl lies outside the pump table")
+    return (numpy.interp(vctrls, currents[:, 0], currents[:, 1]) + numpy.interp(vctrls, currents[:, 0],
+                                                                                  currents[:, 2])) / 2
+
+
+def ramp_loop_figures(parameters, temperatures, bands, vctrls):
+    """Lowest and highest crossover (Hz) and the least phase margin (degrees) over the points that a ramp
+    visits, from the model's Kvco there, the pump table and the filter."""
+    kvco = kvco_visited(parameters, temperatures, bands, vctrls)
+    if numpy.any(kvco <= 0):
+        raise ValueError("a band does not speed up with vctrl at a point the ramp visits")
+    fc, margin = loop.crossovers(pump_currents_at(parameters, vctrls) * kvco, parameters["resistor"],
+                                 parameters["c1"], parameters["c2"], DIVIDE, REFERENCE)
+    return float(fc.min()), float(fc.max()), float(margin.min())
+
+
+def window_spare_pct(window, vctrl_min, vctrl_max):
+    """Room left below vctrl_min and above vctrl_max, each in percent of the window's width."""
+    bottom, top = (measure._scalar("window", value) for value in window)
+    vctrl_min = measure._scalar("vctrl_min", vctrl_min)
+    vctrl_max = measure._scalar("vctrl_max", vctrl_max)
+    if not bottom < top:
+        raise ValueError(f"window {bottom:g} to {top:g} V is empty")
+    if vctrl_min > vctrl_max:
+        raise ValueError(f"vctrl_min {vctrl_min:g} V lies above vctrl_max {vctrl_max:g} V")
+    return 100 * (vctrl_min - bottom) / (top - bottom), 100 * (top - vctrl_max) / (top - bottom)
+
+
+def ramp_trace(path):
+    """A ramp's trace as arrays (temperatures, bands, vctrls), one entry a reference edge."""
+    table = _rows(path, 3)
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
 # band search as pll_ctrl runs it: four binary trials from band 8, then the fourth trial's neighbour
@@ -285,8 +373,8 @@ def figures(text):
     return found
 
 
-def step_trace(path):
-    """A step run's trace as arrays (edge times, phase errors, vctrl)."""
+def _rows(path, width, least=2):
+    """Rows of `width` numbers from a text table in which '#' starts a comment."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
@@ -295,12 +383,17 @@ def step_trace(path):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 3:
-            raise ValueError(f"{path}:{number}: {len(words)} columns, 3 expected")
+        if len(words) != width:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, {width} expected")
         rows.append([_number(f"{path}:{number}", word) for word in words])
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds {len(rows)} edges")
-    table = numpy.array(rows)
+    if len(rows) < least:
+        raise ValueError(f"{path} holds {len(rows)} rows, at least {least} expected")
+    return numpy.array(rows)
+
+
+def step_trace(path):
+    """A step run's trace as arrays (edge times, phase errors, vctrl)."""
+    table = _rows(path, 3)
     return measure._edges("edge times", table[:, 0], 2), table[:, 1], table[:, 2]
 
 
