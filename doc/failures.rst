@@ -289,3 +289,15 @@ Static offset at the fast corner gone
 
 Crossover over the fast corner's ramps
    The model bench's new ramp figures at ff_1v26_m40c put the crossover at 1.16 to 1.33 MHz against the plan's 0.7 to 1.3 MHz (`signoff sim` on commit 515feec). The top is reached in band 3 at 125 °C with vctrl at 0.773 V, where the model's Kvco is 417 MHz/V, with a pump current of 35.4 µA and a filter resistor of 9.63 kΩ as netlisted at that corner. The phase margin stays at 53.1° or more. Nothing was changed, because the spread of Kvco over the corners already stands in signoff/pending as loop-bandwidth.
+
+Lane bench cost
+---------------
+
+Long run no cheaper without the ring (not mended)
+   The lane bench took 19.7 CPU minutes at tt_1v20_25c (`signoff sim` on commit 6adc0d5), 17.8 of them in its long run of the ring and one lane: 2,829 accepted and 15 rejected time points over 120.2 ns, so the steps sit at the 45 ps cap, and 17,282 Newton iterations, 93% of their time in device evaluation of the lane's 4,546 devices. Three attempts were measured on a branch of the bench:
+
+   1. The ring replaced by sources that replay one measured cycle of each tap through the tap buffer's equivalent resistance (372 Ω at tt_1v20_25c). The long run took 17,266 iterations against 17,339 with the ring, so the ring adds devices but no iterations, and every printed figure moved by less than 0.1 of its margin. That branch also stopped at ff_1v26_m40c in its trim, on a ring point with no operating point, so it was not taken.
+   2. The step cap, on the first 12 ns of the long run: 1,758 iterations at 45 ps, 1,579 at 60 ps, 1,513 at 90 ps and 1,409 at 90 ps with trtol=20. The iterations follow the switching of the lane's tap inputs, not the step count.
+   3. Tolerances on the same window: 1,676 iterations with vntol=1e-4 and abstol=1e-10, 1,720 with vntol=1e-5, 1,685 with reltol=1e-2 and 1,768 with rshunt=1e10.
+
+   Every lane device is simulated at every time point, so the run cannot reach 10 CPU minutes on this schedule, and the bench stays as it was. The cost stands in signoff/pending under ci-budget.

@@ -53,7 +53,7 @@ xcm cg ca vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u  
 xcpass pass_drain cg vdd vdd sg13_lv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ same as the pcp diode
 xcpass_cascode xcp ncp pass_drain pass_drain sg13_lv_pmos w=36u l=0.5u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u  $ gate on ncp, own well and wide, so xcpass keeps 0.3 V of drain room at ss
 xccap vdd cg vdd vdd sg13_lv_pmos w=20u l=20u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ compensation, dominant pole of the icp loop, under 10% undershoot at every corner
-xrcp xcp vss vss rppd w=2u l=160u  $ 20.8 kohm at the loop filter's 2 um width, icp = 30 uA at typical
+xrcp xcp vss vss rppd w=2u l=165u  $ 21.5 kohm at the loop filter's 2 um width, icp = 29 uA at typical, which keeps fc under 1.3 MHz over the ramps at ff
 
 * ncp and pcp copies
 * every copy runs at its reference's drain voltage, because the lambda of these lv devices would otherwise set the ratio
