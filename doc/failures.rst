@@ -301,3 +301,6 @@ Long run no cheaper without the ring (not mended)
    3. Tolerances on the same window: 1,676 iterations with vntol=1e-4 and abstol=1e-10, 1,720 with vntol=1e-5, 1,685 with reltol=1e-2 and 1,768 with rshunt=1e10.
 
    Every lane device is simulated at every time point, so the run cannot reach 10 CPU minutes on this schedule, and the bench stays as it was. The cost stands in signoff/pending under ci-budget.
+
+Crossover over the fast corner's ramps (mended)
+   The pump's current resistor (xrcp in the bias block) is now 165 µm long instead of 160 µm, so Icp falls by 3% at every corner. The model bench then put the crossover over both ramps at 1.13 to 1.29 MHz at ff_1v26_m40c and 0.74 to 0.92 MHz at ss_1v14_125c, with at least 53.4° of margin, and lock_time at 11.86 µs with the 80-cycle wait before en (`signoff sim` of the model bench on the uncommitted change). The pump bench at ss_1v14_125c still had its window (current mismatch 4.4%, tracking 5.4 mV, spur −77.8 dBc).
