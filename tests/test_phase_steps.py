@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy
 import pytest
 
@@ -180,3 +182,88 @@ def test_settled_starts_every_node_on_the_same_cycle():
 def test_settled_fails_on_too_few_or_garbled_edges(phase_0, skipped):
     with pytest.raises(ValueError):
         phase_steps.settled(phase_0, skipped)
+
+
+def test_held_from_the_sample_after_the_last_break():
+    time = numpy.arange(10) * 1e-10
+    selected = [numpy.full(10, 1.1), numpy.full(10, 1.1)]
+    others = [numpy.zeros(10), numpy.zeros(10)]
+    selected[0][:3] = 0.0
+    others[1][5] = 1.1
+    assert phase_steps.held_from(time, selected, others, 0.57) == pytest.approx(6e-10)
+
+
+@pytest.mark.parametrize("late_line", [0, 1])
+def test_held_from_takes_the_later_break_of_either_path(late_line):
+    time = numpy.arange(10) * 1e-10
+    selected = [numpy.full(10, 1.1), numpy.full(10, 1.1)]
+    selected[late_line][:7] = 0.0
+    selected[1 - late_line][:2] = 0.0
+    assert phase_steps.held_from(time, selected, [], 0.57) == pytest.approx(7e-10)
+
+
+def test_held_from_the_start_when_nothing_breaks():
+    time = numpy.arange(4) * 1e-10 + 2e-9
+    assert phase_steps.held_from(time, [numpy.full(4, 1.1)], [numpy.zeros(4)], 0.57) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("selected, others", [([numpy.array([1.1, 1.1, 0.0])], []),
+                                              ([numpy.full(3, 1.1)], [numpy.array([0.0, 0.0, 1.1])]),
+                                              ([], []), (None, []),
+                                              ([numpy.full(4, 1.1)], []),
+                                              ([numpy.array([1.1, numpy.nan, 1.1])], [])])
+def test_held_from_fails_on_a_selection_that_ends_broken_or_garbled_lines(selected, others):
+    with pytest.raises(ValueError):
+        phase_steps.held_from(numpy.arange(3) * 1e-10, selected, others, 0.57)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_shift_keeps_its_sign(sign):
+    reference = numpy.full(16, DELTA)
+    values = reference.copy()
+    values[3] += sign * 1.5e-12
+    values[9] -= sign * 0.7e-12
+    assert phase_steps.largest_shift(values, reference) == pytest.approx(sign * 1.5e-12)
+    assert phase_steps.largest_shift(reference, values) == pytest.approx(-sign * 1.5e-12)
+
+
+def test_largest_shift_fails_on_unequal_or_garbled_steps():
+    with pytest.raises(ValueError, match="against"):
+        phase_steps.largest_shift([DELTA] * 16, [DELTA] * 15)
+    with pytest.raises(ValueError):
+        phase_steps.largest_shift([DELTA, numpy.nan], [DELTA, DELTA])
+    with pytest.raises(ValueError):
+        phase_steps.largest_shift(None, [DELTA])
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_last_point_reads_every_vector_of_the_last_point():
+    state = phase_steps.last_point((CASES / "phase_steps_state.txt").read_text())
+    assert state == {"time": pytest.approx(2e-11), "v(ph0)": pytest.approx(0.57), "v(xvco.q0)": pytest.approx(0.3),
+                     "i(vsupply)": pytest.approx(-3e-3)}
+
+
+def test_last_point_reads_the_last_plot():
+    text = (CASES / "phase_steps_state.txt").read_text()
+    second = text.replace("5.700000000000000e-01", "6.100000000000000e-01")
+    assert phase_steps.last_point(text + second)["v(ph0)"] == pytest.approx(0.61)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("No. Variables: 4", "No. Variables: 5"),
+    lambda text: text.replace("Values:", "Points:"),
+    lambda text: text.rsplit("\n", 2)[0],
+    lambda text: text.replace("3.000000000000000e-01", "x"),
+    lambda text: text.replace("3.000000000000000e-01", "nan"),
+    lambda text: "",
+])
+def test_last_point_fails_on_a_garbled_file(change):
+    with pytest.raises(ValueError):
+        phase_steps.last_point(change((CASES / "phase_steps_state.txt").read_text()))
+
+
+def test_last_point_fails_on_a_missing_file():
+    with pytest.raises(ValueError):
+        phase_steps.last_point(None)

@@ -98,3 +98,74 @@ def delays(early, late, period):
     if not (numpy.all(numpy.isfinite(early)) and numpy.all(numpy.isfinite(late))):
         raise ValueError("an edge time is not finite")
     return numpy.mod(late - early, period)[:, :PHASES].mean(axis=0)
+
+
+def held_from(time, selected, others, level):
+    """Time of the first sample from which every line in `selected` stays above level and every line in
+    `others` below it to the end of the run.
+
+    selected and others list one waveform each on the time base `time`; others may be empty. Raises when
+    the last sample breaks the condition, so a selection that never holds can't pass.
+    """
+    time = measure._vector("time", time, 2)
+    level = measure._scalar("level", level)
+    if selected is None or len(selected) == 0:
+        raise ValueError("no selected line given")
+    holds = numpy.ones(time.size, dtype=bool)
+    for group, high in ((selected, True), (others if others is not None else [], False)):
+        for index, line in enumerate(group):
+            line = measure._vector(f"{'selected' if high else 'other'} line {index}", line, 2)
+            if line.size != time.size:
+                raise ValueError(f"a line has {line.size} points and time {time.size}")
+            holds &= line > level if high else line < level
+    broken = numpy.flatnonzero(~holds)
+    if broken.size == 0:
+        return float(time[0])
+    if broken[-1] == time.size - 1:
+        raise ValueError(f"the selection does not hold at the end of the run ({time[-1]:.6g} s)")
+    return float(time[broken[-1] + 1])
+
+
+def largest_shift(values, reference):
+    """Largest difference of values from reference, element by element, with its sign."""
+    values = measure._vector("steps", values, 1)
+    reference = measure._vector("reference steps", reference, 1)
+    if values.size != reference.size:
+        raise ValueError(f"{values.size} steps against {reference.size} reference steps")
+    difference = values - reference
+    return float(difference[numpy.argmax(numpy.abs(difference))])
+
+
+def last_point(text):
+    """The last point of every vector in the text of an ngspice ASCII raw file, by name.
+
+    Where the file holds several plots, the last one is read.
+    """
+    if not isinstance(text, str):
+        raise ValueError("the raw file's text is missing")
+    lines = text.splitlines()
+    try:
+        count_line = max(index for index, line in enumerate(lines) if line.startswith("No. Variables:"))
+        count = int(lines[count_line].split(":", 1)[1])
+        start = lines.index("Variables:", count_line)
+        values = lines.index("Values:", start)
+    except ValueError:
+        raise ValueError("not an ngspice ASCII raw file") from None
+    if count < 1 or values != start + count + 1:
+        raise ValueError(f"the raw file lists {values - start - 1} variables, not {count}")
+    names = []
+    for line in lines[start + 1:values]:
+        words = line.split()
+        if len(words) < 2:
+            raise ValueError(f"garbled variable line {line!r}")
+        names.append(words[1])
+    numbers = " ".join(lines[values + 1:]).split()
+    if not numbers or len(numbers) % (count + 1):
+        raise ValueError(f"the raw file holds {len(numbers)} numbers for {count} vectors")
+    try:
+        last = [float(number) for number in numbers[-count:]]
+    except ValueError as error:
+        raise ValueError(f"the raw file's last point is garbled: {error}") from None
+    if not all(numpy.isfinite(last)):
+        raise ValueError("the raw file's last point holds a value that is not finite")
+    return dict(zip(names, last))
