@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test
 
 all: test
 
@@ -64,3 +64,18 @@ clean:
 # the power row holds at the typical corner only
 power: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) power --corner tt_1v20_25c
+
+# recorded outside CI: lane 0 whole with its mux holding one tap, nominal and then LANE_SAMPLES mismatch samples
+# taken in turn, written to doc/phase_steps_lanes.rst
+LANE_SAMPLES ?= 2
+LANE_RUNS := build/signoff/phase_steps_lanes.sim.phase_steps_lanes/spec/phase_steps_lanes
+phase-steps-lanes: $(PACKAGES)
+	rm -rf build/phase_steps_lanes
+	mkdir -p build/phase_steps_lanes
+	signoff sim benches/phase_steps/lanes.toml phase_steps_lanes --corner ss_1v14_125c --samples 0
+	cp $(LANE_RUNS)/ss_1v14_125c/lanes.json build/phase_steps_lanes/sample_0.json
+	signoff sim benches/phase_steps/lanes.toml phase_steps_lanes --corner ss_1v14_125c --samples $(LANE_SAMPLES)
+	for run in $(LANE_RUNS)/ss_1v14_125c_sample_*; do cp $$run/lanes.json build/phase_steps_lanes/$${run##*_1v14_125c_}.json; done
+	$(PYTHON) benches/phase_steps.py --report doc/phase_steps_lanes.rst \
+		"$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches tick signoff || echo ' with local changes')" \
+		build/phase_steps_lanes/*.json

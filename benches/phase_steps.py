@@ -1,10 +1,15 @@
+import fcntl
+import json
 import pathlib
 import sys
+import time
+
+import numpy
 
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import measure, phase_steps, ring, spice  # noqa: E402
+from tick import lane, measure, phase_steps, ring, spice  # noqa: E402
 
 TARGET_MHZ = 400
 TARGET_HZ = TARGET_MHZ * 1e6
@@ -39,6 +44,20 @@ SEARCH_CYCLES = 1
 SEARCH_SLOWEST_HZ = 150e6
 
 COUNTER_LIMIT = 15
+
+# lane run of `make phase-steps-lanes`: lane 0 whole, with a word whose paths both hold one tap
+# At FREQ 15.999 every step after the first is 16 taps, so edge 0 fires on PHASE and every later edge of both
+# paths on PHASE - 1 for about a thousand edges.
+LANE_OPTION = "--lanes"
+REPORT_OPTION = "--report"
+LANE_FREQ = 15.999
+LANE_CYCLES = 2
+CLEAR_UNTIL = 1e-9
+RELEASE_REQUEST = 3e-9
+# up to a cycle to the release at a tap 8 rise, a cycle to edge 0 on the PHASE tap, a cycle for its latency and
+# path A's select to move, and the measured cycles from the next phase 0 edge
+LANE_STOP = RELEASE_REQUEST + (4 + LANE_CYCLES + 0.5) / TARGET_HZ
+SHIFT_TOLERANCE = 1e-12
 
 
 def pwl(points):
@@ -170,12 +189,11 @@ def edges(time, wave, names, level, edge, hysteresis):
     return [measure.crossings(time, wave[name], level, edge, hysteresis) for name in names]
 
 
-def main():
-    corner = spice.Corner()
-    cpu_before = spice.children_cpu_seconds()
-
-    folder = corner.folder / "phase_steps"
-    log = spice.run(deck(corner, control_lines(corner), saved(), start(corner, folder)), folder, "steps", 20)
+def bench_run(corner, folder):
+    """The bench's own runs in folder: its figures, and the band, vctrl, nodesets and steps that the lane runs
+    start from."""
+    nodesets = start(corner, folder)
+    log = spice.run(deck(corner, control_lines(corner), saved(), nodesets), folder, "steps", 20)
     vmid, band, searched, points, final = control_report(log)
     print(f"vmid {vmid:.4f} V; band trials " + ", ".join(f"bit {bit} {hz / 1e6:.1f} MHz" for bit, hz in searched),
           file=sys.stderr)
@@ -226,6 +244,298 @@ def main():
                "band": band,
                "trimmed_vctrl": final,
                "points_per_cycle": (time.size - 1) / ((time[-1] - time[0]) * ring_hz)}
+    return figures, {"band": band, "vctrl": final, "nodesets": nodesets, "stage": stage, "taps": taps, "mux": mux}
+
+
+def band_values(corner, band):
+    return {f"b{bit}": f"{level:.4g}" for bit, level in enumerate(ring.band_levels(corner, band))}
+
+
+def own_nodes(nodesets):
+    """The bench's nodesets less the cycle counter's, which only the bench's own deck has."""
+    return "\n".join(line for line in nodesets.splitlines() if not line.startswith(".nodeset v(cycles"))
+
+
+def window_steps(time, wave, inputs, after, cycles, vdd):
+    """Steps at the stage outputs, the taps and the falling `inputs` over `cycles` ring cycles from the first
+    phase 0 edge after `after`, with the tap period."""
+    half, hysteresis = vdd / 2, 0.1 * vdd
+    stage, _ = phase_steps.steps(edges(time, wave, stage_nodes(), half, "rise", hysteresis), cycles, after)
+    taps, period = phase_steps.steps(edges(time, wave, tap_nodes(), half, "rise", hysteresis), cycles, after)
+    found = {"stage": stage, "taps": taps, "period": period}
+    for name, nodes in inputs.items():
+        found[name], _ = phase_steps.steps(edges(time, wave, nodes, half, "fall", hysteresis), cycles, after)
+    return found
+
+
+def twin_run(corner, bench, folder):
+    """The bench's ring at its band and trimmed vctrl with lane 0's input buffers placed as the lane's own, from
+    en low: steps over one cycle (as the bench) and LANE_CYCLES cycles after SETTLE_EDGES, and the running ring's
+    node voltages at the end."""
+    vdd = corner.vdd
+    first = SETTLE_EDGES + 1
+    stop = ENABLE_AT + (first + LANE_CYCLES + STOP_MARGIN_CYCLES) / TARGET_HZ
+    names = saved_vectors()
+    text = spice.fill("benches/phase_steps/twin.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
+                      vctrl=f"{bench['vctrl']:.6g}", **band_values(corner, bench["band"]),
+                      enable=pwl([(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + EDGE, vdd)]),
+                      nodesets=own_nodes(bench["nodesets"]), step=f"{MAXSTEP / 4:.4g}", stop=f"{stop:.4g}",
+                      maxstep=f"{MAXSTEP:.4g}", vectors=" ".join(f"v({name})" for name in names))
+    spice.run(text, folder, "twin", 20)
+    table = spice.wrdata(folder / "twin.txt", len(names))
+    time = table[:, 0]
+    wave = {name: table[:, k + 1] for k, name in enumerate(names)}
+    half, hysteresis = vdd / 2, 0.1 * vdd
+    after = phase_steps.settled(measure.crossings(time, wave["ph0"], half, "rise", hysteresis), SETTLE_EDGES)
+    inputs = {"mux": lane_input_nodes(MEASURED_LANE)}
+    found = window_steps(time, wave, inputs, after, LANE_CYCLES, vdd)
+    found["first"] = window_steps(time, wave, inputs, after, CYCLES, vdd)
+
+    # every node of the ring and the other lanes' buffers; lane 0's buffers are inside the lane in the lane run
+    state = {}
+    for name, value in phase_steps.last_point((folder / "twin.raw").read_text()).items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if ("#" in node or "(" in node or node in ("time", "vdd") or node.endswith("_source")
+                or node.startswith(f"lane{MEASURED_LANE}_")):
+            continue
+        state[node] = value
+    if not all(f"ph{k}" in state for k in range(PHASES)) or "xvco.q0" not in state:
+        raise spice.SimulationError("the twin run wrote no tap or stage voltage")
+    return found, state
+
+
+def lane_words(corner, tap):
+    """Source levels of FREQ and PHASE whose paths both hold `tap` from edge 1 on."""
+    code = lane.freq_code(LANE_FREQ)
+    phase = (tap + 1) % PHASES
+    if lane.ticks(code, phase, 8)[1:] != [tap] * 7:
+        raise ValueError(f"FREQ {LANE_FREQ} at PHASE {phase} does not hold tap {tap}")
+    levels = {f"f{bit}": corner.vdd if code >> bit & 1 else 0.0 for bit in range(16)}
+    levels |= {f"p{bit}": corner.vdd if phase >> bit & 1 else 0.0 for bit in range(4)}
+    return {pin: f"{level:.4g}" for pin, level in levels.items()}
+
+
+def lane_reset(corner, ring_state, words, folder):
+    """Node voltages of lane 0 in reset at the words, from a short zero start with its taps held at the running
+    ring's levels, for the lane run's nodeset."""
+    taps = {f"ph{k}": f"{ring_state[f'ph{k}']:.6g}" for k in range(PHASES)}
+    text = spice.fill("benches/phase_steps/lane_reset.sp", corner=corner.name, **corner.includes(),
+                      vdd=f"{corner.vdd:.4g}", **taps, **words)
+    spice.run(text, folder, "lane_reset", 10)
+    state = phase_steps.last_point((folder / "lane_reset.raw").read_text())
+    nodes = {name[2:-1]: value for name, value in state.items() if name.startswith("v(xlane.") and "#" not in name}
+    if not nodes:
+        raise spice.SimulationError("the lane reset run wrote no lane node")
+    return nodes
+
+
+def lane_vectors(tap):
+    names = stage_nodes() + tap_nodes() + ["clk", "rst_b"]
+    names += [f"xlane.tap{k}_b" for k in range(PHASES)]
+    for path in "ab":
+        names += [f"xlane.in_{path}{k}" for k in range(PHASES)] + [f"xlane.select_{path}{k}" for k in range(PHASES)]
+    return names
+
+
+def lane_run(corner, bench, ring_state, tap, folder):
+    """Lane 0 whole on the running ring with its paths holding `tap`: steps at the taps, at lane 0's input buffers
+    and at both paths' mux inputs over LANE_CYCLES cycles once both selects hold, with the run's own checks."""
+    vdd = corner.vdd
+    words = lane_words(corner, tap)
+    reset_state = lane_reset(corner, ring_state, words, folder)
+    # Every node is held through the operating point. With the lane's reset state as a nodeset only, the direct
+    # attempt failed after about 7 minutes at ss and gmin stepping had not ended 3 minutes later.
+    initial = [f".ic v({name})={value:.6g}" for name, value in sorted((ring_state | reset_state).items())]
+    names = lane_vectors(tap)
+    step_up = [(0.0, 0.0), (RELEASE_REQUEST, 0.0), (RELEASE_REQUEST + EDGE, vdd)]
+    power = [(0.0, 0.0), (CLEAR_UNTIL, 0.0), (CLEAR_UNTIL + EDGE, vdd)]
+    text = spice.fill("benches/phase_steps/lane.sp", corner=corner.name, **corner.includes(), vdd=f"{vdd:.4g}",
+                      vctrl=f"{bench['vctrl']:.6g}", **band_values(corner, bench["band"]), **words,
+                      request=pwl(step_up), power=pwl(power), initial="\n".join(initial),
+                      step=f"{MAXSTEP / 4:.4g}", stop=f"{LANE_STOP:.4g}", maxstep=f"{MAXSTEP:.4g}",
+                      vectors=" ".join(f"v({name})" for name in names))
+    spice.run(text, folder, "lane", 60)
+    table = spice.wrdata(folder / "lane.txt", len(names))
+    time = table[:, 0]
+    wave = {name: table[:, k + 1] for k, name in enumerate(names)}
+    half, hysteresis = vdd / 2, 0.1 * vdd
+
+    # both paths hold the tap from some time on, and the lane fires on it once a ring cycle
+    selected = [wave[f"xlane.select_{path}{tap}"] for path in "ab"]
+    others = [wave[f"xlane.select_{path}{k}"] for path in "ab" for k in range(PHASES) if k != tap]
+    held = phase_steps.held_from(time, selected, others, half)
+    phase_0 = measure.crossings(time, wave["ph0"], half, "rise", hysteresis)
+    after = phase_steps.settled(phase_0, max(1, int(numpy.count_nonzero(phase_0 <= held))))
+    inputs = {"mux": [f"xlane.tap{k}_b" for k in range(PHASES)],
+              "path_a": [f"xlane.in_a{k}" for k in range(PHASES)],
+              "path_b": [f"xlane.in_b{k}" for k in range(PHASES)]}
+    found = window_steps(time, wave, inputs, after, LANE_CYCLES, vdd)
+    window = phase_steps.cycles(edges(time, wave, tap_nodes(), half, "rise", hysteresis), LANE_CYCLES, after)
+    clock = numpy.sort(numpy.concatenate([measure.crossings(time, wave["clk"], half, edge, hysteresis)
+                                          for edge in ("rise", "fall")]))
+    clock = clock[(clock > window[0, 0]) & (clock < window[-1, -1])]
+    if clock.size < LANE_CYCLES or numpy.any(numpy.abs(numpy.diff(clock) - found["period"]) > DELTA / 2):
+        raise spice.SimulationError(f"lane 0 gave {clock.size} clock edges in the {LANE_CYCLES} measured cycles, "
+                                    f"not one a ring cycle")
+    found["held_from"] = held
+    found["clock_edges"] = clock.size
+    found["points_per_cycle"] = (time.size - 1) / ((time[-1] - time[0]) / found["period"])
+    return found
+
+
+def taking_turns():
+    """An exclusive lock that the samples of one `signoff sim` take in turn: signoff starts every sample at
+    once, and a lane run takes several minutes on one core."""
+    path = spice.ROOT / "build" / "phase_steps_lanes.lock"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = open(path, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    return handle
+
+
+def picoseconds(values):
+    return [round(float(value) * 1e12, 3) for value in values]
+
+
+def main_lanes():
+    corner = spice.Corner()
+    # sample 1 takes the first turn
+    time.sleep(2 * (int(corner.seed or 0) - 1) if corner.seed else 0)
+    with taking_turns():
+        cpu_before = spice.children_cpu_seconds()
+        bench_figures, bench = bench_run(corner, corner.folder / "phase_steps")
+        twin, ring_state = twin_run(corner, bench, corner.folder / "twin")
+
+        # the held tap and the next one are low where the lane run starts, so neither path fires in its first cycle
+        tap = phase_steps.quiet_tap([ring_state[f"ph{k}"] for k in range(PHASES)], corner.vdd)
+        lane_found = lane_run(corner, bench, ring_state, tap, corner.folder / "lane")
+        cpu_minutes = (spice.children_cpu_seconds() - cpu_before) / 60
+
+    for name, values in (("tap", lane_found["taps"]), ("lane input", lane_found["mux"]),
+                         ("path a input", lane_found["path_a"]), ("path b input", lane_found["path_b"])):
+        print(f"lane run, {name} steps (ps): " + " ".join(f"{value * 1e12:.2f}" for value in values), file=sys.stderr)
+    for name, values in (("tap", twin["taps"]), ("lane input", twin["mux"])):
+        print(f"twin run, {name} steps (ps): " + " ".join(f"{value * 1e12:.2f}" for value in values), file=sys.stderr)
+
+    paths = numpy.concatenate([lane_found["path_a"], lane_found["path_b"]])
+    figures = {"selected_tap": tap,
+               "step_min_ps": phase_steps.spread(lane_found["taps"])[0] * 1e12,
+               "step_max_ps": phase_steps.spread(lane_found["taps"])[1] * 1e12,
+               "mux_step_min_ps": phase_steps.spread(lane_found["mux"])[0] * 1e12,
+               "mux_step_max_ps": phase_steps.spread(lane_found["mux"])[1] * 1e12,
+               "path_step_min_ps": paths.min() * 1e12,
+               "path_step_max_ps": paths.max() * 1e12,
+               "twin_step_min_ps": phase_steps.spread(twin["taps"])[0] * 1e12,
+               "twin_step_max_ps": phase_steps.spread(twin["taps"])[1] * 1e12,
+               "twin_mux_step_min_ps": phase_steps.spread(twin["mux"])[0] * 1e12,
+               "twin_mux_step_max_ps": phase_steps.spread(twin["mux"])[1] * 1e12,
+               "bench_step_min_ps": bench_figures["step_min_ps"],
+               "bench_step_max_ps": bench_figures["step_max_ps"],
+               "bench_mux_step_min_ps": bench_figures["mux_step_min_ps"],
+               "bench_mux_step_max_ps": bench_figures["mux_step_max_ps"],
+               "tap_shift_ps": phase_steps.largest_shift(lane_found["taps"], twin["taps"]) * 1e12,
+               "mux_shift_ps": phase_steps.largest_shift(lane_found["mux"], twin["mux"]) * 1e12,
+               "stage_shift_ps": phase_steps.largest_shift(lane_found["stage"], twin["stage"]) * 1e12,
+               "twin_bench_tap_shift_ps": phase_steps.largest_shift(twin["first"]["taps"], bench["taps"]) * 1e12,
+               "twin_bench_stage_shift_ps": phase_steps.largest_shift(twin["first"]["stage"], bench["stage"]) * 1e12,
+               "ring_mhz": 1 / lane_found["period"] / 1e6,
+               "twin_ring_mhz": 1 / twin["period"] / 1e6,
+               "held_from_ns": lane_found["held_from"] * 1e9,
+               "lane_clock_edges": lane_found["clock_edges"],
+               "lane_points_per_cycle": lane_found["points_per_cycle"]}
+    figures["tap_steps_unchanged"] = int(abs(figures["tap_shift_ps"]) <= SHIFT_TOLERANCE * 1e12)
+    figures["cpu_minutes"] = cpu_minutes
+    for name, value in figures.items():
+        spice.figure(name, value)
+
+    record = {"corner": corner.name, "seed": corner.seed or "0", "tap": tap, "figures": figures,
+              "steps_ps": {"lane_taps": picoseconds(lane_found["taps"]), "lane_mux": picoseconds(lane_found["mux"]),
+                           "lane_path_a": picoseconds(lane_found["path_a"]),
+                           "lane_path_b": picoseconds(lane_found["path_b"]),
+                           "twin_taps": picoseconds(twin["taps"]), "twin_mux": picoseconds(twin["mux"]),
+                           "bench_taps": picoseconds(bench["taps"]), "bench_mux": picoseconds(bench["mux"])}}
+    (corner.folder / "lanes.json").write_text(json.dumps(record, indent=1) + "\n")
+    return 0
+
+
+def report(records, commit):
+    """The text of the results file that `make phase-steps-lanes` writes from its runs' records."""
+    if not records:
+        raise ValueError("no lane run was recorded")
+    taps = {record["tap"] for record in records}
+    corners = {record["corner"] for record in records}
+    if len(taps) != 1 or len(corners) != 1:
+        raise ValueError(f"the records mix taps {sorted(taps)} or corners {sorted(corners)}")
+    tap, corner = taps.pop(), corners.pop()
+    records = sorted(records, key=lambda record: int(record["seed"]))
+    unchanged = all(record["figures"]["tap_steps_unchanged"] == 1 for record in records)
+
+    def pair(figures, low, high):
+        return f"{figures[low]:.2f} to {figures[high]:.2f}"
+
+    rows = []
+    for record in records:
+        figures = record["figures"]
+        rows.append([record["seed"] if record["seed"] != "0" else "none",
+                     pair(figures, "step_min_ps", "step_max_ps"), pair(figures, "twin_step_min_ps", "twin_step_max_ps"),
+                     pair(figures, "bench_step_min_ps", "bench_step_max_ps"), f"{figures['tap_shift_ps']:+.3f}",
+                     pair(figures, "mux_step_min_ps", "mux_step_max_ps"),
+                     pair(figures, "twin_mux_step_min_ps", "twin_mux_step_max_ps"),
+                     pair(figures, "bench_mux_step_min_ps", "bench_mux_step_max_ps"), f"{figures['mux_shift_ps']:+.3f}",
+                     f"{figures['cpu_minutes']:.1f}"])
+    heads = ["Sample", "Taps, lane run", "Taps, twin", "Taps, bench", "Tap shift", "Lane input, lane run",
+             "Lane input, twin", "Lane input, bench", "Input shift", "CPU min"]
+    widths = [max(len(head), *(len(row[k]) for row in rows)) for k, head in enumerate(heads)]
+    rule = "  ".join("=" * width for width in widths)
+    table = [rule, "  ".join(head.ljust(width) for head, width in zip(heads, widths)), rule]
+    table += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows] + [rule]
+
+    checks = []
+    for record in records:
+        figures = record["figures"]
+        checks.append(f"{record['seed'] if record['seed'] != '0' else 'none'}: ring {figures['ring_mhz']:.2f} MHz, "
+                      f"both selects on tap {tap} from {figures['held_from_ns']:.2f} ns, "
+                      f"{figures['lane_clock_edges']:.0f} lane clock edges in the window, "
+                      f"mux inputs {figures['path_step_min_ps']:.2f} to {figures['path_step_max_ps']:.2f} ps, "
+                      f"ring against the bench's {figures['twin_bench_stage_shift_ps']:+.3f} ps at the stages")
+    verdict = ("The tap steps moved by no more than 1 ps in any run, so the selection of a tap by lane 0 does not "
+               "load the shared tap." if unchanged else
+               "The tap steps moved by more than 1 ps in at least one run, so the selection of a tap loads the "
+               "shared tap.")
+    title = "Phase steps with a whole lane on the taps"
+    lines = [title, "=" * len(title), "",
+             f"This file is generated by ``make phase-steps-lanes`` (``benches/phase_steps.py --report``) from the "
+             f"runs of commit {commit}. It is not edited by hand.", "",
+             f"Every figure comes from the schematic at {corner}, with the kit's mismatch models where a sample is "
+             f"named. Each run is one process of ``signoff sim benches/phase_steps/lanes.toml phase_steps_lanes "
+             f"--corner {corner}``, which makes three ngspice runs of one sample. The bench run is the CI bench "
+             f"phase_steps itself (band search, trim and one measured cycle, lane 0 as its input buffers). The twin "
+             f"run takes the bench's band and vctrl, places lane 0's input buffers first after the ring as the "
+             f"lane's own are placed, and measures two cycles. The lane run starts from the twin run's running "
+             f"ring with lane 0 whole and lanes 1 to 3 as their input buffers, releases lane 0 at FREQ "
+             f"{LANE_FREQ} and PHASE {(tap + 1) % PHASES}, so that both paths select tap {tap} from the first "
+             f"edge on, and measures two cycles once both selects hold.", "",
+             "Steps are in ps, shortest to longest at 400 MHz. A shift is the largest change of one step from the "
+             "twin run to the lane run, with its sign. The lane input is the output of lane 0's own buffer on "
+             "each tap. The twin and lane runs draw the same mismatch for the ring and lane 0's buffers, and the "
+             "bench run draws another for lane 0's buffers, so only the twin is compared step by step.", "",
+             *table, "", verdict, "",
+             "Checks of each run (the mux inputs are both paths' inputs behind lane 0's tap inverters, where the "
+             "selected tap carries the mux node):", ""]
+    lines += [f"- {check}" for check in checks]
+    return "\n".join(lines) + "\n"
+
+
+def main_report(output, commit, paths):
+    records = [json.loads(pathlib.Path(path).read_text()) for path in paths]
+    pathlib.Path(output).write_text(report(records, commit))
+    return 0
+
+
+def main():
+    corner = spice.Corner()
+    cpu_before = spice.children_cpu_seconds()
+    figures, _ = bench_run(corner, corner.folder / "phase_steps")
     for name, value in figures.items():
         spice.figure(name, value)
     spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
@@ -233,4 +543,11 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench("phase_steps", main)
+    if sys.argv[1:] == [LANE_OPTION]:
+        spice.bench("phase_steps_lanes", main_lanes)
+    elif sys.argv[1:2] == [REPORT_OPTION] and len(sys.argv) > 4:
+        sys.exit(main_report(sys.argv[2], sys.argv[3], sys.argv[4:]))
+    elif len(sys.argv) > 1:
+        sys.exit(f"usage: {sys.argv[0]} [{LANE_OPTION} | {REPORT_OPTION} OUTPUT COMMIT RECORD...]")
+    else:
+        spice.bench("phase_steps", main)

@@ -267,3 +267,24 @@ def test_last_point_fails_on_a_garbled_file(change):
 def test_last_point_fails_on_a_missing_file():
     with pytest.raises(ValueError):
         phase_steps.last_point(None)
+
+
+@pytest.mark.parametrize("shift", [0, 5, 11])
+def test_quiet_tap_sits_in_the_middle_of_the_low_taps(shift):
+    levels = numpy.roll([0.0, 0.0, 0.0, 0.02, 0.6, 1.14, 1.14, 1.14, 1.14, 1.14, 1.14, 1.14, 1.1, 0.5, 0.0, 0.0], shift)
+    # low taps 14, 15, 0, 1, 2, 3 before the shift, so taps 0 and 1 are furthest inside
+    assert phase_steps.quiet_tap(levels, 1.14) == shift % 16
+
+
+def test_quiet_tap_never_picks_a_high_or_switching_tap():
+    levels = numpy.full(16, 1.14)
+    levels[[6, 7]] = 0.0
+    levels[8] = 0.3
+    assert phase_steps.quiet_tap(levels, 1.14) == 6
+
+
+@pytest.mark.parametrize("levels", [numpy.tile([0.0, 1.14], 8), numpy.full(16, 1.14), numpy.zeros(15), None,
+                                    numpy.r_[numpy.zeros(15), numpy.nan]])
+def test_quiet_tap_fails_without_two_adjacent_low_taps_or_on_garbled_levels(levels):
+    with pytest.raises(ValueError):
+        phase_steps.quiet_tap(levels, 1.14)

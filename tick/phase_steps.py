@@ -169,3 +169,26 @@ def last_point(text):
     if not all(numpy.isfinite(last)):
         raise ValueError("the raw file's last point holds a value that is not finite")
     return dict(zip(names, last))
+
+
+def quiet_tap(levels, high):
+    """The tap k whose own level and tap k + 1's lie furthest inside the run of low taps, from the 16 tap
+    levels of one moment; a tap counts as low below a tenth of `high`. Raises when no two adjacent taps are low."""
+    levels = measure._vector("tap levels", levels, PHASES)
+    if levels.size != PHASES:
+        raise ValueError(f"{levels.size} tap levels, {PHASES} expected")
+    high = measure._positive("high", high)
+    low = levels < 0.1 * high
+    best, best_room = None, -1
+    for k in range(PHASES):
+        if not (low[k] and low[(k + 1) % PHASES]):
+            continue
+        room = min(next(distance for distance in range(1, PHASES + 1) if not low[(k - distance) % PHASES])
+                   if not low.all() else PHASES,
+                   next(distance for distance in range(1, PHASES + 1) if not low[(k + 1 + distance) % PHASES])
+                   if not low.all() else PHASES)
+        if room > best_room:
+            best, best_room = k, room
+    if best is None:
+        raise ValueError("no two adjacent taps are low")
+    return best
