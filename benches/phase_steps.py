@@ -371,14 +371,18 @@ def lane_run(corner, bench, ring_state, tap, folder):
               "path_b": [f"xlane.in_b{k}" for k in range(PHASES)]}
     found = window_steps(time, wave, inputs, after, LANE_CYCLES, vdd)
     window = phase_steps.cycles(edges(time, wave, tap_nodes(), half, "rise", hysteresis), LANE_CYCLES, after)
+
+    # the rising and falling latencies differ, so each edge is judged against the one two before it
     clock = numpy.sort(numpy.concatenate([measure.crossings(time, wave["clk"], half, edge, hysteresis)
                                           for edge in ("rise", "fall")]))
-    clock = clock[(clock > window[0, 0]) & (clock < window[-1, -1])]
-    if clock.size < LANE_CYCLES or numpy.any(numpy.abs(numpy.diff(clock) - found["period"]) > DELTA / 2):
-        raise spice.SimulationError(f"lane 0 gave {clock.size} clock edges in the {LANE_CYCLES} measured cycles, "
-                                    f"not one a ring cycle")
+    clock = clock[clock > held]
+    in_window = numpy.count_nonzero((clock > window[0, 0]) & (clock < window[-1, -1]))
+    if (in_window < LANE_CYCLES or clock.size < 3
+            or numpy.any(numpy.abs(clock[2:] - clock[:-2] - 2 * found["period"]) > phase_steps.DELTA / 2)):
+        raise spice.SimulationError(f"lane 0 gave {in_window} clock edges in the {LANE_CYCLES} measured cycles, "
+                                    f"not one a ring cycle on the held tap")
     found["held_from"] = held
-    found["clock_edges"] = clock.size
+    found["clock_edges"] = in_window
     found["points_per_cycle"] = (time.size - 1) / ((time[-1] - time[0]) / found["period"])
     return found
 
@@ -448,7 +452,8 @@ def main_lanes():
     for name, value in figures.items():
         spice.figure(name, value)
 
-    record = {"corner": corner.name, "seed": corner.seed or "0", "tap": tap, "figures": figures,
+    record = {"corner": corner.name, "seed": corner.seed or "0", "tap": int(tap),
+              "figures": {name: float(value) for name, value in figures.items()},
               "steps_ps": {"lane_taps": picoseconds(lane_found["taps"]), "lane_mux": picoseconds(lane_found["mux"]),
                            "lane_path_a": picoseconds(lane_found["path_a"]),
                            "lane_path_b": picoseconds(lane_found["path_b"]),
