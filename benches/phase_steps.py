@@ -467,11 +467,10 @@ def report(records, commit):
     """The text of the results file that `make phase-steps-lanes` writes from its runs' records."""
     if not records:
         raise ValueError("no lane run was recorded")
-    taps = {record["tap"] for record in records}
     corners = {record["corner"] for record in records}
-    if len(taps) != 1 or len(corners) != 1:
-        raise ValueError(f"the records mix taps {sorted(taps)} or corners {sorted(corners)}")
-    tap, corner = taps.pop(), corners.pop()
+    if len(corners) != 1:
+        raise ValueError(f"the records mix corners {sorted(corners)}")
+    corner = corners.pop()
     records = sorted(records, key=lambda record: int(record["seed"]))
     unchanged = all(record["figures"]["tap_steps_unchanged"] == 1 for record in records)
 
@@ -481,14 +480,14 @@ def report(records, commit):
     rows = []
     for record in records:
         figures = record["figures"]
-        rows.append([record["seed"] if record["seed"] != "0" else "none",
+        rows.append([record["seed"] if record["seed"] != "0" else "none", str(record["tap"]),
                      pair(figures, "step_min_ps", "step_max_ps"), pair(figures, "twin_step_min_ps", "twin_step_max_ps"),
                      pair(figures, "bench_step_min_ps", "bench_step_max_ps"), f"{figures['tap_shift_ps']:+.3f}",
                      pair(figures, "mux_step_min_ps", "mux_step_max_ps"),
                      pair(figures, "twin_mux_step_min_ps", "twin_mux_step_max_ps"),
                      pair(figures, "bench_mux_step_min_ps", "bench_mux_step_max_ps"), f"{figures['mux_shift_ps']:+.3f}",
                      f"{figures['cpu_minutes']:.1f}"])
-    heads = ["Sample", "Taps, lane run", "Taps, twin", "Taps, bench", "Tap shift", "Lane input, lane run",
+    heads = ["Sample", "Tap", "Taps, lane run", "Taps, twin", "Taps, bench", "Tap shift", "Lane input, lane run",
              "Lane input, twin", "Lane input, bench", "Input shift", "CPU min"]
     widths = [max(len(head), *(len(row[k]) for row in rows)) for k, head in enumerate(heads)]
     rule = "  ".join("=" * width for width in widths)
@@ -499,10 +498,10 @@ def report(records, commit):
     for record in records:
         figures = record["figures"]
         checks.append(f"{record['seed'] if record['seed'] != '0' else 'none'}: ring {figures['ring_mhz']:.2f} MHz, "
-                      f"both selects on tap {tap} from {figures['held_from_ns']:.2f} ns, "
+                      f"both selects on tap {record['tap']} from {figures['held_from_ns']:.2f} ns, "
                       f"{figures['lane_clock_edges']:.0f} lane clock edges in the window, "
                       f"mux inputs {figures['path_step_min_ps']:.2f} to {figures['path_step_max_ps']:.2f} ps, "
-                      f"ring against the bench's {figures['twin_bench_stage_shift_ps']:+.3f} ps at the stages")
+                      f"twin against the bench {figures['twin_bench_stage_shift_ps']:+.3f} ps at the stages")
     verdict = ("The tap steps moved by no more than 1 ps in any run, so the selection of a tap by lane 0 does not "
                "load the shared tap." if unchanged else
                "The tap steps moved by more than 1 ps in at least one run, so the selection of a tap loads the "
@@ -513,21 +512,33 @@ def report(records, commit):
              f"runs of commit {commit}. It is not edited by hand.", "",
              f"Every figure comes from the schematic at {corner}, with the kit's mismatch models where a sample is "
              f"named. Each run is one process of ``signoff sim benches/phase_steps/lanes.toml phase_steps_lanes "
-             f"--corner {corner}``, which makes three ngspice runs of one sample. The bench run is the CI bench "
-             f"phase_steps itself (band search, trim and one measured cycle, lane 0 as its input buffers). The twin "
-             f"run takes the bench's band and vctrl, places lane 0's input buffers first after the ring as the "
-             f"lane's own are placed, and measures two cycles. The lane run starts from the twin run's running "
-             f"ring with lane 0 whole and lanes 1 to 3 as their input buffers, releases lane 0 at FREQ "
-             f"{LANE_FREQ} and PHASE {(tap + 1) % PHASES}, so that both paths select tap {tap} from the first "
-             f"edge on, and measures two cycles once both selects hold.", "",
+             f"--corner {corner}``, which makes five ngspice runs of one sample in turn. The bench run is the CI "
+             f"bench phase_steps itself (band search, trim and one measured cycle, lane 0 as its input buffers). "
+             f"The twin run takes the bench's band and vctrl, places lane 0's input buffers first after the ring as "
+             f"the lane's own are placed, and measures two cycles after the bench's settling edges. The lane run "
+             f"starts from the twin run's running ring with lane 0 whole and lanes 1 to 3 as their input buffers, "
+             f"with every node held through its operating point (the lane's from a reset run with the taps held at "
+             f"the ring's levels). It releases lane 0 at FREQ {LANE_FREQ} and PHASE k + 1, where k is the tap in "
+             f"the table, chosen low at the start, so that both paths select tap k from the first edge on. It "
+             f"measures two cycles once both selects hold.", "",
              "Steps are in ps, shortest to longest at 400 MHz. A shift is the largest change of one step from the "
              "twin run to the lane run, with its sign. The lane input is the output of lane 0's own buffer on "
-             "each tap. The twin and lane runs draw the same mismatch for the ring and lane 0's buffers, and the "
-             "bench run draws another for lane 0's buffers, so only the twin is compared step by step.", "",
+             "each tap. The twin and lane runs place the ring and lane 0's buffers first and in the same order, so "
+             "that they draw the same mismatch, and the bench run draws another for lane 0's buffers, so only the "
+             "twin is compared step by step. The stage steps of the twin against the bench's, listed below, show "
+             "whether the ring drew the same.", "",
              *table, "", verdict, "",
+             "At lane 0's own input the selected tap is late against the twin, which makes the step into it longer "
+             "and the step out of it shorter by about the input shift. It is the load of the "
+             "mux node that the selected input carries behind the tap inverter, and every input carries it while "
+             "it is selected.", "",
              "Checks of each run (the mux inputs are both paths' inputs behind lane 0's tap inverters, where the "
              "selected tap carries the mux node):", ""]
     lines += [f"- {check}" for check in checks]
+    notes = [f"- {record['seed'] if record['seed'] != '0' else 'none'}: {record['note']}" for record in records
+             if record.get("note")]
+    if notes:
+        lines += ["", "Notes on single runs:", ""] + notes
     return "\n".join(lines) + "\n"
 
 

@@ -269,3 +269,9 @@ Band filter drift
 Gate leakage through the band reference filter
    The ring's band current is taken from a filtered copy of the bias block's reference (nring_f). The filter was a PMOS in triode of about 0.7 MΩ with a 6 pF MOS capacitor, bypassed while en is low. At ff_1v26_m40c the operating point with en high put nring_f 7.8 mV below nring, because about 10 nA of gate leakage (3.4 nA from the MOS capacitor, the rest from the band units' gates) flows through the resistor. Every bench starts with en low, so the filter starts at nring and drifts by that drop once en rises, with a time constant of several microseconds, while the benches measure the ring within 40 ns of en. In the whole loop run of the CI run of a60b9e3 the ring's frequency at a fixed vctrl fell from −0.05% to −0.34% of the ring-side points over 1.6 µs (frequency per reference cycle against those points, read from the run's trace), and a ring of the same deck at fixed vctrl ran 398.46 MHz at 10 ns and 398.16 MHz at 340 ns while nring_f fell 0.28 mV. The loop tracked that frequency ramp with a static phase error near +133 ps, which missed lock_every_corner, and the model, whose ring has no drift, read 36.3% of error there.
    A 35 kΩ resistor with the same capacitor and no bypass settles in 0.21 µs with a drop of 0.35 mV, and its ring ran flat within ±0.03 MHz over 400 ns at ff_1v26_m40c, but the jitter bench then read 22.0 ps at ss_1v14_125c, 17.4 ps of it from the bias reference (`signoff sim`, jitter only). With 30 kΩ, the bypass back and 29.5 or 44 pF of cmim, it read 15.3 and 14.3 ps. The filter is now 100 kΩ of rppd with 44 pF of cmim (six units of the loop filter's size, about 0.03 mm²) and the bypass. The cmim has no gate leakage, so the drop is 0.67 mV at ff_1v26_m40c, and over 1 µs after en the ring slows by about 0.05% a microsecond (398.39 to 398.20 MHz) instead of 0.2%. The jitter bench reads 13.1 ps at ss_1v14_125c, 2.5 ps of it from the bias reference (hand runs and `signoff sim` on the uncommitted change).
+
+Phase steps with a whole lane
+-----------------------------
+
+Operating point of a lane on the running ring
+   The run of `make phase-steps-lanes` starts lane 0 in reset on the phase_steps ring while it runs. It first held the ring's nodes with .ic from the twin run's last point and gave the lane's reset state (a reset run with the taps held at those levels) as a nodeset, as the lane bench does. At ss_1v14_125c with the nominal models that operating point did not converge. The first attempt, with both of lane 0's selected taps (5 and 6) high at the start and without KLU, had not ended after 29 CPU minutes, and a hand run of its deck with KLU was still in dynamic gmin stepping after 15 minutes. The second attempt, with both selected taps low at the start, failed its direct attempt after about 7 minutes and had not ended gmin stepping 3 minutes later. Every node of the ring and the lane is now held by .ic through the operating point, which converged by dynamic gmin stepping, and the lane run took 16.0 minutes of ngspice with its 1,562 transient points (nominal models, commit 2a38e3f). The selected taps stay low at the start.
