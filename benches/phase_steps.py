@@ -497,13 +497,19 @@ def report(records, commit):
     checks = []
     for record in records:
         figures = record["figures"]
+        tap = record["tap"]
+        moved = numpy.subtract(record["steps_ps"]["lane_taps"], record["steps_ps"]["twin_taps"])
         checks.append(f"{record['seed'] if record['seed'] != '0' else 'none'}: ring {figures['ring_mhz']:.2f} MHz, "
+                      f"steps into and out of tap {tap} moved {moved[(tap - 1) % PHASES]:+.2f} and "
+                      f"{moved[tap]:+.2f} ps, "
                       f"both selects on tap {record['tap']} from {figures['held_from_ns']:.2f} ns, "
                       f"{figures['lane_clock_edges']:.0f} lane clock edges in the window, "
                       f"mux inputs {figures['path_step_min_ps']:.2f} to {figures['path_step_max_ps']:.2f} ps, "
                       f"twin against the bench {figures['twin_bench_stage_shift_ps']:+.3f} ps at the stages")
-    verdict = ("The tap steps moved by no more than 1 ps in any run, so the selection of a tap by lane 0 does not "
-               "load the shared tap." if unchanged else
+    verdict = ("The tap steps moved by no more than 1 ps in any run, so within that tolerance the selection of a "
+               "tap by lane 0 does not load the shared tap. The shifts alternate in sign around the whole ring and "
+               "are no larger next to the selected tap, which fits the ring still settling from en in the twin, "
+               "whose measured cycles are the third and fourth after en." if unchanged else
                "The tap steps moved by more than 1 ps in at least one run, so the selection of a tap loads the "
                "shared tap.")
     title = "Phase steps with a whole lane on the taps"
