@@ -76,7 +76,7 @@ The architecture was read against the specification before design work began, by
      - Each open mux gate adds its common node to the shared tap, so with four lanes on one tap the adjacent steps move about ±40 ps.
      - high
      - Every lane buffers each tap at its own input (lane_input) ahead of its muxes, so selection never loads the shared tap.
-     - loop, ring, lane and phase_steps benches load every tap with four lanes' input buffers. The lanes' muxes behind them are not simulated in phase_steps yet (listed in signoff/pending).
+     - loop, ring, lane and phase_steps benches load every tap with four lanes' input buffers. `make phase-steps-lanes` (outside CI) runs the phase_steps ring at ss with lane 0 whole and its mux holding one tap: over the nominal models and mismatch samples 1 and 2 the tap steps moved by at most 0.56 ps against the bench's own run of the same sample (doc/phase_steps_lanes.rst).
 
 Review of the first landing
 ---------------------------

@@ -304,3 +304,9 @@ Long run no cheaper without the ring (not mended)
 
 Crossover over the fast corner's ramps (mended)
    The pump's current resistor (xrcp in the bias block) is now 165 µm long instead of 160 µm, so Icp falls by 3% at every corner. The model bench then put the crossover over both ramps at 1.13 to 1.29 MHz at ff_1v26_m40c and 0.74 to 0.92 MHz at ss_1v14_125c, with at least 53.4° of margin, and lock_time at 11.86 µs with the 80-cycle wait before en (`signoff sim` of the model bench on the uncommitted change). The pump bench at ss_1v14_125c still had its window (current mismatch 4.4%, tracking 5.4 mV, spur −77.8 dBc).
+
+Phase steps with a whole lane
+-----------------------------
+
+Operating point of a lane on the running ring
+   The run of `make phase-steps-lanes` starts lane 0 in reset on the phase_steps ring while it runs. It first held the ring's nodes with .ic from the twin run's last point and gave the lane's reset state (a reset run with the taps held at those levels) as a nodeset, as the lane bench does. At ss_1v14_125c with the nominal models that operating point did not converge. The first attempt, with both of lane 0's selected taps (5 and 6) high at the start and without KLU, had not ended after 29 CPU minutes, and a hand run of its deck with KLU was still in dynamic gmin stepping after 15 minutes. The second attempt, with both selected taps low at the start, failed its direct attempt after about 7 minutes and had not ended gmin stepping 3 minutes later. Every node of the ring and the lane is now held by .ic through the operating point, which converged by dynamic gmin stepping, and the lane run took 16.0 minutes of ngspice with its 1,562 transient points (nominal models, commit 2a38e3f). The selected taps stay low at the start.
