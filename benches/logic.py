@@ -23,7 +23,7 @@ LOCK_LIMIT_US = 15.0
 FAIL_LIMIT_US = 20.0
 
 SET_KEYS = ("vdd", "temperature", "f_low", "f_high", "kvco", "drift_pct", "icp", "pfd_pulse", "pfd_reset_delay",
-            "lane_select_delay", "lane_interlock_delay")
+            "tuning_delay", "lane_select_delay", "lane_interlock_delay")
 COMMON_KEYS = ("resistor", "c1", "c2", "window_bottom", "window_headroom", "divider_delay", "pump_rail_span")
 
 
@@ -114,6 +114,7 @@ def parameter_text(values):
         f"pfd_pulse {values['pfd_pulse']}",
         f"pfd_reset_delay {values['pfd_reset_delay']}",
         f"divider_delay {values['divider_delay']}",
+        f"tuning_delay {values['tuning_delay']}",
         f"lane_select_delay {values['lane_select_delay']}",
         f"lane_interlock_delay {values['lane_interlock_delay']}",
     ]

@@ -34,7 +34,8 @@ RING_OFFSETS = (-0.3, -0.03, 0.0, 0.03, 0.3)
 RING_SKIP = 3
 RING_CYCLES = 6
 RING_SETTLE = 6e-9
-RING_STOP = 40e-9
+# at 40 ns the lowest point (0.3 V under the preset) left 5 periods at tt_1v20_25c, where 6 are needed
+RING_STOP = 48e-9
 PUMP_MARGIN = 0.05
 STATE_BEFORE = 0.1e-9
 CORRECTING_CYCLES = 3
@@ -331,12 +332,14 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
     resistance, c1, c2 = filter_values
     pulse, reset_delay = model.pfd_figures(corner, folder, settled_vctrl)
     divider_delay = model.divider_delay(corner, folder / "divider")
+    tuning_delay = model.tuning_delay(corner, folder / "tuning", band, vctrls[len(vctrls) // 2])
+    spice.figure("tuning_delay_ns", tuning_delay * 1e9)
 
     # the step case reads only its own band and no lane, so the file holds nothing else
     tuning = [(corner.temp, band, v, f) for v, f in zip(vctrls, frequencies)]
     parameters = {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
                   "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
-                  "divider_delay": divider_delay, "pump": currents, "tuning": tuning}
+                  "divider_delay": divider_delay, "tuning_delay": tuning_delay, "pump": currents, "tuning": tuning}
     path = folder / "parameters.txt"
     parameters = model.write(path, parameters, [f"loop bench, {corner.name}, band {band} alone under the whole "
                                                 f"run's {MAXSTEP * 1e12:.0f} ps step cap, for the step case"])

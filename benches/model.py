@@ -96,10 +96,12 @@ def blocks(corner):
     resistance, c1, c2 = model.filter_values(corner, folder / "filter", vmid)
     pulse, reset_delay = model.pfd_figures(corner, folder / "pfd", vmid)
     divider_delay = model.divider_delay(corner, folder / "divider")
+    tuning_delay = model.tuning_delay(corner, folder / "tuning_step", lock_bands[0], (low + high) / 2)
+    spice.figure("tuning_delay_ns", tuning_delay * 1e9)
     select, interlock = model.lane_delays(corner, folder / "lane")
     return {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
             "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
-            "divider_delay": divider_delay, "lane_select_delay": select, "lane_interlock_delay": interlock,
+            "divider_delay": divider_delay, "tuning_delay": tuning_delay, "lane_select_delay": select, "lane_interlock_delay": interlock,
             "pump": currents, "tuning": rows}, lock_bands
 
 

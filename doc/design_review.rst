@@ -56,7 +56,7 @@ The architecture was read against the specification before design work began, by
      - With Icp·R spread and Kvco up to 330 MHz/V, fc reached about 2.2 MHz and the margin fell to about 40° after the pump's sampling lag.
      - medium
      - Icp·R = 0.32 V tracks the supply only, and with Kvco of 240 to 400 MHz/V fc stays within 0.77 to 1.29 MHz with at least 52° of margin.
-     - model bench, fc_mhz and phase_margin_deg at every corner; loop bench, the comparison's fc and margin and the row model_agreement.
+     - model bench, fc_mhz and phase_margin_deg at every corner, with the phase of the tuning path's lag (tuning_delay_ns, from a 10 mV vctrl step on the loop's ring side); loop bench, the comparison's fc and margin and the row model_agreement.
    * - S1
      - Lowering PHASE with delays only moves the lane 15 steps the long way round, so PHASE 1 → 0 at FREQ = 12 leaves the lane 16Δ off while every edge still lands on a selected tap.
      - high

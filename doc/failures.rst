@@ -310,3 +310,22 @@ Phase steps with a whole lane
 
 Operating point of a lane on the running ring
    The run of `make phase-steps-lanes` starts lane 0 in reset on the phase_steps ring while it runs. It first held the ring's nodes with .ic from the twin run's last point and gave the lane's reset state (a reset run with the taps held at those levels) as a nodeset, as the lane bench does. At ss_1v14_125c with the nominal models that operating point did not converge. The first attempt, with both of lane 0's selected taps (5 and 6) high at the start and without KLU, had not ended after 29 CPU minutes, and a hand run of its deck with KLU was still in dynamic gmin stepping after 15 minutes. The second attempt, with both selected taps low at the start, failed its direct attempt after about 7 minutes and had not ended gmin stepping 3 minutes later. Every node of the ring and the lane is now held by .ic through the operating point, which converged by dynamic gmin stepping, and the lane run took 16.0 minutes of ngspice with its 1,562 transient points (nominal models, commit 2a38e3f). The selected taps stay low at the start.
+
+Model agreement after the band filter's bypass
+----------------------------------------------
+
+Model error over the limit at two corners
+   In the whole CI run of commit 00317f6 the loop bench read model_error_pct 20.2% at tt_1v20_25c and 23.5% at ss_1v14_125c against the limit of 20% (9.3% at ff_1v26_m40c), where the runs before the band filter's bypass became an NMOS and before the pump's current resistor grew to 165 µm had read about 11.7% and 11.9%. One change at a time at tt_1v20_25c (`signoff sim`, loop only): the resistor back at 160 µm read 22.0%, and the PMOS bypass back read 11.0%, so the bypass made the difference.
+
+   Rerunning the model alone on the transistor trace of the tt run with its tuning table scaled by +0.02% and +0.04% read 15.7% and 12.0%: the model's ring ran about 0.03% slower than the ring in the loop over the step's response. A hand run of the loop's ring-side deck at tt_1v20_25c showed why. As en rises, the NMOS bypass turns off and leaves its channel charge on the filtered node: nring_f fell 0.068 mV in a nanosecond and then recovers through 100 kΩ and 44 pF (4.4 µs). The ring-side points that the model's table comes from are read 6 to 21 ns after en, in that dip, while the loop's ring climbs out of it over the whole run. The PMOS bypass it replaced had almost no channel left to give at its weak turn-on, which is why it agreed.
+
+   The bypass now has a dummy beside it: an NMOS of half its width with drain and source both on nring_f, driven by en_on, so it takes up the bypass's channel charge as en rises. In the same hand run the step at en fell to 0.0075 mV. With it the loop bench read 13.6%, 19.0% and 9.4% at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (`signoff sim`, loop only, on the uncommitted change).
+
+Model's ring without the tuning path's lag
+   The same traces showed the model's first correction after the phase step larger than the transistors': 221 ps against 165 ps at tt_1v20_25c. A 10 mV step of vctrl on the ring-side deck (hand run at tt_1v20_25c, band 4 at 0.59 V) moved the ring's phase line 8.1 ns later than an instant answer would, with node x rising over about 6 ns after a nanosecond's delay: the v-to-i amplifier and its mirrors form a pole near 20 MHz that the model did not have. The model's ring now follows vctrl through a first-order lag of the measured time constant (tuning_delay in its parameter file, measured by the model and loop benches at each corner), and the crossover and margin figures include its phase. Rerun on the traces of the dummy switch's runs it changed the model's error from 13.6% to 13.1% at tt_1v20_25c, 19.0% to 19.1% at ss_1v14_125c and 9.4% to 8.5% at ff_1v26_m40c, and it took 2.4° to 3.7° from the margins. With the dummy switch and the lag together the loop bench read 13.2%, 18.9% and 7.8% at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c, with tuning delays of 8.7, 12.8 and 5.2 ns (`signoff sim`, loop only, on the uncommitted change), and the model bench at ff_1v26_m40c put the least margin over both ramps at 50.8° with the crossover at 1.13 to 1.29 MHz.
+
+Difference that remains (not mended)
+   Scaling the model's tuning table by +0.02% still cuts its error on the dummy switch's traces, from 13.1% to 9.7% at tt_1v20_25c and from 19.1% to 13.6% at ss_1v14_125c, and after the peak the transistors' phase error falls faster than the model's: at ss_1v14_125c from +173 ps at the sixteenth reference edge to +30 ps at the twenty-ninth (about 7.4 reference cycles a time constant), the model's from +226 ps to +107 ps (about 17 cycles, near R·C1). In the ring-side deck node x, gv and the stage mirror settle within 20 ns of en, so the ring-side points are not read early. The cause lies in the loop itself and is not found; ss_1v14_125c keeps about 1% below the limit.
+
+Ring-side points read too short
+   The first loop bench run with the dummy switch stopped at tt_1v20_25c: its lowest ring-side point, 0.3 V under the preset, left 5 periods in the 40 ns run where 6 are needed (its eleventh rise had come at 39.99 ns before). Those runs now last 48 ns.

@@ -22,6 +22,7 @@ package model_params;
   real pfd_pulse;
   real pfd_reset_delay;
   real divider_delay;
+  real tuning_delay;              // lag of the ring's frequency behind vctrl through its tuning path
   real lane_select_delay;
   real lane_interlock_delay;
   bit  lane_delays_given;         // a step-only file leaves the lane out
@@ -148,7 +149,7 @@ package model_params;
     string fields[$];
     string seen[string];
     string required[$] = '{"vdd", "temperature", "vmid", "window", "resistor", "c1", "c2", "pfd_pulse",
-                            "pfd_reset_delay", "pump", "tuning", "divider_delay"};
+                            "pfd_reset_delay", "pump", "tuning", "divider_delay", "tuning_delay"};
     source = path;
     pump_points = 0;
     temperatures = 0;
@@ -207,6 +208,7 @@ package model_params;
             "pfd_pulse": pfd_pulse = value;
             "pfd_reset_delay": pfd_reset_delay = value;
             "divider_delay": divider_delay = value;
+            "tuning_delay": tuning_delay = value;
             "lane_select_delay": lane_select_delay = value;
             "lane_interlock_delay": lane_interlock_delay = value;
             default: refuse($sformatf("line %0d: unknown key '%s'", line, key));
@@ -257,6 +259,7 @@ package model_params;
     if (!(pfd_reset_delay > 0 && pfd_pulse > pfd_reset_delay))
       refuse("the pfd's shortest pulse must exceed its reset delay, both positive");
     if (!(divider_delay >= 0)) refuse("the divider delay must not be negative");
+    if (!(tuning_delay >= 0 && tuning_delay < 1e-6)) refuse("the tuning delay must lie from 0 to 1 us");
     if (lane_delays_given && !(lane_select_delay > 0 && lane_interlock_delay > 0))
       refuse("lane delays must be positive");
   endfunction

@@ -1,8 +1,9 @@
 `timescale 1s / 1fs
 
-// ring oscillator: its phase (in cycles) integrates the tuning f(band, vctrl, temperature),
-//   phase(t) = phase(t0) + f0 (t - t0) + kvco (area(t) - area(t0) - v0 (t - t0))
-// with f linearised about vctrl v0 at the anchor t0 and area the filter's exact integral of vctrl.
+// ring oscillator: its phase (in cycles) integrates the tuning f(band, u, temperature),
+//   phase(t) = phase(t0) + f0 (t - t0) + kvco (area(t) - area(t0) - u0 (t - t0))
+// with u the control that the ring sees (vctrl through the tuning path's lag), f linearised about u0
+// at the anchor t0 and area the filter's exact integral of u.
 // The next edge is solved from that trajectory, and solved again whenever the filter, band,
 // temperature or enables change. Tap k rises at phase k/16 of each cycle and tap k + 8 is its
 // complement. With taps off no tap is driven and only the rises of ph0 are counted, which is all
@@ -115,7 +116,7 @@ module vco (
   task automatic move_anchor();
     real now = $realtime;
     real v, area;
-    filter_solution::evaluate(filter, now, v, area);
+    filter_solution::control(filter, now, v, area);
     if (running) phase = phase_from(now, area);
     anchor = now;
     anchor_vctrl = v;
@@ -137,7 +138,7 @@ module vco (
     real t = anchor + (goal - phase) / frequency;
     for (int iteration = 0; iteration < 4; iteration++) begin
       real v, area, slope, correction;
-      filter_solution::evaluate(filter, t, v, area);
+      filter_solution::control(filter, t, v, area);
       slope = frequency + gain * (v - anchor_vctrl);
       if (slope <= 0.0) break;
       correction = (phase_from(t, area) - goal) / slope;
@@ -159,7 +160,7 @@ module vco (
   task automatic align(real first_rise);
     real advance;
     move_anchor();
-    advance = phase_from(first_rise, filter_solution::area(filter, first_rise)) - phase;
+    advance = phase_from(first_rise, filter_solution::lagged_area(filter, first_rise)) - phase;
     assert (running && advance > 0.0) else $fatal(1, "can't align a stopped ring");
     phase = $ceil(advance) - advance;
     target = 64'sd16;

@@ -14,6 +14,7 @@ cen en vss 5e-15  $ estimated wire load, 40 um from the pin
 * that the drop stays near 0.7 mV with the corner far below the loop bandwidth.
 xrfilter nring_f nring vss rppd w=0.5u l=192u  $ 100 kohm, with 44 pF a corner near 36 kHz
 xbypass nring_f en_b nring vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ nmos, since a pmos has only 0.45 V of gate drive at nring; on only while en is low
+xbypass_dummy nring_f en_on nring_f vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ half the bypass, shorted and switched the other way, takes up the bypass's channel charge as en rises
 xfiltercap nring_f vss cap_cmim w=70.1u l=70.1u m=6  $ 44 pF, units of the loop filter's size
 cnring nring vss 5e-15  $ estimated wire load, 40 um inside the block
 

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -109,8 +110,8 @@ def test_parameter_file_holds_every_key():
     text = logic.parameter_text(logic.load_sets()["typical"])
     keys = {line.split()[0] for line in text.splitlines()}
     assert keys == {"vdd", "temperature", "vmid", "window", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay",
-                    "divider_delay", "lane_select_delay", "lane_interlock_delay", "pump", "tuning"}
-    tuning = [line.split() for line in text.splitlines() if line.startswith("tuning")]
+                    "divider_delay", "tuning_delay", "lane_select_delay", "lane_interlock_delay", "pump", "tuning"}
+    tuning = [line.split() for line in text.splitlines() if line.split()[0] == "tuning"]
     assert len(tuning) == 3 * 16 * (logic.VCTRL_STEPS + 1)
 
 
@@ -176,7 +177,30 @@ def test_step_starts_with_a_divider_delay_longer_than_the_start_margin(model, pa
     assert float(rows[0][1]) == pytest.approx(-1.25e-9, abs=1e-13)
 
 
+def step_errors(model, parameters, tmp_path, lag):
+    lines = [line for line in parameters.read_text().splitlines() if not line.startswith("tuning_delay")]
+    path = tmp_path / f"lag_{lag}.params"
+    path.write_text("\n".join(lines + [f"tuning_delay {lag}"]) + "\n")
+    trace = tmp_path / f"lag_{lag}.txt"
+    # band 8 of the typical set gives 400 MHz at 0.5743 V
+    done = run_model(model, f"+params={path}", "+case=step", "+band=8", "+vctrl=0.5743", "+plate=0.5743",
+                     "+phase_error=-1.2e-9", "+cycles=60", f"+trace={trace}")
+    assert done.returncode == 0, done.stderr
+    rows = numpy.array([[float(value) for value in line.split()] for line in trace.read_text().splitlines()])
+    return rows[:, 1], rows[:, 2]
+
+
+def test_tuning_lag_slows_the_first_correction_but_not_the_settled_point(model, parameters, tmp_path):
+    errors, vctrls = step_errors(model, parameters, tmp_path, 0.0)
+    lagged_errors, lagged_vctrls = step_errors(model, parameters, tmp_path, 20e-9)
+    first, lagged_first = errors[1] - errors[0], lagged_errors[1] - lagged_errors[0]
+    assert first > 0 and 0.3 * first < lagged_first < 0.95 * first
+    assert lagged_vctrls[-1] == pytest.approx(vctrls[-1], abs=1e-3)
+    assert abs(lagged_errors[-1]) < 0.1 * abs(errors[0])
+
+
 @pytest.mark.parametrize("edit", [
+    lambda text: text.replace("tuning_delay ", "tuning_delay -"),
     lambda text: text.replace("c1 ", "capacitor_one ", 1),
     lambda text: text.replace("resistor 10800", "resistor 10k8"),
     lambda text: text + "window 0.3\n",

@@ -28,6 +28,22 @@ def test_crossover_matches_closed_form():
     assert 0.9e6 < fc < 1.1e6
 
 
+@pytest.mark.parametrize("lag", [8e-9, 16e-9])
+def test_tuning_lag_takes_its_phase_at_the_crossover(lag):
+    fc, margin = loop.crossover(c2=3.7e-12, reference=25e6, **PLAN)
+    fc_lagged, margin_lagged = loop.crossover(c2=3.7e-12, reference=25e6, lag=lag, **PLAN)
+    assert fc_lagged < fc and fc_lagged == pytest.approx(fc, rel=0.01)
+    assert margin - margin_lagged == pytest.approx(numpy.degrees(numpy.arctan(2 * numpy.pi * fc_lagged * lag)),
+                                                   abs=0.05)
+    assert abs(loop.loop_gain(fc_lagged, c2=3.7e-12, reference=25e6, lag=lag, **PLAN)) == pytest.approx(1, rel=1e-6)
+
+
+def test_tuning_lag_refuses_a_negative_or_missing_value():
+    for lag in (-1e-9, None, float("nan")):
+        with pytest.raises(ValueError, match="tuning lag"):
+            loop.crossover(c2=3.7e-12, lag=lag, **PLAN)
+
+
 def test_crossover_scales_with_pump_current():
     low, _ = loop.crossover(c2=0, reference=1e30, **(PLAN | {"pump_current": 15e-6}))
     high, _ = loop.crossover(c2=0, reference=1e30, **PLAN)

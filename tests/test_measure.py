@@ -376,3 +376,40 @@ def test_drift_rejects_bad_input():
         measure.drift_pct([400, 410], [420])
     with pytest.raises(ValueError, match="missing"):
         measure.drift_pct(None, 400)
+
+
+def _lagged_edges(f0, step, tau, delay, step_at=40e-9, stop=200e-9):
+    """Rising edges of a ring at f0 whose frequency steps by `step` at step_at and follows through a
+    first-order lag tau after a dead time delay; the phase is integrated in closed form."""
+    time = numpy.linspace(0, stop, 2_000_001)
+    late = numpy.clip(time - step_at - delay, 0, None)
+    answer = late - (tau * (1 - numpy.exp(-late / tau)) if tau > 0 else 0)
+    phase = f0 * time + step * answer
+    counts = numpy.arange(1, int(phase[-1]))
+    return numpy.interp(counts, phase, time)
+
+
+@pytest.mark.parametrize("tau, delay", [(8e-9, 0.0), (16e-9, 0.0), (0.0, 5e-9), (4e-9, 2e-9)])
+def test_tuning_lag_known(tau, delay):
+    edges = _lagged_edges(400e6, 4e6, tau, delay)
+    lag = measure.tuning_lag(edges, 40e-9, (10e-9, 40e-9), (40e-9 + delay + 8 * tau, 200e-9))
+    assert lag == pytest.approx(tau + delay, abs=0.05e-9)
+
+
+def test_tuning_lag_of_a_step_down():
+    edges = _lagged_edges(400e6, -4e6, 8e-9, 0.0)
+    assert measure.tuning_lag(edges, 40e-9, (10e-9, 40e-9), (110e-9, 200e-9)) == pytest.approx(8e-9, abs=0.05e-9)
+
+
+def test_tuning_lag_rejects_bad_input():
+    edges = _lagged_edges(400e6, 4e6, 8e-9, 0.0)
+    with pytest.raises(ValueError, match="at least 4 needed"):
+        measure.tuning_lag(edges, 40e-9, (10e-9, 40e-9), (300e-9, 400e-9))
+    with pytest.raises(ValueError, match="too little"):
+        measure.tuning_lag(_lagged_edges(400e6, 0.0, 8e-9, 0.0), 40e-9, (10e-9, 40e-9), (110e-9, 200e-9))
+    with pytest.raises(ValueError, match="before its control steps"):
+        measure.tuning_lag(edges, 60e-9, (10e-9, 40e-9), (110e-9, 200e-9))
+    with pytest.raises(ValueError, match="missing"):
+        measure.tuning_lag(None, 40e-9, (10e-9, 40e-9), (110e-9, 200e-9))
+    with pytest.raises(ValueError, match="strictly increasing"):
+        measure.tuning_lag(edges[::-1], 40e-9, (10e-9, 40e-9), (110e-9, 200e-9))

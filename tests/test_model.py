@@ -21,7 +21,7 @@ def tuning_rows(kvco=300e6, temperatures=(-40, 25, 125), bands=range(16)):
 def parameters(**changes):
     values = {"vdd": 1.2, "temperature": 25, "vmid": 0.6, "window": (0.35, 0.9), "resistor": 10.8e3,
               "c1": 59e-12, "c2": 3.7e-12, "pfd_pulse": 5.2e-10, "pfd_reset_delay": 2e-10, "divider_delay": 1.8e-9,
-              "lane_select_delay": 6e-10, "lane_interlock_delay": 7e-10,
+              "tuning_delay": 8e-9, "lane_select_delay": 6e-10, "lane_interlock_delay": 7e-10,
               "pump": [(vctrl, 30e-6, 30e-6) for vctrl in numpy.arange(0.2, 1.11, 0.05)], "tuning": tuning_rows()}
     return values | changes
 
@@ -80,7 +80,7 @@ def test_unknown_key_and_wrong_width_fail(tmp_path):
 # crossover and margin
 
 def test_textbook_loop_crossover_and_margin():
-    checked = model.check(parameters(c2=1e-30))
+    checked = model.check(parameters(c2=1e-30, tuning_delay=1e-30))
     fc, margin = model.loop_figures(checked, 7, 0.6)
     expected_fc, expected_margin = integrator_crossover(30e-6, 10.8e3, 59e-12, 300e6)
     assert fc == pytest.approx(expected_fc, rel=1e-4)
@@ -374,6 +374,10 @@ def test_step_only_file_still_needs_the_step_keys(tmp_path):
                                                   if not line.startswith("divider_delay ")) + "\n")
     with pytest.raises(ValueError, match="missing divider_delay"):
         model.read(tmp_path / "short.txt")
+    (tmp_path / "no_lag.txt").write_text("\n".join(line for line in text.splitlines()
+                                                   if not line.startswith("tuning_delay ")) + "\n")
+    with pytest.raises(ValueError, match="missing tuning_delay"):
+        model.read(tmp_path / "no_lag.txt")
     (tmp_path / "half.txt").write_text(text + "lane_select_delay 6e-10\n")
     with pytest.raises(ValueError, match="must be given together"):
         model.read(tmp_path / "half.txt")

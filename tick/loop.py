@@ -20,8 +20,15 @@ def _positive(name, value):
     return number
 
 
-def loop_gain(frequency, pump_current, resistance, c1, c2, kvco, divide=16, reference=25e6):
-    """Open-loop gain of the charge-pump loop at `frequency` (Hz), the pump's half-period sampling lag included."""
+def _lag(lag):
+    if lag is None or not numpy.isfinite(float(lag)) or float(lag) < 0:
+        raise ValueError(f"the tuning lag must be finite and not negative, got {lag!r}")
+    return float(lag)
+
+
+def loop_gain(frequency, pump_current, resistance, c1, c2, kvco, divide=16, reference=25e6, lag=0.0):
+    """Open-loop gain of the charge-pump loop at `frequency` (Hz), the pump's half-period sampling lag and
+    the ring's tuning-path lag (a first-order lag of `lag` seconds) included."""
     frequency = numpy.asarray(frequency, dtype=float)
     if frequency.size == 0 or not numpy.all(numpy.isfinite(frequency)) or numpy.any(frequency <= 0):
         raise ValueError("frequency must be finite and above zero")
@@ -34,28 +41,29 @@ def loop_gain(frequency, pump_current, resistance, c1, c2, kvco, divide=16, refe
     if c2 is None or not numpy.isfinite(float(c2)) or float(c2) < 0:
         raise ValueError(f"c2 must be finite and not negative, got {c2!r}")
     c2 = float(c2)
+    lag = _lag(lag)
 
     s = 2j * numpy.pi * frequency
     impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
-    return pump_current * kvco * impedance / (divide * s) * numpy.exp(-s / (2 * reference))
+    return pump_current * kvco * impedance / (divide * s) * numpy.exp(-s / (2 * reference)) / (1 + s * lag)
 
 
-def crossover(pump_current, resistance, c1, c2, kvco, divide=16, reference=25e6):
-    """Unity-gain frequency (Hz) and phase margin (degrees) of the loop, the sampling lag included."""
+def crossover(pump_current, resistance, c1, c2, kvco, divide=16, reference=25e6, lag=0.0):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the loop, the sampling and tuning lags included."""
     gain = _positive("pump_current", pump_current) * _positive("kvco", kvco)
-    fc, margin = crossovers([gain], resistance, c1, c2, divide, reference)
+    fc, margin = crossovers([gain], resistance, c1, c2, divide, reference, lag)
     return float(fc[0]), float(margin[0])
 
 
-def crossovers(gains, resistance, c1, c2, divide=16, reference=25e6):
-    """Unity-gain frequencies (Hz) and phase margins (degrees), the sampling lag included, of loops that
-    share one filter and whose pump current times Kvco (A·Hz/V) is each of gains."""
+def crossovers(gains, resistance, c1, c2, divide=16, reference=25e6, lag=0.0):
+    """Unity-gain frequencies (Hz) and phase margins (degrees), the sampling and tuning lags included, of
+    loops that share one filter and whose pump current times Kvco (A·Hz/V) is each of gains."""
     gains = numpy.asarray(gains, dtype=float)
     if gains.ndim != 1 or gains.size == 0 or not numpy.all(numpy.isfinite(gains)) or numpy.any(gains <= 0):
         raise ValueError("gains must be a list of finite values above zero")
 
     def magnitude(f):
-        return gains * numpy.abs(loop_gain(f, 1.0, resistance, c1, c2, 1.0, divide, reference))
+        return gains * numpy.abs(loop_gain(f, 1.0, resistance, c1, c2, 1.0, divide, reference, lag))
 
     # the magnitude falls monotonically, so bisect on a log scale
     low, high = numpy.full(gains.size, 1.0), numpy.full(gains.size, 1e12)
@@ -67,11 +75,12 @@ def crossovers(gains, resistance, c1, c2, divide=16, reference=25e6):
         low, high = numpy.where(above, middle, low), numpy.where(above, high, middle)
     fc = numpy.sqrt(low * high)
 
-    # two integrators take 180 degrees, so the margin is the zero's lead less the pole's and the lag
+    # two integrators take 180 degrees, so the margin is the zero's lead less the pole's and both lags
     omega = 2 * numpy.pi * fc
     zero = numpy.arctan(omega * resistance * c1)
     pole = numpy.arctan(omega * resistance * c1 * c2 / (c1 + c2))
-    return fc, numpy.degrees(zero - pole) - 180 * fc / reference
+    tuning = numpy.arctan(omega * _lag(lag))
+    return fc, numpy.degrees(zero - pole - tuning) - 180 * fc / reference
 
 
 def cycles_covering(resistance, c1, period, span=2):

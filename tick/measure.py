@@ -270,3 +270,32 @@ def drift_pct(f_cold, f_hot):
     if numpy.any(cold <= 0) or numpy.any(hot <= 0):
         raise ValueError("drift needs frequencies above zero")
     return float(numpy.max(100 * numpy.abs(hot - cold) / (0.5 * (hot + cold))))
+
+
+def tuning_lag(edges, step_at, before, after):
+    """Lag (s) of a ring's phase behind an instant answer to a step of its control at step_at.
+
+    Rising edges in the window `before` (start, end) give the phase line before the step and those in
+    `after` the line once the answer has settled, each a straight fit of edge time against cycle count.
+    The settled line meets the earlier one a lag after the step: the first-order lag's time constant, or
+    a pure delay, whichever the path is."""
+    edges = _edges("edges", edges, 8)
+    step_at = _scalar("step_at", step_at)
+    cycles = numpy.arange(edges.size, dtype=float)
+    lines = []
+    for name, (start, end) in (("before", before), ("after", after)):
+        start, end = _scalar(f"{name} start", start), _scalar(f"{name} end", end)
+        chosen = (edges >= start) & (edges <= end)
+        if chosen.sum() < 4:
+            raise ValueError(f"{chosen.sum()} edges lie in the window {name} the step, at least 4 needed")
+        lines.append(numpy.polyfit(cycles[chosen], edges[chosen], 1))
+    (period_before, at_before), (period_after, at_after) = lines
+    if not before[1] <= step_at <= after[0]:
+        raise ValueError("the step must lie between the two windows")
+    if abs(period_after / period_before - 1) < 1e-4:
+        raise ValueError("the period moved by less than 1e-4 across the step, too little to time its answer")
+    meeting = at_before + period_before * (at_after - at_before) / (period_before - period_after)
+    lag = meeting - step_at
+    if lag < 0:
+        raise ValueError(f"the ring answers {-lag:.3g} s before its control steps")
+    return float(lag)

@@ -6,17 +6,18 @@ import subprocess
 
 import numpy
 
-from tick import lane, loop, measure, pump, spice
+from tick import lane, loop, measure, pump, ring, spice
 
 REFERENCE = 25e6
 DIVIDE = 16
 
 SCALARS = ("vdd", "temperature", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay",
-           "divider_delay", "lane_select_delay", "lane_interlock_delay")
-POSITIVE = {"vdd", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay", "divider_delay",
+           "divider_delay", "tuning_delay", "lane_select_delay", "lane_interlock_delay")
+POSITIVE = {"vdd", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay", "divider_delay", "tuning_delay",
             "lane_select_delay", "lane_interlock_delay"}
 UNITS = {"vdd": "V", "temperature": "C", "vmid": "V", "resistor": "ohm", "c1": "F", "c2": "F", "pfd_pulse": "s",
-         "pfd_reset_delay": "s", "divider_delay": "s", "lane_select_delay": "s", "lane_interlock_delay": "s"}
+         "pfd_reset_delay": "s", "divider_delay": "s", "tuning_delay": "s", "lane_select_delay": "s",
+         "lane_interlock_delay": "s"}
 # a file for the step case alone may leave out the lane, whose delays then come as a pair or not at all
 LANE_KEYS = ("lane_select_delay", "lane_interlock_delay")
 MINIMUM_POINTS = 3
@@ -177,13 +178,14 @@ def pump_current_at(parameters, vctrl):
 
 
 def loop_figures(parameters, band, vctrl, temperature=None):
-    """Crossover (Hz) and phase margin (degrees, the pump's sampling lag taken) at a locked point of the table."""
+    """Crossover (Hz) and phase margin (degrees, the pump's sampling lag and the tuning lag taken) at a locked
+    point of the table."""
     temperature = parameters["temperature"] if temperature is None else temperature
     kvco = kvco_at(parameters, temperature, band, vctrl)
     if kvco <= 0:
         raise ValueError(f"band {band} does not speed up with vctrl at {vctrl:g} V")
     return loop.crossover(pump_current_at(parameters, vctrl), parameters["resistor"], parameters["c1"],
-                          parameters["c2"], kvco, DIVIDE, REFERENCE)
+                          parameters["c2"], kvco, DIVIDE, REFERENCE, parameters["tuning_delay"])
 
 
 def _slopes(points, frequencies, vctrls, where):
@@ -241,7 +243,7 @@ def ramp_loop_figures(parameters, temperatures, bands, vctrls):
     if numpy.any(kvco <= 0):
         raise ValueError("a band does not speed up with vctrl at a point the ramp visits")
     fc, margin = loop.crossovers(pump_currents_at(parameters, vctrls) * kvco, parameters["resistor"],
-                                 parameters["c1"], parameters["c2"], DIVIDE, REFERENCE)
+                                 parameters["c1"], parameters["c2"], DIVIDE, REFERENCE, parameters["tuning_delay"])
     return float(fc.min()), float(fc.max()), float(margin.min())
 
 
@@ -578,6 +580,45 @@ def divider_delay(corner, folder):
     if numpy.any(delays >= period):
         raise ValueError("an fb edge lags its ph0 edge by a whole period or more")
     return float(numpy.median(delays))
+
+
+TUNING_STEP = 0.01
+TUNING_RELEASE = 1e-9
+TUNING_ENABLE = 4e-9
+TUNING_EDGE = 100e-12
+TUNING_BEFORE = (15e-9, 40e-9)
+TUNING_STEP_AT = 40e-9
+TUNING_AFTER = (100e-9, 160e-9)
+TUNING_MAXSTEP = 50e-12
+
+
+def tuning_delay(corner, folder, band, vctrl):
+    """Lag (s) of the ring's frequency behind a 10 mV step of vctrl, on the loop's ring side (bias, vco and
+    divider, every tap loaded by four lane inputs) under the loop's 50 ps step cap.
+
+    The step comes 36 ns after en and the answer is read from 60 ns after it, when the tuning path has
+    long settled (about 9 ns of lag at tt_1v20_25c); measure.tuning_lag gives the lag from the two phase
+    lines. One band and vctrl stand for all: the path's pole is set by the v-to-i and its mirrors.
+    """
+    folder = pathlib.Path(folder)
+    bits = {f"bit{i}": band >> i & 1 for i in range(4)}
+
+    def deck(source, nodesets, analyses):
+        return _fill("benches/loop/ring_tuning.sp", corner, vctrl=source, **bits,
+                     release_start=f"{TUNING_RELEASE:.4g}", release_end=f"{TUNING_RELEASE + TUNING_EDGE:.4g}",
+                     enable_start=f"{TUNING_ENABLE:.4g}", enable_end=f"{TUNING_ENABLE + TUNING_EDGE:.4g}",
+                     nodesets=nodesets, analyses="\n".join(analyses))
+
+    log = spice.run(deck(f"{vctrl:.6g}", "", ["op", "print all"]), folder, "tuning_op", 10)
+    voltages = {node: value for node, value in ring.node_voltages(log).items() if node != "vctrl"}
+    step = (f"pwl(0 {vctrl:.6g} {TUNING_STEP_AT:.4g} {vctrl:.6g} {TUNING_STEP_AT + TUNING_EDGE:.4g} "
+            f"{vctrl + TUNING_STEP:.6g})")
+    spice.run(deck(step, spice.nodesets(voltages),
+                   [f"tran 10p {TUNING_AFTER[1] + 1e-9:.4g} 0 {TUNING_MAXSTEP:.4g}", "wrdata tuning_step.txt v(ph0)"]),
+              folder, "tuning_step", 20)
+    time, ph0 = spice.wrdata(folder / "tuning_step.txt", 1).T
+    edges = measure.crossings(time, ph0, corner.vdd / 2, "rise", hysteresis=0.1 * corner.vdd)
+    return measure.tuning_lag(edges, TUNING_STEP_AT + TUNING_EDGE / 2, TUNING_BEFORE, TUNING_AFTER)
 
 
 LANE_FREQ = 7.5

@@ -9,7 +9,7 @@ vhigh high 0 {{vdd}}
 vlow low 0 0
 rpd pd low 10k
 
-* vctrl set by alter, as the filter holds it between pump pulses
+* vctrl: a level that alter sets, as the filter holds it between pump pulses, or a step
 vvctrl vctrl 0 {{vctrl}}
 
 * divider reset and ring enable
