@@ -87,6 +87,18 @@ def tuning(corner, folder, vmid):
     return table.rows(), ends[float(corner.temp)]
 
 
+def lock_vctrl(rows, temperature, band, low, high):
+    """vctrl where the band's measured points give TARGET_HZ at temperature, held inside the window."""
+    points = sorted((vctrl, hz) for row_temperature, row_band, vctrl, hz in rows
+                    if row_temperature == temperature and row_band == band)
+    if len(points) < 2:
+        raise ValueError(f"band {band} has {len(points)} tuning points at {temperature:g} C, at least 2 needed")
+    vctrls, hertz = (numpy.array(values) for values in zip(*points))
+    if numpy.any(numpy.diff(hertz) <= 0):
+        raise ValueError(f"band {band} does not speed up with vctrl at {temperature:g} C")
+    return float(numpy.clip(numpy.interp(TARGET_HZ, hertz, vctrls), low, high))
+
+
 def blocks(corner):
     """Every figure of the parameter file, from runs made here at this corner."""
     folder = corner.folder
@@ -96,7 +108,10 @@ def blocks(corner):
     resistance, c1, c2 = model.filter_values(corner, folder / "filter", vmid)
     pulse, reset_delay = model.pfd_figures(corner, folder / "pfd", vmid)
     divider_delay = model.divider_delay(corner, folder / "divider")
-    tuning_delay = model.tuning_delay(corner, folder / "tuning_step", lock_bands[0], (low + high) / 2)
+    # the lag halves between 0.59 and 0.625 V at tt_1v20_25c, so it is taken where the lock band gives 400 MHz
+    at = lock_vctrl(rows, corner.temp, lock_bands[0], low, high)
+    tuning_delay = model.tuning_delay(corner, folder / "tuning_step", lock_bands[0], at)
+    spice.figure("tuning_delay_vctrl", at)
     spice.figure("tuning_delay_ns", tuning_delay * 1e9)
     select, interlock = model.lane_delays(corner, folder / "lane")
     return {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),

@@ -324,6 +324,9 @@ Model error over the limit at two corners
 Model's ring without the tuning path's lag
    The same traces showed the model's first correction after the phase step larger than the transistors': 221 ps against 165 ps at tt_1v20_25c. A 10 mV step of vctrl on the ring-side deck (hand run at tt_1v20_25c, band 4 at 0.59 V) moved the ring's phase line 8.1 ns later than an instant answer would, with node x rising over about 6 ns after a nanosecond's delay: the v-to-i amplifier and its mirrors form a pole near 20 MHz that the model did not have. The model's ring now follows vctrl through a first-order lag of the measured time constant (tuning_delay in its parameter file, measured by the model and loop benches at each corner), and the crossover and margin figures include its phase. Rerun on the traces of the dummy switch's runs it changed the model's error from 13.6% to 13.1% at tt_1v20_25c, 19.0% to 19.1% at ss_1v14_125c and 9.4% to 8.5% at ff_1v26_m40c, and it took 2.4° to 3.7° from the margins. With the dummy switch and the lag together the loop bench read 13.2%, 18.9% and 7.8% at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c, with tuning delays of 8.7, 12.8 and 5.2 ns (`signoff sim`, loop only, on the uncommitted change), and the model bench at ff_1v26_m40c put the least margin over both ramps at 50.8° with the crossover at 1.13 to 1.29 MHz.
 
+Tuning lag taken off the lock point
+   In the whole CI run of commit 724eefd the model bench measured its lag at the middle of the window on its first lock band, and read 4.0 ns at tt_1v20_25c (band 4 at 0.625 V, 413 MHz) where the loop bench read 8.7 ns at 0.59 V in the same band (13.7 and 12.8 ns at ss_1v14_125c, 5.6 and 5.2 ns at ff_1v26_m40c). The lag halves over those 35 mV, so the model bench now measures it where its lock band gives 400 MHz at the corner's temperature. The model still takes one lag for every band and vctrl.
+
 Difference that remains (not mended)
    Scaling the model's tuning table by +0.02% still cuts its error on the dummy switch's traces, from 13.1% to 9.7% at tt_1v20_25c and from 19.1% to 13.6% at ss_1v14_125c, and after the peak the transistors' phase error falls faster than the model's: at ss_1v14_125c from +173 ps at the sixteenth reference edge to +30 ps at the twenty-ninth (about 7.4 reference cycles a time constant), the model's from +226 ps to +107 ps (about 17 cycles, near R·C1). In the ring-side deck node x, gv and the stage mirror settle within 20 ns of en, so the ring-side points are not read early. The cause lies in the loop itself and is not found; ss_1v14_125c keeps about 1% below the limit.
 
