@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test
+.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout
 
 all: test
 
@@ -60,6 +60,10 @@ phase_steps: $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# needs the klayout module, which the kit's python ($$PYTHON_EXE) carries
+layout:
+	$(PYTHON_EXE) layout/vco.py build/gds/vco.gds
 
 # the power row holds at the typical corner only
 power: $(PACKAGES)
