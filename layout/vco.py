@@ -1,4 +1,4 @@
-# One ring stage of the vco only, with its ties; the rest of the cell is not drawn yet.
+# The ring of the vco only (eight stages, their links and the tap buffers); the mirrors, band DAC, V-to-I, band reference filter and enable logic are not drawn yet, so ps, ns, en_b and en_on are pins for now.
 import os
 import sys
 
@@ -172,9 +172,6 @@ def stage_cell():
         via(cell, "via2", TRACK_X[net], y)
         low, high = reach[net]
         reach[net] = (min(low, y - 0.25), max(high, y + 0.25))
-
-    for net, (low, high) in reach.items():
-        rect(cell, "m3", TRACK_X[net] - 0.1, low, TRACK_X[net] + 0.1, high)
     return cell, nmos_bottom, nmos_top, pmos_bottom, pmos_top, reach
 
 
@@ -190,11 +187,80 @@ def closing_ties(cell, x):
         rect(cell, "m2", x - STAGE_PITCH + TRACK_X[net] - 0.15, y - 0.25, x + 0.8, y + 0.25)
 
 
+def stack(cell, x, y, metal):
+    for level in range(1, metal):
+        via(cell, f"via{level}", x, y)
+        rect(cell, f"m{level + 1}", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect(cell, "m1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def pin(cell, name, x, y, metal):
+    stack(cell, x, y, metal)
+    rect(cell, "m1pin", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    cell.shapes(LAYER["m1label"]).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+
 stage, nmos_bottom, nmos_top, pmos_bottom, pmos_top, reach = stage_cell()
 top = layout.create_cell("vco")
-top.insert(db.CellInstArray(stage.cell_index(), db.Trans(0, 0)))
-closing_ties(top, STAGE_PITCH)
-rect(top, "nwell", -0.5, pmos_bottom - 0.5, STAGE_PITCH + 1.5, pmos_top + 0.5)
+ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
+STAGE_X = {k: ORDER.index(k) * STAGE_PITCH for k in range(8)}
+for k in range(8):
+    top.insert(db.CellInstArray(stage.cell_index(), db.Trans(um(STAGE_X[k]), 0)))
+closing_ties(top, 8 * STAGE_PITCH)
+rect(top, "nwell", -0.5, pmos_bottom - 0.5, 8 * STAGE_PITCH + 1.5, pmos_top + 0.5)
+
+# channel above the ring: supplies and controls, then each link as a pair
+# Every link line has the length of the longest, and every riser runs to the channel's top, so each q and qb
+# carries the same wire whether its link spans one pitch or two.
+lines = [("vdd", 1.0), ("vss", 1.0), ("ps", 0.5), ("ns", 0.5), ("en_b", 0.3), ("en_on", 0.3)]
+links = []
+for k in range(8):
+    after = (k + 1) % 8
+    cross = k == 7
+    links.append((f"link{k}a", k, "q" if cross else "qb", after, "in_a"))
+    links.append((f"link{k}b", k, "qb" if cross else "q", after, "in_b"))
+lines += [(name, 0.3) for name, *_ in links]
+LINE_Y = {}
+y = pmos_top + 2.0
+for name, width in lines:
+    LINE_Y[name] = (y, y + width)
+    y += width + 0.4
+channel_top = y
+
+# stage tracks, risers and tap wires
+ph_bottom = nmos_bottom - 2.0
+for net, (low, high) in reach.items():
+    if net in ("q", "qb", "in_a", "in_b"):
+        high = channel_top
+    if net in ("vdd", "vss", "ps", "ns"):
+        high = LINE_Y[net][1]
+    if net in ("low", "high"):
+        high = LINE_Y["en_on"][1]
+    if net in ("ph_q", "ph_qb"):
+        low = ph_bottom - 0.3
+    rect(stage, "m3", TRACK_X[net] - 0.1, low, TRACK_X[net] + 0.1, high)
+
+left = -3.0
+span = max(abs(STAGE_X[after] + TRACK_X[sink] - STAGE_X[k] - TRACK_X[source]) for _, k, source, after, sink in links)
+for name, k, source, after, sink in links:
+    ends = [STAGE_X[k] + TRACK_X[source], STAGE_X[after] + TRACK_X[sink]]
+    y0, y1 = LINE_Y[name]
+    rect(top, "m4", min(ends) - 0.15, y0, min(ends) + span + 0.15, y1)
+    for x in ends:
+        via(top, "via3", x, (y0 + y1) / 2)
+
+for index, (name, _) in enumerate(lines[:6]):
+    y0, y1 = LINE_Y[name]
+    x = left + 1.0 * (index % 2)
+    rect(top, "m4", x - 0.3, y0, 8 * STAGE_PITCH, y1)
+    pin(top, name, x, (y0 + y1) / 2, 4)
+for k in range(8):
+    for net in ("vdd", "vss", "ps", "ns"):
+        via(top, "via3", STAGE_X[k] + TRACK_X[net], sum(LINE_Y[net]) / 2)
+    via(top, "via3", STAGE_X[k] + TRACK_X["low"], sum(LINE_Y["en_b" if k == 0 else "vss"]) / 2)
+    via(top, "via3", STAGE_X[k] + TRACK_X["high"], sum(LINE_Y["en_on" if k == 0 else "vdd"]) / 2)
+    pin(top, f"ph{k}", STAGE_X[k] + TRACK_X["ph_q"], ph_bottom, 3)
+    pin(top, f"ph{k + 8}", STAGE_X[k] + TRACK_X["ph_qb"], ph_bottom, 3)
 
 os.makedirs(os.path.dirname(sys.argv[1]), exist_ok=True)
 layout.write(sys.argv[1])
