@@ -1,4 +1,3 @@
-# The ring of the vco only (eight stages, their links and the tap buffers); the mirrors, band DAC, V-to-I, band reference filter and enable logic are not drawn yet, so ps, ns, en_b and en_on are pins for now.
 import os
 import sys
 
@@ -13,7 +12,7 @@ layout.dbu = 0.001
 LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "m1pin": (8, 2), "m1label": (8, 25),
+    "via3": (49, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0), "m1pin": (8, 2), "m1label": (8, 25),
 }.items()}
 
 
@@ -54,7 +53,7 @@ def mos(cell, model, w, l, ng, x, y):
     height = w / ng
     stripes = sorted({(b[0] + b[2]) / 2000 for b in boxes(device, "m1")})
     fingers = sorted({(b[0] + b[2]) / 2000 for b in boxes(device, "poly")})
-    strap = min(2.0, max(0.26, 0.3 * height))
+    strap = 0.26 if height < 1.5 else min(2.0, 0.3 * height)
     centres = {"s": 0.25 * height, "d": 0.75 * height}
     for index, stripe in enumerate(stripes):
         centre = centres["s" if index % 2 == 0 else "d"]
@@ -115,17 +114,17 @@ PMOS_ROWS = [
 ]
 
 
-def connect(cell, device, nets, reach):
+def connect(cell, device, nets, reach, tracks=TRACK_X):
     for terminal, net in zip("dgs", nets):
         y0, y1 = device["straps"][terminal]
-        x = TRACK_X[net]
+        x = tracks[net]
         if x > device["x1"]:
             rect(cell, "m2", device["x1"], y0, x + 0.15, y1)
         elif x < device["x0"]:
             rect(cell, "m2", x - 0.15, y0, device["x0"], y1)
         via(cell, "via2", x, (y0 + y1) / 2)
         low, high = reach.get(net, ((y0 + y1) / 2,) * 2)
-        reach[net] = (min(low, y0), max(high, y1))
+        reach[net] = (min(low, y0, (y0 + y1) / 2 - 0.15), max(high, y1, (y0 + y1) / 2 + 0.15))
 
 
 def rows(cell, specs, y, reach):
@@ -249,11 +248,14 @@ for name, k, source, after, sink in links:
     for x in ends:
         via(top, "via3", x, (y0 + y1) / 2)
 
+# supplies and controls, joined to the bus above
 for index, (name, _) in enumerate(lines[:6]):
     y0, y1 = LINE_Y[name]
-    x = left + 1.0 * (index % 2)
-    rect(top, "m4", x - 0.3, y0, 8 * STAGE_PITCH, y1)
-    pin(top, name, x, (y0 + y1) / 2, 4)
+    jumper = -5.0 - 0.6 * index
+    rect(top, "m4", jumper - 0.3, y0, 8 * STAGE_PITCH, y1)
+    via(top, "via3", jumper, (y0 + y1) / 2)
+    if name in ("vdd", "vss"):
+        pin(top, name, left + 1.0 * (index % 2), (y0 + y1) / 2, 4)
 for k in range(8):
     for net in ("vdd", "vss", "ps", "ns"):
         via(top, "via3", STAGE_X[k] + TRACK_X[net], sum(LINE_Y[net]) / 2)
@@ -261,6 +263,278 @@ for k in range(8):
     via(top, "via3", STAGE_X[k] + TRACK_X["high"], sum(LINE_Y["en_on" if k == 0 else "vdd"]) / 2)
     pin(top, f"ph{k}", STAGE_X[k] + TRACK_X["ph_q"], ph_bottom, 3)
     pin(top, f"ph{k + 8}", STAGE_X[k] + TRACK_X["ph_qb"], ph_bottom, 3)
+
+def strips(cell, model, xs, top, tie_y, tie_x):
+    for x in xs:
+        tie = pcell(model, w=1.0, l=round(top, 2))
+        cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(um(x), 0)))
+        rect(cell, "m1", x + 0.08, tie_y - 0.25, x + 0.92, 0.5)
+        via(cell, "via1", x + 0.5, tie_y)
+    rect(cell, "m2", min(xs) + 0.2, tie_y - 0.25, max(max(xs) + 0.8, tie_x + 0.15), tie_y + 0.25)
+    via(cell, "via2", tie_x, tie_y)
+
+
+# one device a row beside a band of tracks, ties on both sides
+def column(name, model, devices, tie):
+    cell = layout.create_cell(name)
+    edge = 2.0 + max(ng * (l + 0.38) + 0.3 for _, w, l, ng, _ in devices) + 0.8
+    band = edge + 1.8
+    nets = []
+    for *_, terminals in devices:
+        nets += [net for net in terminals if net not in nets]
+    tracks = {net: band + 0.3 + index * 0.6 for index, net in enumerate(nets)}
+    reach = {}
+    y = 1.0
+    for _, w, l, ng, terminals in devices:
+        device = mos(cell, model, w, l, ng, 2.0, y + 0.5)
+        connect(cell, device, terminals, reach, tracks)
+        y += w / ng + 1.66
+    top = y - 0.5
+    strips(cell, "ntap1" if model == "pmos" else "ptap1", [0.0, edge], top, -1.0, tracks[tie])
+    reach[tie] = (-1.25, reach[tie][1])
+    if model == "pmos":
+        rect(cell, "nwell", -0.5, -0.5, edge + 1.5, top + 0.5)
+        rect(cell, "psd", 1.6, 0.5, edge - 0.6, top - 0.5)
+    return cell, tracks, reach
+
+
+# unit arrays: each row has a channel above it, one line a net, left at the band on the right
+def array(name, w, l, ng, pattern, groups, gate, tie="vss"):
+    cell = layout.create_cell(name)
+    unit = ng * (l + 0.38) + 0.3
+    height = w / ng
+    nets = [gate]
+    for group in groups.values():
+        nets += [net for net in group if net not in nets]
+    nets += [] if tie in nets else [tie]
+    ties = [0.0]
+    x = 2.0
+    places = []
+    for entry in pattern[0]:
+        if entry == "|":
+            ties.append(x)
+            x += 1.8
+        else:
+            places.append(x)
+            x += unit + 0.8
+    row_end = x - 0.8
+    ties.append(row_end + 0.8)
+    gate_x = row_end + 2.6
+    band = row_end + 3.4
+    tracks = {net: band + 0.3 + index * 0.6 for index, net in enumerate(nets)}
+    reach = {}
+
+    y = 1.0
+    for row in pattern:
+        units = [entry for entry in row if entry != "|"]
+        top = y + 0.5 + height + 0.48
+        lines = {net: top + 0.6 + index * 0.6 for index, net in enumerate(nets)}
+        for place, group in zip(places, units):
+            device = mos(cell, "nmos", w, l, ng, place, y + 0.5)
+            for terminal, net, stub in (("d", groups[group][0], place + 0.3), ("s", groups[group][1], place + unit - 0.3)):
+                y0, y1 = device["straps"][terminal]
+                via(cell, "via2", stub, (y0 + y1) / 2)
+                rect(cell, "m3", stub - 0.1, y0, stub + 0.1, lines[net] + 0.3)
+                via(cell, "via3", stub, lines[net] + 0.15)
+        y0, y1 = device["straps"]["g"]
+        rect(cell, "m2", places[0], y0, gate_x + 0.15, y1)
+        via(cell, "via2", gate_x, (y0 + y1) / 2)
+        rect(cell, "m3", gate_x - 0.1, y0, gate_x + 0.1, lines[gate] + 0.3)
+        via(cell, "via3", gate_x, lines[gate] + 0.15)
+        for net, line in lines.items():
+            rect(cell, "m4", 1.5, line, tracks[net] + 0.15, line + 0.3)
+            via(cell, "via3", tracks[net], line + 0.15)
+            low, high = reach.get(net, (line, line))
+            reach[net] = (min(low, line), max(high, line + 0.3))
+        y = top + 0.6 + len(nets) * 0.6 + 0.4
+    strips(cell, "ptap1", ties, y - 1.0, -1.0, tracks[tie])
+    reach[tie] = (-1.25, reach[tie][1])
+    return cell, tracks, reach
+
+
+# rppd in straight pieces joined in series at alternate ends
+def resistors(name, specs):
+    cell = layout.create_cell(name)
+    tracks, reach = {}, {}
+    x = 1.0
+    for label, w, pieces, ends in specs:
+        length = pieces[1]
+        heads = []
+        for index in range(pieces[0]):
+            body = pcell("rppd", w=float(w), l=float(length))
+            cell.insert(db.CellInstArray(body.cell_index(), db.Trans(um(x), 0)))
+            heads.append(x)
+            x += w + 1.0
+        for index in range(pieces[0] - 1):
+            y = length + 0.13 if index % 2 == 0 else -0.43
+            rect(cell, "m1", heads[index] + 0.02, y, heads[index + 1] + w - 0.02, y + 0.3)
+        last_top = pieces[0] % 2 == 1
+        for net, (left, y) in zip(ends, ((heads[0], -0.28),
+                                         (heads[-1], length + 0.28 if last_top else -0.28))):
+            offset = min(w / 2, 0.2) if (pieces[0] == 1 and net == ends[0]) else (w - min(w / 2, 0.2) if pieces[0] == 1 else w / 2)
+            track = left + offset
+            via(cell, "via1", track, y)
+            rect(cell, "m2", track - 0.13, y - 0.3, track + 0.13, y + 0.3)
+            via(cell, "via2", track, y)
+            key = f"{net}@{label}"
+            tracks[key] = track
+            reach[key] = (y - 0.3, y + 0.3)
+        x += 1.0
+    return cell, tracks, reach
+
+
+BIAS_N = [
+    ("xnsdiode", 162, 0.7, 18, ("ns", "ns", "vss")),
+    ("xnsdiode", 162, 0.7, 18, ("ns", "ns", "vss")),
+    ("xsw0", 1, 0.13, 1, ("ps", "b0", "dac0")),
+    ("xsw1", 2, 0.13, 2, ("ps", "b1", "dac1")),
+    ("xsw2", 4, 0.13, 2, ("ps", "b2", "dac2")),
+    ("xsw3", 8, 0.13, 2, ("ps", "b3", "dac3")),
+    ("xvsw0", 1, 0.13, 1, ("ps", "b0", "vdac0")),
+    ("xvsw1", 2, 0.13, 2, ("ps", "b1", "vdac1")),
+    ("xvsw2", 4, 0.13, 2, ("ps", "b2", "vdac2")),
+    ("xvsw3", 8, 0.13, 2, ("ps", "b3", "vdac3")),
+    ("xenbn", 1, 0.13, 1, ("en_b", "en", "vss")),
+    ("xenn", 1, 0.13, 1, ("en_on", "en_b", "vss")),
+    ("xbypass", 4, 0.13, 1, ("nring_f", "en_b", "nring")),
+    ("xbypass_dummy", 2, 0.13, 1, ("nring_f", "en_on", "nring_f")),
+    ("xna", 8, 0.5, 1, ("na", "x", "ns_tail")),
+    ("xnb", 8, 0.5, 1, ("gv", "vctrl", "ns_tail")),
+    ("xntail", 4, 1, 1, ("ns_tail", "nring_f", "ntail_s")),
+    ("xpref", 4, 1, 1, ("pbias", "nring_f", "pref_s")),
+    ("xpla", 4, 4, 1, ("pa", "pa", "vss")),
+    ("xplb", 4, 4, 1, ("gv", "pa", "vss")),
+]
+BIAS_P = [
+    ("xpsdiode", 216, 0.5, 18, ("ps", "ps", "vdd")),
+    ("xpsdiode", 216, 0.5, 18, ("ps", "ps", "vdd")),
+    ("xpscopy", 216, 0.5, 18, ("ns", "ps", "vdd")),
+    ("xpscopy", 216, 0.5, 18, ("ns", "ps", "vdd")),
+    ("xpass", 240, 1, 24, ("x", "gv", "vdd")),
+    ("xmirror", 240, 1, 24, ("nv", "gv", "vdd")),
+    ("xnla", 8, 1, 1, ("na", "na", "vdd")),
+    ("xnlb", 8, 1, 1, ("gv", "na", "vdd")),
+    ("xptail", 16, 1, 1, ("ps_tail", "pbias", "vdd")),
+    ("xpbias", 16, 1, 1, ("pbias", "pbias", "vdd")),
+    ("xenbp", 2, 0.13, 1, ("en_b", "en", "vdd")),
+    ("xenp", 2, 0.13, 1, ("en_on", "en_b", "vdd")),
+]
+TAIL_P = [
+    ("xpa", 3, 2, 1, ("pa", "x", "ps_tail")),
+    ("xpb", 3, 2, 1, ("gv", "vctrl", "ps_tail")),
+]
+
+# band units, common centroid: one quadrant mirrored both ways
+QUADRANT = [["b3", "b2", "b3", "b1", "b3", "b2", "b3", "base"],
+            ["b3", "b2", "b3", "b0", "b3", "b2", "b3", "b1"]]
+half = [row + ["|"] + row[::-1] for row in QUADRANT]
+BAND_PATTERN = half + half[::-1]
+BAND_GROUPS = {"base": ("ps", "base_s"), "b0": ("dac0", "dac0_s"), "b1": ("dac1", "dac1_s"),
+               "b2": ("dac2", "dac2_s"), "b3": ("dac3", "dac3_s")}
+
+# gain units interleaved, each group spread evenly along the rows
+GAIN_COUNTS = {"diode": 16, "base": 24, "g0": 3, "g1": 6, "g2": 12, "g3": 24}
+GAIN_GROUPS = {"diode": ("nv", "vss"), "base": ("ps", "vss"), "g0": ("vdac0", "vss"),
+               "g1": ("vdac1", "vss"), "g2": ("vdac2", "vss"), "g3": ("vdac3", "vss")}
+order, placed = [], dict.fromkeys(GAIN_COUNTS, 0)
+total = sum(GAIN_COUNTS.values())
+for index in range(total):
+    group = max(GAIN_COUNTS, key=lambda g: (index + 1) * GAIN_COUNTS[g] / total - placed[g])
+    placed[group] += 1
+    order.append(group)
+GAIN_PATTERN = [order[row * 17:row * 17 + 8] + ["|"] + order[row * 17 + 8:(row + 1) * 17] for row in range(5)]
+
+# resistors: w, (pieces, length of each), terminals
+RESISTORS = [
+    ("xrfilter", 0.5, (4, 48), ("nring_f", "nring")),
+    ("xrv", 18, (4, 48.25), ("x", "vss")),
+    ("xrlift", 9, (6, 55.5), ("vdd", "x")),
+    ("xrntail", 1, (2, 19), ("ntail_s", "vss")),
+    ("xrpref", 1, (2, 19), ("pref_s", "vss")),
+    ("xrbase", 4, (1, 12.7), ("base_s", "vss")),
+    ("xrbit0", 4, (1, 12.7), ("dac0_s", "vss")),
+    ("xrbit1", 8, (1, 12.7), ("dac1_s", "vss")),
+    ("xrbit2", 16, (1, 12.7), ("dac2_s", "vss")),
+    ("xrbit3", 32, (1, 12.7), ("dac3_s", "vss")),
+]
+
+blocks = [
+    column("bias_p", "pmos", BIAS_P, "vdd"),
+    column("bias_n", "nmos", BIAS_N, "vss"),
+    column("tail_p", "pmos", TAIL_P, "ps_tail"),
+    array("band_dac", 12, 1, 2, BAND_PATTERN, BAND_GROUPS, "nring_f"),
+    array("gain_dac", 6, 1, 1, GAIN_PATTERN, GAIN_GROUPS, "nv"),
+    resistors("resistors", RESISTORS),
+]
+
+# bus between the ring's channel and the bias blocks
+users = {}
+for cell, tracks, _ in blocks:
+    for key in tracks:
+        users.setdefault(key.split("@")[0], set()).add(cell.name)
+PINS = ["vctrl", "b0", "b1", "b2", "b3", "nring", "en"]
+bus = ["vdd", "vss", "ps", "ns", "en_b", "en_on", "nring_f"] + PINS
+bus += sorted(net for net, cells in users.items() if len(cells) > 1 and net not in bus)
+BUS_Y = {}
+y = channel_top + 1.5
+for net in bus:
+    width = 1.0 if net in ("vdd", "vss") else 0.3
+    BUS_Y[net] = (y, y + width)
+    y += width + 0.5
+bus_top = y + 1.5
+
+CAP_PITCH = 73.0
+cap_left = -12.0 - 3 * CAP_PITCH
+extent = {}
+
+
+def on_bus(net, x):
+    y0, y1 = BUS_Y[net]
+    low, high = extent.get(net, (x, x))
+    extent[net] = (min(low, x), max(high, x))
+    return (y0 + y1) / 2
+
+
+x = cap_left + 1.0
+for cell, tracks, reach in blocks:
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(bus_top))))
+    for key, track in tracks.items():
+        rect(cell, "m3", track - 0.1, reach[key][0], track + 0.1, reach[key][1])
+        net = key.split("@")[0]
+        if net in BUS_Y:
+            y = on_bus(net, x + track)
+            rect(top, "m3", x + track - 0.1, y - 0.15, x + track + 0.1, bus_top + reach[key][0] + 0.1)
+            via(top, "via3", x + track, y)
+    x += cell.bbox().width() * layout.dbu + 4.0
+for index, net in enumerate(bus):
+    if index < 6:
+        y = on_bus(net, -5.0 - 0.6 * index)
+        via(top, "via3", -5.0 - 0.6 * index, y)
+        rect(top, "m3", -5.1 - 0.6 * index, sum(LINE_Y[net]) / 2 - 0.15, -4.9 - 0.6 * index, y + 0.15)
+    if net in PINS:
+        x = cap_left - 2.0 - (index % 2)
+        pin(top, net, x, on_bus(net, x), 4)
+
+# filter capacitor, left of the ring, plates joined and taken up to the bus
+caps = pcell("cmim", w=70.1, l=70.1)
+for column_index in range(3):
+    for row_index in range(2):
+        cx, cy = cap_left + column_index * CAP_PITCH, row_index * CAP_PITCH
+        top.insert(db.CellInstArray(caps.cell_index(), db.Trans(um(cx), um(cy))))
+        if column_index < 2:
+            rect(top, "tm1", cx + 69.7, cy + 30.0, cx + CAP_PITCH + 0.4, cy + 40.0)
+        if row_index == 0:
+            rect(top, "tm1", cx + 30.0, cy + 69.7, cx + 40.0, cy + CAP_PITCH + 0.4)
+rect(top, "m5", cap_left - 0.6, -0.6, cap_left + 2 * CAP_PITCH + 70.7, CAP_PITCH + 70.7)
+for net, x, layer, stack in (("nring_f", cap_left + CAP_PITCH + 35.0, "tm1", "TopMetal1"),
+                             ("vss", cap_left + 35.0, "m5", "Metal5")):
+    y = on_bus(net, x)
+    rect(top, layer, x - 2.0, CAP_PITCH + 60.0, x + 2.0, y + 0.8)
+    contact = pcell("via_stack", b_layer="Metal4", t_layer=stack, vn_columns=2, vn_rows=1)
+    top.insert(db.CellInstArray(contact.cell_index(), db.Trans(um(x), um(y))))
+
+for net, (low, high) in extent.items():
+    rect(top, "m4", low - 0.4, BUS_Y[net][0], high + 0.4, BUS_Y[net][1])
 
 os.makedirs(os.path.dirname(sys.argv[1]), exist_ok=True)
 layout.write(sys.argv[1])
