@@ -79,14 +79,17 @@ def mos(cell, model, w, l, ng, x, y):
 
 
 # ring stage
-TRACKS = ["in_a", "tap_q", "ph_q", "low", "q",
-          "vp", "vt", "vdd", "ps", "ns", "vss", "vb", "vn",
-          "qb", "high", "ph_qb", "tap_qb", "in_b"]
+# The nets that both halves of a pair row use have a track on each side, so the q and qb devices cross
+# the same tracks on their way out.
+TRACKS = ["in_a", "tap_q", "ph_q", "low", "q", "vp_l", "vn_l", "vdd_l", "vss_l",
+          "vt", "ps", "ns", "vb",
+          "vss_r", "vdd_r", "vn_r", "vp_r", "qb", "high", "ph_qb", "tap_qb", "in_b"]
+SIDED = ("vp", "vn", "vdd", "vss")
 TRACK_PITCH = 0.6
 BAND = 9.0
 TRACK_X = {net: BAND + 0.3 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
 BAND_END = BAND + len(TRACKS) * TRACK_PITCH
-STAGE_PITCH = 28.0
+STAGE_PITCH = 30.0
 STAGE_CENTRE = (BAND + BAND_END) / 2
 
 # rows from the bottom: (placement, model, w, l, ng, nets as d g s, nets of the mirrored device)
@@ -94,37 +97,40 @@ NMOS_ROWS = [
     ("full", "nmos", 96, 0.13, 16, ("vb", "high", "vss")),
     ("full", "nmos", 162, 0.7, 18, ("vn", "ns", "vb")),
     ("full", "nmos", 162, 0.7, 18, ("vn", "ns", "vb")),
-    ("pair", "nmos", 24, 0.13, 6, ("q", "in_a", "vn"), ("qb", "in_b", "vn")),
-    ("left", "nmos", 6, 0.13, 2, ("q", "qb", "vn")),
-    ("right", "nmos", 6, 0.13, 2, ("qb", "q", "vn")),
-    ("pair", "nmos", 4, 0.13, 1, ("q", "low", "vss"), ("qb", "vss", "vss")),
-    ("pair", "nmos", 16, 0.13, 4, ("tap_q", "q", "vss"), ("tap_qb", "qb", "vss")),
     ("pair", "nmos", 8, 0.13, 2, ("ph_q", "tap_q", "vss"), ("ph_qb", "tap_qb", "vss")),
+    ("pair", "nmos", 16, 0.13, 4, ("tap_q", "q", "vss"), ("tap_qb", "qb", "vss")),
+    ("pair", "nmos", 4, 0.13, 1, ("q", "low", "vss"), ("qb", "vss", "vss")),
+    ("right", "nmos", 6, 0.13, 2, ("qb", "q", "vn")),
+    ("left", "nmos", 6, 0.13, 2, ("q", "qb", "vn")),
+    ("pair", "nmos", 24, 0.13, 6, ("q", "in_a", "vn"), ("qb", "in_b", "vn")),
 ]
 PMOS_ROWS = [
-    ("pair", "pmos", 16, 0.13, 4, ("ph_q", "tap_q", "vdd"), ("ph_qb", "tap_qb", "vdd")),
-    ("pair", "pmos", 32, 0.13, 8, ("tap_q", "q", "vdd"), ("tap_qb", "qb", "vdd")),
-    ("pair", "pmos", 8, 0.13, 1, ("q", "vdd", "vdd"), ("qb", "high", "vdd")),
-    ("right", "pmos", 12, 0.13, 4, ("qb", "q", "vp")),
-    ("left", "pmos", 12, 0.13, 4, ("q", "qb", "vp")),
     ("pair", "pmos", 48, 0.13, 12, ("q", "in_a", "vp"), ("qb", "in_b", "vp")),
+    ("left", "pmos", 12, 0.13, 4, ("q", "qb", "vp")),
+    ("right", "pmos", 12, 0.13, 4, ("qb", "q", "vp")),
+    ("pair", "pmos", 8, 0.13, 1, ("q", "vdd", "vdd"), ("qb", "high", "vdd")),
+    ("pair", "pmos", 32, 0.13, 8, ("tap_q", "q", "vdd"), ("tap_qb", "qb", "vdd")),
+    ("pair", "pmos", 16, 0.13, 4, ("ph_q", "tap_q", "vdd"), ("ph_qb", "tap_qb", "vdd")),
     ("full", "pmos", 216, 0.5, 18, ("vp", "ps", "vt")),
     ("full", "pmos", 216, 0.5, 18, ("vp", "ps", "vt")),
     ("full", "pmos", 192, 0.13, 32, ("vt", "low", "vdd")),
 ]
+LINK_PITCH = 0.7
+LINK_GAP = 6.0 + 25 * LINK_PITCH
 
 
-def connect(cell, device, nets, reach, tracks=TRACK_X):
+def connect(cell, device, nets, reach, tracks=TRACK_X, sides=("",)):
     for terminal, net in zip("dgs", nets):
         y0, y1 = device["straps"][terminal]
-        x = tracks[net]
-        if x > device["x1"]:
-            rect(cell, "m2", device["x1"], y0, x + 0.15, y1)
-        elif x < device["x0"]:
-            rect(cell, "m2", x - 0.15, y0, device["x0"], y1)
-        via(cell, "via2", x, (y0 + y1) / 2)
-        low, high = reach.get(net, ((y0 + y1) / 2,) * 2)
-        reach[net] = (min(low, y0, (y0 + y1) / 2 - 0.15), max(high, y1, (y0 + y1) / 2 + 0.15))
+        for name in ([net + side for side in sides] if net in SIDED and sides != ("",) else [net]):
+            x = tracks[name]
+            if x > device["x1"]:
+                rect(cell, "m2", device["x1"], y0, x + 0.15, y1)
+            elif x < device["x0"]:
+                rect(cell, "m2", x - 0.15, y0, device["x0"], y1)
+            via(cell, "via2", x, (y0 + y1) / 2)
+            low, high = reach.get(name, ((y0 + y1) / 2,) * 2)
+            reach[name] = (min(low, y0, (y0 + y1) / 2 - 0.15), max(high, y1, (y0 + y1) / 2 + 0.15))
 
 
 def rows(cell, specs, y, reach):
@@ -134,14 +140,14 @@ def rows(cell, specs, y, reach):
         if placement == "full":
             width = ng * (l + 0.38) + 0.3
             device = mos(cell, model, w, l, ng, round(STAGE_CENTRE - width / 2, 2), y)
-            connect(cell, device, spec[5], reach)
+            connect(cell, device, spec[5], reach, sides=("_l", "_r"))
         if placement in ("pair", "left"):
             width = ng * (l + 0.38) + 0.3
             device = mos(cell, model, w, l, ng, BAND - 0.6 - width, y)
-            connect(cell, device, spec[5], reach)
+            connect(cell, device, spec[5], reach, sides=("_l",))
         if placement in ("pair", "right"):
             device = mos(cell, model, w, l, ng, BAND_END + 0.6, y)
-            connect(cell, device, spec[-1], reach)
+            connect(cell, device, spec[-1], reach, sides=("_r",))
         y += height + 1.0 + 0.48 + 0.18
     return y
 
@@ -157,7 +163,7 @@ def stage_cell():
     cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(0, um(nmos_bottom))))
 
     # pmos half in one well with its ties
-    pmos_bottom = nmos_top + 5.0
+    pmos_bottom = nmos_top + LINK_GAP
     pmos_top = rows(cell, PMOS_ROWS, pmos_bottom + 0.5, reach) - 0.5
     tie = pcell("ntap1", w=1.0, l=round(pmos_top - pmos_bottom, 2))
     cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(0, um(pmos_bottom))))
@@ -167,10 +173,10 @@ def stage_cell():
     for net, y, end in (("vss", nmos_top + 1.0, nmos_top - 0.5), ("vdd", pmos_bottom - 1.5, pmos_bottom + 0.5)):
         rect(cell, "m1", 0.08, min(end, y - 0.25), 0.92, max(end, y + 0.25))
         via(cell, "via1", 0.5, y)
-        rect(cell, "m2", 0.2, y - 0.25, TRACK_X[net] + 0.15, y + 0.25)
-        via(cell, "via2", TRACK_X[net], y)
-        low, high = reach[net]
-        reach[net] = (min(low, y - 0.25), max(high, y + 0.25))
+        rect(cell, "m2", 0.2, y - 0.25, TRACK_X[net + "_l"] + 0.15, y + 0.25)
+        via(cell, "via2", TRACK_X[net + "_l"], y)
+        low, high = reach[net + "_l"]
+        reach[net + "_l"] = (min(low, y - 0.25), max(high, y + 0.25))
     return cell, nmos_bottom, nmos_top, pmos_bottom, pmos_top, reach
 
 
@@ -183,7 +189,7 @@ def closing_ties(cell, x):
     for net, y, end in (("vss", nmos_top + 1.0, nmos_top - 0.5), ("vdd", pmos_bottom - 1.5, pmos_bottom + 0.5)):
         rect(cell, "m1", x + 0.08, min(end, y - 0.25), x + 0.92, max(end, y + 0.25))
         via(cell, "via1", x + 0.5, y)
-        rect(cell, "m2", x - STAGE_PITCH + TRACK_X[net] - 0.15, y - 0.25, x + 0.8, y + 0.25)
+        rect(cell, "m2", x - STAGE_PITCH + TRACK_X[net + "_r"] - 0.15, y - 0.25, x + 0.8, y + 0.25)
 
 
 def stack(cell, x, y, metal):
@@ -208,31 +214,38 @@ for k in range(8):
 closing_ties(top, 8 * STAGE_PITCH)
 rect(top, "nwell", -0.5, pmos_bottom - 0.5, 8 * STAGE_PITCH + 1.5, pmos_top + 0.5)
 
-# channel above the ring: supplies and controls, then each link as a pair
-# Every link line has the length of the longest, and every riser runs to the channel's top, so each q and qb
-# carries the same wire whether its link spans one pitch or two.
-lines = [("vdd", 1.0), ("vss", 1.0), ("ps", 0.5), ("ns", 0.5), ("en_b", 0.3), ("en_on", 0.3)]
+# links as pairs in the gap between the halves, supplies and controls above the ring
+# Every link line has the length of the longest, so each q and qb carries the same wire whether its link
+# spans one pitch or two.
 links = []
 for k in range(8):
     after = (k + 1) % 8
     cross = k == 7
     links.append((f"link{k}a", k, "q" if cross else "qb", after, "in_a"))
     links.append((f"link{k}b", k, "qb" if cross else "q", after, "in_b"))
-lines += [(name, 0.3) for name, *_ in links]
+# A grounded line between pairs keeps each link's neighbours the same, however far the next pair runs.
 LINE_Y = {}
+gap_lines = []
+for pair in range(8):
+    gap_lines += [f"shield{pair}", links[2 * pair][0], links[2 * pair + 1][0]]
+gap_lines.append("shield8")
+for index, name in enumerate(gap_lines):
+    y = nmos_top + 3.0 + index * LINK_PITCH
+    LINE_Y[name] = (y, y + 0.3)
+lines = [("vdd", 1.0), ("vss", 1.0), ("ps", 0.5), ("ns", 0.5), ("en_b", 0.3), ("en_on", 0.3)]
 y = pmos_top + 2.0
 for name, width in lines:
     LINE_Y[name] = (y, y + width)
     y += width + 0.4
 channel_top = y
 
-# stage tracks, risers and tap wires
+# stage tracks and tap wires, with low and high drawn alike
 ph_bottom = nmos_bottom - 2.0
+reach["low"] = reach["high"] = (min(reach["low"][0], reach["high"][0]), max(reach["low"][1], reach["high"][1]))
+RISERS = {"vdd_l": "vdd", "vdd_r": "vdd", "vss_l": "vss", "vss_r": "vss", "ps": "ps", "ns": "ns"}
 for net, (low, high) in reach.items():
-    if net in ("q", "qb", "in_a", "in_b"):
-        high = channel_top
-    if net in ("vdd", "vss", "ps", "ns"):
-        high = LINE_Y[net][1]
+    if net in RISERS:
+        high = LINE_Y[RISERS[net]][1]
     if net in ("low", "high"):
         high = LINE_Y["en_on"][1]
     if net in ("ph_q", "ph_qb"):
@@ -244,9 +257,16 @@ span = max(abs(STAGE_X[after] + TRACK_X[sink] - STAGE_X[k] - TRACK_X[source]) fo
 for name, k, source, after, sink in links:
     ends = [STAGE_X[k] + TRACK_X[source], STAGE_X[after] + TRACK_X[sink]]
     y0, y1 = LINE_Y[name]
-    rect(top, "m4", min(ends) - 0.15, y0, min(ends) + span + 0.15, y1)
+    start = min(ends) if min(ends) + span < 8 * STAGE_PITCH else max(ends) - span
+    rect(top, "m4", start - 0.15, y0, start + span + 0.15, y1)
     for x in ends:
         via(top, "via3", x, (y0 + y1) / 2)
+for pair in range(9):
+    y0, y1 = LINE_Y[f"shield{pair}"]
+    rect(top, "m4", 0.0, y0, 8 * STAGE_PITCH + 1.0, y1)
+    for k in range(8):
+        for net in ("vss_l", "vss_r"):
+            via(top, "via3", STAGE_X[k] + TRACK_X[net], (y0 + y1) / 2)
 
 # supplies and controls, joined to the bus above
 for index, (name, _) in enumerate(lines[:6]):
@@ -257,12 +277,13 @@ for index, (name, _) in enumerate(lines[:6]):
     if name in ("vdd", "vss"):
         pin(top, name, left + 1.0 * (index % 2), (y0 + y1) / 2, 4)
 for k in range(8):
-    for net in ("vdd", "vss", "ps", "ns"):
-        via(top, "via3", STAGE_X[k] + TRACK_X[net], sum(LINE_Y[net]) / 2)
+    for net, line in RISERS.items():
+        via(top, "via3", STAGE_X[k] + TRACK_X[net], sum(LINE_Y[line]) / 2)
     via(top, "via3", STAGE_X[k] + TRACK_X["low"], sum(LINE_Y["en_b" if k == 0 else "vss"]) / 2)
     via(top, "via3", STAGE_X[k] + TRACK_X["high"], sum(LINE_Y["en_on" if k == 0 else "vdd"]) / 2)
     pin(top, f"ph{k}", STAGE_X[k] + TRACK_X["ph_q"], ph_bottom, 3)
     pin(top, f"ph{k + 8}", STAGE_X[k] + TRACK_X["ph_qb"], ph_bottom, 3)
+
 
 def strips(cell, model, xs, top, tie_y, tie_x):
     for x in xs:
