@@ -5,7 +5,7 @@ kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
 sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -116,7 +116,7 @@ PMOS_ROWS = [
     ("full", "pmos", 192, 0.13, 32, ("vt", "low", "vdd")),
 ]
 LINK_PITCH = 0.7
-LINK_GAP = 6.0 + 25 * LINK_PITCH
+LINK_GAP = 6.0 + (8 * 3 + 1) * LINK_PITCH
 
 
 def connect(cell, device, nets, reach, tracks=TRACK_X, sides=("",)):
@@ -319,7 +319,7 @@ def column(name, model, devices, tie):
     return cell, tracks, reach
 
 
-# unit arrays: each row has a channel above it, one line a net, left at the band on the right
+# unit arrays, a channel of net lines above each row
 def array(name, w, l, ng, pattern, groups, gate, tie="vss"):
     cell = layout.create_cell(name)
     unit = ng * (l + 0.38) + 0.3
@@ -374,6 +374,8 @@ def array(name, w, l, ng, pattern, groups, gate, tie="vss"):
 
 
 # rppd in straight pieces joined in series at alternate ends
+# The kit's rppd PCell fails to draw with bends (b above 0), so long resistors are straight pieces in series,
+# which LVS merges.
 def resistors(name, specs):
     cell = layout.create_cell(name)
     tracks, reach = {}, {}
@@ -389,11 +391,11 @@ def resistors(name, specs):
         for index in range(pieces[0] - 1):
             y = length + 0.13 if index % 2 == 0 else -0.43
             rect(cell, "m1", heads[index] + 0.02, y, heads[index + 1] + w - 0.02, y + 0.3)
-        last_top = pieces[0] % 2 == 1
-        for net, (left, y) in zip(ends, ((heads[0], -0.28),
-                                         (heads[-1], length + 0.28 if last_top else -0.28))):
-            offset = min(w / 2, 0.2) if (pieces[0] == 1 and net == ends[0]) else (w - min(w / 2, 0.2) if pieces[0] == 1 else w / 2)
-            track = left + offset
+        margin = min(w / 2, 0.2)
+        offsets = (margin, w - margin) if pieces[0] == 1 else (w / 2, w / 2)
+        last_y = length + 0.28 if pieces[0] % 2 == 1 else -0.28
+        for net, head, y, offset in zip(ends, (heads[0], heads[-1]), (-0.28, last_y), offsets):
+            track = head + offset
             via(cell, "via1", track, y)
             rect(cell, "m2", track - 0.13, y - 0.3, track + 0.13, y + 0.3)
             via(cell, "via2", track, y)
@@ -547,11 +549,11 @@ for column_index in range(3):
         if row_index == 0:
             rect(top, "tm1", cx + 30.0, cy + 69.7, cx + 40.0, cy + CAP_PITCH + 0.4)
 rect(top, "m5", cap_left - 0.6, -0.6, cap_left + 2 * CAP_PITCH + 70.7, CAP_PITCH + 70.7)
-for net, x, layer, stack in (("nring_f", cap_left + CAP_PITCH + 35.0, "tm1", "TopMetal1"),
+for net, x, layer, plate in (("nring_f", cap_left + CAP_PITCH + 35.0, "tm1", "TopMetal1"),
                              ("vss", cap_left + 35.0, "m5", "Metal5")):
     y = on_bus(net, x)
     rect(top, layer, x - 2.0, CAP_PITCH + 60.0, x + 2.0, y + 0.8)
-    contact = pcell("via_stack", b_layer="Metal4", t_layer=stack, vn_columns=2, vn_rows=1)
+    contact = pcell("via_stack", b_layer="Metal4", t_layer=plate, vn_columns=2, vn_rows=1)
     top.insert(db.CellInstArray(contact.cell_index(), db.Trans(um(x), um(y))))
 
 for net, (low, high) in extent.items():
