@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout
+.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot
 
 all: test
 
@@ -64,6 +64,9 @@ clean:
 # needs the klayout module, which the kit's python ($$PYTHON_EXE) carries
 layout:
 	$(PYTHON_EXE) layout/vco.py build/gds/vco.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/vco_layout.py build/gds/vco.gds doc/plots/vco_layout.png
 
 # the power row holds at the typical corner only
 power: $(PACKAGES)

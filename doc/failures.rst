@@ -329,3 +329,29 @@ Difference that remains (not mended)
 
 Ring-side points read too short
    The first loop bench run with the dummy switch stopped at tt_1v20_25c: its lowest ring-side point, 0.3 V under the preset, left 5 periods in the 40 ns run where 6 are needed (its eleventh rise had come at 39.99 ns before). Those runs now last 48 ns.
+
+Drawing the vco
+---------------
+
+The runs named here are signoff's drc, lvs and pex on a trial configuration of kind analog that lists the vco alone, with its layout from `make layout`.
+
+Metal2 straps on one-micrometre fingers
+   Each device's straps were first 0.3 of the finger width tall, and at least 0.26 µm. On the 1 µm fingers of the band switches that gave two straps 0.3 µm tall and 0.2 µm apart, which drc found in the bias column (M2.b). Straps on fingers under 1.5 µm are now 0.26 µm tall.
+
+Latch-up distance
+   A stage drawn alone failed LU.a on its right half, because its tie column is on its left. The ties past the last stage mend the array and the stage alone. Later the bias column failed LU.a across the 33 µm of the V-to-I pass device, whose second tie lay beyond the track band, and the gain array of 17 units with ties only at its ends failed LU.b. The second tie of a column now sits next to its widest device, and the gain array has a tie between its eighth and ninth units.
+
+Notch at a tie
+   The Metal1 from a stage's supply strap to its tie column stopped at the tie's edge, while the tap PCell's own Metal1 starts 0.16 µm inside it, which left a notch (M1.b). The joining Metal1 now reaches 0.5 µm into the tie.
+
+Via endcaps
+   A track that ended at the edge of a 0.26 µm strap covered its Via2 by only 0.035 µm at the end, and the jumpers from the ring's supply lines to the bus ended at their Via3 (M3.c1 and V3.c1 ask 0.05 µm). Every track now runs 0.15 µm past the centre of its last via.
+
+Resistor with bends
+   The kit's rppd PCell raises an UnboundLocalError (its ps) for any b above 0 and draws one head only. The long resistors are straight pieces in series instead: xrfilter is 4 × 48 µm, xrv 4 × 48.25 µm, xrlift 6 × 55.5 µm, xrntail and xrpref 2 × 19 µm. LVS merges the pieces, and each joint adds a pair of contact heads to the resistance.
+
+Ring wiring heavy and uneven
+   With the links in a channel above the ring, every q and qb carried 80 to 87 fF of extracted wiring (pex) against the schematic's estimate of 16 fF, because each climbed past the starving devices to the channel. The links now run in the gap between the stage's halves, with the switching rows next to the gap, which took the nodes to 63 to 72 fF. The spread came from the link lines of neighbouring pairs, which ran side by side over lengths that differ from pair to pair, and the tap wires ph8 to ph15 carried 2.7 fF more than ph0 to ph7, because the right-hand device of each pair row crossed more tracks to reach the shared supply tracks and the high track ran longer than the low one. The shared nets now have a track on each side, the low and high tracks are drawn alike, and a grounded line runs between pairs. Every ring node now carries 74.4 to 75.1 fF and every tap wire 29.97 to 30.09 fF. The grounded lines cost about 9 fF a node, which is still far above the schematic's estimate, so the ring's frequency is to be measured on the extracted cell.
+
+Ideal elements in the schematic
+   lvs refuses spice/vco.spice as it stands, because the schematic holds its estimated wire loads as 55 ideal capacitors (cen, cnring, cps and the rest). Against a copy without them the layout matches, with 245 devices and 25 ports. The wire loads must leave the vco's schematic when its drawn layout is signed off.

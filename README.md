@@ -106,6 +106,7 @@ The project needs:
 | `make model-build` | builds the real-number model alone |
 | `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples (`SAMPLES=0` gives the systematic steps) |
 | `make lint`, `make logic-unit`, `make reset-test` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches in Icarus, and the reset test |
+| `make layout`, `make layout-plot` | draws the vco into `build/gds/vco.gds` with the kit's PCells (run by `$PYTHON_EXE`, which has the klayout module), and redraws its plot |
 
 `.ci/run` prints every bench's wall and CPU minutes after the sign-off run (`tools/bench_times.py`), then `signoff/pending`.
 
@@ -120,14 +121,17 @@ Layout
 | `noise/` | the noise budget: loop transfer functions, phase noise by source, impulse sensitivity and jitter integration |
 | `benches/` | the benches that `signoff` runs, each with its ngspice deck templates in a folder of its name, the control window (`benches/window.toml`), and the block benches under `benches/blocks/` (`signoff sim benches/blocks/blocks.toml BENCH`) |
 | `tick/` | the measurements and deck set-up that the benches share, with the lane's accumulator model |
+| `layout/` | `vco.py`, which draws the vco cell: the ring in the interleaved order, the mirrors, band DAC, V-to-I, resistors, filter capacitor and enable inverters |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
 
-The tuning curves come from the ring bench at each corner in the whole CI run named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c (`signoff sim`, commit 7fe21d5), with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c (`signoff sim`, commit aca7840). All three are from the schematic.
+The tuning curves come from the ring bench at each corner in the whole CI run named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c (`signoff sim`, commit 7fe21d5), with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c (`signoff sim`, commit aca7840). All three are from the schematic. The last plot is the vco as `layout/vco.py` draws it (`make layout-plot`).
 
 ![Tuning curves](doc/plots/tuning.png)
 
 ![Lock transient](doc/plots/lock.png)
 
 ![Phase noise by source](doc/plots/phase_noise.png)
+
+![Drawn vco](doc/plots/vco_layout.png)
