@@ -115,7 +115,7 @@ PMOS_ROWS = [
     ("full", "pmos", 216, 0.5, 18, ("vp", "ps", "vt")),
     ("full", "pmos", 192, 0.13, 32, ("vt", "low", "vdd")),
 ]
-LINK_PITCH = 0.7
+LINK_PITCH = 1.0
 LINK_GAP = 6.0 + (8 * 3 + 1) * LINK_PITCH
 
 
