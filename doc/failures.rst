@@ -351,7 +351,13 @@ Resistor with bends
    The kit's rppd PCell raises an UnboundLocalError (its ps) for any b above 0 and draws one head only. The long resistors are straight pieces in series instead: xrfilter is 4 × 48 µm, xrv 4 × 48.25 µm, xrlift 6 × 55.5 µm, xrntail and xrpref 2 × 19 µm. LVS merges the pieces, and each joint adds a pair of contact heads to the resistance.
 
 Ring wiring heavy and uneven
-   With the links in a channel above the ring, every q and qb carried 80 to 87 fF of extracted wiring (pex) against the schematic's estimate of 16 fF, because each climbed past the starving devices to the channel. The links now run in the gap between the stage's halves, with the switching rows next to the gap, which took the nodes to 63 to 72 fF. The spread came from the link lines of neighbouring pairs, which ran side by side over lengths that differ from pair to pair, and the tap wires ph8 to ph15 carried 2.7 fF more than ph0 to ph7, because the right-hand device of each pair row crossed more tracks to reach the shared supply tracks and the high track ran longer than the low one. The shared nets now have a track on each side, the low and high tracks are drawn alike, and a grounded line runs between pairs. At a line pitch of 0.7 µm that gave 74.4 to 75.1 fF on every ring node, and at the 1 µm pitch now used every ring node carries 69.7 to 70.3 fF and every tap wire 31.6 to 31.8 fF. That is still far above the schematic's estimate, so the ring's frequency is to be measured on the extracted cell.
+   With the links in a channel above the ring, every q and qb carried 80 to 87 fF of extracted wiring (pex) against the schematic's estimate of 16 fF, because each climbed past the starving devices to the channel. The links now run in the gap between the stage's halves, with the switching rows next to the gap, which took the nodes to 63 to 72 fF. The spread came from the link lines of neighbouring pairs, which ran side by side over lengths that differ from pair to pair, and the tap wires ph8 to ph15 carried 2.7 fF more than ph0 to ph7, because the right-hand device of each pair row crossed more tracks to reach the shared supply tracks and the high track ran longer than the low one. The shared nets now have a track on each side, the low and high tracks are drawn alike, and a grounded line runs between pairs. At a line pitch of 0.7 µm that gave 74.4 to 75.1 fF on every ring node, and at the 1 µm pitch now used 69.7 to 70.3 fF. With the wider supply tracks below, every ring node carries 71.6 to 72.2 fF and every tap wire 31.6 to 31.8 fF. That is still far above the schematic's estimate, so the ring's frequency is to be measured on the extracted cell.
+
+Supply wiring too narrow
+   The first drawing carried each stage's current (about 1 mA, from the vco's 9 mW at 400 MHz) on 0.2 µm Metal3 tracks through single vias, and the ring's vss came back from the bottom row through 165 µm of such track. No check here sees that, because the extraction is capacitance only, and it was found by a hand estimate of about 20 mV of drop in each stage's return and up to 45 mV along the 1 µm supply lines. The ring's supply and starving tracks are now 0.5 µm wide, every strap meets its track with as many vias as it holds, the supply lines above the ring and on the bus are 3 µm wide, and the joins between them 2 µm.
+
+Via arrays
+   The first via arrays on the 3 µm supply lines used the 0.22 µm spacing and failed V3.b1, which asks a wider spacing in arrays of more than three by three. Such arrays now use 0.29 µm.
 
 Ideal elements in the schematic
    lvs refuses spice/vco.spice as it stands, because the schematic holds its estimated wire loads as 55 ideal capacitors (cen, cnring, cps and the rest). Against a copy without them the layout matches, with 245 devices and 25 ports. The wire loads must leave the vco's schematic when its drawn layout is signed off.

@@ -28,6 +28,29 @@ def via(cell, layer, x, y):
     rect(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+# arrays of more than three by three need the wider spacing
+def vias(cell, layer, x0, y0, x1, y1):
+    for space in (0.22, 0.29):
+        pitch = 0.19 + space
+        columns = max(1, int((x1 - x0 - 0.1 + space) / pitch))
+        rows = max(1, int((y1 - y0 - 0.1 + space) / pitch))
+        if min(columns, rows) <= 3:
+            break
+    for column in range(columns):
+        for row in range(rows):
+            via(cell, layer, (x0 + x1) / 2 + (column - (columns - 1) / 2) * pitch,
+                (y0 + y1) / 2 + (row - (rows - 1) / 2) * pitch)
+
+
+def lay_tracks(start, nets, wide):
+    tracks, widths = {}, {}
+    for net in nets:
+        widths[net] = 0.5 if net in wide else 0.2
+        tracks[net] = round(start + widths[net] / 2, 3)
+        start += widths[net] + 0.4
+    return tracks, widths
+
+
 def pcell(name, **params):
     cell = layout.create_cell(name, "SG13_dev", {key: (f"{value:g}u" if isinstance(value, float) else value)
                                                   for key, value in params.items()})
@@ -85,11 +108,11 @@ TRACKS = ["in_a", "tap_q", "ph_q", "low", "q", "vp_l", "vn_l", "vdd_l", "vss_l",
           "vt", "ps", "ns", "vb",
           "vss_r", "vdd_r", "vn_r", "vp_r", "qb", "high", "ph_qb", "tap_qb", "in_b"]
 SIDED = ("vp", "vn", "vdd", "vss")
-TRACK_PITCH = 0.6
+SUPPLY = ("vp_l", "vn_l", "vdd_l", "vss_l", "vt", "vb", "vss_r", "vdd_r", "vn_r", "vp_r")
 BAND = 9.0
-TRACK_X = {net: BAND + 0.3 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-BAND_END = BAND + len(TRACKS) * TRACK_PITCH
-STAGE_PITCH = 30.0
+TRACK_X, TRACK_WIDTH = lay_tracks(BAND + 0.2, TRACKS, SUPPLY)
+BAND_END = TRACK_X[TRACKS[-1]] + 0.3
+STAGE_PITCH = 33.0
 STAGE_CENTRE = (BAND + BAND_END) / 2
 
 # rows from the bottom: (placement, model, w, l, ng, nets as d g s, nets of the mirrored device)
@@ -128,9 +151,9 @@ def connect(cell, device, nets, reach, tracks=TRACK_X, sides=("",)):
                 rect(cell, "m2", device["x1"], y0, x + 0.15, y1)
             elif x < device["x0"]:
                 rect(cell, "m2", x - 0.15, y0, device["x0"], y1)
-            via(cell, "via2", x, (y0 + y1) / 2)
+            vias(cell, "via2", x - 0.1, y0, x + 0.1, y1)
             low, high = reach.get(name, ((y0 + y1) / 2,) * 2)
-            reach[name] = (min(low, y0, (y0 + y1) / 2 - 0.15), max(high, y1, (y0 + y1) / 2 + 0.15))
+            reach[name] = (min(low, y0 - 0.1), max(high, y1 + 0.1))
 
 
 def rows(cell, specs, y, reach):
@@ -232,7 +255,7 @@ gap_lines.append("shield8")
 for index, name in enumerate(gap_lines):
     y = nmos_top + 3.0 + index * LINK_PITCH
     LINE_Y[name] = (y, y + 0.3)
-lines = [("vdd", 1.0), ("vss", 1.0), ("ps", 0.5), ("ns", 0.5), ("en_b", 0.3), ("en_on", 0.3)]
+lines = [("vdd", 3.0), ("vss", 3.0), ("ps", 0.5), ("ns", 0.5), ("en_b", 0.3), ("en_on", 0.3)]
 y = pmos_top + 2.0
 for name, width in lines:
     LINE_Y[name] = (y, y + width)
@@ -245,12 +268,12 @@ reach["low"] = reach["high"] = (min(reach["low"][0], reach["high"][0]), max(reac
 RISERS = {"vdd_l": "vdd", "vdd_r": "vdd", "vss_l": "vss", "vss_r": "vss", "ps": "ps", "ns": "ns"}
 for net, (low, high) in reach.items():
     if net in RISERS:
-        high = LINE_Y[RISERS[net]][1]
+        high = LINE_Y[RISERS[net]][1] + 0.1
     if net in ("low", "high"):
         high = LINE_Y["en_on"][1]
     if net in ("ph_q", "ph_qb"):
         low = ph_bottom - 0.3
-    rect(stage, "m3", TRACK_X[net] - 0.1, low, TRACK_X[net] + 0.1, high)
+    rect(stage, "m3", TRACK_X[net] - TRACK_WIDTH[net] / 2, low, TRACK_X[net] + TRACK_WIDTH[net] / 2, high)
 
 left = -3.0
 span = max(abs(STAGE_X[after] + TRACK_X[sink] - STAGE_X[k] - TRACK_X[source]) for _, k, source, after, sink in links)
@@ -271,14 +294,12 @@ for pair in range(9):
 # supplies and controls, joined to the bus above
 for index, (name, _) in enumerate(lines[:6]):
     y0, y1 = LINE_Y[name]
-    jumper = -5.0 - 0.6 * index
-    rect(top, "m4", jumper - 0.3, y0, 8 * STAGE_PITCH, y1)
-    via(top, "via3", jumper, (y0 + y1) / 2)
+    rect(top, "m4", -12.5, y0, 8 * STAGE_PITCH, y1)
     if name in ("vdd", "vss"):
         pin(top, name, left + 1.0 * (index % 2), (y0 + y1) / 2, 4)
 for k in range(8):
     for net, line in RISERS.items():
-        via(top, "via3", STAGE_X[k] + TRACK_X[net], sum(LINE_Y[line]) / 2)
+        vias(top, "via3", STAGE_X[k] + TRACK_X[net] - 0.1, LINE_Y[line][0], STAGE_X[k] + TRACK_X[net] + 0.1, LINE_Y[line][1])
     via(top, "via3", STAGE_X[k] + TRACK_X["low"], sum(LINE_Y["en_b" if k == 0 else "vss"]) / 2)
     via(top, "via3", STAGE_X[k] + TRACK_X["high"], sum(LINE_Y["en_on" if k == 0 else "vdd"]) / 2)
     pin(top, f"ph{k}", STAGE_X[k] + TRACK_X["ph_q"], ph_bottom, 3)
@@ -303,7 +324,7 @@ def column(name, model, devices, tie):
     nets = []
     for *_, terminals in devices:
         nets += [net for net in terminals if net not in nets]
-    tracks = {net: band + 0.3 + index * 0.6 for index, net in enumerate(nets)}
+    tracks, widths = lay_tracks(band + 0.2, nets, (tie, "ps", "ns"))
     reach = {}
     y = 1.0
     for _, w, l, ng, terminals in devices:
@@ -316,7 +337,7 @@ def column(name, model, devices, tie):
     if model == "pmos":
         rect(cell, "nwell", -0.5, -0.5, edge + 1.5, top + 0.5)
         rect(cell, "psd", 1.6, 0.5, edge - 0.6, top - 0.5)
-    return cell, tracks, reach
+    return cell, tracks, reach, widths
 
 
 # unit arrays, a channel of net lines above each row
@@ -342,7 +363,7 @@ def array(name, w, l, ng, pattern, groups, gate, tie="vss"):
     ties.append(row_end + 0.8)
     gate_x = row_end + 2.6
     band = row_end + 3.4
-    tracks = {net: band + 0.3 + index * 0.6 for index, net in enumerate(nets)}
+    tracks, widths = lay_tracks(band + 0.2, nets, (tie, "ps"))
     reach = {}
 
     y = 1.0
@@ -370,7 +391,7 @@ def array(name, w, l, ng, pattern, groups, gate, tie="vss"):
         y = top + 0.6 + len(nets) * 0.6 + 0.4
     strips(cell, "ptap1", ties, y - 1.0, -1.0, tracks[tie])
     reach[tie] = (-1.25, reach[tie][1])
-    return cell, tracks, reach
+    return cell, tracks, reach, widths
 
 
 # rppd in straight pieces joined in series at alternate ends
@@ -403,7 +424,7 @@ def resistors(name, specs):
             tracks[key] = track
             reach[key] = (y - 0.3, y + 0.3)
         x += 1.0
-    return cell, tracks, reach
+    return cell, tracks, reach, {}
 
 
 BIAS_N = [
@@ -492,7 +513,7 @@ blocks = [
 
 # bus between the ring's channel and the bias blocks
 users = {}
-for cell, tracks, _ in blocks:
+for cell, tracks, *_ in blocks:
     for key in tracks:
         users.setdefault(key.split("@")[0], set()).add(cell.name)
 PINS = ["vctrl", "b0", "b1", "b2", "b3", "nring", "en"]
@@ -501,7 +522,7 @@ bus += sorted(net for net, cells in users.items() if len(cells) > 1 and net not 
 BUS_Y = {}
 y = channel_top + 1.5
 for net in bus:
-    width = 1.0 if net in ("vdd", "vss") else 0.3
+    width = 3.0 if net in ("vdd", "vss") else 0.3
     BUS_Y[net] = (y, y + width)
     y += width + 0.5
 bus_top = y + 1.5
@@ -519,21 +540,28 @@ def on_bus(net, x):
 
 
 x = cap_left + 1.0
-for cell, tracks, reach in blocks:
+for cell, tracks, reach, widths in blocks:
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(bus_top))))
     for key, track in tracks.items():
-        rect(cell, "m3", track - 0.1, reach[key][0], track + 0.1, reach[key][1])
+        half = widths.get(key, 0.2) / 2
+        rect(cell, "m3", track - half, reach[key][0], track + half, reach[key][1])
         net = key.split("@")[0]
         if net in BUS_Y:
-            y = on_bus(net, x + track)
-            rect(top, "m3", x + track - 0.1, y - 0.15, x + track + 0.1, bus_top + reach[key][0] + 0.1)
-            via(top, "via3", x + track, y)
+            on_bus(net, x + track)
+            y0, y1 = BUS_Y[net]
+            rect(top, "m3", x + track - half, y0 - 0.1, x + track + half, bus_top + reach[key][0] + 0.1)
+            vias(top, "via3", x + track - 0.1, y0, x + track + 0.1, y1)
     x += cell.bbox().width() * layout.dbu + 4.0
+jumper = -4.8
 for index, net in enumerate(bus):
     if index < 6:
-        y = on_bus(net, -5.0 - 0.6 * index)
-        via(top, "via3", -5.0 - 0.6 * index, y)
-        rect(top, "m3", -5.1 - 0.6 * index, sum(LINE_Y[net]) / 2 - 0.15, -4.9 - 0.6 * index, y + 0.15)
+        width = 2.0 if net in ("vdd", "vss") else 0.2
+        x = jumper - width / 2
+        jumper -= width + 0.4
+        on_bus(net, x)
+        rect(top, "m3", x - width / 2, LINE_Y[net][0] - 0.1, x + width / 2, BUS_Y[net][1] + 0.1)
+        vias(top, "via3", x - width / 2, LINE_Y[net][0], x + width / 2, LINE_Y[net][1])
+        vias(top, "via3", x - width / 2, BUS_Y[net][0], x + width / 2, BUS_Y[net][1])
     if net in PINS:
         x = cap_left - 2.0 - (index % 2)
         pin(top, net, x, on_bus(net, x), 4)
