@@ -351,10 +351,13 @@ Resistor with bends
    The kit's rppd PCell raises an UnboundLocalError (its ps) for any b above 0 and draws one head only. The long resistors are straight pieces in series instead: xrfilter is 4 × 48 µm, xrv 4 × 48.25 µm, xrlift 6 × 55.5 µm, xrntail and xrpref 2 × 19 µm. LVS merges the pieces, and each joint adds a pair of contact heads to the resistance.
 
 Ring wiring heavy and uneven
-   With the links in a channel above the ring, every q and qb carried 80 to 87 fF of extracted wiring (pex) against the schematic's estimate of 16 fF, because each climbed past the starving devices to the channel. The links now run in the gap between the stage's halves, with the switching rows next to the gap, which took the nodes to 63 to 72 fF. The spread came from the link lines of neighbouring pairs, which ran side by side over lengths that differ from pair to pair, and the tap wires ph8 to ph15 carried 2.7 fF more than ph0 to ph7, because the right-hand device of each pair row crossed more tracks to reach the shared supply tracks and the high track ran longer than the low one. The shared nets now have a track on each side, the low and high tracks are drawn alike, and a grounded line runs between pairs. At a line pitch of 0.7 µm that gave 74.4 to 75.1 fF on every ring node, and at the 1 µm pitch now used 69.7 to 70.3 fF. With the wider supply tracks below, every ring node carries 71.6 to 72.2 fF and every tap wire 31.6 to 31.8 fF. That is still far above the schematic's estimate, so the ring's frequency is to be measured on the extracted cell.
+   With the links in a channel above the ring, every q and qb carried 80 to 87 fF of extracted wiring (pex) against the schematic's estimate of 16 fF, because each climbed past the starving devices to the channel. The links now run in the gap between the stage's halves, with the switching rows next to the gap, which took the nodes to 63 to 72 fF. The spread came from the link lines of neighbouring pairs, which ran side by side over lengths that differ from pair to pair, and the tap wires ph8 to ph15 carried 2.7 fF more than ph0 to ph7, because the right-hand device of each pair row crossed more tracks to reach the shared supply tracks and the high track ran longer than the low one. The shared nets now have a track on each side, the low and high tracks are drawn alike, and a grounded line runs between pairs. At a line pitch of 0.7 µm that gave 74.4 to 75.1 fF on every ring node, and at the 1 µm pitch now used 69.7 to 70.3 fF. With the wider supply tracks and rails below, every ring node carries 71.9 to 72.5 fF and every tap wire 32.3 to 32.5 fF. That is still far above the schematic's estimate, so the ring's frequency is to be measured on the extracted cell.
 
 Supply wiring too narrow
-   The first drawing carried each stage's current (about 1 mA, from the vco's 9 mW at 400 MHz) on 0.2 µm Metal3 tracks through single vias, and the ring's vss came back from the bottom row through 165 µm of such track. No check here sees that, because the extraction is capacitance only, and it was found by a hand estimate of about 20 mV of drop in each stage's return and up to 45 mV along the 1 µm supply lines. The ring's supply and starving tracks are now 0.5 µm wide, every strap meets its track with as many vias as it holds, the supply lines above the ring and on the bus are 3 µm wide, and the joins between them 2 µm.
+   The first drawing carried each stage's current (about 1 mA, from the vco's 9 mW at 400 MHz) on 0.2 µm Metal3 tracks through single vias, and the ring's vss came back from the bottom row through 165 µm of such track. No check here sees that, because the extraction is capacitance only, and it was found by a hand estimate from the kit's typical 88 mΩ/sq and 9 Ω a via. The ring's supply and starving tracks are now 0.5 µm wide, every strap meets its track with as many vias as it holds, the supply lines above the ring and on the bus are 3 µm wide, and the joins between them 2 µm.
+
+Supply pins and the far stages
+   The layout was then extracted with resistance (signoff's pex with parasitics = "rc" on the trial configuration) and its operating point taken by hand in ngspice at tt with vctrl at 0.9 V, every band bit set and nring at 0.75 V, where the eight stages rest at their balanced point and draw about 18 mA. Every stage's supply sat near 1.00 V and its ground near 0.20 V, because the 0.6 µm vdd and vss pins reached the supply lines through one via at each level. With 3 µm pins and via arrays the stages' supplies ran from 1.175 V at stage 0, next to the pins, to 1.144 V at stage 4, the farthest, and their grounds from 57 to 67 mV. That spread moves the starving currents apart, which shows in the phase steps. Each half of the ring now also has a TopMetal1 rail 20 µm wide across all stages, fed beside the pins and met by every stage's supply tracks through via stacks, and the same run gave supplies of 1.171 to 1.179 V and grounds of 34.6 to 35.8 mV.
 
 Via arrays
    The first via arrays on the 3 µm supply lines used the 0.22 µm spacing and failed V3.b1, which asks a wider spacing in arrays of more than three by three. Such arrays now use 0.29 µm.

@@ -215,16 +215,13 @@ def closing_ties(cell, x):
         rect(cell, "m2", x - STAGE_PITCH + TRACK_X[net + "_r"] - 0.15, y - 0.25, x + 0.8, y + 0.25)
 
 
-def stack(cell, x, y, metal):
+def pin(cell, name, x, y, metal, size=0.6):
+    x0, y0, x1, y1 = x - size / 2, y - size / 2, x + size / 2, y + size / 2
     for level in range(1, metal):
-        via(cell, f"via{level}", x, y)
-        rect(cell, f"m{level + 1}", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    rect(cell, "m1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
-def pin(cell, name, x, y, metal):
-    stack(cell, x, y, metal)
-    rect(cell, "m1pin", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        vias(cell, f"via{level}", x0, y0, x1, y1)
+        rect(cell, f"m{level + 1}", x0, y0, x1, y1)
+    rect(cell, "m1", x0, y0, x1, y1)
+    rect(cell, "m1pin", x0, y0, x1, y1)
     cell.shapes(LAYER["m1label"]).insert(db.Text(name, db.Trans(um(x), um(y))))
 
 
@@ -275,7 +272,6 @@ for net, (low, high) in reach.items():
         low = ph_bottom - 0.3
     rect(stage, "m3", TRACK_X[net] - TRACK_WIDTH[net] / 2, low, TRACK_X[net] + TRACK_WIDTH[net] / 2, high)
 
-left = -3.0
 span = max(abs(STAGE_X[after] + TRACK_X[sink] - STAGE_X[k] - TRACK_X[source]) for _, k, source, after, sink in links)
 for name, k, source, after, sink in links:
     ends = [STAGE_X[k] + TRACK_X[source], STAGE_X[after] + TRACK_X[sink]]
@@ -291,12 +287,31 @@ for pair in range(9):
         for net in ("vss_l", "vss_r"):
             via(top, "via3", STAGE_X[k] + TRACK_X[net], (y0 + y1) / 2)
 
+# TopMetal1 rails across the ring
+# On the Metal4 supply lines alone (88 mohm/sq) the far stages would sit tens of millivolts lower in supply
+# than the near ones, which moves the starving currents apart, so each stage's supply tracks also meet a
+# wide TopMetal1 rail.
+RAILS = {"vdd": ((pmos_bottom + pmos_top) / 2, -6.0), "vss": ((nmos_bottom + nmos_top) / 2, -11.0)}
+rail_via = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=4, vn_rows=4)
+for net, (y, feed) in RAILS.items():
+    rect(top, "tm1", feed - 1.5, y - 10.0, 8 * STAGE_PITCH + 1.0, y + 10.0)
+    rect(top, "tm1", feed - 1.5, y, feed + 1.5, sum(LINE_Y[net]) / 2 + 1.5)
+    for offset in (-0.9, 0.9):
+        top.insert(db.CellInstArray(rail_via.cell_index(), db.Trans(um(feed), um(sum(LINE_Y[net]) / 2 + offset))))
+    for k in range(8):
+        for track, step in ((net + "_l", -4.0), (net + "_r", 4.0)):
+            x = STAGE_X[k] + TRACK_X[track]
+            rect(top, "m4", min(x, x + step) - 0.8, y - 1.5, max(x, x + step) + 0.8, y + 1.5)
+            vias(top, "via3", x - 0.25, y - 1.5, x + 0.25, y + 1.5)
+            for offset in (-0.9, 0.9):
+                top.insert(db.CellInstArray(rail_via.cell_index(), db.Trans(um(x + step), um(y + offset))))
+
 # supplies and controls, joined to the bus above
 for index, (name, _) in enumerate(lines[:6]):
     y0, y1 = LINE_Y[name]
     rect(top, "m4", -12.5, y0, 8 * STAGE_PITCH, y1)
     if name in ("vdd", "vss"):
-        pin(top, name, left + 1.0 * (index % 2), (y0 + y1) / 2, 4)
+        pin(top, name, -2.7, (y0 + y1) / 2, 4, size=3.0)
 for k in range(8):
     for net, line in RISERS.items():
         vias(top, "via3", STAGE_X[k] + TRACK_X[net] - 0.1, LINE_Y[line][0], STAGE_X[k] + TRACK_X[net] + 0.1, LINE_Y[line][1])
