@@ -357,7 +357,7 @@ Supply wiring too narrow
    The first drawing carried each stage's current (about 1 mA, from the vco's 9 mW at 400 MHz) on 0.2 µm Metal3 tracks through single vias, and the ring's vss came back from the bottom row through 165 µm of such track. No check here sees that, because the extraction is capacitance only, and it was found by a hand estimate from the kit's typical 88 mΩ/sq and 9 Ω a via. The ring's supply and starving tracks are now 0.5 µm wide, every strap meets its track with as many vias as it holds, the supply lines above the ring and on the bus are 3 µm wide, and the joins between them 2 µm.
 
 Supply pins and the far stages
-   The layout was then extracted with resistance (signoff's pex with parasitics = "rc" on the trial configuration) and its operating point taken by hand in ngspice at tt with vctrl at 0.9 V, every band bit set and nring at 0.75 V, where the eight stages rest at their balanced point and draw about 18 mA. Every stage's supply sat near 1.00 V and its ground near 0.20 V, because the 0.6 µm vdd and vss pins reached the supply lines through one via at each level. With 3 µm pins and via arrays the stages' supplies ran from 1.175 V at stage 0, next to the pins, to 1.144 V at stage 4, the farthest, and their grounds from 57 to 67 mV. That spread moves the starving currents apart, which shows in the phase steps. Each half of the ring now also has a TopMetal1 rail 20 µm wide across all stages, fed beside the pins and met by every stage's supply tracks through via stacks, and the same run gave supplies of 1.171 to 1.179 V and grounds of 34.6 to 35.8 mV.
+   The layout was then extracted with resistance (signoff's pex with parasitics = "rc" on the trial configuration) and its operating point taken by hand in ngspice at tt with vctrl at 0.9 V, every band bit set and nring at 0.75 V, where the eight stages rest at their balanced point and draw about 18 mA. Every stage's supply sat near 1.00 V and its ground near 0.20 V, because the 0.6 µm vdd and vss pins reached the supply lines through one via at each level. With 3 µm pins and via arrays the stages' supplies ran from 1.175 V at stage 0, next to the pins, to 1.144 V at stage 4, the farthest, and their grounds from 57 to 67 mV. A spread of that size moves the stages' starving currents apart, and the phase steps with them. Each half of the ring now also has a TopMetal1 rail 20 µm wide across all stages, fed beside the pins and met by every stage's supply tracks through via stacks, and the same run gave supplies of 1.171 to 1.179 V and grounds of 34.6 to 35.8 mV.
 
 Via arrays
    The first via arrays on the 3 µm supply lines used the 0.22 µm spacing and failed V3.b1, which asks a wider spacing in arrays of more than three by three. Such arrays now use 0.29 µm.
