@@ -169,15 +169,21 @@ def main():
     spice.figure("ramp_vctrl_max", vctrl_max)
 
     # loop figures wherever the ramps went, from the model's own tables
-    visited = [numpy.concatenate(columns) for columns in zip(*(model.ramp_trace(folder / f"{case}.txt")
-                                                               for case in ("ramp_up", "ramp_down")))]
-    fc_min, fc_max, margin_min = model.ramp_loop_figures(parameters, *visited)
-    spice.figure("ramp_fc_min_mhz", fc_min / 1e6)
-    spice.figure("ramp_fc_max_mhz", fc_max / 1e6)
-    spice.figure("ramp_margin_min_deg", margin_min)
-    spare_low, spare_high = model.window_spare_pct(parameters["window"], vctrl_min, vctrl_max)
-    spice.figure("ramp_spare_low_pct", spare_low)
-    spice.figure("ramp_spare_high_pct", spare_high)
+    # A ramp that lost lock or changed band leaves the tables, where the model's ring has no gain, and its
+    # rows fail already.
+    if any(ramp[name] > 0 for ramp in ramps for name in ("band_changes", "lol_flags", "cycle_slips")):
+        print("model: a ramp lost lock or changed band, so the loop figures over the ramps are not printed",
+              file=sys.stderr)
+    else:
+        visited = [numpy.concatenate(columns) for columns in zip(*(model.ramp_trace(folder / f"{case}.txt")
+                                                                   for case in ("ramp_up", "ramp_down")))]
+        fc_min, fc_max, margin_min = model.ramp_loop_figures(parameters, *visited)
+        spice.figure("ramp_fc_min_mhz", fc_min / 1e6)
+        spice.figure("ramp_fc_max_mhz", fc_max / 1e6)
+        spice.figure("ramp_margin_min_deg", margin_min)
+        spare_low, spare_high = model.window_spare_pct(parameters["window"], vctrl_min, vctrl_max)
+        spice.figure("ramp_spare_low_pct", spare_low)
+        spice.figure("ramp_spare_high_pct", spare_high)
 
     # lane sweep
     misplaced = 0

@@ -367,3 +367,6 @@ Via arrays
 
 Ideal elements in the schematic
    lvs refuses spice/vco.spice as it stands, because the schematic holds its estimated wire loads as 55 ideal capacitors (cen, cnring, cps and the rest). Against a copy without them the layout matches, with 245 devices and 25 ports. The wire loads must leave the vco's schematic when its drawn layout is signed off.
+
+Bias fault ended the model bench in an error
+   In the whole CI run of commit ecd690f the planted bias fault (the constant-gm share of the ring reference at 36 times its current) was not caught. At ss_1v14_125c the model bench printed ramp_lol_flags 2 and ramp_cycle_slips 379, and then stopped with an error while it worked out the loop figures over the ramps, because a ramp that had lost lock drove vctrl from −0.005 to 1.139 V, off the ends of band 3's table. A bench that stops gives its rows no value, so signoff saw no row go from pass to fail. The ramp figures (ramp_fc_min_mhz and the rest) were added after the fault was planted, and no fault run had finished since. The model bench now prints them only when neither ramp lost lock, slipped or changed band, and says so when it leaves them out, because the ramp rows fail in that case anyway.

@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-21 in a fresh clone of commit ecd690f with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-21 in a fresh clone of commit ecd690f with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints. That run's faults group missed the bias fault, because under it the model bench stopped with an error after printing its failing ramp rows. The bench is mended, and `signoff sim` of the model bench at ss_1v14_125c on the patched copy then read ramp_loss_of_lock 2 and exited normally.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 | phase_steps, 20 samples | | 12.3 | |
 | logic (no corner) | 2.0 | | |
 
-The benches took 268 CPU minutes and the sign-off run of the rows 52 minutes on 8 cores. The faults' reruns in patched copies come on top: the pump fault reruns the pump bench and the bias fault the model bench at every corner.
+The benches took 268 CPU minutes and the sign-off run of the rows 52 minutes on 8 cores. The faults' reruns in patched copies come on top, about 52 CPU minutes and 25 minutes on 8 cores in that run: the pump fault reruns the pump bench and the bias fault the model bench at every corner.
 
 Running it
 ----------
