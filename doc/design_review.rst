@@ -145,8 +145,8 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
    * - P2
      - Stages placed in order make the wrap about seven pitches long, so one step is 180 to 190 ps in every sample.
      - high
-     - Interleaved placement with every link two pitches long, and a systematic budget of 8 ps.
-     - phase_steps without mismatch (--samples 0) prints the systematic spread, 0.68 ps on the schematic over the bench's one measured cycle (0.20 ps over five cycles); the extracted ring comes with the drawn vco
+     - Interleaved placement in the order 0, 7, 1, 6, 2, 5, 3, 4, and a systematic budget of 8 ps. In that order six links span two pitches and the links 3 to 4 and 7 to 0 span one, so every link line is drawn at the length of the longest.
+     - phase_steps without mismatch (--samples 0) prints the systematic spread, 0.68 ps on the schematic over the bench's one measured cycle (0.20 ps over five cycles). layout/vco.py draws the order, and signoff's pex on a trial configuration of the vco alone (run by hand) gave every ring node 71.9 to 72.5 fF and every tap wire 32.3 to 32.5 fF of wiring. The steps of the extracted ring come with the drawn vco in the loop.
    * - P3
      - model_error_pct could come from the split's behavioural settling run or from a short run started in lock.
      - high
