@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot
+.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot extract
 
 all: test
 
@@ -64,6 +64,11 @@ clean:
 # needs the klayout module, which the kit's python ($$PYTHON_EXE) carries
 layout:
 	$(PYTHON_EXE) layout/vco.py build/gds/vco.gds
+
+# the flat extraction with identical parallel fingers merged by m, which every vco bench simulates
+extract: layout
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/merged/vco.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/vco_layout.py build/gds/vco.gds doc/plots/vco_layout.png

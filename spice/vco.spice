@@ -6,7 +6,6 @@ xenbn en_b en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 xenbp en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xenn en_on en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same as xenbn
 xenp en_on en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-cen en vss 5e-15  $ estimated wire load, 40 um from the pin
 
 * band reference filter
 * The band units' gates leak about 7 nA through the resistor, and the filtered node drifts by that drop
@@ -16,14 +15,11 @@ xrfilter nring_f nring vss rppd w=0.5u l=192u  $ 100 kohm, with 44 pF a corner n
 xbypass nring_f en_b nring vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ nmos, since a pmos has only 0.45 V of gate drive at nring; on only while en is low
 xbypass_dummy nring_f en_on nring_f vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ half the bypass, shorted and switched the other way, takes up the bypass's channel charge as en rises
 xfiltercap nring_f vss cap_cmim w=70.1u l=70.1u m=6  $ 44 pF, units of the loop filter's size
-cnring nring vss 5e-15  $ estimated wire load, 40 um inside the block
 
 * stage current mirrors
 xpsdiode ps ps vdd vdd sg13_lv_pmos w=432u l=0.5u ng=36 ad=82.08p as=85.68p pd=445.68u ps=470.28u  $ a whole header, so its own noise is as small relative to its current as a header's
 xpscopy ns ps vdd vdd sg13_lv_pmos w=432u l=0.5u ng=36 ad=82.08p as=85.68p pd=445.68u ps=470.28u  $ same as xpsdiode
 xnsdiode ns ns vss vss sg13_lv_nmos w=324u l=0.7u ng=36 ad=61.56p as=64.26p pd=337.68u ps=356.28u  $ a whole footer
-cps ps vss 5e-14  $ estimated wire load, 320 um along the eight stages and their header gates
-cns ns vss 5e-14  $ same run as ps
 
 * band current
 * every unit copies the degenerated reference in the bias block, 0.15 V across its source resistor, so gate noise moves the current a third as much
@@ -57,8 +53,6 @@ xvbit2 vdac2 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12
 xvsw2 ps b2 vdac2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xvbit3 vdac3 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=24
 xvsw3 ps b3 vdac3 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-cx x vss 3e-15  $ estimated wire load, 20 um
-cnv nv vss 4e-15  $ estimated wire load, 30 um
 
 * v-to-i amplifier, nmos pair
 xna na x ns_tail vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ works from about 0.55 V up
@@ -77,7 +71,6 @@ xpref pbias nring_f pref_s vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u
 xrpref pref_s vss vss rppd w=1u l=38u
 xpla pa pa vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load, long for a low offset
 xplb gv pa vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cvctrl vctrl vss 3e-15  $ estimated wire load, 25 um
 
 * stage 0, crossed inputs
 xtop0 vt0 en_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u  $ supply switch, cuts stage 0 while en is low so the override wins; minimum length for a small drop
@@ -96,8 +89,6 @@ xfn0 q0 en_b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.6
 xfp0 q0 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ off, matches the load of qb
 xgp0 qb0 en_on vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ holds qb high while en is low
 xgn0 qb0 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ off, matches the load of q
-cq0 q0 vss 1.6e-14  $ estimated wire load, 90 um: two 30 um pitches to the next stage in the order 0, 7, 1, 6, 2, 5, 3, 4, the drop to its gates and the tap branch, with the paired wire
-cqb0 qb0 vss 1.6e-14
 
 * stage 1
 xtop1 vt1 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -116,8 +107,6 @@ xfn1 q1 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp1 q1 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp1 qb1 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn1 qb1 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq1 q1 vss 1.6e-14
-cqb1 qb1 vss 1.6e-14
 
 * stage 2
 xtop2 vt2 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -136,8 +125,6 @@ xfn2 q2 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp2 q2 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp2 qb2 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn2 qb2 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq2 q2 vss 1.6e-14
-cqb2 qb2 vss 1.6e-14
 
 * stage 3
 xtop3 vt3 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -156,8 +143,6 @@ xfn3 q3 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp3 q3 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp3 qb3 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn3 qb3 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq3 q3 vss 1.6e-14
-cqb3 qb3 vss 1.6e-14
 
 * stage 4
 xtop4 vt4 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -176,8 +161,6 @@ xfn4 q4 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp4 q4 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp4 qb4 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn4 qb4 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq4 q4 vss 1.6e-14
-cqb4 qb4 vss 1.6e-14
 
 * stage 5
 xtop5 vt5 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -196,8 +179,6 @@ xfn5 q5 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp5 q5 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp5 qb5 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn5 qb5 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq5 q5 vss 1.6e-14
-cqb5 qb5 vss 1.6e-14
 
 * stage 6
 xtop6 vt6 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -216,8 +197,6 @@ xfn6 q6 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp6 q6 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp6 qb6 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn6 qb6 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq6 q6 vss 1.6e-14
-cqb6 qb6 vss 1.6e-14
 
 * stage 7
 xtop7 vt7 vss vdd vdd sg13_lv_pmos w=192u l=0.13u ng=32 ad=36.48p as=38.28p pd=204.16u ps=216.76u
@@ -236,104 +215,70 @@ xfn7 q7 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xfp7 q7 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgp7 qb7 vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xgn7 qb7 vss vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cq7 q7 vss 1.6e-14
-cqb7 qb7 vss 1.6e-14
 
 * tap buffers
 xan0 t0 q0 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ sixteen times the first landing's gate area, for about 1.7 ps of step sigma
 xap0 t0 q0 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn0 ph0 t0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ drives four lane inputs, the divider and the tap wire
 xbp0 ph0 t0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct0 t0 vss 1.5e-15  $ estimated wire load, 5 um and one via stack
-cph0 ph0 vss 7e-15  $ estimated wire load, 40 um to the tap pin, every tap wire the same length
 xan1 t1 q1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap1 t1 q1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn1 ph1 t1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp1 ph1 t1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct1 t1 vss 1.5e-15
-cph1 ph1 vss 7e-15
 xan2 t2 q2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap2 t2 q2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn2 ph2 t2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp2 ph2 t2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct2 t2 vss 1.5e-15
-cph2 ph2 vss 7e-15
 xan3 t3 q3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap3 t3 q3 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn3 ph3 t3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp3 ph3 t3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct3 t3 vss 1.5e-15
-cph3 ph3 vss 7e-15
 xan4 t4 q4 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap4 t4 q4 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn4 ph4 t4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp4 ph4 t4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct4 t4 vss 1.5e-15
-cph4 ph4 vss 7e-15
 xan5 t5 q5 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap5 t5 q5 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn5 ph5 t5 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp5 ph5 t5 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct5 t5 vss 1.5e-15
-cph5 ph5 vss 7e-15
 xan6 t6 q6 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap6 t6 q6 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn6 ph6 t6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp6 ph6 t6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct6 t6 vss 1.5e-15
-cph6 ph6 vss 7e-15
 xan7 t7 q7 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap7 t7 q7 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn7 ph7 t7 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp7 ph7 t7 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct7 t7 vss 1.5e-15
-cph7 ph7 vss 7e-15
 xan8 t8 qb0 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap8 t8 qb0 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn8 ph8 t8 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp8 ph8 t8 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct8 t8 vss 1.5e-15
-cph8 ph8 vss 7e-15
 xan9 t9 qb1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap9 t9 qb1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn9 ph9 t9 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp9 ph9 t9 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct9 t9 vss 1.5e-15
-cph9 ph9 vss 7e-15
 xan10 t10 qb2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap10 t10 qb2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn10 ph10 t10 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp10 ph10 t10 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct10 t10 vss 1.5e-15
-cph10 ph10 vss 7e-15
 xan11 t11 qb3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap11 t11 qb3 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn11 ph11 t11 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp11 ph11 t11 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct11 t11 vss 1.5e-15
-cph11 ph11 vss 7e-15
 xan12 t12 qb4 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap12 t12 qb4 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn12 ph12 t12 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp12 ph12 t12 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct12 t12 vss 1.5e-15
-cph12 ph12 vss 7e-15
 xan13 t13 qb5 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap13 t13 qb5 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn13 ph13 t13 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp13 ph13 t13 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct13 t13 vss 1.5e-15
-cph13 ph13 vss 7e-15
 xan14 t14 qb6 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap14 t14 qb6 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn14 ph14 t14 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp14 ph14 t14 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct14 t14 vss 1.5e-15
-cph14 ph14 vss 7e-15
 xan15 t15 qb7 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xap15 t15 qb7 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xbn15 ph15 t15 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xbp15 ph15 t15 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-ct15 t15 vss 1.5e-15
-cph15 ph15 vss 7e-15
 .ends
