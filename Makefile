@@ -13,11 +13,16 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-unit: $(PACKAGES)
+unit: $(PACKAGES) extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PACKAGES)
-	signoff run $(SIGNOFF_CONFIG)
+# the vco's own configuration runs beside the loop's, whose benches leave cores idle near their end
+signoff: $(PACKAGES) extract
+	signoff run signoff/vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
+	signoff run $(SIGNOFF_CONFIG); loop_status=$$?; \
+	wait $$vco; vco_status=$$?; \
+	echo "== signoff run signoff/vco.toml"; cat build/signoff_vco.log; \
+	[ $$loop_status -eq 0 ] && [ $$vco_status -eq 0 ]
 
 loop: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
