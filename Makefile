@@ -67,7 +67,7 @@ layout:
 
 # the flat extraction with identical parallel fingers merged by m, which every vco bench simulates
 extract: layout
-	signoff extract signoff/vco.toml vco
+	signoff extract signoff/vco.toml vco -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/merged/vco.spice
 
 layout-plot: layout
