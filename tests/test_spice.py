@@ -1,7 +1,11 @@
+import pathlib
+
 import numpy
 import pytest
 
 from tick import spice
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def write(path, rows):
@@ -121,3 +125,19 @@ def test_fill_missing_template_raises():
 ])
 def test_fatal_log_lines(log, fatal):
     assert bool(spice.FATAL.search(log)) == fatal
+
+
+def test_element_value_reads_one_capacitor():
+    assert spice.element_value(CASES / "wire_loads.sp", "cnring") == "12f"
+    assert spice.element_value(CASES / "wire_loads.sp", "CNRING_TAP") == "3f"
+
+
+@pytest.mark.parametrize("name", ["cvmid", "cncp", "cpcp"])
+def test_element_value_twice_garbled_or_absent(name):
+    with pytest.raises(spice.SimulationError):
+        spice.element_value(CASES / "wire_loads.sp", name)
+
+
+def test_element_value_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.element_value(tmp_path / "pll.spice", "cnring")

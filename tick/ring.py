@@ -60,22 +60,24 @@ def node_voltages(log):
     return found
 
 
-def start(corner, folder, temp=None):
+def start(corner, folder, temp=None, template=OPEN_LOOP, **includes):
     """.nodeset lines for every node of the open-loop deck with en low, from one operating point a
     temperature in band START_BAND at mid-window.
 
     Without them every transient's operating point needs gmin stepping, a fifth of a point's time, and
     at -40 C on the slow models every stepping method fails. A temperature other than the corner's starts
-    from the corner's own point.
+    from the corner's own point. Another open-loop template, with the same sources and the paths that it
+    includes besides the ring deck's, can stand in for OPEN_LOOP.
     """
-    key = (corner.name, temp)
+    key = (corner.name, temp, template)
     if key not in _starts:
-        nodesets = LATCHED.replace("{vdd}", f"{corner.vdd:.4g}") if temp is None else start(corner, folder)
+        nodesets = (LATCHED.replace("{vdd}", f"{corner.vdd:.4g}") if temp is None
+                    else start(corner, folder, None, template, **includes))
         bottom, top = window(corner)
         lines = [] if temp is None else [f"option temp={temp:g}"]
         lines += _settings(corner, START_BAND, (bottom + top) / 2) + ["op", "print all"]
-        deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", nodesets=nodesets,
-                     analyses="\n".join(lines))
+        deck = _fill(template, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", nodesets=nodesets,
+                     analyses="\n".join(lines), **includes)
         name = "start" if temp is None else f"start_{temp:g}"
         voltages = node_voltages(spice.run(deck, folder, name))
         _starts[key] = spice.nodesets(voltages)
@@ -140,13 +142,13 @@ def _measure(corner, path):
     return {"hz": hz, "ring_a": currents[0], "bias_a": currents[1], "load_a": currents[2]}, hz
 
 
-def run_points(corner, folder, points, temp=None, tag="ring"):
+def run_points(corner, folder, points, temp=None, tag="ring", template=OPEN_LOOP, **includes):
     """Measure each (band, vctrl) point and return one dict per point.
 
     Each point starts from the state that en low forces, with en raised at ENABLE_AT as the sequencer
     does. A point whose frequency is far from its guess, or that gives too few cycles, is run again with
     the measured estimate, at most RETRIES times, so every figure comes from about STEPS_PER_CYCLE steps
-    a cycle.
+    a cycle. template and includes are as in start().
     """
     pending = [(band, vctrl, guess) for band, vctrl, guess in points]
     results = [None] * len(pending)
@@ -155,9 +157,9 @@ def run_points(corner, folder, points, temp=None, tag="ring"):
         if not order:
             break
         name = f"{tag}_{attempt}"
-        deck = _fill(OPEN_LOOP, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}",
-                     nodesets=start(corner, folder, temp),
-                     analyses="\n".join(_deck(corner, [pending[i] for i in order], temp, name)))
+        deck = _fill(template, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}",
+                     nodesets=start(corner, folder, temp, template, **includes),
+                     analyses="\n".join(_deck(corner, [pending[i] for i in order], temp, name)), **includes)
         log = spice.run(deck, folder, name)
         if temp is not None:
             seen = _temperatures(log)

@@ -181,3 +181,24 @@ def bench_times(wall):
     usage = os.times()
     figure("bench_wall_minutes", (time.perf_counter() - wall) / 60)
     figure("bench_cpu_minutes", (usage.user + usage.system + usage.children_user + usage.children_system) / 60)
+
+
+VALUE = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?(f|p|n|u|m|k|meg|g|t)?$", re.IGNORECASE)
+
+
+def element_value(path, name):
+    """Value of the two-terminal element `name` (a capacitor such as cnring) in a netlist, as written.
+
+    Raises when the file is missing, or the element is absent, written more than once or has no plain value.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    found = [line.split() for line in path.read_text().splitlines()
+             if line.split() and line.split()[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise SimulationError(f"{path.name}: {len(found)} elements named {name}, one expected")
+    words = found[0]
+    if len(words) < 4 or not VALUE.match(words[3]):
+        raise SimulationError(f"{path.name}: {name} has no plain value")
+    return words[3]
