@@ -8,6 +8,8 @@ from tick import ring, spice  # noqa: E402
 
 TEMPLATE = "benches/vco_alone/open_loop.sp"
 BAND = 15
+RETRIES = 2
+HOLD = 10e-9
 
 
 def fixture():
@@ -17,14 +19,29 @@ def fixture():
             "cnring": spice.element_value(spice.ROOT / "spice" / "pll.spice", "cnring")}
 
 
+def latched(corner, error):
+    """Raise with the level that ph0 stopped at in the longest run, when that run ended and ph0 stopped."""
+    path = corner.folder / f"high_{RETRIES}_0.txt"
+    if not path.is_file():
+        return
+    table = spice.wrdata(path, 4)
+    level = ring.stopped_at(table[:, 0], table[:, 1], corner.vdd, ring.ENABLE_AT, HOLD)
+    if level is not None:
+        raise spice.SimulationError(f"{error}: ph0 stopped at {level:.3g} V after en rose, so the ring latched") from None
+
+
 def main():
     corner = spice.Corner()
 
     # top band at the top of the window
     _, top = ring.window(corner)
     guess = ring.preset_guess(None, BAND, top)
-    result = ring.run_points(corner, corner.folder, [(BAND, top, guess)], tag="high", template=TEMPLATE,
-                             **fixture())[0]
+    try:
+        result = ring.run_points(corner, corner.folder, [(BAND, top, guess)], tag="high", template=TEMPLATE,
+                                 retries=RETRIES, **fixture())[0]
+    except spice.SimulationError as error:
+        latched(corner, error)
+        raise
     spice.figure("f_high_mhz", result["hz"] / 1e6)
     spice.figure("vctrl_v", top)
     spice.figure("vco_current_ma", result["ring_a"] * 1e3)

@@ -348,3 +348,39 @@ def test_printed_values_in_order():
 def test_printed_values_missing_or_garbled(log):
     with pytest.raises(spice.SimulationError):
         ring.printed(log, ring.MIRROR_CURRENT, 2)
+
+
+def stopping(frequency, stop_at, level):
+    time, ph0 = square(frequency, 1e-9, 40e-9)
+    return time, numpy.where(time > stop_at, level, ph0)
+
+
+def test_stopped_at_running_ring():
+    time, ph0 = square(400e6, 1e-9, 40e-9)
+    assert ring.stopped_at(time, ph0, VDD, 0.3e-9, 10e-9) is None
+
+
+@pytest.mark.parametrize("level", [VDD, 0.0])
+def test_stopped_at_held_high_or_low(level):
+    time, ph0 = stopping(400e6, 20e-9, level)
+    assert ring.stopped_at(time, ph0, VDD, 0.3e-9, 10e-9) == pytest.approx(level)
+
+
+def test_stopped_at_edge_inside_the_hold():
+    time, ph0 = stopping(400e6, 35e-9, VDD)
+    assert ring.stopped_at(time, ph0, VDD, 0.3e-9, 10e-9) is None
+
+
+def test_stopped_at_run_too_short():
+    time, ph0 = stopping(400e6, 2e-9, VDD)
+    with pytest.raises(ValueError):
+        ring.stopped_at(time, ph0, VDD, 0.3e-9, 45e-9)
+
+
+def test_stopped_at_garbled():
+    time, ph0 = stopping(400e6, 20e-9, VDD)
+    ph0[100] = numpy.nan
+    with pytest.raises(ValueError):
+        ring.stopped_at(time, ph0, VDD, 0.3e-9, 10e-9)
+    with pytest.raises(ValueError):
+        ring.stopped_at(time, ph0[:-1], VDD, 0.3e-9, 10e-9)

@@ -142,18 +142,18 @@ def _measure(corner, path):
     return {"hz": hz, "ring_a": currents[0], "bias_a": currents[1], "load_a": currents[2]}, hz
 
 
-def run_points(corner, folder, points, temp=None, tag="ring", template=OPEN_LOOP, **includes):
+def run_points(corner, folder, points, temp=None, tag="ring", template=OPEN_LOOP, retries=RETRIES, **includes):
     """Measure each (band, vctrl) point and return one dict per point.
 
     Each point starts from the state that en low forces, with en raised at ENABLE_AT as the sequencer
     does. A point whose frequency is far from its guess, or that gives too few cycles, is run again with
-    the measured estimate, at most RETRIES times, so every figure comes from about STEPS_PER_CYCLE steps
+    the measured estimate, at most `retries` times, so every figure comes from about STEPS_PER_CYCLE steps
     a cycle. template and includes are as in start().
     """
     pending = [(band, vctrl, guess) for band, vctrl, guess in points]
     results = [None] * len(pending)
     order = list(range(len(pending)))
-    for attempt in range(RETRIES + 1):
+    for attempt in range(retries + 1):
         if not order:
             break
         name = f"{tag}_{attempt}"
@@ -187,7 +187,7 @@ def run_points(corner, folder, points, temp=None, tag="ring", template=OPEN_LOOP
         order = again
     if order:
         band, vctrl, _ = pending[order[0]]
-        raise spice.SimulationError(f"band {band} at vctrl {vctrl:g} V gave no steady frequency after {RETRIES} reruns")
+        raise spice.SimulationError(f"band {band} at vctrl {vctrl:g} V gave no steady frequency after {retries} reruns")
     return results
 
 
@@ -410,6 +410,22 @@ def started(time, ph0, vdd, enable_at, expected_hz, start_limit=START_LIMIT, set
     used = used[-(cycles + 1):]
     hz = cycles / (used[-1] - used[0])
     return int(abs(hz / expected_hz - 1) <= tolerance)
+
+
+def stopped_at(time, ph0, vdd, enable_at, hold):
+    """The level of ph0 at the end of a run when it has not crossed mid-supply for the last `hold` seconds,
+    or None when it still switches there."""
+    time = measure._edges("time", time, 2)
+    ph0 = measure._vector("ph0", ph0, 2)
+    if ph0.size != time.size:
+        raise ValueError(f"time has {time.size} points and ph0 {ph0.size}")
+    hold = measure._positive("hold", hold)
+    if time[-1] - hold < enable_at:
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, too early to hold {hold:.3g} s after en rose")
+    edges = [measure.crossings(time, ph0, vdd / 2, edge, hysteresis=0.1 * vdd) for edge in measure.EDGES]
+    if any(numpy.any(found > time[-1] - hold) for found in edges):
+        return None
+    return float(ph0[-1])
 
 
 def startup(corner, folder, band, vctrl, expected_hz):
