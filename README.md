@@ -74,7 +74,7 @@ Over both 10 ms ramps the model's crossover stays within the plan's 0.7 to 1.3 M
 
 The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
-The vco is drawn by `layout/vco.py` (`make layout`) and passes signoff's drc over the whole cell on a trial configuration of the vco alone, run by hand and not in CI. Its lvs matches only a copy of the schematic without the 55 estimated wire loads, and its extracted ring nodes carry about 72 fF of wiring each against the schematic's estimate of 16 fF, so the extracted ring will run slower than the schematic. No figure here comes from the layout yet.
+The vco is drawn by `layout/vco.py` and checked alone in `signoff/vco.toml`, where signoff's drc, lvs and pex pass over the whole cell. Its one row, drawn_ring_high, is the highest frequency of the extracted ring: band 15 (b0 to b3 high) with vctrl at the top of the control window, the supply less `headroom_v` of `benches/window.toml`, which the ring and pump benches also read. The vco_alone bench feeds nring from the bias block's schematic through the loop's estimated nring wire (12 fF), with the pump's mirror inputs on ncp and pcp, loads every tap with four lanes' input buffers as the ring bench does, and raises en through 5 kΩ after the bias has settled. In a whole `signoff run signoff/vco.toml` made by hand, not in CI, the extracted ring latched when en rose there at every corner (design review D1), so the row has no figure and stands in `signoff/pending`. The bench took about 0.7 CPU minutes a corner, and the layout fault, whose links cross at stage 0 in place of the wrap, was caught by lvs in 20 s.
 
 The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which on the redesigned ring is every corner. The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
@@ -113,6 +113,8 @@ The project needs:
 | `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples (`SAMPLES=0` gives the systematic steps) |
 | `make lint`, `make logic-unit`, `make reset-test` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches in Icarus, and the reset test |
 | `make layout`, `make layout-plot` | draws the vco into `build/gds/vco.gds` with the kit's PCells (run by `$PYTHON_EXE`, which has the klayout module), and redraws its plot |
+| `make extract` | draws and extracts the vco and merges its parallel fingers into `build/merged/vco.spice`, which both configurations simulate |
+| `signoff run signoff/vco.toml` | drc, lvs and pex of the drawn vco, its row drawn_ring_high (vco_alone bench) and its layout fault |
 
 `.ci/run` prints every bench's wall and CPU minutes after the sign-off run (`tools/bench_times.py`), then `signoff/pending`.
 
@@ -129,7 +131,7 @@ Layout
 | `tick/` | the measurements and deck set-up that the benches share, with the lane's accumulator model |
 | `layout/` | `vco.py`, which draws the vco cell: the ring in the interleaved order, the mirrors, band DAC, V-to-I, resistors, filter capacitor and enable inverters |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits of the specification and the pending list |
+| `signoff/` | the configurations, `saunter_tick.toml` for the PLL and `vco.toml` for the drawn vco alone, with the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
 
 The tuning curves come from the ring bench at each corner in the whole CI run named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c in the same run, with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c in the same run. All three are from the schematic, and were drawn from that run's folders by the generators in `doc/plots/`. The last plot is the vco as `layout/vco.py` draws it (`make layout-plot`).
