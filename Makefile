@@ -54,9 +54,15 @@ model-build:
 pump: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER)
 
-# the rows hold at the slow corner only, over the row's mismatch samples; SAMPLES=0 gives the systematic steps
+# the rows hold at the slow corner only, over the row's mismatch samples, and a run without mismatch follows
+# for the systematic steps (SAMPLES=0 gives that run alone)
 phase_steps: $(PACKAGES)
-	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c $(if $(SAMPLES),--samples $(SAMPLES))
+ifneq ($(SAMPLES),0)
+	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c -j 3 $(if $(SAMPLES),--samples $(SAMPLES))
+endif
+ifeq ($(filter-out 0,$(SAMPLES)),)
+	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c --samples 0 --out build/signoff/phase_steps_systematic
+endif
 
 clean:
 	rm -rf build
@@ -66,8 +72,12 @@ layout:
 	$(PYTHON_EXE) layout/vco.py build/gds/vco.gds
 
 # the flat extraction with identical parallel fingers merged by m, which every vco bench simulates
+# Magic's extraction runs from a copy of signoff/vco.toml without the extracted key, which names the merged
+# netlist this target makes, so that a fresh tree has none to check yet
 extract: layout
-	signoff extract signoff/vco.toml vco
+	mkdir -p build
+	grep -v '^extracted' signoff/vco.toml > build/vco_magic.toml
+	signoff extract build/vco_magic.toml vco
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/merged/vco.spice
 
 layout-plot: layout

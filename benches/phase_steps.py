@@ -27,13 +27,15 @@ STOP_MARGIN_CYCLES = 1.5
 SETTLE_EDGES = 2
 CYCLES = 1
 
-# The trim runs on twice the final step, which reads the ring about 0.16% slow, so the final run lands
-# that much fast. The slope is band 5's at ss_1v14_125c, fitted to the trims of 20 samples.
-TRIM_FIRST_EDGE = 2
-TRIM_CYCLES = 1
-TRIM_STEPS = 1
-TRIM_KVCO = 300e6
-TRIM_MAXSTEP = 2 * MAXSTEP
+# The trim runs are measured runs themselves, so the run that meets the tolerance is the one measured. A
+# coarser trim step read the extracted ring about 0.5% slower than the measured run. The first move takes an
+# assumed slope (band 5's at ss_1v14_125c on the extracted ring), and every later one the secant of the last
+# two runs, with slopes under TRIM_SLOPE_FLOOR replaced by the assumed one.
+TRIM_TOLERANCE = 2e-3
+TRIM_RUNS = 6
+TRIM_KVCO = 250e6
+TRIM_SLOPE_FLOOR = 50e6
+TRIM_MOVE_LIMIT = 0.2
 LATCHED = ".nodeset " + " ".join(f"v(xvco.q{stage})=0 v(xvco.qb{stage})={{vdd}}" for stage in range(8))
 
 # the band search runs as the sequencer's, at vmid from the top bit down, on a coarse step that only
@@ -108,7 +110,8 @@ def transient(step, stop, maxstep, edges):
 
 
 def control_lines(corner):
-    """Band search at vmid, TRIM_STEPS short runs that move vctrl toward TARGET_HZ, then the measured run."""
+    """Band search at vmid, then measured runs that move vctrl toward TARGET_HZ until one lies within
+    TRIM_TOLERANCE, which writes its waves."""
     half = corner.vdd / 2
     search_stop = ENABLE_AT + (SEARCH_FIRST_EDGE + SEARCH_CYCLES + 1) / SEARCH_SLOWEST_HZ
     lines = ["op",
@@ -125,20 +128,39 @@ def control_lines(corner):
                   f"alter vb{bit} dc = 0",
                   "end"]
 
-    trim_stop = ENABLE_AT + (TRIM_FIRST_EDGE + TRIM_CYCLES + STOP_MARGIN_CYCLES) / TARGET_HZ
-    for _ in range(TRIM_STEPS):
-        lines += transient(TRIM_MAXSTEP / 4, trim_stop, TRIM_MAXSTEP, TRIM_FIRST_EDGE + TRIM_CYCLES)
-        lines += frequency_lines("trim", TRIM_FIRST_EDGE, TRIM_CYCLES, half)
-        lines += [f"let trim_next = $trim_vctrl + ({TARGET_HZ:.6g} - trim_hz) / {TRIM_KVCO:.6g}",
-                  "echo trim_point $trim_vctrl $&trim_hz",
-                  'set trim_vctrl = "$&trim_next"',
-                  "alter vvctrl dc = $trim_vctrl"]
-    lines.append("echo trim_final $trim_vctrl")
-
     first = SETTLE_EDGES + 1
     stop = ENABLE_AT + (first + CYCLES + STOP_MARGIN_CYCLES) / TARGET_HZ
-    lines += transient(MAXSTEP / 4, stop, MAXSTEP, first + CYCLES)
-    lines.append("wrdata steps.txt " + " ".join(f"v({name})" for name in saved_vectors()))
+    lines += ["set trim_done = 0", "set trim_last_vctrl = 0", "set trim_last_hz = 0"]
+    for run in range(TRIM_RUNS):
+        slope = (f"{TRIM_KVCO:.6g}" if run == 0 else
+                 "(trim_hz - $trim_last_hz) / ($trim_vctrl - $trim_last_vctrl)")
+        lines += ["if $trim_done < 0.5"]
+        lines += transient(MAXSTEP / 4, stop, MAXSTEP, first + CYCLES)
+        lines += frequency_lines("trim", first, CYCLES, half)
+        lines += ["echo trim_point $trim_vctrl $&trim_hz",
+                  f"if abs(trim_hz / {TARGET_HZ:.6g} - 1) < {TRIM_TOLERANCE:g}",
+                  "set trim_done = 1",
+                  "wrdata steps.txt " + " ".join(f"v({name})" for name in saved_vectors()),
+                  "else",
+                  f"let trim_slope = {slope}",
+                  f"if trim_slope < {TRIM_SLOPE_FLOOR:.6g}",
+                  f"let trim_slope = {TRIM_KVCO:.6g}",
+                  "end",
+                  f"let trim_move = ({TARGET_HZ:.6g} - trim_hz) / trim_slope",
+                  f"if trim_move > {TRIM_MOVE_LIMIT:g}",
+                  f"let trim_move = {TRIM_MOVE_LIMIT:g}",
+                  "end",
+                  f"if trim_move < {-TRIM_MOVE_LIMIT:g}",
+                  f"let trim_move = {-TRIM_MOVE_LIMIT:g}",
+                  "end",
+                  "let trim_next = $trim_vctrl + trim_move",
+                  "set trim_last_vctrl = $trim_vctrl",
+                  'set trim_last_hz = "$&trim_hz"',
+                  'set trim_vctrl = "$&trim_next"',
+                  "alter vvctrl dc = $trim_vctrl",
+                  "end",
+                  "end"]
+    lines.append("echo trim_final $trim_done $trim_vctrl")
     return "\n".join(lines)
 
 
@@ -163,28 +185,6 @@ def start(corner, folder):
     return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
 
 
-def control_report(log):
-    """vmid, the band found, each trim run as (vctrl, Hz) and the final vctrl, from the run's log."""
-    vmid, band, searched, points, final = None, 0, [], [], None
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["search_vmid"] and len(words) == 2:
-            vmid = float(words[1])
-        elif words[:1] == ["search_point"] and len(words) == 3:
-            bit, hz = int(words[1]), float(words[2])
-            searched.append((bit, hz))
-            if hz <= TARGET_HZ:
-                band |= 1 << bit
-        elif words[:1] == ["trim_point"] and len(words) == 3:
-            points.append((float(words[1]), float(words[2])))
-        elif words[:1] == ["trim_final"] and len(words) == 2:
-            final = float(words[1])
-    if vmid is None or [bit for bit, _ in searched] != [3, 2, 1, 0] or len(points) != TRIM_STEPS or final is None:
-        raise spice.SimulationError(f"the log holds {len(searched)} of 4 band trials and {len(points)} of "
-                                    f"{TRIM_STEPS} trim points, or lacks vmid or the final vctrl")
-    return vmid, band, searched, points, final
-
-
 def edges(time, wave, names, level, edge, hysteresis):
     return [measure.crossings(time, wave[name], level, edge, hysteresis) for name in names]
 
@@ -194,7 +194,7 @@ def bench_run(corner, folder):
     start from."""
     nodesets = start(corner, folder)
     log = spice.run(deck(corner, control_lines(corner), saved(), nodesets), folder, "steps", 20)
-    vmid, band, searched, points, final = control_report(log)
+    vmid, band, searched, points, final = phase_steps.control_report(log, TARGET_HZ, TRIM_TOLERANCE, TRIM_RUNS)
     print(f"vmid {vmid:.4f} V; band trials " + ", ".join(f"bit {bit} {hz / 1e6:.1f} MHz" for bit, hz in searched),
           file=sys.stderr)
     for number, (at, hz) in enumerate(points):
@@ -560,6 +560,11 @@ def main():
     figures, _ = bench_run(corner, corner.folder / "phase_steps")
     for name, value in figures.items():
         spice.figure(name, value)
+
+    # without mismatch the steps are the layout's own
+    if "mismatch" not in corner.header.read_text():
+        for name in ("step_min_ps", "step_max_ps", "step_spread_ps"):
+            spice.figure(name.replace("step_", "step_systematic_", 1), figures[name])
     spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
     return 0
 

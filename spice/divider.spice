@@ -1,8 +1,8 @@
 .subckt divider vdd vss clk rst_b div2 div16
 
 * clock input and reset
-xin_n clock_1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ same load on ph0 as one lane input
-xin_p clock_1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same load on ph0 as one lane input
+xin_n clock_1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ light on ph0: with xin_p, a seventh of a lane input's gate area
+xin_p clock_1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ light on ph0
 xreset_n reset rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static control
 xreset_p reset rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static control
 cclk clk vss 5f  $ estimated wire load, 40 um from the ph0 tap and one via stack

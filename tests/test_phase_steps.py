@@ -288,3 +288,50 @@ def test_quiet_tap_never_picks_a_high_or_switching_tap():
 def test_quiet_tap_fails_without_two_adjacent_low_taps_or_on_garbled_levels(levels):
     with pytest.raises(ValueError):
         phase_steps.quiet_tap(levels, 1.14)
+
+
+# search and trim report
+TRIM_LOG = (CASES / "phase_steps_trim.log").read_text()
+
+
+def test_trim_report_of_a_converged_run():
+    vmid, band, searched, points, vctrl = phase_steps.control_report(TRIM_LOG, 400e6, 2e-3, 6)
+    assert vmid == pytest.approx(0.596477)
+    assert band == 7
+    assert [bit for bit, _ in searched] == [3, 2, 1, 0]
+    assert points == [(0.596477, 415.422e6), (0.53479, 400.659e6)]
+    assert vctrl == 0.53479
+
+
+@pytest.mark.parametrize("slow_bits, band", [((3,), 8), ((2, 1, 0), 7), ((3, 0), 9)])
+def test_trim_report_sets_the_bits_that_ran_slow(slow_bits, band):
+    lines = [f"search_point {bit} {390e6 if bit in slow_bits else 410e6:.6g}" for bit in (3, 2, 1, 0)]
+    text = "\n".join(["search_vmid 0.6"] + lines + ["trim_point 0.6 400.1e6", "trim_final 1 0.6"])
+    assert phase_steps.control_report(text, 400e6, 2e-3, 6)[1] == band
+
+
+@pytest.mark.parametrize("change", [
+    ("trim_final 1 0.53479", "trim_final 0 0.53479"),
+    ("trim_point 0.53479 4.00659E+08", "trim_point 0.53479 4.01659E+08"),
+    ("trim_point 0.53479 4.00659E+08", "trim_point 0.53479 3.98659E+08"),
+    ("trim_final 1 0.53479", "trim_final 1 0.596477"),
+    ("trim_final 1 0.53479\n", ""),
+    ("search_point 1 3.66313E+08\n", ""),
+    ("search_vmid 0.596477", "search_vmid"),
+    ("trim_point 0.53479 4.00659E+08", "trim_point 0.53479 4.0O659E+08"),
+])
+def test_trim_report_fails_when_the_trim_missed_or_a_line_is_missing_or_garbled(change):
+    text = TRIM_LOG.replace(*change)
+    assert text != TRIM_LOG
+    with pytest.raises(ValueError):
+        phase_steps.control_report(text, 400e6, 2e-3, 6)
+
+
+def test_trim_report_fails_past_its_run_count():
+    with pytest.raises(ValueError):
+        phase_steps.control_report(TRIM_LOG, 400e6, 2e-3, 1)
+
+
+def test_trim_report_fails_without_a_log():
+    with pytest.raises(ValueError):
+        phase_steps.control_report(None, 400e6, 2e-3, 6)

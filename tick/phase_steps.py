@@ -192,3 +192,41 @@ def quiet_tap(levels, high):
     if best is None:
         raise ValueError("no two adjacent taps are low")
     return best
+
+
+def control_report(log, target_hz, tolerance, runs):
+    """vmid, the band found, each trim run as (vctrl, Hz) and the vctrl of the run that met the tolerance, from the
+    log of the bench's search and trim.
+
+    The search takes a band bit wherever the ring ran at target_hz or slower with it set. Raises when a line is
+    missing or when the trim did not bring the ring within tolerance of target_hz in at most `runs` runs.
+    """
+    if not isinstance(log, str):
+        raise ValueError("the log's text is missing")
+    vmid, band, searched, points, final = None, 0, [], [], None
+    try:
+        for line in log.splitlines():
+            words = line.split()
+            if words[:1] == ["search_vmid"] and len(words) == 2:
+                vmid = float(words[1])
+            elif words[:1] == ["search_point"] and len(words) == 3:
+                bit, hz = int(words[1]), float(words[2])
+                searched.append((bit, hz))
+                if hz <= target_hz:
+                    band |= 1 << bit
+            elif words[:1] == ["trim_point"] and len(words) == 3:
+                points.append((float(words[1]), float(words[2])))
+            elif words[:1] == ["trim_final"] and len(words) == 3:
+                final = (float(words[1]), float(words[2]))
+    except ValueError:
+        raise ValueError(f"unreadable line in the log: {line!r}") from None
+    if vmid is None or [bit for bit, _ in searched] != [3, 2, 1, 0] or not points or final is None:
+        raise ValueError(f"the log holds {len(searched)} of 4 band trials and {len(points)} trim points, or lacks vmid "
+                         f"or the trim's end")
+    done, vctrl = final
+    if done != 1 or len(points) > runs or abs(points[-1][1] / target_hz - 1) >= tolerance:
+        raise ValueError(f"the trim did not bring the ring within {tolerance:.1%} of {target_hz / 1e6:g} MHz in "
+                         f"{len(points)} runs: " + ", ".join(f"{hz / 1e6:.3f} MHz at {at:.5f} V" for at, hz in points))
+    if vctrl != points[-1][0]:
+        raise ValueError(f"the trim ended at {vctrl:g} V, but its last run was at {points[-1][0]:g} V")
+    return vmid, band, searched, points, vctrl

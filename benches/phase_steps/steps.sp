@@ -23,11 +23,17 @@ vb2 b2_source 0 0
 rb2 b2_source b2 5k
 vb3 b3_source 0 0
 rb3 b3_source b3 5k
-ven en_source 0 pwl({{enable}})
-ren en_source en 5k
+* en is driven stiffly, because a slow edge on en latches the extracted ring (through 5k, and at ss through a
+* kit buffer with its wire too)
+ven en 0 pwl({{enable}})
 
 * ring
 xvco vdd 0 vctrl b0 b1 b2 b3 nring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vco
+
+* divider on ph0, out of reset and wired as in the loop
+vdivider_reset divider_rst_b 0 {{vdd}}
+xdivider vdd 0 ph0 divider_rst_b div2 fb divider
+cfb fb 0 12f
 
 * four lanes' input buffers on every tap, each loaded by its lane's tap inverter and wire (lane 0 is measured)
 * The lanes behind the buffers are left out. With their latches and flops in reset the operating point had no
