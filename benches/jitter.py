@@ -99,8 +99,7 @@ def ring_deck(corner, band, vctrl, node, kicks, analyses):
 
 def mirror_currents(corner, folder, vco, band, vctrl):
     """Drain currents of the diodes on each stage mirror gate, in A, from the held ring's operating point."""
-    diodes = {gate: [name for name, (drain, g, source, bulk, model) in vco.mos().items() if drain == g == gate]
-              for gate in GATES}
+    diodes = {gate: netlist.diodes(vco, gate) for gate in GATES}
     if not all(diodes.values()):
         raise spice.SimulationError(f"no diode on one of the mirror gates {GATES}")
     names = {gate: [netlist.device(f"xvco.{name}", vco.mos()[name][4]) for name in found]
@@ -230,8 +229,8 @@ def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
         values = table[:, column[f"@{device}[{item}]"]]
         return numpy.abs(isf.waveform_on_cycle(time, values, start + cycles * period, period, CYCLE_POINTS))
 
-    # every node of the ring is taken alike, two a stage
-    stages = sum(1 for t in vco.mos().values() if t[1] == GATES[0] and t[0] != t[1] and t[0] not in GATES)
+    # every node of the ring is taken alike
+    nodes = len(netlist.ring_nodes(vco, GATES))
     total = numpy.zeros_like(frequency)
 
     # a switching device in series with a starving one passes g_starving / (g_starving + g_switching) of its
@@ -243,20 +242,21 @@ def switching_noise(vdd, vco, node, table, kicks, vectors, frequency, folder):
         if isinstance(outer, int):
             passed = numpy.ones(CYCLE_POINTS)
         else:
-            own = wave(name, "gm") + wave(name, "gmb") + wave(name, "gds")
+            own = sum(wave(piece, "gm") + wave(piece, "gmb") + wave(piece, "gds")
+                      for piece in netlist.parallel(switching, name))
             passed = outer / (outer + own)
-        total += 2 * stages * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * passed**2,
+        total += nodes * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * passed**2,
                                                                wave(name, "sfl") * passed**2)
 
     # a starving device reaches the node with the share of its current that flows there, and feeds both
     # outputs of its stage, so its slow noise adds coherently over the two
     for name, (drain, *_rest) in starving.items():
-        own = wave(name, "ids")
+        own = sum(wave(piece, "ids") for piece in netlist.parallel(starving, name))
         passed = sum(wave(other, "ids") for other, t in switching.items() if drain in (t[0], t[2]))
         share = numpy.clip(numpy.divide(passed, own, out=numpy.zeros_like(own), where=own > 1e-9), 0, 1)
         silent = numpy.zeros_like(share)
-        total += 2 * stages * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * share**2, silent)
-        total += 4 * stages * sources.from_impulse_sensitivity(frequency, h, silent, wave(name, "sfl") * share**2)
+        total += nodes * sources.from_impulse_sensitivity(frequency, h, wave(name, "sid") * share**2, silent)
+        total += 2 * nodes * sources.from_impulse_sensitivity(frequency, h, silent, wave(name, "sfl") * share**2)
     rms = float(numpy.sqrt(numpy.mean(h**2)))
     return total, rms, float(abs(numpy.mean(h)) / rms), offset
 

@@ -1,3 +1,4 @@
+import collections
 import re
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -52,7 +53,8 @@ def stage_node(vco, port="ph0", gates=("ps", "ns")):
     """The ring node that drives a tap: followed back from the tap through single-input buffers until its
     drivers draw their current through a device whose gate is a stage mirror gate."""
     transistors = vco.mos()
-    starving = {drain for drain, gate, source, bulk, model in transistors.values() if gate in gates}
+    starving = {end for drain, gate, source, bulk, model in transistors.values() if gate in gates
+                for end in (drain, source)} - set(vco.ports[:2]) - set(gates)
     net = port
     for _ in range(8):
         drivers = [t for t in transistors.values() if net in (t[0], t[2])]
@@ -68,16 +70,83 @@ def stage_node(vco, port="ph0", gates=("ps", "ns")):
     raise ValueError(f"no ring stage found behind {port} in {vco.name}")
 
 
+def ring_nodes(vco, gates=("ps", "ns"), prefix="ph"):
+    """The stage nodes behind every tap port (ph0, ph1, ...), as a set."""
+    taps = [port for port in vco.ports if re.fullmatch(rf"{prefix}\d+", port)]
+    if not taps:
+        raise ValueError(f"{vco.name} has no port named {prefix} and a number")
+    return {stage_node(vco, tap, gates) for tap in taps}
+
+
 def stage_devices(vco, node, gates=("ps", "ns")):
     """Transistors with a channel terminal on the stage node, and the starving devices that feed them,
-    as (switching devices, starving devices by their drain net)."""
+    as (switching devices, starving devices with the net that they feed first).
+
+    An extracted netlist may name either end of a channel first, so a starving device's ends are put in
+    the order (fed net, gate, other end, bulk, model).
+    """
     transistors = vco.mos()
     switching = {name: t for name, t in transistors.items() if node in (t[0], t[2])}
-    feeds = {t[2] if t[0] == node else t[0] for t in switching.values()}
-    starving = {name: t for name, t in transistors.items() if t[1] in gates and t[0] in feeds}
+    feeds = {t[2] if t[0] == node else t[0] for t in switching.values()} - set(vco.ports[:2])
+    starving = {}
+    for name, (drain, gate, source, bulk, model) in transistors.items():
+        if gate not in gates:
+            continue
+        if drain in feeds:
+            starving[name] = (drain, gate, source, bulk, model)
+        elif source in feeds:
+            starving[name] = (source, gate, drain, bulk, model)
     if not starving:
         raise ValueError(f"no device with its gate on {gates} feeds {node}")
     return switching, starving
+
+
+def parallel(devices, name):
+    """Names of the devices in parallel with `name` (itself included): the same channel ends in either
+    order, gate and model. An extracted device may come as several such lines, which share one current."""
+    drain, gate, source, _, model = devices[name]
+    key = ({drain, source}, gate, model)
+    return [other for other, t in devices.items() if ({t[0], t[2]}, t[1], t[4]) == key]
+
+
+def diodes(vco, gate):
+    """Diode-connected transistors on a gate net, with either channel end named first."""
+    return [name for name, (drain, own, source, _, _) in vco.mos().items() if own == gate and gate in (drain, source)]
+
+
+def joined_resistors(vco):
+    """The cell with resistors in series joined into one, as (subcircuit, pieces of each joined resistor).
+
+    An extracted netlist splits a long resistor into straight pieces. A net that is no port and joins exactly
+    two resistors of one model and bulk, and nothing else, is dropped between them.
+    """
+    instances = dict(vco.instances)
+    pieces = {name: [name] for name in instances}
+    joined = True
+    while joined:
+        joined = False
+        uses = collections.defaultdict(list)
+        for name, (nodes, _) in instances.items():
+            for net in set(nodes):
+                uses[net].append(name)
+        for net, names in uses.items():
+            if net in vco.ports or len(names) != 2:
+                continue
+            (first_nodes, first_model), (second_nodes, second_model) = (instances[name] for name in names)
+            if (first_model not in RESISTORS or second_model != first_model or first_nodes[2:] != second_nodes[2:]
+                    or net not in first_nodes[:2] or net not in second_nodes[:2]):
+                continue
+            ends = [end for end in first_nodes[:2] + second_nodes[:2] if end != net]
+            if len(ends) != 2:
+                continue
+            instances[names[0]] = (ends + first_nodes[2:], first_model)
+            del instances[names[1]]
+            pieces[names[0]] += pieces.pop(names[1])
+            joined = True
+            break
+    cell = Subcircuit(vco.name, vco.ports)
+    cell.instances = instances
+    return cell, pieces
 
 
 def filtered_references(vco, reference, fixed):
@@ -112,11 +181,12 @@ def groups(vco, gates=("ps", "ns"), control="vctrl", tap="ph0"):
     Nets are joined through every instance except at the supplies, the mirror gates, the band reference
     and the band bits. Instances that touch the control input's cluster are the V-to-I, and those that
     touch the taps' cluster are the ring stages; the mirror chain links the two mirror gates, and the
-    rest is the band DAC.
+    rest is the band DAC. Resistors in series are taken as one, and each piece gets their group.
     """
     for port in (control, tap):
         if port not in vco.ports:
             raise ValueError(f"{vco.name} has no port {port}")
+    vco, pieces = joined_resistors(vco)
     bits = [port for port in vco.ports if re.fullmatch(r"b\d+", port)]
     reference = [port for port in vco.ports if port.startswith("n") and port not in gates]
     fixed = set(vco.ports[:2]) | set(gates) | set(bits) | set(reference) | {"0"}
@@ -144,10 +214,10 @@ def groups(vco, gates=("ps", "ns"), control="vctrl", tap="ph0"):
         clusters = {root(net) for net in nodes if net not in fixed}
         if tuning in clusters:
             found[name] = "V-to-I"
-        elif model in MOS and nodes[1] in gates and nodes[0] in gates:
+        elif model in MOS and nodes[1] in gates and (nodes[0] in gates or nodes[2] in gates):
             found[name] = "mirror chain"
         elif stages in clusters:
             found[name] = "ring stages"
         else:
             found[name] = "band DAC"
-    return found
+    return {piece: group for name, group in found.items() for piece in pieces[name]}

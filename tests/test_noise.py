@@ -382,3 +382,82 @@ def test_resistor_filter_left_out_of_the_filter_rule_would_join_the_tail_to_the_
     filtered.instances["xrfilter"] = (nodes, "resistor_of_another_name")
     found = netlist.groups(filtered, tap="ph0")
     assert found["xband"] == found["xbit"] == "V-to-I"
+
+
+# the same cell as an extractor writes it
+@pytest.fixture
+def extracted():
+    return netlist.parse((CASES / "ring_cell_extracted.sp").read_text())["ring"]
+
+
+def test_series_resistor_pieces_are_joined_end_to_end(extracted):
+    joined, pieces = netlist.joined_resistors(extracted)
+    resistors = {name: nodes for name, (nodes, model) in joined.instances.items() if model == "rppd"}
+    assert len(resistors) == 1
+    (name, nodes), = resistors.items()
+    assert sorted(nodes[:2]) == ["nring", "nring_f"] and nodes[2] == "vss"
+    assert sorted(pieces[name]) == ["xr1", "xr2", "xr3"]
+
+
+def test_a_piece_whose_middle_net_goes_elsewhere_is_not_joined(extracted):
+    extracted.instances["xprobe"] = (["q0", "net_b", "vss", "vss"], "sg13_lv_nmos")
+    joined, pieces = netlist.joined_resistors(extracted)
+    assert sorted(len(found) for name, found in pieces.items() if name.startswith("xr")) == [1, 2]
+
+
+def test_pieces_of_two_models_are_not_joined(extracted):
+    nodes, _ = extracted.instances["xr2"]
+    extracted.instances["xr2"] = (nodes, "rhigh")
+    _, pieces = netlist.joined_resistors(extracted)
+    assert all(len(found) == 1 for found in pieces.values())
+
+
+def test_groups_of_the_extracted_cell_match_the_schematic(extracted):
+    schematic = netlist.groups(netlist.parse((CASES / "ring_cell_resistor_filtered.sp").read_text())["ring"],
+                               tap="ph0")
+    found = netlist.groups(extracted, tap="ph0")
+    assert found["xr1"] == found["xr2"] == found["xr3"] == schematic["xrfilter"] == "band DAC"
+    assert found["xndiode"] == found["xdiode"] == "mirror chain"
+    for name in ("xgain", "xinput", "xtail", "xband", "xbit", "xswitch", "xhead0", "xfoot0", "xbottom0"):
+        assert found[name] == schematic[name], name
+    assert found["xhead0b"] == "ring stages"
+
+
+def test_a_starving_device_named_source_first_is_turned_round(extracted):
+    switching, starving = netlist.stage_devices(extracted, "q0")
+    assert sorted(switching) == ["xn0", "xp0"]
+    assert sorted(starving) == ["xfoot0", "xhead0", "xhead0b"]
+    assert starving["xfoot0"][:3] == ("vn0", "ns", "vb0")
+    assert starving["xhead0"][:3] == ("vp0", "ps", "vdd")
+
+
+def test_a_switching_device_named_source_first_is_found(extracted):
+    switching, starving = netlist.stage_devices(extracted, "q1")
+    assert sorted(switching) == ["xn1", "xp1"]
+    assert sorted(starving) == ["xfoot1", "xhead1"]
+
+
+def test_ring_nodes_are_found_behind_every_tap(extracted, cell):
+    assert netlist.ring_nodes(extracted) == {"q0", "q1"}
+    assert netlist.ring_nodes(cell) == {"q0"}
+
+
+def test_a_cell_without_taps_has_no_ring_nodes(extracted):
+    with pytest.raises(ValueError):
+        netlist.ring_nodes(extracted, prefix="tap")
+
+
+def test_lines_in_parallel_are_found_in_either_order(extracted):
+    devices = extracted.mos()
+    assert sorted(netlist.parallel(devices, "xhead0")) == ["xhead0", "xhead0b"]
+    assert netlist.parallel(devices, "xhead1") == ["xhead1"]
+    devices["xflip"] = ("vdd", "ps", "vp0", "vdd", "sg13_lv_pmos")
+    devices["xother"] = ("vp0", "ps", "vdd", "vdd", "sg13_lv_nmos")
+    assert sorted(netlist.parallel(devices, "xhead0b")) == ["xflip", "xhead0", "xhead0b"]
+
+
+def test_diodes_are_found_with_either_end_first(extracted, cell):
+    assert netlist.diodes(extracted, "ns") == ["xndiode"]
+    assert netlist.diodes(extracted, "ps") == ["xdiode"]
+    assert netlist.diodes(cell, "ns") == ["xndiode"]
+    assert netlist.diodes(extracted, "gv") == []
