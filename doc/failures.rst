@@ -370,3 +370,15 @@ Ideal elements in the schematic
 
 Bias fault ended the model bench in an error
    In the whole CI run of commit ecd690f the planted bias fault (the constant-gm share of the ring reference at 36 times its current) was not caught. At ss_1v14_125c the model bench printed ramp_lol_flags 2 and ramp_cycle_slips 379, and then stopped with an error while it worked out the loop figures over the ramps, because a ramp that had lost lock drove vctrl from −0.005 to 1.139 V, off the ends of band 3's table. A bench that stops gives its rows no value, so signoff saw no row go from pass to fail. The ramp figures (ramp_fc_min_mhz and the rest) were added after the fault was planted, and no fault run had finished since. The model bench now prints them only when neither ramp lost lock, slipped or changed band, and says so when it leaves them out, because the ramp rows fail in that case anyway.
+
+Benches on the extracted vco
+----------------------------
+
+Enable edge in the benches
+   With en through 5 kΩ, the ring and jitter benches' preset search at ss_1v14_125c latched the extracted ring in band 8 at vmid: ph0 gave one edge and stopped, and the retries on slower guesses ended in a time step too small. In the phase_steps bench (sample 1, four lanes' input buffers on every tap) a kit buffer (sg13g2_buf_1) with 20 fF of wire was not enough either, because en then rose over about 1 ns and every stage stopped with both outputs near 0.93 V. Driven straight from its source with an 80 ps edge, the same deck started. The open-loop ring deck, the jitter bench's ring run and the phase_steps decks now drive en stiffly until the vco's enable path is mended.
+
+Phase step trim on a fixed slope
+   On the extracted ring, 11 of the 20 phase_steps samples at ss_1v14_125c ended about 0.5% slow after the trim, outside the bench's own frequency check. The trim took one step on a slope fitted to the schematic and ran on twice the measured run's time step, which read the extracted ring slower by a different amount. Every trim run is now a measured run at the final step: the first move uses an assumed slope of 250 MHz/V, later moves the secant of the last two runs, and the first run within 0.2% of 400 MHz is the one measured. A trim that needs more than six runs fails the sample. On the first two samples the trim met the tolerance on its second run.
+
+Jitter bench on the extracted netlist
+   The jitter bench stopped at once on the merged extraction, because it could not tell the V-to-I from the ring stages. Magic splits the band reference's 100 kΩ filter resistor into four straight pieces, so the filtered net was not recognised, and the V-to-I's tail, gated by it, joined the stages through the filter's bypass switch and the enable net. Resistors in series are now joined before the cell is grouped. The extraction also names a channel's ends in either order, so one stage's foot was missed as a starving device, and it writes a head or foot as two lines where its edge and inner fingers differ, which doubled the count of stages that scales the switching devices' noise. Starving devices are now turned round to put the fed net first, the scale is the number of ring nodes behind the taps, and lines in parallel share one conductance and one current.

@@ -110,9 +110,10 @@ The project needs:
 | `make ring`, `make lane`, `make loop`, `make model`, `make jitter`, `make pump` | that bench at tt_1v20_25c (`CORNER=ss_1v14_125c make lane` picks another corner); `make loop` and `make jitter` redraw their plots |
 | `make power` | the power bench at tt_1v20_25c, where the row holds |
 | `make model-build` | builds the real-number model alone |
-| `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples (`SAMPLES=0` gives the systematic steps) |
+| `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples, three at a time, then once without mismatch, which prints the systematic steps (step_systematic_min_ps, step_systematic_max_ps, step_systematic_spread_ps); `SAMPLES=0` gives that run alone |
 | `make lint`, `make logic-unit`, `make reset-test` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches in Icarus, and the reset test |
 | `make layout`, `make layout-plot` | draws the vco into `build/gds/vco.gds` with the kit's PCells (run by `$PYTHON_EXE`, which has the klayout module), and redraws its plot |
+| `make extract` | draws the vco, extracts it with Magic through `signoff extract` and merges its identical parallel fingers by m into `build/merged/vco.spice`, the netlist that every bench simulates for the vco |
 
 `.ci/run` prints every bench's wall and CPU minutes after the sign-off run (`tools/bench_times.py`), then `signoff/pending`.
 
