@@ -190,7 +190,7 @@ def kick_run(corner, folder, vco, band, vctrl, node, period):
     devices = [netlist.device(f"xvco.{name}", t[4]) for name, t in {**switching, **starving}.items()]
     vectors = [f"@{device}[{item}]" for device in devices for item in OPERATING_POINT]
     kicks = kick_list(ENABLE_AT + FIRST_KICK_CYCLES * period, period)
-    stop = kicks[-1] + KICK_SPACING * period
+    stop = isf.run_end(kicks, period, KICK_SPACING)
     step = period / KICK_STEPS
     lines = ["save v(ph0) " + " ".join(vectors), f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
              "wrdata kicks.txt v(ph0) " + " ".join(vectors)]

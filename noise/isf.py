@@ -50,6 +50,14 @@ def kick_shifts(edges, kicks, settle_cycles=1.5, falling=None):
     return float(solution[1] * period), float(edges[0] + solution[0] * period), solution[len(columns):] * period
 
 
+def run_end(kicks, period, spacing):
+    """End of a kick run whose kicks come `spacing` cycles apart: a whole cycle after the next kick would come, so
+    that a settled rising edge follows the last kick at any phase. A falling edge after the last rising edge is
+    not fitted, so the falling edge within that cycle does not serve."""
+    kicks = checks.grid("kick times", kicks, 1)
+    return float(kicks[-1] + (checks.positive("spacing", spacing) + 1) * checks.positive("period", period))
+
+
 def sensitivity(edges, kicks, charge, settle_cycles=1.5):
     """Phase of each kick in the cycle (0 to 1 from a rising edge) and h = phase shift per charge (rad/C).
 

@@ -116,6 +116,38 @@ def test_kicks_too_close_for_a_settled_edge_fail():
         isf.kick_shifts(edges, kicks, settle_cycles=1.5)
 
 
+def edges_until(end, period=2.5e-9, duty=0.5, start=1e-9):
+    """Rising and falling edges of an unkicked ring up to the end of its run."""
+    rising = start + numpy.arange(int((end - start) / period) + 2) * period
+    falling = rising + duty * period
+    return rising[rising <= end], falling[falling <= end]
+
+
+def test_a_kick_run_ends_after_a_settled_edge_at_any_phase_of_its_last_kick():
+    period = 2.5e-9
+    for phase in (0.06, 0.5, 0.94):
+        kicks = 1e-9 + 3 * period + numpy.arange(4) * period + phase * period
+        end = isf.run_end(kicks, period, 1)
+        assert end == pytest.approx(kicks[-1] + 2 * period)
+        rising, falling = edges_until(end, period)
+        isf.kick_shifts(rising, kicks, 0.3, falling)
+
+
+def test_a_kick_run_a_cycle_long_leaves_a_late_last_kick_without_a_settled_edge():
+    period = 2.5e-9
+    kicks = 1e-9 + 3 * period + numpy.arange(4) * period + 0.94 * period
+    rising, falling = edges_until(kicks[-1] + period, period)
+    with pytest.raises(ValueError):
+        isf.kick_shifts(rising, kicks, 0.3, falling)
+
+
+@pytest.mark.parametrize("kicks, period, spacing", [([], 2.5e-9, 1), ([1e-9], 0.0, 1), ([1e-9], 2.5e-9, -1),
+                                                    ([2e-9, 1e-9], 2.5e-9, 1), (None, 2.5e-9, 1)])
+def test_run_end_refuses_bad_input(kicks, period, spacing):
+    with pytest.raises(ValueError):
+        isf.run_end(kicks, period, spacing)
+
+
 def paired_edges(sensitivity, offset, charge=2e-15, period=2.5e-9, spacing=2, duty=0.45):
     """Rising and falling edges of a ring kicked by +charge and then -charge at each phase of a list, where
     every kick also adds a delay `offset` that does not follow its charge, and the kick times."""
