@@ -382,3 +382,6 @@ Phase step trim on a fixed slope
 
 Jitter bench on the extracted netlist
    The jitter bench stopped at once on the merged extraction, because it could not tell the V-to-I from the ring stages. Magic splits the band reference's 100 kΩ filter resistor into four straight pieces, so the filtered net was not recognised, and the V-to-I's tail, gated by it, joined the stages through the filter's bypass switch and the enable net. Resistors in series are now joined before the cell is grouped. The extraction also names a channel's ends in either order, so one stage's foot was missed as a starving device, and it writes a head or foot as two lines where its edge and inner fingers differ, which doubled the count of stages that scales the switching devices' noise. Starving devices are now turned round to put the fed net first, the scale is the number of ring nodes behind the taps, and lines in parallel share one conductance and one current.
+
+Last kick without a settled edge
+   At tt_1v20_25c on the extracted ring the jitter bench's fit stopped with a kick followed by no settled edge. The kick run ended one cycle after its last kick, which fell at 0.94 of a cycle: the rising edge right after it lay within the settling time, the next one past the run's end, and the falling edge between them is not fitted, because falling edges count only between rising ones. The run now ends two cycles after its last kick, whatever the kick's phase.
