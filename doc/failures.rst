@@ -387,4 +387,4 @@ Last kick without a settled edge
    At tt_1v20_25c on the extracted ring the jitter bench's fit stopped with a kick followed by no settled edge. The kick run ended one cycle after its last kick, which fell at 0.94 of a cycle: the rising edge right after it lay within the settling time, the next one past the run's end, and the falling edge between them is not fitted, because falling edges count only between rising ones. The run now ends two cycles after its last kick, whatever the kick's phase.
 
 Extracted ring latched in a mismatch sample
-   In the phase_steps run over 20 samples at ss_1v14_125c on the extracted vco (`signoff sim`, en driven from its source with an 80 ps edge), sample 9 never started: in every band of the search the stages stopped with both outputs of each stage equal (about 0.93 V at stage 0 and 0.16 V at stage 3), the state that the vco's enable path leaves when en_b falls long before en_on rises. A stiff edge on en is therefore not enough on every mismatch draw, and the phase step rows fail until the enable path releases stage 0 in an order that can't leave both outputs high. The other 19 samples started and gave steps of 148.2 to 166.0 ps.
+   In the phase_steps run over 20 samples at ss_1v14_125c on the extracted vco (`signoff sim`, en driven from its source with an 80 ps edge), sample 9 never started: in every band of the search the stages stopped with both outputs of each stage equal (about 0.93 V at stage 0 and 0.16 V at stage 3), the same latched state that a slow edge on en gives (see Enable edge in the benches). Its cause in this sample was not traced further. A stiff edge on en is therefore not enough on every mismatch draw, and the phase step rows fail until the enable path is mended so that the ring starts on every draw. The other 19 samples started and gave steps of 148.2 to 166.0 ps.
