@@ -59,9 +59,15 @@ model-build:
 pump: $(PACKAGES)
 	signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER)
 
-# the rows hold at the slow corner only, over the row's mismatch samples; SAMPLES=0 gives the systematic steps
+# the rows hold at the slow corner only, over the row's mismatch samples, and a run without mismatch follows
+# for the systematic steps (SAMPLES=0 gives that run alone)
 phase_steps: $(PACKAGES)
-	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c $(if $(SAMPLES),--samples $(SAMPLES))
+ifneq ($(SAMPLES),0)
+	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c -j 3 $(if $(SAMPLES),--samples $(SAMPLES))
+endif
+ifeq ($(filter-out 0,$(SAMPLES)),)
+	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c --samples 0 --out build/signoff/phase_steps_systematic
+endif
 
 clean:
 	rm -rf build
