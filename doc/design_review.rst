@@ -162,3 +162,78 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
      - medium
      - The measured pulse is carried into the spur and noise figures. A faster hand-sized PFD is later work.
      - pump bench and jitter bench
+
+Review of the drawn vco
+-----------------------
+
+The logic, model and corners landing was read again as a design review, and the drawn vco was extracted in a scratch copy with its estimated wire loads removed and run in the ring and jitter benches (D1 to D7). A second reading of the repaired plan gave five more cases (V1 to V5). The cases that belong to the model's ring table and the divider (D4, D5) are taken with the logic's flow, and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The extracted vco latched when en rose. Its 1/2 µm enable inverters drove stage 0's supply switches, its overrides and about 430 fF of wiring, en_b fell long before en_on rose, and both outputs of stage 0 sat high until every stage held q equal to qb. It latched at ss in band 8 at vmid, where the band search starts, and in band 15 at the window top at every corner even with en driven through 1 Ω.
+     - high
+     - A small input inverter squares en, and two matched paths drive en_b (two more inverters, 16/32 µm last) and en_on (an always-on transmission gate and a 12/24 µm inverter) for their drawn load, with en_on 30 to 60 ps ahead, so stage 0 is never released with both outputs held high. The driver is drawn at the foot of the bias columns.
+     - ring bench, ring_startup at every corner on the extracted vco: bands 0, 7, 8 and 15 at vmid and both window ends, en from a kit flop directly and through 5 kΩ, from the latched state and from the hold that en low leaves; vco_alone at every corner
+   * - D2
+     - Magic's flat netlist has 2065 MOS fingers against 245 schematic instances, so every bench that holds the vco would cost five to eight times more.
+     - high
+     - layout/merge_fingers.py merges fingers with the same nets, model, w, l and junction areas into one device by m (367 devices), and both configurations name the merged netlist as the extracted one. Merging by ng was not used, because it counts the width-edge capacitance once.
+     - tests/test_merge_fingers.py, which holds the merged netlist to the flat one on one ring point within 0.1% in frequency and supply current, and fails on a missing or garbled netlist
+   * - D3
+     - Extracted, the ring runs at 0.87 to 0.96 of its schematic. At ss the lock bands move up by one, 400 MHz in the preset band sits 0.03 V under the window's top, and Kvco on the lock bands falls below the 240 MHz/V floor.
+     - high
+     - The V-to-I gain steps are doubled and its base lowered to one unit, so the slow corner's lock bands get their tuning slope back. Every bench simulates the extracted vco.
+     - ring, model, loop and jitter benches at every corner on the extracted vco
+   * - D4
+     - model_agreement compares the transistors with a model whose ring table comes from the loop bench's own ring-side deck, so the row measures a start-frequency offset as much as the step response.
+     - medium
+     - One ring table behind the model rows and the comparison, with the start-frequency offset printed.
+     - taken with the logic's flow; the figure stands as measured until then
+   * - D5
+     - The divider's requirement predates the redesigned ring, and the divider bench is not in the sign-off configuration.
+     - medium
+     - The divider bench moves into the sign-off configuration with an own row at 1.2 times the ring's band 15 at vctrl = vdd.
+     - taken with the logic's flow
+   * - D6
+     - phase_steps left the divider off ph0.
+     - low
+     - The phase_steps decks load ph0 with the divider as the loop does.
+     - phase_steps at ss over 20 samples; its run without mismatch (make phase_steps) prints the systematic spread
+   * - D7
+     - CI took 52 minutes for the rows and 25 for the faults on 8 cores before the extracted vco was added.
+     - medium
+     - The merged netlist, and the vco's configuration run beside the loop's.
+     - .ci/run prints each bench's wall and CPU minutes and its own wall time
+   * - V1
+     - Where the whole transistor loop run passes 30 minutes, the split made no model comparison.
+     - high
+     - The split serves for the lock rows, and model_error_pct comes from an all-transistor run after the phase step of 2·R·C1 where it fits, never under 24 reference cycles. The bench prints which it ran, and a missing comparison fails it.
+     - loop bench at every corner
+   * - V2
+     - The model's ring table between points 80 mV apart can leave about 200 ppm at the start.
+     - high
+     - Taken with D4.
+     - taken with the logic's flow
+   * - V3
+     - ring_startup driven by a kit flop alone can't fail on the first drawn vco.
+     - high
+     - The cases of D1, with the row shown to fail on the first drawn vco before the mend (11 of 24 cases latched at ss, 7 at tt).
+     - ring bench
+   * - V4
+     - The ring bench probed a device of the schematic by name, which an extracted netlist renumbers.
+     - high
+     - The bias settling is read on the vco's supply current with en low.
+     - ring bench
+   * - V5
+     - A layout fault whose build extracts fails at the extraction for any slip that lvs sees.
+     - medium
+     - The layout fault crosses the ring's links at stage 0 in place of the wrap, and its build only redraws the GDS.
+     - the faults group of signoff/vco.toml, caught by lvs
