@@ -11,6 +11,7 @@ from tick import measure, ring, spice  # noqa: E402
 BANDS = range(16)
 TARGET_MHZ = 400
 LOCK_POINTS = 7
+VCTRL_NAMES = ("bottom", "vmid", "top")
 COLD = -40
 HOT = 125
 
@@ -58,11 +59,23 @@ def main():
     # v-to-i tracking over the window
     spice.figure("vtoi_tracking_mv", ring.tracking(corner, folder / "tracking", band, bottom, top))
 
-    # start from the latched state at both ends of the range: the override is weakest at the highest
-    # current and the flush through the stages slowest at the lowest
-    fast = ring.startup(corner, folder / "startup_fast", BANDS[-1], top, table[-1, -1] * 1e6)
-    slow = ring.startup(corner, folder / "startup_slow", BANDS[0], bottom, table[0, 0] * 1e6)
-    spice.figure("startup_ok", fast * slow)
+    # start-up in the end bands and around the search's start band, at vmid and both window ends
+    # The drive order alternates from case to case, so each drive starts both from the latched state and
+    # from the hold that en low leaves on a running ring.
+    failed = []
+    for row, band in enumerate(ring.START_BANDS):
+        for column, vctrl in enumerate(vctrls):
+            drives = ring.START_DRIVES[(row + column) % 2]
+            starts = ring.startup(corner, folder / "startup", band, vctrl, table[band, column] * 1e6, drives,
+                                  tag=f"band{band}_{VCTRL_NAMES[column]}")
+            for pulse, (drive, ok) in enumerate(zip(drives, starts)):
+                origin = "latched" if pulse == 0 else "hold"
+                print(f"startup band {band} {VCTRL_NAMES[column]} {drive} from {origin}: {'runs' if ok else 'latched'}",
+                      file=sys.stderr)
+                if not ok:
+                    failed.append((band, column, drive))
+    spice.figure("startup_failed", len(failed))
+    spice.figure("startup_ok", int(not failed))
 
     # bias and band current settled before pll_ctrl raises en
     settles = ring.bias_settle(corner, folder / "bias_start", (BANDS[-1], BANDS[0]), centre)

@@ -135,6 +135,110 @@ def test_started_garbled_signal():
         ring.started(time, ph0, VDD, 2e-9, 400e6)
 
 
+def test_start_schedule_pulses_and_switch():
+    pulses, clock, switch, stop = ring.start_schedule(400e6, ("direct", "slow"), wait=10e-9, settle=3e-9, cycles=3)
+    high = 3e-9 + 5 / 400e6
+    assert numpy.ravel(pulses) == pytest.approx([10e-9, 10e-9 + high, 20e-9 + high, 20e-9 + 2 * high])
+    assert stop == pytest.approx(25e-9 + 2 * high)
+    rises = [time for (time, level), (_, before) in zip(clock[1:], clock) if level == 1.0 and before == 0.0]
+    assert rises == pytest.approx([edge + ring.CLOCK_EDGE for pulse in pulses for edge in pulse])
+    assert switch[0] == (0.0, 1.0)
+    assert switch[-1] == pytest.approx((pulses[1][0] - 5e-9, 0.0))
+
+
+def test_start_schedule_slow_first():
+    _, _, switch, _ = ring.start_schedule(100e6, ("slow", "direct"))
+    assert switch[0] == (0.0, 0.0)
+    assert switch[-1][1] == 1.0
+
+
+@pytest.mark.parametrize("hz, drives", [(0.0, ("direct",)), (400e6, ("fast",)), (None, ("slow",))])
+def test_start_schedule_garbled(hz, drives):
+    with pytest.raises(ValueError):
+        ring.start_schedule(hz, drives)
+
+
+def test_pwl_points_and_scale():
+    assert ring.pwl([(0.0, 0.0), (1e-9, 1.0)], 1.2) == "0 0 1e-09 1.2"
+    with pytest.raises(ValueError):
+        ring.pwl([(1e-9, 0.0), (0.5e-9, 1.0)])
+
+
+def enable_pulses(pulses, stop, step=5e-12, rise=200e-12):
+    """en high over each (rise, fall) pair, with linear edges of `rise`, and the time base."""
+    time = numpy.arange(0, stop, step)
+    en = numpy.zeros_like(time)
+    for up, down in pulses:
+        en = numpy.maximum(en, numpy.clip(numpy.minimum((time - up) / rise, (down - time) / rise + 1), 0, 1))
+    return time, VDD * en
+
+
+def ring_in_pulses(time, pulses, frequency, delay=0.3e-9, latched=()):
+    """ph0 running at frequency from `delay` after each rise to its fall, except in the pulses listed as latched."""
+    ph0 = numpy.zeros_like(time)
+    for index, (up, down) in enumerate(pulses):
+        if index in latched:
+            continue
+        _, clock = square(frequency, up + delay, time[-1] + step_of(time), step=step_of(time))
+        inside = (time >= up) & (time < down)
+        ph0[inside] = clock[:time.size][inside]
+    return ph0
+
+
+def step_of(time):
+    return time[1] - time[0]
+
+
+PULSES = [(10e-9, 25.5e-9), (35.5e-9, 51e-9)]
+
+
+def test_started_pulses_both_start():
+    time, en = enable_pulses(PULSES, 56e-9)
+    ph0 = ring_in_pulses(time, PULSES, 400e6)
+    assert ring.started_pulses(time, en, ph0, VDD, PULSES, 400e6) == [1, 1]
+
+
+@pytest.mark.parametrize("latched, expected", [((0,), [0, 1]), ((1,), [1, 0])])
+def test_started_pulses_each_judged_alone(latched, expected):
+    time, en = enable_pulses(PULSES, 56e-9)
+    ph0 = ring_in_pulses(time, PULSES, 400e6, latched=latched)
+    assert ring.started_pulses(time, en, ph0, VDD, PULSES, 400e6) == expected
+
+
+def test_started_pulses_ring_still_running_in_the_hold():
+    time, en = enable_pulses(PULSES, 56e-9)
+    ph0 = ring_in_pulses(time, [(10e-9, 33e-9), (35.5e-9, 51e-9)], 400e6)
+    assert ring.started_pulses(time, en, ph0, VDD, PULSES, 400e6) == [1, 0]
+
+
+def test_started_pulses_wrong_frequency():
+    pulses = [(10e-9, 40e-9), (50e-9, 80e-9)]
+    time, en = enable_pulses(pulses, 85e-9)
+    ph0 = ring_in_pulses(time, pulses, 400e6)
+    assert ring.started_pulses(time, en, ph0, VDD, pulses, 200e6) == [0, 0]
+    assert ring.started_pulses(time, en, ph0, VDD, pulses, 800e6) == [0, 0]
+
+
+def test_started_pulses_en_never_rises():
+    time, _ = enable_pulses(PULSES, 56e-9)
+    ph0 = ring_in_pulses(time, PULSES, 400e6)
+    assert ring.started_pulses(time, numpy.zeros_like(time), ph0, VDD, PULSES, 400e6) == [0, 0]
+
+
+def test_started_pulses_judged_from_the_slow_rise_of_en():
+    time, en = enable_pulses(PULSES, 56e-9, rise=2e-9)
+    ph0 = ring_in_pulses(time, PULSES, 400e6, delay=1.2e-9)
+    assert ring.started_pulses(time, en, ph0, VDD, PULSES, 400e6) == [1, 1]
+    late = ring_in_pulses(time, PULSES, 400e6, delay=4.5e-9)
+    assert ring.started_pulses(time, en, late, VDD, PULSES, 400e6) == [0, 0]
+
+
+def test_started_pulses_garbled():
+    time, en = enable_pulses(PULSES, 56e-9)
+    with pytest.raises(ValueError):
+        ring.started_pulses(time, en, numpy.full(time.size - 1, 0.0), VDD, PULSES, 400e6)
+
+
 def test_table_round_trip(tmp_path):
     table = numpy.array([[125.0, 214.0, 297.0], [150.5, 240.25, 320.0]])
     ring.write_table(tmp_path / "tuning.txt", Corner(), [0.35, 0.628, 0.9], table)
@@ -335,16 +439,21 @@ def test_enable_margin_missing(wait, settles):
 
 
 def test_printed_values_in_order():
-    log = "\n".join(["Doing analysis at TEMP = 25.0", "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.067048e-03",
-                     "v(xvco.nring_f) = 5.035195e-01", "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 4.683241e-04"])
-    assert ring.printed(log, ring.MIRROR_CURRENT, 2) == [3.067048e-03, 4.683241e-04]
+    log = "\n".join(["Doing analysis at TEMP = 25.0", "i(vring) = -6.134096e-03",
+                     "v(xvco.nring_f) = 5.035195e-01", "i(vring) = -9.366482e-04"])
+    assert ring.printed(log, ring.SUPPLY_CURRENT, 2) == [-6.134096e-03, -9.366482e-04]
 
 
-@pytest.mark.parametrize("log", ["@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.067048e-03",
-                                 "Error: no such vector\n@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.0e-03\n"
-                                 "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = nan",
+def test_settling_is_watched_on_a_net_or_supply():
+    assert not ring.SUPPLY_CURRENT.startswith("@")
+    assert ring.SUPPLY_CURRENT.startswith("i(") and ring.SUPPLY_CURRENT.endswith(")")
+
+
+@pytest.mark.parametrize("log", ["i(vring) = -6.134096e-03",
+                                 "Error: no such vector\ni(vring) = -6.1e-03\ni(vring) = nan",
+                                 "i(vring) = -6.1e-03\ni(vring) = three",
                                  "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 3.0e-03\n"
-                                 "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = three"])
+                                 "@n.xvco.xpsdiode.nsg13_lv_pmos[ids] = 4.7e-04"])
 def test_printed_values_missing_or_garbled(log):
     with pytest.raises(spice.SimulationError):
-        ring.printed(log, ring.MIRROR_CURRENT, 2)
+        ring.printed(log, ring.SUPPLY_CURRENT, 2)

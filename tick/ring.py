@@ -410,18 +410,98 @@ def started(time, ph0, vdd, enable_at, expected_hz, start_limit=START_LIMIT, set
     return int(abs(hz / expected_hz - 1) <= tolerance)
 
 
-def startup(corner, folder, band, vctrl, expected_hz):
-    """Start from the latched state with equal outputs in every stage, hold en low for START_WAIT,
-    raise it, and return started() of ph0 against expected_hz."""
-    period = 1 / expected_hz
-    step = period / STEPS_PER_CYCLE
-    stop = START_WAIT + START_SETTLE + (START_CYCLES + 2) * period
+START_BANDS = (0, 7, 8, 15)
+START_SHORT_SETTLE = 3e-9
+START_SHORT_CYCLES = 3
+
+# en pulses of one start-up run: the first starts from the latched state, the next from the hold that en
+# low leaves on a running ring
+START_DRIVES = (("direct", "slow"), ("slow", "direct"))
+CLOCK_EDGE = 50e-12
+CLOCK_HIGH = 1e-9
+RESET_AT = 0.2e-9
+
+
+def start_schedule(expected_hz, drives, wait=START_WAIT, settle=START_SHORT_SETTLE, cycles=START_SHORT_CYCLES):
+    """Clock edges that toggle en, the switch levels that pick the flop's direct drive (1) or its 5 kohm
+    path (0), and the stop time of one start-up run, as (pulses, clock points, switch points, stop).
+
+    pulses holds (rise, fall) clock edge times, one pair a drive, each rise after `wait` of en low.
+    """
+    period = 1 / measure._positive("expected_hz", expected_hz)
+    high = settle + (cycles + 2) * period
+    pulses, clock, switch = [], [(0.0, 0.0)], []
+    rise = wait
+    for index, drive in enumerate(drives):
+        if drive not in ("direct", "slow"):
+            raise ValueError(f"drive {drive!r} is neither direct nor slow")
+        fall = rise + high
+        pulses.append((rise, fall))
+        for edge in (rise, fall):
+            clock += [(edge, 0.0), (edge + CLOCK_EDGE, 1.0), (edge + CLOCK_EDGE + CLOCK_HIGH, 1.0),
+                      (edge + 2 * CLOCK_EDGE + CLOCK_HIGH, 0.0)]
+        level = 1.0 if drive == "direct" else 0.0
+        if index == 0:
+            switch.append((0.0, level))
+        else:
+            switch += [(rise - wait / 2 - CLOCK_EDGE, switch[-1][1]), (rise - wait / 2, level)]
+        rise = fall + wait
+    stop = pulses[-1][1] + wait / 2
+    return pulses, clock, switch, stop
+
+
+def pwl(points, scale=1.0):
+    """A PWL source's point list from (time, level) pairs, levels multiplied by scale."""
+    times = [time for time, _ in points]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL times must not fall")
+    return " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in points)
+
+
+def crossing_after(time, values, level, after, direction="rise"):
+    """First crossing of level in direction at or after `after`, interpolated, or None."""
+    edges = measure.crossings(time, values, level, direction)
+    edges = edges[edges >= after]
+    return float(edges[0]) if edges.size else None
+
+
+def started_pulses(time, en, ph0, vdd, pulses, expected_hz, wait=START_WAIT):
+    """started() of ph0 for each en pulse, judged from en's own rise and over the stretch from half the
+    hold before it to the clock edge that lowers en again; 0 for a pulse in which en never rises."""
+    time = measure._edges("time", time, 2)
+    en = measure._vector("en", en, 2)
+    ph0 = measure._vector("ph0", ph0, 2)
+    if not time.size == en.size == ph0.size:
+        raise ValueError(f"time, en and ph0 have {time.size}, {en.size} and {ph0.size} points")
+    results = []
+    for index, (rise, fall) in enumerate(pulses):
+        enable_at = crossing_after(time, en, vdd / 2, rise)
+        if enable_at is None or enable_at > fall:
+            results.append(0)
+            continue
+        begin = 0.0 if index == 0 else rise - wait / 2
+        mask = (time >= begin) & (time <= fall)
+        results.append(started(time[mask], ph0[mask], vdd, enable_at, expected_hz,
+                               settle=START_SHORT_SETTLE, cycles=START_SHORT_CYCLES))
+    return results
+
+
+def startup(corner, folder, band, vctrl, expected_hz, drives, tag="startup"):
+    """Start the ring at a band and vctrl with one en pulse a drive, the first from the latched state and
+    each later one from the hold that en low leaves, and return started_pulses().
+
+    en comes from a kit flop through about 20 fF of wire, either directly or through 5 kohm, which gives
+    an edge at least as slow as that resistor into the drawn en load.
+    """
+    pulses, clock, switch, stop = start_schedule(expected_hz, drives)
+    step = 1 / expected_hz / STEPS_PER_CYCLE
     lines = _settings(corner, band, vctrl) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                                              "wrdata startup.txt v(ph0) v(xvco.q0) v(xvco.qb0)"]
-    deck = _fill(STARTUP, corner, enable_at=f"{START_WAIT:.4g}", edge=f"{EDGE:.4g}", analyses="\n".join(lines))
-    spice.run(deck, folder, "startup")
-    table = spice.wrdata(folder / "startup.txt", 3)
-    return started(table[:, 0], table[:, 1], corner.vdd, START_WAIT, expected_hz)
+                                              f"wrdata {tag}.txt v(ph0) v(en) v(xvco.q0) v(xvco.qb0)"]
+    deck = _fill(STARTUP, corner, reset_at=f"{RESET_AT:.4g}", reset_end=f"{RESET_AT + CLOCK_EDGE:.4g}",
+                 clock=pwl(clock, corner.vdd), direct=pwl(switch), analyses="\n".join(lines))
+    spice.run(deck, folder, tag)
+    table = spice.wrdata(folder / f"{tag}.txt", 4)
+    return started_pulses(table[:, 0], table[:, 2], table[:, 1], corner.vdd, pulses, expected_hz)
 
 
 def write_table(path, corner, vctrls, table, bands=None):
@@ -459,7 +539,9 @@ def read_table(path):
 PLL_CTRL = spice.ROOT / "rtl" / "pll_ctrl.sv"
 REFERENCE_HZ = 25e6
 BIAS_CYCLES = re.compile(r"^\s*parameter\s+int\s+BIAS_CYCLES\s*=\s*(\d+)\s*,?\s*$", re.MULTILINE)
-MIRROR_CURRENT = "@n.xvco.xpsdiode.nsg13_lv_pmos[ids]"
+# The vco's own supply carries the stage mirrors and the v-to-i while en holds the ring still. A device probe
+# would find nothing in an extracted netlist, whose devices are renumbered.
+SUPPLY_CURRENT = "i(vring)"
 SETTLE_TOLERANCE = 5e-3
 SETTLE_STOP = 12e-6
 SETTLE_STEP = 10e-9
@@ -512,12 +594,12 @@ def settle_time(time, values, final, tolerance=SETTLE_TOLERANCE, hold=SETTLE_HOL
 
 
 def bias_settle(corner, folder, bands, vctrl, stop=SETTLE_STOP, step=SETTLE_STEP):
-    """Settling time of the stage mirror current after pd falls at t = 0, by band, in seconds.
+    """Settling time of the vco's supply current after pd falls at t = 0, by band, in seconds.
 
-    en stays low, so the ring is stopped and the mirror current is static. The final value is the operating
+    en stays low, so the ring is stopped and the supply carries only the static mirror and v-to-i currents. The final value is the operating
     point with pd low, and the run must end within SETTLE_TOLERANCE of it.
     """
-    watched = [MIRROR_CURRENT, "v(xvco.nring_f)", "v(nring)"]
+    watched = [SUPPLY_CURRENT, "v(xvco.nring_f)", "v(nring)"]
     lines = []
     for band in bands:
         lines += [f"alter vb{bit} dc={level:.4g}" for bit, level in enumerate(band_levels(corner, band))]
@@ -526,7 +608,7 @@ def bias_settle(corner, folder, bands, vctrl, stop=SETTLE_STOP, step=SETTLE_STEP
     deck = spice.fill(BIAS_START, corner=corner.name, **corner.includes(), tap_loads=TAP_LOADS,
                       vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrl:.5g}", edge=f"{EDGE:.4g}",
                       nodesets=LATCHED.replace("{vdd}", f"{corner.vdd:.4g}"), analyses="\n".join(lines))
-    finals = printed(spice.run(deck, folder, "bias_start"), MIRROR_CURRENT, len(bands))
+    finals = printed(spice.run(deck, folder, "bias_start"), SUPPLY_CURRENT, len(bands))
     settles = {}
     for band, final in zip(bands, finals):
         table = spice.wrdata(folder / f"bias_start_{band}.txt", len(watched))

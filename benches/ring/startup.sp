@@ -1,4 +1,4 @@
-* ring start from the latched state, {{corner}}
+* ring start from the latched state and from a working hold, {{corner}}
 .include {{header}}
 .include {{netlist}}
 .include {{stdcells}}
@@ -8,6 +8,7 @@
 vring vdd_ring 0 {{vdd}}
 vbias vdd_bias 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
 vpd pd_source 0 0
 rpd pd_source pd 5k
 xbias vdd_bias 0 pd nring ncp pcp vmid bias
@@ -25,15 +26,26 @@ vb2 b2_source 0 0
 rb2 b2_source b2 5k
 vb3 b3_source 0 0
 rb3 b3_source b3 5k
-ven en_source 0 pulse(0 {{vdd}} {{enable_at}} {{edge}} {{edge}} 1 2)
-ren en_source en 5k
+
+* en from a toggling kit flop, as pll_ctrl drives it
+vreset reset_source 0 pwl(0 0 {{reset_at}} 0 {{reset_end}} {{vdd}})
+vclock clock_source 0 pwl({{clock}})
+xclock clock clock_source vdd_logic 0 sg13g2_buf_1
+xflop en_q en_qn clock en_qn reset_source vdd_logic 0 sg13g2_dfrbp_1
+cwire en_q 0 2e-14
+
+* slow edges: 5 kohm in series, shorted while the flop drives en directly
+rslow en_q en 5k
+sdirect en_q en direct 0 direct_switch
+vdirect direct 0 pwl({{direct}})
+.model direct_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * ring and its loads
 xvco vdd_ring 0 vctrl b0 b1 b2 b3 nring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vco
 xloads vdd_load ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 tap_loads
 
 * latched, with equal outputs in every stage
-.ic v(xvco.q0)={{vdd}} v(xvco.q1)=0 v(xvco.q2)={{vdd}} v(xvco.q3)=0 v(xvco.q4)={{vdd}} v(xvco.q5)=0 v(xvco.q6)={{vdd}} v(xvco.q7)=0 v(xvco.qb0)={{vdd}} v(xvco.qb1)=0 v(xvco.qb2)={{vdd}} v(xvco.qb3)=0 v(xvco.qb4)={{vdd}} v(xvco.qb5)=0 v(xvco.qb6)={{vdd}} v(xvco.qb7)=0
+.ic v(xvco.q0)={{vdd}} v(xvco.q1)=0 v(xvco.q2)={{vdd}} v(xvco.q3)=0 v(xvco.q4)={{vdd}} v(xvco.q5)=0 v(xvco.q6)={{vdd}} v(xvco.q7)=0 v(xvco.qb0)={{vdd}} v(xvco.qb1)=0 v(xvco.qb2)={{vdd}} v(xvco.qb3)=0 v(xvco.qb4)={{vdd}} v(xvco.qb5)=0 v(xvco.qb6)={{vdd}} v(xvco.qb7)=0 v(en_q)=0 v(en)=0
 
 * the step is held by maxstep, so a looser truncation test only drops edge points (0.02% in frequency)
 .options method=trap trtol=20
