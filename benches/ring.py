@@ -63,6 +63,7 @@ def main():
     # The drive order alternates from case to case, so each drive starts both from the latched state and
     # from the hold that en low leaves on a running ring.
     failed = []
+    start_cpu = spice.children_cpu_seconds()
     for row, band in enumerate(ring.START_BANDS):
         for column, vctrl in enumerate(vctrls):
             drives = ring.START_DRIVES[(row + column) % 2]
@@ -76,6 +77,7 @@ def main():
                     failed.append((band, column, drive))
     spice.figure("startup_failed", len(failed))
     spice.figure("startup_ok", int(not failed))
+    spice.figure("startup_cpu_minutes", (spice.children_cpu_seconds() - start_cpu) / 60)
 
     # bias and band current settled before pll_ctrl raises en
     settles = ring.bias_settle(corner, folder / "bias_start", (BANDS[-1], BANDS[0]), centre)

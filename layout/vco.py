@@ -331,11 +331,11 @@ def strips(cell, model, xs, top, tie_y, tie_x):
 
 
 # one device a row beside a band of tracks, ties on both sides
-def column(name, model, devices, tie):
+def column(name, model, devices, tie, first=()):
     cell = layout.create_cell(name)
     edge = 2.0 + max(ng * (l + 0.38) + 0.3 for _, w, l, ng, _ in devices) + 0.8
     band = edge + 1.8
-    nets = []
+    nets = list(first)
     for *_, terminals in devices:
         nets += [net for net in terminals if net not in nets]
     tracks, widths = lay_tracks(band + 0.2, nets, (tie, "ps", "ns"))
@@ -442,6 +442,13 @@ def resistors(name, specs):
 
 
 BIAS_N = [
+    ("xen1n", 2, 0.13, 1, ("en_x", "en", "vss")),
+    ("xen2n", 4, 0.13, 1, ("en_y", "en_x", "vss")),
+    ("xenbn", 16, 0.13, 4, ("en_b", "en_y", "vss")),
+    ("xendn", 4, 0.13, 1, ("en_d", "vdd", "en_x")),
+    ("xenn", 12, 0.13, 4, ("en_on", "en_d", "vss")),
+    ("xbypass", 4, 0.13, 1, ("nring_f", "en_b", "nring")),
+    ("xbypass_dummy", 2, 0.13, 1, ("nring_f", "en_on", "nring_f")),
     ("xnsdiode", 162, 0.7, 18, ("ns", "ns", "vss")),
     ("xnsdiode", 162, 0.7, 18, ("ns", "ns", "vss")),
     ("xsw0", 1, 0.13, 1, ("ps", "b0", "dac0")),
@@ -452,10 +459,6 @@ BIAS_N = [
     ("xvsw1", 2, 0.13, 2, ("ps", "b1", "vdac1")),
     ("xvsw2", 4, 0.13, 2, ("ps", "b2", "vdac2")),
     ("xvsw3", 8, 0.13, 2, ("ps", "b3", "vdac3")),
-    ("xenbn", 1, 0.13, 1, ("en_b", "en", "vss")),
-    ("xenn", 1, 0.13, 1, ("en_on", "en_b", "vss")),
-    ("xbypass", 4, 0.13, 1, ("nring_f", "en_b", "nring")),
-    ("xbypass_dummy", 2, 0.13, 1, ("nring_f", "en_on", "nring_f")),
     ("xna", 8, 0.5, 1, ("na", "x", "ns_tail")),
     ("xnb", 8, 0.5, 1, ("gv", "vctrl", "ns_tail")),
     ("xntail", 4, 1, 1, ("ns_tail", "nring_f", "ntail_s")),
@@ -464,6 +467,11 @@ BIAS_N = [
     ("xplb", 4, 4, 1, ("gv", "pa", "vss")),
 ]
 BIAS_P = [
+    ("xen1p", 4, 0.13, 1, ("en_x", "en", "vdd")),
+    ("xen2p", 8, 0.13, 2, ("en_y", "en_x", "vdd")),
+    ("xenbp", 32, 0.13, 8, ("en_b", "en_y", "vdd")),
+    ("xendp", 8, 0.13, 2, ("en_d", "vss", "en_x")),
+    ("xenp", 24, 0.13, 6, ("en_on", "en_d", "vdd")),
     ("xpsdiode", 216, 0.5, 18, ("ps", "ps", "vdd")),
     ("xpsdiode", 216, 0.5, 18, ("ps", "ps", "vdd")),
     ("xpscopy", 216, 0.5, 18, ("ns", "ps", "vdd")),
@@ -474,8 +482,6 @@ BIAS_P = [
     ("xnlb", 8, 1, 1, ("gv", "na", "vdd")),
     ("xptail", 16, 1, 1, ("ps_tail", "pbias", "vdd")),
     ("xpbias", 16, 1, 1, ("pbias", "pbias", "vdd")),
-    ("xenbp", 2, 0.13, 1, ("en_b", "en", "vdd")),
-    ("xenp", 2, 0.13, 1, ("en_on", "en_b", "vdd")),
 ]
 TAIL_P = [
     ("xpa", 3, 2, 1, ("pa", "x", "ps_tail")),
@@ -516,9 +522,14 @@ RESISTORS = [
     ("xrbit3", 32, (1, 12.7), ("dac3_s", "vss")),
 ]
 
+# enable driver tracks first, with en between nets that switch with it, because en is driven weakly
+# and the inverted nets beside it would slow its edge
+ENABLE_TRACKS = {"vss": ("en_b", "en_x", "en_d", "vss", "en_y", "en", "en_on"),
+                 "vdd": ("en_b", "en_x", "en_d", "vdd", "en_y", "en", "en_on")}
+
 blocks = [
-    column("bias_p", "pmos", BIAS_P, "vdd"),
-    column("bias_n", "nmos", BIAS_N, "vss"),
+    column("bias_p", "pmos", BIAS_P, "vdd", ENABLE_TRACKS["vdd"]),
+    column("bias_n", "nmos", BIAS_N, "vss", ENABLE_TRACKS["vss"]),
     column("tail_p", "pmos", TAIL_P, "ps_tail"),
     array("band_dac", 12, 1, 2, BAND_PATTERN, BAND_GROUPS, "nring_f"),
     array("gain_dac", 6, 1, 1, GAIN_PATTERN, GAIN_GROUPS, "nv"),

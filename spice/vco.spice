@@ -2,10 +2,18 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 
 * enable
-xenbn en_b en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, drives the stage 0 supply switches, the override and the filter bypass
-xenbp en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xenn en_on en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same as xenbn
-xenp en_on en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* en_b and en_on reach stage 0 together, three inversions against two and an always-on transmission gate,
+* with en_on a little ahead, so stage 0 is never released with both outputs held high.
+xen1n en_x en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ small, so en from a flop or 5 kohm carries little; squares a slow edge into about 50 fF
+xen1p en_x en vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xen2n en_y en_x vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ twice the first, the taper toward the en_b driver
+xen2p en_y en_x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xenbn en_b en_y vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ drives the 192 um supply switch, the override, the bypass and about 190 fF of wire
+xenbp en_b en_y vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xendn en_d vdd en_x vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ always on, delays en_on's path by about the second inverter's delay
+xendp en_d vss en_x vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xenn en_on en_d vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ drives the 96 um supply switch, the override, the dummy and about 160 fF of wire
+xenp en_on en_d vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 
 * band reference filter
 * The band units' gates leak about 7 nA through the resistor, and the filtered node drifts by that drop
