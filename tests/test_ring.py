@@ -139,7 +139,7 @@ def test_start_schedule_pulses_and_switch():
     pulses, clock, switch, stop = ring.start_schedule(400e6, ("direct", "slow"), wait=10e-9, settle=3e-9, cycles=3)
     high = 3e-9 + 5 / 400e6
     assert numpy.ravel(pulses) == pytest.approx([10e-9, 10e-9 + high, 20e-9 + high, 20e-9 + 2 * high])
-    assert stop == pytest.approx(25e-9 + 2 * high)
+    assert stop == pytest.approx(20e-9 + 2 * high)
     rises = [time for (time, level), (_, before) in zip(clock[1:], clock) if level == 1.0 and before == 0.0]
     assert rises == pytest.approx([edge + ring.CLOCK_EDGE for pulse in pulses for edge in pulse])
     assert switch[0] == (0.0, 1.0)

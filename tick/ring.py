@@ -446,8 +446,7 @@ def start_schedule(expected_hz, drives, wait=START_WAIT, settle=START_SHORT_SETT
         else:
             switch += [(rise - wait / 2 - CLOCK_EDGE, switch[-1][1]), (rise - wait / 2, level)]
         rise = fall + wait
-    stop = pulses[-1][1] + wait / 2
-    return pulses, clock, switch, stop
+    return pulses, clock, switch, pulses[-1][1]
 
 
 def pwl(points, scale=1.0):
