@@ -377,10 +377,13 @@ Start-up of the extracted vco
 The runs named here are hand runs of the ring bench's start-up deck on the merged extraction of the vco, with the bias block and four lane inputs on every tap, in bands 0, 7, 8 and 15 at the window ends and vmid, each with en from a kit flop (sg13g2_dfrbp_1 through 20 fF) and from the same flop through 5 kΩ.
 
 Enable released out of order
-   The first drawn vco drove en_b and en_on from 1 µm / 2 µm inverters in series, against 244 fF and 187 fF of extracted wiring and the gates of stage 0's supply switches. en_b fell 1.6 ns and en_on rose 3.5 ns after en at ss_1v14_125c (1.1 and 2.4 ns at tt_1v20_25c), so the pmos switch released q0 while the override still held qb0 high. Both outputs sat high for about 2 ns, and the ring settled with q equal to qb in every stage. It latched in 11 of the 24 cases at ss_1v14_125c (band 7 at the window top, band 8 at vmid with the slow edge and at the window top, and every case in band 15) and in 7 at tt_1v20_25c (band 8 at the window top with the slow edge, and every case in band 15), from the latched state and from a working hold alike. The driver is now a small inverter that squares en, followed by two matched paths: two more inverters (4/8 µm and 16/32 µm) to en_b, and an always-on transmission gate and one inverter (12/24 µm) to en_on. en_on now leads en_b by 30 to 60 ps, so stage 0 is released with both outputs low for at most about 0.2 ns, and the ring starts in every case at every corner.
+   The first drawn vco drove en_b and en_on from 1 µm / 2 µm inverters in series, against 244 fF and 187 fF of extracted wiring and the gates of stage 0's supply switches. With the flop driving en directly, en_b fell 1.6 ns and en_on rose 3.5 ns after en at ss_1v14_125c (1.1 and 2.4 ns at tt_1v20_25c), so the pmos switch released q0 while the override still held qb0 high. Both outputs sat high for up to about 2 ns, and the ring settled with q equal to qb in every stage. It latched in 11 of the 24 cases at ss_1v14_125c (band 7 at the window top, band 8 at vmid with the slow edge and at the window top, and every case in band 15) and in 7 at tt_1v20_25c (band 8 at the window top with the slow edge, and every case in band 15), from the latched state and from a working hold alike. The driver is now a small inverter that squares en, followed by two matched paths: two more inverters (4/8 µm and 16/32 µm) to en_b, and an always-on transmission gate and one inverter (12/24 µm) to en_on. en_on now leads en_b by 30 to 60 ps, so stage 0 is released with both outputs low for at most about 0.2 ns. The ring starts in all 24 cases at every corner, judged against the tuning table: in the whole ring bench at ss_1v14_125c, and at tt_1v20_25c and ff_1v26_m40c in hand runs of the bench's start-up code with the table of those four bands.
 
 Enable driver at the top of the bias columns
    The new driver was first drawn where the old inverters sat, at the top of the bias columns. Its inner nets ran down the columns' tracks to the bus and carried 90 to 100 fF of wiring each, and en ran beside en_x for 30.6 fF. As en_x fell it held en near 0.9 V for about 0.5 ns while the flop drove it, and en_b still fell 1.16 ns after en at ss_1v14_125c. The driver and the band filter's bypass now sit at the foot of the columns next to the bus, with the tracks of the enable nets laid first and en between en_y and en_on, which switch with it. The inner nets carry 44 to 56 fF, en 33 fF and en_b 0.68 ns after en at ss_1v14_125c. The move lengthens the tracks of ps, ns, gv and x by the driver's height, about 26, 15, 13 and 10 fF of wiring.
 
 Open-loop points on the latching vco
    On the unmended extracted vco the ring bench's own tuning points, which raise en through 5 kΩ, also latched at ss_1v14_125c (band 8 at vmid), and with en through 1 Ω band 7 still latched at vmid and the window top. The ring bench therefore stopped before its start-up check on that vco, and the start-up cases above were judged against the frequency that each run reached rather than against the tuning table.
+
+Start-up cases' run time
+   The 24 start-up cases, each with a 10 ns hold before en rises and 50 steps a cycle, took 6.2, 7.1 and 8.1 CPU minutes at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c on a machine shared with other runs, and the whole ring bench on the extracted vco took 19.1 CPU minutes at ss_1v14_125c. Its 20-minute limit stopped the first run during the start-up cases, so the limit is now 40 minutes. With 25 steps a cycle the start-up cases took 4.0 CPU minutes at ss_1v14_125c, but every frequency read 2.4 to 6% below the tuning table, so every case failed the 2% test and the runs keep 50 steps a cycle.
