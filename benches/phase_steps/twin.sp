@@ -23,9 +23,8 @@ vb2 b2_source 0 {{b2}}
 rb2 b2_source b2 5k
 vb3 b3_source 0 {{b3}}
 rb3 b3_source b3 5k
-* en is driven stiffly, because a slow edge on en latches the extracted ring (through 5k, and at ss through a
-* kit buffer with its wire too)
-ven en 0 pwl({{enable}})
+ven en_source 0 pwl({{enable}})
+ren en_source en 5k
 
 * ring
 xvco vdd 0 vctrl b0 b1 b2 b3 nring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vco
