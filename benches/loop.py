@@ -30,6 +30,8 @@ WHOLE_SPAN = 2
 # two R·C1 at ff (26 cycles) left the tail of the in-loop frequency offset above the tolerance
 WHOLE_MIN_CYCLES = 40
 WHOLE_LIMIT_MINUTES = 30
+# the fewest that hold the phase step's overshoot and the start of its decay, where 2·R·C1 does not fit
+COMPARISON_MIN_CYCLES = 24
 RING_OFFSETS = (-0.3, -0.03, 0.0, 0.03, 0.3)
 RING_SKIP = 3
 RING_CYCLES = 6
@@ -245,17 +247,21 @@ def nodeset_lines(voltages, vctrl):
     return spice.nodesets(voltages)
 
 
-def whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets):
-    """The whole loop on transistors from a phase error until settled; returns the lock decision and the
-    phase-error train with its edges and the per-cycle vctrl."""
+def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, name, trace, prefix=""):
+    """The whole loop on transistors for `cycles` reference cycles after a phase error; returns the lock
+    decision, the phase-error train, the model's start state and the settled vctrl.
+
+    Its figures carry `prefix`, so the split's comparison run names its own.
+    """
     half = corner.vdd / 2
+    stop = reference_at + (cycles + 0.5) * REFERENCE_PERIOD
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)", "v(xpll.xfilter.vc1)"]
     cpu_before = spice.children_cpu_seconds()
     analyses = transient_lines(stop, MAXSTEP, saved)
     text = transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets)
-    time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, "whole", text, len(saved), 60).T
+    time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, name, text, len(saved), 60).T
     cpu = spice.children_cpu_seconds() - cpu_before
-    started_at("whole", vctrl_wave, vctrl)
+    started_at(name, vctrl_wave, vctrl)
 
     reference_edges = measure.crossings(time, reference_wave, half, "rise")
     feedback_edges = measure.crossings(time, fb, half, "rise")
@@ -263,28 +269,31 @@ def whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets):
     locked, errors = measure.locked(reference_edges, feedback_edges, TOLERANCE, HELD_CYCLES, WHOLE_ERROR_MIN,
                                     PERIOD_FRACTION)
     paired, _ = measure.pair_edges(reference_edges, feedback_edges)
+    if paired.size < cycles:
+        raise spice.SimulationError(f"{name}: {paired.size} paired edges, {cycles} expected")
     edges = numpy.concatenate(([max(time[0], paired[0] - REFERENCE_PERIOD)], paired))
     vctrl_means = loop.cycle_means(time, vctrl_wave, edges)
-    loop.write_trace(corner.folder / "lock_trace.txt", paired, errors, vctrl_means)
+    loop.write_trace(corner.folder / trace, paired, errors, vctrl_means)
 
     ring_edges = measure.crossings(time, ph0, half, "rise")
     ring_edges = ring_edges[ring_edges > paired[-HELD_CYCLES]]
     ring_frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
     running = time >= enable_at
-    spice.figure("step_cap_ps", MAXSTEP * 1e12)
-    spice.figure("initial_phase_error_ns", errors[0] * 1e9)
-    spice.figure("final_phase_error_ps", numpy.mean(errors[-HELD_CYCLES:]) * 1e12)
+    settled_vctrl = float(numpy.mean(vctrl_wave[time >= paired[-HELD_CYCLES]]))
+    spice.figure(prefix + "initial_phase_error_ns", errors[0] * 1e9)
+    spice.figure(prefix + "final_phase_error_ps", numpy.mean(errors[-HELD_CYCLES:]) * 1e12)
     if locked:
-        spice.figure("settling_time_us", loop.settling_time(paired, errors, TOLERANCE) * 1e6)
-    spice.figure("vctrl_final", numpy.mean(vctrl_wave[time >= paired[-HELD_CYCLES]]))
-    spice.figure("ring_mhz", ring_frequency / 1e6)
-    spice.figure("points_per_cycle", loop.points_per_cycle(int(running.sum()), time[-1] - enable_at, ring_frequency))
-    spice.figure("whole_run_cpu_minutes", cpu / 60)
+        spice.figure(prefix + "settling_time_us", loop.settling_time(paired, errors, TOLERANCE) * 1e6)
+    spice.figure(prefix + "vctrl_final", settled_vctrl)
+    spice.figure(prefix + "ring_mhz", ring_frequency / 1e6)
+    spice.figure(prefix + "points_per_cycle", loop.points_per_cycle(int(running.sum()), time[-1] - enable_at,
+                                                                     ring_frequency))
+    spice.figure(f"{name}_run_cpu_minutes", cpu / 60)
 
     # the state that the model starts from, just before the first feedback edge
     start = feedback_edges[0] - STATE_BEFORE
     state = {"vctrl": float(numpy.interp(start, time, vctrl_wave)), "plate": float(numpy.interp(start, time, plate))}
-    return locked, errors, state, float(numpy.mean(vctrl_wave[time >= paired[-HELD_CYCLES]]))
+    return locked, errors, state, settled_vctrl
 
 
 def ring_points(corner, band, vctrls, maxstep):
@@ -353,16 +362,9 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
     model.run(binary, path, "step", folder, [("band", band), ("vctrl", f"{state['vctrl']:.6g}"),
                                               ("plate", f"{state['plate']:.6g}"),
                                               ("phase_error", f"{errors[0]:.6e}"), ("cycles", errors.size)], trace)
-    model_edges, model_errors, model_vctrl = model.step_trace(trace)
-    if model_errors.size < errors.size:
-        raise spice.SimulationError(f"the model's step run gave {model_errors.size} edges, {errors.size} expected")
-    model_edges, model_errors, model_vctrl = (values[:errors.size] for values in (model_edges, model_errors,
-                                                                                  model_vctrl))
-    if abs(model_errors[0] - errors[0]) > 1e-12:
-        raise spice.SimulationError(f"the model starts at {model_errors[0]:.4g} s of phase error, the transistors "
-                                    f"at {errors[0]:.4g} s")
+    model_edges, model_errors, model_vctrl, error_pct = model.agreement(trace, errors)
     loop.write_trace(folder / "model_trace.txt", model_edges, model_errors, model_vctrl)
-    spice.figure("model_error_pct", model.error_pct(model_errors[1:], errors[1:]))
+    spice.figure("model_error_pct", error_pct)
     spice.figure("comparison_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
 
 
@@ -372,10 +374,10 @@ def main():
 
     band, preset = ring.printed_preset(corner, TARGET_MHZ)
 
-    # run length from the filter as netlisted
+    # run lengths from the filter as netlisted
     filter_values = model.filter_values(corner, corner.folder / "filter", preset)
-    cycles = max(loop.cycles_covering(filter_values[0], filter_values[1], REFERENCE_PERIOD, WHOLE_SPAN),
-                 WHOLE_MIN_CYCLES)
+    span = loop.cycles_covering(filter_values[0], filter_values[1], REFERENCE_PERIOD, WHOLE_SPAN)
+    cycles = max(span, WHOLE_MIN_CYCLES)
     spice.figure("whole_cycles", cycles)
 
     # The loop's ring runs a little slower than the ring bench's at the preset, and a start off frequency
@@ -386,26 +388,38 @@ def main():
     vctrl = ring.at_frequency(frequencies, vctrls, TARGET_MHZ * 1e6)
     spice.figure("start_vctrl", vctrl)
 
-    # the whole run's cost from a short run on transistors
+    # the cost of a transistor run from a short one
     voltages = operating_point(corner, band, vctrl, "op")
-    reference_at, enable_at, stats = start_times(corner, band, vctrl, "start", WHOLE_ERROR,
-                                                 nodeset_lines(voltages, vctrl))
-    stop = reference_at + (cycles + 0.5) * REFERENCE_PERIOD
-    estimate = stats["cpu"] / (stats["stop"] - ENABLE_AT) * (stop - enable_at) / 60
-    spice.figure("whole_run_estimate_minutes", estimate)
+    nodesets = nodeset_lines(voltages, vctrl)
+    reference_at, enable_at, stats = start_times(corner, band, vctrl, "start", WHOLE_ERROR, nodesets)
+    per_second = stats["cpu"] / (stats["stop"] - ENABLE_AT) / 60
+    lead = per_second * (reference_at + REFERENCE_PERIOD / 2 - enable_at)
+    per_cycle = per_second * REFERENCE_PERIOD
+    kind, compared = loop.plan_runs(lead, per_cycle, cycles, span, WHOLE_LIMIT_MINUTES, COMPARISON_MIN_CYCLES)
+    spice.figure("whole_run_estimate_minutes", lead + cycles * per_cycle)
+    spice.figure("run_kind", kind)
+    spice.figure("comparison_cycles", compared)
+    spice.figure("comparison_run_estimate_minutes", lead + compared * per_cycle)
 
-    if estimate <= WHOLE_LIMIT_MINUTES:
-        nodesets = nodeset_lines(voltages, vctrl)
-        locked, errors, state, settled_vctrl = whole(corner, band, vctrl, reference_at, enable_at, stop, nodesets)
-        spice.figure("run_kind", 1)
-        spice.figure("locked", locked)
-        comparison(corner, band, state, errors, settled_vctrl, filter_values, (vctrls, frequencies))
+    # lock from the whole run, or from the split with a shorter transistor run for the model
+    if kind == 1:
+        print(f"loop: the whole run of {cycles} cycles fits {WHOLE_LIMIT_MINUTES} minutes, so it serves for lock "
+              "and the model comparison", file=sys.stderr)
+        locked, errors, state, settled_vctrl = step_run(corner, band, vctrl, reference_at, enable_at, cycles,
+                                                        nodesets, "whole", "lock_trace.txt")
     else:
+        print(f"loop: the whole run of {cycles} cycles would pass {WHOLE_LIMIT_MINUTES} minutes, so lock comes "
+              f"from the split and the model is compared with {compared} cycles on transistors", file=sys.stderr)
         settled, final_vctrl = settling(corner, band, vctrl)
         checked = check(corner, band, final_vctrl)
-        spice.figure("run_kind", 2)
-        spice.figure("locked", int(settled and checked))
-        print("loop: the whole transistor run would pass the limit, so no model comparison is made", file=sys.stderr)
+        locked = int(settled and checked)
+        _, errors, state, settled_vctrl = step_run(corner, band, vctrl, reference_at, enable_at, compared,
+                                                   nodesets, "comparison", "comparison_trace.txt",
+                                                   "comparison_run_")
+    spice.figure("locked", locked)
+    spice.figure("step_cap_ps", MAXSTEP * 1e12)
+
+    comparison(corner, band, state, errors, settled_vctrl, filter_values, (vctrls, frequencies))
     spice.figure("cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
     return 0
 

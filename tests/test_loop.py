@@ -114,6 +114,40 @@ def test_cycles_covering_garbled():
             loop.cycles_covering(**({"resistance": 10.8e3, "c1": 59e-12, "period": 40e-9} | bad))
 
 
+# choice of run
+
+def test_plan_runs_whole_run_within_the_limit():
+    assert loop.plan_runs(1, 0.7, 40, 32, 30, 24) == (1, 40)
+    assert loop.plan_runs(2.5, 0.6875, 40, 32, 30, 24) == (1, 40)
+
+
+def test_plan_runs_split_with_two_time_constants():
+    assert loop.plan_runs(2.5, 0.6876, 40, 32, 30, 24) == (2, 32)
+    assert loop.plan_runs(1, 0.75, 40, 32, 30, 24) == (2, 32)
+
+
+def test_plan_runs_split_with_what_fits():
+    assert loop.plan_runs(1, 1.0, 40, 32, 30, 24) == (2, 29)
+    assert loop.plan_runs(2, 1.0, 40, 32, 30, 24) == (2, 28)
+    assert loop.plan_runs(1, 1.1, 40, 32, 30, 24) == (2, 26)
+
+
+def test_plan_runs_never_under_the_least():
+    assert loop.plan_runs(1, 1.5, 40, 32, 30, 24) == (2, 24)
+    assert loop.plan_runs(40, 0.5, 40, 32, 30, 24) == (2, 24)
+    assert loop.plan_runs(1, 0.8, 40, 20, 30, 24) == (2, 24)
+
+
+def test_plan_runs_garbled():
+    good = {"lead_minutes": 1, "cycle_minutes": 1, "whole_cycles": 40, "span_cycles": 32, "limit_minutes": 30,
+            "least_cycles": 24}
+    for bad in ({"lead_minutes": numpy.nan}, {"lead_minutes": -1}, {"cycle_minutes": 0},
+                {"cycle_minutes": numpy.inf}, {"limit_minutes": None}, {"whole_cycles": 40.0},
+                {"span_cycles": True}, {"least_cycles": 0}, {"span_cycles": 41}):
+        with pytest.raises(ValueError):
+            loop.plan_runs(**(good | bad))
+
+
 # settling time
 
 def test_settling_time_from_last_excursion():
@@ -290,3 +324,112 @@ def test_last_point_missing_or_short(tmp_path):
     path.write_text(path.read_text() + "\t0.3V\n")
     with pytest.raises(spice.SimulationError, match="not a number"):
         spice.last_point(path)
+
+
+# model comparison
+
+def step_case(path, errors):
+    edges = numpy.arange(len(errors)) * T_REF + 2e-9
+    numpy.savetxt(path, numpy.column_stack([edges, errors, numpy.full(len(errors), 0.6)]), header="edge error vctrl")
+    return path
+
+
+def test_agreement_known_answer_over_the_run_edges(tmp_path):
+    from tick import model
+    transistors = numpy.array([-1.2e-9, -0.9e-9, -0.4e-9, 0.1e-9, 0.2e-9])
+    wrong = numpy.concatenate(([transistors[0]], 1.1 * transistors[1:], [5e-9, -5e-9]))
+    edges, errors, vctrl, pct = model.agreement(step_case(tmp_path / "model.txt", wrong), transistors)
+    assert pct == pytest.approx(10, rel=1e-9)
+    assert errors.size == edges.size == vctrl.size == transistors.size
+    late = numpy.concatenate(([transistors[0]], 2 * transistors[1:]))
+    assert model.agreement(step_case(tmp_path / "late.txt", late), transistors)[3] == pytest.approx(100, rel=1e-9)
+
+
+def test_agreement_missing_comparison_fails(tmp_path):
+    from tick import model
+    transistors = numpy.array([-1.2e-9, -0.9e-9, -0.4e-9, 0.1e-9, 0.2e-9])
+    with pytest.raises(ValueError, match="missing"):
+        model.agreement(tmp_path / "absent.txt", transistors)
+    with pytest.raises(ValueError, match="4 edges, 5 expected"):
+        model.agreement(step_case(tmp_path / "short.txt", transistors[:4]), transistors)
+    with pytest.raises(ValueError, match="starts at"):
+        model.agreement(step_case(tmp_path / "other.txt", -transistors), transistors)
+    (tmp_path / "garbled.txt").write_text("4e-8 -1.2e-9\n8e-8 -0.9e-9 0.6\n")
+    with pytest.raises(ValueError):
+        model.agreement(tmp_path / "garbled.txt", transistors)
+
+
+# the bench's choice, with every run stubbed
+
+@pytest.fixture
+def stubbed(monkeypatch, tmp_path):
+    """The loop bench with its runs replaced: a short run of 100 ns that took `cpu` seconds, and a filter of
+    two R·C1 in 32 reference cycles."""
+    import importlib
+    import types
+    from tick import model, ring, spice
+    bench = importlib.import_module("benches.loop")
+    calls = {"figures": {}, "step_runs": [], "compared": []}
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, temp=25.0, name="tt_1v20_25c")
+    errors = numpy.array([-1.2e-9, -0.8e-9, -0.3e-9, 0.05e-9])
+
+    def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, name, trace, prefix=""):
+        calls["step_runs"].append((cycles, name, trace, prefix))
+        return 0, errors, {"vctrl": 0.6, "plate": 0.6}, 0.6
+
+    def start_times(corner, band, vctrl, name, error, nodesets):
+        enable_at = 50e-9
+        return enable_at - bench.REFERENCE_PERIOD / 2, enable_at, {"cpu": calls["cpu"], "stop": bench.ENABLE_AT + 100e-9}
+
+    monkeypatch.setattr(spice, "Corner", lambda: corner)
+    monkeypatch.setattr(spice, "figure", lambda name, value, digits=6: calls["figures"].__setitem__(name, value))
+    monkeypatch.setattr(ring, "printed_preset", lambda corner, target: (5, 0.6))
+    monkeypatch.setattr(ring, "at_frequency", lambda frequencies, vctrls, target: 0.6)
+    monkeypatch.setattr(model, "filter_values", lambda corner, folder, vctrl: (10.8e3, 59e-12, 3.7e-12))
+    monkeypatch.setattr(bench, "ring_points", lambda corner, band, vctrls, maxstep: [400e6] * len(vctrls))
+    monkeypatch.setattr(bench, "operating_point", lambda corner, band, vctrl, name: {})
+    monkeypatch.setattr(bench, "nodeset_lines", lambda voltages, vctrl: "")
+    monkeypatch.setattr(bench, "start_times", start_times)
+    monkeypatch.setattr(bench, "settling", lambda corner, band, vctrl: (1, 0.61))
+    monkeypatch.setattr(bench, "check", lambda corner, band, vctrl: 1)
+    monkeypatch.setattr(bench, "step_run", step_run)
+    monkeypatch.setattr(bench, "comparison", lambda corner, band, state, errors, *rest: calls["compared"].append(errors))
+    return bench, calls
+
+
+def test_bench_runs_the_whole_loop_where_it_fits(stubbed):
+    bench, calls = stubbed
+    calls["cpu"] = 60
+    assert bench.main() == 0
+    figures = calls["figures"]
+    assert figures["whole_run_estimate_minutes"] == pytest.approx(16)
+    assert (figures["run_kind"], figures["comparison_cycles"]) == (1, 40)
+    assert calls["step_runs"] == [(40, "whole", "lock_trace.txt", "")]
+    assert len(calls["compared"]) == 1
+
+
+def test_bench_splits_and_still_compares(stubbed):
+    bench, calls = stubbed
+    calls["cpu"] = 150
+    assert bench.main() == 0
+    figures = calls["figures"]
+    assert figures["whole_run_estimate_minutes"] == pytest.approx(40)
+    assert (figures["run_kind"], figures["comparison_cycles"]) == (2, 30)
+    assert figures["comparison_run_estimate_minutes"] == pytest.approx(30)
+    assert figures["locked"] == 1
+    assert calls["step_runs"] == [(30, "comparison", "comparison_trace.txt", "comparison_run_")]
+    assert len(calls["compared"]) == 1
+
+
+def test_bench_fails_without_its_comparison(stubbed, monkeypatch):
+    from tick import spice
+    bench, calls = stubbed
+    calls["cpu"] = 150
+
+    def missing(*arguments):
+        raise ValueError("step_trace.txt is missing")
+
+    monkeypatch.setattr(bench, "comparison", missing)
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench("loop", bench.main)
+    assert stopped.value.code == 1

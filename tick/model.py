@@ -358,6 +358,24 @@ def error_pct(model_errors, transistor_errors):
     return float(100 * numpy.sqrt(numpy.mean((model_errors - transistor_errors) ** 2)) / scale)
 
 
+def agreement(trace, transistor_errors):
+    """The model's step trace cut to the transistor run's edges, as (edges, phase errors, vctrl), and
+    error_pct over every edge after the first.
+
+    Raises when the trace is missing or garbled, holds fewer edges than the transistor run, or starts from
+    another phase error.
+    """
+    transistor_errors = measure._vector("transistor phase errors", transistor_errors, 2)
+    edges, errors, vctrl = step_trace(trace)
+    if errors.size < transistor_errors.size:
+        raise ValueError(f"the model's step run gave {errors.size} edges, {transistor_errors.size} expected")
+    edges, errors, vctrl = (values[:transistor_errors.size] for values in (edges, errors, vctrl))
+    if abs(errors[0] - transistor_errors[0]) > 1e-12:
+        raise ValueError(f"the model starts at {errors[0]:.4g} s of phase error, the transistors at "
+                         f"{transistor_errors[0]:.4g} s")
+    return edges, errors, vctrl, error_pct(errors[1:], transistor_errors[1:])
+
+
 def figures(text):
     """`name = number` lines of a model run's output, by name; raises on a repeated or garbled figure."""
     found = {}
