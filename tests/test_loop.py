@@ -284,6 +284,16 @@ def test_corrects_error_shrinking_while_period_settles():
     assert loop.corrects(early, [0.6249, 0.6213, 0.6201, 0.6199, 0.6203])
 
 
+def test_corrects_a_fast_loop_whose_period_turns_back():
+    # the extracted vco at ff_1v26_m40c: the whole run from 400 MHz, and the split's check started 0.6% slow
+    whole = numpy.array([-1240, -1017, -722, -452, -233]) * 1e-12
+    assert loop.corrects(whole, [0.70864, 0.7018, 0.70032, 0.70113, 0.70266])
+    check = numpy.array([-1040, -720, -350, -40, 183]) * 1e-12
+    assert loop.corrects(check, [0.70465, 0.69887, 0.69835, 0.70013, 0.70224])
+    assert not loop.corrects(check, [0.70465, 0.71043, 0.71095, 0.70917, 0.70706])
+    assert not loop.corrects(-check, [0.70465, 0.69887, 0.69835, 0.70013, 0.70224])
+
+
 def test_corrects_period_must_turn():
     steady = [0.59, 0.589, 0.588, 0.587, 0.586]
     assert not loop.corrects(numpy.array([-500, -600, -700, -800, -900]) * 1e-12, steady)

@@ -229,10 +229,13 @@ def corrects(errors, vctrl_means, cycles=3):
     """True when the loop pushes against the first phase error over the next `cycles` reference cycles.
 
     With feedback early (negative error) the pump must hold vctrl below its starting value in each of
-    those cycles and the feedback period must have lengthened by the last of them, and the other way
-    round when it is late. The phase error itself may still grow for a cycle or two when the run starts
-    slightly off frequency, so its size is not judged. vctrl_means[k] is the mean of vctrl over the
-    reference cycle that ends at the edge of errors[k].
+    those cycles and a later feedback period must be longer than the first, and the other way round when
+    it is late. The phase error itself may still grow for a cycle or two when the run starts slightly
+    off frequency, so its size is not judged. vctrl_means[k] is the mean of vctrl over the reference
+    cycle that ends at the edge of errors[k].
+
+    The period is not judged at the last cycle alone, because in a fast loop it lengthens for a cycle
+    and shortens again as the error shrinks.
     """
     errors = measure._vector("errors", errors, 2)
     vctrl_means = measure._vector("vctrl_means", vctrl_means, 2)
@@ -246,6 +249,6 @@ def corrects(errors, vctrl_means, cycles=3):
         raise ValueError("the first error is zero, so there is nothing to correct")
     sign = numpy.sign(errors[0])
     steps = numpy.diff(errors[:cycles + 2])
-    lengthened = (steps[-1] - steps[0]) * sign < 0
+    lengthened = numpy.any((steps[1:] - steps[0]) * sign < 0)
     held = numpy.all((vctrl_means[1:cycles + 1] - vctrl_means[0]) * sign > 0)
     return bool(lengthened and held)
