@@ -370,3 +370,17 @@ Ideal elements in the schematic
 
 Bias fault ended the model bench in an error
    In the whole CI run of commit ecd690f the planted bias fault (the constant-gm share of the ring reference at 36 times its current) was not caught. At ss_1v14_125c the model bench printed ramp_lol_flags 2 and ramp_cycle_slips 379, and then stopped with an error while it worked out the loop figures over the ramps, because a ramp that had lost lock drove vctrl from −0.005 to 1.139 V, off the ends of band 3's table. A bench that stops gives its rows no value, so signoff saw no row go from pass to fail. The ramp figures (ramp_fc_min_mhz and the rest) were added after the fault was planted, and no fault run had finished since. The model bench now prints them only when neither ramp lost lock, slipped or changed band, and says so when it leaves them out, because the ramp rows fail in that case anyway.
+
+Loop on the extracted vco
+-------------------------
+
+The runs named here are `signoff sim` of the loop bench, one corner at a time, on the extracted vco that `make extract` merges into build/merged/vco.spice.
+
+Model comparison lost in the split
+   The whole transistor run was expected to cost 1.5 to 1.7 times as much on the extracted vco as on the schematic, which passes the bench's 30 minutes at ff_1v26_m40c. Where the estimate passed 30 minutes, the bench took the specification's split, which decides lock but compared nothing with the model, so model_agreement had no figure. In the split the bench now also runs the loop on transistors from the whole run's start for two R·C1 of the filter as netlisted, or for as many reference cycles as its estimate fits in 30 minutes but never fewer than 24, and compares the model with that run as with the whole run. A missing comparison stops the bench. On the vco as drawn now the estimate fits at both corners run: 23.6 CPU minutes at ff_1v26_m40c (24.2 taken) and 22.1 at tt_1v20_25c (22.5 taken), so both still run the whole loop. A second estimate at ff_1v26_m40c read 26.6 minutes on a more loaded machine, so a corner near the limit can change its run kind from one run to the next.
+
+Correction check of the split at the fast corner
+   The split was run at ff_1v26_m40c in a copy with its limit set to 15 minutes (run_kind 2, 24 comparison cycles). The comparison run repeated the whole run's first 25 phase errors exactly, and model_error_pct read 9.9% against 15.0% over the whole run's 40 cycles. The check run then read no correction, so locked was 0, although the whole loop locks there. Its phase error moved by 319, 371, 310 and 223 ps in its first four cycles, so the feedback period lengthened for one cycle and shortened again as the error shrank, and the test compared only the fourth cycle with the first. The whole run's own first cycles (223, 296, 270 and 218 ps) failed it too. A correction now needs any later period within the three cycles to be longer than the first, with vctrl held on the right side as before. The new test passes on the recorded traces of both runs; the split was not run again with it.
+
+Extracted ring stopped at the slow corner (not mended here)
+   At ss_1v14_125c the loop bench stopped in its preset search. In band 8 at vctrl 0.597 V the extracted ring gave one rising edge after en rose and then held ph0 high, and the next run ended in "timestep too small". In a copy with en driven through 10 Ω instead of 5 kΩ and 2 kΩ the preset search passed (band 7, 0.556 V), but the loop's ring-side run 0.3 V above that (0.856 V) again gave one edge and stopped. The fault lies in the vco's enable path, so the bench is left as it is. With the top ring-side point also moved to 0.15 V above the preset, that copy ran the whole loop at ss_1v14_125c (run_kind 1, estimate 18.5 CPU minutes, 20.3 taken). It locked, and model_error_pct read 22.5%, over the 20% limit. The model overshot to 237 ps where the transistors reached 147 ps.

@@ -76,7 +76,7 @@ The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), a
 
 The vco is drawn by `layout/vco.py` (`make layout`) and passes signoff's drc over the whole cell on a trial configuration of the vco alone, run by hand and not in CI. Its lvs matches only a copy of the schematic without the 55 estimated wire loads, and its extracted ring nodes carry about 72 fF of wiring each against the schematic's estimate of 16 fF, so the extracted ring will run slower than the schematic. No figure here comes from the layout yet.
 
-The loop bench times a short transistor run, prints its estimate of the whole run and runs the whole loop on transistors wherever that fits 30 CPU minutes (run_kind 1), which on the redesigned ring is every corner. The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the redesigned ring is every corner. The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
 CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
