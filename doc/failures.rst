@@ -369,7 +369,7 @@ Ideal elements in the schematic
    lvs refuses spice/vco.spice as it stands, because the schematic holds its estimated wire loads as 55 ideal capacitors (cen, cnring, cps and the rest). Against a copy without them the layout matches, with 245 devices and 25 ports. The wire loads must leave the vco's schematic when its drawn layout is signed off.
 
 Extracted ring latched at the top band
-   The vco_alone bench (signoff/vco.toml) raises en through 5 kΩ in band 15 with vctrl at the top of the window, and on the merged extraction the ring latched at every corner: ph0 stayed at the supply, every q and qb settled near 0.99 V at tt, and the vco drew a steady 23.6 mA. With en through 1 Ω the same deck latched at tt, ss and ff too, and the schematic of spice/vco.spice in the same deck ran at 955 MHz at tt. Started in band 8 at vmid and stepped to band 15 at the top 5 ns later, the extracted ring ran at 810 MHz at tt, while at ss it latched already in band 8. It is taken to be the latch of design review D1, met here at the top band with a stiff en as well. No fix has gone in yet, and drawn_ring_high stands in signoff/pending.
+   The vco_alone bench (signoff/vco.toml) raises en through 5 kΩ in band 15 with vctrl at the top of the window, and on the merged extraction the ring latched at every corner: ph0 stayed at the supply, every q and qb settled near 0.99 V at tt, and the vco drew a steady 23.6 mA. With en through 1 Ω the same deck latched at tt, ss and ff too, and the schematic of spice/vco.spice in the same deck ran at 955 MHz at tt. Started in band 8 at vmid and stepped to band 15 at the top 5 ns later, the extracted ring ran at 810 MHz at tt, while at ss it latched already in band 8. It was the latch of design review D1, met here at the top band with a stiff en as well. With the enable driver of Enable released out of order, the same bench gave 810.7, 584.2 and 1071.8 MHz at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c in a whole `signoff run signoff/vco.toml` made by hand.
 
 Bias fault ended the model bench in an error
    In the whole CI run of commit ecd690f the planted bias fault (the constant-gm share of the ring reference at 36 times its current) was not caught. At ss_1v14_125c the model bench printed ramp_lol_flags 2 and ramp_cycle_slips 379, and then stopped with an error while it worked out the loop figures over the ramps, because a ramp that had lost lock drove vctrl from −0.005 to 1.139 V, off the ends of band 3's table. A bench that stops gives its rows no value, so signoff saw no row go from pass to fail. The ramp figures (ramp_fc_min_mhz and the rest) were added after the fault was planted, and no fault run had finished since. The model bench now prints them only when neither ramp lost lock, slipped or changed band, and says so when it leaves them out, because the ramp rows fail in that case anyway.
