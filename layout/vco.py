@@ -491,7 +491,7 @@ BAND_GROUPS = {"base": ("ps", "base_s"), "b0": ("dac0", "dac0_s"), "b1": ("dac1"
                "b2": ("dac2", "dac2_s"), "b3": ("dac3", "dac3_s")}
 
 # gain units interleaved, each group spread evenly along the rows
-GAIN_COUNTS = {"diode": 16, "base": 24, "g0": 3, "g1": 6, "g2": 12, "g3": 24}
+GAIN_COUNTS = {"diode": 16, "base": 16, "g0": 6, "g1": 12, "g2": 24, "g3": 48}
 GAIN_GROUPS = {"diode": ("nv", "vss"), "base": ("ps", "vss"), "g0": ("vdac0", "vss"),
                "g1": ("vdac1", "vss"), "g2": ("vdac2", "vss"), "g3": ("vdac3", "vss")}
 order, placed = [], dict.fromkeys(GAIN_COUNTS, 0)
@@ -500,7 +500,7 @@ for index in range(total):
     group = max(GAIN_COUNTS, key=lambda g: (index + 1) * GAIN_COUNTS[g] / total - placed[g])
     placed[group] += 1
     order.append(group)
-GAIN_PATTERN = [order[row * 17:row * 17 + 8] + ["|"] + order[row * 17 + 8:(row + 1) * 17] for row in range(5)]
+GAIN_PATTERN = [order[row * 17:row * 17 + 8] + ["|"] + order[row * 17 + 8:(row + 1) * 17] for row in range(-(-total // 17))]
 
 # resistors: w, (pieces, length of each), terminals
 RESISTORS = [
