@@ -491,7 +491,7 @@ BAND_GROUPS = {"base": ("ps", "base_s"), "b0": ("dac0", "dac0_s"), "b1": ("dac1"
                "b2": ("dac2", "dac2_s"), "b3": ("dac3", "dac3_s")}
 
 # gain units interleaved, each group spread evenly along the rows
-GAIN_COUNTS = {"diode": 16, "base": 16, "g0": 6, "g1": 12, "g2": 24, "g3": 48}
+GAIN_COUNTS = {"diode": 16, "base": 12, "g0": 7, "g1": 14, "g2": 28, "g3": 56}
 GAIN_GROUPS = {"diode": ("nv", "vss"), "base": ("ps", "vss"), "g0": ("vdac0", "vss"),
                "g1": ("vdac1", "vss"), "g2": ("vdac2", "vss"), "g3": ("vdac3", "vss")}
 order, placed = [], dict.fromkeys(GAIN_COUNTS, 0)

@@ -44,14 +44,14 @@ xrlift vdd x vss rppd w=9u l=333u  $ moves the zero-current point to 0.22 vdd, b
 xpass x gv vdd vdd sg13_lv_pmos w=240u l=1u ng=24 ad=45.6p as=48.6p pd=249.12u ps=269.72u  $ wide, so it stays saturated with 0.3 V across it; large area for low flicker
 xmirror nv gv vdd vdd sg13_lv_pmos w=240u l=1u ng=24 ad=45.6p as=48.6p pd=249.12u ps=269.72u  $ copy of xpass
 xvdiode nv nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=16  $ sixteen units, the reference of the gain array
-xvbase ps nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=16  $ gain of band 0, equal to the v-to-i current
-xvbit0 vdac0 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=6  $ six units a band step, so the slow corner, which locks three bands higher than the fast one, gets its tuning slope back from the extracted ring
+xvbase ps nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=12  $ gain of band 0, three quarters of the v-to-i current
+xvbit0 vdac0 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=7  $ seven units a band step, so the slow corner, which locks three bands higher than the fast one, gets its tuning slope back on the extracted ring
 xvsw0 ps b0 vdac0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xvbit1 vdac1 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=12
+xvbit1 vdac1 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=14
 xvsw1 ps b1 vdac1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-xvbit2 vdac2 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=24
+xvbit2 vdac2 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=28
 xvsw2 ps b2 vdac2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xvbit3 vdac3 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=48
+xvbit3 vdac3 nv vss vss sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u m=56
 xvsw3 ps b3 vdac3 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * v-to-i amplifier, nmos pair
