@@ -378,7 +378,7 @@ Ring slower than its schematic
    The extracted ring runs at 0.83 to 0.93 of its bare schematic (the schematic without wire loads) at the window's centre. Over bands 0, 5, 10 and 15 the ratio is 0.87 to 0.89 at tt_1v20_25c, 0.83 to 0.86 at ss_1v14_125c and 0.91 to 0.93 at ff_1v26_m40c, lowest in band 5. At the slow corner 400 MHz then sat 0.03 V under the window's top in the preset band, and Kvco on the lock bands fell to 201 to 283 MHz/V.
 
 Tuning slope restored by the gain step
-   The slow corner locks three bands above the fast one (band 6 against band 3, with the typical corner in band 4), so the gain array's step per band gives the slow corner its slope back without raising the fast corner's. Shortening both V-to-I resistors by 15% instead (the zero point kept) was estimated from the ring's operating points to give 430 MHz/V at the fast corner's lock point, a crossover near 1.4 MHz, and was not drawn. Six units a step on a base of 16 (from three on 24) gave, in the model bench, fc 0.818 MHz and 52.4° at lock at ss_1v14_125c (band 6, vctrl 0.577 V), but 0.690 MHz at the cold end of the ramp, where band 6 flattens towards the window's top. At ff_1v26_m40c the same vco gave 1.063 to 1.260 MHz over the ramps with at least 50.8°. The array now has seven units a step on a base of 12. The typical corner's band 4 keeps its 40 units, the fast corner's band 3 loses one and the slow corner's band 6 gains two. At ss_1v14_125c the model bench then reads fc 0.833 MHz and 52.9° at lock (band 6, vctrl 0.570 V) and 0.695 to 0.833 MHz over the ramps with at least 52.9°, so the crossover at the cold end of the ramp is still 0.7% under the plan's 0.7 MHz. Band 6 barely moved (405.3 to 407.6 MHz at vmid), because the ring's frequency, not the stage current, flattens there.
+   The slow corner locks three bands above the fast one (band 6 against band 3, with the typical corner in band 4), so the gain array's step per band gives the slow corner its slope back without raising the fast corner's. Shortening both V-to-I resistors by 15% instead (the zero point kept) was estimated from the ring's operating points to give 430 MHz/V at the fast corner's lock point, a crossover near 1.4 MHz, and was not drawn. Six units a step on a base of 16 (from three on 24) gave, in the model bench, fc 0.818 MHz and 52.4° at lock at ss_1v14_125c (band 6, vctrl 0.577 V), but 0.690 MHz at the cold end of the ramp, where band 6 flattens towards the window's top. At ff_1v26_m40c the same vco gave 1.063 to 1.260 MHz over the ramps with at least 50.8°. The array now has seven units a step on a base of 12. The typical corner's band 4 keeps its 40 units, the fast corner's band 3 loses one and the slow corner's band 6 gains two. At ss_1v14_125c the model bench then reads fc 0.833 MHz and 52.9° at lock (band 6, vctrl 0.570 V) and 0.695 to 0.833 MHz over the ramps with at least 52.9°, so the crossover at the cold end of the ramp is still 0.7% under the plan's 0.7 MHz. Band 6 barely moved (405.3 to 407.6 MHz at vmid), because the ring's frequency, not the stage current, flattens there. At ff_1v26_m40c it reads 1.013 MHz and 52.1° at lock (band 3, vctrl 0.732 V) and 1.013 to 1.239 MHz over the ramps with at least 50.5°.
 
    The ring bench's local slopes on the lock bands at ss_1v14_125c (six units a step) run from 184 to 348 MHz/V. The lowest lie at the window's top in bands 7 and 8, which reach 400 MHz only in the lower half of the window, because the ring's frequency flattens at high stage current at 1.14 V. Band 6, where the loop locks, falls from 347 to 220 MHz/V across the window.
 
