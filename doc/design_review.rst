@@ -190,7 +190,7 @@ The logic, model and corners landing was read again as a design review, and the 
    * - D3
      - Extracted, the ring runs at 0.87 to 0.96 of its schematic. At ss the lock bands move up by one, 400 MHz in the preset band sits 0.03 V under the window's top, and Kvco on the lock bands falls below the 240 MHz/V floor.
      - high
-     - The V-to-I gain steps are doubled and its base lowered to one unit, so the slow corner's lock bands get their tuning slope back. Every bench simulates the extracted vco.
+     - The V-to-I gain grows by seven units a band on a base of twelve (three on twenty-four before), so the slow corner, which locks three bands above the fast one, gets more of its tuning slope back while the typical corner's lock band keeps its 40 units. Every bench simulates the extracted vco.
      - ring, model, loop and jitter benches at every corner on the extracted vco
    * - D4
      - model_agreement compares the transistors with a model whose ring table comes from the loop bench's own ring-side deck, so the row measures a start-frequency offset as much as the step response.
