@@ -74,7 +74,11 @@ Over both 10 ms ramps the model's crossover stays within the plan's 0.7 to 1.3 M
 
 The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
-The vco is drawn by `layout/vco.py` and checked alone in `signoff/vco.toml`, where signoff's drc, lvs and pex pass over the whole cell. Its one row, drawn_ring_high, is the highest frequency of the extracted ring: band 15 (b0 to b3 high) with vctrl at the top of the control window, the supply less `headroom_v` of `benches/window.toml`, which the ring and pump benches also read. The vco_alone bench feeds nring from the bias block's schematic through the loop's estimated nring wire (12 fF), with the pump's mirror inputs on ncp and pcp, loads every tap with four lanes' input buffers as the ring bench does, and raises en through 5 kΩ after the bias has settled. In a whole `signoff run signoff/vco.toml` made by hand, not in CI, the extracted ring latched when en rose there at every corner (design review D1), so the row has no figure and stands in `signoff/pending`. The bench took about 0.7 CPU minutes a corner, and the layout fault, whose links cross at stage 0 in place of the wrap, was caught by lvs in 20 s.
+The vco is drawn by `layout/vco.py` and checked alone in `signoff/vco.toml`, where signoff's drc, lvs and pex pass over the whole cell. Its one row, drawn_ring_high, is the highest frequency of the extracted ring: band 15 (b0 to b3 high) with vctrl at the top of the control window, the supply less `headroom_v` of `benches/window.toml`, which the ring and pump benches also read. The vco_alone bench feeds nring from the bias block's schematic through the loop's estimated nring wire (12 fF), with the pump's mirror inputs on ncp and pcp, loads every tap with four lanes' input buffers as the ring bench does, and raises en through 5 kΩ after the bias has settled. The layout fault crosses the ring's links at stage 0 in place of the wrap, and lvs catches it.
+
+The netlist that every bench simulates for the vco is Magic's extraction (`signoff extract`) with identical parallel fingers, those with the same nets, model, w, l and junction areas, merged into one device by m (`layout/merge_fingers.py`, run by `make extract`): 377 devices in place of 2139 fingers. A unit test holds the merged netlist to the flat one within 0.1% in frequency and supply current on one ring point (band 15 near the window top at tt, about 782 MHz). The kit draws w and l once for each instance, so a merged device varies as one finger does, as a multi-finger instance of the schematic does. Over four mismatch seeds of that ring point at tt (mos_tt_mismatch, run by hand on the first drawn vco), the merged netlist's frequency varied with σ = 3.55 MHz against 1.49 MHz flat, and the delay from ph0 to ph4 with σ = 3.29 ps against 1.20 ps, so the phase step rows on the merged netlist are pessimistic against the flat one by about 2.5 times in σ.
+
+Measured against the schematic without its wire loads at the window's centre in bands 0, 5, 10 and 15, the extracted ring runs at k = 0.87 to 0.89 of it at tt_1v20_25c, 0.83 to 0.86 at ss_1v14_125c and 0.91 to 0.93 at ff_1v26_m40c (ring bench points run by hand on the first drawn vco with the gain array of the schematic).
 
 The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the redesigned ring is every corner. The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
