@@ -7,7 +7,9 @@ PACKAGES := build/packages.stamp
 
 all: test
 
-test: unit lint logic-unit signoff
+# the parts run side by side, each one's output kept together
+test:
+	$(MAKE) -j 4 --output-sync=target unit lint logic-unit signoff
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,10 +18,14 @@ $(PACKAGES): requirements.txt
 unit: $(PACKAGES) extract
 	$(PYTHON) -m pytest -q tests
 
-# the vco's own configuration runs beside the loop's, whose benches leave cores idle near their end
+# signoff starts the benches in the order of the rows, so the loop, whose rows come late, would start last
+# and run alone at the end; half as many runs again as cores start it early. The vco's own configuration
+# runs beside.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: $(PACKAGES) extract
 	signoff run signoff/vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
-	signoff run $(SIGNOFF_CONFIG); loop_status=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG); loop_status=$$?; \
 	wait $$vco; vco_status=$$?; \
 	echo "== signoff run signoff/vco.toml"; cat build/signoff_vco.log; \
 	[ $$loop_status -eq 0 ] && [ $$vco_status -eq 0 ]
