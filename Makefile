@@ -30,18 +30,16 @@ signoff: $(PACKAGES) extract
 	echo "== signoff run signoff/vco.toml"; cat build/signoff_vco.log; \
 	[ $$loop_status -eq 0 ] && [ $$vco_status -eq 0 ]
 
-loop: $(PACKAGES)
+loop: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png \
 		"signoff sim loop at $(CORNER), commit $$(git rev-parse --short HEAD)"
 
-jitter: $(PACKAGES)
+jitter: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) jitter --corner $(CORNER)
 	$(PYTHON) doc/plots/phase_noise.py doc/plots/phase_noise.png build/signoff/saunter_tick.sim.jitter/spec/jitter/$(CORNER)
 
-ring lane: $(PACKAGES)
-
-ring lane model: $(PACKAGES)
+ring lane model: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
@@ -62,12 +60,12 @@ reset-test:
 model-build:
 	model/build.sh build/model
 
-pump: $(PACKAGES)
+pump: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER)
 
 # the rows hold at the slow corner only, over the row's mismatch samples, and a run without mismatch follows
 # for the systematic steps (SAMPLES=0 gives that run alone)
-phase_steps: $(PACKAGES)
+phase_steps: $(PACKAGES) extract
 ifneq ($(SAMPLES),0)
 	signoff sim $(SIGNOFF_CONFIG) phase_steps --corner ss_1v14_125c -j 3 $(if $(SAMPLES),--samples $(SAMPLES))
 endif
@@ -91,7 +89,7 @@ layout-plot: layout
 	$(PYTHON_EXE) doc/plots/vco_layout.py build/gds/vco.gds doc/plots/vco_layout.png
 
 # the power row holds at the typical corner only
-power: $(PACKAGES)
+power: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) power --corner tt_1v20_25c
 
 # recorded outside CI: lane 0 whole with its mux holding one tap, nominal and then LANE_SAMPLES mismatch samples

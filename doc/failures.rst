@@ -395,7 +395,7 @@ Benches on the extracted vco
 ----------------------------
 
 Enable edge in the benches
-   With en through 5 kΩ, the ring and jitter benches' preset search at ss_1v14_125c latched the extracted ring in band 8 at vmid: ph0 gave one edge and stopped, and the retries on slower guesses ended in a time step too small. In the phase_steps bench (sample 1, four lanes' input buffers on every tap) a kit buffer (sg13g2_buf_1) with 20 fF of wire was not enough either, because en then rose over about 1 ns and every stage stopped with both outputs near 0.93 V. Driven straight from its source with an 80 ps edge, the same deck started. The open-loop ring deck, the jitter bench's ring run and the phase_steps decks now drive en stiffly until the vco's enable path is mended.
+   With en through 5 kΩ, the ring and jitter benches' preset search at ss_1v14_125c latched the extracted ring in band 8 at vmid: ph0 gave one edge and stopped, and the retries on slower guesses ended in a time step too small. In the phase_steps bench (sample 1, four lanes' input buffers on every tap) a kit buffer (sg13g2_buf_1) with 20 fF of wire was not enough either, because en then rose over about 1 ns and every stage stopped with both outputs near 0.93 V. Driven straight from its source with an 80 ps edge, the same deck started. The open-loop ring deck, the jitter bench's ring run and the phase_steps decks drove en stiffly until the enable path was mended (see Enable released out of order). They raise en through 5 kΩ again, and in the whole `.ci/run` of commit 4745aff every bench started the ring at every corner.
 
 Phase step trim on a fixed slope
    On the extracted ring, 11 of the 20 phase_steps samples at ss_1v14_125c ended about 0.5% slow after the trim, outside the bench's own frequency check. The trim took one step on a slope fitted to the schematic and ran on twice the measured run's time step, which read the extracted ring slower by a different amount. Every trim run is now a measured run at the final step: the first move uses an assumed slope of 250 MHz/V, later moves the secant of the last two runs, and the first run within 0.2% of 400 MHz is the one measured. A trim that needs more than six runs fails the sample. On the first two samples the trim met the tolerance on its second run.
@@ -407,7 +407,7 @@ Last kick without a settled edge
    At tt_1v20_25c on the extracted ring the jitter bench's fit stopped with a kick followed by no settled edge. The kick run ended one cycle after its last kick, which fell at 0.94 of a cycle: the rising edge right after it lay within the settling time, the next one past the run's end, and the falling edge between them is not fitted, because falling edges count only between rising ones. The run now ends two cycles after its last kick, whatever the kick's phase.
 
 Extracted ring latched in a mismatch sample
-   In the phase_steps run over 20 samples at ss_1v14_125c on the extracted vco (`signoff sim`, en driven from its source with an 80 ps edge), sample 9 never started: in every band of the search the stages stopped with both outputs of each stage equal (about 0.93 V at stage 0 and 0.16 V at stage 3), the same latched state that a slow edge on en gives (see Enable edge in the benches). Its cause in this sample was not traced further. A stiff edge on en is therefore not enough on every mismatch draw, and the phase step rows fail until the enable path is mended so that the ring starts on every draw. The other 19 samples started and gave steps of 148.2 to 166.0 ps.
+   In the phase_steps run over 20 samples at ss_1v14_125c on the extracted vco (`signoff sim`, en driven from its source with an 80 ps edge), sample 9 never started: in every band of the search the stages stopped with both outputs of each stage equal (about 0.93 V at stage 0 and 0.16 V at stage 3), the same latched state that a slow edge on en gives (see Enable edge in the benches). Its cause in this sample was not traced further. A stiff edge on en is therefore not enough on every mismatch draw, and the phase step rows fail until the enable path is mended so that the ring starts on every draw. The other 19 samples started and gave steps of 148.2 to 166.0 ps. With the mended enable path and en through 5 kΩ, all 20 samples started in the whole `.ci/run` of commit 4745aff, with steps of 146.9 to 166.1 ps.
 
 Loop on the extracted vco
 -------------------------
@@ -420,8 +420,8 @@ Model comparison lost in the split
 Correction check of the split at the fast corner
    The split was run at ff_1v26_m40c in a copy with its limit set to 15 minutes (run_kind 2, 24 comparison cycles). The comparison run repeated the whole run's first 25 phase errors exactly, and model_error_pct read 9.9% against 15.0% over the whole run's 40 cycles. The check run then read no correction, so locked was 0, although the whole loop locks there. Its phase error moved by 319, 371, 310 and 223 ps in its first four cycles, so the feedback period lengthened for one cycle and shortened again as the error shrank, and the test compared only the fourth cycle with the first. The whole run's own first cycles (223, 296, 270 and 218 ps) failed it too. A correction now needs any later period within the three cycles to be longer than the first, with vctrl held on the right side as before. The new test passes on the recorded traces of both runs; the split was not run again with it.
 
-Extracted ring stopped at the slow corner (not mended here)
-   At ss_1v14_125c the loop bench stopped in its preset search. In band 8 at vctrl 0.597 V the extracted ring gave one rising edge after en rose and then held ph0 high, and the next run ended in "timestep too small". In a copy with en driven through 10 Ω instead of 5 kΩ and 2 kΩ the preset search passed (band 7, 0.556 V), but the loop's ring-side run 0.3 V above that (0.856 V) again gave one edge and stopped. The fault lies in the vco's enable path, so the bench is left as it is. With the top ring-side point also moved to 0.15 V above the preset, that copy ran the whole loop at ss_1v14_125c (run_kind 1, estimate 18.5 CPU minutes, 20.3 taken). It locked, and model_error_pct read 22.5%, over the 20% limit. The model overshot to 237 ps where the transistors reached 147 ps.
+Extracted ring stopped at the slow corner
+   At ss_1v14_125c the loop bench stopped in its preset search. In band 8 at vctrl 0.597 V the extracted ring gave one rising edge after en rose and then held ph0 high, and the next run ended in "timestep too small". In a copy with en driven through 10 Ω instead of 5 kΩ and 2 kΩ the preset search passed (band 7, 0.556 V), but the loop's ring-side run 0.3 V above that (0.856 V) again gave one edge and stopped. The fault lay in the vco's enable path, so the bench was left as it is, and with the mended enable path the loop bench ran the whole loop at ss_1v14_125c in the whole `.ci/run` of commit 4745aff. With the top ring-side point also moved to 0.15 V above the preset, that copy ran the whole loop at ss_1v14_125c (run_kind 1, estimate 18.5 CPU minutes, 20.3 taken). It locked, and model_error_pct read 22.5%, over the 20% limit. The model overshot to 237 ps where the transistors reached 147 ps.
 
 Extracted vco
 -------------
@@ -434,5 +434,8 @@ Tuning slope restored by the gain step
 
    The ring bench's local slopes on the lock bands at ss_1v14_125c (six units a step) run from 184 to 348 MHz/V. The lowest lie at the window's top in bands 7 and 8, which reach 400 MHz only in the lower half of the window, because the ring's frequency flattens at high stage current at 1.14 V. Band 6, where the loop locks, falls from 347 to 220 MHz/V across the window.
 
-Ring stopped after en at high stage current (not mended here)
-   The extracted ring stops after one edge when en rises in band 8 or above with vctrl at the window's top at tt_1v20_25c (band 9 at ff_1v26_m40c), and the ring bench's point runs then end in a time step too small or in no steady frequency. Driving en stiffly did not change it. A ring that starts in band 0 keeps running when its band is raised 4 ns after en, so the figures in this section were measured that way, from 30 ns on, in a working copy of the ring's point runs that is not part of the tree. A first copy that also stepped vctrl from the window's bottom read up to 5% slow at the window's top, because the V-to-I's slew had not settled by 40 ns. The fix belongs to the enable path.
+Ring stopped after en at high stage current
+   The extracted ring stops after one edge when en rises in band 8 or above with vctrl at the window's top at tt_1v20_25c (band 9 at ff_1v26_m40c), and the ring bench's point runs then end in a time step too small or in no steady frequency. Driving en stiffly did not change it. A ring that starts in band 0 keeps running when its band is raised 4 ns after en, so the figures in this section were measured that way, from 30 ns on, in a working copy of the ring's point runs that is not part of the tree. A first copy that also stepped vctrl from the window's bottom read up to 5% slow at the window's top, because the V-to-I's slew had not settled by 40 ns. It was the latch of Enable released out of order, and with the mended enable path the ring bench measured every point and start-up case at every corner in the whole `.ci/run` of commit 4745aff.
+
+Model agreement at the slow corner on the extracted vco
+   In the whole `.ci/run` of commit 4745aff the loop locked at every corner on the extracted vco, but model_error_pct read 34.9% at ss_1v14_125c against the 20% limit (10.7% at tt_1v20_25c, 13.6% at ff_1v26_m40c). After the 1.24 ns phase step the transistors' error crosses zero near 460 ns, peaks at +95 ps near 706 ns and ends at −11 ps after 1.63 µs. The model crosses zero near 345 ns, overshoots to +229 ps near 626 ns and still reads +48 ps at the end. In the first reference cycle the model's error shrinks by 97 ps, the transistors' by 60 ps. The model's ring there comes from the loop's own ring-side points (287 MHz/V at the lock point) with a tuning lag of 12.4 ns from a 10 mV step, so a difference in how the ring follows the pump's first large pulses is one candidate, and the start-frequency offset of design review D4 is another. Neither was traced in this landing, and the row stands in signoff/pending with its figure.

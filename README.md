@@ -18,59 +18,61 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every figure below comes from the schematic (transistors with junction areas and wire loads estimated from the ring's interleaved floorplan), because the ring is not drawn yet, or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in the whole `signoff run signoff/saunter_tick.toml` that `.ci/run` made on 2026-12-21 in a fresh clone of commit ecd690f with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints. That run's faults group missed the bias fault, because under it the model bench stopped with an error after printing its failing ramp rows. The bench is mended, and `signoff sim` of the model bench at ss_1v14_125c on the patched copy then read ramp_loss_of_lock 2 and exited normally.
+Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-21 in a fresh clone of commit 4745aff with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 101.8 | 95.9 | 113.3 | ring |
-| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 886.1 | 654.2 | 1141.3 | ring |
-| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 93.6 | 68.3 | 112.0 | ring |
-| ring_startup (own row), start from the latched state | 1 | 1 | 1 | 1 | ring |
-| phase_step_min, shortest step over 20 mismatch samples | ≥ 136 ps | | 144.8 | | phase_steps |
-| phase_step_max, longest step over 20 mismatch samples | ≤ 176 ps | | 168.2 | | phase_steps |
-| select_margin at FREQ = 7.5 | ≥ 20 % | 48.6 | 22.2 | 62.9 | lane |
+| ring_low, lowest band 0 frequency in the window | ≤ 360 MHz | 82.2 | 73.0 | 93.9 | ring |
+| ring_high, highest band 15 frequency in the window | ≥ 440 MHz | 860.8 | 616.3 | 1159.9 | ring |
+| band_overlap, least overlap of adjacent bands | ≥ 0 MHz | 17.3 | 14.1 | 24.6 | ring |
+| ring_startup (own row), 24 start-up cases | 1 | 1 | 1 | 1 | ring |
+| drawn_ring_high, band 15 at the window top, vco alone | ≥ 440 MHz | 860.1 | 616.5 | 1160.2 | vco_alone |
+| phase_step_min, shortest step over 20 mismatch samples | ≥ 136 ps | | 146.9 | | phase_steps |
+| phase_step_max, longest step over 20 mismatch samples | ≤ 176 ps | | 166.1 | | phase_steps |
+| select_margin at FREQ = 7.5 | ≥ 20 % | 49.4 | 24.1 | 62.9 | lane |
 | misplaced_edges, runt_pulses | 0 | 0, 0 | 0, 0 | 0, 0 | lane |
-| lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.29 | 0.38 | 0.48 | lane |
+| lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.39 | 0.45 | 0.51 | lane |
 | lane_ticks, lane_phase_shift (own rows) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | lane |
-| reference_spur | ≤ −35 dBc | −78.9 | −77.6 | −81.1 | pump |
+| reference_spur | ≤ −35 dBc | −80.5 | −78.6 | −81.5 | pump |
 | pump_window (own row), window inside the pump's | 1 | 1 | 1 | 1 | pump |
-| power, loop plus one lane in lock | ≤ 35 mW | 11.5 | | | power |
-| random_jitter (estimate) | ≤ 15 ps | 11.7 | 12.9 | 9.2 | jitter |
-| random_jitter_stretch (estimate) | ≤ 12 ps | 11.7 | 12.9 (missed) | 9.2 | jitter |
+| power, loop plus one lane in lock | ≤ 35 mW | 12.5 | | | power |
+| random_jitter (estimate) | ≤ 15 ps | 11.1 | 12.4 | 9.3 | jitter |
+| random_jitter_stretch (estimate) | ≤ 12 ps | 11.1 | 12.4 (missed) | 9.3 | jitter |
 | lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 1 | loop |
-| model_agreement, whole transistor run against the model | ≤ 20 % | 13.2 | 18.9 | 7.8 | loop |
-| lock_time from reset release (model) | ≤ 15 µs | 11.86 | 11.86 | 11.86 | model |
+| model_agreement, whole transistor run against the model | ≤ 20 % | 10.7 | 34.9 (missed) | 13.6 | loop |
+| lock_time from reset release (model) | ≤ 15 µs | 11.86 | 11.02 | 11.86 | model |
 | ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model |
 | logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
 | reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
 
-The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from schematic block runs. The lock time is set by the sequencer's counts, so it is the same at every corner. The stretch row for random jitter gates nothing. model_agreement at ss_1v14_125c is about 1% under its limit, and the part of the difference that remains is not explained yet (see the design failures).
+The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from block runs on the extracted vco and the other schematics. The lock time is set by the sequencer's counts and the number of search steps. The stretch row for random jitter gates nothing. model_agreement at ss_1v14_125c is missed on the extracted vco: the model overshoots to 229 ps where the transistors reach 95 ps, and its cause is not found yet (see the design failures). drawn_ring_high comes from the whole `signoff run signoff/vco.toml` in the same `.ci/run`.
 
 The project's own figures, printed beside the rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Lock bands near 400 MHz | 3 to 5 | 4 to 7 | 2 to 5 | ring |
-| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 339 to 405 | 228 to 355 | 313 to 459 | ring |
-| Fixed-code drift, −40 to 125 °C (%) | 4.6 | 5.3 | 10.9 | ring |
-| V-to-I tracking, worst over the window (mV) | 11.3 | 10.8 | 22.5 | ring |
-| Vco and bias power at 400 MHz (mW) | 9.20, 0.55 | 7.87, 0.45 | 11.22, 0.67 | ring |
-| Stage current settled after pd falls, margin to the wait before en (µs) | 1.96, 1.24 | 2.65, 0.55 | 1.47, 1.73 | ring |
-| Power of the loop and one lane by block: ring, lane, other lanes' input buffers, bias, pump and PFD, divider (mW) | 9.02, 1.08, 0.60, 0.47, 0.30, 0.03 | | | power |
-| Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.8, 3.0, 2.2, 2.4 | 11.7, 3.7, 2.8, 2.8 | 8.5, 2.4, 1.6, 2.1 | jitter |
-| Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.3 | −98.6 | −99.6 | jitter |
-| Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.8, 8.7 | 15.0, 12.8 | 5.1, 5.2 | model, loop |
-| Crossover fc and phase margin in the model, at lock (MHz, °) | 1.08, 51.5 | 0.80, 52.5 | 1.15, 52.2 | model |
-| Crossover range and least margin over both 10 ms ramps (MHz, °) | 1.06 to 1.13, 50.9 | 0.73 to 0.92, 51.0 | 1.13 to 1.29, 51.1 | model |
-| Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 3.33, 1.48, 0.70, 3.79 | | phase_steps |
-| Steps at one lane's mux inputs over 20 samples (ps) | | 144.6 to 167.5 | | phase_steps |
-| Shortest PFD pulse in lock, reset delay (ps) | 515, 192 | 694, 238 | 393, 155 | pump |
+| Lock bands near 400 MHz, preset band | 3 to 6, 4 | 5 to 8, 6 | 3 to 5, 3 | ring |
+| Kvco on the lock bands, local slopes over 7 points (MHz/V) | 283 to 439 | 180 to 356 | 309 to 476 | ring |
+| Fixed-code drift, −40 to 125 °C (%) | 3.1 | 5.3 | 10.2 | ring |
+| V-to-I tracking, worst over the window (mV) | 11.4 | 10.8 | 22.6 | ring |
+| Vco and bias power at 400 MHz (mW) | 10.25, 0.55 | 8.93, 0.45 | 11.84, 0.67 | ring |
+| Stage current settled after pd falls, margin to the wait before en (µs) | 1.87, 1.33 | 2.51, 0.69 | 1.41, 1.79 | ring |
+| Power of the loop and one lane by block: ring, lane, other lanes' input buffers, bias, pump and PFD, divider (mW) | 10.03, 1.08, 0.61, 0.47, 0.29, 0.03 | | | power |
+| Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.2, 3.1, 2.1, 2.2 | 10.7, 5.0, 2.7, 2.6 | 8.6, 2.6, 1.6, 1.9 | jitter |
+| Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.9 | −98.8 | −99.7 | jitter |
+| Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.2, 8.7 | 12.6, 12.4 | 5.3, 6.1 | model, loop |
+| Crossover fc and phase margin in the model, at lock (MHz, °) | 0.94, 53.1 | 0.82, 53.1 | 1.02, 52.8 | model |
+| Crossover range and least margin over both 10 ms ramps (MHz, °) | 0.89 to 1.03, 52.2 | 0.697 to 0.82, 53.1 | 1.02 to 1.24, 51.3 | model |
+| Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 2.69, 1.69, 0.76, 3.58 | | phase_steps |
+| Steps at one lane's mux inputs over 20 samples (ps) | | 146.5 to 167.3 | | phase_steps |
+| Steps without mismatch, the layout's systematic spread (ps) | | 154.0 to 158.8, 4.8 | | phase_steps (make phase_steps) |
+| Shortest PFD pulse in lock, reset delay (ps) | 516, 192 | 693, 238 | 395, 156 | pump |
 | C1 plate settling to 5 mV in hold (µs) | 3.80 | 5.09 | 2.86 | pump |
 | Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.4 | 4.4, 5.4 | 4.8, 3.9 | pump |
-| Select and interlock margin of the lane at FREQ = 7.5 (%) | 48.6, 56.6 | 22.2, 40.2 | 62.9, 68.4 | lane |
-| Whole loop run: final phase error over the last ten edges (ps) | +0.5 | +15.6 | +36.5 | loop |
+| Select and interlock margin of the lane at FREQ = 7.5 (%) | 49.4, 56.4 | 24.1, 40.1 | 62.9, 68.6 | lane |
+| Whole loop run: final phase error over the last ten edges (ps) | +47.8 | +16.6 | +78.9 | loop |
 
-Over both 10 ms ramps the model's crossover stays within the plan's 0.7 to 1.3 MHz at every corner, with at least 50.9° of margin and at least 25.8% of the control window to spare each way. The ring's fixed-code drift at ff misses the plan's 6% and stands in `signoff/pending`.
+Over both 10 ms ramps the model's crossover stays within 0.70 to 1.24 MHz with at least 51.3° of margin and at least 20.7% of the control window to spare each way. At ss_1v14_125c its lowest value, 0.697 MHz, falls just under the plan's 0.7 MHz, and Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff. The ring's fixed-code drift at ff misses the plan's 6%. All three stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
 
 The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
@@ -80,7 +82,7 @@ The netlist that every bench simulates for the vco is Magic's extraction (`signo
 
 Measured against the schematic without its wire loads at the window's centre in bands 0, 5, 10 and 15, the extracted ring runs at k = 0.87 to 0.89 of it at tt_1v20_25c, 0.83 to 0.86 at ss_1v14_125c and 0.91 to 0.93 at ff_1v26_m40c (ring bench points run by hand on the first drawn vco with the gain array of the schematic).
 
-The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the redesigned ring is every corner. The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the extracted vco is every corner (estimates of 19.0 to 25.5 minutes). The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco, in a copy of the bench with its limit lowered to 15 minutes and run by hand on the first drawn vco, a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
 CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
@@ -110,7 +112,7 @@ The project needs:
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests, `make lint`, `make logic-unit`, and `signoff run signoff/saunter_tick.toml`, whole |
+| `make test` | `make extract`, then side by side the unit tests, `make lint`, `make logic-unit`, and `signoff run` whole on `signoff/saunter_tick.toml` and `signoff/vco.toml` |
 | `make ring`, `make lane`, `make loop`, `make model`, `make jitter`, `make pump` | that bench at tt_1v20_25c (`CORNER=ss_1v14_125c make lane` picks another corner); `make loop` and `make jitter` redraw their plots |
 | `make power` | the power bench at tt_1v20_25c, where the row holds |
 | `make model-build` | builds the real-number model alone |
