@@ -88,17 +88,18 @@ CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 8.3 | 8.5 | 9.6 |
-| lane | 22.0 | 18.2 | 27.4 |
-| loop | 26.6 | 25.2 | 28.4 |
-| model | 14.5 | 11.9 | 14.1 |
-| jitter | 4.2 | 3.7 | 4.7 |
-| pump | 5.4 | 4.9 | 5.2 |
-| power | 10.9 | | |
-| phase_steps, 20 samples | | 12.3 | |
-| logic (no corner) | 2.0 | | |
+| ring | 22.1 | 20.4 | 22.2 |
+| lane | 22.1 | 19.0 | 26.4 |
+| loop | 31.2 | 28.4 | 33.9 |
+| model | 15.8 | 13.3 | 14.8 |
+| jitter | 6.7 | 5.9 | 7.3 |
+| pump | 6.1 | 5.8 | 7.7 |
+| power | 11.6 | | |
+| phase_steps, 20 samples | | 44.7 | |
+| logic (no corner) | 1.8 | | |
+| vco_alone (signoff/vco.toml) | 0.5 | 0.8 | 0.7 |
 
-The benches took 268 CPU minutes and the sign-off run of the rows 52 minutes on 8 cores. The faults' reruns in patched copies come on top, about 52 CPU minutes and 25 minutes on 8 cores in that run: the pump fault reruns the pump bench and the bias fault the model bench at every corner.
+The benches took 367 CPU minutes and the faults' reruns in patched copies 67 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner). `.ci/run` took 101 minutes on 8 cores: 6 for the unit tests, 65 for the rows and 29 for the faults. signoff starts the benches in the order of the rows, so the loop bench started last and ran alone at the end. The commits after 4745aff start 12 runs at once on 8 cores and run the unit tests beside the sign-off, which has not yet been timed in a whole run.
 
 Running it
 ----------
