@@ -33,7 +33,7 @@ signoff: $(PACKAGES) extract
 loop: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png \
-		"signoff sim loop at $(CORNER), commit $$(git rev-parse --short HEAD)"
+		"signoff sim loop at $(CORNER), commit $$(git rev-parse --short HEAD), extracted vco"
 
 jitter: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) jitter --corner $(CORNER)

@@ -26,7 +26,7 @@ def main(folder, output, run=None):
     time = (edges - edges[0]) * 1e6
 
     figure, panels = pyplot.subplots(3 if split else 2, 1, figsize=(7, 7.5 if split else 5.5))
-    figure.suptitle(f"Loop lock transient, {run or folder.name}, schematic", fontsize=10)
+    figure.suptitle(f"Loop lock transient, {run or folder.name}", fontsize=10)
     phase, control = panels[0], panels[1]
 
     phase.plot(time, errors * 1e9, marker=".", linewidth=1, label="transistors")

@@ -58,7 +58,7 @@ def main(output, folder):
     axis.set_ylim(max(-180, table[:, 1:].min() - 5), table[:, names.index("total")].max() + 20)
     axis.set_xlabel("offset from 400 MHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"bench jitter, corner {corner.split('_')[0]}, schematic ring, estimate: "
+    axis.set_title(f"bench jitter, corner {corner.split('_')[0]}, extracted vco, estimate: "
                    f"{printed['rj_ps']:.1f} ps rms, 10 kHz to 12.5 MHz", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)

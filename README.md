@@ -141,7 +141,7 @@ Layout
 | `signoff/` | the configurations, `saunter_tick.toml` for the PLL and `vco.toml` for the drawn vco alone, with the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
 
-The tuning curves come from the ring bench at each corner in the whole CI run named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c in the same run, with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c in the same run. All three are from the schematic, and were drawn from that run's folders by the generators in `doc/plots/`. The last plot is the vco as `layout/vco.py` draws it (`make layout-plot`).
+The tuning curves come from the ring bench at each corner in the whole CI run of 4745aff named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c in the same run, with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c in the same run. All three come from the extracted vco with the other blocks as schematics, and were drawn from that run's folders by the generators in `doc/plots/`. The last plot is the vco as `layout/vco.py` draws it (`make layout-plot`).
 
 ![Tuning curves](doc/plots/tuning.png)
 
