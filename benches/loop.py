@@ -32,24 +32,30 @@ WHOLE_MIN_CYCLES = 40
 WHOLE_LIMIT_MINUTES = 30
 # the fewest that hold the phase step's overshoot and the start of its decay, where 2·R·C1 does not fit
 COMPARISON_MIN_CYCLES = 24
-RING_OFFSETS = (-0.3, -0.03, 0.0, 0.03, 0.3)
-RING_SKIP = 3
-RING_CYCLES = 6
-RING_SETTLE = 6e-9
-# at 40 ns the lowest point (0.3 V under the preset) left 5 periods at tt_1v20_25c, where 6 are needed
-RING_STOP = 48e-9
+RING_SPAN = 0.03
 PUMP_MARGIN = 0.05
 STATE_BEFORE = 0.1e-9
 CORRECTING_CYCLES = 3
+START_OFFSET_LIMIT_PPM = 20
 
-# fifty steps a ring cycle at 400 MHz, as in the ring bench; the decks' loose trtol lets every step reach it
-MAXSTEP = 50e-12
-RELEASE_AT = 1e-9
+# Fifty steps and a golden fraction a ring cycle at 400 MHz. The time points then slide across the ring's
+# edges from cycle to cycle, so the few ps by which they move an edge average out within a few cycles
+# instead of holding a ring that runs in step with them off its frequency. The decks' loose trtol lets
+# every step reach the cap.
+MAXSTEP = 1e-6 / TARGET_MHZ / (50 + (3 - 5 ** 0.5) / 2)
 FILTER_NODES = ("vctrl", "xpll.xfilter.vc1")
-ENABLE_AT = 4e-9
-CLEAR_AFTER = 0.3e-9
 EDGE = 100e-12
 START_VCTRL_TOLERANCE = 2e-3
+
+# The ring runs free at the start vctrl, with the divider in reset, before the phase step. Its bias and
+# v-to-i settle within about 30 ns of en at ss_1v14_125c, and the ring-side points and the start offset
+# are read over the same window after that. The band filter goes on drifting for microseconds.
+ENABLE_AT = 4e-9
+RING_SETTLE = 40e-9
+RING_WINDOW = 60e-9
+LEAD_WINDOW = (ENABLE_AT + RING_SETTLE, ENABLE_AT + RING_SETTLE + RING_WINDOW)
+# the divider's first edge comes eight ring cycles after it leaves reset, so after the window
+RELEASE_AT = LEAD_WINDOW[1] - 10e-9
 
 
 def reference(corner, reference_at):
@@ -76,12 +82,20 @@ def band_bits(band):
     return {f"bit{i}": band >> i & 1 for i in range(4)}
 
 
-def transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets=""):
-    """The whole loop on transistors, every tap loaded by four lanes' input buffers."""
+def lead_in():
+    """Placeholders of the divider's reset release, the ring's enable and the end of the vctrl hold, which
+    the loop and its ring-side deck share."""
+    return {"release_start": f"{RELEASE_AT:.6g}", "release_end": f"{RELEASE_AT + EDGE:.6g}",
+            "enable_start": f"{ENABLE_AT:.4g}", "enable_end": f"{ENABLE_AT + EDGE:.4g}",
+            "hold_end": f"{LEAD_WINDOW[0] - EDGE:.6g}", "hold_release": f"{LEAD_WINDOW[0]:.6g}"}
+
+
+def transistor_deck(corner, band, vctrl, reference_at, analyses, nodesets=""):
+    """The whole loop on transistors, every tap loaded by four lanes' input buffers, with vctrl held at its
+    start until the lead-in's window opens."""
     return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(wiring=True), **reference(corner, reference_at),
-                      release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
-                      enable_start=f"{enable_at:.6g}", enable_end=f"{enable_at + EDGE:.6g}",
-                      **band_bits(band), vctrl=f"{vctrl:.6g}", nodesets=nodesets, analyses="\n".join(analyses))
+                      **lead_in(), **band_bits(band), vctrl=f"{vctrl:.6g}", nodesets=nodesets,
+                      analyses="\n".join(analyses))
 
 
 def fitted_deck(corner, vctrl, coefficients, reference_at, stop, saved):
@@ -111,15 +125,14 @@ def start_times(corner, band, vctrl, name, error=CHECK_ERROR, nodesets=""):
     """Reference and enable times that put the first feedback edge `error` from a reference edge, and the
     probe run's CPU seconds, stop time and points per ring cycle.
 
-    The reference is held low in this probe. A feedback edge before the ring runs comes from the
-    divider's reset release; it is then cleared by a reference edge CLEAR_AFTER later, and the ring
-    is started so that its first divided edge falls one reference period after that one.
+    The reference is held low in this probe. The ring runs from ENABLE_AT with the divider in reset,
+    and the divider's first edge after RELEASE_AT must come after the lead-in's window.
     """
     half = corner.vdd / 2
-    probe = ENABLE_AT + 2 * DIVIDE * 1e3 / TARGET_MHZ * 1e-9 + 10e-9
+    probe = RELEASE_AT + DIVIDE * 1e3 / TARGET_MHZ * 1e-9
     saved = ["v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(ph0)"]
     cpu_before = spice.children_cpu_seconds()
-    text = transistor_deck(corner, band, vctrl, 1.0, ENABLE_AT, transient_lines(probe, MAXSTEP, saved), nodesets)
+    text = transistor_deck(corner, band, vctrl, 1.0, transient_lines(probe, MAXSTEP, saved), nodesets)
     table = simulate(corner, name, text, len(saved), 10)
     cpu = spice.children_cpu_seconds() - cpu_before
     time, fb, up, dn, vctrl_wave, ph0 = table.T
@@ -131,17 +144,16 @@ def start_times(corner, band, vctrl, name, error=CHECK_ERROR, nodesets=""):
     stats = {"cpu": cpu, "stop": probe, "ring_hz": ring_hz,
              "points_per_cycle": loop.points_per_cycle(int(running.sum()), time[-1] - ring_edges[0], ring_hz)}
     edges = measure.crossings(time, fb, half, "rise")
-    first = loop.first_edge_after(time, fb, half, ENABLE_AT)
-    release = edges[edges < ENABLE_AT]
-    quiet = time <= (release[0] if release.size else first)
+    if numpy.any(edges < RELEASE_AT):
+        raise spice.SimulationError(f"{name}: a feedback edge came while the divider was in reset")
+    first = loop.first_edge_after(time, fb, half, RELEASE_AT)
+    if first <= LEAD_WINDOW[1]:
+        raise spice.SimulationError(f"{name}: the first feedback edge at {first:.4g} s falls inside the lead-in's "
+                                    "window")
+    quiet = time <= first
     if numpy.max(up[quiet]) > half or numpy.max(dn[quiet]) > half:
         raise spice.SimulationError(f"{name}: up or dn was asserted before any feedback edge")
-    if release.size > 1:
-        raise spice.SimulationError(f"{name}: {release.size} feedback edges before the ring runs")
-    if release.size == 0:
-        return first - error, ENABLE_AT, stats
-    reference_at = release[0] + CLEAR_AFTER
-    return reference_at, reference_at + REFERENCE_PERIOD + error - (first - ENABLE_AT), stats
+    return first - error, ENABLE_AT, stats
 
 
 def settling(corner, band, vctrl):
@@ -194,7 +206,7 @@ def check(corner, band, vctrl):
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     cpu_before = spice.children_cpu_seconds()
     analyses = transient_lines(stop, MAXSTEP, saved)
-    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets)
+    text = transistor_deck(corner, band, vctrl, reference_at, analyses, nodesets)
     time, reference_wave, fb, ph0, vctrl_wave = simulate(corner, "check", text, len(saved), 30).T
     cpu = spice.children_cpu_seconds() - cpu_before
     started_at("check", vctrl_wave, vctrl)
@@ -229,7 +241,7 @@ def check(corner, band, vctrl):
 
 def operating_point(corner, band, vctrl, name):
     """Node voltages of the loop deck's operating point, for nodeset_lines()."""
-    text = transistor_deck(corner, band, vctrl, 1.0, ENABLE_AT, ["op", "print all"])
+    text = transistor_deck(corner, band, vctrl, 1.0, ["op", "print all"])
     voltages = ring.node_voltages(spice.run(text, corner.folder / name, name, 10))
     for node in FILTER_NODES:
         if node not in voltages:
@@ -249,7 +261,8 @@ def nodeset_lines(voltages, vctrl):
 
 def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, name, trace, prefix=""):
     """The whole loop on transistors for `cycles` reference cycles after a phase error; returns the lock
-    decision, the phase-error train, the model's start state and the settled vctrl.
+    decision, the phase-error train, the model's start state with the lead-in's waveforms, and the
+    settled vctrl.
 
     Its figures carry `prefix`, so the split's comparison run names its own.
     """
@@ -258,7 +271,7 @@ def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, nam
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)", "v(xpll.xfilter.vc1)"]
     cpu_before = spice.children_cpu_seconds()
     analyses = transient_lines(stop, MAXSTEP, saved)
-    text = transistor_deck(corner, band, vctrl, reference_at, enable_at, analyses, nodesets)
+    text = transistor_deck(corner, band, vctrl, reference_at, analyses, nodesets)
     time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, name, text, len(saved), 60).T
     cpu = spice.children_cpu_seconds() - cpu_before
     started_at(name, vctrl_wave, vctrl)
@@ -290,22 +303,26 @@ def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, nam
                                                                      ring_frequency))
     spice.figure(f"{name}_run_cpu_minutes", cpu / 60)
 
-    # the state that the model starts from, just before the first feedback edge
+    # the state that the model starts from, just before the first feedback edge, and the free-running ring
+    # before it
     start = feedback_edges[0] - STATE_BEFORE
-    state = {"vctrl": float(numpy.interp(start, time, vctrl_wave)), "plate": float(numpy.interp(start, time, plate))}
+    if feedback_edges[0] <= LEAD_WINDOW[1]:
+        raise spice.SimulationError(f"{name}: the first feedback edge falls inside the lead-in's window")
+    lead = time <= start
+    state = {"vctrl": float(numpy.interp(start, time, vctrl_wave)), "plate": float(numpy.interp(start, time, plate)),
+             "lead": (time[lead], ph0[lead], vctrl_wave[lead])}
     return locked, errors, state, settled_vctrl
 
 
-def ring_points(corner, band, vctrls, maxstep):
-    """Ring frequency (Hz) at each vctrl of one band, under the whole run's step control and deck options."""
-    folder = corner.folder / "ring_points"
+def ring_points(corner, band, vctrls, maxstep, name="ring_points"):
+    """Ring frequency (Hz) at each vctrl of one band over the lead-in's window, in the loop's ring-side deck
+    with the whole run's enable, divider release, step control and deck options."""
+    folder = corner.folder / name
 
     def deck(nodesets, analyses):
         return spice.fill("benches/loop/ring_tuning.sp", corner=corner.name, **corner.includes(),
                           vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrls[0]:.6g}", **band_bits(band),
-                          release_start=f"{RELEASE_AT:.4g}", release_end=f"{RELEASE_AT + EDGE:.4g}",
-                          enable_start=f"{ENABLE_AT:.4g}", enable_end=f"{ENABLE_AT + EDGE:.4g}",
-                          nodesets=nodesets, analyses="\n".join(analyses))
+                          **lead_in(), nodesets=nodesets, analyses="\n".join(analyses))
 
     middle = vctrls[len(vctrls) // 2]
     log = spice.run(deck("", [f"alter vvctrl dc={middle:.6g}", "op", "print all"]), folder, "ring_op", 10)
@@ -313,24 +330,41 @@ def ring_points(corner, band, vctrls, maxstep):
     nodesets = spice.nodesets(voltages)
     lines = []
     for index, vctrl in enumerate(vctrls):
-        lines += [f"alter vvctrl dc={vctrl:.6g}", f"tran 10p {RING_STOP:.4g} 0 {maxstep:.4g}",
+        lines += [f"alter vvctrl dc={vctrl:.6g}", f"tran 10p {LEAD_WINDOW[1] + 1e-9:.6g} 0 {maxstep:.4g}",
                   f"wrdata ring_{index}.txt v(ph0)"]
-    spice.run(deck(nodesets, lines), folder, "ring_points", 20)
+    spice.run(deck(nodesets, lines), folder, name, 30)
     frequencies = []
     for index, vctrl in enumerate(vctrls):
         time, ph0 = spice.wrdata(folder / f"ring_{index}.txt", 1).T
-        ready = time > ENABLE_AT + RING_SETTLE
         try:
-            frequencies.append(measure.frequency(time[ready], ph0[ready], corner.vdd / 2, RING_SKIP - 1,
-                                                 RING_CYCLES, 0.1 * corner.vdd))
+            frequencies.append(measure.ring_frequency(time, ph0, corner.vdd / 2, *LEAD_WINDOW,
+                                                      hysteresis=0.1 * corner.vdd))
         except ValueError as error:
             raise spice.SimulationError(f"ring at vctrl {vctrl:.4g} V: {error}") from None
     return frequencies
 
 
+def start_vctrl(corner, band, preset):
+    """vctrl where the loop's ring side gives the target over the lead-in's window, by a straight line
+    through the preset and a point RING_SPAN above it.
+
+    10 mV above the preset the ring runs near 403 MHz, exactly fifty time steps a cycle, where
+    ring_frequency can't take the step's share out, so the second point lies as far out as the table's.
+    """
+    vctrls = [preset, preset + RING_SPAN]
+    low, high = ring_points(corner, band, vctrls, MAXSTEP, "ring_start")
+    if not high > low:
+        raise spice.SimulationError(f"band {band} does not speed up with vctrl above {preset:.4g} V")
+    return float(preset + (TARGET_MHZ * 1e6 - low) * RING_SPAN / (high - low))
+
+
 def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_table):
     """The model's step response against the whole transistor run, from the same codes, vctrl, plate and
-    first phase error, with the model's parameters measured here under the run's step control."""
+    first phase error, with the model's parameters measured here under the run's step control.
+
+    The transistor ring's frequency in the lead-in is printed against the model's table first, and an
+    offset above START_OFFSET_LIMIT_PPM fails the bench once the comparison is printed.
+    """
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
     cpu_before = spice.children_cpu_seconds()
@@ -340,18 +374,23 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
                                       max(vctrls[-1], high) + PUMP_MARGIN)
     resistance, c1, c2 = filter_values
     pulse, reset_delay = model.pfd_figures(corner, folder, settled_vctrl)
+    switching = model.pump_switch_charge(corner, folder / "pump_charge", settled_vctrl, currents, pulse)
+    spice.figure("pump_switch_charge_fc", switching * 1e15)
     divider_delay = model.divider_delay(corner, folder / "divider")
-    tuning_delay = model.tuning_delay(corner, folder / "tuning", band, vctrls[len(vctrls) // 2])
+    tuning_delay = model.tuning_delay(corner, folder / "tuning", band, vctrls[len(vctrls) // 2], MAXSTEP)
     spice.figure("tuning_delay_ns", tuning_delay * 1e9)
 
     # the step case reads only its own band and no lane, so the file holds nothing else
     tuning = [(corner.temp, band, v, f) for v, f in zip(vctrls, frequencies)]
     parameters = {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
                   "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
-                  "divider_delay": divider_delay, "tuning_delay": tuning_delay, "pump": currents, "tuning": tuning}
+                  "divider_delay": divider_delay, "tuning_delay": tuning_delay, "pump_switch_charge": switching,
+                  "pump": currents, "tuning": tuning}
     path = folder / "parameters.txt"
     parameters = model.write(path, parameters, [f"loop bench, {corner.name}, band {band} alone under the whole "
-                                                f"run's {MAXSTEP * 1e12:.0f} ps step cap, for the step case"])
+                                                f"run's {MAXSTEP * 1e12:.2f} ps step cap, for the step case"])
+    offset = model.start_offset_ppm(parameters, band, *state["lead"], corner.vdd, LEAD_WINDOW)
+    spice.figure("start_offset_ppm", offset)
     fc, margin = model.loop_figures(parameters, band, settled_vctrl)
     spice.figure("comparison_kvco_mhz_per_v", model.kvco_at(parameters, corner.temp, band, settled_vctrl) / 1e6)
     spice.figure("comparison_fc_mhz", fc / 1e6)
@@ -364,8 +403,15 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
                                               ("phase_error", f"{errors[0]:.6e}"), ("cycles", errors.size)], trace)
     model_edges, model_errors, model_vctrl, error_pct = model.agreement(trace, errors)
     loop.write_trace(folder / "model_trace.txt", model_edges, model_errors, model_vctrl)
+
+    # beyond its table the model's ring holds its end frequency, with no gain
+    if numpy.min(model_vctrl) <= vctrls[0] or numpy.max(model_vctrl) >= vctrls[-1]:
+        raise ValueError(f"the model's vctrl left its tuning table ({vctrls[0]:.4g} to {vctrls[-1]:.4g} V)")
     spice.figure("model_error_pct", error_pct)
     spice.figure("comparison_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
+    if abs(offset) > START_OFFSET_LIMIT_PPM:
+        raise ValueError(f"the transistor ring ran {offset:+.1f} ppm off the model's table before the step, "
+                         f"more than {START_OFFSET_LIMIT_PPM} ppm")
 
 
 def main():
@@ -380,13 +426,14 @@ def main():
     cycles = max(span, WHOLE_MIN_CYCLES)
     spice.figure("whole_cycles", cycles)
 
-    # The loop's ring runs a little slower than the ring bench's at the preset, and a start off frequency
-    # adds a slow tail of R·C1 to the phase step's response. The run starts where the loop's ring side
-    # gives the target, and the model's tuning points come from the same runs.
-    vctrls = [preset + offset for offset in RING_OFFSETS]
-    frequencies = ring_points(corner, band, vctrls, MAXSTEP)
-    vctrl = ring.at_frequency(frequencies, vctrls, TARGET_MHZ * 1e6)
+    # A start off frequency adds a slow tail of R·C1 to the phase step's response, so the run starts where
+    # the loop's own ring side gives the target, and the model's tuning points lie there and RING_SPAN
+    # each side, all read over the lead-in's window.
+    vctrl = start_vctrl(corner, band, preset)
     spice.figure("start_vctrl", vctrl)
+    vctrls = [vctrl - RING_SPAN, vctrl, vctrl + RING_SPAN]
+    frequencies = ring_points(corner, band, vctrls, MAXSTEP)
+    spice.figure("start_table_mhz", frequencies[1] / 1e6)
 
     # the cost of a transistor run from a short one
     voltages = operating_point(corner, band, vctrl, "op")

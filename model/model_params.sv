@@ -26,6 +26,7 @@ package model_params;
   real lane_select_delay;
   real lane_interlock_delay;
   bit  lane_delays_given;         // a step-only file leaves the lane out
+  real pump_switch_charge;        // a comparison's charge beyond the dc currents, 0 when not given
 
   // pump current against vctrl, sorted by vctrl
   int  pump_points;
@@ -153,6 +154,7 @@ package model_params;
     source = path;
     pump_points = 0;
     temperatures = 0;
+    pump_switch_charge = 0.0;
     file = $fopen(path, "r");
     if (file == 0) refuse("can't open the parameter file");
 
@@ -211,6 +213,7 @@ package model_params;
             "tuning_delay": tuning_delay = value;
             "lane_select_delay": lane_select_delay = value;
             "lane_interlock_delay": lane_interlock_delay = value;
+            "pump_switch_charge": pump_switch_charge = value;
             default: refuse($sformatf("line %0d: unknown key '%s'", line, key));
           endcase
         end

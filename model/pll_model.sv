@@ -325,6 +325,8 @@ module pll_model;
   real    step_feedback[$];
   logic   stepping;
   int     step_lines;
+  real    step_edge;      // the last reference edge, and the integral of vctrl up to it
+  real    step_area;
 
   // one trace line a reference edge, paired with the feedback edge of the same count
   function automatic void write_steps();
@@ -336,10 +338,15 @@ module pll_model;
     end
   endfunction
 
+  // vctrl is traced as its mean over the reference cycle that ends at the edge, as the bench takes it
+  // from the transistor run
   always @(posedge clk_ref)
     if (stepping) begin
+      automatic real area = filter_solution::area(segment, $realtime);
       step_reference.push_back($realtime);
-      step_vctrl.push_back(vctrl_now());
+      step_vctrl.push_back((area - step_area) / ($realtime - step_edge));
+      step_edge = $realtime;
+      step_area = area;
       write_steps();
     end
 
@@ -374,6 +381,10 @@ module pll_model;
     wait_for(start);
     filter.preset(start_vctrl, start_plate);
     forced_en = 1'b1;
+
+    // vctrl is taken to have held its start value through the cycle before the first reference edge
+    step_edge = first_reference - REFERENCE_PERIOD;
+    step_area = filter_solution::area(segment, start) - start_vctrl * (start - step_edge);
 
     // the ring is aligned on the trajectory that holds until its rise: before the first reference
     // edge when that rise comes first, just after it (with up already on) when it comes later

@@ -195,6 +195,27 @@ def test_cycle_means_edges_outside_or_mismatched():
 
 # points per cycle
 
+def test_lagged_ramp_trails_by_the_lag():
+    time = numpy.linspace(0, 200e-9, 401)
+    lagged = loop.lagged(time, 0.6 + 1e4 * time, 10e-9)
+    assert lagged[0] == 0.6
+    assert lagged[-1] == pytest.approx(0.6 + 1e4 * (200e-9 - 10e-9), abs=1e-9)
+    step = loop.lagged(time, numpy.where(time >= 50e-9, 0.7, 0.6), 10e-9)
+    assert step[time.searchsorted(80e-9)] == pytest.approx(0.7 - 0.1 * numpy.exp(-2.9), rel=1e-3)
+
+
+def test_lagged_garbled():
+    time = numpy.linspace(0, 1e-8, 11)
+    with pytest.raises(ValueError, match="lag"):
+        loop.lagged(time, numpy.ones(11), 0)
+    with pytest.raises(ValueError, match="points"):
+        loop.lagged(time, numpy.ones(10), 1e-9)
+    with pytest.raises(ValueError, match="increasing"):
+        loop.lagged(time[::-1], numpy.ones(11), 1e-9)
+    with pytest.raises(ValueError, match="finite"):
+        loop.lagged(time, numpy.full(11, numpy.nan), 1e-9)
+
+
 def test_points_per_cycle():
     assert loop.points_per_cycle(1001, 100e-9, 400e6) == pytest.approx(25)
 
@@ -379,7 +400,7 @@ def stubbed(monkeypatch, tmp_path):
     import types
     from tick import model, ring, spice
     bench = importlib.import_module("benches.loop")
-    calls = {"figures": {}, "step_runs": [], "compared": []}
+    calls = {"figures": {}, "step_runs": [], "compared": [], "ring_points": []}
     corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, temp=25.0, name="tt_1v20_25c")
     errors = numpy.array([-1.2e-9, -0.8e-9, -0.3e-9, 0.05e-9])
 
@@ -394,9 +415,12 @@ def stubbed(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "Corner", lambda: corner)
     monkeypatch.setattr(spice, "figure", lambda name, value, digits=6: calls["figures"].__setitem__(name, value))
     monkeypatch.setattr(ring, "printed_preset", lambda corner, target: (5, 0.6))
-    monkeypatch.setattr(ring, "at_frequency", lambda frequencies, vctrls, target: 0.6)
     monkeypatch.setattr(model, "filter_values", lambda corner, folder, vctrl: (10.8e3, 59e-12, 3.7e-12))
-    monkeypatch.setattr(bench, "ring_points", lambda corner, band, vctrls, maxstep: [400e6] * len(vctrls))
+    def ring_points(corner, band, vctrls, maxstep, name="ring_points"):
+        calls["ring_points"].append((name, list(vctrls)))
+        return [400e6 + 300e6 * (vctrl - 0.603) for vctrl in vctrls]
+
+    monkeypatch.setattr(bench, "ring_points", ring_points)
     monkeypatch.setattr(bench, "operating_point", lambda corner, band, vctrl, name: {})
     monkeypatch.setattr(bench, "nodeset_lines", lambda voltages, vctrl: "")
     monkeypatch.setattr(bench, "start_times", start_times)
@@ -416,6 +440,17 @@ def test_bench_runs_the_whole_loop_where_it_fits(stubbed):
     assert (figures["run_kind"], figures["comparison_cycles"]) == (1, 40)
     assert calls["step_runs"] == [(40, "whole", "lock_trace.txt", "")]
     assert len(calls["compared"]) == 1
+
+
+def test_bench_starts_where_its_ring_side_gives_the_target_and_measures_around_it(stubbed):
+    bench, calls = stubbed
+    calls["cpu"] = 60
+    assert bench.main() == 0
+    assert calls["figures"]["start_vctrl"] == pytest.approx(0.603)
+    (first, preset_points), (table, points) = calls["ring_points"]
+    assert first != table == "ring_points"
+    assert preset_points == pytest.approx([0.6, 0.63])
+    assert points == pytest.approx([0.573, 0.603, 0.633])
 
 
 def test_bench_splits_and_still_compares(stubbed):

@@ -160,6 +160,69 @@ def test_frequency_of_sine():
     assert measure.frequency(time, signal, 0.6, 2, 5) == pytest.approx(F_RING, rel=1e-6)
 
 
+# ring frequency under a fixed time step
+
+GOLDEN_STEP = T_RING / (50 + (3 - 5 ** 0.5) / 2)
+
+
+def planted_ring(frequency, step, cycles=24, shift=3e-12, rise=300e-12, vdd=1.2):
+    """A ring's tap sampled every `step`, with linear 300 ps edges and each rising edge moved by `shift`
+    times the sine of its position between two time points, as a fixed time step moves a simulated edge."""
+    period = 1 / frequency
+    ideal = numpy.arange(1, cycles + 1) * period
+    rises = ideal + shift * numpy.sin(2 * numpy.pi * (ideal / step % 1))
+    corners = numpy.column_stack([rises - rise / 2, rises + rise / 2, rises + period / 2 - rise / 2,
+                                  rises + period / 2 + rise / 2]).ravel()
+    levels = numpy.tile([0.0, vdd, vdd, 0.0], cycles)
+    time = numpy.arange(0, (cycles + 1) * period, step)
+    return time, numpy.interp(time, corners, levels, left=0.0, right=0.0)
+
+
+def test_ring_frequency_takes_out_the_time_step():
+    time, signal = planted_ring(F_RING * (1 + 500e-6), GOLDEN_STEP)
+    window = (0.5 * T_RING, 24.5 * T_RING)
+    assert measure.ring_frequency(time, signal, 0.6, *window) == pytest.approx(F_RING * (1 + 500e-6), rel=1e-6)
+
+    # the first and last edges alone misread it by tens of ppm
+    edges = measure.crossings(time, signal, 0.6, "rise")
+    assert abs((edges.size - 1) / (edges[-1] - edges[0]) / (F_RING * (1 + 500e-6)) - 1) > 20e-6
+
+
+def test_ring_frequency_of_half_the_rate():
+    time, signal = planted_ring(F_RING / 2, GOLDEN_STEP, cycles=16)
+    assert measure.ring_frequency(time, signal, 0.6, T_RING, 32 * T_RING) == pytest.approx(F_RING / 2, rel=2e-6)
+
+
+def test_ring_frequency_of_a_ring_that_visits_three_places_between_time_points():
+    frequency = F_RING * (50 + (3 - 5 ** 0.5) / 2) / 50.33
+    time, signal = planted_ring(frequency, GOLDEN_STEP)
+    assert measure.ring_frequency(time, signal, 0.6, 0.5 * T_RING, 24.5 * T_RING) == \
+        pytest.approx(frequency, rel=5e-6)
+
+
+def test_ring_frequency_refuses_a_ring_in_step_with_the_time_step():
+    time, signal = planted_ring(F_RING * 1.0003, T_RING / 50)
+    with pytest.raises(ValueError, match="too slowly"):
+        measure.ring_frequency(time, signal, 0.6, 0.5 * T_RING, 24.5 * T_RING)
+
+
+def test_ring_frequency_missing_or_garbled():
+    time, signal = planted_ring(F_RING, GOLDEN_STEP)
+    window = (0.5 * T_RING, 24.5 * T_RING)
+    with pytest.raises(ValueError, match="at least 10 needed"):
+        measure.ring_frequency(time, signal, 0.6, 0.5 * T_RING, 8.5 * T_RING)
+    with pytest.raises(ValueError, match="inside the run"):
+        measure.ring_frequency(time, signal, 0.6, window[0], 30 * T_RING)
+    with pytest.raises(ValueError, match="not finite"):
+        measure.ring_frequency(time, numpy.where(time > 3 * T_RING, numpy.nan, signal), 0.6, *window)
+    with pytest.raises(ValueError, match="points"):
+        measure.ring_frequency(time, signal[:-1], 0.6, *window)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.ring_frequency(time[::-1], signal, 0.6, *window)
+    with pytest.raises(ValueError, match="missing"):
+        measure.ring_frequency(time, None, 0.6, *window)
+
+
 def test_frequency_needs_enough_periods():
     time, signal = sine()
     with pytest.raises(ValueError, match="periods"):

@@ -129,6 +129,67 @@ def test_error_pct_needs_equal_trains():
         model.error_pct(numpy.ones(5), numpy.zeros(5))
 
 
+# the ring before the phase step against the table
+
+def lead_in(frequency, vctrl, vdd=1.2, stop=120e-9):
+    """ph0 of a ring at `frequency` with linear 200 ps edges, on fifty steps and a golden fraction a 400 MHz
+    cycle, and vctrl held at `vctrl`."""
+    period = 1 / frequency
+    rises = numpy.arange(1, int(stop / period)) * period
+    corners = numpy.column_stack([rises - 1e-10, rises + 1e-10, rises + period / 2 - 1e-10,
+                                  rises + period / 2 + 1e-10]).ravel()
+    time = numpy.arange(0, stop, 2.5e-9 / (50 + (3 - 5 ** 0.5) / 2))
+    ph0 = numpy.interp(time, corners, numpy.tile([0.0, vdd, vdd, 0.0], rises.size), left=0.0, right=0.0)
+    return time, ph0, numpy.full(time.size, vctrl)
+
+
+STEP_TABLE = [(25, 5, 0.57, 391e6), (25, 5, 0.60, 400e6), (25, 5, 0.63, 409e6)]
+LEAD_WINDOW = (40e-9, 100e-9)
+
+
+def test_start_offset_known_answer_either_sign():
+    checked = model.check(parameters(tuning=STEP_TABLE))
+    fast = model.start_offset_ppm(checked, 5, *lead_in(400e6 * (1 + 150e-6), 0.60), 1.2, LEAD_WINDOW)
+    assert fast == pytest.approx(150, abs=1)
+    slow = model.start_offset_ppm(checked, 5, *lead_in(397e6 * (1 - 80e-6), 0.59), 1.2, LEAD_WINDOW)
+    assert slow == pytest.approx(-80, abs=1)
+
+
+def test_start_offset_takes_vctrl_over_the_window_alone():
+    checked = model.check(parameters(tuning=STEP_TABLE))
+    time, ph0, vctrl = lead_in(397e6, 0.59)
+    vctrl[time > LEAD_WINDOW[1] + 1e-9] = 0.50
+    assert model.start_offset_ppm(checked, 5, time, ph0, vctrl, 1.2, LEAD_WINDOW) == pytest.approx(0, abs=1)
+
+
+def test_start_offset_reads_the_table_at_the_lagged_control():
+    # vctrl rises 8.3 uV/ns, so the ring's control trails it by 67 uV (50 ppm of table) with the 8 ns lag
+    checked = model.check(parameters(tuning=STEP_TABLE))
+    slope = 8.3e3
+    control = 0.60 + slope * 70e-9 - slope * checked["tuning_delay"]
+    time, ph0, _ = lead_in(model.frequency_at(checked, 25, 5, control), 0.60)
+    vctrl = 0.60 + slope * time
+    assert model.start_offset_ppm(checked, 5, time, ph0, vctrl, 1.2, LEAD_WINDOW) == pytest.approx(0, abs=1)
+
+
+def test_start_offset_missing_or_garbled():
+    checked = model.check(parameters(tuning=STEP_TABLE))
+    time, ph0, vctrl = lead_in(400e6, 0.60)
+    with pytest.raises(ValueError, match="outside"):
+        model.start_offset_ppm(checked, 5, time, ph0, numpy.full(time.size, 0.7), 1.2, LEAD_WINDOW)
+    with pytest.raises(ValueError, match="no tuning of band 6"):
+        model.start_offset_ppm(checked, 6, time, ph0, vctrl, 1.2, LEAD_WINDOW)
+    with pytest.raises(ValueError, match="points"):
+        model.start_offset_ppm(checked, 5, time, ph0[1:], vctrl, 1.2, LEAD_WINDOW)
+    with pytest.raises(ValueError, match="inside the run"):
+        model.start_offset_ppm(checked, 5, time, ph0, vctrl, 1.2, (40e-9, 200e-9))
+    with pytest.raises(ValueError, match="not finite"):
+        model.start_offset_ppm(checked, 5, time, ph0, numpy.where(time > 50e-9, numpy.nan, vctrl), 1.2,
+                               LEAD_WINDOW)
+    with pytest.raises(ValueError, match="crossings"):
+        model.start_offset_ppm(checked, 5, time, numpy.zeros(time.size), vctrl, 1.2, LEAD_WINDOW)
+
+
 # filter fit and edge delays
 
 def test_filter_fit_recovers_r_c1_c2():
@@ -180,6 +241,50 @@ def pulse_train(time, starts, width, vdd=1.2, edge=20e-12):
         wave = numpy.maximum(wave, numpy.clip(numpy.minimum(time - start + edge / 2, start + width + edge / 2 - time)
                                               / edge, 0, 1) * vdd)
     return wave
+
+
+# the pump's switching charge
+
+def test_cycle_charges_known_answer():
+    time = numpy.linspace(0, 120e-9, 1201)
+    current = numpy.where((time % 40e-9) < 1e-9, 30e-6, 0.0) + 1e-6
+    charges = model.cycle_charges(time, current, [10e-9, 50e-9, 90e-9])
+    assert charges == pytest.approx([30e-15 + 40e-15] * 2, rel=1e-3)
+
+
+def test_cycle_charges_missing_or_garbled():
+    time = numpy.linspace(0, 120e-9, 1201)
+    with pytest.raises(ValueError, match="outside"):
+        model.cycle_charges(time, numpy.zeros(time.size), [10e-9, 130e-9])
+    with pytest.raises(ValueError, match="points"):
+        model.cycle_charges(time, numpy.zeros(time.size - 1), [10e-9, 50e-9])
+    with pytest.raises(ValueError, match="increasing"):
+        model.cycle_charges(time, numpy.zeros(time.size), [50e-9, 10e-9])
+    with pytest.raises(ValueError, match="missing"):
+        model.cycle_charges(time, None, [10e-9, 50e-9])
+
+
+PUMP = [(0.5, 25e-6, 24e-6), (0.7, 25e-6, 24e-6)]
+
+
+def test_switch_charge_takes_out_the_dc_currents_either_way():
+    charges = [2.0e-15, 1.5e-15, 1.4e-15, 1.4e-15, 1.4e-15, 1.4e-15]
+    assert model.switch_charge(charges, PUMP, 0.6, 0.7e-9) == pytest.approx(0.7e-15)
+    swapped = [(vctrl, down, up) for vctrl, up, down in PUMP]
+    assert model.switch_charge(charges, swapped, 0.6, 0.7e-9) == pytest.approx(2.1e-15)
+
+
+def test_switch_charge_unsettled_or_garbled():
+    with pytest.raises(ValueError, match="not settled"):
+        model.switch_charge([1.4e-15, 1.4e-15, 1.4e-15, 1.6e-15], PUMP, 0.6, 0.7e-9)
+    with pytest.raises(ValueError, match="outside"):
+        model.switch_charge([1.4e-15] * 4, PUMP, 0.8, 0.7e-9)
+    with pytest.raises(ValueError, match="at least 4"):
+        model.switch_charge([1.4e-15] * 3, PUMP, 0.6, 0.7e-9)
+    with pytest.raises(ValueError, match="finite"):
+        model.switch_charge([1.4e-15, numpy.nan, 1.4e-15, 1.4e-15], PUMP, 0.6, 0.7e-9)
+    with pytest.raises(ValueError, match="rows"):
+        model.switch_charge([1.4e-15] * 4, [0.6, 25e-6, 24e-6], 0.6, 0.7e-9)
 
 
 def test_pulses_take_the_shorter_pulse_and_the_reset_delay():
@@ -367,6 +472,13 @@ def test_step_only_file_reads_back(tmp_path):
         model.frequency_at(read, 25, 6, 0.6)
 
 
+def test_switching_charge_is_optional_and_signed(tmp_path):
+    step_only(tmp_path / "without.txt")
+    assert "pump_switch_charge" not in model.read(tmp_path / "without.txt")
+    step_only(tmp_path / "with.txt", pump_switch_charge=-1.3e-15)
+    assert model.read(tmp_path / "with.txt")["pump_switch_charge"] == pytest.approx(-1.3e-15)
+
+
 def test_step_only_file_still_needs_the_step_keys(tmp_path):
     step_only(tmp_path / "step.txt")
     text = (tmp_path / "step.txt").read_text()
@@ -402,6 +514,29 @@ def test_model_runs_the_step_from_a_step_only_file(binary, tmp_path):
     model.write(whole, parameters())
     _, (_, whole_errors, _) = step_case(binary, whole, tmp_path)
     assert numpy.allclose(errors, whole_errors, rtol=0, atol=1e-15)
+
+
+def test_switching_charge_offsets_the_settled_phase_error(binary, tmp_path):
+    # in lock the pump's net charge a comparison is zero, so 3 fC of switching charge needs 100 ps of
+    # early feedback against the 30 uA sink
+    settled = {}
+    for charge in (0.0, 3e-15):
+        folder = tmp_path / f"{charge:g}"
+        folder.mkdir()
+        path = folder / "step.txt"
+        step_only(path, pump_switch_charge=charge)
+        _, (_, errors, _) = step_case(binary, path, folder, cycles=200)
+        settled[charge] = errors[-1]
+    assert settled[3e-15] - settled[0.0] == pytest.approx(-100e-12, rel=0.05)
+
+
+def test_step_traces_vctrl_as_its_mean_over_each_reference_cycle(binary, tmp_path):
+    # the first feedback edge comes 1.2 ns early, so dn ramps vctrl down on c2 over the cycle's last 1.2 ns
+    path = tmp_path / "step.txt"
+    written = step_only(path)
+    _, (edges, errors, vctrl) = step_case(binary, path, tmp_path)
+    dip = written["pump"][0, 2] * 1.2e-9 ** 2 / (2 * written["c2"] * 40e-9)
+    assert 0.6 - vctrl[0] == pytest.approx(dip, rel=0.05)
 
 
 def test_model_refuses_a_step_in_a_band_left_out(binary, tmp_path):

@@ -162,6 +162,26 @@ def cycle_means(time, signal, edges):
     return numpy.diff(at_edges) / numpy.diff(edges)
 
 
+def lagged(time, signal, lag):
+    """signal through a first-order lag of `lag` seconds, starting settled on its first value, exact for a
+    signal that is linear between its points."""
+    time = measure._vector("time", time, 2)
+    signal = measure._vector("signal", signal, 2)
+    if time.size != signal.size:
+        raise ValueError(f"time has {time.size} points and signal {signal.size}")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    lag = _positive("lag", lag)
+    step = numpy.diff(time)
+    decay = numpy.exp(-step / lag)
+    slope = numpy.diff(signal) / step
+    output = numpy.empty(signal.size)
+    output[0] = signal[0]
+    for k in range(step.size):
+        output[k + 1] = signal[k + 1] - slope[k] * lag + (output[k] - signal[k] + slope[k] * lag) * decay[k]
+    return output
+
+
 def points_per_cycle(points, duration, ring_frequency):
     """Mean number of simulator time points in one ring cycle."""
     if isinstance(points, bool) or not isinstance(points, (int, numpy.integer)) or points < 2:

@@ -101,6 +101,62 @@ def periods(edges):
     return numpy.diff(_edges("edges", edges, 2))
 
 
+GRID_HARMONICS = 3
+GRID_SHARE = 0.5
+
+
+def ring_frequency(time, signal, level, start, stop, harmonics=GRID_HARMONICS, hysteresis=0.0):
+    """Mean frequency of the rising crossings of level between start and stop, from a straight fit of
+    crossing time against crossing count.
+
+    Under a fixed time step a simulated edge lands a few ps early or late depending on where it falls
+    between two time points, and that position slides from one cycle to the next, so the first and last
+    crossings of a short window can misread its frequency by hundreds of ppm. The fit takes that share
+    out as a periodic function of each crossing's fractional position between its two time points, with
+    as many harmonics, up to `harmonics`, as leave at least GRID_SHARE of the count's spread to the slope.
+    A signal that runs nearly in step with the time step leaves too little, and is refused.
+    """
+    time = _edges("time", time, 2)
+    signal = _vector("signal", signal, 2)
+    if time.size != signal.size:
+        raise ValueError(f"time has {time.size} points and signal {signal.size}")
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s does not lie inside the run "
+                         f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    harmonics = _count("harmonics", harmonics, 0)
+    edges = crossings(time, signal, level, "rise", hysteresis)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    needed = 2 * harmonics + 4
+    if edges.size < needed:
+        raise ValueError(f"{edges.size} rising crossings of {level:g} in the window, at least {needed} needed")
+
+    # where each crossing falls between its two time points
+    index = numpy.minimum(numpy.searchsorted(time, edges, side="right") - 1, time.size - 2)
+    position = (edges - time[index]) / (time[index + 1] - time[index])
+    count = numpy.arange(edges.size, dtype=float)
+    spread = numpy.linalg.norm(count - count.mean())
+
+    # the slope is the count's part that the offset and the harmonics leave unexplained, against time
+    for used in range(harmonics, -1, -1):
+        columns = [numpy.ones(edges.size)]
+        for harmonic in range(1, used + 1):
+            angle = 2 * numpy.pi * harmonic * position
+            columns += [numpy.cos(angle), numpy.sin(angle)]
+        basis, singular, _ = numpy.linalg.svd(numpy.column_stack(columns), full_matrices=False)
+        basis = basis[:, singular > 1e-9 * singular[0]]
+        left = count - basis @ (basis.T @ count)
+        if numpy.linalg.norm(left) >= GRID_SHARE * spread:
+            break
+        if used <= 1:
+            raise ValueError("the crossings slide too slowly across the time step to tell its share from the "
+                             "frequency")
+    period = left @ (edges - edges[0]) / (left @ left)
+    if not period > 0:
+        raise ValueError("the crossings do not advance in time")
+    return float(1 / period)
+
+
 def frequency(time, signal, level, skip, count, hysteresis=0.0):
     """Mean frequency from rising crossings of level after `skip` edges, over at least `count` periods."""
     skip = _count("skip", skip, 0)

@@ -12,14 +12,16 @@ REFERENCE = 25e6
 DIVIDE = 16
 
 SCALARS = ("vdd", "temperature", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay",
-           "divider_delay", "tuning_delay", "lane_select_delay", "lane_interlock_delay")
+           "divider_delay", "tuning_delay", "lane_select_delay", "lane_interlock_delay", "pump_switch_charge")
 POSITIVE = {"vdd", "vmid", "resistor", "c1", "c2", "pfd_pulse", "pfd_reset_delay", "divider_delay", "tuning_delay",
             "lane_select_delay", "lane_interlock_delay"}
 UNITS = {"vdd": "V", "temperature": "C", "vmid": "V", "resistor": "ohm", "c1": "F", "c2": "F", "pfd_pulse": "s",
          "pfd_reset_delay": "s", "divider_delay": "s", "tuning_delay": "s", "lane_select_delay": "s",
-         "lane_interlock_delay": "s"}
+         "lane_interlock_delay": "s", "pump_switch_charge": "C"}
 # a file for the step case alone may leave out the lane, whose delays then come as a pair or not at all
 LANE_KEYS = ("lane_select_delay", "lane_interlock_delay")
+# a file without the pump's switching charge gives the pump its dc currents alone
+OPTIONAL = LANE_KEYS + ("pump_switch_charge",)
 MINIMUM_POINTS = 3
 
 
@@ -41,11 +43,11 @@ def _number(key, word):
 
 
 def check(parameters):
-    """Raise ValueError unless parameters hold every key (the lane's delays may be left out together) with sane
-    values; return them as Parameters."""
+    """Raise ValueError unless parameters hold every key (the lane's delays may be left out together, and the
+    pump's switching charge) with sane values; return them as Parameters."""
     checked = Parameters()
     missing = [key for key in SCALARS + ("window", "pump", "tuning")
-               if key not in parameters and key not in LANE_KEYS]
+               if key not in parameters and key not in OPTIONAL]
     if missing:
         raise ValueError("missing " + ", ".join(missing))
     lane_given = [key in parameters for key in LANE_KEYS]
@@ -165,6 +167,25 @@ def kvco_at(parameters, temperature, band, vctrl):
     if vctrl == points[index] and 0 < index:
         return float((slopes[index - 1] + slopes[index]) / 2)
     return float(slopes[index])
+
+
+def start_offset_ppm(parameters, band, time, ph0, vctrl, vdd, window):
+    """The ring's frequency over window (start, stop) of a run, against the table's at the mean of the
+    ring's control over the same stretch, in ppm (positive when the ring runs faster than its table).
+
+    The control is vctrl through the table's tuning lag from the run's start, as the model's ring sees it,
+    so a vctrl that still moves in the window is taken as the ring follows it.
+    """
+    time = measure._edges("time", time, 2)
+    ph0 = measure._vector("ph0", ph0, 2)
+    vctrl = measure._vector("vctrl", vctrl, 2)
+    if not time.size == ph0.size == vctrl.size:
+        raise ValueError(f"time, ph0 and vctrl have {time.size}, {ph0.size} and {vctrl.size} points")
+    vdd = measure._positive("vdd", vdd)
+    start, stop = (measure._scalar("window", value) for value in window)
+    ring_hz = measure.ring_frequency(time, ph0, vdd / 2, start, stop, hysteresis=0.1 * vdd)
+    mean = loop.cycle_means(time, loop.lagged(time, vctrl, parameters["tuning_delay"]), [start, stop])[0]
+    return 1e6 * (ring_hz / frequency_at(parameters, parameters["temperature"], band, mean) - 1)
 
 
 def pump_current_at(parameters, vctrl):
@@ -465,6 +486,9 @@ DIVIDER_MHZ = 400
 DIVIDER_EDGE = 50e-12
 DIVIDER_RELEASE = 3e-9
 DIVIDER_CYCLES = 40
+PUMP_CHARGE_CYCLES = 6
+PUMP_CHARGE_SETTLE = 2
+PUMP_CHARGE_SPREAD = 0.05
 
 
 def _fill(template, corner, **values):
@@ -570,6 +594,51 @@ def edge_delays(clock_edges, output_edges):
     return output - clock[index]
 
 
+def cycle_charges(time, current, boundaries):
+    """Charge (C) that current carries in each interval between successive boundaries (trapezoidal)."""
+    time = measure._edges("time", time, 2)
+    current = measure._vector("current", current, 2)
+    boundaries = measure._edges("boundaries", boundaries, 2)
+    if time.size != current.size:
+        raise ValueError(f"time has {time.size} points and current {current.size}")
+    if boundaries[0] < time[0] or boundaries[-1] > time[-1]:
+        raise ValueError("a boundary lies outside the run")
+    area = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (current[1:] + current[:-1]) * numpy.diff(time))))
+    return numpy.diff(numpy.interp(boundaries, time, area))
+
+
+def switch_charge(charges, currents, vctrl, pulse, settle=PUMP_CHARGE_SETTLE):
+    """The pump's charge a comparison beyond its dc currents over the overlap of its up and dn pulses, from
+    the charges of in-phase comparisons after the first `settle`, the pump table and the pfd's shortest
+    pulse."""
+    charges = measure._vector("charges", charges, settle + 2)[settle:]
+    if numpy.ptp(charges) > PUMP_CHARGE_SPREAD * max(numpy.max(numpy.abs(charges)), 1e-18):
+        raise ValueError(f"the in-phase charge has not settled: {charges.min():.4g} to {charges.max():.4g} C")
+    currents = numpy.asarray(currents, dtype=float)
+    if currents.ndim != 2 or currents.shape[1] != 3 or currents.shape[0] < 2:
+        raise ValueError("the pump table needs rows of vctrl, up and down")
+    vctrl = measure._scalar("vctrl", vctrl)
+    if not currents[0, 0] <= vctrl <= currents[-1, 0]:
+        raise ValueError(f"vctrl {vctrl:g} V lies outside the pump table")
+    up = numpy.interp(vctrl, currents[:, 0], currents[:, 1])
+    down = numpy.interp(vctrl, currents[:, 0], currents[:, 2])
+    return float(numpy.mean(charges) - (up - down) * measure._positive("pulse", pulse))
+
+
+def pump_switch_charge(corner, folder, vctrl, currents, pulse):
+    """switch_charge() of the pfd, pump and filter with ref and fb in phase at the reference period."""
+    period = 1 / REFERENCE
+
+    # each comparison after the first, from a quarter period before its edge
+    boundaries = PFD_START + period * (numpy.arange(1, PUMP_CHARGE_CYCLES + 2) - 0.25)
+    text = _fill("benches/model/pump_charge.sp", corner, delay=f"{PFD_START:.4e}", edge=f"{PFD_EDGE:.3e}",
+                 high=f"{period / 2 - PFD_EDGE:.4e}", period=f"{period:.4e}", vctrl=f"{vctrl:.4g}",
+                 stop=f"{boundaries[-1]:.4e}")
+    spice.run(text, folder, "pump_charge", 10)
+    time, current = spice.wrdata(pathlib.Path(folder) / "pump_charge.txt", 1).T
+    return switch_charge(cycle_charges(time, current, boundaries), currents, vctrl, pulse)
+
+
 def divider_delay(corner, folder):
     """Median delay from the last ph0 rise to each fb rise, at DIVIDER_MHZ.
 
@@ -610,9 +679,9 @@ TUNING_AFTER = (100e-9, 160e-9)
 TUNING_MAXSTEP = 50e-12
 
 
-def tuning_delay(corner, folder, band, vctrl):
+def tuning_delay(corner, folder, band, vctrl, maxstep=TUNING_MAXSTEP):
     """Lag (s) of the ring's frequency behind a 10 mV step of vctrl, on the loop's ring side (bias, vco and
-    divider, every tap loaded by four lane inputs) under the loop's 50 ps step cap.
+    divider, every tap loaded by four lane inputs) under a step cap of maxstep.
 
     The step comes 36 ns after en and the answer is read from 60 ns after it, when the tuning path has
     long settled (about 9 ns of lag at tt_1v20_25c); measure.tuning_lag gives the lag from the two phase
@@ -621,10 +690,14 @@ def tuning_delay(corner, folder, band, vctrl):
     folder = pathlib.Path(folder)
     bits = {f"bit{i}": band >> i & 1 for i in range(4)}
 
+    # the loop bench's vctrl hold has no part here, so its corners come after the run
+    stop = TUNING_AFTER[1] + 1e-9
+
     def deck(source, nodesets, analyses):
         return _fill("benches/loop/ring_tuning.sp", corner, vctrl=source, **bits,
                      release_start=f"{TUNING_RELEASE:.4g}", release_end=f"{TUNING_RELEASE + TUNING_EDGE:.4g}",
                      enable_start=f"{TUNING_ENABLE:.4g}", enable_end=f"{TUNING_ENABLE + TUNING_EDGE:.4g}",
+                     hold_end=f"{2 * stop:.4g}", hold_release=f"{2 * stop + TUNING_EDGE:.4g}",
                      nodesets=nodesets, analyses="\n".join(analyses))
 
     log = spice.run(deck(f"{vctrl:.6g}", "", ["op", "print all"]), folder, "tuning_op", 10)
@@ -632,7 +705,7 @@ def tuning_delay(corner, folder, band, vctrl):
     step = (f"pwl(0 {vctrl:.6g} {TUNING_STEP_AT:.4g} {vctrl:.6g} {TUNING_STEP_AT + TUNING_EDGE:.4g} "
             f"{vctrl + TUNING_STEP:.6g})")
     spice.run(deck(step, spice.nodesets(voltages),
-                   [f"tran 10p {TUNING_AFTER[1] + 1e-9:.4g} 0 {TUNING_MAXSTEP:.4g}", "wrdata tuning_step.txt v(ph0)"]),
+                   [f"tran 10p {stop:.4g} 0 {maxstep:.4g}", "wrdata tuning_step.txt v(ph0)"]),
               folder, "tuning_step", 20)
     time, ph0 = spice.wrdata(folder / "tuning_step.txt", 1).T
     edges = measure.crossings(time, ph0, corner.vdd / 2, "rise", hysteresis=0.1 * corner.vdd)
