@@ -439,3 +439,13 @@ Ring stopped after en at high stage current
 
 Model agreement at the slow corner on the extracted vco
    In the whole `.ci/run` of commit 4745aff the loop locked at every corner on the extracted vco, but model_error_pct read 34.9% at ss_1v14_125c against the 20% limit (10.7% at tt_1v20_25c, 13.6% at ff_1v26_m40c). After the 1.24 ns phase step the transistors' error crosses zero near 460 ns, peaks at +95 ps near 706 ns and ends at −11 ps after 1.63 µs. The model crosses zero near 345 ns, overshoots to +229 ps near 626 ns and still reads +48 ps at the end. In the first reference cycle the model's error shrinks by 97 ps, the transistors' by 60 ps. The model's ring there comes from the loop's own ring-side points (287 MHz/V at the lock point) with a tuning lag of 12.4 ns from a 10 mV step, so a difference in how the ring follows the pump's first large pulses is one candidate, and the start-frequency offset of design review D4 is another. Neither was traced in this landing, and the row stands in signoff/pending with its figure.
+
+Ring-side points read while the ring starts
+   The loop bench's ring-side points were read 19 to 34 ns after en, over six cycles, and the transistor run took its first feedback edge about 20 ns after en. Hand runs of the loop's ring-side deck at ss_1v14_125c (band 6 at 0.5816 V, the vco on a supply of its own, 0.3 to 1.2 µs) showed the ring about 3,600 ppm slow over the first 20 ns after en and 300 ppm slow over the next 20 ns, and within 30 ppm of its later trend from about 30 ns on, when the vco's supply current (7.73 mA) and the V-to-I's node x had settled. The trend is the band filter's. nring_f falls about 0.09 mV a microsecond and the ring slows by about 105 ppm a microsecond at ss_1v14_125c, about 400 at tt_1v20_25c (1.2 µs runs) and about 300 at ff_1v26_m40c (a 300 ns run). Under the 50 ps step cap the ring at 400.2 MHz took 0.02 of a step less than fifty steps a cycle, so its edges crossed the time points once every 45 cycles and its frequency from one cycle to the next swung by ±250 ppm with them. Six cycles could therefore misread a point by hundreds of ppm. The point at the start vctrl read about 450 ppm slow against the settled ring, and on the model's vctrl, taken as the transistor trace takes it (the mean over each reference cycle, where the model had traced its value at the reference edge), the model sat 0.45 to 1.0 mV above the transistors from the fifth reference cycle on.
+   The model's slow tail is the loop's own. A linear loop with the same R, C1, C2, pump current, Kvco, divider and tuning lag gives the model's response within a few ps (+229 ps at the sixteenth edge, +53 ps at the fortieth), and its slowest closed-loop pole lies at 519 ns, near the filter's zero (R·C1 = 787 ns). It is the phase step's answer and not a start offset, and the transistors have it too.
+   The loop's steps are now held at 49.62 ps, fifty steps and a golden fraction a 400 MHz cycle, and the ring's frequency is fitted from its edges with their position between time points taken out. The ring runs free from en with the divider in reset, and the phase step comes about 112 ns after en. The ring-side points lie at the start vctrl and 30 mV each side, and are read over 40 to 100 ns after en in the same deck, the start vctrl from the preset and 30 mV above it. The model traces vctrl as the mean over each reference cycle. The bench prints the transistor ring's frequency over that window against the model's table (start_offset_ppm) and fails beyond 20 ppm. model_error_pct read 19.0%, 7.1% and 14.1% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, and start_offset_ppm +15.6 ppm at ss_1v14_125c against the mean of vctrl, and +3.6 and −19.7 ppm at the other two against vctrl through the tuning lag (−2.6 ppm at ss_1v14_125c recomputed that way from its run). The bench took 31.1, 31.0 and 34.2 CPU minutes (`signoff sim`, loop only, on the uncommitted change).
+
+Pump's switching charge left out of the model
+   After that change the model's error at ss_1v14_125c came from the sixth edge on, where the transistors' phase error sat 60 to 77 ps under the model's. Per reference cycle the transistor pump put 1.46 fC more on the filter than the model's pump at the same phase error, and 3.5% less per ps of error. The pfd, pump and filter with ref and fb in phase at 25 MHz deliver 1.41 fC a comparison at ss_1v14_125c, where the pump's dc currents over the pfd's shortest pulse give 0.07 fC, so the switches add 1.34 fC (0.76 fC at tt_1v20_25c and 0.16 fC at ff_1v26_m40c), worth a static phase error of about −55 ps at ss_1v14_125c. The model's pump now adds that charge once a comparison (pump_switch_charge in its parameter file, measured by the loop bench, and not yet by the model bench). Spread over the whole overlap of up and dn it delivered 16% too little in a step case of the unit tests' parameter file, because the pfd model ends both pulses pfd_pulse after the first edge when the second comes within the reset delay, so it flows over the first pfd_pulse − pfd_reset_delay of the overlap.
+   The same runs showed the edge of en coupling 0.4 to 0.5 mV into vctrl, still settling through R into C1 over the window, and start_offset_ppm read −19.7 ppm at ff_1v26_m40c. vctrl is now held at its start through an ideal switch for the first 40 ns after en. With the hold alone the bench stopped at tt_1v20_25c and ff_1v26_m40c on −26.1 and −26.8 ppm, because the hold's corners gave the loop deck other time points than the ring-side deck's, and the ring's simulated frequency moved by about 20 ppm with them. The ring-side deck now takes the same corners on a node of its own. model_error_pct then read 5.4%, 9.5% and 15.1% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, with start_offset_ppm +4.2, +4.1 and −3.9 ppm, and the bench took 28.1, 29.6 and 32.5 CPU minutes (25.7, 29.0 and 30.8 in the whole `.ci/run` of 4745aff), in `signoff sim` of the loop bench on the uncommitted change.
+   What remains is the ring's drift after en, which the model does not have. Over the run the transistors' mean vctrl rose 0.3, 0.55 and 1.1 mV above the model's at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, about 130, 275 and 560 ppm a microsecond of ring frequency, and at ff_1v26_m40c the transistors ended on +56 ps where the model ended on +7 ps. A lead-in long enough for the band filter (4.4 µs) would cost more than the whole run, so the drift is left in the comparison.
