@@ -434,6 +434,9 @@ Tuning slope restored by the gain step
 
    The ring bench's local slopes on the lock bands at ss_1v14_125c (six units a step) run from 184 to 348 MHz/V. The lowest lie at the window's top in bands 7 and 8, which reach 400 MHz only in the lower half of the window, because the ring's frequency flattens at high stage current at 1.14 V. Band 6, where the loop locks, falls from 347 to 220 MHz/V across the window.
 
+Crossover under its floor at the cold end of the slow corner's ramp
+   With the gain array at seven units a step on a base of 12, the model bench's crossover over the 10 ms ramps fell to 0.697 MHz at ss_1v14_125c against the plan's 0.7 MHz, where band 6 flattens towards the window's top at −40 °C (whole `.ci/run` of commit 4745aff). The fast corner's highest crossover was 1.244 MHz, so the loop's gain had 4% of room upwards. The filter resistor is now 43 squares of rppd (from 41.5), 3.2% more, with its 2 µm width kept so that Icp·R still tracks only the supply. The model bench on the extracted vco then read 0.714 to 0.838 MHz with at least 52.8° at ss_1v14_125c, 0.916 to 1.056 MHz with at least 51.9° at tt_1v20_25c and 1.051 to 1.276 MHz with at least 51.1° at ff_1v26_m40c (`signoff sim` of the model bench at each corner on the branch that made the change). Kvco on the lock bands still spans 180 to 476 MHz/V over the corners against the plan's 240 to 400.
+
 Ring stopped after en at high stage current
    The extracted ring stops after one edge when en rises in band 8 or above with vctrl at the window's top at tt_1v20_25c (band 9 at ff_1v26_m40c), and the ring bench's point runs then end in a time step too small or in no steady frequency. Driving en stiffly did not change it. A ring that starts in band 0 keeps running when its band is raised 4 ns after en, so the figures in this section were measured that way, from 30 ns on, in a working copy of the ring's point runs that is not part of the tree. A first copy that also stepped vctrl from the window's bottom read up to 5% slow at the window's top, because the V-to-I's slew had not settled by 40 ns. It was the latch of Enable released out of order, and with the mended enable path the ring bench measured every point and start-up case at every corner in the whole `.ci/run` of commit 4745aff.
 

@@ -72,9 +72,9 @@ The project's own figures, printed beside the rows:
 | Select and interlock margin of the lane at FREQ = 7.5 (%) | 49.4, 56.4 | 24.1, 40.1 | 62.9, 68.6 | lane |
 | Whole loop run: final phase error over the last ten edges (ps) | +47.8 | +16.6 | +78.9 | loop |
 
-Over both 10 ms ramps the model's crossover stays within 0.70 to 1.24 MHz with at least 51.3° of margin and at least 20.7% of the control window to spare each way. At ss_1v14_125c its lowest value, 0.697 MHz, falls just under the plan's 0.7 MHz, and Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff. The ring's fixed-code drift at ff misses the plan's 6%. All three stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
+Over both 10 ms ramps the model's crossover stays within 0.70 to 1.24 MHz with at least 51.3° of margin and at least 20.7% of the control window to spare each way. At ss_1v14_125c its lowest value, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% after that run. The model bench at each corner then read 0.714 to 1.276 MHz over the ramps with at least 51.1° (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. Both stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
 
-The loop filter is R = 10.8 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
+The loop filter is R = 11.2 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
 The vco is drawn by `layout/vco.py` and checked alone in `signoff/vco.toml`, where signoff's drc, lvs and pex pass over the whole cell. Its one row, drawn_ring_high, is the highest frequency of the extracted ring: band 15 (b0 to b3 high) with vctrl at the top of the control window, the supply less `headroom_v` of `benches/window.toml`, which the ring and pump benches also read. The vco_alone bench feeds nring from the bias block's schematic through the loop's estimated nring wire (12 fF), with the pump's mirror inputs on ncp and pcp, loads every tap with four lanes' input buffers as the ring bench does, and raises en through 5 kΩ after the bias has settled. The layout fault crosses the ring's links at stage 0 in place of the wrap, and lvs catches it.
 
