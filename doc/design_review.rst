@@ -211,7 +211,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - CI took 52 minutes for the rows and 25 for the faults on 8 cores before the extracted vco was added.
      - medium
      - The merged netlist, the vco's configuration and the unit tests run beside the loop's sign-off, and half as many runs again as cores, because signoff starts the benches in the order of the rows and the loop's come late.
-     - .ci/run prints each bench's wall and CPU minutes and its own wall time; the aim of 90 minutes on 8 cores stands in signoff/pending (ci-budget) until a whole run meets it
+     - .ci/run prints each bench's wall and CPU minutes and its own wall time. The whole run of commit 40601a8 took 76 minutes on 8 cores (rows 63, faults 12, unit tests beside them) and 363 CPU minutes, which stand in signoff/pending (ci-budget) against the aim of 200
    * - V1
      - Where the whole transistor loop run passes 30 minutes, the split made no model comparison.
      - high

@@ -442,3 +442,4 @@ Ring stopped after en at high stage current
 
 Model agreement at the slow corner on the extracted vco
    In the whole `.ci/run` of commit 4745aff the loop locked at every corner on the extracted vco, but model_error_pct read 34.9% at ss_1v14_125c against the 20% limit (10.7% at tt_1v20_25c, 13.6% at ff_1v26_m40c). After the 1.24 ns phase step the transistors' error crosses zero near 460 ns, peaks at +95 ps near 706 ns and ends at −11 ps after 1.63 µs. The model crosses zero near 345 ns, overshoots to +229 ps near 626 ns and still reads +48 ps at the end. In the first reference cycle the model's error shrinks by 97 ps, the transistors' by 60 ps. The model's ring there comes from the loop's own ring-side points (287 MHz/V at the lock point) with a tuning lag of 12.4 ns from a 10 mV step, so a difference in how the ring follows the pump's first large pulses is one candidate, and the start-frequency offset of design review D4 is another. Neither was traced in this landing, and the row stands in signoff/pending with its figure.
+   In the whole `.ci/run` of commit 40601a8, with the filter resistor 3.2% higher, the row read 35.0% at ss_1v14_125c (10.7% and 13.5% at the other corners). Read from the waveforms of the earlier run, the ring in the whole transistor run ran 300 to 900 ppm faster than the model's table at the same vctrl taken through the tuning lag, and about 3,700 ppm slower in the cycle before the step, because the ring was still starting when the step began and the ring-side points were read during that start. Single-bench runs of a mended loop bench and model (points read on the settled ring, a lead-in before the step, the start offset printed, and the pump's switching charge in the model) read 5.4%, 9.5% and 15.1%. That mend is not in this tree yet, because no whole CI run has covered it.

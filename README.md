@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-21 in a fresh clone of commit 4745aff with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-22 in a fresh clone of commit 40601a8 with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -33,19 +33,19 @@ Every transistor figure below comes from the extracted vco (Magic's extraction o
 | misplaced_edges, runt_pulses | 0 | 0, 0 | 0, 0 | 0, 0 | lane |
 | lane_period at FREQ = 8 and 12 | ≤ 2 % | 0.39 | 0.45 | 0.51 | lane |
 | lane_ticks, lane_phase_shift (own rows) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | lane |
-| reference_spur | ≤ −35 dBc | −80.5 | −78.6 | −81.5 | pump |
+| reference_spur | ≤ −35 dBc | −80.8 | −78.6 | −81.5 | pump |
 | pump_window (own row), window inside the pump's | 1 | 1 | 1 | 1 | pump |
 | power, loop plus one lane in lock | ≤ 35 mW | 12.5 | | | power |
-| random_jitter (estimate) | ≤ 15 ps | 11.1 | 12.4 | 9.3 | jitter |
-| random_jitter_stretch (estimate) | ≤ 12 ps | 11.1 | 12.4 (missed) | 9.3 | jitter |
+| random_jitter (estimate) | ≤ 15 ps | 11.0 | 12.3 | 9.2 | jitter |
+| random_jitter_stretch (estimate) | ≤ 12 ps | 11.0 | 12.3 (missed) | 9.2 | jitter |
 | lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 1 | loop |
-| model_agreement, whole transistor run against the model | ≤ 20 % | 10.7 | 34.9 (missed) | 13.6 | loop |
+| model_agreement, whole transistor run against the model | ≤ 20 % | 10.7 | 35.0 (missed) | 13.5 | loop |
 | lock_time from reset release (model) | ≤ 15 µs | 11.86 | 11.02 | 11.86 | model |
 | ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model |
 | logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
 | reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
 
-The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from block runs on the extracted vco and the other schematics. The lock time is set by the sequencer's counts and the number of search steps. The stretch row for random jitter gates nothing. model_agreement at ss_1v14_125c is missed on the extracted vco: the model overshoots to 229 ps where the transistors reach 95 ps, and its cause is not found yet (see the design failures). drawn_ring_high comes from the whole `signoff run signoff/vco.toml` in the same `.ci/run`.
+The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from block runs on the extracted vco and the other schematics. The lock time is set by the sequencer's counts and the number of search steps. The stretch row for random jitter gates nothing. model_agreement at ss_1v14_125c is missed on the extracted vco: the model overshoots to about 229 ps where the transistors reach about 95 ps. Two causes were found by reading that run's waveforms and by single-bench runs: the loop bench reads its ring-side points while the ring is still starting after en, and the model's pump leaves out its switching charge. The mend is described in the design failures and is not in this tree yet, so the row stands in `signoff/pending`. drawn_ring_high comes from the whole `signoff run signoff/vco.toml` in the same `.ci/run`.
 
 The project's own figures, printed beside the rows:
 
@@ -58,21 +58,21 @@ The project's own figures, printed beside the rows:
 | Vco and bias power at 400 MHz (mW) | 10.25, 0.55 | 8.93, 0.45 | 11.84, 0.67 | ring |
 | Stage current settled after pd falls, margin to the wait before en (µs) | 1.87, 1.33 | 2.51, 0.69 | 1.41, 1.79 | ring |
 | Power of the loop and one lane by block: ring, lane, other lanes' input buffers, bias, pump and PFD, divider (mW) | 10.03, 1.08, 0.61, 0.47, 0.29, 0.03 | | | power |
-| Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.2, 3.1, 2.1, 2.2 | 10.7, 5.0, 2.7, 2.6 | 8.6, 2.6, 1.6, 1.9 | jitter |
+| Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.1, 3.1, 2.1, 2.2 | 10.6, 4.9, 2.7, 2.6 | 8.5, 2.6, 1.6, 1.9 | jitter |
 | Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.9 | −98.8 | −99.7 | jitter |
 | Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.2, 8.7 | 12.6, 12.4 | 5.3, 6.1 | model, loop |
-| Crossover fc and phase margin in the model, at lock (MHz, °) | 0.94, 53.1 | 0.82, 53.1 | 1.02, 52.8 | model |
-| Crossover range and least margin over both 10 ms ramps (MHz, °) | 0.89 to 1.03, 52.2 | 0.697 to 0.82, 53.1 | 1.02 to 1.24, 51.3 | model |
+| Crossover fc and phase margin in the model, at lock (MHz, °) | 0.96, 52.9 | 0.84, 52.8 | 1.05, 52.8 | model |
+| Crossover range and least margin over both 10 ms ramps (MHz, °) | 0.92 to 1.06, 51.9 | 0.71 to 0.84, 52.8 | 1.05 to 1.28, 51.1 | model |
 | Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 2.69, 1.69, 0.76, 3.58 | | phase_steps |
 | Steps at one lane's mux inputs over 20 samples (ps) | | 146.5 to 167.3 | | phase_steps |
 | Steps without mismatch, the layout's systematic spread (ps) | | 154.0 to 158.8, 4.8 | | phase_steps (make phase_steps) |
 | Shortest PFD pulse in lock, reset delay (ps) | 516, 192 | 693, 238 | 395, 156 | pump |
-| C1 plate settling to 5 mV in hold (µs) | 3.80 | 5.09 | 2.86 | pump |
+| C1 plate settling to 5 mV in hold (µs) | 3.89 | 5.19 | 2.93 | pump |
 | Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.4 | 4.4, 5.4 | 4.8, 3.9 | pump |
 | Select and interlock margin of the lane at FREQ = 7.5 (%) | 49.4, 56.4 | 24.1, 40.1 | 62.9, 68.6 | lane |
-| Whole loop run: final phase error over the last ten edges (ps) | +47.8 | +16.6 | +78.9 | loop |
+| Whole loop run: final phase error over the last ten edges (ps) | +40.9 | +6.1 | +78.0 | loop |
 
-Over both 10 ms ramps the model's crossover stays within 0.70 to 1.24 MHz with at least 51.3° of margin and at least 20.7% of the control window to spare each way. At ss_1v14_125c its lowest value, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% after that run. The model bench at each corner then read 0.714 to 1.276 MHz over the ramps with at least 51.1° (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. Both stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
+Over both 10 ms ramps the model's crossover stays within 0.71 to 1.28 MHz with at least 51.1° of margin and at least 20.7% of the control window to spare each way. In the previous whole run (commit 4745aff) its lowest value at ss_1v14_125c, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. Both stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
 
 The loop filter is R = 11.2 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
@@ -82,24 +82,24 @@ The netlist that every bench simulates for the vco is Magic's extraction (`signo
 
 Measured against the schematic without its wire loads at the window's centre in bands 0, 5, 10 and 15, the extracted ring runs at k = 0.87 to 0.89 of it at tt_1v20_25c, 0.83 to 0.86 at ss_1v14_125c and 0.91 to 0.93 at ff_1v26_m40c (ring bench points run by hand on the first drawn vco with the gain array of the schematic).
 
-The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the extracted vco is every corner (estimates of 19.0 to 25.5 minutes). The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco, in a copy of the bench with its limit lowered to 15 minutes and run by hand on the first drawn vco, a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the extracted vco is every corner (estimates of 18.9 to 23.1 minutes). The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 50 ps. It starts where the loop's own ring side gives 400 MHz, and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco, in a copy of the bench with its limit lowered to 15 minutes and run by hand on the first drawn vco, a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
 CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 22.1 | 20.4 | 22.2 |
-| lane | 22.1 | 19.0 | 26.4 |
-| loop | 31.2 | 28.4 | 33.9 |
-| model | 15.8 | 13.3 | 14.8 |
-| jitter | 6.7 | 5.9 | 7.3 |
-| pump | 6.1 | 5.8 | 7.7 |
-| power | 11.6 | | |
-| phase_steps, 20 samples | | 44.7 | |
-| logic (no corner) | 1.8 | | |
-| vco_alone (signoff/vco.toml) | 0.5 | 0.8 | 0.7 |
+| ring | 17.5 | 16.6 | 17.4 |
+| lane | 19.7 | 17.3 | 23.5 |
+| loop | 27.1 | 25.3 | 29.5 |
+| model | 13.8 | 11.9 | 13.0 |
+| jitter | 5.6 | 5.3 | 6.0 |
+| pump | 4.8 | 4.5 | 6.2 |
+| power | 10.0 | | |
+| phase_steps, 20 samples | | 36.7 | |
+| logic (no corner) | 1.4 | | |
+| vco_alone (signoff/vco.toml) | 0.3 | 0.5 | 0.5 |
 
-The benches took 367 CPU minutes and the faults' reruns in patched copies 67 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner). `.ci/run` took 101 minutes on 8 cores: 6 for the unit tests, 65 for the rows and 29 for the faults. signoff starts the benches in the order of the rows, so the loop bench started last and ran alone at the end. The commits after 4745aff start 12 runs at once on 8 cores and run the unit tests beside the sign-off, which has not yet been timed in a whole run.
+The benches took 315 CPU minutes and the faults' reruns in patched copies 48 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner). `.ci/run` took 76 minutes on 8 cores. The unit tests (9 minutes) ran beside the sign-off, whose rows took 63 minutes and faults 12, with 12 runs started at once. For its first 30 minutes three single-bench runs of the loop bench shared the machine, so the figures above are a little high.
 
 Running it
 ----------
@@ -141,7 +141,7 @@ Layout
 | `signoff/` | the configurations, `saunter_tick.toml` for the PLL and `vco.toml` for the drawn vco alone, with the locked limits of the specification and the pending list |
 | `doc/` | the design review table, the design failures met so far, and the plots with their generators |
 
-The tuning curves come from the ring bench at each corner in the whole CI run of 4745aff named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c in the same run, with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c in the same run. All three come from the extracted vco with the other blocks as schematics, and were drawn from that run's folders by the generators in `doc/plots/`. The last plot is the vco as `layout/vco.py` draws it (`make layout-plot`).
+The tuning curves come from the ring bench at each corner in the whole CI run of commit 4745aff, the run before the one named above (three points a band; the seven-point slopes above are the bench's own). The lock transient is the loop bench's whole transistor run at tt_1v20_25c in the same run, with the model's step response from the same start beside it. The phase noise by source is the jitter bench's estimate at tt_1v20_25c in the same run. All three come from the extracted vco with the other blocks as schematics, and were drawn from that run's folders by the generators in `doc/plots/`. The last plot is the vco as `layout/vco.py` draws it (`make layout-plot`).
 
 ![Tuning curves](doc/plots/tuning.png)
 
