@@ -442,6 +442,7 @@ Ring stopped after en at high stage current
 
 Model agreement at the slow corner on the extracted vco
    In the whole `.ci/run` of commit 4745aff the loop locked at every corner on the extracted vco, but model_error_pct read 34.9% at ss_1v14_125c against the 20% limit (10.7% at tt_1v20_25c, 13.6% at ff_1v26_m40c). After the 1.24 ns phase step the transistors' error crosses zero near 460 ns, peaks at +95 ps near 706 ns and ends at −11 ps after 1.63 µs. The model crosses zero near 345 ns, overshoots to +229 ps near 626 ns and still reads +48 ps at the end. In the first reference cycle the model's error shrinks by 97 ps, the transistors' by 60 ps. The model's ring there comes from the loop's own ring-side points (287 MHz/V at the lock point) with a tuning lag of 12.4 ns from a 10 mV step, so a difference in how the ring follows the pump's first large pulses is one candidate, and the start-frequency offset of design review D4 is another. Neither was traced in this landing, and the row stands in signoff/pending with its figure.
+   In the whole `.ci/run` of commit 40601a8, with the filter resistor 3.2% higher, the row read 35.0% at ss_1v14_125c (10.7% and 13.5% at the other corners). Its causes are recorded below.
 
 Ring-side points read while the ring starts
    The loop bench's ring-side points were read 19 to 34 ns after en, over six cycles, and the transistor run took its first feedback edge about 20 ns after en. Hand runs of the loop's ring-side deck at ss_1v14_125c (band 6 at 0.5816 V, the vco on a supply of its own, 0.3 to 1.2 µs) showed the ring about 3,600 ppm slow over the first 20 ns after en and 300 ppm slow over the next 20 ns, and within 30 ppm of its later trend from about 30 ns on, when the vco's supply current (7.73 mA) and the V-to-I's node x had settled. The trend is the band filter's. nring_f falls about 0.09 mV a microsecond and the ring slows by about 105 ppm a microsecond at ss_1v14_125c, about 400 at tt_1v20_25c (1.2 µs runs) and about 300 at ff_1v26_m40c (a 300 ns run). Under the 50 ps step cap the ring at 400.2 MHz took 0.02 of a step less than fifty steps a cycle, so its edges crossed the time points once every 45 cycles and its frequency from one cycle to the next swung by ±250 ppm with them. Six cycles could therefore misread a point by hundreds of ppm. The point at the start vctrl read about 450 ppm slow against the settled ring, and on the model's vctrl, taken as the transistor trace takes it (the mean over each reference cycle, where the model had traced its value at the reference edge), the model sat 0.45 to 1.0 mV above the transistors from the fifth reference cycle on.
