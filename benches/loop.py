@@ -83,16 +83,14 @@ def band_bits(band):
 
 
 def lead_in():
-    """Placeholders of the divider's reset release, the ring's enable and the end of the vctrl hold, which
-    the loop and its ring-side deck share."""
+    """Placeholders of the divider's reset release and the ring's enable, which the loop and its ring-side
+    deck share."""
     return {"release_start": f"{RELEASE_AT:.6g}", "release_end": f"{RELEASE_AT + EDGE:.6g}",
-            "enable_start": f"{ENABLE_AT:.4g}", "enable_end": f"{ENABLE_AT + EDGE:.4g}",
-            "hold_end": f"{LEAD_WINDOW[0] - EDGE:.6g}", "hold_release": f"{LEAD_WINDOW[0]:.6g}"}
+            "enable_start": f"{ENABLE_AT:.4g}", "enable_end": f"{ENABLE_AT + EDGE:.4g}"}
 
 
 def transistor_deck(corner, band, vctrl, reference_at, analyses, nodesets=""):
-    """The whole loop on transistors, every tap loaded by four lanes' input buffers, with vctrl held at its
-    start until the lead-in's window opens."""
+    """The whole loop on transistors, every tap loaded by four lanes' input buffers."""
     return spice.fill("benches/loop/transistor_loop.sp", **corner.includes(wiring=True), **reference(corner, reference_at),
                       **lead_in(), **band_bits(band), vctrl=f"{vctrl:.6g}", nodesets=nodesets,
                       analyses="\n".join(analyses))

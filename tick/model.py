@@ -690,14 +690,12 @@ def tuning_delay(corner, folder, band, vctrl, maxstep=TUNING_MAXSTEP):
     folder = pathlib.Path(folder)
     bits = {f"bit{i}": band >> i & 1 for i in range(4)}
 
-    # the loop bench's vctrl hold has no part here, so its corners come after the run
     stop = TUNING_AFTER[1] + 1e-9
 
     def deck(source, nodesets, analyses):
         return _fill("benches/loop/ring_tuning.sp", corner, vctrl=source, **bits,
                      release_start=f"{TUNING_RELEASE:.4g}", release_end=f"{TUNING_RELEASE + TUNING_EDGE:.4g}",
                      enable_start=f"{TUNING_ENABLE:.4g}", enable_end=f"{TUNING_ENABLE + TUNING_EDGE:.4g}",
-                     hold_end=f"{2 * stop:.4g}", hold_release=f"{2 * stop + TUNING_EDGE:.4g}",
                      nodesets=nodesets, analyses="\n".join(analyses))
 
     log = spice.run(deck(f"{vctrl:.6g}", "", ["op", "print all"]), folder, "tuning_op", 10)

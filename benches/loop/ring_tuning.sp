@@ -18,11 +18,6 @@ rreset reset_source rst_b 2k
 venable enable_source 0 pwl(0 0 {{enable_start}} 0 {{enable_end}} {{vdd}})
 renable enable_source en 2k
 
-* the corners of the loop deck's vctrl hold, on a node of their own
-* Both decks then take the same time points through the lead-in. Without them this deck's ring read 28 ppm
-* faster than the loop's over the same window at tt_1v20_25c, from the time points alone (6 ppm with them).
-vhold_corners hold_corners 0 pwl(0 1 {{hold_end}} 1 {{hold_release}} 0)
-
 * band bits, each tied to a rail
 .param bit0={{bit0}} bit1={{bit1}} bit2={{bit2}} bit3={{bit3}}
 .if (bit0 == 1)

@@ -91,14 +91,6 @@ cdetector fb 0 8f  $ a flop clock pin and about 50 um of wire
 
 .ic v(vctrl)={{vctrl}} v(xpll.xfilter.vc1)={{vctrl}}
 
-* vctrl held at its start through an ideal switch until the ring has started
-* The edge of en couples about 0.5 mV into vctrl, which would still be settling through R into C1 while
-* the lead-in's ring is read, so the source takes that charge, as the ring-side deck's source does.
-vvctrl_start vctrl_start 0 {{vctrl}}
-svctrl_hold vctrl_start vctrl vctrl_held 0 vctrl_switch
-vvctrl_held vctrl_held 0 pwl(0 1 {{hold_end}} 1 {{hold_release}} 0)
-.model vctrl_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-
 * starting guesses from an operating point of this deck
 {{nodesets}}
 
