@@ -196,7 +196,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - model_agreement compares the transistors with a model whose ring table comes from the loop bench's own ring-side deck, so the row measures a start-frequency offset as much as the step response.
      - medium
      - One ring table behind the model rows and the comparison, with the start-frequency offset printed.
-     - taken with the logic's flow; the figure stands as measured until then
+     - in part: the loop bench's table holds the start vctrl and 30 mV each side on the settled ring, and start_offset_ppm is printed and held within 20 ppm (loop bench at every corner in `signoff sim` of ea9466d); the model bench's shared table and its pump charge are taken with the logic's flow
    * - D5
      - The divider's requirement predates the redesigned ring, and the divider bench is not in the sign-off configuration.
      - medium
