@@ -124,7 +124,7 @@ def start_times(corner, band, vctrl, name, error=CHECK_ERROR, nodesets=""):
     probe run's CPU seconds, stop time and points per ring cycle.
 
     The reference is held low in this probe. The ring runs from ENABLE_AT with the divider in reset,
-    and the divider's first edge after RELEASE_AT must come after the lead-in's window.
+    and the divider's first edge after RELEASE_AT must come after the free run's window.
     """
     half = corner.vdd / 2
     probe = RELEASE_AT + DIVIDE * 1e3 / TARGET_MHZ * 1e-9
@@ -146,7 +146,7 @@ def start_times(corner, band, vctrl, name, error=CHECK_ERROR, nodesets=""):
         raise spice.SimulationError(f"{name}: a feedback edge came while the divider was in reset")
     first = loop.first_edge_after(time, fb, half, RELEASE_AT)
     if first <= LEAD_WINDOW[1]:
-        raise spice.SimulationError(f"{name}: the first feedback edge at {first:.4g} s falls inside the lead-in's "
+        raise spice.SimulationError(f"{name}: the first feedback edge at {first:.4g} s falls inside the free run's "
                                     "window")
     quiet = time <= first
     if numpy.max(up[quiet]) > half or numpy.max(dn[quiet]) > half:
@@ -259,7 +259,7 @@ def nodeset_lines(voltages, vctrl):
 
 def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, name, trace, prefix=""):
     """The whole loop on transistors for `cycles` reference cycles after a phase error; returns the lock
-    decision, the phase-error train, the model's start state with the lead-in's waveforms, and the
+    decision, the phase-error train, the model's start state with the free run's waveforms, and the
     settled vctrl.
 
     Its figures carry `prefix`, so the split's comparison run names its own.
@@ -305,7 +305,7 @@ def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, nam
     # before it
     start = feedback_edges[0] - STATE_BEFORE
     if feedback_edges[0] <= LEAD_WINDOW[1]:
-        raise spice.SimulationError(f"{name}: the first feedback edge falls inside the lead-in's window")
+        raise spice.SimulationError(f"{name}: the first feedback edge falls inside the free run's window")
     lead = time <= start
     state = {"vctrl": float(numpy.interp(start, time, vctrl_wave)), "plate": float(numpy.interp(start, time, plate)),
              "lead": (time[lead], ph0[lead], vctrl_wave[lead])}
@@ -313,7 +313,7 @@ def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, nam
 
 
 def ring_points(corner, band, vctrls, maxstep, name="ring_points"):
-    """Ring frequency (Hz) at each vctrl of one band over the lead-in's window, in the loop's ring-side deck
+    """Ring frequency (Hz) at each vctrl of one band over the free run's window, in the loop's ring-side deck
     with the whole run's enable, divider release, step control and deck options."""
     folder = corner.folder / name
 
@@ -343,7 +343,7 @@ def ring_points(corner, band, vctrls, maxstep, name="ring_points"):
 
 
 def start_vctrl(corner, band, preset):
-    """vctrl where the loop's ring side gives the target over the lead-in's window, by a straight line
+    """vctrl where the loop's ring side gives the target over the free run's window, by a straight line
     through the preset and a point RING_SPAN above it.
 
     10 mV above the preset the ring runs near 403 MHz, exactly fifty time steps a cycle, where
@@ -360,7 +360,7 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
     """The model's step response against the whole transistor run, from the same codes, vctrl, plate and
     first phase error, with the model's parameters measured here under the run's step control.
 
-    The transistor ring's frequency in the lead-in is printed against the model's table first, and an
+    The transistor ring's frequency in the free run is printed against the model's table first, and an
     offset above START_OFFSET_LIMIT_PPM fails the bench once the comparison is printed.
     """
     folder = corner.folder / "model"
@@ -426,7 +426,7 @@ def main():
 
     # A start off frequency adds a slow tail of R·C1 to the phase step's response, so the run starts where
     # the loop's own ring side gives the target, and the model's tuning points lie there and RING_SPAN
-    # each side, all read over the lead-in's window.
+    # each side, all read over the free run's window.
     vctrl = start_vctrl(corner, band, preset)
     spice.figure("start_vctrl", vctrl)
     vctrls = [vctrl - RING_SPAN, vctrl, vctrl + RING_SPAN]

@@ -452,5 +452,5 @@ Ring-side points read while the ring starts
 Pump's switching charge left out of the model
    After that change the model's error at ss_1v14_125c came from the sixth edge on, where the transistors' phase error sat 60 to 77 ps under the model's. Per reference cycle the transistor pump put 1.46 fC more on the filter than the model's pump at the same phase error, and 3.5% less per ps of error. The pfd, pump and filter with ref and fb in phase at 25 MHz deliver 1.41 fC a comparison at ss_1v14_125c, where the pump's dc currents over the pfd's shortest pulse give 0.07 fC, so the switches add 1.34 fC (0.76 fC at tt_1v20_25c and 0.16 fC at ff_1v26_m40c), worth a static phase error of about −55 ps at ss_1v14_125c. The model's pump now adds that charge once a comparison (pump_switch_charge in its parameter file, measured by the loop bench, and not yet by the model bench). Spread over the whole overlap of up and dn it delivered 16% too little in a step case of the unit tests' parameter file, because the pfd model ends both pulses pfd_pulse after the first edge when the second comes within the reset delay, so it flows over the first pfd_pulse − pfd_reset_delay of the overlap.
    The same runs showed the edge of en coupling 0.4 to 0.5 mV into vctrl, still settling through R into C1 over the window, and start_offset_ppm read −19.7 ppm at ff_1v26_m40c. vctrl is now held at its start through an ideal switch for the first 40 ns after en. With the hold alone the bench stopped at tt_1v20_25c and ff_1v26_m40c on −26.1 and −26.8 ppm, because the hold's corners gave the loop deck other time points than the ring-side deck's, and the ring's simulated frequency moved by about 20 ppm with them. The ring-side deck now takes the same corners on a node of its own. model_error_pct then read 5.4%, 9.5% and 15.1% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, with start_offset_ppm +4.2, +4.1 and −3.9 ppm, and the bench took 28.1, 29.6 and 32.5 CPU minutes (25.7, 29.0 and 30.8 in the whole `.ci/run` of 4745aff), in `signoff sim` of the loop bench on the uncommitted change.
-   The hold was an ideal switch on vctrl, between the pump, the filter and the ring, where the specification allows none, so it was taken out again with the ring-side deck's matching corners. Without it, on the 3.2% longer filter resistor, model_error_pct read 5.6%, 10.4% and 11.7% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, with start_offset_ppm −2.6, +1.6 and −14.1 ppm (`signoff sim` of the loop bench at each corner on commit ea9466d). At ff_1v26_m40c the short run estimated the whole run at 32.3 CPU minutes, so the comparison came from the split (run_kind 2). A lead-in window opened 100 ns after en in place of 40 ns, so that the coupled charge would have settled, read 6.0% and 15.2% at ss_1v14_125c and ff_1v26_m40c (+1.4 and +5.1 ppm) but stopped at tt_1v20_25c on −53.5 ppm, so the window stays at 40 to 100 ns.
-   What remains is the ring's drift after en, which the model does not have. Over the run the transistors' mean vctrl rose 0.3, 0.55 and 1.1 mV above the model's at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, about 130, 275 and 560 ppm a microsecond of ring frequency, and at ff_1v26_m40c the transistors ended on +56 ps where the model ended on +7 ps. A lead-in long enough for the band filter (4.4 µs) would cost more than the whole run, so the drift is left in the comparison.
+   The hold was an ideal switch on vctrl, between the pump, the filter and the ring, where the specification allows none, so it was taken out again with the ring-side deck's matching corners. Without it, on the 3.2% longer filter resistor, model_error_pct read 5.6%, 10.4% and 11.7% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, with start_offset_ppm −2.6, +1.6 and −14.1 ppm (`signoff sim` of the loop bench at each corner on commit ea9466d). At ff_1v26_m40c the short run estimated the whole run at 32.3 CPU minutes, so the comparison came from the split (run_kind 2). A free run window opened 100 ns after en in place of 40 ns, so that the coupled charge would have settled, read 6.0% and 15.2% at ss_1v14_125c and ff_1v26_m40c (+1.4 and +5.1 ppm) but stopped at tt_1v20_25c on −53.5 ppm, so the window stays at 40 to 100 ns.
+   What remains is the ring's drift after en, which the model does not have. Over the run the transistors' mean vctrl rose 0.3, 0.55 and 1.1 mV above the model's at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, about 130, 275 and 560 ppm a microsecond of ring frequency, and at ff_1v26_m40c the transistors ended on +56 ps where the model ended on +7 ps. A free run long enough for the band filter (4.4 µs) would cost more than the whole run, so the drift is left in the comparison.
