@@ -18,10 +18,9 @@ $(PACKAGES): requirements.txt
 unit: $(PACKAGES) extract
 	$(PYTHON) -m pytest -q tests
 
-# signoff starts the benches in the order of the rows, so the loop, whose rows come late, would start last
-# and run alone at the end; half as many runs again as cores start it early. The vco's own configuration
-# runs beside.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# the loop's rows come first, so its runs start first and one run a core is enough; the vco's own
+# configuration runs beside
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: $(PACKAGES) extract
 	signoff run signoff/vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \

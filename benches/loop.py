@@ -1,5 +1,6 @@
 import pathlib
 import sys
+from time import monotonic
 
 import numpy
 
@@ -29,7 +30,11 @@ WHOLE_ERROR_MIN = 0.8e-9
 WHOLE_SPAN = 2
 # two R·C1 at ff (26 cycles) left the tail of the in-loop frequency offset above the tolerance
 WHOLE_MIN_CYCLES = 40
-WHOLE_LIMIT_MINUTES = 30
+# The whole run is taken up to this count and the split beyond it, never by measured seconds. 40 cycles
+# took 21 to 23 CPU minutes of whole run on the extracted vco, so 48 stays inside the specification's
+# 30 minutes a corner.
+WHOLE_MOST_CYCLES = 48
+WHOLE_RUN_LIMIT_MINUTES = 60
 # the fewest that hold the phase step's overshoot and the start of its decay, where 2·R·C1 does not fit
 COMPARISON_MIN_CYCLES = 24
 RING_SPAN = 0.03
@@ -270,8 +275,12 @@ def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, nam
     cpu_before = spice.children_cpu_seconds()
     analyses = transient_lines(stop, MAXSTEP, saved)
     text = transistor_deck(corner, band, vctrl, reference_at, analyses, nodesets)
-    time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, name, text, len(saved), 60).T
+    wall_before = monotonic()
+    time, reference_wave, fb, ph0, vctrl_wave, plate = simulate(corner, name, text, len(saved),
+                                                                 WHOLE_RUN_LIMIT_MINUTES).T
     cpu = spice.children_cpu_seconds() - cpu_before
+    spice.figure(f"{name}_run_wall_minutes", (monotonic() - wall_before) / 60)
+    spice.figure(f"{name}_run_limit_minutes", WHOLE_RUN_LIMIT_MINUTES)
     started_at(name, vctrl_wave, vctrl)
 
     reference_edges = measure.crossings(time, reference_wave, half, "rise")
@@ -440,7 +449,7 @@ def main():
     per_second = stats["cpu"] / (stats["stop"] - ENABLE_AT) / 60
     lead = per_second * (reference_at + REFERENCE_PERIOD / 2 - enable_at)
     per_cycle = per_second * REFERENCE_PERIOD
-    kind, compared = loop.plan_runs(lead, per_cycle, cycles, span, WHOLE_LIMIT_MINUTES, COMPARISON_MIN_CYCLES)
+    kind, compared = loop.plan_runs(cycles, span, WHOLE_MOST_CYCLES, COMPARISON_MIN_CYCLES)
     spice.figure("whole_run_estimate_minutes", lead + cycles * per_cycle)
     spice.figure("run_kind", kind)
     spice.figure("comparison_cycles", compared)
@@ -448,12 +457,12 @@ def main():
 
     # lock from the whole run, or from the split with a shorter transistor run for the model
     if kind == 1:
-        print(f"loop: the whole run of {cycles} cycles fits {WHOLE_LIMIT_MINUTES} minutes, so it serves for lock "
+        print(f"loop: the whole run of {cycles} cycles is within {WHOLE_MOST_CYCLES}, so it serves for lock "
               "and the model comparison", file=sys.stderr)
         locked, errors, state, settled_vctrl = step_run(corner, band, vctrl, reference_at, enable_at, cycles,
                                                         nodesets, "whole", "lock_trace.txt")
     else:
-        print(f"loop: the whole run of {cycles} cycles would pass {WHOLE_LIMIT_MINUTES} minutes, so lock comes "
+        print(f"loop: the whole run of {cycles} cycles is over {WHOLE_MOST_CYCLES}, so lock comes "
               f"from the split and the model is compared with {compared} cycles on transistors", file=sys.stderr)
         settled, final_vctrl = settling(corner, band, vctrl)
         checked = check(corner, band, final_vctrl)

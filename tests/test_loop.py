@@ -116,34 +116,52 @@ def test_cycles_covering_garbled():
 
 # choice of run
 
-def test_plan_runs_whole_run_within_the_limit():
-    assert loop.plan_runs(1, 0.7, 40, 32, 30, 24) == (1, 40)
-    assert loop.plan_runs(2.5, 0.6875, 40, 32, 30, 24) == (1, 40)
+def test_plan_runs_whole_run_within_the_count():
+    assert loop.plan_runs(40, 32, 48, 24) == (1, 40)
+    assert loop.plan_runs(48, 48, 48, 24) == (1, 48)
 
 
 def test_plan_runs_split_with_two_time_constants():
-    assert loop.plan_runs(2.5, 0.6876, 40, 32, 30, 24) == (2, 32)
-    assert loop.plan_runs(1, 0.75, 40, 32, 30, 24) == (2, 32)
+    assert loop.plan_runs(49, 30, 48, 24) == (2, 30)
+    assert loop.plan_runs(60, 44, 48, 24) == (2, 44)
 
 
-def test_plan_runs_split_with_what_fits():
-    assert loop.plan_runs(1, 1.0, 40, 32, 30, 24) == (2, 29)
-    assert loop.plan_runs(2, 1.0, 40, 32, 30, 24) == (2, 28)
-    assert loop.plan_runs(1, 1.1, 40, 32, 30, 24) == (2, 26)
+def test_plan_runs_split_capped_at_the_count():
+    assert loop.plan_runs(60, 60, 48, 24) == (2, 48)
+    assert loop.plan_runs(52, 50, 48, 24) == (2, 48)
 
 
 def test_plan_runs_never_under_the_least():
-    assert loop.plan_runs(1, 1.5, 40, 32, 30, 24) == (2, 24)
-    assert loop.plan_runs(40, 0.5, 40, 32, 30, 24) == (2, 24)
-    assert loop.plan_runs(1, 0.8, 40, 20, 30, 24) == (2, 24)
+    assert loop.plan_runs(60, 20, 48, 24) == (2, 24)
+
+
+def test_plan_runs_reads_no_clock(monkeypatch):
+    import os
+    import time
+
+    def stopped(*args, **kwargs):
+        raise AssertionError("plan_runs read a clock")
+
+    for name in ("time", "monotonic", "perf_counter", "process_time", "thread_time"):
+        monkeypatch.setattr(time, name, stopped)
+    monkeypatch.setattr(os, "times", stopped)
+    assert loop.plan_runs(40, 32, 48, 24) == (1, 40)
+    assert loop.plan_runs(60, 52, 48, 24) == (2, 48)
+
+
+def test_plan_runs_takes_counts_only():
+    import inspect
+
+    assert list(inspect.signature(loop.plan_runs).parameters) == ["whole_cycles", "span_cycles", "most_cycles",
+                                                                   "least_cycles"]
+    with pytest.raises(ValueError):
+        loop.plan_runs(40, 32, 30.0, 24)
 
 
 def test_plan_runs_garbled():
-    good = {"lead_minutes": 1, "cycle_minutes": 1, "whole_cycles": 40, "span_cycles": 32, "limit_minutes": 30,
-            "least_cycles": 24}
-    for bad in ({"lead_minutes": numpy.nan}, {"lead_minutes": -1}, {"cycle_minutes": 0},
-                {"cycle_minutes": numpy.inf}, {"limit_minutes": None}, {"whole_cycles": 40.0},
-                {"span_cycles": True}, {"least_cycles": 0}, {"span_cycles": 41}):
+    good = {"whole_cycles": 40, "span_cycles": 32, "most_cycles": 48, "least_cycles": 24}
+    for bad in ({"whole_cycles": 40.0}, {"whole_cycles": 0}, {"span_cycles": True}, {"least_cycles": 0},
+                {"span_cycles": 41}, {"most_cycles": None}, {"most_cycles": numpy.nan}, {"least_cycles": 49}):
         with pytest.raises(ValueError):
             loop.plan_runs(**(good | bad))
 
@@ -415,7 +433,8 @@ def stubbed(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "Corner", lambda: corner)
     monkeypatch.setattr(spice, "figure", lambda name, value, digits=6: calls["figures"].__setitem__(name, value))
     monkeypatch.setattr(ring, "printed_preset", lambda corner, target: (5, 0.6))
-    monkeypatch.setattr(model, "filter_values", lambda corner, folder, vctrl: (10.8e3, 59e-12, 3.7e-12))
+    calls["filter"] = (10.8e3, 59e-12, 3.7e-12)
+    monkeypatch.setattr(model, "filter_values", lambda corner, folder, vctrl: calls["filter"])
     def ring_points(corner, band, vctrls, maxstep, name="ring_points"):
         calls["ring_points"].append((name, list(vctrls)))
         return [400e6 + 300e6 * (vctrl - 0.603) for vctrl in vctrls]
@@ -453,16 +472,26 @@ def test_bench_starts_where_its_ring_side_gives_the_target_and_measures_around_i
     assert points == pytest.approx([0.573, 0.603, 0.633])
 
 
-def test_bench_splits_and_still_compares(stubbed):
+def test_bench_keeps_the_whole_run_on_a_slow_machine(stubbed):
     bench, calls = stubbed
-    calls["cpu"] = 150
+    calls["cpu"] = 600
     assert bench.main() == 0
     figures = calls["figures"]
-    assert figures["whole_run_estimate_minutes"] == pytest.approx(40)
-    assert (figures["run_kind"], figures["comparison_cycles"]) == (2, 30)
-    assert figures["comparison_run_estimate_minutes"] == pytest.approx(30)
+    assert figures["whole_run_estimate_minutes"] == pytest.approx(160)
+    assert (figures["run_kind"], figures["comparison_cycles"]) == (1, 40)
+    assert calls["step_runs"] == [(40, "whole", "lock_trace.txt", "")]
+
+
+def test_bench_splits_on_a_filter_over_the_count_and_still_compares(stubbed):
+    bench, calls = stubbed
+    calls["cpu"] = 60
+    calls["filter"] = (13.5e3, 80e-12, 3.7e-12)
+    assert bench.main() == 0
+    figures = calls["figures"]
+    assert figures["whole_cycles"] == 54
+    assert (figures["run_kind"], figures["comparison_cycles"]) == (2, 48)
     assert figures["locked"] == 1
-    assert calls["step_runs"] == [(30, "comparison", "comparison_trace.txt", "comparison_run_")]
+    assert calls["step_runs"] == [(48, "comparison", "comparison_trace.txt", "comparison_run_")]
     assert len(calls["compared"]) == 1
 
 

@@ -94,31 +94,26 @@ def cycles_covering(resistance, c1, period, span=2):
     return int(numpy.ceil(span * resistance * c1 / period - 1e-9))
 
 
-def plan_runs(lead_minutes, cycle_minutes, whole_cycles, span_cycles, limit_minutes, least_cycles):
+def plan_runs(whole_cycles, span_cycles, most_cycles, least_cycles):
     """Run kind and the reference cycles of the transistor run that the model is compared with.
 
-    A transistor run of n reference cycles is estimated at lead_minutes + n·cycle_minutes. Kind 1 is the
-    whole run of whole_cycles, which decides lock and is compared with the model. Kind 2, for a whole run
-    over limit_minutes, leaves lock to the split and compares the model with a run of span_cycles, or of as
-    many as fit the limit, and never of fewer than least_cycles.
+    The choice rests on counts alone, so a loaded machine can't move a corner from one kind to the other.
+    Kind 1 is the whole run of whole_cycles, which decides lock and is compared with the model, taken when
+    it holds at most most_cycles. Kind 2 leaves lock to the split and compares the model with a run of
+    span_cycles, or most_cycles where that is fewer, and never of fewer than least_cycles.
     """
-    lead_minutes = float(lead_minutes)
-    if not numpy.isfinite(lead_minutes) or lead_minutes < 0:
-        raise ValueError(f"lead_minutes must be finite and not negative, got {lead_minutes!r}")
-    cycle_minutes = _positive("cycle_minutes", cycle_minutes)
-    limit_minutes = _positive("limit_minutes", limit_minutes)
-    for name, value in (("whole_cycles", whole_cycles), ("span_cycles", span_cycles), ("least_cycles", least_cycles)):
+    for name, value in (("whole_cycles", whole_cycles), ("span_cycles", span_cycles),
+                        ("most_cycles", most_cycles), ("least_cycles", least_cycles)):
         if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)) or value < 1:
             raise ValueError(f"{name} must be a positive integer, got {value!r}")
     if span_cycles > whole_cycles:
         raise ValueError(f"span_cycles ({span_cycles}) exceeds whole_cycles ({whole_cycles})")
+    if least_cycles > most_cycles:
+        raise ValueError(f"least_cycles ({least_cycles}) exceeds most_cycles ({most_cycles})")
 
-    if lead_minutes + whole_cycles * cycle_minutes <= limit_minutes:
+    if whole_cycles <= most_cycles:
         return 1, int(whole_cycles)
-
-    # a count that fits exactly within rounding is not pushed down a cycle
-    fitting = int(numpy.floor((limit_minutes - lead_minutes) / cycle_minutes + 1e-9))
-    return 2, int(max(least_cycles, min(span_cycles, fitting)))
+    return 2, int(max(least_cycles, min(span_cycles, most_cycles)))
 
 
 def first_edge_after(time, signal, level, after, edge="rise"):
