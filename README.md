@@ -82,7 +82,7 @@ The netlist that every bench simulates for the vco is Magic's extraction (`signo
 
 Measured against the schematic without its wire loads at the window's centre in bands 0, 5, 10 and 15, the extracted ring runs at k = 0.87 to 0.89 of it at tt_1v20_25c, 0.83 to 0.86 at ss_1v14_125c and 0.91 to 0.93 at ff_1v26_m40c (ring bench points run by hand on the first drawn vco with the gain array of the schematic).
 
-The loop bench times a short transistor run and prints its estimate of the whole run (whole_run_estimate_minutes). Where that fits 30 CPU minutes it runs the whole loop on transistors (run_kind 1), which on the extracted vco is every corner (estimates of 18.9 to 23.1 minutes in the whole CI run named above). The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 49.62 ps. That is fifty steps and a golden fraction a 400 MHz ring cycle, so the time points slide across the ring's edges from cycle to cycle and the few ps by which they move an edge average out. Before the phase error the ring runs free from en for about 110 ns with the divider in reset. The run starts where the loop's own ring side gives 400 MHz over the free run's window (40 to 100 ns after en), and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The model's tuning table for that comparison holds the start vctrl and 30 mV each side, read in the loop's ring-side deck over the same window, and its pump carries the charge that the transistor pump's switches add to every comparison (pump_switch_charge_fc, from the pfd and pump with ref and fb in phase). The bench prints the ring's frequency over the free run's window against that table at the ring's control (start_offset_ppm, vctrl through the tuning lag) and fails when it is more than 20 ppm off. Where the estimate passes 30 minutes (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1, or as many reference cycles as the estimate fits in 30 minutes, but never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco, in a copy of the bench with its limit lowered to 15 minutes and run by hand on the first drawn vco, a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
+The loop bench runs the whole loop on transistors (run_kind 1) where the whole run holds at most 48 reference cycles, which it does at every corner (40). The choice is written in the bench as a count and never rests on measured seconds, so a loaded machine can't change which run a row comes from. 40 cycles took 21 to 23 CPU minutes on the extracted vco, and the bench still prints its estimate from a short run (whole_run_estimate_minutes), with the whole run's wall time against its 60-minute limit (whole_run_wall_minutes, whole_run_limit_minutes). The whole run lasts two R·C1 of the filter as netlisted, and at least 40 reference cycles, after a 1.24 ns phase error, with every step held at 49.62 ps. That is fifty steps and a golden fraction a 400 MHz ring cycle, so the time points slide across the ring's edges from cycle to cycle and the few ps by which they move an edge average out. Before the phase error the ring runs free from en for about 110 ns with the divider in reset. The run starts where the loop's own ring side gives 400 MHz over the free run's window (40 to 100 ns after en), and is compared with the real-number model started from the same band, C1 plate, vctrl and phase error (model_agreement). The model's tuning table for that comparison holds the start vctrl and 30 mV each side, read in the loop's ring-side deck over the same window, and its pump carries the charge that the transistor pump's switches add to every comparison (pump_switch_charge_fc, from the pfd and pump with ref and fb in phase). The bench prints the ring's frequency over the free run's window against that table at the ring's control (start_offset_ppm, vctrl through the tuning lag) and fails when it is more than 20 ppm off. Where two R·C1 of the filter pass 48 reference cycles (run_kind 2), lock comes from the specification's split, and the model is compared with a transistor run from the same start that lasts two R·C1 or 48 cycles, whichever is fewer, and never fewer than 24 (comparison_cycles). Its figures start with comparison_run_. A comparison that is missing, or shorter than its transistor run, stops the bench with an error. Note that model_error_pct is an rms over the run's edges and falls as the run is cut, because the model and the transistors part most in the tail. At ff_1v26_m40c on the extracted vco, in a copy of the bench with its limit lowered to 15 minutes and run by hand on the first drawn vco, a comparison run of 24 cycles read 9.9% and the whole run of 40 cycles 15.0%, although the first run repeated the second's phase errors exactly. The lane bench runs the ring and one lane on transistors in one run from reset on a running ring, trimmed to 400 MHz under all four lanes' input buffers. The power bench runs the whole loop and one lane on transistors for one reference cycle, started in lock, with one supply a block. The logic bench closes `pll_ctrl` around the model with parameter sets at both ends of the measured ranges, and the model bench measures the blocks at its corner and runs lock, the 10 ms temperature ramps both ways and the lane sweep on the model.
 
 CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
