@@ -23,9 +23,17 @@ module freq_counter #(
     logic                  enable;
     logic                  ack_meta, ack_sync, ack_cleared;
 
-    logic                  enable_meta, enable_sync, enable_last;
-    logic [COUNT_BITS-1:0] counter, held;
-    logic                  ack;
+    localparam int PRESCALE_BITS = 2;
+    localparam int MIDDLE_BITS = 3;
+    localparam int UPPER_BITS = COUNT_BITS - PRESCALE_BITS - MIDDLE_BITS;
+
+    logic                     enable_meta, enable_sync, enable_last, drained_once, drained;
+    logic [PRESCALE_BITS-1:0] prescale;
+    logic [MIDDLE_BITS-1:0]   middle;
+    logic [UPPER_BITS-1:0]    upper;
+    logic                     middle_carry, upper_carry, saturated;
+    logic [COUNT_BITS-1:0]    held;
+    logic                     ack;
 
     assign busy = state != IDLE;
 
@@ -89,28 +97,53 @@ module freq_counter #(
     end
 
     // div2 side: count while the synchronised enable is high, hold the word after
+    // The count is split into a prescaler, a middle and an upper part, each carrying into the next through a
+    // flop, so that no increment wider than four bits sits between two div2 flops. A carry reaches the upper
+    // part two edges after the prescaler wraps, so the word is held two edges after the count stops. A carry
+    // out of the upper part saturates the held word at all ones, as a single saturating counter would.
     always_ff @(posedge div2 or negedge rst_div2_n) begin
         if (!rst_div2_n) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
             enable_last <= 1'b0;
-            counter <= '0;
+            drained_once <= 1'b0;
+            drained <= 1'b0;
+            prescale <= '0;
+            middle <= '0;
+            upper <= '0;
+            middle_carry <= 1'b0;
+            upper_carry <= 1'b0;
+            saturated <= 1'b0;
             held <= '0;
             ack <= 1'b0;
         end else begin
             enable_meta <= enable;
             enable_sync <= enable_meta;
             enable_last <= enable_sync;
+            drained_once <= enable_last;
+            drained <= drained_once;
 
-            if (enable_sync) begin
-                if (!enable_last) begin
-                    counter <= COUNT_BITS'(1);
-                    ack <= 1'b0;
-                end else if (counter != '1) begin
-                    counter <= counter + 1'b1;
-                end
-            end else if (enable_last) begin
-                held <= counter;
+            if (enable_sync && !enable_last) begin
+                prescale <= PRESCALE_BITS'(1);
+                middle <= '0;
+                upper <= '0;
+                middle_carry <= 1'b0;
+                upper_carry <= 1'b0;
+                saturated <= 1'b0;
+                ack <= 1'b0;
+            end else begin
+                if (enable_sync)
+                    prescale <= prescale + 1'b1;
+                middle_carry <= enable_sync && prescale == '1;
+                middle <= middle + MIDDLE_BITS'(middle_carry);
+                upper_carry <= middle_carry && middle == '1;
+                upper <= upper + UPPER_BITS'(upper_carry);
+                if (upper_carry && upper == '1)
+                    saturated <= 1'b1;
+            end
+
+            if (drained && !drained_once) begin
+                held <= saturated ? '1 : {upper, middle, prescale};
                 ack <= 1'b1;
             end
         end

@@ -8,7 +8,7 @@ rtl=$(dirname "$tests")
 mkdir -p "$out"
 
 failed=0
-for name in search_test lock_test registers_test; do
+for name in search_test lock_test registers_test counter_test; do
     iverilog -g2012 -Wall -Wno-timescale -I "$tests" -o "$out/$name.vvp" \
         "$rtl"/*.sv "$tests/ring_source.sv" "$tests/$name.sv"
 
