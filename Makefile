@@ -54,6 +54,11 @@ synth:
 logic-unit:
 	rtl/tests/run.sh build/logic/unit
 
+# pll_ctrl through the kit's stock OpenROAD flow on two threads, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 reset-test:
 	rtl/reset_test.sh build/logic/reset
 
