@@ -10,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(flow_dir)/pll_ctrl.sdc
 
 # abc would otherwise take the first period in the SDC, which is clk_ref's
-export ABC_CLOCK_PERIOD_IN_PS = 1900
+export ABC_CLOCK_PERIOD_IN_PS = 1890
 
 # results stay out of the installed flow, and two threads leave the other cores to the benches
 export WORK_HOME ?= $(project_dir)/build/flow

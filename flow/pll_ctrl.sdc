@@ -1,10 +1,10 @@
 current_design pll_ctrl
 
 # clocks
-# div2 is the ring over two at its fastest during the band search: band 15 at vmid at ff_1v26_m40c,
-# about 1050 MHz in the ring bench's tuning table, so about 525 MHz here
+# div2 is the ring over two at its fastest during the band search, band 15 at vmid at ff_1v26_m40c, which the
+# ring bench's tuning table gives as 1056.9 MHz on the extracted vco (528.5 MHz here)
 create_clock -name clk_ref -period 40.0 [get_ports clk_ref]
-create_clock -name div2 -period 1.90 [get_ports div2]
+create_clock -name div2 -period 1.89 [get_ports div2]
 
 set_clock_uncertainty -setup 0.20 [get_clocks clk_ref]
 set_clock_uncertainty -hold 0.05 [get_clocks clk_ref]
@@ -36,7 +36,7 @@ set_false_path -from [get_ports rst_n]
 # The enable and ack bits cross through two flops, and the held count is read on clk_ref only after ack
 # has crossed, at least two reference cycles after the word settles. Every crossing path is held to one div2
 # period without clock latency, so the bus settles long before it is read, and to no less than zero for hold.
-set_max_delay 1.90 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div2]
-set_max_delay 1.90 -ignore_clock_latency -from [get_clocks div2] -to [get_clocks clk_ref]
+set_max_delay 1.89 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div2]
+set_max_delay 1.89 -ignore_clock_latency -from [get_clocks div2] -to [get_clocks clk_ref]
 set_min_delay 0.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div2]
 set_min_delay 0.0 -ignore_clock_latency -from [get_clocks div2] -to [get_clocks clk_ref]
