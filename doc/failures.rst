@@ -454,3 +454,9 @@ Pump's switching charge left out of the model
    The same runs showed the edge of en coupling 0.4 to 0.5 mV into vctrl, still settling through R into C1 over the window, and start_offset_ppm read −19.7 ppm at ff_1v26_m40c. vctrl is now held at its start through an ideal switch for the first 40 ns after en. With the hold alone the bench stopped at tt_1v20_25c and ff_1v26_m40c on −26.1 and −26.8 ppm, because the hold's corners gave the loop deck other time points than the ring-side deck's, and the ring's simulated frequency moved by about 20 ppm with them. The ring-side deck now takes the same corners on a node of its own. model_error_pct then read 5.4%, 9.5% and 15.1% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, with start_offset_ppm +4.2, +4.1 and −3.9 ppm, and the bench took 28.1, 29.6 and 32.5 CPU minutes (25.7, 29.0 and 30.8 in the whole `.ci/run` of 4745aff), in `signoff sim` of the loop bench on the uncommitted change.
    The hold was an ideal switch on vctrl, between the pump, the filter and the ring, where the specification allows none, so it was taken out again with the ring-side deck's matching corners. Without it, on the 3.2% longer filter resistor, model_error_pct read 5.6%, 10.4% and 11.7% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, with start_offset_ppm −2.6, +1.6 and −14.1 ppm (`signoff sim` of the loop bench at each corner on commit ea9466d). At ff_1v26_m40c the short run estimated the whole run at 32.3 CPU minutes, so the comparison came from the split (run_kind 2). A free run window opened 100 ns after en in place of 40 ns, so that the coupled charge would have settled, read 6.0% and 15.2% at ss_1v14_125c and ff_1v26_m40c (+1.4 and +5.1 ppm) but stopped at tt_1v20_25c on −53.5 ppm, so the window stays at 40 to 100 ns.
    What remains is the ring's drift after en, which the model does not have. Over the run the transistors' mean vctrl rose 0.3, 0.55 and 1.1 mV above the model's at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, about 130, 275 and 560 ppm a microsecond of ring frequency, and at ff_1v26_m40c the transistors ended on +56 ps where the model ended on +7 ps. A free run long enough for the band filter (4.4 µs) would cost more than the whole run, so the drift is left in the comparison.
+
+Logic flow
+----------
+
+Frequency counter too slow for div2
+   With a single 9-bit saturating counter on div2, the first flow run missed setup by 0.222 ns at the slow Liberty corner with the 5% derate, from counter[3] through the increment back into the counter (div2 closed up to 471 MHz against 526 MHz, no routing violation; ``flow/run.sh`` on the RTL of commit d73c5af with div2 at 1.90 ns). The count is now a 2-bit prescaler, a 3-bit middle part and a 4-bit upper part with carries through flops, and the word is held two edges later. Setup slack then read +0.493 ns at 1.89 ns (flow bench at commit c6f8340).
