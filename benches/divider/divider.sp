@@ -1,4 +1,4 @@
-* divider block bench at {{mhz}} MHz, {{corner}}
+* divider at {{mhz}} MHz, {{corner}}
 .include {{header}}
 .include {{netlist}}
 .include {{stdcells}}
@@ -6,11 +6,16 @@
 vdd vdd 0 {{vdd}}
 vsupply vdd vdd_divider 0
 
-* ph0 with real edges, released from reset early in a high half
-vclock_src clock_src 0 pulse(0 {{vdd}} 0 {{edge}} {{edge}} {{high}} {{period}})
-xclock_inv clock_mid clock_src vdd 0 sg13g2_inv_1
-xclock_drive clock_pin clock_mid vdd 0 sg13g2_inv_4
-vclock_meter clock_pin ph0 0
+* ph0 as the tap buffer drives it, released from reset in a high half
+vclock_src clock_src 0 pulse({{vdd}} 0 0 {{edge}} {{edge}} {{high}} {{period}})
+xclock_inv clock_mid clock_src vdd 0 sg13g2_inv_2
+xclock_drive tap clock_mid vdd 0 sg13g2_inv_8
+xtap_n ph0_out tap 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ the vco's tap output stage, so ph0 has its edge rate
+xtap_p ph0_out tap vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ the vco's tap output stage
+ctap ph0_out 0 32f  $ the drawn vco's own wiring on a tap, from its extraction
+xlanes vdd 0 ph0_out ph0_lanes lane_input m=4
+cmux ph0_lanes 0 6e-14  $ four lanes' mux inputs and wiring, as in the ring bench
+vclock_meter ph0_out ph0 0
 vreset_src reset_src 0 pwl({{reset}})
 xreset rst_b reset_src vdd 0 sg13g2_inv_1
 
@@ -30,5 +35,6 @@ option method=trap
 option reltol=1e-4
 tran {{step}} {{stop}} 0 {{max_step}}
 wrdata divider.txt v(ph0) v(div2) v(fb) v(rst_b) i(vsupply) i(vclock_meter)
+quit
 .endc
 .end
