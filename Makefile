@@ -42,6 +42,10 @@ jitter: $(PACKAGES) extract
 ring lane model: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
+.PHONY: divider
+divider: $(PACKAGES) extract
+	signoff sim $(SIGNOFF_CONFIG) divider --corner $(CORNER)
+
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 
 lint: synth
