@@ -2,12 +2,10 @@ import math
 import pathlib
 import sys
 
-import numpy
-
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import divider, measure, pump, ring, spice  # noqa: E402
+from tick import divider, pump, ring, spice  # noqa: E402
 
 DECK = "benches/divider/divider.sp"
 TOP_BAND = 15
@@ -49,16 +47,6 @@ def run(corner, mhz):
     return dict(result, ok=not result["errors"])
 
 
-def rise_time(time, signal, vdd):
-    """Median 20 to 80% rise time of a clock."""
-    low = measure.crossings(time, signal, 0.2 * vdd, "rise", hysteresis=0.1 * vdd)
-    high = measure.crossings(time, signal, 0.8 * vdd, "rise", hysteresis=0.1 * vdd)
-    pairs = [end - low[low < end][-1] for end in high if numpy.any(low < end)]
-    if not pairs:
-        raise spice.SimulationError("no whole rising edge to time")
-    return float(numpy.median(pairs))
-
-
 def main():
     corner = spice.Corner()
 
@@ -67,9 +55,10 @@ def main():
     top = ring.run_points(corner, folder, [(TOP_BAND, corner.vdd, TOP_GUESS_HZ)], tag="top")[0]
     ring_top_mhz = top["hz"] / 1e6
     spice.figure("ring_top_mhz", ring_top_mhz)
+    # the last attempt is the one that run_points measured
     last = sorted(folder.glob("top_*_0.txt"), key=lambda path: int(path.stem.split("_")[1]))[-1]
     ring_table = spice.wrdata(last, 4)
-    spice.figure("ring_ph0_rise_ps", rise_time(ring_table[:, 0], ring_table[:, 1], corner.vdd) * 1e12)
+    spice.figure("ring_ph0_rise_ps", divider.rise_time(ring_table[:, 0], ring_table[:, 1], corner.vdd) * 1e12)
 
     # fixed checks
     results = {mhz: run(corner, mhz) for mhz in CHECK_MHZ}
@@ -93,11 +82,13 @@ def main():
     # fb's first edge after release, at the fixed checks and the ring's top
     if not passes(ring_top_mhz):
         failed.append(ring_top_mhz)
+    if failed:
+        raise ValueError("the divider fails at " + ", ".join(f"{mhz:.2f}" for mhz in failed) + " MHz")
     low = results[CHECK_MHZ[0]]
     delay = divider.latency(low["falling"], low["div16"][0], low["release"])
     firsts = {mhz: divider.first_edge(results[mhz]["falling"], results[mhz]["release"], results[mhz]["div16"][0],
                                       delay)
-              for mhz in (*CHECK_MHZ, ring_top_mhz) if results[mhz]["div16"].size}
+              for mhz in (*CHECK_MHZ, ring_top_mhz)}
     spice.figure("fb_latency_ps", delay * 1e12)
     spice.figure("reset_first_edge_cycles", firsts[CURRENT_MHZ])
     spice.figure("reset_first_edge_spread", max(firsts.values()) - min(firsts.values()))
@@ -111,12 +102,10 @@ def main():
     spice.figure("current_400_ua", current * 1e6)
     spice.figure("clk_cap_ff", capacitance * 1e15)
     top_run = results[ring_top_mhz]
-    spice.figure("clock_rise_ps", rise_time(top_run["time"], top_run["clock"], corner.vdd) * 1e12)
+    spice.figure("clock_rise_ps", divider.rise_time(top_run["time"], top_run["clock"], corner.vdd) * 1e12)
     spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
 
-    if failed:
-        raise ValueError("the divider fails at " + ", ".join(f"{mhz:.2f}" for mhz in failed) + " MHz")
-    if len(set(firsts.values())) != 1 or len(firsts) != len(CHECK_MHZ) + 1:
+    if len(set(firsts.values())) != 1:
         raise ValueError(f"fb's first edge comes after {firsts} falling ph0 edges by frequency")
     if current * corner.vdd > POWER_BUDGET_W:
         raise ValueError(f"the divider draws {current * corner.vdd * 1e3:.3g} mW at {CURRENT_MHZ} MHz, "

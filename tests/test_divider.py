@@ -3,7 +3,7 @@ import pytest
 
 from tick import divider, spice
 
-from test_ring import CASES, VDD, write_wrdata
+from test_ring import CASES, VDD, square, write_wrdata
 
 PERIOD = 1e-9
 RELEASE = 3.25e-9
@@ -210,3 +210,24 @@ def test_read_run_clock_that_stops_raises(tmp_path):
     columns[0] = numpy.where(time > 40e-9, VDD, columns[0])
     with pytest.raises(spice.SimulationError, match="ph0 fell"):
         divider.read_run(write_wrdata(tmp_path / "divider.txt", time, columns), VDD, 76)
+
+
+def test_rise_time_known_ramp():
+    time, clock = square(400e6, 1e-9, 20e-9, step=1e-12, rise=100e-12)
+    assert divider.rise_time(time, clock, VDD) == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_rise_time_ignores_falling_edges():
+    corners = []
+    for start in numpy.arange(1e-9, 20e-9, 2.5e-9):
+        corners += [(start, 0.0), (start + 100e-12, VDD), (start + 1.25e-9, VDD), (start + 1.27e-9, 0.0)]
+    time = numpy.arange(0, 21e-9, 1e-12)
+    clock = numpy.interp(time, *zip(*corners))
+    assert divider.rise_time(time, clock, VDD) == pytest.approx(60e-12, abs=2e-12)
+    assert divider.rise_time(time, VDD - clock, VDD) == pytest.approx(12e-12, abs=2e-12)
+
+
+def test_rise_time_of_a_flat_signal_raises():
+    time = numpy.arange(0, 20e-9, 10e-12)
+    with pytest.raises(ValueError):
+        divider.rise_time(time, numpy.zeros_like(time), VDD)

@@ -113,6 +113,17 @@ def highest_passing(passes, start, ceiling, resolution):
     return low, trials
 
 
+def rise_time(time, signal, vdd):
+    """Median 20 to 80% rise time of a clock, each 80% crossing paired with the last 20% crossing before it."""
+    vdd = measure._positive("vdd", vdd)
+    low = measure.crossings(time, signal, 0.2 * vdd, "rise", hysteresis=0.1 * vdd)
+    high = measure.crossings(time, signal, 0.8 * vdd, "rise", hysteresis=0.1 * vdd)
+    pairs = [end - low[low < end][-1] for end in high if numpy.any(low < end)]
+    if not pairs:
+        raise ValueError("no whole rising edge to time")
+    return float(numpy.median(pairs))
+
+
 def read_run(path, vdd, cycles):
     """Edges, faults and currents of one divider run from its wrdata file of ph0, div2, div16, rst_b, the
     divider's supply current and its clock input current.
