@@ -166,7 +166,7 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
 Review of the drawn vco
 -----------------------
 
-The logic, model and corners landing was read again as a design review, and the drawn vco was extracted in a scratch copy with its estimated wire loads removed and run in the ring and jitter benches (D1 to D7). A second reading of the repaired plan gave five more cases (V1 to V5). The cases that belong to the model's ring table and the divider (D4, D5) are taken with the logic's flow, and stand in signoff/pending until then.
+The logic, model and corners landing was read again as a design review, and the drawn vco was extracted in a scratch copy with its estimated wire loads removed and run in the ring and jitter benches (D1 to D7). A second reading of the repaired plan gave five more cases (V1 to V5). The model bench's share of D4 (one ring table for the model rows and the comparison) stands in signoff/pending until it is built, and D5 was taken with the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - The divider's requirement predates the redesigned ring, and the divider bench is not in the sign-off configuration.
      - medium
      - The divider bench moves into the sign-off configuration with an own row at 1.2 times the ring's band 15 at vctrl = vdd.
-     - taken with the logic's flow
+     - divider bench at every corner, row divider_range: it measures the ring's band 15 at vctrl = vdd and searches the divider's highest dividing frequency up to three times that (CIRUN)
    * - D6
      - phase_steps left the divider off ph0.
      - low
@@ -237,3 +237,48 @@ The logic, model and corners landing was read again as a design review, and the 
      - medium
      - The layout fault crosses the ring's links at stage 0 in place of the wrap, and its build only redraws the GDS.
      - the faults group of signoff/vco.toml, caught by lvs
+
+Review of the drawn vco's landing
+---------------------------------
+
+The landing of the drawn vco was read as a design review, with a whole `.ci/run` of commit ed079e9 in a fresh clone (green, 83 minutes and 416 CPU minutes on 8 cores). It gave four cases (T1 to T4). A reading of the plan before the flow, the crossings and the datasheet gave five more (U1 to U5). T4, U4 and U5 belong to the crossings and the datasheet, and are taken with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The loop bench chose between the whole run and the split from the CPU seconds of a probe run, so a busier machine could move a corner to the split and change which run a row comes from (23.6 and 26.6 minute estimates at ff on two machines, against 30).
+     - medium
+     - The choice is a count written in the bench: the whole run when it holds at most 48 reference cycles (two R·C1 and at least 40 cycles, 40 at every corner). The split stays, chosen only by that count, and the estimate is still printed.
+     - loop bench at every corner, run_kind 1 (CIRUN); tests/test_loop.py, where the choice runs with every clock stubbed to fail and a slow machine keeps the whole run
+   * - T2
+     - signoff starts benches in the order of the rows, and the loop's rows came late, so the longest bench started 30 minutes into the run.
+     - medium
+     - The locked rows begin with the loop's, then the lane's, the ring's and the flow's, and end with the phase-step samples and the logic.
+     - .ci/run's bench times (CIRUN)
+   * - T3
+     - Supply pushing at the lock point reads a quarter to a half of Kvco 20 to 150 ns after a 20 mV step, with a sign that turns between corners, and 5 mV of ripple above the loop's bandwidth would move the ring's phase by about ±0.15 ns at ss and ff. No row covers it.
+     - high
+     - The ring bench prints supply_pushing_mhz_per_v at the lock point at every corner, with the settled figure and the ratio to Kvco there. The aim of at most a quarter of Kvco stands in signoff/pending until the ring's supply or its current sources are mended, which is the first design step after the specification is built.
+     - ring bench at every corner (CIRUN); signoff/pending, supply-pushing
+   * - U1
+     - T3's first pushing figures came from settled runs at ±20 mV, which put ss and ff outside 1.14 to 1.26 V and include the band reference's slow filter, which ripple above the loop's bandwidth never sees.
+     - high
+     - One-sided steps inside the supply range (up at ss, down at ff, both ways at tt), read 20 to 150 ns after the step, with the settled figure from two runs started settled beside it.
+     - ring bench, supply_pushing_mhz_per_v and supply_pushing_settled_mhz_per_v; tests/test_ring.py
+   * - U2
+     - With the loop first, its runs share the cores from the start, and signoff still started half as many runs again as cores, so the loop's time limits met a heavier load than measured.
+     - medium
+     - One signoff run a core, the flow capped at two threads, and the whole transistor run's wall time printed against its 60-minute limit.
+     - loop bench, whole_run_wall_minutes against whole_run_limit_minutes at every corner (CIRUN)
+   * - U3
+     - A 9-bit saturating increment on div2 at about 525 MHz can't close at the slow Liberty corner, and a coarser count or a longer window would widen the search error or lengthen lock.
+     - high
+     - The counter keeps 128 counts in 16 reference cycles. Its div2 side is a 2-bit prescaler, a 3-bit middle part and a 4-bit upper part with carries through flops, read as one word two div2 edges after the window closes. div2 is constrained at 1.89 ns, half the ring's band 15 at vmid at ff.
+     - flow bench, rows flow_violations, flow_setup_slack and flow_hold_slack; make logic-unit (counter_test, the exact count against a single counter); the logic bench

@@ -116,6 +116,8 @@ The project needs:
 | `make test` | `make extract`, then side by side the unit tests, `make lint`, `make logic-unit`, and `signoff run` whole on `signoff/saunter_tick.toml` and `signoff/vco.toml` |
 | `make ring`, `make lane`, `make loop`, `make model`, `make jitter`, `make pump` | that bench at tt_1v20_25c (`CORNER=ss_1v14_125c make lane` picks another corner); `make loop` and `make jitter` redraw their plots |
 | `make power` | the power bench at tt_1v20_25c, where the row holds |
+| `make divider` | the divider bench at tt_1v20_25c: the ring's band 15 at vctrl = vdd and the divider's highest dividing frequency, searched up to three times that |
+| `make flow` | `pll_ctrl` through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5% derate, on two threads (`flow/run.sh`, results under `build/flow`) |
 | `make model-build` | builds the real-number model alone |
 | `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples, three at a time, then once without mismatch, which prints the systematic steps (step_systematic_min_ps, step_systematic_max_ps, step_systematic_spread_ps); `SAMPLES=0` gives that run alone |
 | `make lint`, `make logic-unit`, `make reset-test` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches in Icarus, and the reset test |
@@ -131,6 +133,7 @@ Layout
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: bias, pfd, charge_pump, loop_filter, vco, divider, lane, and `pll.spice`, which only wires them |
+| `flow/` | the OpenROAD-flow-scripts configuration of `pll_ctrl`, its constraints (`pll_ctrl.sdc`) and the script that runs it |
 | `rtl/` | `pll_ctrl`: sequencer, band search, frequency counter, lock detector and registers, with its register map in `rtl/README.rst` and its unit testbenches |
 | `model/` | the real-number model of every block, closed around `pll_ctrl` and run by Verilator (`model/README.rst`) |
 | `noise/` | the noise budget: loop transfer functions, phase noise by source, impulse sensitivity and jitter integration |
