@@ -30,6 +30,9 @@ def main():
     spice.figure("f_high_mhz", measure.f_high(table))
     spice.figure("overlap_min_mhz", measure.overlap_min(table))
 
+    # the band search's highest count, band 15 at vmid
+    spice.figure("f_search_high_mhz", table[BANDS[-1], 1])
+
     # local slopes on the bands that can lock, over evenly spaced points
     lock = ring.lock_bands(table, TARGET_MHZ)
     dense = list(numpy.linspace(bottom, top, LOCK_POINTS))
@@ -95,6 +98,25 @@ def main():
     hz = [result["hz"] / 1e6 for _, result in measured]
     spice.figure("ring_power_mw", ring.at_frequency(hz, [r["ring_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
     spice.figure("bias_power_mw", ring.at_frequency(hz, [r["bias_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
+
+    # supply pushing where the preset band gives 400 MHz, read from the lock bands' table
+    push_cpu = spice.children_cpu_seconds()
+    if band not in lock:
+        raise spice.SimulationError(f"the preset band {band} does not reach {TARGET_MHZ} MHz in the window")
+    curve = slopes[lock.index(band)]
+    lock_vctrl = ring.lock_point(dense, curve, TARGET_MHZ)
+    kvco = ring.local_slope(dense, curve, lock_vctrl)
+    pushing = ring.supply_pushing(corner, folder / "pushing", band, lock_vctrl, TARGET_MHZ * 1e6)
+    for name, (fast, settled) in pushing.items():
+        spice.figure(f"supply_pushing_{name}_mhz_per_v", fast)
+        spice.figure(f"supply_pushing_settled_{name}_mhz_per_v", settled)
+    worst = ring.worst_pushing({name: fast for name, (fast, _) in pushing.items()})
+    spice.figure("lock_vctrl_v", lock_vctrl)
+    spice.figure("kvco_at_lock_mhz_per_v", kvco)
+    spice.figure("supply_pushing_mhz_per_v", pushing[worst][0])
+    spice.figure("supply_pushing_settled_mhz_per_v", pushing[worst][1])
+    spice.figure("supply_pushing_ratio", abs(pushing[worst][0]) / kvco)
+    spice.figure("pushing_cpu_minutes", (spice.children_cpu_seconds() - push_cpu) / 60)
     spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
 
 

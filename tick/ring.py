@@ -657,3 +657,151 @@ def enable_margin(wait, settles):
         raise ValueError("no settling time given")
     settle = max(measure._scalar(f"band {band}", value) for band, value in settles.items())
     return settle, measure._positive("wait", wait) - settle
+
+
+# supply pushing at the lock point
+PUSHING = "benches/ring/pushing.sp"
+# the specification's supply, 1.2 V within 5%
+SUPPLY_RANGE = (1.14, 1.26)
+SUPPLY_SLACK = 1e-6
+PUSH_STEP = 0.02
+PUSH_EDGE = 1e-9
+PUSH_BEFORE = (10e-9, 40e-9)
+PUSH_AFTER = (20e-9, 150e-9)
+PUSH_STEP_MIN = 1e-3
+# A time step that does not divide the period lets the edges slide across the time points, so that
+# measure.ring_frequency can take out the grid's share. At exactly 50 steps a cycle the edges of a ring
+# at the target frequency would sit still, and the fit would refuse the window.
+PUSH_STEPS_PER_CYCLE = 50.37
+PUSH_NAMES = {1: "up", -1: "down"}
+
+
+def push_steps(vdd, step=PUSH_STEP, supply_range=SUPPLY_RANGE):
+    """Signed supply steps from vdd that end inside supply_range, up first: both where both fit, else the
+    one towards the range's inside."""
+    vdd = measure._positive("vdd", vdd)
+    step = measure._positive("step", step)
+    low, high = supply_range
+    if not low - SUPPLY_SLACK <= vdd <= high + SUPPLY_SLACK:
+        raise ValueError(f"the supply {vdd:g} V lies outside {low:g} to {high:g} V")
+    steps = [signed for signed in (step, -step) if low - SUPPLY_SLACK <= vdd + signed <= high + SUPPLY_SLACK]
+    if not steps:
+        raise ValueError(f"a {step * 1e3:g} mV step from {vdd:g} V leaves {low:g} to {high:g} V either way")
+    return steps
+
+
+def lock_point(vctrls, frequencies, target):
+    """vctrl at which a band's frequencies, rising over vctrls, reach target, interpolated linearly."""
+    vctrls = measure._edges("vctrls", vctrls, 2)
+    frequencies = measure._edges("frequencies", frequencies, 2)
+    if vctrls.size != frequencies.size:
+        raise ValueError(f"{vctrls.size} vctrl values and {frequencies.size} frequencies")
+    target = measure._scalar("target", target)
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"{target:g} lies outside the band's {frequencies[0]:g} to {frequencies[-1]:g}")
+    return float(numpy.interp(target, frequencies, vctrls))
+
+
+def local_slope(vctrls, frequencies, vctrl):
+    """Slope of the segment of a band's curve that holds vctrl, in frequency units per volt."""
+    vctrls = measure._edges("vctrls", vctrls, 2)
+    frequencies = measure._vector("frequencies", frequencies, 2)
+    if vctrls.size != frequencies.size:
+        raise ValueError(f"{vctrls.size} vctrl values and {frequencies.size} frequencies")
+    vctrl = measure._scalar("vctrl", vctrl)
+    if not vctrls[0] <= vctrl <= vctrls[-1]:
+        raise ValueError(f"{vctrl:g} V lies outside {vctrls[0]:g} to {vctrls[-1]:g} V")
+    segment = min(int(numpy.searchsorted(vctrls, vctrl, side="right")) - 1, vctrls.size - 2)
+    return float((frequencies[segment + 1] - frequencies[segment]) / (vctrls[segment + 1] - vctrls[segment]))
+
+
+def _window(time, ph0, supply, start, stop):
+    """Ring frequency in Hz and mean supply in V between start and stop."""
+    time = measure._edges("time", time, 2)
+    ph0 = measure._vector("ph0", ph0, 2)
+    supply = measure._vector("supply", supply, 2)
+    if not time.size == ph0.size == supply.size:
+        raise ValueError(f"time, ph0 and supply have {time.size}, {ph0.size} and {supply.size} points")
+    level = supply[0] / 2
+    hz = measure.ring_frequency(time, ph0, level, start, stop, hysteresis=0.2 * level)
+    inside = (time >= start) & (time <= stop)
+    return hz, float(numpy.mean(supply[inside]))
+
+
+def _per_volt(start, end):
+    """MHz/V between two (Hz, V) readings."""
+    volts = end[1] - start[1]
+    if abs(volts) < PUSH_STEP_MIN:
+        raise ValueError(f"the supply moved {volts * 1e3:.3g} mV, under {PUSH_STEP_MIN * 1e3:g} mV")
+    return (end[0] - start[0]) / 1e6 / volts
+
+
+def pushing(time, ph0, supply, step_at, before=PUSH_BEFORE, after=PUSH_AFTER):
+    """Supply pushing in MHz/V from one run whose supply steps at step_at: the ring's frequency over
+    `after` (seconds from the step) less that over `before` (seconds from the run's start), over the
+    supply's own change between the two windows."""
+    step_at = measure._scalar("step_at", step_at)
+    if before[1] > step_at:
+        raise ValueError(f"the window before the step ends at {before[1]:.4g} s, after the step at {step_at:.4g} s")
+    if not 0 <= after[0] < after[1]:
+        raise ValueError("the window after the step must start at or after it and end later")
+    return _per_volt(_window(time, ph0, supply, *before),
+                     _window(time, ph0, supply, step_at + after[0], step_at + after[1]))
+
+
+def settled_pushing(start, end, window=PUSH_BEFORE):
+    """Supply pushing in MHz/V between two runs, each (time, ph0, supply) started settled at its own
+    supply, read over the same window."""
+    return _per_volt(_window(*start, *window), _window(*end, *window))
+
+
+def worst_pushing(figures):
+    """Name of the figure of largest magnitude, from a mapping of step name to MHz/V."""
+    values = {name: measure._scalar(f"pushing {name}", value) for name, value in figures.items()}
+    if not values:
+        raise ValueError("no pushing figure given")
+    return max(values, key=lambda name: abs(values[name]))
+
+
+def read_push_run(path):
+    """time, ph0 and supply of one pushing run's wrdata file."""
+    table = spice.wrdata(path, 2)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def _push_run(corner, folder, band, vctrl, supply, hz, stop, tag):
+    """One run of the pushing deck at a band and vctrl with the given supply source, as read_push_run()."""
+    step = 1 / (hz * PUSH_STEPS_PER_CYCLE)
+    lines = _settings(corner, band, vctrl) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                                              f"wrdata {tag}.txt v(ph0) v(vdd)"]
+    nodesets = start(corner, folder, None, PUSHING, supply=f"dc {corner.vdd:.4g}")
+    deck = _fill(PUSHING, corner, enable_at=f"{ENABLE_AT:.4g}", edge=f"{EDGE:.4g}", nodesets=nodesets,
+                 analyses="\n".join(lines), supply=supply)
+    spice.run(deck, folder, tag)
+    return read_push_run(folder / f"{tag}.txt")
+
+
+def supply_pushing(corner, folder, band, vctrl, hz):
+    """Fast and settled supply pushing at a band and vctrl that give about hz, in MHz/V, by step name.
+
+    Every step that push_steps() allows gets a run whose supply steps PUSH_BEFORE[1] after its start, read
+    PUSH_AFTER after the step, and a short run started settled at the stepped supply, read like the first
+    before its step.
+    """
+    hz = measure._positive("hz", hz)
+    step_at = PUSH_BEFORE[1]
+    figures = {}
+    for signed in push_steps(corner.vdd):
+        name = PUSH_NAMES[int(numpy.sign(signed))]
+        end = corner.vdd + signed
+        supply = (f"dc {corner.vdd:.4g} pwl(0 {corner.vdd:.4g} {step_at:.4g} {corner.vdd:.4g} "
+                  f"{step_at + PUSH_EDGE:.4g} {end:.4g})")
+        stepped = _push_run(corner, folder, band, vctrl, supply, hz, step_at + PUSH_AFTER[1] + 2 / hz,
+                            f"step_{name}")
+        held = _push_run(corner, folder, band, vctrl, f"dc {end:.4g}", hz, PUSH_BEFORE[1] + 2 / hz,
+                         f"settled_{name}")
+        try:
+            figures[name] = (pushing(*stepped, step_at), settled_pushing(stepped, held))
+        except ValueError as error:
+            raise spice.SimulationError(f"pushing {name} in band {band} at {vctrl:g} V: {error}") from None
+    return figures
