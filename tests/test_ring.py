@@ -493,3 +493,128 @@ def test_stopped_at_garbled():
         ring.stopped_at(time, ph0, VDD, 0.3e-9, 10e-9)
     with pytest.raises(ValueError):
         ring.stopped_at(time, ph0[:-1], VDD, 0.3e-9, 10e-9)
+
+
+def pushed(before_hz, after_hz, step_at, step_v, stop=200e-9, step=4.7e-12, changes=()):
+    """A sinusoidal ph0 whose frequency moves from before_hz to after_hz at step_at, as the supply steps by
+    step_v over 1 ns; changes adds (time, hz) moves of the frequency alone."""
+    time = numpy.arange(0, stop, step)
+    hz = numpy.where(time < step_at, before_hz, after_hz)
+    for at, value in changes:
+        hz = numpy.where(time >= at, value, hz)
+    phase = numpy.cumsum(hz) * step
+    ph0 = VDD / 2 * (1 - numpy.cos(2 * numpy.pi * phase))
+    supply = VDD + step_v * numpy.clip((time - step_at) / 1e-9, 0, 1)
+    return time, ph0, supply
+
+
+@pytest.mark.parametrize("step_v, moved_hz, expected", [(0.02, -1.6e6, -80), (0.02, 3.1e6, 155),
+                                                          (-0.02, 1.6e6, -80), (-0.02, -3.1e6, 155)])
+def test_pushing_known_step_both_ways(step_v, moved_hz, expected):
+    time, ph0, supply = pushed(400e6, 400e6 + moved_hz, 40e-9, step_v)
+    assert ring.pushing(time, ph0, supply, 40e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_pushing_reads_only_its_windows():
+    changes = [(2e-9, 390e6), (10e-9, 400e6), (40e-9, 410e6), (55e-9, 398.4e6), (195e-9, 380e6)]
+    time, ph0, supply = pushed(400e6, 398.4e6, 40e-9, 0.02, stop=240e-9, changes=changes)
+    assert ring.pushing(time, ph0, supply, 40e-9) == pytest.approx(-80, rel=2e-3)
+
+
+def test_pushing_sees_a_change_inside_its_window():
+    time, ph0, supply = pushed(400e6, 398.4e6, 40e-9, 0.02, changes=[(120e-9, 396.8e6)])
+    assert ring.pushing(time, ph0, supply, 40e-9) < -100
+
+
+def test_pushing_from_the_file(tmp_path):
+    time, ph0, supply = pushed(400e6, 401.6e6, 40e-9, -0.02)
+    path = write_wrdata(tmp_path / "step.txt", time, [ph0, supply])
+    assert ring.pushing(*ring.read_push_run(path), 40e-9) == pytest.approx(-80, rel=2e-3)
+
+
+def test_pushing_without_a_supply_step():
+    time, ph0, supply = pushed(400e6, 398.4e6, 40e-9, 0.0)
+    with pytest.raises(ValueError):
+        ring.pushing(time, ph0, supply, 40e-9)
+
+
+def test_pushing_run_too_short():
+    time, ph0, supply = pushed(400e6, 398.4e6, 40e-9, 0.02, stop=150e-9)
+    with pytest.raises(ValueError):
+        ring.pushing(time, ph0, supply, 40e-9)
+
+
+def test_pushing_garbled():
+    time, ph0, supply = pushed(400e6, 398.4e6, 40e-9, 0.02)
+    ph0[5000] = numpy.nan
+    with pytest.raises(ValueError):
+        ring.pushing(time, ph0, supply, 40e-9)
+    with pytest.raises(ValueError):
+        ring.pushing(time, ph0[:-1], supply, 40e-9)
+
+
+@pytest.mark.parametrize("name", ["ring_push_truncated.txt", "ring_wrdata_garbled.txt",
+                                  "ring_wrdata_three_vectors.txt", "ring_push_missing.txt"])
+def test_push_run_bad_file(name):
+    with pytest.raises(spice.SimulationError):
+        ring.read_push_run(CASES / name)
+
+
+def test_settled_pushing_between_two_runs():
+    start = pushed(400e6, 400e6, 1.0, 0.0, stop=45e-9)
+    time, ph0, supply = pushed(403.1e6, 403.1e6, 1.0, 0.0, stop=45e-9)
+    assert ring.settled_pushing(start, (time, ph0, supply - 0.02)) == pytest.approx(-155, rel=2e-3)
+    assert ring.settled_pushing(start, (time, ph0, supply + 0.02)) == pytest.approx(155, rel=2e-3)
+
+
+@pytest.mark.parametrize("figures, expected", [({"up": -80.0, "down": 50.0}, "up"),
+                                               ({"down": 50.0, "up": -80.0}, "up"),
+                                               ({"up": 50.0, "down": -80.0}, "down"),
+                                               ({"down": -80.0, "up": 50.0}, "down")])
+def test_worst_pushing_either_order(figures, expected):
+    assert ring.worst_pushing(figures) == expected
+
+
+@pytest.mark.parametrize("figures", [{}, {"up": numpy.nan}, {"up": None}])
+def test_worst_pushing_garbled(figures):
+    with pytest.raises(ValueError):
+        ring.worst_pushing(figures)
+
+
+@pytest.mark.parametrize("vdd, expected", [(1.14, [0.02]), (1.26, [-0.02]), (1.2, [0.02, -0.02]),
+                                           (1.15, [0.02]), (1.25, [-0.02])])
+def test_push_steps_stay_inside_the_range(vdd, expected):
+    assert ring.push_steps(vdd) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("vdd", [1.1, 1.3])
+def test_push_steps_outside_the_range(vdd):
+    with pytest.raises(ValueError):
+        ring.push_steps(vdd)
+
+
+def test_push_steps_range_too_narrow():
+    with pytest.raises(ValueError):
+        ring.push_steps(1.2, supply_range=(1.19, 1.21))
+
+
+def test_lock_point_and_local_slope():
+    vctrls = [0.35, 0.45, 0.55, 0.65]
+    curve = [300.0, 330.0, 380.0, 400.0]
+    assert ring.lock_point(vctrls, curve, 350.0) == pytest.approx(0.49)
+    assert ring.local_slope(vctrls, curve, 0.49) == pytest.approx(500.0)
+    assert ring.local_slope(vctrls, curve, 0.40) == pytest.approx(300.0)
+    assert ring.local_slope(vctrls, curve, 0.65) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("target", [250.0, 450.0])
+def test_lock_point_outside_the_band(target):
+    with pytest.raises(ValueError):
+        ring.lock_point([0.35, 0.65], [300.0, 400.0], target)
+
+
+def test_lock_point_garbled():
+    with pytest.raises(ValueError):
+        ring.lock_point([0.35, 0.65], [300.0, numpy.nan], 350.0)
+    with pytest.raises(ValueError):
+        ring.local_slope([0.35, 0.65], [300.0, 400.0, 500.0], 0.5)
