@@ -51,16 +51,16 @@ def main():
     spice.figure("kvco_max_mhz_per_v", measure.kvco_max(dense, slopes))
 
     # drift of the preset band at vmid
-    band = ring.nearest_band(dict(zip(BANDS, table[:, 1])), TARGET_MHZ)
-    point = [(band, centre, table[band, 1] * 1e6)]
+    preset = ring.nearest_band(dict(zip(BANDS, table[:, 1])), TARGET_MHZ)
+    point = [(preset, centre, table[preset, 1] * 1e6)]
     cold = ring.run_points(corner, folder / "cold", point, temp=COLD)[0]["hz"]
     hot = ring.run_points(corner, folder / "hot", point, temp=HOT)[0]["hz"]
     spice.figure("drift_pct", measure.drift_pct(cold, hot))
-    spice.figure("preset_band", band)
+    spice.figure("preset_band", preset)
     spice.figure("vmid_v", centre)
 
     # v-to-i tracking over the window
-    spice.figure("vtoi_tracking_mv", ring.tracking(corner, folder / "tracking", band, bottom, top))
+    spice.figure("vtoi_tracking_mv", ring.tracking(corner, folder / "tracking", preset, bottom, top))
 
     # start-up in the end bands and around the search's start band, at vmid and both window ends
     # The drive order alternates from case to case, so each drive starts both from the latched state and
@@ -93,7 +93,7 @@ def main():
     spice.figure("enable_margin_us", margin * 1e6)
 
     # supply power at 400 MHz in a lock band, the preset band when it is one
-    power_band = band if band in lock else lock[0]
+    power_band = preset if preset in lock else lock[0]
     measured = sorted((vctrl, result) for (row, vctrl), result in records.items() if row == power_band)
     hz = [result["hz"] / 1e6 for _, result in measured]
     spice.figure("ring_power_mw", ring.at_frequency(hz, [r["ring_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
@@ -101,12 +101,12 @@ def main():
 
     # supply pushing where the preset band gives 400 MHz, read from the lock bands' table
     push_cpu = spice.children_cpu_seconds()
-    if band not in lock:
-        raise spice.SimulationError(f"the preset band {band} does not reach {TARGET_MHZ} MHz in the window")
-    curve = slopes[lock.index(band)]
+    if preset not in lock:
+        raise spice.SimulationError(f"the preset band {preset} does not reach {TARGET_MHZ} MHz in the window")
+    curve = slopes[lock.index(preset)]
     lock_vctrl = ring.lock_point(dense, curve, TARGET_MHZ)
     kvco = ring.local_slope(dense, curve, lock_vctrl)
-    pushing = ring.supply_pushing(corner, folder / "pushing", band, lock_vctrl, TARGET_MHZ * 1e6)
+    pushing = ring.supply_pushing(corner, folder / "pushing", preset, lock_vctrl, TARGET_MHZ * 1e6)
     for name, (fast, settled) in pushing.items():
         spice.figure(f"supply_pushing_{name}_mhz_per_v", fast)
         spice.figure(f"supply_pushing_settled_{name}_mhz_per_v", settled)
