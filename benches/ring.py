@@ -30,6 +30,9 @@ def main():
     spice.figure("f_high_mhz", measure.f_high(table))
     spice.figure("overlap_min_mhz", measure.overlap_min(table))
 
+    # the band search's highest count, band 15 at vmid
+    spice.figure("f_search_high_mhz", table[BANDS[-1], 1])
+
     # local slopes on the bands that can lock, over evenly spaced points
     lock = ring.lock_bands(table, TARGET_MHZ)
     dense = list(numpy.linspace(bottom, top, LOCK_POINTS))
@@ -48,16 +51,16 @@ def main():
     spice.figure("kvco_max_mhz_per_v", measure.kvco_max(dense, slopes))
 
     # drift of the preset band at vmid
-    band = ring.nearest_band(dict(zip(BANDS, table[:, 1])), TARGET_MHZ)
-    point = [(band, centre, table[band, 1] * 1e6)]
+    preset = ring.nearest_band(dict(zip(BANDS, table[:, 1])), TARGET_MHZ)
+    point = [(preset, centre, table[preset, 1] * 1e6)]
     cold = ring.run_points(corner, folder / "cold", point, temp=COLD)[0]["hz"]
     hot = ring.run_points(corner, folder / "hot", point, temp=HOT)[0]["hz"]
     spice.figure("drift_pct", measure.drift_pct(cold, hot))
-    spice.figure("preset_band", band)
+    spice.figure("preset_band", preset)
     spice.figure("vmid_v", centre)
 
     # v-to-i tracking over the window
-    spice.figure("vtoi_tracking_mv", ring.tracking(corner, folder / "tracking", band, bottom, top))
+    spice.figure("vtoi_tracking_mv", ring.tracking(corner, folder / "tracking", preset, bottom, top))
 
     # start-up in the end bands and around the search's start band, at vmid and both window ends
     # The drive order alternates from case to case, so each drive starts both from the latched state and
@@ -90,11 +93,30 @@ def main():
     spice.figure("enable_margin_us", margin * 1e6)
 
     # supply power at 400 MHz in a lock band, the preset band when it is one
-    power_band = band if band in lock else lock[0]
+    power_band = preset if preset in lock else lock[0]
     measured = sorted((vctrl, result) for (row, vctrl), result in records.items() if row == power_band)
     hz = [result["hz"] / 1e6 for _, result in measured]
     spice.figure("ring_power_mw", ring.at_frequency(hz, [r["ring_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
     spice.figure("bias_power_mw", ring.at_frequency(hz, [r["bias_a"] * corner.vdd * 1e3 for _, r in measured], TARGET_MHZ))
+
+    # supply pushing where the preset band gives 400 MHz, read from the lock bands' table
+    push_cpu = spice.children_cpu_seconds()
+    if preset not in lock:
+        raise spice.SimulationError(f"the preset band {preset} does not reach {TARGET_MHZ} MHz in the window")
+    curve = slopes[lock.index(preset)]
+    lock_vctrl = ring.lock_point(dense, curve, TARGET_MHZ)
+    kvco = ring.local_slope(dense, curve, lock_vctrl)
+    pushing = ring.supply_pushing(corner, folder / "pushing", preset, lock_vctrl, TARGET_MHZ * 1e6)
+    for name, (fast, settled) in pushing.items():
+        spice.figure(f"supply_pushing_{name}_mhz_per_v", fast)
+        spice.figure(f"supply_pushing_settled_{name}_mhz_per_v", settled)
+    worst = ring.worst_pushing({name: fast for name, (fast, _) in pushing.items()})
+    spice.figure("lock_vctrl_v", lock_vctrl)
+    spice.figure("kvco_at_lock_mhz_per_v", kvco)
+    spice.figure("supply_pushing_mhz_per_v", pushing[worst][0])
+    spice.figure("supply_pushing_settled_mhz_per_v", pushing[worst][1])
+    spice.figure("supply_pushing_ratio", abs(pushing[worst][0]) / kvco)
+    spice.figure("pushing_cpu_minutes", (spice.children_cpu_seconds() - push_cpu) / 60)
     spice.figure("cpu_minutes", spice.children_cpu_seconds() / 60)
 
 
