@@ -12,4 +12,6 @@ for folder in logs objects reports results; do
 done
 mkdir -p "$work"
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish
+# make test runs this under its own -j, whose jobserver flags would otherwise reach the flow's make through
+# the environment, and the flow's stages can't run side by side
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish
