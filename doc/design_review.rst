@@ -201,7 +201,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - The divider's requirement predates the redesigned ring, and the divider bench is not in the sign-off configuration.
      - medium
      - The divider bench moves into the sign-off configuration with an own row at 1.2 times the ring's band 15 at vctrl = vdd.
-     - divider bench at every corner, row divider_range: it measures the ring's band 15 at vctrl = vdd and searches the divider's highest dividing frequency up to three times that (CIRUN)
+     - divider bench at every corner, row divider_range: it measures the ring's band 15 at vctrl = vdd and searches the divider's highest dividing frequency up to three times that (whole .ci/run of e07d5ab)
    * - D6
      - phase_steps left the divider off ph0.
      - low
@@ -210,8 +210,8 @@ The logic, model and corners landing was read again as a design review, and the 
    * - D7
      - CI took 52 minutes for the rows and 25 for the faults on 8 cores before the extracted vco was added.
      - medium
-     - The merged netlist, the vco's configuration and the unit tests run beside the loop's sign-off, and half as many runs again as cores, because signoff starts the benches in the order of the rows and the loop's come late.
-     - .ci/run prints each bench's wall and CPU minutes and its own wall time. The whole run of commit 40601a8 took 76 minutes on 8 cores (rows 63, faults 12, unit tests beside them) and 363 CPU minutes, which stand in signoff/pending (ci-budget) against the aim of 200
+     - The merged netlist, the vco's configuration and the unit tests run beside the loop's sign-off, and half as many runs again as cores, because signoff started the benches in the order of the rows and the loop's came late. Once the locked rows put the loop's first (T2), one run a core.
+     - .ci/run prints each bench's wall and CPU minutes and its own wall time. The whole run of commit 40601a8 took 76 minutes on 8 cores and 363 CPU minutes, and that of e07d5ab 47 minutes (rows 31, faults 15, unit tests beside them) and 217 CPU minutes, which stand in signoff/pending (ci-budget) against the aim of 200
    * - V1
      - Where the whole transistor loop run passes 30 minutes, the split made no model comparison.
      - high
@@ -256,17 +256,17 @@ The landing of the drawn vco was read as a design review, with a whole `.ci/run`
      - The loop bench chose between the whole run and the split from the CPU seconds of a probe run, so a busier machine could move a corner to the split and change which run a row comes from (23.6 and 26.6 minute estimates at ff on two machines, against 30).
      - medium
      - The choice is a count written in the bench: the whole run when it holds at most 48 reference cycles (two R·C1 and at least 40 cycles, 40 at every corner). The split stays, chosen only by that count, and the estimate is still printed.
-     - loop bench at every corner, run_kind 1 (CIRUN); tests/test_loop.py, where the choice runs with every clock stubbed to fail and a slow machine keeps the whole run
+     - loop bench at every corner, run_kind 1 (whole .ci/run of e07d5ab); tests/test_loop.py, where the choice runs with every clock stubbed to fail and a slow machine keeps the whole run
    * - T2
      - signoff starts benches in the order of the rows, and the loop's rows came late, so the longest bench started 30 minutes into the run.
      - medium
      - The locked rows begin with the loop's, then the lane's, the ring's and the flow's, and end with the phase-step samples and the logic.
-     - .ci/run's bench times (CIRUN)
+     - .ci/run's bench times: the whole run of e07d5ab took 47 minutes on 8 cores, the loop's runs starting first
    * - T3
      - Supply pushing at the lock point reads a quarter to a half of Kvco 20 to 150 ns after a 20 mV step, with a sign that turns between corners, and 5 mV of ripple above the loop's bandwidth would move the ring's phase by about ±0.15 ns at ss and ff. No row covers it.
      - high
      - The ring bench prints supply_pushing_mhz_per_v at the lock point at every corner, with the settled figure and the ratio to Kvco there. The aim of at most a quarter of Kvco stands in signoff/pending until the ring's supply or its current sources are mended, which is the first design step after the specification is built.
-     - ring bench at every corner (CIRUN); signoff/pending, supply-pushing
+     - ring bench at every corner (whole .ci/run of e07d5ab); signoff/pending, supply-pushing
    * - U1
      - T3's first pushing figures came from settled runs at ±20 mV, which put ss and ff outside 1.14 to 1.26 V and include the band reference's slow filter, which ripple above the loop's bandwidth never sees.
      - high
@@ -276,7 +276,7 @@ The landing of the drawn vco was read as a design review, with a whole `.ci/run`
      - With the loop first, its runs share the cores from the start, and signoff still started half as many runs again as cores, so the loop's time limits met a heavier load than measured.
      - medium
      - One signoff run a core, the flow capped at two threads, and the whole transistor run's wall time printed against its 60-minute limit.
-     - loop bench, whole_run_wall_minutes against whole_run_limit_minutes at every corner (CIRUN)
+     - loop bench, whole_run_wall_minutes against whole_run_limit_minutes at every corner (whole .ci/run of e07d5ab)
    * - U3
      - A 9-bit saturating increment on div2 at about 525 MHz can't close at the slow Liberty corner, and a coarser count or a longer window would widen the search error or lengthen lock.
      - high

@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-22 in a fresh clone of commit 40601a8 with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-22 in a fresh clone of commit e07d5ab with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. In that run both configurations ended SIGNOFF PASS, with every row of the specification and every own row met (the stretch row for random jitter is printed and gates nothing). The plan's aims that are not met yet, and the parts not built yet, stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -39,13 +39,16 @@ Every transistor figure below comes from the extracted vco (Magic's extraction o
 | random_jitter (estimate) | ≤ 15 ps | 11.0 | 12.3 | 9.2 | jitter |
 | random_jitter_stretch (estimate) | ≤ 12 ps | 11.0 | 12.3 (missed) | 9.2 | jitter |
 | lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 1 | loop |
-| model_agreement, whole transistor run against the model | ≤ 20 % | 10.7 | 35.0 (missed) | 13.5 | loop |
+| model_agreement, whole transistor run against the model | ≤ 20 % | 10.4 | 5.6 | 16.1 | loop |
+| divider_range (own row), divider's highest dividing frequency over the ring's band 15 at vctrl = vdd | ≥ 1.2 | ≥ 3.0 | ≥ 3.0 | ≥ 3.0 | divider |
 | lock_time from reset release (model) | ≤ 15 µs | 11.86 | 11.02 | 11.86 | model |
 | ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model |
 | logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
 | reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
+| flow_violations, routing violations of the logic's stock flow | 0 | 0 | | | flow (no corner) |
+| flow_setup_slack, flow_hold_slack, worst over the slow and fast Liberty corners with a 5% derate | ≥ 0 ns | +0.493, +0.071 | | | flow (no corner) |
 
-The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from block runs on the extracted vco and the other schematics. The lock time is set by the sequencer's counts and the number of search steps. The stretch row for random jitter gates nothing. model_agreement at ss_1v14_125c is missed on the extracted vco in that run, where the model overshot to 229 ps and the transistors reached 95 ps. Its causes are recorded in the design failures. With the mended loop bench and model of this tree, `signoff sim` of the loop bench read model_agreement 5.6%, 10.4% and 11.7% at ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c, and no whole CI run has covered this tree yet. drawn_ring_high comes from the whole `signoff run signoff/vco.toml` in the same `.ci/run`.
+The jitter figures are estimates from simulated sensitivities and device noise. The model rows come from the real-number model, whose parameters the model bench measures at each corner from block runs on the extracted vco and the other schematics. The lock time is set by the sequencer's counts and the number of search steps. The stretch row for random jitter gates nothing. The divider bench searches up to three times the ring's band 15 at vctrl = vdd and stops there (divider_max_at_ceiling 1), so its ratio is a lower bound. The flow rows come from the logic's stock flow run by the flow bench (`flow/run.sh`), whose figures are the worst over both Liberty corners. drawn_ring_high comes from the whole `signoff run signoff/vco.toml` in the same `.ci/run`.
 
 The project's own figures, printed beside the rows:
 
@@ -55,12 +58,15 @@ The project's own figures, printed beside the rows:
 | Kvco on the lock bands, local slopes over 7 points (MHz/V) | 283 to 439 | 180 to 356 | 309 to 476 | ring |
 | Fixed-code drift, −40 to 125 °C (%) | 3.1 | 5.3 | 10.2 | ring |
 | V-to-I tracking, worst over the window (mV) | 11.4 | 10.8 | 22.6 | ring |
-| Vco and bias power at 400 MHz (mW) | 10.25, 0.55 | 8.93, 0.45 | 11.84, 0.67 | ring |
+| Vco and bias power at 400 MHz (mW) | 10.01, 0.55 | 8.82, 0.45 | 11.84, 0.67 | ring |
+| Supply pushing at the lock point, 20 to 150 ns after a 20 mV step, settled, and its share of Kvco there (MHz/V, MHz/V, ratio) | −80.9, −70.3, 0.25 | +165.6, +161.1, 0.56 | −151.3, −149.3, 0.46 | ring |
+| Band 15 at vmid, the band search's highest count (MHz) | 804.4 | 582.6 | 1057.0 | ring |
+| Ring's band 15 at vctrl = vdd, divider's highest tested dividing frequency (MHz) | 884.7, ≥ 2654 | 627.5, ≥ 1883 | 1200.9, ≥ 3603 | divider |
 | Stage current settled after pd falls, margin to the wait before en (µs) | 1.87, 1.33 | 2.51, 0.69 | 1.41, 1.79 | ring |
 | Power of the loop and one lane by block: ring, lane, other lanes' input buffers, bias, pump and PFD, divider (mW) | 10.03, 1.08, 0.61, 0.47, 0.29, 0.03 | | | power |
 | Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.1, 3.1, 2.1, 2.2 | 10.6, 4.9, 2.7, 2.6 | 8.5, 2.6, 1.6, 1.9 | jitter |
 | Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.9 | −98.8 | −99.7 | jitter |
-| Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.2, 8.7 | 12.6, 12.4 | 5.3, 6.1 | model, loop |
+| Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.2, 8.0 | 12.6, 12.1 | 5.3, 6.2 | model, loop |
 | Crossover fc and phase margin in the model, at lock (MHz, °) | 0.96, 52.9 | 0.84, 52.8 | 1.05, 52.8 | model |
 | Crossover range and least margin over both 10 ms ramps (MHz, °) | 0.92 to 1.06, 51.9 | 0.71 to 0.84, 52.8 | 1.05 to 1.28, 51.1 | model |
 | Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 2.69, 1.69, 0.76, 3.58 | | phase_steps |
@@ -70,9 +76,10 @@ The project's own figures, printed beside the rows:
 | C1 plate settling to 5 mV in hold (µs) | 3.89 | 5.19 | 2.93 | pump |
 | Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.4 | 4.4, 5.4 | 4.8, 3.9 | pump |
 | Select and interlock margin of the lane at FREQ = 7.5 (%) | 49.4, 56.4 | 24.1, 40.1 | 62.9, 68.6 | lane |
-| Whole loop run: final phase error over the last ten edges (ps) | +40.9 | +6.1 | +78.0 | loop |
+| Whole loop run: final phase error over the last ten edges (ps) | +42.2 | +25.2 | +76.3 | loop |
+| Whole loop run: start offset against the model's table (ppm), wall time against its 60-minute limit (min) | +1.6, 12.6 | −2.6, 12.5 | −14.1, 14.3 | loop |
 
-Over both 10 ms ramps the model's crossover stays within 0.71 to 1.28 MHz with at least 51.1° of margin and at least 20.7% of the control window to spare each way. In the previous whole run (commit 4745aff) its lowest value at ss_1v14_125c, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. Both stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
+Over both 10 ms ramps the model's crossover stays within 0.71 to 1.28 MHz with at least 51.1° of margin and at least 20.7% of the control window to spare each way. In the previous whole run (commit 4745aff) its lowest value at ss_1v14_125c, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. The ring's supply pushing at the lock point is 0.25 to 0.56 of Kvco there, against the plan's aim of a quarter, and its sign turns between corners. The three stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
 
 The loop filter is R = 11.2 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
@@ -88,18 +95,20 @@ CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 17.5 | 16.6 | 17.4 |
-| lane | 19.7 | 17.3 | 23.5 |
-| loop | 27.1 | 25.3 | 29.5 |
-| model | 13.8 | 11.9 | 13.0 |
-| jitter | 5.6 | 5.3 | 6.0 |
-| pump | 4.8 | 4.5 | 6.2 |
-| power | 10.0 | | |
-| phase_steps, 20 samples | | 36.7 | |
-| logic (no corner) | 1.4 | | |
-| vco_alone (signoff/vco.toml) | 0.3 | 0.5 | 0.5 |
+| loop | 15.0 | 14.4 | 16.5 |
+| lane | 10.0 | 8.6 | 12.1 |
+| ring | 10.0 | 8.6 | 8.9 |
+| model | 6.4 | 5.4 | 6.2 |
+| divider | 4.5 | 4.2 | 5.6 |
+| jitter | 2.6 | 2.4 | 3.0 |
+| pump | 2.6 | 2.5 | 3.5 |
+| power | 5.1 | | |
+| phase_steps, 20 samples | | 22.1 | |
+| flow (no corner, two threads) | 3.6 | | |
+| logic (no corner) | 1.0 | | |
+| vco_alone (signoff/vco.toml) | 0.2 | 0.3 | 0.3 |
 
-The benches took 315 CPU minutes and the faults' reruns in patched copies 48 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner). `.ci/run` took 76 minutes on 8 cores. The unit tests (9 minutes) ran beside the sign-off, whose rows took 63 minutes and faults 12, with 12 runs started at once. For its first 30 minutes three single-bench runs of the loop bench shared the machine, so the figures above are a little high.
+The benches took 186 CPU minutes and the faults' reruns in patched copies 31 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner), 217 in all. `.ci/run` took 47 minutes on 8 cores, with one signoff run a core. The rows took 31 minutes and the faults 15, and the unit tests (2.5 minutes) ran beside them. The loop's three whole transistor runs took 8.9 to 10.0 minutes of wall time against their 60-minute limit. From about 21 minutes into the run, other simulations ran beside it at the lowest scheduling priority, so the times above are a little high. The same machine ran these benches faster on this day than in the earlier whole runs (the loop's whole run took 21 to 23 CPU minutes then).
 
 Running it
 ----------
