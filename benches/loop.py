@@ -7,9 +7,10 @@ import numpy
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import loop, measure, model, ring, spice  # noqa: E402
+from tick import loop, measure, model, ring, ring_side, spice  # noqa: E402
+from tick.ring_side import (EDGE, ENABLE_AT, LEAD_WINDOW, MAXSTEP, RELEASE_AT, TARGET_MHZ,  # noqa: E402
+                            band_bits, lead_in)
 
-TARGET_MHZ = 400
 REFERENCE_PERIOD = 40e-9
 DIVIDE = 16
 
@@ -37,30 +38,13 @@ WHOLE_MOST_CYCLES = 48
 WHOLE_RUN_LIMIT_MINUTES = 60
 # the fewest that hold the phase step's overshoot and the start of its decay, where 2·R·C1 does not fit
 COMPARISON_MIN_CYCLES = 24
-RING_SPAN = 0.03
 PUMP_MARGIN = 0.05
 STATE_BEFORE = 0.1e-9
 CORRECTING_CYCLES = 3
 START_OFFSET_LIMIT_PPM = 20
 
-# Fifty steps and a golden fraction a ring cycle at 400 MHz. The time points then slide across the ring's
-# edges from cycle to cycle, so the few ps by which they move an edge average out within a few cycles
-# instead of holding a ring that runs in step with them off its frequency. The decks' loose trtol lets
-# every step reach the cap.
-MAXSTEP = 1e-6 / TARGET_MHZ / (50 + (3 - 5 ** 0.5) / 2)
 FILTER_NODES = ("vctrl", "xpll.xfilter.vc1")
-EDGE = 100e-12
 START_VCTRL_TOLERANCE = 2e-3
-
-# The ring runs free at the start vctrl, with the divider in reset, before the phase step. Its bias and
-# v-to-i settle within about 30 ns of en at ss_1v14_125c, and the ring-side points and the start offset
-# are read over the same window after that. The band filter goes on drifting for microseconds.
-ENABLE_AT = 4e-9
-RING_SETTLE = 40e-9
-RING_WINDOW = 60e-9
-LEAD_WINDOW = (ENABLE_AT + RING_SETTLE, ENABLE_AT + RING_SETTLE + RING_WINDOW)
-# the divider's first edge comes eight ring cycles after it leaves reset, so after the window
-RELEASE_AT = LEAD_WINDOW[1] - 10e-9
 
 
 def reference(corner, reference_at):
@@ -81,17 +65,6 @@ def transient_lines(stop, maxstep, saved):
     """Control lines of one transient that writes the saved vectors to trace.txt."""
     vectors = " ".join(saved)
     return [f"save {vectors}", f"tran 10p {stop:.6g} 0 {maxstep:.4g}", f"wrdata trace.txt {vectors}"]
-
-
-def band_bits(band):
-    return {f"bit{i}": band >> i & 1 for i in range(4)}
-
-
-def lead_in():
-    """Placeholders of the divider's reset release and the ring's enable, which the loop and its ring-side
-    deck share."""
-    return {"release_start": f"{RELEASE_AT:.6g}", "release_end": f"{RELEASE_AT + EDGE:.6g}",
-            "enable_start": f"{ENABLE_AT:.4g}", "enable_end": f"{ENABLE_AT + EDGE:.4g}"}
 
 
 def transistor_deck(corner, band, vctrl, reference_at, analyses, nodesets=""):
@@ -321,50 +294,6 @@ def step_run(corner, band, vctrl, reference_at, enable_at, cycles, nodesets, nam
     return locked, errors, state, settled_vctrl
 
 
-def ring_points(corner, band, vctrls, maxstep, name="ring_points"):
-    """Ring frequency (Hz) at each vctrl of one band over the free run's window, in the loop's ring-side deck
-    with the whole run's enable, divider release, step control and deck options."""
-    folder = corner.folder / name
-
-    def deck(nodesets, analyses):
-        return spice.fill("benches/loop/ring_tuning.sp", corner=corner.name, **corner.includes(),
-                          vdd=f"{corner.vdd:.4g}", vctrl=f"{vctrls[0]:.6g}", **band_bits(band),
-                          **lead_in(), nodesets=nodesets, analyses="\n".join(analyses))
-
-    middle = vctrls[len(vctrls) // 2]
-    log = spice.run(deck("", [f"alter vvctrl dc={middle:.6g}", "op", "print all"]), folder, "ring_op", 10)
-    voltages = {node: value for node, value in ring.node_voltages(log).items() if node != "vctrl"}
-    nodesets = spice.nodesets(voltages)
-    lines = []
-    for index, vctrl in enumerate(vctrls):
-        lines += [f"alter vvctrl dc={vctrl:.6g}", f"tran 10p {LEAD_WINDOW[1] + 1e-9:.6g} 0 {maxstep:.4g}",
-                  f"wrdata ring_{index}.txt v(ph0)"]
-    spice.run(deck(nodesets, lines), folder, name, 30)
-    frequencies = []
-    for index, vctrl in enumerate(vctrls):
-        time, ph0 = spice.wrdata(folder / f"ring_{index}.txt", 1).T
-        try:
-            frequencies.append(measure.ring_frequency(time, ph0, corner.vdd / 2, *LEAD_WINDOW,
-                                                      hysteresis=0.1 * corner.vdd))
-        except ValueError as error:
-            raise spice.SimulationError(f"ring at vctrl {vctrl:.4g} V: {error}") from None
-    return frequencies
-
-
-def start_vctrl(corner, band, preset):
-    """vctrl where the loop's ring side gives the target over the free run's window, by a straight line
-    through the preset and a point RING_SPAN above it.
-
-    10 mV above the preset the ring runs near 403 MHz, exactly fifty time steps a cycle, where
-    ring_frequency can't take the step's share out, so the second point lies as far out as the table's.
-    """
-    vctrls = [preset, preset + RING_SPAN]
-    low, high = ring_points(corner, band, vctrls, MAXSTEP, "ring_start")
-    if not high > low:
-        raise spice.SimulationError(f"band {band} does not speed up with vctrl above {preset:.4g} V")
-    return float(preset + (TARGET_MHZ * 1e6 - low) * RING_SPAN / (high - low))
-
-
 def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_table):
     """The model's step response against the whole transistor run, from the same codes, vctrl, plate and
     first phase error, with the model's parameters measured here under the run's step control.
@@ -380,9 +309,7 @@ def comparison(corner, band, state, errors, settled_vctrl, filter_values, ring_t
     currents, vmid = model.pump_table(corner, folder, min(vctrls[0], low) - PUMP_MARGIN,
                                       max(vctrls[-1], high) + PUMP_MARGIN)
     resistance, c1, c2 = filter_values
-    pulse, reset_delay = model.pfd_figures(corner, folder, settled_vctrl)
-    switching = model.pump_switch_charge(corner, folder / "pump_charge", settled_vctrl, currents, pulse)
-    spice.figure("pump_switch_charge_fc", switching * 1e15)
+    pulse, reset_delay, switching = ring_side.switching(corner, folder, settled_vctrl, currents)
     divider_delay = model.divider_delay(corner, folder / "divider")
     tuning_delay = model.tuning_delay(corner, folder / "tuning", band, vctrls[len(vctrls) // 2], MAXSTEP)
     spice.figure("tuning_delay_ns", tuning_delay * 1e9)
@@ -436,10 +363,8 @@ def main():
     # A start off frequency adds a slow tail of R·C1 to the phase step's response, so the run starts where
     # the loop's own ring side gives the target, and the model's tuning points lie there and RING_SPAN
     # each side, all read over the free run's window.
-    vctrl = start_vctrl(corner, band, preset)
+    vctrl, vctrls, frequencies = ring_side.lock_table(corner, band, preset)
     spice.figure("start_vctrl", vctrl)
-    vctrls = [vctrl - RING_SPAN, vctrl, vctrl + RING_SPAN]
-    frequencies = ring_points(corner, band, vctrls, MAXSTEP)
     spice.figure("start_table_mhz", frequencies[1] / 1e6)
 
     # the cost of a transistor run from a short one

@@ -416,7 +416,7 @@ def stubbed(monkeypatch, tmp_path):
     two R·C1 in 32 reference cycles."""
     import importlib
     import types
-    from tick import model, ring, spice
+    from tick import model, ring, ring_side, spice
     bench = importlib.import_module("benches.loop")
     calls = {"figures": {}, "step_runs": [], "compared": [], "ring_points": []}
     corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, temp=25.0, name="tt_1v20_25c")
@@ -439,7 +439,7 @@ def stubbed(monkeypatch, tmp_path):
         calls["ring_points"].append((name, list(vctrls)))
         return [400e6 + 300e6 * (vctrl - 0.603) for vctrl in vctrls]
 
-    monkeypatch.setattr(bench, "ring_points", ring_points)
+    monkeypatch.setattr(ring_side, "ring_points", ring_points)
     monkeypatch.setattr(bench, "operating_point", lambda corner, band, vctrl, name: {})
     monkeypatch.setattr(bench, "nodeset_lines", lambda voltages, vctrl: "")
     monkeypatch.setattr(bench, "start_times", start_times)
