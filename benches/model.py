@@ -6,7 +6,7 @@ import numpy
 # signoff starts the bench from the project root without it on the module path
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tick import model, ring, spice  # noqa: E402
+from tick import measure, model, ring, ring_side, spice  # noqa: E402
 
 TARGET_HZ = 400e6
 END_TEMPERATURES = (-40.0, 125.0)
@@ -70,7 +70,8 @@ def tuning(corner, folder, vmid):
     Only what the model's runs read is measured. At the corner's and both end temperatures the bands
     that the search counts get three points across the window, followed trial by trial. The bands it can
     end on at any of them get three points at every temperature, because a ramp carries its band across
-    the range, and those at the corner's temperature get seven, where lock and the loop figures are taken.
+    the range, and those at the corner's temperature get seven, into which blocks() merges the ring-side
+    points where lock and the loop figures are taken.
     """
     low, high = ring.window(corner)
     fine = numpy.linspace(low, high, FINE_POINTS)
@@ -99,6 +100,43 @@ def lock_vctrl(rows, temperature, band, low, high):
     return float(numpy.clip(numpy.interp(TARGET_HZ, hertz, vctrls), low, high))
 
 
+def table_hz(rows, temperature, band, vctrl):
+    """Frequency that the band's rows give at vctrl and temperature, interpolated as the model does."""
+    points = sorted((row_vctrl, hz) for row_temperature, row_band, row_vctrl, hz in rows
+                    if row_temperature == temperature and row_band == band)
+    if len(points) < 2:
+        raise ValueError(f"band {band} has {len(points)} tuning points at {temperature:g} C, at least 2 needed")
+    vctrls, hertz = zip(*points)
+    return float(numpy.interp(vctrl, vctrls, hertz))
+
+
+def merge_ring_side(rows, temperature, band, vctrls, frequencies):
+    """Tuning rows with one band's ring-side points at temperature in place of its own points near them.
+
+    A point of the band's own that lies within RING_SPAN of the ring-side points is left out. The two
+    decks differ by a few hundred ppm, and so short a segment would take its slope from that difference.
+    """
+    vctrls = measure._edges("ring-side vctrls", vctrls, 3)
+    frequencies = measure._vector("ring-side frequencies", frequencies, 3)
+    if frequencies.size != vctrls.size:
+        raise ValueError(f"{vctrls.size} ring-side vctrls and {frequencies.size} frequencies")
+    if numpy.any(frequencies <= 0) or numpy.any(numpy.diff(frequencies) <= 0):
+        raise ValueError(f"band {band}'s ring-side points do not speed up with vctrl")
+    low, high = vctrls[0] - ring_side.RING_SPAN, vctrls[-1] + ring_side.RING_SPAN
+    kept = [row for row in rows if not (row[0] == temperature and row[1] == band and low < row[2] < high)]
+    return sorted(kept + [(temperature, band, float(vctrl), float(hz)) for vctrl, hz in zip(vctrls, frequencies)])
+
+
+def ring_side_tables(corner, rows, lock_bands, low, high):
+    """Start vctrl and ring-side points of each band the search can end on, from its own rows' 400 MHz
+    point, with the loop bench's code and step control, by band."""
+    tables = {}
+    for band in lock_bands:
+        preset = lock_vctrl(rows, corner.temp, band, low, high)
+        tables[band] = ring_side.lock_table(corner, band, preset, f"ring_side_{band}")
+    return tables
+
+
 def blocks(corner):
     """Every figure of the parameter file, from runs made here at this corner."""
     folder = corner.folder
@@ -106,10 +144,26 @@ def blocks(corner):
     currents, vmid = model.pump_table(corner, folder / "pump", low - PUMP_MARGIN, high + PUMP_MARGIN)
     rows, lock_bands = tuning(corner, folder / "tuning", vmid)
     resistance, c1, c2 = model.filter_values(corner, folder / "filter", vmid)
-    pulse, reset_delay = model.pfd_figures(corner, folder / "pfd", vmid)
+
+    # lock bands on the loop's ring side
+    cpu_before = spice.children_cpu_seconds()
+    tables = ring_side_tables(corner, rows, lock_bands, low, high)
+    spice.figure("ring_side_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
+    at, vctrls, frequencies = tables[lock_bands[0]]
+    spice.figure("start_vctrl", at)
+    spice.figure("start_table_mhz", frequencies[1] / 1e6)
+    coarse = table_hz(rows, corner.temp, lock_bands[0], at)
+    spice.figure("coarse_table_offset_ppm", 1e6 * (coarse / frequencies[1] - 1))
+    for band, (_, vctrls, frequencies) in tables.items():
+        rows = merge_ring_side(rows, corner.temp, band, vctrls, frequencies)
+
+    # pfd and pump charge at the start vctrl, so the pump's charge is taken beyond the file's own pulse
+    cpu_before = spice.children_cpu_seconds()
+    pulse, reset_delay, switching = ring_side.switching(corner, folder / "pfd", at, currents)
+    spice.figure("switch_charge_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
+
     divider_delay = model.divider_delay(corner, folder / "divider")
     # the lag halves between 0.59 and 0.625 V at tt_1v20_25c, so it is taken where the lock band gives 400 MHz
-    at = lock_vctrl(rows, corner.temp, lock_bands[0], low, high)
     tuning_delay = model.tuning_delay(corner, folder / "tuning_step", lock_bands[0], at)
     spice.figure("tuning_delay_vctrl", at)
     spice.figure("tuning_delay_ns", tuning_delay * 1e9)
@@ -117,7 +171,7 @@ def blocks(corner):
     return {"vdd": corner.vdd, "temperature": corner.temp, "vmid": vmid, "window": (low, high),
             "resistor": resistance, "c1": c1, "c2": c2, "pfd_pulse": pulse, "pfd_reset_delay": reset_delay,
             "divider_delay": divider_delay, "tuning_delay": tuning_delay, "lane_select_delay": select, "lane_interlock_delay": interlock,
-            "pump": currents, "tuning": rows}, lock_bands
+            "pump_switch_charge": switching, "pump": currents, "tuning": rows}, lock_bands
 
 
 def lane_freqs():
@@ -132,6 +186,8 @@ def main():
     parameters, lock_bands = blocks(corner)
     path = corner.folder / "parameters.txt"
     parameters = model.write(path, parameters, [f"written by the model bench at {corner.name} from its own runs"])
+    if "pump_switch_charge" not in parameters:
+        raise ValueError("the parameter file has no pump_switch_charge")
     spice.figure("tuning_points", len(parameters["tuning"]))
     spice.figure("block_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
     binary = model.build(corner.folder / "build")
@@ -148,7 +204,7 @@ def main():
     spice.figure("model_vctrl_final", locked["vctrl_final"])
     if locked["locked"] == 1 and locked["cal_fail"] == 0:
         if int(locked["band"]) not in lock_bands:
-            raise ValueError(f"the model locked in band {locked['band']:g}, which has no seven-point tuning, "
+            raise ValueError(f"the model locked in band {locked['band']:g}, which has no ring-side points, "
                              f"while the search was expected to end on band {lock_bands}")
         spice.figure("lock_time_us", locked["lock_time_us"])
         fc, margin = model.loop_figures(parameters, int(locked["band"]), locked["vctrl_final"])
