@@ -113,8 +113,9 @@ def table_hz(rows, temperature, band, vctrl):
 def merge_ring_side(rows, temperature, band, vctrls, frequencies):
     """Tuning rows with one band's ring-side points at temperature in place of its own points near them.
 
-    A point of the band's own that lies within RING_SPAN of the ring-side points is left out. The two
-    decks differ by a few hundred ppm, and so short a segment would take its slope from that difference.
+    A point of the band's own that lies within RING_SPAN of the ring-side points is left out. Its deck
+    reads the ring up to 0.3% off the ring side's (ss_1v14_125c), and so short a segment would take its
+    slope from that difference.
     """
     vctrls = measure._edges("ring-side vctrls", vctrls, 3)
     frequencies = measure._vector("ring-side frequencies", frequencies, 3)
