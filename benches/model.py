@@ -164,8 +164,10 @@ def blocks(corner):
     spice.figure("switch_charge_cpu_minutes", (spice.children_cpu_seconds() - cpu_before) / 60)
 
     divider_delay = model.divider_delay(corner, folder / "divider")
-    # the lag halves between 0.59 and 0.625 V at tt_1v20_25c, so it is taken where the lock band gives 400 MHz
-    tuning_delay = model.tuning_delay(corner, folder / "tuning_step", lock_bands[0], at)
+    # The lag halves between 0.59 and 0.625 V at tt_1v20_25c, so it is taken where the lock band gives 400 MHz.
+    # It is run under the ring side's step cap, because 50 ps, exactly 50 steps a cycle, read 8.16 and
+    # 10.07 ns at 0.6516 and 0.6524 V there, against 8.96 and 8.54 ns under the ring side's cap.
+    tuning_delay = model.tuning_delay(corner, folder / "tuning_step", lock_bands[0], at, ring_side.MAXSTEP)
     spice.figure("tuning_delay_vctrl", at)
     spice.figure("tuning_delay_ns", tuning_delay * 1e9)
     select, interlock = model.lane_delays(corner, folder / "lane")

@@ -80,7 +80,7 @@ def stubbed(monkeypatch, tmp_path):
         return 0.16e-15
 
     def tuning_delay(corner, folder, band, vctrl, maxstep=None):
-        calls["tuning_delay"].append((band, vctrl))
+        calls["tuning_delay"].append((band, vctrl, maxstep))
         return 8e-9
 
     monkeypatch.setattr(spice, "Corner", lambda: corner)
@@ -129,7 +129,7 @@ def test_blocks_build_the_lock_band_as_the_loop_bench_does(stubbed):
     assert parameters["pfd_pulse"] == 210e-12
     assert parameters["pump_switch_charge"] == 0.16e-15
     assert figures["pump_switch_charge_fc"] == pytest.approx(0.16)
-    assert calls["tuning_delay"] == [(4, pytest.approx(0.552))]
+    assert calls["tuning_delay"] == [(4, pytest.approx(0.552), ring_side.MAXSTEP)]
 
 
 def test_blocks_give_every_band_the_search_can_end_on_its_ring_side(stubbed, monkeypatch):
@@ -140,7 +140,7 @@ def test_blocks_give_every_band_the_search_can_end_on_its_ring_side(stubbed, mon
     assert lock_bands == [4, 5]
     assert [(band, name) for band, _, _, name in calls["ring_points"]] == [
         (4, "ring_side_4_start"), (4, "ring_side_4_points"), (5, "ring_side_5_start"), (5, "ring_side_5_points")]
-    assert calls["tuning_delay"] == [(4, pytest.approx(0.552))]
+    assert [call[:2] for call in calls["tuning_delay"]] == [(4, pytest.approx(0.552))]
 
 
 def test_bench_fails_on_a_missing_ring_side_point(stubbed, monkeypatch, tmp_path, capsys):
