@@ -183,6 +183,9 @@ Random jitter of the redesigned ring (first attempt)
 Jitter bench with the band filter bypassed
    The jitter bench first held the redesigned ring still with en low for its `.noise` run, and read −87.4 dBc/Hz at 1 MHz at tt_1v20_25c. With en low the band filter's bypass switch is on, so the run measured the band reference unfiltered, which the ring never sees while it runs. The held run now keeps en high, so its operating point is the ring's latched dc state with the bypass off, and a hand run of the same deck read 17.3 Hz/√Hz of frequency noise at 1 MHz (about −98 dBc/Hz) against 60.6 Hz/√Hz with en low.
 
+Tuning lag read on the time grid
+   When the model bench took its lock band's ring-side points, its tuning lag at tt_1v20_25c moved from 8.16 to 10.07 ns for 0.8 mV of vctrl (0.6516 and 0.6524 V in band 4). The lag came from a 10 mV step under a 50 ps step cap, exactly fifty steps a 400 MHz cycle, where the ring's edges keep their place between time points and a few ps of edge error move the lag by nanoseconds. Under the ring side's 49.62 ps cap the same two points read 8.96 and 8.54 ns (hand runs of the bench's deck from the run folder). The model bench now takes the lag under that cap, as the loop bench does, and read 8.54, 12.52 and 6.68 ns at tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c (`signoff sim` of the model bench at each corner on commit 1b44ca0).
+
 Sign-off run of the redesigned ring
 -----------------------------------
 
