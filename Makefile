@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot extract
+.PHONY: all test unit signoff crossings crossing-runs loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot extract
 
 all: test
 
@@ -28,6 +28,55 @@ signoff: $(PACKAGES) extract
 	wait $$vco; vco_status=$$?; \
 	echo "== signoff run signoff/vco.toml"; cat build/signoff_vco.log; \
 	[ $$loop_status -eq 0 ] && [ $$vco_status -eq 0 ]
+
+# each block's shortest bench once at every crossing of the specification's ranges, outside CI, and the
+# whole loop at the crossing where the model bench shows the least phase margin (LOOP_CROSSING overrides);
+# a finished run is kept, so delete build/crossings to run them all again
+CROSSING_CONFIG := benches/crossings/crossings.toml
+CROSSINGS := ss_1v14_m40c ff_1v14_125c ff_1v26_m40c_rc_wcs ss_1v14_125c_rc_bcs
+CROSSING_RUNS := build/crossings
+CROSSING_JOBS ?= 5
+LOOP_CROSSING ?=
+CROSSING_MODELS := $(foreach crossing,$(CROSSINGS),$(CROSSING_RUNS)/$(crossing)/model.log)
+
+crossings: $(PACKAGES) extract
+	$(MAKE) -k -j $(CROSSING_JOBS) crossing-runs; runs=$$?; \
+	$(PYTHON) tools/crossings.py $(CROSSING_RUNS) > $(CROSSING_RUNS)/tables.rst; tables=$$?; \
+	cat $(CROSSING_RUNS)/tables.rst; [ $$runs -eq 0 ] && [ $$tables -eq 0 ]
+
+# Five chains of runs, one a job. make -j starts targets in the order of its walk, not as they become
+# ready, so the loop (which waits for the four model runs) would start last; in chains it starts as soon
+# as they end. Each chain holds about 50 CPU minutes on the extracted vco.
+comma := ,
+CROSSING_CHAINS := \
+	model:ss_1v14_m40c,loop,divider:ss_1v14_m40c,divider:ff_1v14_125c \
+	model:ff_1v14_125c,lane:ff_1v14_125c,ring:ff_1v14_125c,pump:ff_1v14_125c \
+	model:ff_1v26_m40c_rc_wcs,lane:ff_1v26_m40c_rc_wcs,ring:ff_1v26_m40c_rc_wcs,pump:ff_1v26_m40c_rc_wcs \
+	model:ss_1v14_125c_rc_bcs,lane:ss_1v14_125c_rc_bcs,ring:ss_1v14_125c_rc_bcs,divider:ss_1v14_125c_rc_bcs \
+	lane:ss_1v14_m40c,ring:ss_1v14_m40c,pump:ss_1v14_m40c,pump:ss_1v14_125c_rc_bcs,divider:ff_1v26_m40c_rc_wcs
+crossing_run = $(if $(filter loop,$(1)),$(CROSSING_RUNS)/loop.done,$(CROSSING_RUNS)/$(word 2,$(subst :, ,$(1)))/$(word 1,$(subst :, ,$(1))).log)
+chain_runs = $(foreach run,$(subst $(comma), ,$(1)),$(call crossing_run,$(run)))
+define chain_order
+$(if $(word 2,$(1)),$(eval $(word 2,$(1)): | $(word 1,$(1)))$(call chain_order,$(wordlist 2,$(words $(1)),$(1))))
+endef
+$(foreach chain,$(CROSSING_CHAINS),$(call chain_order,$(call chain_runs,$(chain))))
+
+crossing-runs: $(foreach chain,$(CROSSING_CHAINS),$(call chain_runs,$(chain)))
+
+# a missed row or a failed run is recorded in the log and read by the tables, so the other runs go on
+$(CROSSING_RUNS)/%.log:
+	mkdir -p $(dir $@)
+	/usr/bin/time -o $(CROSSING_RUNS)/$*.time -f "user_seconds %U system_seconds %S wall_seconds %e" \
+		signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $(CROSSING_RUNS)/$* \
+		> $@.part 2>&1; echo "exit $$?" >> $@.part
+	mv $@.part $@
+
+$(CROSSING_RUNS)/loop.done: $(CROSSING_MODELS)
+	crossing=$(or $(LOOP_CROSSING),$$($(PYTHON) tools/crossings.py --weakest $(CROSSING_RUNS))) && \
+	/usr/bin/time -o $(CROSSING_RUNS)/$$crossing/loop.time -f "user_seconds %U system_seconds %S wall_seconds %e" \
+		signoff sim $(CROSSING_CONFIG) loop --corner $$crossing --out $(CROSSING_RUNS)/$$crossing/loop \
+		> $(CROSSING_RUNS)/$$crossing/loop.log.part 2>&1; echo "exit $$?" >> $(CROSSING_RUNS)/$$crossing/loop.log.part; \
+	mv $(CROSSING_RUNS)/$$crossing/loop.log.part $(CROSSING_RUNS)/$$crossing/loop.log && touch $@
 
 loop: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
