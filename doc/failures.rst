@@ -460,3 +460,20 @@ Logic flow
 
 Frequency counter too slow for div2
    With a single 9-bit saturating counter on div2, the first flow run missed setup by 0.222 ns at the slow Liberty corner with the 5% derate, from counter[3] through the increment back into the counter (div2 closed up to 471 MHz against 526 MHz, no routing violation; ``flow/run.sh`` on the RTL of commit d73c5af with div2 at 1.90 ns). The count is now a 2-bit prescaler, a 3-bit middle part and a 4-bit upper part with carries through flops, and the word is held two edges later. Setup slack then read +0.493 ns at 1.89 ns (flow bench at commit c6f8340).
+
+Crossings of the operating range
+--------------------------------
+
+These were found by ``make crossings`` on commit 0de52bc, on the extracted vco with the other blocks as schematics. None is mended yet. The runs are described in Crossings of the operating range.
+
+Start-up judged off frequency at slow and cold
+   At ss_1v14_m40c the ring bench's ring_startup row read 0. The ring started within 2 ns of en in every case, but in band 0 with vctrl at the window's bottom it ran at 71.3 MHz over the three judged cycles, 2.1% above the 69.85 MHz of the bench's own tuning run, against the check's 2% tolerance. Both en pulses of that case failed so. Whether the start-up deck's bias or its time step sets the difference has not been traced.
+
+Band current still settling when en rises at slow and cold
+   At ss_1v14_m40c the vco's supply current settled 5.41 µs after pd fell (band 0, 4.86 µs in band 15), against the sequencer's wait of 80 reference cycles (3.2 µs), so enable_margin_us read −2.21. It was 1.77 µs at ss_1v14_125c_rc_bcs. The cause is not traced. The bias block charging the band reference's 44 pF from its reference current, as at the sign-off corners, is the first candidate.
+
+Hold shorter than the plate's settling at slow and cold
+   At ss_1v14_m40c the pump bench's C1 plate took 8.59 µs in hold to come within 5 mV of vmid from a window end, against the sequencer's hold of 150 reference cycles (6 µs), so the loop would close on a plate still off vmid and step the ring. The cause is not traced; the hold switch's drive at 1.14 V with the cold slow threshold is the first candidate.
+
+Loop gain high at fast and hot on the low supply
+   At ff_1v14_125c the ring's local Kvco on the lock bands reached 558 MHz/V against the plan's 400, and the model bench put the crossover at 1.316 MHz with 46.6° of margin at lock, against the plan's 50°. The transistor loop locked there, and its comparison read 1.290 MHz, 46.8° and a model error of 9.9%. At ff_1v26_m40c_rc_wcs the model's crossover reached 1.318 MHz over the ramps with 47.9°, and at ss_1v14_m40c it fell to 0.697 MHz against the plan's 0.7 MHz. The filter resistor was set on the sign-off corners, where the crossover spans 0.714 to 1.276 MHz.
