@@ -37,7 +37,7 @@ The loop runs at one crossing only, the one at which the model bench shows the l
 Results
 -------
 
-Every figure below comes from ``make crossings`` on commit 0de52bc, made on 2026-12-22 from 22:40 to 23:23 UTC with five runs at a time on a machine shared with other work. In every bench the vco is the drawn one, extracted by Magic with its parallel fingers merged (``build/merged/vco.spice``), and the other blocks are schematics with junction areas and estimated wire loads, which is why signoff calls each row "met on the schematic". The model rows come from the real-number model on parameters that the model bench measured at the crossing. The tables were printed by ``python3 tools/crossings.py build/crossings``.
+Every figure below comes from ``make crossings`` on commit 0de52bc, made on 2026-12-22 from 22:40 to 23:23 UTC with five runs at a time on a machine shared with other work. In every bench the vco is the drawn one, extracted by Magic with its parallel fingers merged (``build/merged/vco.spice``), and the other blocks are schematics with junction areas and estimated wire loads, which is why signoff calls each row "met on the schematic". The model rows come from the real-number model on parameters that the model bench measured at the crossing. The tables were printed by ``python3 tools/crossings.py build/crossings``. That commit's model bench read its lock band from its own coarse rows and carried no pump switching charge. The model bench now builds the loop's ring-side points and the switching charge, and has not been run at the crossings since.
 
 Every row was met at every crossing except ring_startup at ss_1v14_m40c. The whole loop ran at ff_1v14_125c, where the model bench showed the least margin (46.6°), and locked with a model error of 9.9%.
 

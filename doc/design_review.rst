@@ -166,7 +166,7 @@ The first landing (bias, pfd, charge_pump, loop_filter, vco and divider on trans
 Review of the drawn vco
 -----------------------
 
-The logic, model and corners landing was read again as a design review, and the drawn vco was extracted in a scratch copy with its estimated wire loads removed and run in the ring and jitter benches (D1 to D7). A second reading of the repaired plan gave five more cases (V1 to V5). The model bench's share of D4 (one ring table for the model rows and the comparison) stands in signoff/pending until it is built, and D5 was taken with the logic's flow.
+The logic, model and corners landing was read again as a design review, and the drawn vco was extracted in a scratch copy with its estimated wire loads removed and run in the ring and jitter benches (D1 to D7). A second reading of the repaired plan gave five more cases (V1 to V5). D4 and D5 were taken with the logic's flow and the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - model_agreement compares the transistors with a model whose ring table comes from the loop bench's own ring-side deck, so the row measures a start-frequency offset as much as the step response.
      - medium
      - One ring table behind the model rows and the comparison, with the start-frequency offset printed.
-     - in part: the loop bench's table holds the start vctrl and 30 mV each side on the settled ring, and start_offset_ppm is printed and held within 20 ppm (loop bench at every corner in `signoff sim` of ea9466d); the model bench's shared table and its pump charge are taken with the logic's flow
+     - loop and model benches at every corner: both build the lock band's points at the start vctrl and 30 mV each side and the pump's switching charge with tick/ring_side.py under one step control, the loop bench holds start_offset_ppm within 20 ppm, and the model bench prints ring_side_cpu_minutes and coarse_table_offset_ppm (CIRUN2)
    * - D5
      - The divider's requirement predates the redesigned ring, and the divider bench is not in the sign-off configuration.
      - medium
@@ -241,7 +241,7 @@ The logic, model and corners landing was read again as a design review, and the 
 Review of the drawn vco's landing
 ---------------------------------
 
-The landing of the drawn vco was read as a design review, with a whole `.ci/run` of commit ed079e9 in a fresh clone (green, 83 minutes and 416 CPU minutes on 8 cores). It gave four cases (T1 to T4). A reading of the plan before the flow, the crossings and the datasheet gave five more (U1 to U5). T4, U4 and U5 belong to the crossings and the datasheet, and are taken with them.
+The landing of the drawn vco was read as a design review, with a whole `.ci/run` of commit ed079e9 in a fresh clone (green, 83 minutes and 416 CPU minutes on 8 cores). It gave four cases (T1 to T4). A reading of the plan before the flow, the crossings and the datasheet gave five more (U1 to U5). T4 and U5 belong to the datasheet, and are taken with it.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ The landing of the drawn vco was read as a design review, with a whole `.ci/run`
      - high
      - The counter keeps 128 counts in 16 reference cycles. Its div2 side is a 2-bit prescaler, a 3-bit middle part and a 4-bit upper part with carries through flops, read as one word two div2 edges after the window closes. div2 is constrained at 1.89 ns, half the ring's band 15 at vmid at ff.
      - flow bench, rows flow_violations, flow_setup_slack and flow_hold_slack; make logic-unit (counter_test, the exact count against a single counter); the logic bench
+   * - U4
+     - A crossing kept as a corner would run every locked row without its own corners there, about 140 CPU minutes and a fourth loop run, and the model bench's new ring table had no cost figure although the bias fault reruns that bench after the rows.
+     - medium
+     - The crossings are corners of a configuration outside signoff/ (benches/crossings/crossings.toml), run by `make crossings` outside CI. A crossing that a block misses is kept as the project's own row on its shortest bench, with one corner and an `at` point and its CPU cost, or listed in signoff/pending. The model bench prints its ring-side table's CPU minutes.
+     - make crossings on commit 0de52bc (doc/crossings.rst, 161 CPU minutes); the misses found there stand in signoff/pending (crossing-startup, crossing-enable-wait, crossing-hold, crossing-loop-margin); model bench, ring_side_cpu_minutes at every corner (CIRUN2)
