@@ -196,7 +196,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - model_agreement compares the transistors with a model whose ring table comes from the loop bench's own ring-side deck, so the row measures a start-frequency offset as much as the step response.
      - medium
      - One ring table behind the model rows and the comparison, with the start-frequency offset printed.
-     - loop and model benches at every corner: both build the lock band's points at the start vctrl and 30 mV each side and the pump's switching charge with tick/ring_side.py under one step control, the loop bench holds start_offset_ppm within 20 ppm, and the model bench prints ring_side_cpu_minutes and coarse_table_offset_ppm (CIRUN2)
+     - loop and model benches at every corner: both build the lock band's points at the start vctrl and 30 mV each side and the pump's switching charge with tick/ring_side.py under one step control, the loop bench holds start_offset_ppm within 20 ppm, and the model bench prints ring_side_cpu_minutes and coarse_table_offset_ppm (whole .ci/run of f5a0e1f)
    * - D5
      - The divider's requirement predates the redesigned ring, and the divider bench is not in the sign-off configuration.
      - medium
@@ -211,7 +211,7 @@ The logic, model and corners landing was read again as a design review, and the 
      - CI took 52 minutes for the rows and 25 for the faults on 8 cores before the extracted vco was added.
      - medium
      - The merged netlist, the vco's configuration and the unit tests run beside the loop's sign-off, and half as many runs again as cores, because signoff started the benches in the order of the rows and the loop's came late. Once the locked rows put the loop's first (T2), one run a core.
-     - .ci/run prints each bench's wall and CPU minutes and its own wall time. The whole run of commit 40601a8 took 76 minutes on 8 cores and 363 CPU minutes, and that of e07d5ab 47 minutes (rows 31, faults 15, unit tests beside them) and 217 CPU minutes, which stand in signoff/pending (ci-budget) against the aim of 200
+     - .ci/run prints each bench's wall and CPU minutes and its own wall time. The whole run of commit 40601a8 took 76 minutes on 8 cores and 363 CPU minutes, that of e07d5ab 47 minutes and 217 CPU minutes, and that of f5a0e1f 45 minutes (rows 26, faults 18, unit tests beside them) and 217 CPU minutes, which stand in signoff/pending (ci-budget) against the aim of 200
    * - V1
      - Where the whole transistor loop run passes 30 minutes, the split made no model comparison.
      - high
@@ -286,4 +286,4 @@ The landing of the drawn vco was read as a design review, with a whole `.ci/run`
      - A crossing kept as a corner would run every locked row without its own corners there, about 140 CPU minutes and a fourth loop run, and the model bench's new ring table had no cost figure although the bias fault reruns that bench after the rows.
      - medium
      - The crossings are corners of a configuration outside signoff/ (benches/crossings/crossings.toml), run by `make crossings` outside CI. A crossing that a block misses is kept as the project's own row on its shortest bench, with one corner and an `at` point and its CPU cost, or listed in signoff/pending. The model bench prints its ring-side table's CPU minutes.
-     - make crossings on commit 0de52bc (doc/crossings.rst, 161 CPU minutes); the misses found there stand in signoff/pending (crossing-startup, crossing-enable-wait, crossing-hold, crossing-loop-margin); model bench, ring_side_cpu_minutes at every corner (CIRUN2)
+     - make crossings on commit 0de52bc (doc/crossings.rst, 161 CPU minutes); the misses found there stand in signoff/pending (crossing-startup, crossing-enable-wait, crossing-hold, crossing-loop-margin); model bench, ring_side_cpu_minutes at every corner (whole .ci/run of f5a0e1f)

@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-22 in a fresh clone of commit e07d5ab with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. In that run both configurations ended SIGNOFF PASS, with every row of the specification and every own row met (the stretch row for random jitter is printed and gates nothing). The plan's aims that are not met yet, and the parts not built yet, stand in `signoff/pending`, which CI prints.
+Every transistor figure below comes from the extracted vco (Magic's extraction of the drawn cell with its parallel fingers merged, below) with the other blocks as schematics (transistors with junction areas and estimated wire loads), or from the real-number model where the row says so. Unless a row names another run, a figure was printed by its bench in a whole `.ci/run` made on 2026-12-22 in a fresh clone of commit f5a0e1f with an empty HOME, at the corners tt_1v20_25c, ss_1v14_125c and ff_1v26_m40c. In that run both configurations ended SIGNOFF PASS, with every row of the specification and every own row met (the stretch row for random jitter is printed and gates nothing). The plan's aims that are not met yet, the misses found at the crossings (`doc/crossings.rst`, run outside CI by `make crossings`), and the parts not built yet stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every transistor figure below comes from the extracted vco (Magic's extraction o
 | lock_typical, lock_every_corner, whole loop on transistors | 1 | 1 | 1 | 1 | loop |
 | model_agreement, whole transistor run against the model | ≤ 20 % | 10.4 | 5.6 | 16.1 | loop |
 | divider_range (own row), divider's highest dividing frequency over the ring's band 15 at vctrl = vdd | ≥ 1.2 | ≥ 3.0 | ≥ 3.0 | ≥ 3.0 | divider |
-| lock_time from reset release (model) | ≤ 15 µs | 11.86 | 11.02 | 11.86 | model |
+| lock_time from reset release (model) | ≤ 15 µs | 11.02 | 11.02 | 11.86 | model |
 | ramp_band_changes, ramp_loss_of_lock, ramp_cycle_slips (model) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model |
 | logic_bench, failed checks around the model | 0 | 0 | | | logic (no corner) |
 | reset_unknowns, outputs unknown after reset (Icarus) | 0 | 0 | | | logic (no corner) |
@@ -66,9 +66,10 @@ The project's own figures, printed beside the rows:
 | Power of the loop and one lane by block: ring, lane, other lanes' input buffers, bias, pump and PFD, divider (mW) | 10.03, 1.08, 0.61, 0.47, 0.29, 0.03 | | | power |
 | Random jitter by source: stage current, switching devices, pump, filter resistor (ps, estimate) | 10.1, 3.1, 2.1, 2.2 | 10.6, 4.9, 2.7, 2.6 | 8.5, 2.6, 1.6, 1.9 | jitter |
 | Stage-current phase noise at 1 MHz, free-running (dBc/Hz, estimate) | −98.9 | −98.8 | −99.7 | jitter |
-| Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.2, 8.0 | 12.6, 12.1 | 5.3, 6.2 | model, loop |
-| Crossover fc and phase margin in the model, at lock (MHz, °) | 0.96, 52.9 | 0.84, 52.8 | 1.05, 52.8 | model |
-| Crossover range and least margin over both 10 ms ramps (MHz, °) | 0.92 to 1.06, 51.9 | 0.71 to 0.84, 52.8 | 1.05 to 1.28, 51.1 | model |
+| Tuning lag of the ring behind vctrl at the lock point, model bench, loop bench (ns) | 8.5, 8.0 | 12.5, 12.1 | 6.7, 6.2 | model, loop |
+| Model bench's coarse table against the loop's ring side at the start vctrl (ppm), pump switching charge (fC) | +662, 0.76 | −3230, 1.34 | −348, 0.16 | model |
+| Crossover fc and phase margin in the model, at lock (MHz, °) | 0.98, 52.6 | 0.79, 53.5 | 1.05, 52.3 | model |
+| Crossover range and least margin over both 10 ms ramps (MHz, °) | 0.92 to 1.06, 51.8 | 0.71 to 0.82, 53.1 | 1.05 to 1.28, 50.4 | model |
 | Phase step σ, pooled over 20 samples at ss: stages, tap buffers, lane input, at the mux (ps) | | 2.69, 1.69, 0.76, 3.58 | | phase_steps |
 | Steps at one lane's mux inputs over 20 samples (ps) | | 146.5 to 167.3 | | phase_steps |
 | Steps without mismatch, the layout's systematic spread (ps) | | 154.0 to 158.8, 4.8 | | phase_steps (make phase_steps) |
@@ -77,9 +78,9 @@ The project's own figures, printed beside the rows:
 | Pump current mismatch, replica tracking over the window (%, mV) | 4.4, 4.4 | 4.4, 5.4 | 4.8, 3.9 | pump |
 | Select and interlock margin of the lane at FREQ = 7.5 (%) | 49.4, 56.4 | 24.1, 40.1 | 62.9, 68.6 | lane |
 | Whole loop run: final phase error over the last ten edges (ps) | +42.2 | +25.2 | +76.3 | loop |
-| Whole loop run: start offset against the model's table (ppm), wall time against its 60-minute limit (min) | +1.6, 12.6 | −2.6, 12.5 | −14.1, 14.3 | loop |
+| Whole loop run: start offset against the model's table (ppm), wall time against its 60-minute limit (min) | +1.6, 9.2 | −2.6, 8.9 | −14.1, 10.0 | loop |
 
-Over both 10 ms ramps the model's crossover stays within 0.71 to 1.28 MHz with at least 51.1° of margin and at least 20.7% of the control window to spare each way. In the previous whole run (commit 4745aff) its lowest value at ss_1v14_125c, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. The ring's supply pushing at the lock point is 0.25 to 0.56 of Kvco there, against the plan's aim of a quarter, and its sign turns between corners. The three stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
+Over both 10 ms ramps the model's crossover stays within 0.71 to 1.28 MHz with at least 50.4° of margin and at least 20.7% of the control window to spare each way. In the previous whole run (commit 4745aff) its lowest value at ss_1v14_125c, 0.697 MHz, fell just under the plan's 0.7 MHz, so the filter resistor was raised by 3.2% (see the design failures). Kvco on the lock bands leaves the plan's 240 to 400 MHz/V at ss and ff, and the ring's fixed-code drift at ff misses the plan's 6%. The ring's supply pushing at the lock point is 0.25 to 0.56 of Kvco there, against the plan's aim of a quarter, and its sign turns between corners. The three stand in `signoff/pending`. The steps without mismatch come from `make phase_steps SAMPLES=0` on commit 4745aff, run by hand outside CI.
 
 The loop filter is R = 11.2 kΩ (rppd), C1 = 59 pF and C2 = 3.7 pF (cap_cmim), and the pump current is vmid over an rppd matched to R, so Icp·R is about 0.32 V and follows the supply only. The band DAC's reference is filtered by 100 kΩ of rppd and 44 pF of cap_cmim (a corner near 36 kHz), which an NMOS bypasses while en is low so the band current settles with the bias. A dummy switch of half its width takes up the bypass's channel charge as en rises. The band units' gates leak about 7 nA through the resistor, so the filtered node sits about 0.7 mV below the reference, and once en rises it drifts there with a time constant of about 4.4 µs (about 0.2% of ring frequency at ff_1v26_m40c). The ring follows vctrl through its V-to-I with a lag of 5 to 15 ns over the corners (tuning_delay_ns, from a 10 mV vctrl step in the model and loop benches), which the model's ring and its crossover and margin figures include.
 
@@ -95,20 +96,20 @@ CPU minutes of each bench in that run (`.ci/run` lists them with the wall time):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 15.0 | 14.4 | 16.5 |
-| lane | 10.0 | 8.6 | 12.1 |
-| ring | 10.0 | 8.6 | 8.9 |
-| model | 6.4 | 5.4 | 6.2 |
-| divider | 4.5 | 4.2 | 5.6 |
-| jitter | 2.6 | 2.4 | 3.0 |
-| pump | 2.6 | 2.5 | 3.5 |
-| power | 5.1 | | |
-| phase_steps, 20 samples | | 22.1 | |
+| loop | 14.6 | 13.9 | 15.8 |
+| lane | 9.7 | 8.3 | 11.6 |
+| ring | 9.5 | 8.3 | 8.6 |
+| model | 9.4 | 8.2 | 9.5 |
+| divider | 3.7 | 3.5 | 4.6 |
+| jitter | 2.4 | 2.3 | 2.8 |
+| pump | 2.3 | 2.2 | 3.1 |
+| power | 4.9 | | |
+| phase_steps, 20 samples | | 18.8 | |
 | flow (no corner, two threads) | 3.6 | | |
-| logic (no corner) | 1.0 | | |
-| vco_alone (signoff/vco.toml) | 0.2 | 0.3 | 0.3 |
+| logic (no corner) | 0.8 | | |
+| vco_alone (signoff/vco.toml) | 0.2 | 0.3 | 0.2 |
 
-The benches took 186 CPU minutes and the faults' reruns in patched copies 31 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner), 217 in all. `.ci/run` took 47 minutes on 8 cores, with one signoff run a core. The rows took 31 minutes and the faults 15, and the unit tests (2.5 minutes) ran beside them. The loop's three whole transistor runs took 8.9 to 10.0 minutes of wall time against their 60-minute limit. From about 21 minutes into the run, other simulations ran beside it at the lowest scheduling priority, so the times above are a little high. The same machine ran these benches faster on this day than in the earlier whole runs (the loop's whole run took 21 to 23 CPU minutes then).
+The benches took 183 CPU minutes and the faults' reruns in patched copies 34 more (the pump fault reruns the pump bench and the bias fault the model bench at every corner), 217 in all. `.ci/run` took 45 minutes on 8 cores, with one signoff run a core. The rows took 26 minutes and the faults 18, and the unit tests (2 minutes) ran beside them. The loop's three whole transistor runs took 8.9 to 10.0 minutes of wall time against their 60-minute limit. The model bench builds the loop's ring-side points and the pump's switching charge itself (ring_side_cpu_minutes 2.0 to 2.3, switch_charge_cpu_minutes 0.9). This machine ran the benches faster on this day than in the earlier whole runs (the loop's whole run took 21 to 23 CPU minutes then).
 
 Running it
 ----------
@@ -126,6 +127,7 @@ The project needs:
 | `make ring`, `make lane`, `make loop`, `make model`, `make jitter`, `make pump` | that bench at tt_1v20_25c (`CORNER=ss_1v14_125c make lane` picks another corner); `make loop` and `make jitter` redraw their plots |
 | `make power` | the power bench at tt_1v20_25c, where the row holds |
 | `make divider` | the divider bench at tt_1v20_25c: the ring's band 15 at vctrl = vdd and the divider's highest dividing frequency, searched up to three times that |
+| `make crossings` | each block's shortest bench once at the four crossings of the supply, temperature and passive corners (`benches/crossings/crossings.toml`), outside CI, and the whole loop at the crossing of least margin; the results are in `doc/crossings.rst` |
 | `make flow` | `pll_ctrl` through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5% derate, on two threads (`flow/run.sh`, results under `build/flow`) |
 | `make model-build` | builds the real-number model alone |
 | `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples, three at a time, then once without mismatch, which prints the systematic steps (step_systematic_min_ps, step_systematic_max_ps, step_systematic_spread_ps); `SAMPLES=0` gives that run alone |
