@@ -16,7 +16,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 1890
 export WORK_HOME ?= $(project_dir)/build/flow
 export NUM_CORES ?= 2
 
-# both corners repaired in one session
+# both corners repaired in one OpenROAD run
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
