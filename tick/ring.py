@@ -690,12 +690,18 @@ def push_steps(vdd, step=PUSH_STEP, supply_range=SUPPLY_RANGE):
     return steps
 
 
-def lock_point(vctrls, frequencies, target):
-    """vctrl at which a band's frequencies, rising over vctrls, reach target, interpolated linearly."""
+def _band_curve(vctrls, frequencies, rising):
+    """A band's curve as arrays, vctrls rising and, where rising is set, frequencies too."""
     vctrls = measure._edges("vctrls", vctrls, 2)
-    frequencies = measure._edges("frequencies", frequencies, 2)
+    frequencies = (measure._edges if rising else measure._vector)("frequencies", frequencies, 2)
     if vctrls.size != frequencies.size:
         raise ValueError(f"{vctrls.size} vctrl values and {frequencies.size} frequencies")
+    return vctrls, frequencies
+
+
+def lock_point(vctrls, frequencies, target):
+    """vctrl at which a band's frequencies, rising over vctrls, reach target, interpolated linearly."""
+    vctrls, frequencies = _band_curve(vctrls, frequencies, rising=True)
     target = measure._scalar("target", target)
     if not frequencies[0] <= target <= frequencies[-1]:
         raise ValueError(f"{target:g} lies outside the band's {frequencies[0]:g} to {frequencies[-1]:g}")
@@ -704,10 +710,7 @@ def lock_point(vctrls, frequencies, target):
 
 def local_slope(vctrls, frequencies, vctrl):
     """Slope of the segment of a band's curve that holds vctrl, in frequency units per volt."""
-    vctrls = measure._edges("vctrls", vctrls, 2)
-    frequencies = measure._vector("frequencies", frequencies, 2)
-    if vctrls.size != frequencies.size:
-        raise ValueError(f"{vctrls.size} vctrl values and {frequencies.size} frequencies")
+    vctrls, frequencies = _band_curve(vctrls, frequencies, rising=False)
     vctrl = measure._scalar("vctrl", vctrl)
     if not vctrls[0] <= vctrl <= vctrls[-1]:
         raise ValueError(f"{vctrl:g} V lies outside {vctrls[0]:g} to {vctrls[-1]:g} V")
