@@ -78,14 +78,34 @@ $(CROSSING_RUNS)/loop.done: $(CROSSING_MODELS)
 		> $(CROSSING_RUNS)/$$crossing/loop.log.part 2>&1; echo "exit $$?" >> $(CROSSING_RUNS)/$$crossing/loop.log.part; \
 	mv $(CROSSING_RUNS)/$$crossing/loop.log.part $(CROSSING_RUNS)/$$crossing/loop.log && touch $@
 
+# a bench's own plot goes under build/plots; the committed ones are redrawn by make plots
+PLOTS := build/plots
+
 loop: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png \
+	mkdir -p $(PLOTS)
+	$(PYTHON) doc/plots/lock.py build/signoff/saunter_tick.sim.loop/spec/loop/$(CORNER) $(PLOTS)/lock.png \
 		"signoff sim loop at $(CORNER), commit $$(git rev-parse --short HEAD), extracted vco"
 
 jitter: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) jitter --corner $(CORNER)
-	$(PYTHON) doc/plots/phase_noise.py doc/plots/phase_noise.png build/signoff/saunter_tick.sim.jitter/spec/jitter/$(CORNER)
+	mkdir -p $(PLOTS)
+	$(PYTHON) doc/plots/phase_noise.py --run "signoff sim jitter, commit $$(git rev-parse --short HEAD)" \
+		$(PLOTS)/phase_noise.png build/signoff/saunter_tick.sim.jitter/spec/jitter/$(CORNER)
+
+# the committed plots, redrawn from a whole run's build/signoff folder: make plots RUN=DIR LABEL="the run"
+SIGNOFF_CORNERS := tt_1v20_25c ss_1v14_125c ff_1v26_m40c
+RUN_SPEC = $(RUN)/saunter_tick/spec
+
+.PHONY: plots
+plots: $(PACKAGES) layout
+	@[ -n "$(RUN)" ] && [ -n "$(LABEL)" ] || { echo "usage: make plots RUN=BUILD_SIGNOFF_DIR LABEL='the run'" >&2; exit 1; }
+	$(PYTHON) doc/plots/tuning.py --run "$(LABEL)" doc/plots/tuning.png \
+		$(foreach corner,$(SIGNOFF_CORNERS),$(RUN_SPEC)/ring/$(corner)/tuning.txt)
+	$(PYTHON) doc/plots/lock.py $(RUN_SPEC)/loop/tt_1v20_25c doc/plots/lock.png \
+		"$(LABEL), loop at tt_1v20_25c, extracted vco"
+	$(PYTHON) doc/plots/phase_noise.py --run "$(LABEL)" doc/plots/phase_noise.png $(RUN_SPEC)/jitter/tt_1v20_25c
+	$(PYTHON_EXE) doc/plots/vco_layout.py build/gds/vco.gds doc/plots/vco_layout.png
 
 ring lane model: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)

@@ -1,8 +1,8 @@
 """Generates phase_noise.png, the loop's output phase noise by source, from the phase_noise.txt that the
 jitter bench writes in its run folder.
 
-Usage: python3 doc/plots/phase_noise.py [OUTPUT_PNG] [RUN_FOLDER]
-Without a folder it reads the tt corner of the last `signoff sim ... jitter`.
+Usage: python3 doc/plots/phase_noise.py [--run LABEL] [OUTPUT_PNG] [RUN_FOLDER]
+Without a folder it reads the tt corner of the last `signoff sim ... jitter`. LABEL names the run in the title.
 """
 
 import pathlib
@@ -44,7 +44,7 @@ def figures(path):
     return found
 
 
-def main(output, folder):
+def main(output, folder, run=None):
     folder = pathlib.Path(folder)
     corner, names, table = read(folder / "phase_noise.txt")
     printed = figures(folder / "command.log")
@@ -62,10 +62,18 @@ def main(output, folder):
                    f"{printed['rj_ps']:.1f} ps rms, 10 kHz to 12.5 MHz", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
+    if run:
+        figure.suptitle(f"Phase noise by source, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
-    output = sys.argv[1] if len(sys.argv) > 1 else str(pathlib.Path(__file__).with_suffix(".png"))
-    main(output, sys.argv[2] if len(sys.argv) > 2 else RUN)
+    arguments = sys.argv[1:]
+    run = None
+    if arguments[:1] == ["--run"]:
+        if len(arguments) < 2:
+            sys.exit("phase_noise.py: --run needs a label")
+        run, arguments = arguments[1], arguments[2:]
+    output = arguments[0] if arguments else str(pathlib.Path(__file__).with_suffix(".png"))
+    main(output, arguments[1] if len(arguments) > 1 else RUN, run)

@@ -1,7 +1,7 @@
 """Generates tuning.png, the ring's tuning curves at each corner, from the tuning.txt that the ring bench writes.
 
-Usage: python3 doc/plots/tuning.py [OUTPUT_PNG] [TABLE ...]
-Without tables it reads the three corners of the last `signoff run`.
+Usage: python3 doc/plots/tuning.py [--run LABEL] [OUTPUT_PNG] [TABLE ...]
+Without tables it reads the three corners of the last `signoff run`. LABEL names the run in the title.
 """
 
 import pathlib
@@ -20,7 +20,7 @@ CORNERS = ("tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c")
 RUNS = ROOT / "build" / "signoff" / "saunter_tick" / "spec" / "ring"
 
 
-def main(output, paths):
+def main(output, paths, run=None):
     tables = [ring.read_table(path) for path in paths]
     figure, axes = pyplot.subplots(1, len(tables), sharey=True, figsize=(4 * len(tables), 4.5), squeeze=False)
     for axis, (name, vctrls, table) in zip(axes[0], tables):
@@ -34,11 +34,19 @@ def main(output, paths):
         axis.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("ring frequency (MHz)")
     axes[0][0].legend(title="band", fontsize=7)
+    if run:
+        figure.suptitle(f"Ring tuning curves, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=120)
 
 
 if __name__ == "__main__":
-    output = sys.argv[1] if len(sys.argv) > 1 else str(pathlib.Path(__file__).with_suffix(".png"))
-    paths = sys.argv[2:] or [RUNS / corner / "tuning.txt" for corner in CORNERS]
-    main(output, paths)
+    arguments = sys.argv[1:]
+    run = None
+    if arguments[:1] == ["--run"]:
+        if len(arguments) < 2:
+            sys.exit("tuning.py: --run needs a label")
+        run, arguments = arguments[1], arguments[2:]
+    output = arguments[0] if arguments else str(pathlib.Path(__file__).with_suffix(".png"))
+    paths = arguments[1:] or [RUNS / corner / "tuning.txt" for corner in CORNERS]
+    main(output, paths, run)
