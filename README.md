@@ -69,7 +69,7 @@ The project needs:
 | `make phase_steps` | the phase_steps bench at ss_1v14_125c over its 20 mismatch samples, then without mismatch |
 | `make crossings` | the benches at the crossings of the operating range, outside CI (`doc/crossings.rst`) |
 | `make flow` | `pll_ctrl` through the kit's stock OpenROAD flow |
-| `make plots RUN=DIR` | redraws the committed plots from the `build/signoff` folder of a named run |
+| `make plots RUN=DIR LABEL=TEXT` | redraws the committed plots from the `build/signoff` folder of a whole run, with LABEL naming the run in their titles |
 | `make datasheet` | regenerates `doc/datasheet.rst` |
 | `make lint`, `make logic-unit`, `make reset-test`, `make model-build` | Verilator lint and Yosys synthesis of `pll_ctrl`, its unit testbenches, the reset test, and the model alone |
 | `make layout`, `make layout-plot` | draws the vco into `build/gds/vco.gds`, and redraws its plot |
