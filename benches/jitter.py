@@ -1,3 +1,10 @@
+"""Random jitter of the loop, estimated from the ring's simulated impulse sensitivity, its devices' noise and the
+loop's transfer.
+
+The held ring keeps en high, so the band filter's bypass is off as it is while the ring runs. With en low the
+noise run read the unfiltered band reference, -87.4 dBc/Hz at 1 MHz at tt_1v20_25c against about -98.
+"""
+
 import pathlib
 import re
 import sys

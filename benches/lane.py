@@ -1,3 +1,12 @@
+"""One lane on the running ring, trimmed to 400 MHz, through FREQ and PHASE changes.
+
+The trim runs take the lane run's step control, because the ring bench's coarser steps read the ring about 1% slow
+and an untrimmed ring ran at 403.9 MHz at tt_1v20_25c. The long run holds the running ring by .ic through its
+operating point and is not started with uic, under which ngspice left vctrl near -0.05 V and the ring ran at
+960 MHz. A FREQ whose periods could not be judged stops the bench, so a run whose edges are all misplaced cannot
+read zero errors.
+"""
+
 import pathlib
 import re
 import sys

@@ -1,3 +1,12 @@
+"""Whole loop on transistors after a phase step, with the lock rows and the model's comparison.
+
+A feedback clock that starts high brings the kit flop's operating point up with dn asserted, so a run in which up or
+dn is asserted before the first feedback edge stops. The decks shunt every node with 10 Gohm and each run checks
+its starting vctrl, because .ic on vctrl let ngspice fall back to a transient operating point that lost it.
+The correction check judges the direction of the pump's push and not the size of the phase error, which can
+grow for a cycle or two in a loop that corrects.
+"""
+
 import pathlib
 import sys
 from time import monotonic

@@ -1,3 +1,9 @@
+"""Blocks measured at the corner, and the real-number model's lock and temperature ramps on them.
+
+The ramps' loop figures are left out when a ramp lost lock, slipped or changed band. A planted bias fault once
+drove vctrl off its band's table there and stopped the bench, and a bench that stops gives its rows no value.
+"""
+
 import pathlib
 import sys
 

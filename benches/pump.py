@@ -1,3 +1,10 @@
+"""Pfd, charge pump and loop filter: the window, dead zone, lock ripple, spur, hold and pulse widths.
+
+The lock run starts with fb moved by the pump's net charge at zero phase error over its measured gain. That charge,
+most of it from the switches turning off, puts the lock phase outside a small search, and it stays linear in
+the phase error.
+"""
+
 import pathlib
 import sys
 

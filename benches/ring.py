@@ -1,3 +1,12 @@
+"""Open-loop bench of the vco and bias: tuning table, lock-band slopes, drift, start-up, bias settling and
+supply pushing.
+
+Every ring run starts from the nodesets of one operating point a temperature (tick.ring.start). Without them a
+point spent 1,507 iterations of gmin stepping at ss_1v14_125c, and at -40 C on the slow models no stepping method
+found an operating point. The start-up cases keep 50 steps a cycle, because at 25 every frequency read 2.4 to 6%
+under the tuning table at ss_1v14_125c and failed the 2% test.
+"""
+
 import pathlib
 import sys
 
