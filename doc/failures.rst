@@ -226,7 +226,7 @@ Out of reach
 
 No row of the specification is missed at the sign-off corners. In the whole ``.ci/run`` of f5a0e1f both configurations, saunter_tick and vco, ended in SIGNOFF PASS. The stretch row random_jitter_stretch read 12.3 ps at ss_1v14_125c against 12 ps, and a stretch row gates nothing.
 
-Three aims in signoff/pending have three or more recorded attempts: the ring's fixed-code drift (ring-drift), the Kvco spread (kvco-spread) and the lane bench's share of the CI budget (ci-budget). These are aims of the plan, not rows of the specification, so signoff's out_of_reach key, which belongs to a row, does not apply to them today. Should an aim become a row, its record list would read as below, one line an attempt with its best figure. The drift's first recorded line, the resized ring before any change aimed at the drift, is its starting point and is left out. The supply pushing and the crossings' findings have no recorded attempt yet.
+Two aims in signoff/pending have three or more recorded attempts: the ring's fixed-code drift (ring-drift) and the Kvco spread (kvco-spread). The CI budget (ci-budget) has three recorded attempts on the lane bench's long run, which cut its Newton iterations by a fifth at most and left the bench as it was, so it has no attempt at the whole budget to record. These are aims of the plan, not rows of the specification, so signoff's out_of_reach key, which belongs to a row, does not apply to them today. Should an aim become a row, its record list would read as below, one line an attempt with its best figure. The drift's first recorded line, the resized ring before any change aimed at the drift, is its starting point and is left out. The supply pushing and the crossings' findings have no recorded attempt yet.
 
 ::
 
@@ -244,13 +244,4 @@ Three aims in signoff/pending have three or more recorded attempts: the ring's f
        "gain switched with the bands, base 12, steps 1, 2, 4, 8: 266 to 339 MHz/V at tt, 219 at ss (design runs, schematic, 9abf5c7)",
        "six units a step on a base of 16: 184 to 348 MHz/V at ss_1v14_125c (ring bench, extracted vco, 301ae54)",
        "seven units a step on a base of 12: 180 to 356 at ss, 283 to 439 at tt, 309 to 476 at ff (ring bench, extracted vco, .ci/run of f5a0e1f)",
-   ]
-
-::
-
-   # ci-budget, aim 200 CPU minutes a whole run, attempts on the lane bench's long run
-   out_of_reach = [
-       "ring replaced by replayed tap sources: 17,266 Newton iterations against 17,339 (lane bench branch, tt_1v20_25c, c62b03d)",
-       "step cap 90 ps with trtol=20: 1,409 iterations against 1,758 over the first 12 ns (lane bench branch, tt_1v20_25c, c62b03d)",
-       "looser vntol, abstol, reltol and rshunt: 1,676 to 1,768 iterations over the first 12 ns (lane bench branch, tt_1v20_25c, c62b03d)",
    ]

@@ -86,7 +86,6 @@ def run(deck, folder, name, minutes=30):
     (folder / f"{name}.sp").write_text(deck)
     environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent), "OMP_NUM_THREADS": "1"}
     log = folder / f"{name}.log"
-    start = time.process_time()
     try:
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=stream,
