@@ -62,7 +62,7 @@ def main(binary, parameters, output, run):
     for freq, found in sorted(results.items(), key=lambda item: item[0]):
         r = fractional.fraction(freq)
         print(f"{freq:10.6f} {r:8.6f} {found['delta_s'] * 1e12:9.3f} {found['peak_to_peak']:6.3f} "
-              f"{found['rms']:6.3f} {fractional.expected(r)[1]:12.3f} {found['grid_span']:9.3f} "
+              f"{found['rms']:6.3f} {fractional.expected(r)[1]:12.3f} {found['grid_span']:9.4f} "
               f"{found['period_peak_to_peak']:10.3f} {found['period_rms']:10.3f}")
 
     figure, (summary, sequence) = pyplot.subplots(2, 1, figsize=(8, 7))
