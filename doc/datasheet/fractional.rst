@@ -16,7 +16,7 @@ Period, rise to rise, against 2·FREQ·Δ  Δ peak to peak and Δ·√(s − s²
 
 Edge k lies (k·FREQ − frac(k·r))·Δ after edge 0, so every edge comes early against the ideal grid by less than Δ, and the error never accumulates. The rising edges alone, one a lane period, deviate by Δ peak to peak unless 2r is a whole number. At r = 1/2 every period is exactly 2·FREQ·Δ, made of a high phase of n·Δ and a low phase of (n + 1)·Δ.
 
-The deviation is deterministic and periodic. With r = p/q in lowest terms (q a power of 2, at most 4096) the pattern repeats every q edges. Sampled at the edges, the time error is a sawtooth in k·r, so it holds tones at m·r times the edge rate (m = 1, 2, ...), taken modulo the edge rate, which is twice the lane frequency. At FREQ = 10.375 the lane runs at 308.43 MHz and the first tone lies at 231.33 MHz. This jitter is never random and is not part of the random_jitter row, which covers device noise at a tap. The two add, the fractional part as a fixed pattern.
+The deviation is deterministic and periodic. With r = p/q in lowest terms (q a power of 2, at most 4096) the pattern repeats every q edges. Sampled at the edges, the time error is a sawtooth in k·r, so it holds tones at m·r times the edge rate (m = 1, 2, ...), taken modulo the edge rate, which is twice the lane frequency. At FREQ = 10.375 the lane runs at 308.43 MHz and the first tone lies at 231.33 MHz. This jitter is never random and is not part of the random_jitter row, which covers device noise at a tap. At a fractional FREQ the lane clock carries both, the fixed pattern on top of the random jitter.
 
 Measured in the model
 ~~~~~~~~~~~~~~~~~~~~~

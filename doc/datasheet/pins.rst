@@ -33,19 +33,19 @@ A lane's rst_b must be released by a flop clocked as ph8 rises (the fall of ph0)
 Nets inside the IP
 ~~~~~~~~~~~~~~~~~~
 
-=============  =====================  ===============================  =======  ============================================================
+=============  =====================  ===============================  =======  ========================================================================
 Net            Driven by              Received by                      Type     Function
-=============  =====================  ===============================  =======  ============================================================
+=============  =====================  ===============================  =======  ========================================================================
 band[3:0]      ``pll_ctrl`` band      ``pll`` b3 to b0                 digital  band code of the ring, band[k] on bk, band 8 after reset
-hold           ``pll_ctrl`` hold      ``pll`` hold                     digital  high: pump off, vctrl tied to vmid
-pd             ``pll_ctrl`` pd        ``pll`` pd                       digital  high: bias and ring powered down
-en             ``pll_ctrl`` en        ``pll`` en                       digital  high: the ring runs, low: stage 0 is held and the ring stops
+hold           ``pll_ctrl`` hold      ``pll`` hold                     digital  pump off and vctrl tied to vmid while high
+pd             ``pll_ctrl`` pd        ``pll`` pd                       digital  bias and ring powered down while high
+en             ``pll_ctrl`` en        ``pll`` en                       digital  the ring runs while high, stage 0 is held and the ring stopped while low
 div2           ``pll`` div2           ``pll_ctrl`` div2                clock    ring / 2, 200 MHz in lock, up to 528.5 MHz during the search
 fb             ``pll`` fb             pfd in ``pll``, ``pll_ctrl`` fb  clock    ring / 16, 25 MHz in lock, not used by ``pll_ctrl``
 ph0 to ph15    ``pll`` ph0 to ph15    ph0 to ph15 of every lane        clock    ring taps, ph[i] rises i·Δ after ph0
 freq[n][15:0]  ``pll_ctrl`` freq[n]   lane n f15 to f0                 digital  FREQ word, freq[n][k] on fk, 0xc000 (12.0) after reset
 phase[n][3:0]  ``pll_ctrl`` phase[n]  lane n p3 to p0                  digital  PHASE word, phase[n][k] on pk, 0 after reset
 load[n]        ``pll_ctrl`` load[n]   lane n load                      digital  load toggle, low after reset
-=============  =====================  ===============================  =======  ============================================================
+=============  =====================  ===============================  =======  ========================================================================
 
 The ``pll`` subcircuit also brings out vctrl, vmid, up and dn, which the benches probe. They have no connection outside the ``pll``. vctrl is the loop filter's node and vmid the bias block's reference for hold, and neither may be loaded.
