@@ -64,7 +64,7 @@ k + 2           load[n] toggles
 k + 5           the earliest edge at which a further load of lane n can change the words
 ==============  ========================================================================
 
-The words stay unchanged for three reference cycles after the toggle, and a request made meanwhile waits. The lane samples load on a rise of its clock (an edge of path A) and again on the following fall. On the next rise it copies both words, and it holds them for the high phase of that lane period. The copy therefore ends within three lane periods of the toggle, which the three reference cycles cover for a lane period of up to 40 ns. The new FREQ and PHASE set the interval that starts at the sixth lane edge after the copying rise, and every later one. The misplaced_edges and runt_pulses rows check on transistors that no FREQ or PHASE change puts an edge off its tap or makes a runt pulse.
+The words stay unchanged for three reference cycles after the toggle, and a request made meanwhile waits. The lane samples load on a rise of its clock (an edge of path A) and again on the following fall. Its word latches then open on the next rise and close on the fall after it, so the words are copied in the high phase of that lane period. The copy therefore ends within three lane periods of the toggle, which the three reference cycles cover for a lane period of up to 40 ns. The new FREQ and PHASE set the interval that starts at the sixth lane edge after the copying rise, and every later one. The misplaced_edges and runt_pulses rows check on transistors that no FREQ or PHASE change puts an edge off its tap or makes a runt pulse.
 
 While rst_b is low the lane copies its words directly. Its first edge after reset is a rise of lane_clk that follows the first rise of the selected tap, tap PHASE, after rst_b rises. Later edges follow the accumulator from a zero fraction. The lane bench releases reset with PHASE = 0.
 
