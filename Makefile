@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_25c
 PYTHON ?= python3
 PACKAGES := build/packages.stamp
 
-.PHONY: all test unit signoff crossings crossing-runs loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot extract
+.PHONY: all test unit signoff crossings crossing-runs loop ring lane model model-build jitter pump power phase_steps phase-steps-lanes clean lint synth logic-unit reset-test layout layout-plot extract datasheet
 
 all: test
 
@@ -163,3 +163,8 @@ phase-steps-lanes: $(PACKAGES)
 	$(PYTHON) benches/phase_steps.py --report doc/phase_steps_lanes.rst \
 		"$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches tick signoff || echo ' with local changes')" \
 		build/phase_steps_lanes/*.json
+
+# the datasheet from its template, parts, the run snapshot in doc/datasheet/run and doc/crossings.rst;
+# a new snapshot is taken with python3 doc/datasheet.py snapshot BUILD/signoff --run "LABEL"
+datasheet: $(PACKAGES)
+	$(PYTHON) doc/datasheet.py
