@@ -64,8 +64,6 @@ def fmt(value, digits=3):
         text = f"{round(value, places):.{places}f}"
         if places == 0 and "." in text:
             text = text.split(".")[0]
-    if text in ("-0", "0") and value != 0:
-        text = f"{value:.{digits}g}"
     return text.replace("-", MINUS)
 
 
@@ -135,10 +133,10 @@ def snapshot(build, out, label):
     writer.writerows(rows)
     (out / "figures.csv").write_text(text.getvalue())
     (out / "run.toml").write_text("# made by doc/datasheet.py snapshot\n"
-                                  f"label = {json_string(label)}\n")
+                                  f"label = {toml_string(label)}\n")
 
 
-def json_string(text):
+def toml_string(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
@@ -230,9 +228,9 @@ def read_table(path):
     if len(cells) < 2 or cells[0] != TABLE_COLUMNS or not all(set(cell) <= set("-:") for cell in cells[1]):
         raise DatasheetError(f"{path} does not start with signoff's table header")
     table = {}
-    for number_, row in enumerate(cells[2:], 3):
+    for line_number, row in enumerate(cells[2:], 3):
         if len(row) != len(TABLE_COLUMNS):
-            raise DatasheetError(f"{path}:{number_}: {len(row)} cells against {len(TABLE_COLUMNS)}")
+            raise DatasheetError(f"{path}:{line_number}: {len(row)} cells against {len(TABLE_COLUMNS)}")
         table[row[0]] = dict(zip(TABLE_COLUMNS, row))
     return table
 
@@ -279,7 +277,8 @@ class Run:
         table.md's least, greatest and status agree with the values."""
         for row, where, value, unit in values:
             if row not in rows or rows[row].configuration != configuration:
-                raise DatasheetError(f"{configuration}/values.csv: row {row} is not a row of signoff/{configuration}.toml")
+                raise DatasheetError(f"{configuration}/values.csv: row {row} is not a row of "
+                                     f"signoff/{configuration}.toml")
             if rows[row].about not in table:
                 raise DatasheetError(f"{configuration}/values.csv: row {row} is not in {configuration}/table.md")
             if unit != rows[row].unit:
@@ -347,20 +346,21 @@ def simple_tables(text, path):
         ends = [next_index for next_index in range(index + 1, len(lines)) if border.match(lines[next_index])][:2]
         if len(ends) < 2:
             raise DatasheetError(f"{path}:{index + 1}: a table without its closing border")
-
-        def cells(number_):
-            line = lines[number_]
-            for (_, end), (start, _) in zip(spans, spans[1:]):
-                if line[end:start].strip():
-                    raise DatasheetError(f"{path}:{number_ + 1}: text crosses a column boundary: {line.strip()!r}")
-            starts = [start for start, _ in spans]
-            return [line[start:stop].strip() for start, stop in zip(starts, starts[1:] + [None])]
-
-        header = cells(index + 1)
-        body = [(number_ + 1, cells(number_)) for number_ in range(ends[0] + 1, ends[1]) if lines[number_].strip()]
+        header = split_row(lines[index + 1], spans, f"{path}:{index + 2}")
+        body = [(row + 1, split_row(lines[row], spans, f"{path}:{row + 1}"))
+                for row in range(ends[0] + 1, ends[1]) if lines[row].strip()]
         tables.append((header, body))
         index = ends[1] + 1
     return tables
+
+
+def split_row(line, spans, where):
+    """The cells of one line of a simple table whose columns span spans; the last may run on."""
+    for (_, end), (start, _) in zip(spans, spans[1:]):
+        if line[end:start].strip():
+            raise DatasheetError(f"{where}: text crosses a column boundary: {line.strip()!r}")
+    starts = [start for start, _ in spans]
+    return [line[start:stop].strip() for start, stop in zip(starts, starts[1:] + [None])]
 
 
 class Crossings:
@@ -645,7 +645,7 @@ class Datasheet:
         for crossing, share in self.crossings.values("select_margin"):
             settle = (1 - share / 100) * window
             lines.append([crossing, self.crossings.name, fmt(settle), fmt(share), fmt(margin_of_interval(settle)),
-                          "not printed", "row"])
+                          "not recorded", "row"])
         text = table(["Corner", "Run", "Settle, ps", "Share of FREQ·Δ, %", "Share of 7Δ, %", "Interlock margin, %",
                       "Settle from"], lines)
         floor = self.rows["select_margin"].minimum
@@ -827,7 +827,8 @@ class Datasheet:
     def plots(self):
         plots = [
             ("tuning.png", "Tuning curves",
-             f"Tuning curves of the extracted ring in every band at each sign-off corner, ring bench, {self.run.label}"),
+             "Tuning curves of the extracted ring in every band at each sign-off corner, ring bench, "
+             f"{self.run.label}"),
             ("lock.png", "Lock transient",
              f"Lock transient of the whole loop on transistors at {TYPICAL} with the model's step response from the "
              f"same start, loop bench, {self.run.label}"),
