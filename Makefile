@@ -98,7 +98,7 @@ SIGNOFF_CORNERS := tt_1v20_25c ss_1v14_125c ff_1v26_m40c
 RUN_SPEC = $(RUN)/saunter_tick/spec
 
 .PHONY: plots
-plots: $(PACKAGES) layout
+plots: $(PACKAGES) layout model-build
 	@[ -n "$(RUN)" ] && [ -n "$(LABEL)" ] || { echo "usage: make plots RUN=BUILD_SIGNOFF_DIR LABEL='the run'" >&2; exit 1; }
 	$(PYTHON) doc/plots/tuning.py --run "$(LABEL)" doc/plots/tuning.png \
 		$(foreach corner,$(SIGNOFF_CORNERS),$(RUN_SPEC)/ring/$(corner)/tuning.txt)
@@ -106,6 +106,8 @@ plots: $(PACKAGES) layout
 		"$(LABEL), loop at tt_1v20_25c, extracted vco"
 	$(PYTHON) doc/plots/phase_noise.py --run "$(LABEL)" doc/plots/phase_noise.png $(RUN_SPEC)/jitter/tt_1v20_25c
 	$(PYTHON_EXE) doc/plots/vco_layout.py build/gds/vco.gds doc/plots/vco_layout.png
+	$(PYTHON) doc/plots/fractional.py build/model/pll_model $(RUN_SPEC)/model/tt_1v20_25c/parameters.txt \
+		doc/plots/fractional.png "real-number model, model bench parameters at tt_1v20_25c, $(LABEL)"
 
 ring lane model: $(PACKAGES) extract
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)

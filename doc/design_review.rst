@@ -241,7 +241,7 @@ The logic, model and corners landing was read again as a design review, and the 
 Review of the drawn vco's landing
 ---------------------------------
 
-The landing of the drawn vco was read as a design review, with a whole `.ci/run` of commit ed079e9 in a fresh clone (green, 83 minutes and 416 CPU minutes on 8 cores). It gave four cases (T1 to T4). A reading of the plan before the flow, the crossings and the datasheet gave five more (U1 to U5). T4 and U5 belong to the datasheet, and are taken with it.
+The landing of the drawn vco was read as a design review, with a whole `.ci/run` of commit ed079e9 in a fresh clone (green, 83 minutes and 416 CPU minutes on 8 cores). It gave four cases (T1 to T4). A reading of the plan before the flow, the crossings and the datasheet gave five more (U1 to U5). T4 and U5 were taken with the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ The landing of the drawn vco was read as a design review, with a whole `.ci/run`
      - Supply pushing at the lock point reads a quarter to a half of Kvco 20 to 150 ns after a 20 mV step, with a sign that turns between corners, and 5 mV of ripple above the loop's bandwidth would move the ring's phase by about ±0.15 ns at ss and ff. No row covers it.
      - high
      - The ring bench prints supply_pushing_mhz_per_v at the lock point at every corner, with the settled figure and the ratio to Kvco there. The aim of at most a quarter of Kvco stands in signoff/pending until the ring's supply or its current sources are mended, which is the first design step after the specification is built.
-     - ring bench at every corner (whole .ci/run of e07d5ab); signoff/pending, supply-pushing
+     - ring bench at every corner (whole .ci/run of e07d5ab); the datasheet's supply pushing and ripple tables (release run of a50b7a5), with the ripple allowed from 0.1 to 10 MHz computed by noise/ripple.py (tests/test_ripple.py); signoff/pending, supply-pushing
    * - U1
      - T3's first pushing figures came from settled runs at ±20 mV, which put ss and ff outside 1.14 to 1.26 V and include the band reference's slow filter, which ripple above the loop's bandwidth never sees.
      - high
@@ -287,3 +287,13 @@ The landing of the drawn vco was read as a design review, with a whole `.ci/run`
      - medium
      - The crossings are corners of a configuration outside signoff/ (benches/crossings/crossings.toml), run by `make crossings` outside CI. A crossing that a block misses is kept as the project's own row on its shortest bench, with one corner and an `at` point and its CPU cost, or listed in signoff/pending. The model bench prints its ring-side table's CPU minutes.
      - make crossings on commit 0de52bc (doc/crossings.rst, 161 CPU minutes); the misses found there stand in signoff/pending (crossing-startup, crossing-enable-wait, crossing-hold, crossing-loop-margin); model bench, ring_side_cpu_minutes at every corner (whole .ci/run of f5a0e1f)
+   * - T4
+     - doc/failures.rst held about 80 entries in 15,700 words and the README about 4,000, with bench mechanics, hand runs and intermediate figures beside the design failures.
+     - low
+     - doc/failures.rst holds 56 short notes (failing case, cause, fix and the run that shows it) in about 6,400 words, with the out-of-reach records of the two aims that have three attempts. Bench mechanics moved to the benches' docstrings and benches/README.rst. The README keeps what the IP is, its diagram, the results with their run, the commands and the folders, in about 1,300 words.
+     - reading (word counts by wc -w)
+   * - U5
+     - A datasheet generated from CI's values alone gives minima and maxima over tt, ss and ff, which don't span the operating range.
+     - medium
+     - doc/datasheet.py takes each row's minimum and maximum over the sign-off corners and the crossings' table together and names the corner and run behind each extreme. Six rows take an extreme from a crossing alone (select_margin, lane_period, ring_low, band_overlap, reference_spur and ring_startup), and lock_time shares both of its extremes with crossings. ring_high's minimum stays at ss_1v14_125c, because the crossings read 641.6 MHz at ss_1v14_m40c, not the 585 MHz the reading expected.
+     - tests/test_datasheet.py (extremes in both orders, each naming its run; the committed datasheet equal to the generator's output); doc/datasheet.rst from the release run of a50b7a5 and make crossings on 0de52bc

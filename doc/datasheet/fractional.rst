@@ -21,7 +21,7 @@ The deviation is deterministic and periodic. With r = p/q in lowest terms (q a p
 Measured in the model
 ~~~~~~~~~~~~~~~~~~~~~
 
-The figure and the table come from the real-number model's lane case on the parameter file that the model bench wrote at tt_1v20_25c in the CI run of commit f5a0e1f. The loop locks, lane 0 leaves reset with PHASE = 0, and 513 edges (512 intervals) are traced at each FREQ = 10 + r. Δ is the mean period of the model ring's ph0 over 16 in the same trace, 156.247 ps. The peak to peak and rms are those of the intervals less their mean, in units of Δ. The grid spread is that of the edge times about the ideal grid of FREQ·Δ from edge 0, measured in the ring's own phase. The period rms is that of the rise-to-rise periods.
+The figure and the table come from the real-number model's lane case on the parameter file that the model bench wrote at tt_1v20_25c in the release run of commit a50b7a5 (the same file as in the CI run of commit f5a0e1f). The loop locks, lane 0 leaves reset with PHASE = 0, and 513 edges (512 intervals) are traced at each FREQ = 10 + r. Δ is the mean period of the model ring's ph0 over 16 in the same trace, 156.247 ps. The peak to peak and rms are those of the intervals less their mean, in units of Δ. The grid spread is that of the edge times about the ideal grid of FREQ·Δ from edge 0, measured in the ring's own phase. The period rms is that of the rise-to-rise periods.
 
 =========  ======  ============  =====  ===========  ===========  ==========
 FREQ       r       Peak to peak  rms    Δ·√(r − r²)  Grid spread  Period rms
@@ -44,7 +44,7 @@ The model's intervals deviate by 0.001 Δ (0.16 ps) at r = 0 too, which is its l
 
 .. figure:: plots/fractional.png
 
-   Edge jitter of the lane clock against the fraction r of FREQ = 10 + r (top), and the deviation of each interval after reset at FREQ = 10.375 (bottom). Real-number model on the model bench's parameters at tt_1v20_25c, CI run of commit f5a0e1f.
+   Deterministic deviation of the lane clock's edge intervals against the fraction r of FREQ = 10 + r (top), and the deviation of each interval after reset at FREQ = 10.375 (bottom). Real-number model on the model bench's parameters at tt_1v20_25c, signoff run --release of commit a50b7a5 (make plots).
 
 On transistors
 ~~~~~~~~~~~~~~

@@ -59,6 +59,8 @@ The loop parameters at each sign-off corner are listed below. The jitter bench r
 
 %% table loop
 
+%% part design
+
 %% part programming
 
 %% part fractional

@@ -1,4 +1,4 @@
-"""Generates fractional.png, the lane clock's deterministic edge jitter against the fraction of FREQ, from the
+"""Generates fractional.png, the lane clock's deterministic edge deviation against the fraction of FREQ, from the
 real-number model's lane case on one parameter file, and prints the figures it plots.
 
 Usage: python3 doc/plots/fractional.py MODEL_BINARY PARAMETERS OUTPUT_PNG RUN
@@ -66,7 +66,7 @@ def main(binary, parameters, output, run):
               f"{found['period_peak_to_peak']:10.3f} {found['period_rms']:10.3f}")
 
     figure, (summary, sequence) = pyplot.subplots(2, 1, figsize=(8, 7))
-    figure.suptitle(f"Lane clock edge jitter at FREQ = {INTEGER} + r\n{run}", fontsize=9)
+    figure.suptitle(f"Deterministic lane edge deviation at FREQ = {INTEGER} + r\n{run}", fontsize=9)
 
     curve = numpy.linspace(0, 1, 201)
     ordered = sorted(results)

@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-The figures come from the extracted vco with the other blocks as schematics, or from the real-number model where the row says so. Each was printed by its bench in a whole `.ci/run` made on 2026-12-22 in a fresh clone of commit f5a0e1f, and both configurations ended SIGNOFF PASS. The jitter figures are estimates from simulated sensitivities and device noise.
+The figures come from the extracted vco with the other blocks as schematics, or from the real-number model where the row says so. Each was printed by its bench in the release run below, `signoff run --release` of commit a50b7a5 made on 2026-12-23 in a fresh clone with an empty HOME, and the whole `.ci/run` of commit f5a0e1f on 2026-12-22 printed the same values. The jitter figures are estimates from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -49,6 +49,11 @@ The figures come from the extracted vco with the other blocks as schematics, or 
 | flow_setup_slack, flow_hold_slack, worst over the slow and fast Liberty corners with a 5% derate | ≥ 0 ns | +0.493, +0.071 | | | flow (no corner) |
 
 The divider's search stops at three times the ring's band 15, so its ratio is a lower bound. The stretch row gates nothing. What is not met yet stands in `signoff/pending`, which CI prints. The project's own figures and the plots are in the datasheet, `doc/datasheet.rst`.
+
+Release
+-------
+
+`signoff run --release` was run once on each configuration, in a fresh clone of commit a50b7a5 with an empty HOME, beside other work on the machine. Both ended SIGNOFF PASS: `signoff/saunter_tick.toml` with its 29 row items and 3 planted faults passed in 54 minutes, and `signoff/vco.toml` with drc, lvs, pex, its row and its fault in 1 minute. No row of the specification stands open, and no row carries out_of_reach records. What stays in `signoff/pending` is the plan's aims not met yet (ring-drift, kvco-spread, supply-pushing, ci-budget) and the crossings' findings (crossing-startup, where the own row ring_startup reads 0 at ss_1v14_m40c, crossing-enable-wait, crossing-hold, crossing-loop-margin). The records proposed for the two aims with three attempts are at the end of the design failures, `doc/failures.rst`.
 
 Running it
 ----------
