@@ -128,6 +128,6 @@ Plots
 Runs behind the figures
 -----------------------
 
-Every figure in the generated tables comes from one of the runs below. The sign-off run's tables and printed figures are kept as a snapshot in ``doc/datasheet/run``, and the crossings' tables are read from Crossings of the operating range.
+Every figure in the generated tables comes from one of the runs below. The sign-off run's tables and printed figures are kept as a snapshot in ``doc/datasheet/run``, and the crossings' tables are read from Crossings of the operating range. The whole ``.ci/run`` of commit 5d1256c on 2026-12-23, which carries this datasheet, wrote the same spec/values.csv as the snapshot for both configurations, and its benches printed the same figures apart from their CPU, wall and estimated run minutes.
 
 %% table runs

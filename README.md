@@ -18,7 +18,7 @@ ref 25 MHz ──► pfd ──► charge_pump ──► vctrl ──┬── l
 Results
 -------
 
-The figures come from the extracted vco with the other blocks as schematics, or from the real-number model where the row says so. Each was printed by its bench in the release run below, `signoff run --release` of commit a50b7a5 made on 2026-12-23 in a fresh clone with an empty HOME, and the whole `.ci/run` of commit f5a0e1f on 2026-12-22 printed the same values. The jitter figures are estimates from simulated sensitivities and device noise.
+The figures come from the extracted vco with the other blocks as schematics, or from the real-number model where the row says so. Each was printed by its bench in the release run below, `signoff run --release` of commit a50b7a5 made on 2026-12-23 in a fresh clone with an empty HOME, and the whole `.ci/run` of commit 5d1256c (fresh clone, empty HOME, 2026-12-23) printed the same values and was green, with both configurations SIGNOFF PASS, in 60 minutes on 8 cores. The jitter figures are estimates from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
