@@ -11,6 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from noise import ripple  # noqa: E402
+from tools import crossings  # noqa: E402
 
 CONFIGURATIONS = ("saunter_tick", "vco")
 SIGNOFF_CORNERS = ("tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c")
@@ -464,11 +465,7 @@ def table(header, rows):
     for row in cells:
         if len(row) != len(header) or any(not cell.strip() for cell in row):
             raise DatasheetError(f"a table row with an empty or missing cell: {row}")
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
-    return "\n".join(lines + [rule])
+    return crossings.table(cells[0], cells[1:])
 
 
 def corner_list(corners):
