@@ -23,14 +23,10 @@ def added_jitter(pushing, amplitude, frequency, loop, carrier=CARRIER):
 
 
 def largest_ripple(pushing, jitter, frequency, loop, carrier=CARRIER):
-    """Ripple amplitude (V) at frequency (Hz) that adds jitter (s rms), the inverse of added_jitter:
-    sqrt(2) 2 pi f0 fm RJ / (|Kp| |1 / (1 + G(fm))|)."""
-    pushing = magnitude("pushing", pushing)
+    """Ripple amplitude (V) at frequency (Hz) that adds jitter (s rms):
+    sqrt(2) 2 pi f0 fm RJ / (|Kp| |1 / (1 + G(fm))|), which is jitter over the jitter that 1 V adds."""
     jitter = checks.positive("jitter", jitter)
-    frequency = checks.positive("frequency", frequency)
-    carrier = checks.positive("carrier", carrier)
-    passed = abs(loop.from_ring([frequency])[0])
-    return float(numpy.sqrt(2) * 2 * numpy.pi * carrier * frequency * jitter / (pushing * passed))
+    return float(jitter / added_jitter(pushing, 1.0, frequency, loop, carrier))
 
 
 def loop_from_figures(figures):
